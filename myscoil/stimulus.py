@@ -1,0 +1,223 @@
+# ==============================================================================
+# stimulus.py                         PRBS7 words from the RTL, PWL sources
+# ==============================================================================
+
+"""Words from the TX logic in Icarus, and ngspice PWL text with real edges.
+
+Every PWL transition starts at its nominal instant and takes `edge` to reach
+the new level, so its mid-level crossing is edge/2 later. Clocks and data
+built with the same edge keep their relative timing.
+"""
+
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL_SOURCES = [ROOT / "rtl/prbs7.sv", ROOT / "rtl/myscoil_tx_gearbox.sv",
+               ROOT / "rtl/lane_words_tb.sv"]
+TESTBENCH = "lane_words_tb"
+
+DATA_SEED = 0x7F               # the data lane's generator
+AGGRESSOR_SEED = 0x70          # 63 bits along the same sequence from DATA_SEED
+
+PAIRS_PER_LINE = 6             # PWL time/value pairs before a "+" continuation
+
+
+# ------------------------------------------------------------------------------
+# Words from the RTL
+# ------------------------------------------------------------------------------
+
+def _tool(name):
+    path = shutil.which(name)
+    if path is None:
+        raise RuntimeError(f"{name} is not on PATH")
+    return path
+
+
+def compile_lane_words(workdir):
+    """Compiles the word testbench into workdir and returns the vvp image."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    image = workdir / "lane_words.vvp"
+    image.unlink(missing_ok=True)
+    command = [_tool("iverilog"), "-g2012", "-o", str(image), "-s", TESTBENCH] + \
+              [str(source) for source in RTL_SOURCES]
+    done = subprocess.run(command, cwd=workdir, capture_output=True, text=True, timeout=300)
+    if done.returncode != 0 or not image.is_file():
+        raise RuntimeError(f"iverilog failed ({done.returncode}):\n{done.stdout}{done.stderr}")
+    return image
+
+
+def read_words(path, count):
+    """Reads `count` lines of two hex bytes (data, aggressor) as written by the testbench."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} does not exist")
+    lines = path.read_text().splitlines()
+    if len(lines) != count:
+        raise ValueError(f"{path}: {len(lines)} lines, expected {count}")
+
+    data, aggressor = [], []
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if len(fields) != 2 or any(len(field) != 2 for field in fields):
+            raise ValueError(f"{path}:{number}: expected two hex bytes, got {line!r}")
+        try:
+            values = [int(field, 16) for field in fields]
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not hex: {line!r}") from None
+        data.append(values[0])
+        aggressor.append(values[1])
+    return np.array(data, dtype=np.int64), np.array(aggressor, dtype=np.int64)
+
+
+def words_from_rtl(count, workdir, data_seed=DATA_SEED, aggressor_seed=AGGRESSOR_SEED):
+    """Data and aggressor bytes from PRBS7 and the gearbox, run in Icarus."""
+    if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 1:
+        raise ValueError(f"count must be a positive integer, got {count!r}")
+    for name, seed in (("data_seed", data_seed), ("aggressor_seed", aggressor_seed)):
+        if not isinstance(seed, (int, np.integer)) or not 1 <= seed <= 0x7F:
+            raise ValueError(f"{name} must be 1..0x7f, got {seed!r}")
+
+    workdir = Path(workdir)
+    image = compile_lane_words(workdir)
+    words_path = workdir / "lane_words.txt"
+    words_path.unlink(missing_ok=True)
+
+    command = [_tool("vvp"), "-n", str(image), f"+words={words_path}", f"+count={count}",
+               f"+data_seed={data_seed:02x}", f"+aggressor_seed={aggressor_seed:02x}"]
+    done = subprocess.run(command, cwd=workdir, capture_output=True, text=True, timeout=600)
+    if done.returncode != 0:
+        raise RuntimeError(f"vvp failed ({done.returncode}):\n{done.stdout}{done.stderr}")
+    return read_words(words_path, count)
+
+
+def bits_of(words):
+    """Serial bits of 8-bit words, bit 0 of each word first."""
+    words = np.asarray(words)
+    if words.ndim != 1 or words.size == 0:
+        raise ValueError("words must be a non-empty 1-D sequence")
+    if not np.issubdtype(words.dtype, np.integer):
+        raise ValueError(f"words must be integers, got {words.dtype}")
+    if words.min() < 0 or words.max() > 0xFF:
+        raise ValueError("words must lie in 0..255")
+    return ((words[:, None] >> np.arange(8)) & 1).reshape(-1).astype(np.int64)
+
+
+# ------------------------------------------------------------------------------
+# PWL text
+# ------------------------------------------------------------------------------
+
+def _level_text(level):
+    """A number, or a brace expression such as {vdd} that ngspice evaluates."""
+    if isinstance(level, str):
+        if not (level.startswith("{") and level.endswith("}")) or any(c.isspace() for c in level):
+            raise ValueError(f"a level given as text must be a brace expression, got {level!r}")
+        return level
+    value = float(level)
+    if not math.isfinite(value):
+        raise ValueError(f"level must be finite, got {level!r}")
+    return f"{value:.6g}"
+
+
+def _time_text(time):
+    return f"{time:.12g}"
+
+
+def _pwl_text(points):
+    tokens = [f"{_time_text(time)} {_level_text(level)}" for time, level in points]
+    lines = [" ".join(tokens[start:start + PAIRS_PER_LINE])
+             for start in range(0, len(tokens), PAIRS_PER_LINE)]
+    return "pwl(" + "\n+ ".join(lines) + ")"
+
+
+def _check_timing(t0, step, edge, step_name):
+    for name, value in (("t0", t0), (step_name, step), ("edge", edge)):
+        if not math.isfinite(value):
+            raise ValueError(f"{name} must be finite, got {value!r}")
+    if t0 < 0:
+        raise ValueError(f"t0 must not be negative, got {t0!r}")
+    if not 0 < edge < step:
+        raise ValueError(f"edge must lie between 0 and {step_name} ({step!r}), got {edge!r}")
+
+
+def _serial_points(values, t0, step, edge, low, high):
+    """Low at time 0, then value k from t0 + k*step, reached edge later."""
+    levels = (low, high)
+    points = [(0.0, low)]
+    current = 0
+    for index, value in enumerate(values):
+        if value == current:
+            continue
+        start = t0 + index * step
+        if start > points[-1][0]:
+            points.append((start, levels[current]))
+        points.append((start + edge, levels[value]))
+        current = value
+    return points
+
+
+def word_pwl(words, bit, t0, period, edge, low, high):
+    """Bit `bit` of each word, word k applied from t0 + k*period."""
+    if isinstance(bit, bool) or not isinstance(bit, (int, np.integer)) or not 0 <= bit <= 7:
+        raise ValueError(f"bit must be 0..7, got {bit!r}")
+    _check_timing(t0, period, edge, "period")
+    values = bits_of(words).reshape(-1, 8)[:, bit]
+    return _pwl_text(_serial_points(values, t0, period, edge, low, high))
+
+
+def serial_pwl(bits, t0, ui, edge, low, high):
+    """A serial stream, bit k applied from t0 + k*ui."""
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size == 0:
+        raise ValueError("bits must be a non-empty 1-D sequence")
+    if not np.isin(bits, (0, 1)).all():
+        raise ValueError("bits must be 0 or 1")
+    _check_timing(t0, ui, edge, "ui")
+    return _pwl_text(_serial_points(bits.astype(int), t0, ui, edge, low, high))
+
+
+def clock_pwl(period, t_first_rise, stop, edge, low, high, delay=0.0):
+    """50 % clock, low until t_first_rise + delay, every edge that starts before stop."""
+    first = t_first_rise + delay
+    _check_timing(first, period / 2, edge, "period/2")
+    if not (math.isfinite(stop) and stop > first):
+        raise ValueError(f"stop must be after the first rise ({first!r}), got {stop!r}")
+
+    points = [(0.0, low)]
+    count = math.ceil((stop - first) / period)
+    for index in range(count):
+        rise = first + index * period
+        fall = rise + period / 2
+        if rise > points[-1][0]:
+            points.append((rise, low))
+        points.append((rise + edge, high))
+        if fall < stop:
+            points.append((fall, high))
+            points.append((fall + edge, low))
+    return _pwl_text(points)
+
+
+def step_pwl(points):
+    """Control levels through explicit (time, level) corners.
+
+    Times must rise strictly, so every change of level has a finite slope.
+    """
+    points = list(points)
+    if not points:
+        raise ValueError("points must not be empty")
+    times = []
+    for point in points:
+        if len(point) != 2:
+            raise ValueError(f"each point must be (time, level), got {point!r}")
+        time = float(point[0])
+        if not math.isfinite(time) or time < 0:
+            raise ValueError(f"time must be finite and not negative, got {point[0]!r}")
+        times.append(time)
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError("times must rise strictly")
+    return _pwl_text([(time, level) for time, (_, level) in zip(times, points)])
