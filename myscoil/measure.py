@@ -186,6 +186,23 @@ def align_words(sent_bits, words, max_latency):
     return latency, rotation, errors, compared
 
 
+def find_in_stream(sent, received):
+    """Where a received run of bits sits in the longer sent stream.
+
+    received[i] is compared with sent[i + offset] for every offset at which the
+    whole run fits. Returns (offset, errors, compared) at the offset with the
+    fewest errors; ties go to the earlier offset.
+    """
+    sent = _bits("sent", sent)
+    received = _bits("received", received)
+    if received.size > sent.size:
+        raise ValueError(f"{received.size} received bits do not fit in {sent.size} sent")
+    windows = np.lib.stride_tricks.sliding_window_view(sent, received.size)
+    scores = np.count_nonzero(windows != received, axis=1)
+    offset = int(np.argmin(scores))
+    return offset, int(scores[offset]), int(received.size)
+
+
 # ------------------------------------------------------------------------------
 # Sampling margins
 # ------------------------------------------------------------------------------

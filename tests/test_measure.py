@@ -334,3 +334,39 @@ wrdata load.dat v(supply) i(vdd)
     energy = measure.energy_from_ngspice_source(time, table["i(vdd)"], 1.2, time[0], time[-1])
     assert time[-1] == pytest.approx(3 * NS)
     assert energy == pytest.approx(1.44e-3 * 3 * NS, rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Received run inside the sent stream
+# ------------------------------------------------------------------------------
+
+def test_find_in_stream_gives_offset_and_errors():
+    sent = np.random.default_rng(3).integers(0, 2, 300)
+    received = sent[57:57 + 120].copy()
+    assert measure.find_in_stream(sent, received) == (57, 0, 120)
+    received[10] ^= 1
+    received[99] ^= 1
+    assert measure.find_in_stream(sent, received) == (57, 2, 120)
+
+
+def test_find_in_stream_at_both_ends():
+    sent = np.random.default_rng(4).integers(0, 2, 200)
+    assert measure.find_in_stream(sent, sent[:80])[0] == 0
+    assert measure.find_in_stream(sent, sent[120:])[0] == 120
+
+
+def test_find_in_stream_inverted_data_is_all_wrong():
+    sent = np.tile([1, 1, 1, 1, 1, 1, 1, 0], 20)
+    received = 1 - sent[8:40]
+    offset, errors, compared = measure.find_in_stream(sent, received)
+    assert errors > 0 and compared == 32
+
+
+@pytest.mark.parametrize("sent, received", [
+    (np.zeros(10, dtype=int), np.zeros(11, dtype=int)),
+    (np.zeros(10, dtype=int), np.array([], dtype=int)),
+    (np.zeros(10, dtype=int), np.array([0, 2, 1])),
+])
+def test_find_in_stream_rejects_bad_input(sent, received):
+    with pytest.raises(ValueError):
+        measure.find_in_stream(sent, received)

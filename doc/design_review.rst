@@ -1,0 +1,155 @@
+==========================
+Myscoil design review
+==========================
+
+1. Findings on the plan
+=======================
+
+The plan was read against the specification by reviewers who had no part in it.
+Each finding below is a case that fails in the plan as first written, with the
+fix that went into the design and the test or run that covers it. Status is
+"built" where that test or run exists in this repository and runs in CI, and
+"not built yet" where it is still on the pending list.
+
+The first review found nine faults, listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 7
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - During calibration the forwarded clock is idle, so a read path through
+       the retiming flops and des8 shows one stale bit for every SAR step, and
+       the released clock latch can clock runt edges into des8.
+     - breaks every trimmed row
+     - Each receiver's q is read through a two-flop synchroniser on the RX
+       die's own clock. clktree holds ck and ckb low while en is low.
+     - lane bench: SAR on q with clktree disabled, and a check that ck and
+       ckb never cross mid-supply while rel is high (the run fails if they do)
+     - built (lane); logic bench not built yet
+   * - R2
+     - The receiver's deadlines ran out before the transmitter left idle, one
+       alignment word could not serve 15 slips, and CHECK timed from the
+       wrong event.
+     - breaks training
+     - One schedule from the common reset with receiver deadlines, repeated
+       alignment word, CHECK counted from the checker's lock.
+     - logic bench cases at the shortest, nominal and longest calibration
+     - not built yet
+   * - R3
+     - A receiver beyond the trim range ends at code 31 and is reported in
+       RUN.
+     - breaks logic_overrange
+     - Flag a SAR that ends at full scale while its last read still has the
+       sign of its first decision.
+     - logic bench cases at 2, 1.05 and 0.9 times the range, both signs
+     - not built yet
+   * - R4
+     - The kit's master-slave flop has its window 86 ps before the clock, so
+       the setup side goes negative at ss.
+     - breaks margin_setup
+     - rflop centres its aperture on its clock pin.
+     - rflop bench at every corner with clktree and replica slews; the lane's
+       setup and hold margins use its figures at the same corner
+     - built
+   * - R5
+     - The secondary winding shorts the two sense nodes at DC, so the trim DAC
+       develops microvolts instead of millivolts.
+     - breaks trim range and residual
+     - Series MIM capacitors couple the winding to the sense nodes inside
+       rx_frontend.
+     - trim bench with the coupler's secondary and an idle tx_driver across
+       the inputs
+     - built
+   * - R6
+     - A sinking DAC near the sense bias starves a diode load at ss, and a
+       plain SAR leaves up to one step of residual.
+     - risks trim_step
+     - The DAC only adds current, on the side that sgn selects. Residual
+       budgeted as one step plus DNL and comparator resolution.
+     - trim bench, all 63 codes at every corner; offset bench
+     - trim built; offset bench not built yet
+   * - R7
+     - Without mismatch every lane code is near zero, so no lane run carries
+       DAC current.
+     - hides R1 and R5
+     - Lane runs on mismatch samples at ss and ff, with codes found on the
+       lane's own netlist and seed.
+     - prbs_mismatch rows; the lane prints both codes
+     - built
+   * - R8
+     - Leaving IDLE could not reach RUN, and the clock latch can flip on the
+       driver's enable edge.
+     - breaks the idle mode
+     - The TX repeats the alignment word for 9 us after IDLE; the RX re-enters
+       WAIT_CLOCK with des8 and the FIFO reset.
+     - logic bench case RUN, IDLE, RUN with every code kept
+     - not built yet
+   * - R9
+     - The CPU budget left out the faults and the analog configuration.
+     - costs CI time
+     - Budget of about 180 CPU minutes; block benches under a minute.
+     - CI wall time recorded in the README
+     - built
+
+2. Second review
+================
+
+A second reading of the plan found four more cases. None was simulated when it
+was found. The following table gives each case as it stands in this
+repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 7
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R10
+     - Codes found at -40 C are kept at 125 C. The DAC step is a current
+       across the 1/gm of a diode load, which rises with temperature while
+       the raw offset hardly moves, so a large offset trimmed cold is
+       over-corrected hot. An offset bench that trims at the temperature where
+       it measures cannot see it.
+     - risks offset_residual
+     - The offset bench holds each sample's cold code and reports the worst
+       residual over the temperature range. A temperature-compensated DAC
+       current or a recalibration command in IDLE follows from its result.
+     - offset bench (pending row offset_bench)
+     - not built yet
+   * - R11
+     - The two dies have no common wake event. With receiver deadlines counted
+       from reset, or with the transmitter woken first, the alignment words
+       are over before the receiver looks for them.
+     - breaks the idle mode
+     - The receiver waits in IDLE without a time-out until the forwarded
+       clock returns and counts its deadlines from that event.
+     - logic bench with both wake orders and long delays (pending row logic)
+     - not built yet
+   * - R12
+     - Each lane's des8 starts its own divider, so two lanes can align a word
+       apart and still pass their own PRBS7 check, and a FIFO written on one
+       lane's word clock samples the others mid-change.
+     - breaks the 16-bit word
+     - One resettable divider for all deserialisers, released in step with
+       the forwarded clock, and a logic test across all lanes.
+     - pending row des8_alignment
+     - still open
+   * - R13
+     - The transmitter cannot see when CHECK ends, so user data either reaches
+       a lane still checking or PRBS7 reaches the user as data.
+     - breaks the first data word
+     - The transmitter holds PRBS7 past the latest receiver deadline and then
+       sends a start word on every lane. Receive-data valid follows that word.
+     - logic bench (pending row logic)
+     - not built yet
