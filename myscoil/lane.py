@@ -33,10 +33,11 @@ WORD_START = 2e-9              # words change at ck250's falling edge
 CLOCK_EDGE = 30e-12            # 10-90 % of the bench phases
 DATA_EDGE = 40e-12             # 10-90 % of the bench words
 SOURCE_OHMS = 50               # bench source impedance
-WORDS = 50                     # 400 bits sent
+WORDS = 47                     # 376 bits sent
 SLACK_WORDS = 8                # sent after the run stops, so every received word has its match
-SETTLE = 30e-9                 # start-up left out of comparison and energy
+SETTLE = 20e-9                 # start-up left out of comparison and energy
 CAL_STEP = 3e-9                # transient per SAR read
+MAX_STEP = 25e-12              # transient step limit of the PRBS run
 AGGRESSOR_DELAY = 100e-12      # aggressor launch after ck1g, as the data lane's
 
 CONTROL_OHMS = 1000            # logic outputs driving en, rel, clken and codes
@@ -76,7 +77,7 @@ SPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep 
 
 def run_ngspice(deck_text, name, corner):
     """Runs one deck in the work folder; any ngspice error or non-zero exit raises."""
-    deck = corner.workdir / f"{name}.sp"
+    deck = (corner.workdir / f"{name}.sp").resolve()
     log = corner.workdir / f"{name}.log"
     deck.write_text(deck_text)
     with open(log, "w") as handle:
@@ -175,7 +176,9 @@ def lane_deck(corner, words, aggressor_bits, half):
     lines.append(f"rs_agg s_agg agg_in {SOURCE_OHMS}")
     lines.append("xaggbuf agg_in agg vdd_bench 0 clkbuf")
     lines.append("xaggdrv agg vdd_bench 0 ap_d an_d vdd_bench 0 tx_driver")
-    lines.append("xidledrv 0 0 0 ap_c an_c vdd_bench 0 tx_driver")
+    lines.append("* an idle neighbour's bridge shorts its spiral to the supply")
+    lines.append("rnb_p ap_c vdd_bench 10")
+    lines.append("rnb_n an_c vdd_bench 10")
 
     lines.append("* ---- lane")
     ports = [f"d{bit}" for bit in range(8)] + [f"{name}_in" for name in phases] + \
@@ -244,7 +247,7 @@ def control_script(corner, stop, half):
     # PRBS run with the codes found
     lines += ["alter vk_rel dc = 0", "alter vk_en dc = $vhi", "alter vk_clken dc = $vhi",
               f"alter vk_half dc = {vdd if half else 0}",
-              f"tran 2p {stop:.4g} 0 10p",
+              f"tran 2p {stop:.4g} 0 {MAX_STEP:.3g}",
               "wrdata lane.dat " + " ".join(PROBES),
               ".endc"]
     return "\n".join(lines)

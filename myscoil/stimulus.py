@@ -40,7 +40,7 @@ def _tool(name):
 
 def compile_lane_words(workdir):
     """Compiles the word testbench into workdir and returns the vvp image."""
-    workdir = Path(workdir)
+    workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     image = workdir / "lane_words.vvp"
     image.unlink(missing_ok=True)
@@ -83,7 +83,7 @@ def words_from_rtl(count, workdir, data_seed=DATA_SEED, aggressor_seed=AGGRESSOR
         if not isinstance(seed, (int, np.integer)) or not 1 <= seed <= 0x7F:
             raise ValueError(f"{name} must be 1..0x7f, got {seed!r}")
 
-    workdir = Path(workdir)
+    workdir = Path(workdir).resolve()
     image = compile_lane_words(workdir)
     words_path = workdir / "lane_words.txt"
     words_path.unlink(missing_ok=True)

@@ -74,7 +74,9 @@ def test_clean_lane_has_no_error_and_known_figures(sent):
     figures = lane.lane_figures(table_for(sent), sent, 50e-12, 30e-12, VDD)
     assert figures["errors"] == 0
     assert figures["bits"] >= 8 * 20
-    assert figures["stream_offset"] == 8 * 9 - LATENCY
+    # the first word read is the one after the first ck250_rx edge past start-up
+    first_edge = int(np.floor((lane.SETTLE - 1 * NS) / (4 * NS))) + 1
+    assert figures["stream_offset"] == 8 * (first_edge + 1) - LATENCY
     assert figures["odd_first"] == 0 and figures["rotation"] == 0
     # ramps of 20 ps cross mid-supply 10 ps after they start
     assert figures["setup_margin_ps"] == pytest.approx(250 - 50, abs=2)

@@ -1,0 +1,118 @@
+=====================
+Myscoil design notes
+=====================
+
+Each note records a design failure met while building the lane: what was
+seen, its cause, and the fix. Figures are from schematic simulation unless a
+note says otherwise.
+
+1. Transmitter
+==============
+
+1.1 Bridge current short by a third
+-----------------------------------
+
+The first bridge had a PMOS tail and PMOS steering devices with the output
+near ground, and delivered 2.4 mA instead of 3.5 mA. With their sources near
+ground the PMOS switches had little gate drive, and the tail node rose to
+about 1 V, which put the tail into triode. The tail moved to an NMOS current
+source at the bottom of the bridge, with PMOS switches straight to vdd.
+
+1.2 Primary ringing
+-------------------
+
+The 2.3 nH primary rang with about 12 % overshoot on the coupler model (50 %
+on a plain inductor), at about 11 GHz with 90 fF of node capacitance. The low
+node of the bridge sees only the tail and a diode that is off, so nothing
+damped it. A 150 ohm kit resistor across p and n was added, which gives a
+55 ps edge with under 3 % overshoot at tt.
+
+1.3 Edge measured from the overshoot
+------------------------------------
+
+The driver bench first took its 10 % and 90 % levels from the minimum and
+maximum of the current, which include the overshoot, and printed a negative
+edge time. The bench now takes settled levels in windows placed from the
+current's zero crossing, so that they follow the path delay at each corner.
+
+2. Channel
+==========
+
+2.1 Filament coupling above the specification's coefficient
+-----------------------------------------------------------
+
+The Neumann filament model of two 5-turn spirals gives k = 0.42 at 20 um,
+where the specification and the field-solver curve of "AC Coupled
+Interconnect for Dense 3-D ICs" (Section IV-D, Fig. 7) give 0.25. Filaments
+carry no current spread across the trace width and see no substrate, so they
+overstate coupling. The stacked pair keeps 0.25, which gives the weaker
+signal. The aggressor coefficients keep their filament values, so that
+crosstalk is not understated.
+
+2.2 Bad netlists passed silently
+--------------------------------
+
+ngspice exits 0 on some bad netlists (an ignored element line, or a value
+such as 2.3q read as a model name), so the coupler command could print
+figures from a broken deck. It now checks the log for errors and the output
+table for shape and finite values, and deletes old output before each run.
+
+3. Receiver
+===========
+
+3.1 Too much DC gain before the latch
+-------------------------------------
+
+The first chain had 70 to 140 V/V of DC gain from the amplifier input to the
+latch input, so a residual offset of a few millivolts held the latch in one
+state between pulses. A gate pair with a capacitor in parallel now couples
+the two restore inverters. It keeps the DC gain near 10 V/V and passes the
+pulse at a higher gain.
+
+3.2 Starved amplifier tail
+--------------------------
+
+The self-biased tail sat near 80 mV with 48 uA a side, which left the pair
+too slow for a 60 ps pulse. The pair was widened and the tail made 48 um
+wide, for 140 uA a side.
+
+3.3 Systematic offset at code zero
+----------------------------------
+
+The amplifier's output and its mirror node sat at different voltages, so the
+latch input was 0.3 V off centre at code zero. Widening the mirror PMOS
+centres it at tt.
+
+3.4 Latch that fell back
+------------------------
+
+The latch began to flip on a pulse and then fell back. The forward inverter
+and input stage were strengthened to three times the feedback inverter.
+
+4. Benches and measurement
+==========================
+
+4.1 Output redirect in a control line
+-------------------------------------
+
+In ngspice's control language a ``>`` inside a ``let`` line is an output
+redirect, so a comparison wrote a stray file and returned a wrong value.
+Comparisons use ``gt``. Vectors made with ``let`` also vanish when a new
+transient makes a new plot, so values that a SAR keeps across runs are held
+in ``set`` variables.
+
+4.2 Unknown test in Icarus
+--------------------------
+
+Icarus 13 takes ``$isunknown({a, b})`` on a concatenation as true even when
+every bit is known, so the word testbench stopped with a false error. The
+testbench tests ``(^{...}) === 1'bx`` instead.
+
+4.3 Received run ahead of the sent stream
+-----------------------------------------
+
+The first comparison searched only for a receiver that lags the sent stream
+from its first bit. The lane leaves its start-up out, so the first compared
+word lies well into the stream and the search found no match. The lane now
+looks for the received run anywhere in the longer sent stream, which is
+generated past the end of the run.
