@@ -35,13 +35,13 @@ check: venv
 
 # ---- single benches while designing ------------------------------------------------
 lane: venv
-	signoff sim $(CONFIG) lane --corner $(CORNER)
+	signoff sim $(CONFIG) lane --corner $(CORNER) --samples 0
 
 lane-half: venv
-	signoff sim $(CONFIG) lane_half --corner $(CORNER)
+	signoff sim $(CONFIG) lane_half --corner $(CORNER) --samples 0
 
 trim: venv
-	signoff sim $(CONFIG) trim --corner $(CORNER)
+	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 0
 
 rflop: venv
 	signoff sim $(CONFIG) rflop --corner $(CORNER)

@@ -116,3 +116,39 @@ from its first bit. The lane leaves its start-up out, so the first compared
 word lies well into the stream and the search found no match. The lane now
 looks for the received run anywhere in the longer sent stream, which is
 generated past the end of the run.
+
+1.4 Damping resistor in place of the diode loads
+------------------------------------------------
+
+The 150 ohm resistor of note 1.2 set the driver's output impedance, where
+the design calls for diode-connected devices. It was replaced by a pair of
+diode-connected NMOS from p and n to a node sunk by 1.2 mA, which gives about
+300 ohm across p and n at 1 GHz (tt) and damps the primary without the
+resistor.
+
+1.5 Tail charge dumped into the primary
+---------------------------------------
+
+The first diode-damped bridge overshot by 36 % of the swing at tt and 62 %
+at ff. This was not ringing. When the shared top and steering gates crossed
+at mid-supply, both steering devices were nearly off, the tail node fell to
+50 mV, and its charge went into the primary. The top and steering gates now
+have their own drivers, and the steering drivers pull up hard and fall
+slowly, so that both steering devices conduct through the crossover.
+
+1.6 Start-up that never let go
+------------------------------
+
+The first beta-multiplier start-up sensed the core node at about 0.42 V, so
+at ff it never fully released and kept injecting about 5 uA into the
+reference. It now senses the bias line, which leaks nothing once the
+reference has started.
+
+1.7 Bridge current over corners
+-------------------------------
+
+The first reference followed the supply and the resistor corner, so the
+swing moved -27 % at ss and +36 % at ff. A beta-multiplier on a kit rppd
+resistor, a wider enable header and tails of 0.3 um length bring this to
+-13 % and +19 %. The output mirror is still near triode at ss, which is what
+is left of the spread.
