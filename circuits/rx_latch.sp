@@ -1,0 +1,47 @@
+* ==============================================================================
+* rx_latch.sp                 AC-coupled pulse latch with release, buffered
+* ==============================================================================
+
+.subckt rx_latch in rel q qb vdd vss
+
+* ---- release inverter ---------------------------------------------------------
+xpr  relb  rel   vdd   vdd   sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum logic
+xnr  relb  rel   vss   vss   sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum logic
+
+* ---- input coupling -----------------------------------------------------------
+* While the latch holds, its input g is AC coupled and rests at vm, a replica
+* of the input inverter's trip, so the residual after trim and slow drift do
+* not eat into the hysteresis. While rel is high the bypass gate makes the
+* path DC coupled, so a SAR reads the offset of the whole chain.
+xcc in g cap_cmim w=10u l=10u                                                                    $ 150 fF, passes about 85 % of the pulse to g
+xpb  in    relb  g     vdd   sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ bypass, on while rel is high
+xnb  in    rel   g     vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ bypass
+xpm  vm    vm    vdd   vdd   sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ quarter of the input inverter, same ratio
+xnm  vm    vm    vss   vss   sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ quarter of the input inverter
+xpf  g     rel   vm    vdd   sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long gate, tens of ns with xcc
+xnf  g     relb  vm    vss   sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long gate
+
+* ---- input and forward inverters ----------------------------------------------
+xpi  x     g     vdd   vdd   sg13_lv_pmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u  $ against the feedback stack, sets the hysteresis
+xni  x     g     vss   vss   sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u  $ 2:1 to the p side
+xpo  y     x     vdd   vdd   sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ small, keeps x light
+xno  y     x     vss   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 2:1 to the p side
+
+* ---- feedback, open while rel is high -----------------------------------------
+* The p stack is four times the n stack, not two, because the negative pulse
+* and its tail are the larger ones. This raises the threshold out of the low
+* state. xck kicks g by about 35 mV towards the new state after each flip,
+* which holds against the tail of the coupling capacitors.
+xpc1 pc    y     vdd   vdd   sg13_lv_pmos w=2.24u l=0.13u ng=1 as=0.762p ad=0.762p ps=5.16u pd=5.16u $ holds x high against the tail of a negative pulse
+xpc2 x     rel   pc    vdd   sg13_lv_pmos w=2.24u l=0.13u ng=1 as=0.762p ad=0.762p ps=5.16u pd=5.16u $ release switch, same width as its stack
+xnc2 x     relb  nc    vss   sg13_lv_nmos w=0.56u l=0.13u ng=1 as=0.19p ad=0.19p ps=1.8u pd=1.8u $ release switch
+xnc1 nc    y     vss   vss   sg13_lv_nmos w=0.56u l=0.13u ng=1 as=0.19p ad=0.19p ps=1.8u pd=1.8u $ holds x low
+xck y g cap_cmim w=1.8u l=1.8u                                                                   $ 5 fF, capacitive hysteresis
+
+* ---- output buffers -----------------------------------------------------------
+xpq  q     x     vdd   vdd   sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ light load on the latch node
+xnq  q     x     vss   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 2:1 to the p side
+xpqb qb    y     vdd   vdd   sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ matches xpq
+xnqb qb    y     vss   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matches xnq
+
+.ends rx_latch
