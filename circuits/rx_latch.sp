@@ -28,20 +28,33 @@ xpo  y     x     vdd   vdd   sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps
 xno  y     x     vss   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 2:1 to the p side
 
 * ---- feedback, open while rel is high -----------------------------------------
-* The p stack is four times the n stack, not two, because the negative pulse
-* and its tail are the larger ones. This raises the threshold out of the low
-* state. xck kicks g by about 35 mV towards the new state after each flip,
+* The p stack is about 4.5 times the n stack, not two, because the negative
+* pulse and its tail are the larger ones. This raises the threshold out of the
+* low state. The n stack is set so that rising and falling delays agree within
+* 10 ps at every corner. xck kicks g by about 35 mV towards the new state after each flip,
 * which holds against the tail of the coupling capacitors.
 xpc1 pc    y     vdd   vdd   sg13_lv_pmos w=2.24u l=0.13u ng=1 as=0.762p ad=0.762p ps=5.16u pd=5.16u $ holds x high against the tail of a negative pulse
 xpc2 x     rel   pc    vdd   sg13_lv_pmos w=2.24u l=0.13u ng=1 as=0.762p ad=0.762p ps=5.16u pd=5.16u $ release switch, same width as its stack
-xnc2 x     relb  nc    vss   sg13_lv_nmos w=0.56u l=0.13u ng=1 as=0.19p ad=0.19p ps=1.8u pd=1.8u $ release switch
-xnc1 nc    y     vss   vss   sg13_lv_nmos w=0.56u l=0.13u ng=1 as=0.19p ad=0.19p ps=1.8u pd=1.8u $ holds x low
+xnc2 x     relb  nc    vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ release switch
+xnc1 nc    y     vss   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds x low, trimmed for equal rise and fall delay
 xck y g cap_cmim w=1.8u l=1.8u                                                                   $ 5 fF, capacitive hysteresis
 
 * ---- output buffers -----------------------------------------------------------
-xpq  q     x     vdd   vdd   sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ light load on the latch node
-xnq  q     x     vss   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 2:1 to the p side
-xpqb qb    y     vdd   vdd   sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ matches xpq
-xnqb qb    y     vss   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matches xnq
+* q and qb both start at x and reach the replicas three stages later, q through
+* three inverters and qb through an always-on pass gate and two inverters, so
+* that the two retiming-flop inputs switch together. Taking qb from y would
+* add the delay of the loaded feedback node to one side only.
+xpa  a     x     vdd   vdd   sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ light load on the latch node
+xna  a     x     vss   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 2:1 to the p side
+xpt  x     vss   b     vdd   sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ always on, delay of xpa and xna
+xnt  x     vdd   b     vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ always on
+xpa2 a2    a     vdd   vdd   sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ fanout of two
+xna2 a2    a     vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 2:1 to the p side
+xpb2 b2    b     vdd   vdd   sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ matches xpa2
+xnb2 b2    b     vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ matches xna2
+xpq  q     a2    vdd   vdd   sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  $ drives the replica or clktree input and wire
+xnq  q     a2    vss   vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 2:1 to the p side
+xpqb qb    b2    vdd   vdd   sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  $ matches xpq
+xnqb qb    b2    vss   vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ matches xnq
 
 .ends rx_latch

@@ -119,14 +119,18 @@ repository.
      - Codes found at -40 C are kept at 125 C. The DAC step is a current
        across the 1/gm of a diode load, which rises with temperature while
        the raw offset hardly moves, so a large offset trimmed cold is
-       over-corrected hot. An offset bench that trims at the temperature where
-       it measures cannot see it.
+       over-corrected hot. The trim bench at tt gives a step of 2.75, 3.09
+       and 3.81 mV at -40, 27 and 125 C, so a 24 mV receiver trimmed cold
+       keeps about 10 mV hot. An offset bench that trims at the temperature
+       where it measures cannot see it.
      - risks offset_residual
      - The offset bench holds each sample's cold code and reports the worst
-       residual over the temperature range. A temperature-compensated DAC
-       current or a recalibration command in IDLE follows from its result.
-     - offset bench (pending row offset_bench)
-     - not built yet
+       residual over the temperature range. A DAC current that tracks the
+       sense loads' gm, or a recalibration command in IDLE, follows from its
+       result.
+     - trim bench over temperature (run record of 2026-12-19); offset bench
+       (pending row offset_bench)
+     - still open
    * - R11
      - The two dies have no common wake event. With receiver deadlines counted
        from reset, or with the transmitter woken first, the alignment words

@@ -26,6 +26,11 @@ ROOT = Path(__file__).resolve().parent.parent
 # Timing of the run
 # ------------------------------------------------------------------------------
 
+# The PRBS run starts from an operating point, where the latch's AC-coupled
+# input rests at its replica bias with no data history. It needs about 40 ns
+# at ss to reach its running level, so the first 80 ns are a preamble, as the
+# alignment words are in the training schedule, and are not compared.
+
 UI = 0.5e-9                    # 2 Gb/s
 WORD_PERIOD = 4e-9             # 8 bits at 250 MHz
 FIRST_CK250_RISE = 4e-9        # every phase rises here; ck1g and ck500 also before
@@ -33,11 +38,11 @@ WORD_START = 2e-9              # words change at ck250's falling edge
 CLOCK_EDGE = 30e-12            # 10-90 % of the bench phases
 DATA_EDGE = 40e-12             # 10-90 % of the bench words
 SOURCE_OHMS = 50               # bench source impedance
-WORDS = 47                     # 376 bits sent
+WORDS = 62                     # 496 bits sent
 SLACK_WORDS = 8                # sent after the run stops, so every received word has its match
-SETTLE = 20e-9                 # start-up left out of comparison and energy
+SETTLE = 80e-9                 # preamble left out of comparison and energy
 CAL_STEP = 3e-9                # transient per SAR read
-MAX_STEP = 25e-12              # transient step limit of the PRBS run
+MAX_STEP = 50e-12              # transient step limit of the PRBS run
 AGGRESSOR_DELAY = 100e-12      # aggressor launch after ck1g, as the data lane's
 
 CONTROL_OHMS = 1000            # logic outputs driving en, rel, clken and codes
