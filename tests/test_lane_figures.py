@@ -10,7 +10,7 @@ from myscoil import lane
 VDD = 1.2
 NS = 1e-9
 STEP = 5e-12
-STOP = 120 * NS
+STOP = 200 * NS
 LATENCY = 16
 
 
@@ -67,7 +67,7 @@ def table_for(sent, flip_bit=None, data_shift=0.0):
 @pytest.fixture
 def sent():
     generator = np.random.default_rng(7)
-    return generator.integers(0, 2, 8 * 40)
+    return generator.integers(0, 2, 8 * 60)
 
 
 def test_clean_lane_has_no_error_and_known_figures(sent):
@@ -86,7 +86,7 @@ def test_clean_lane_has_no_error_and_known_figures(sent):
 
 
 def test_one_wrong_bit_is_counted(sent):
-    figures = lane.lane_figures(table_for(sent, flip_bit=8 * 12 + 3), sent, 50e-12, 30e-12, VDD)
+    figures = lane.lane_figures(table_for(sent, flip_bit=8 * 30 + 3), sent, 50e-12, 30e-12, VDD)
     assert figures["errors"] == 1
 
 
