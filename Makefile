@@ -5,6 +5,7 @@
 PYTHON  := .venv/bin/python
 CONFIG  := signoff/myscoil.toml
 CORNER  ?= tt
+LANE_DAT ?= build/signoff/myscoil/spec/lane/tt/lane.dat
 
 .PHONY: all venv test signoff pending check lane lane-half trim rflop coupler plots clean
 
@@ -52,7 +53,7 @@ coupler: venv
 # ---- figures ---------------------------------------------------------------------
 plots: venv
 	$(PYTHON) -m myscoil.coupler --plot doc/coupler_s21.png
-	$(PYTHON) -m myscoil.eye build/signoff/myscoil.sim.lane/spec/lane/tt/lane.dat doc/eye_tt.png
+	$(PYTHON) -m myscoil.eye $(LANE_DAT) doc/eye_tt.png
 
 clean:
 	rm -rf build
