@@ -89,6 +89,59 @@ centres it at tt.
 The latch began to flip on a pulse and then fell back. The forward inverter
 and input stage were strengthened to three times the feedback inverter.
 
+3.5 Latch that never flipped at ss
+----------------------------------
+
+At ss the restore stage gave about 190 mV of pulse at the latch, which
+needs about twice its static threshold to flip on a 100 ps pulse, and the
+residual after trim (up to one step times a DC gain of 10 to 25) sat inside
+the same hysteresis window. The latch input is now AC-coupled through
+150 fF onto a node held at a replica of the input inverter's trip point by a
+long transmission gate. While rel is high a bypass gate makes the path
+DC-coupled again, so the SAR still reads the offset of the whole chain. The
+amplifier was also scaled up four times, which gave more signal at ss than
+larger restore inverters did.
+
+3.6 Rebound at ff
+-----------------
+
+At ff the restore output swung back by about 0.45 of its peak after each
+pulse and the latch followed the rebound. Two causes were found. The lead
+network between the restore inverters differentiated the pulse, so the
+second restore stage became a gain-of-2 stage with a 30 fF capacitor that
+cancels the first stage's pole. The input coupling capacitors left an
+opposite tail of the pulse area over 250 ohm times C, which the DC gain
+amplified to 80 to 100 mV, so they grew from 3 pF to 9 pF a side.
+
+3.7 Low state lost after runs of ones
+-------------------------------------
+
+Falling pulses and their tails are the larger ones, so the latch flipped back
+high in the bits after long runs of ones. The PMOS feedback stack is now about
+4.5 times the NMOS stack, and a 5 fF capacitor kicks the latch input towards
+the new state after each flip. The NMOS stack is then set so that rising and
+falling delays agree within 10 ps at every corner.
+
+3.8 Late complement output
+--------------------------
+
+The lane's first eye at the retiming flops had its setup side closed by
+about 65 ps at tt and 90 ps at ss more than the data alone explained. The
+latch's qb was taken from the loaded feedback node, one stage after q, so the
+flop's db input switched late. Both outputs now start at the same latch node
+and reach the replicas three stages later, q through three inverters and qb
+through an always-on pass gate and two inverters. The pulse bench at tt then
+shows qb 14 ps ahead of q where it was 65 ps behind.
+
+3.9 Retiming flop aperture after the clock
+------------------------------------------
+
+The first sense-amplifier flop had -23 ps of setup and 94 ps of hold at tt,
+because the sense amplifier decides 50 to 80 ps after its clock crosses
+mid-supply. Two inverters now delay d and db inside the cell, with a stronger
+sense amplifier, which centres the aperture on the clock pin (38 ps setup and
+37 ps hold at tt, 57 and 49 ps at ss).
+
 4. Benches and measurement
 ==========================
 
@@ -152,3 +205,29 @@ swing moved -27 % at ss and +36 % at ff. A beta-multiplier on a kit rppd
 resistor, a wider enable header and tails of 0.3 um length bring this to
 -13 % and +19 %. The output mirror is still near triode at ss, which is what
 is left of the spread.
+
+4.4 Start-up counted as errors
+------------------------------
+
+The first whole run on the final receiver gave one error at tt and 34 at ss,
+every one of them in the first 40 ns of the PRBS run. The run starts from an
+operating point, where the latch's AC-coupled input has no data history, and
+it takes about 40 ns at ss to reach its running level. The lane now runs an
+80 ns preamble, as the alignment words precede PRBS7 in the training
+schedule, and compares only after it.
+
+4.5 Constant name in a control script
+-------------------------------------
+
+The des8 bench first reported 2.718 errors, because a variable named ``e``
+collided with ngspice's built-in constant. It was renamed.
+
+4.6 Transient step of the lane
+------------------------------
+
+A lane run at tt took about 25 minutes of CPU with a 10 ps step limit, which
+put a whole sign-off run over its time budget. The limit was raised to 50 ps
+after the same tt lane with 25 ps gave 161.2 ps and 189.8 ps of setup and
+hold margin, against 159.1 ps and 191.0 ps with 50 ps, with no error in
+either. ngspice still shortens the step at every edge by its truncation
+error control.
