@@ -333,8 +333,8 @@ def main(argv=None):
 
     table = measure.read_ngspice_table(corner.workdir / "lane.dat", ["time"] + PROBES)
     results = lane_figures(table, sent_bits, setup, hold, corner.vdd)
-    print(f"code_data = {found['code_d']:.0f}")
-    print(f"code_clock = {found['code_c']:.0f}")
+    print(f"code_data = {int(round(found['code_d']))}")
+    print(f"code_clock = {int(round(found['code_c']))}")
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -19,7 +19,31 @@ The data lane and the clock lane are shown below. One data lane and the clock la
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below are from the whole sign-off run of 2026-12-19 (`signoff run signoff/myscoil.toml`), bench and corner as named, unless a line says otherwise. Every figure is from the schematic: no block is drawn yet, so none is from an extracted layout, and the link model is not built yet. The limits are the specification's.
+
+| Figure | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| PRBS7 errors at 2 Gb/s, after trim | 0 | 0 of 272 | 6 of 272 | FF_ERRORS | lane, schematic |
+| PRBS7 errors, two mismatch samples | 0 | | 0 and 0 of 272 | FF_MISMATCH | lane, schematic |
+| sampling margin before the retiming edge (ps) | at least 100 | 159.1 | -4.1 | FF_SETUP | lane, schematic |
+| sampling margin after the retiming edge (ps) | at least 100 | 191.0 | 180.4 | FF_HOLD | lane, schematic |
+| energy a bit, data lane and a sixteenth of the clock path (pJ) | at most 10 | 5.77 | | | lane, schematic |
+| half-drive PRBS7 errors (stretch) | 0 | 0 of 272 | | | lane_half, schematic |
+| trim range, smaller side (mV) | at least 45 | 72.8 | 74.6 | 69.6 | trim, schematic |
+| largest trim step over 63 codes (mV) | at most 6 | 3.09 | 3.46 | 2.92 | trim, schematic |
+| trim codes found by the lane's SAR (data, clock) | | 0, 0 | 0, 1 | FF_CODES | lane, schematic |
+| rflop setup and hold at its pins (ps) | | 38.2, 36.8 | 49.1, 36.5 | FF_RFLOP | lane (rflop bench inside it), schematic |
+| coupler S21 at 1 GHz, 50 ohm ports (dB) | | -18.79 | | | coupler, channel model |
+| aggressor coupling coefficient to the secondary | | -0.0084 | | | coupler, channel model |
+
+The lane compares 272 bits of PRBS7 after the deserialiser at each corner, after an 80 ns preamble that stands for the alignment words of the training schedule. A run of that length proves no low error rate, and ngspice adds no device noise in a transient. The trim step grows from 2.75 mV at -40 C to 3.81 mV at 125 C at tt (trim bench with `--at temp=-40,27,125`), which the offset bench still has to bound.
+
+The aggressor coefficient comes from a Neumann filament model of the spirals (myscoil/spiral.py): a neighbouring 5-turn spiral of 100 um, one pitch of 150 um away in the transmitter's plane, couples to this lane's secondary with k = -0.0087 in the netlist (-0.0084 at the terminals, with the skin ladders) and to its primary with -0.0101. The same model gives 0.42 for the stacked pair at 20 um, where the specification's 0.25 is kept. The aggressor values are not scaled down by that ratio, so crosstalk is not understated.
+
+Rows that are not met, and parts not built yet, stand in `signoff/pending`, which CI prints. The design review is in doc/design_review.rst and the design failures met on the way in doc/design_notes.rst. The eye at the retiming flops from the tt lane is in doc/eye_tt.png and the coupler's S21 in doc/coupler_s21.png.
+
+![Eye at the rflop pins, tt](doc/eye_tt.png)
+
 
 ## 3. Use
 
