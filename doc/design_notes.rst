@@ -106,7 +106,7 @@ larger restore inverters did.
 -----------------
 
 At ff the restore output swung back by about 0.45 of its peak after each
-pulse and the latch followed the rebound. Two causes were found. The lead
+pulse and the latch followed the rebound. Two causes were found. The phase-lead
 network between the restore inverters differentiated the pulse, so the
 second restore stage became a gain-of-2 stage with a 30 fF capacitor that
 cancels the first stage's pole. The input coupling capacitors left an

@@ -23,16 +23,16 @@ The figures below are from the whole sign-off run of 2026-12-19 (`signoff run si
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| PRBS7 errors at 2 Gb/s, after trim | 0 | 0 of 272 | 6 of 272 | FF_ERRORS | lane, schematic |
-| PRBS7 errors, two mismatch samples | 0 | | 0 and 0 of 272 | FF_MISMATCH | lane, schematic |
-| sampling margin before the retiming edge (ps) | at least 100 | 159.1 | -4.1 | FF_SETUP | lane, schematic |
-| sampling margin after the retiming edge (ps) | at least 100 | 191.0 | 180.4 | FF_HOLD | lane, schematic |
-| energy a bit, data lane and a sixteenth of the clock path (pJ) | at most 10 | 5.77 | | | lane, schematic |
+| PRBS7 errors at 2 Gb/s, after trim | 0 | 0 of 272 | 6 of 272 | 0 of 272 | lane, schematic |
+| PRBS7 errors, two mismatch samples | 0 | | 0 and 0 of 272 | 0 and 0 of 272 | lane, schematic |
+| sampling margin before the retiming edge (ps) | at least 100 | 159.1 | -4.1 | 186.3 | lane, schematic |
+| sampling margin after the retiming edge (ps) | at least 100 | 191.0 | 180.4 | 202.4 | lane, schematic |
+| energy a bit, data lane and a sixteenth of the clock path (pJ) | at most 10 (tt) | 5.77 | 4.80 | 7.27 | lane, schematic |
 | half-drive PRBS7 errors (stretch) | 0 | 0 of 272 | | | lane_half, schematic |
 | trim range, smaller side (mV) | at least 45 | 72.8 | 74.6 | 69.6 | trim, schematic |
 | largest trim step over 63 codes (mV) | at most 6 | 3.09 | 3.46 | 2.92 | trim, schematic |
-| trim codes found by the lane's SAR (data, clock) | | 0, 0 | 0, 1 | FF_CODES | lane, schematic |
-| rflop setup and hold at its pins (ps) | | 38.2, 36.8 | 49.1, 36.5 | FF_RFLOP | lane (rflop bench inside it), schematic |
+| trim codes found by the lane's SAR (data, clock) | | 0, 0 | 0, 1 | -1, 0 | lane, schematic |
+| rflop setup and hold at its pins (ps) | | 38.2, 36.8 | 49.1, 36.5 | 31.5, 34.1 | lane (rflop bench inside it), schematic |
 | coupler S21 at 1 GHz, 50 ohm ports (dB) | | -18.79 | | | coupler, channel model |
 | aggressor coupling coefficient to the secondary | | -0.0084 | | | coupler, channel model |
 
@@ -60,6 +60,8 @@ The tests, the whole sign-off run and the pending list are run with the followin
 ```
 make check
 ```
+
+A whole CI run (`bash .ci/run` in a fresh clone, empty HOME) took 43 minutes of wall time on 8 cores on 2026-12-19, over the 30 minutes aimed at. The eight transistor lane runs set it, and the three at ff take the longest.
 
 Single benches run at one corner with `make trim CORNER=ss`, `make rflop` and `make coupler`. `make plots` redraws the committed figures from the last runs.
 

@@ -39,3 +39,10 @@ the odd flop, and one ckb edge near 94 ns came 233 ps after ck.
 A preamble of 120 ns at ss was started as a third attempt and stopped
 unfinished, to keep the machine for the whole sign-off run. The open causes
 are the latch input's settling time and the clock lane's duty error.
+
+## Whole run in a fresh clone
+
+The same configuration as attempt 2, run by `bash .ci/run` in a fresh clone,
+gave the same tt and ss figures to the last digit, and at ff: 0 errors of 272
+(nominal and both mismatch samples), setup margin 186.3 ps and hold margin
+202.4 ps (nominal). The run ended SIGNOFF OPEN after 43 minutes.
