@@ -35,6 +35,14 @@ maximum of the current, which include the overshoot, and printed a negative
 edge time. The bench now takes settled levels in windows placed from the
 current's zero crossing, so that they follow the path delay at each corner.
 
+1.8 Resistor rating warnings
+----------------------------
+
+Lane runs printed OSDI warnings that the voltage on the driver's damping
+resistor exceeded its rating. The kit's rppd leaves vmax at its default, so
+the warning flagged a diverging Newton step during the operating point, not
+a real overvoltage. The warning went away with the resistor (note 1.4).
+
 2. Channel
 ==========
 
@@ -130,8 +138,10 @@ about 65 ps at tt and 90 ps at ss more than the data alone explained. The
 latch's qb was taken from the loaded feedback node, one stage after q, so the
 flop's db input switched late. Both outputs now start at the same latch node
 and reach the replicas three stages later, q through three inverters and qb
-through an always-on pass gate and two inverters. The pulse bench at tt then
-shows qb 14 ps ahead of q where it was 65 ps behind.
+through an always-on pass gate and two inverters. In the lane at tt, qb's
+transitions at the flops had come about 65 ps after q's. A copy of the pulse
+bench that also records qb, run at tt with the new stage, shows qb about
+14 ps ahead of q at the latch and at the replica outputs.
 
 3.9 Retiming flop aperture after the clock
 ------------------------------------------
@@ -141,6 +151,17 @@ because the sense amplifier decides 50 to 80 ps after its clock crosses
 mid-supply. Two inverters now delay d and db inside the cell, with a stronger
 sense amplifier, which centres the aperture on the clock pin (38 ps setup and
 37 ps hold at tt, 57 and 49 ps at ss).
+
+3.10 Clock tree rise and fall
+-----------------------------
+
+The first clock tree fell 15 ps slower than it rose, and the replica ran
+about 3.5 ps fast. The enable NAND's PMOS devices went from 3 um to 4 um and a
+gate load was added at the replica output, which brings the tree's rise and
+fall within 3 ps and the replica within 1 ps of the tree at every corner. A
+later change of the tree's edges raised rflop setup at ss to 61.7 ps on a
+falling d, and a larger first data inverter in rflop brought it back to
+57.4 ps.
 
 4. Benches and measurement
 ==========================

@@ -323,6 +323,8 @@ def main(argv=None):
     print(f"rflop_setup_ps = {setup * 1e12:.1f}")
     print(f"rflop_hold_ps = {hold * 1e12:.1f}")
 
+    # A table left by an earlier run must never stand in for this one
+    (corner.workdir / "lane.dat").unlink(missing_ok=True)
     text = run_ngspice(lane_deck(corner, data_words, aggressor_bits, arguments.half), "lane", corner)
     found = figures(text)
     for name in ("code_d", "code_c", "cal_ck_edges"):
