@@ -13,7 +13,7 @@ import sys
 import numpy as np
 
 from myscoil import measure
-from myscoil.lane import PROBES, SETTLE, UI
+from myscoil.lane import COMPARE_FROM, PROBES, UI
 
 
 def folded_traces(table, vdd):
@@ -21,7 +21,7 @@ def folded_traces(table, vdd):
     time = table["time"]
     edges = np.sort(np.concatenate([measure.edges(time, table[name], vdd / 2, +1)
                                     for name in ("v(xlane.ck)", "v(xlane.ckb)")]))
-    edges = edges[(edges > SETTLE) & (edges < time[-1] - UI)]
+    edges = edges[(edges > COMPARE_FROM) & (edges < time[-1] - UI)]
     if len(edges) == 0:
         raise ValueError("no clock edge after start-up")
     offsets = np.linspace(-UI, UI, 201)

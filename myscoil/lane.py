@@ -1,5 +1,5 @@
 # ==============================================================================
-# lane.py                         transistor lane: trim, PRBS7, margins, energy
+# lane.py                       transistor lane from calibration to PRBS7 data
 # ==============================================================================
 
 """Runs the whole transistor lane at one corner and prints its figures.
@@ -9,8 +9,10 @@ SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD in the environment.
 """
 
 import argparse
+import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -26,27 +28,30 @@ ROOT = Path(__file__).resolve().parent.parent
 # Timing of the run
 # ------------------------------------------------------------------------------
 
-# The PRBS run starts from an operating point, where the latch's AC-coupled
-# input rests at its replica bias with no data history. It needs about 40 ns
-# at ss to reach its running level, so the first 80 ns are a preamble, as the
-# alignment words are in the training schedule, and are not compared.
+UI               = 0.5e-9      # 2 Gb/s
+WORD_PERIOD      = 4e-9        # 8 bits at 250 MHz
+FIRST_CK250_RISE = 4e-9        # every bench phase rises here; ck1g and ck500 also before
+WORD_START       = 2e-9        # words change at ck250's falling edge
+SEND_START       = FIRST_CK250_RISE + 3.5e-9   # d0 of word 0 leaves ser8 on ck1g falling
+CLOCK_EDGE       = 30e-12      # 10-90 % of the bench phases
+DATA_EDGE        = 40e-12      # 10-90 % of the bench words
+CONTROL_EDGE     = 100e-12     # logic outputs
+SOURCE_OHMS      = 50          # bench source impedance
+CONTROL_OHMS     = 1000        # logic outputs driving en, rel, clken, rst and codes
+LOAD_F           = 3e-15       # FIFO pin and wire on each des8 output
+AGGRESSOR_DELAY  = 100e-12     # aggressor launch after ck1g, as the data lane's
+MAX_STEP         = 50e-12      # transient step limit
 
-UI = 0.5e-9                    # 2 Gb/s
-WORD_PERIOD = 4e-9             # 8 bits at 250 MHz
-FIRST_CK250_RISE = 4e-9        # every phase rises here; ck1g and ck500 also before
-WORD_START = 2e-9              # words change at ck250's falling edge
-CLOCK_EDGE = 30e-12            # 10-90 % of the bench phases
-DATA_EDGE = 40e-12             # 10-90 % of the bench words
-SOURCE_OHMS = 50               # bench source impedance
-WORDS = 62                     # 496 bits sent
-SLACK_WORDS = 8                # sent after the run stops, so every received word has its match
-SETTLE = 80e-9                 # preamble left out of comparison and energy
-CAL_STEP = 3e-9                # transient per SAR read
-MAX_STEP = 50e-12              # transient step limit of the PRBS run
-AGGRESSOR_DELAY = 100e-12      # aggressor launch after ck1g, as the data lane's
+# The logic's sequence, in one transient from the calibration state
+REL_FALL         = 4e-9        # after the SAR reads, which run with rel high
+EN_RISE          = 4.5e-9
+RST_FALL         = 12e-9
+CLKEN_RISE       = 14e-9
+COMPARE_FROM     = 30e-9       # first word edge compared
+COMPARED_WORDS   = 32          # 256 bits
 
-CONTROL_OHMS = 1000            # logic outputs driving en, rel, clken and codes
-LOAD_F = 3e-15                 # FIFO pin and wire on each des8 output
+# Calibration reads while the SAR still runs in the deck
+CAL_STEP         = 3e-9
 
 
 @dataclass
@@ -71,30 +76,57 @@ def corner_from_environment():
     return corner
 
 
+def run_stop():
+    return COMPARE_FROM + (COMPARED_WORDS + 1.5) * WORD_PERIOD
+
+
+def words_needed():
+    """Data words that cover every bit sent up to the end of the run."""
+    return math.ceil((run_stop() - WORD_START) / WORD_PERIOD) + 1
+
+
+def aggressor_bits_needed():
+    return math.ceil((run_stop() - 1e-9) / UI) + 1
+
+
 # ------------------------------------------------------------------------------
 # ngspice
 # ------------------------------------------------------------------------------
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 SPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
-                         r"no such command|unable to open|could not find", re.I | re.M)
+                         r"no such command|unable to open|could not find|"
+                         r"redefinition of \.subckt", re.I | re.M)
+
+
+def check_log(text, source="ngspice"):
+    """Raises on any error line of an ngspice log.
+
+    A redefined subcircuit counts as an error, because a model line read
+    after the corner's header replaces its devices and the run goes on.
+    """
+    bad = [line.strip() for line in text.splitlines() if SPICE_ERROR.search(line)]
+    if bad:
+        raise RuntimeError(f"{source} reported errors: {bad[:3]}")
+    return text
 
 
 def run_ngspice(deck_text, name, corner):
-    """Runs one deck in the work folder; any ngspice error or non-zero exit raises."""
+    """Runs one deck in the work folder. Returns its log and the CPU seconds it used."""
     deck = (corner.workdir / f"{name}.sp").resolve()
     log = corner.workdir / f"{name}.log"
     deck.write_text(deck_text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=corner.workdir,
                               stdout=handle, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = log.read_text()
     if done.returncode != 0:
         raise RuntimeError(f"ngspice exited {done.returncode} on {deck}; see {log}")
-    bad = [line for line in text.splitlines() if SPICE_ERROR.search(line)]
-    if bad:
-        raise RuntimeError(f"ngspice reported errors on {deck}: {bad[:3]}; see {log}")
-    return text
+    check_log(text, f"ngspice on {deck} (log {log})")
+    return text, cpu
 
 
 def figures(text):
@@ -106,125 +138,214 @@ def figures(text):
     return found
 
 
-def deck_head(corner, title):
-    return (f"{title}\n.include {corner.header}\n.include {corner.netlist}\n"
-            f".include {ROOT / 'circuits/ser8.sp'}\n.include {ROOT / 'circuits/des8.sp'}\n"
-            f".include {ROOT / 'circuits/lane.sp'}\n")
+# ------------------------------------------------------------------------------
+# Embedded benches
+# ------------------------------------------------------------------------------
+
+INCLUDE = re.compile(r"^\s*\.(include|inc)\s+(\S+)", re.I)
+LIBRARY = re.compile(r"^\s*\.lib\b", re.I)
+SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I | re.M)
 
 
-# ------------------------------------------------------------------------------
-# Retiming flop at this corner
-# ------------------------------------------------------------------------------
+def defined_subcircuits(text):
+    return {name.lower() for name in SUBCIRCUIT.findall(text)}
+
+
+def embedded_body(bench_text, netlist_text, bench_folder=ROOT / "benches"):
+    """A bench deck without its title, model lines or cells that the netlist holds.
+
+    Every .lib line goes. An .include goes when it points into the kit or at
+    a file whose subcircuits the corner's netlist already defines. Any other
+    include is kept with its path made absolute.
+    """
+    lines = bench_text.splitlines()
+    if not lines:
+        raise ValueError("the bench deck is empty")
+    held = defined_subcircuits(netlist_text)
+    kit = os.environ.get("PDK_ROOT")
+    kept = []
+    for line in lines[1:]:
+        if LIBRARY.match(line):
+            continue
+        match = INCLUDE.match(line)
+        if match:
+            path = Path(match[2].strip("'\""))
+            if not path.is_absolute():
+                candidates = [bench_folder / path, ROOT / path]
+                path = next((item for item in candidates if item.is_file()), candidates[0])
+            if kit and str(path).startswith(kit) or "ihp-sg13g2" in str(path):
+                continue
+            if not path.is_file():
+                raise FileNotFoundError(f"the bench includes {path}, which does not exist")
+            if defined_subcircuits(path.read_text()) <= held:
+                continue
+            line = f".include {path.resolve()}"
+        kept.append(line)
+    return "\n".join(kept) + "\n"
+
 
 def rflop_window(corner):
     """Setup and hold of rflop at its pins, from the rflop bench at this corner."""
-    body = (ROOT / "benches/rflop.sp").read_text().split("\n", 1)[1]
-    text = run_ngspice(f"rflop window\n.include {corner.header}\n.include {corner.netlist}\n{body}",
-                       "rflop", corner)
+    body = embedded_body((ROOT / "benches/rflop.sp").read_text(), corner.netlist.read_text())
+    text, cpu = run_ngspice(f"rflop window\n.include {corner.header}\n.include {corner.netlist}\n"
+                            f"{body}", "rflop", corner)
     found = figures(text)
     for name in ("setup_ps", "hold_ps"):
         if name not in found:
             raise RuntimeError(f"the rflop bench printed no {name}")
-    return found["setup_ps"] * 1e-12, found["hold_ps"] * 1e-12
+    return found["setup_ps"] * 1e-12, found["hold_ps"] * 1e-12, cpu
 
 
 # ------------------------------------------------------------------------------
-# Lane deck
+# Lane netlist
 # ------------------------------------------------------------------------------
 
-def run_stop():
-    return FIRST_CK250_RISE + (WORDS - SLACK_WORDS) * WORD_PERIOD
-
-
-# Word orders that des8 can give: as wired, and with the odd stream first,
-# which a clock latch that starts in the other state produces.
-WORD_ORDERS = {"even_first": [0, 1, 2, 3, 4, 5, 6, 7], "odd_first": [1, 0, 3, 2, 5, 4, 7, 6]}
-
+UPPER_LEVELS = ["circuits/ser8.sp", "circuits/des8.sp", "circuits/lane.sp"]
 CODE_BITS = ["sgn", "c0", "c1", "c2", "c3", "c4"]
-PROBES = ["v(xlane.dq)", "v(xlane.dqb)", "v(xlane.ck)", "v(xlane.ckb)", "v(ck250_rx)"] + \
-         [f"v(q{index})" for index in range(8)] + \
+PHASES = {"ck250": (4e-9, FIRST_CK250_RISE, 0.0), "ck500": (2e-9, 2e-9, 0.0),
+          "ck1g": (1e-9, 1e-9, 0.0), "ck1gb": (1e-9, 1.5e-9, 0.0),
+          "ck1gq": (1e-9, 1e-9, 250e-12)}
+PROBES = ["v(xlane.dq)", "v(xlane.dqb)", "v(xlane.ck)", "v(xlane.ckb)", "v(ck250_rx)",
+          "v(rel)"] + [f"v(q{index})" for index in range(8)] + \
          ["i(vtxd)", "i(vtxc)", "i(vrxd)", "i(vrxc)"]
 
 
-def lane_deck(corner, words, aggressor_bits, half):
+def lane_ports(text=None):
+    """Port names of the lane subcircuit, read from circuits/lane.sp."""
+    if text is None:
+        text = (ROOT / "circuits/lane.sp").read_text()
+    match = re.search(r"^\s*\.subckt\s+lane\s+(.*?)^(?!\+)", text + "\n", re.I | re.M | re.S)
+    if not match:
+        raise ValueError("no .subckt lane in the lane netlist")
+    ports = match[1].replace("\n+", " ").split()
+    if len(set(ports)) != len(ports):
+        raise ValueError(f"the lane repeats a port: {ports}")
+    return ports
+
+
+def code_levels(code, vdd):
+    """Levels of sgn, c0..c4 for a signed code (sign and magnitude, sgn = 1 for negative)."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or abs(code) > 31:
+        raise ValueError(f"a code must be an integer in -31..31, got {code!r}")
+    bits = [int(code < 0)] + [(abs(int(code)) >> index) & 1 for index in range(5)]
+    return [bit * vdd for bit in bits]
+
+
+def control_pwl(vdd, changes, start_level):
+    """A logic output that starts at start_level and toggles at each time in changes."""
+    points = [(0.0, start_level * vdd)]
+    level = start_level
+    for time in changes:
+        points.append((time, level * vdd))
+        level = 1 - level
+        points.append((time + CONTROL_EDGE, level * vdd))
+    return stimulus.step_pwl(points)
+
+
+def lane_netlist(corner, data_words, aggressor_bits, half, codes):
+    """The lane deck's circuit part: includes, sources, aggressor and lane.
+
+    The caller writes the title line before it and its own .control and .end
+    after it. At time 0 the lane is in the calibration state (rel high, en
+    low, clken low, rst high, codes applied), so an operating point taken here
+    is that state. The code sources are DC sources vk_<bit>_<receiver>
+    (bit sgn, c0..c4, receiver d or c) that a control script can alter.
+    """
     vdd = corner.vdd
     stop = run_stop()
-    lines = [deck_head(corner, "myscoil lane")]
+    data_words = np.asarray(data_words)
+    if data_words.ndim != 1 or data_words.size < words_needed():
+        raise ValueError(f"the lane needs {words_needed()} data words, got {data_words.size}")
+    aggressor_bits = np.asarray(aggressor_bits)
+    if aggressor_bits.ndim != 1 or aggressor_bits.size < aggressor_bits_needed():
+        raise ValueError(f"the lane needs {aggressor_bits_needed()} aggressor bits, "
+                         f"got {aggressor_bits.size}")
+    if len(codes) != 2:
+        raise ValueError(f"codes must be (data, clock), got {codes!r}")
+    ports = lane_ports()
+
+    lines = [f".include {corner.header}", f".include {corner.netlist}"]
+    lines += [f".include {ROOT / path}" for path in UPPER_LEVELS]
 
     lines.append("* ---- supplies")
     for name in ("txd", "txc", "rxd", "rxc", "bench"):
         lines.append(f"v{name} vdd_{name} 0 {vdd}")
 
     lines.append("* ---- bench phases and words")
-    phases = {"ck250": (4e-9, FIRST_CK250_RISE, 0.0), "ck500": (2e-9, 2e-9, 0.0),
-              "ck1g": (1e-9, 1e-9, 0.0), "ck1gb": (1e-9, 1.5e-9, 0.0),
-              "ck1gq": (1e-9, 1e-9, 250e-12)}
-    for name, (period, first, delay) in phases.items():
+    for name, (period, first, delay) in PHASES.items():
         text = stimulus.clock_pwl(period, first, stop, CLOCK_EDGE, 0.0, vdd, delay=delay)
         lines.append(f"vs_{name} s_{name} 0 {text}")
         lines.append(f"rs_{name} s_{name} {name}_in {SOURCE_OHMS}")
     for bit in range(8):
-        text = stimulus.word_pwl(words, bit, WORD_START, WORD_PERIOD, DATA_EDGE, 0.0, vdd)
+        text = stimulus.word_pwl(data_words, bit, WORD_START, WORD_PERIOD, DATA_EDGE, 0.0, vdd)
         lines.append(f"vs_d{bit} s_d{bit} 0 {text}")
         lines.append(f"rs_d{bit} s_d{bit} d{bit} {SOURCE_OHMS}")
 
     lines.append("* ---- controls from the logic")
-    controls = ["en", "half", "rel", "clken"] + [f"{bit}_d" for bit in CODE_BITS] + \
-               [f"{bit}_c" for bit in CODE_BITS]
-    for name in controls:
-        lines.append(f"vk_{name} k_{name} 0 0")
+    sequence = {"rel": ([REL_FALL], 1), "en": ([EN_RISE], 0), "clken": ([CLKEN_RISE], 0),
+                "rst": ([RST_FALL], 1)}
+    for name, (changes, start) in sequence.items():
+        if name not in ports:
+            continue
+        lines.append(f"vk_{name} k_{name} 0 {control_pwl(vdd, changes, start)}")
         lines.append(f"rk_{name} k_{name} {name} {CONTROL_OHMS}")
+    lines.append(f"vk_half k_half 0 dc {vdd if half else 0}")
+    lines.append(f"rk_half k_half half {CONTROL_OHMS}")
+    for receiver, code in zip(("d", "c"), codes):
+        for bit, level in zip(CODE_BITS, code_levels(code, vdd)):
+            lines.append(f"vk_{bit}_{receiver} k_{bit}_{receiver} 0 dc {level:.6g}")
+            lines.append(f"rk_{bit}_{receiver} k_{bit}_{receiver} {bit}_{receiver} {CONTROL_OHMS}")
 
-    lines.append("* ---- aggressor: the neighbour's driver on its own PRBS")
+    lines.append("* ---- aggressor: the neighbour's driver, on en and half as every driver")
     text = stimulus.serial_pwl(aggressor_bits, 1e-9 + AGGRESSOR_DELAY, UI, DATA_EDGE, 0.0, vdd)
     lines.append(f"vs_agg s_agg 0 {text}")
     lines.append(f"rs_agg s_agg agg_in {SOURCE_OHMS}")
     lines.append("xaggbuf agg_in agg vdd_bench 0 clkbuf")
-    lines.append("xaggdrv agg vdd_bench 0 ap_d an_d vdd_bench 0 tx_driver")
+    lines.append("xaggdrv agg en half ap_d an_d vdd_bench 0 tx_driver")
     lines.append("* an idle neighbour's bridge shorts its spiral to the supply")
     lines.append("rnb_p ap_c vdd_bench 10")
     lines.append("rnb_n an_c vdd_bench 10")
 
     lines.append("* ---- lane")
-    ports = [f"d{bit}" for bit in range(8)] + [f"{name}_in" for name in phases] + \
-            ["en", "half", "rel", "clken"] + [f"{bit}_d" for bit in CODE_BITS] + \
-            [f"{bit}_c" for bit in CODE_BITS] + ["ap_d", "an_d", "ap_c", "an_c"] + \
-            [f"q{index}" for index in range(8)] + ["ck250_rx", "vdd_txd", "vdd_txc", "vdd_rxd",
-                                                   "vdd_rxc", "0"]
-    lines.append("xlane " + " ".join(ports) + " lane")
+    known = {f"d{bit}" for bit in range(8)} | {f"{name}_in" for name in PHASES} | \
+            {"en", "half", "rel", "clken", "rst", "ap_d", "an_d", "ap_c", "an_c", "ck250_rx",
+             "vdd_txd", "vdd_txc", "vdd_rxd", "vdd_rxc", "vss"} | \
+            {f"q{index}" for index in range(8)} | \
+            {f"{bit}_{receiver}" for bit in CODE_BITS for receiver in ("d", "c")}
+    unknown = [port for port in ports if port not in known]
+    if unknown:
+        raise ValueError(f"the lane has ports the bench does not drive: {unknown}")
+    lines.append("xlane " + " ".join("0" if port == "vss" else port for port in ports) + " lane")
     for name in [f"q{index}" for index in range(8)] + ["ck250_rx"]:
         lines.append(f"cl_{name} {name} 0 {LOAD_F}")
-
-    lines.append(control_script(corner, stop, half))
-    lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
-def alter_code(receiver, value_expression_bits):
-    return [f"alter vk_{bit}_{receiver} dc = {expression}"
-            for bit, expression in zip(CODE_BITS, value_expression_bits)]
+# ------------------------------------------------------------------------------
+# Control script
+# ------------------------------------------------------------------------------
+
+def edge_count_lines(indent=""):
+    """Adds the ck and ckb edges of the last transient to $cal_edges."""
+    return [indent + line for line in
+            ["let edge_count = vecmax(v(xlane.ck)) gt $vhi/2",
+             "let edge_count = edge_count + (vecmax(v(xlane.ckb)) gt $vhi/2)",
+             "let edge_count = edge_count + $cal_edges", "set cal_edges = \"$&edge_count\""]]
 
 
-def control_script(corner, stop, half):
-    """Calibration by SAR on q with latches released and drivers idle, then the PRBS run."""
-    vdd = corner.vdd
-    lines = [".control", "set num_threads=1", f"set vhi = {vdd}",
-             "alter vk_rel dc = $vhi", "alter vk_en dc = 0", "alter vk_clken dc = 0",
-             "alter vk_half dc = 0", "set cal_edges = 0"]
+def sar_script(vdd):
+    """Calibration by SAR on q with the latches released and the drivers idle.
 
-    # Sign read at code zero
-    lines += [f"tran 5p {CAL_STEP} 0 20p", "let edge_count = 0",
-              "let edge_count = vecmax(v(xlane.ck)) gt $vhi/2",
-              "let edge_count = edge_count + (vecmax(v(xlane.ckb)) gt $vhi/2)",
-              "let edge_count = edge_count + $cal_edges", "set cal_edges = \"$&edge_count\""]
+    Every read is a short transient from the calibration state, which holds
+    until REL_FALL, and the codes found are left on the code sources.
+    """
+    lines = ["set cal_edges = 0", f"tran 5p {CAL_STEP} 0 20p"] + edge_count_lines()
     for receiver, node in (("d", "xlane.q_d"), ("c", "xlane.q_c")):
         lines += [f"let qnow = v({node})[length(v({node}))-1]",
                   f"let sign_{receiver} = qnow gt $vhi/2", f"set sign_{receiver} = \"$&sign_{receiver}\"",
-                  f"echo \"sar_{receiver}_sign_read = $&qnow\"",
                   f"alter vk_sgn_{receiver} dc = $sign_{receiver}*$vhi",
                   f"set mag_{receiver} = 0"]
 
-    # Magnitude, both receivers at once
     lines += ["foreach bit 16 8 4 2 1"]
     for receiver in ("d", "c"):
         lines += [f"  let trial_{receiver} = $mag_{receiver} + $bit",
@@ -232,10 +353,7 @@ def control_script(corner, stop, half):
         for index, weight in enumerate((1, 2, 4, 8, 16)):
             lines += [f"  let level = (floor(trial_{receiver}/{weight}) - 2*floor(trial_{receiver}/{2 * weight}))*$vhi",
                       f"  alter vk_c{index}_{receiver} dc = level"]
-    lines += [f"  tran 5p {CAL_STEP} 0 20p",
-              "  let edge_count = vecmax(v(xlane.ck)) gt $vhi/2",
-              "  let edge_count = edge_count + (vecmax(v(xlane.ckb)) gt $vhi/2)",
-              "  let edge_count = edge_count + $cal_edges", "  set cal_edges = \"$&edge_count\""]
+    lines += [f"  tran 5p {CAL_STEP} 0 20p"] + edge_count_lines("  ")
     for receiver, node in (("d", "xlane.q_d"), ("c", "xlane.q_c")):
         lines += [f"  let qnow = v({node})[length(v({node}))-1]",
                   f"  let keep = (qnow gt $vhi/2) eq ($sign_{receiver} gt 0.5)",
@@ -247,67 +365,130 @@ def control_script(corner, stop, half):
     for receiver in ("d", "c"):
         lines += [f"let code_{receiver} = (1 - 2*$sign_{receiver})*$mag_{receiver}",
                   f"echo \"code_{receiver} = $&code_{receiver}\""]
-    lines += ["echo \"cal_ck_edges = $cal_edges\""]
+    lines += ["echo \"sar_ck_edges = $cal_edges\""]
+    return lines
 
-    # PRBS run with the codes found
-    lines += ["alter vk_rel dc = 0", "alter vk_en dc = $vhi", "alter vk_clken dc = $vhi",
-              f"alter vk_half dc = {vdd if half else 0}",
-              f"tran 2p {stop:.4g} 0 {MAX_STEP:.3g}",
-              "wrdata lane.dat " + " ".join(PROBES),
-              ".endc"]
-    return "\n".join(lines)
+
+def control_script(vdd, sar):
+    lines = [".control", "set num_threads=1", f"set vhi = {vdd}"]
+    if sar:
+        lines += sar_script(vdd)
+    lines += [f"tran 2p {run_stop():.4g} 0 {MAX_STEP:.3g}",
+              "wrdata lane.dat " + " ".join(PROBES), ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def sar_reads():
+    return 6
+
+
+def simulated_ui(sar):
+    return (run_stop() + (sar_reads() * CAL_STEP if sar else 0.0)) / UI
+
+
+def lane_deck(corner, data_words, aggressor_bits, half, codes=(0, 0), sar=True):
+    return ("myscoil lane\n" + lane_netlist(corner, data_words, aggressor_bits, half, codes)
+            + control_script(corner.vdd, sar) + ".end\n")
 
 
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 
+# The bit in q0 of a word was sent this long before the ck250_rx edge that
+# loads it, counted from the start of its ser8 slot.
+LATENCY_UI = 21.0
+
+# Offsets searched around the stated latency: less than one word either side,
+# and only those that keep the even bits on ck.
+OFFSETS = [0, -2, 2, -4, 4, -6, 6]
+
+
+def compare_words(sent_bits, word_times, words):
+    """Errors of the received words against the sent stream at the stated latency.
+
+    word_times are the ck250_rx rising edges that loaded the words (N x 8, q0
+    the earliest). Word k is compared with sent bits m0 + 8k + offset .. + 7,
+    where m0 follows from the first edge and LATENCY_UI, for each offset in
+    OFFSETS. Returns (errors, compared, offset) at the offset with the fewest
+    errors, ties going to the smaller offset.
+    """
+    sent = measure._bits("sent_bits", sent_bits)
+    words = measure._bits("words", words, ndim=2)
+    word_times = measure._sorted("word_times", measure._vector("word_times", word_times))
+    if words.shape[1] != 8 or words.shape[0] != word_times.size:
+        raise ValueError(f"words must be {word_times.size} x 8, got {words.shape}")
+    spacing = np.diff(word_times)
+    if spacing.size and np.abs(spacing - WORD_PERIOD).max() > UI / 2:
+        raise RuntimeError("the word clock lost its period during the comparison")
+
+    first = int(round((word_times[0] - SEND_START) / UI - LATENCY_UI))
+    received = words.reshape(-1)
+    best = None
+    for offset in OFFSETS:
+        start = first + offset
+        if start < 0 or start + received.size > sent.size:
+            raise ValueError(f"sent bits {start}..{start + received.size - 1} are not in the "
+                             f"sent stream of {sent.size}")
+        errors = int(np.count_nonzero(received != sent[start:start + received.size]))
+        if best is None or errors < best[0]:
+            best = (errors, offset)
+    return best[0], int(received.size), best[1]
+
+
 def lane_figures(table, sent_bits, setup, hold, vdd):
     time = table["time"]
     level = vdd / 2
 
-    # words after the deserialiser, read mid-way between ck250_rx rising edges
+    # clock edges while the latches are released
+    released = table["v(rel)"] > level
+    cal_edges = 0
+    for clock in ("v(xlane.ck)", "v(xlane.ckb)"):
+        rises = measure.edges(time, table[clock], level, +1)
+        cal_edges += int(np.count_nonzero(np.interp(rises, time, released.astype(float)) > 0.5))
+
+    # words, read mid-way between ck250_rx rising edges
     word_edges = measure.edges(time, table["v(ck250_rx)"], level, +1)
-    word_edges = word_edges[word_edges > SETTLE]
-    if len(word_edges) < 2:
-        raise RuntimeError("ck250_rx has fewer than two rising edges after start-up")
+    word_edges = word_edges[word_edges > COMPARE_FROM]
+    if len(word_edges) < COMPARED_WORDS + 1:
+        raise RuntimeError(f"ck250_rx has {len(word_edges)} rising edges after "
+                           f"{COMPARE_FROM * 1e9:.0f} ns, {COMPARED_WORDS + 1} needed")
+    word_edges = word_edges[:COMPARED_WORDS + 1]
     read_times = word_edges[:-1] + np.diff(word_edges) / 2
     words = np.column_stack([measure.sample(time, table[f"v(q{index})"], read_times, level)
                              for index in range(8)])
-    best = None
-    for order_name, order in WORD_ORDERS.items():
-        for rotation in range(8):
-            stream = np.roll(words[:, order], -rotation, axis=1).reshape(-1)
-            offset, errors, compared = measure.find_in_stream(sent_bits, stream)
-            if best is None or errors < best[0]:
-                best = (errors, compared, offset, rotation, order_name)
-    errors, compared, offset, rotation, order_name = best
+    errors, compared, offset = compare_words(sent_bits, word_edges[:-1], words)
 
-    # sampling margins at both retiming flops
+    # sampling margins at both retiming flops, from the send time of the first bit compared
+    margin_from = word_edges[0] - LATENCY_UI * UI
     transitions = np.sort(np.concatenate([measure.crossings(time, table[name], level)[0]
                                           for name in ("v(xlane.dq)", "v(xlane.dqb)")]))
-    transitions = transitions[transitions > SETTLE - 2 * UI]
+    transitions = transitions[transitions > margin_from - 2 * UI]
     setup_margin = hold_margin = None
     for clock in ("v(xlane.ck)", "v(xlane.ckb)"):
         edges = measure.edges(time, table[clock], level, +1)
-        edges = edges[edges > SETTLE]
+        edges = edges[(edges > margin_from) & (edges < word_edges[-1])]
         one_setup, one_hold, _, _ = measure.sampling_margins(edges, transitions, setup, hold)
         setup_margin = one_setup if setup_margin is None else min(setup_margin, one_setup)
         hold_margin = one_hold if hold_margin is None else min(hold_margin, one_hold)
 
-    # energy a bit, data lane plus a sixteenth of the clock path
-    start, stop = SETTLE, time[-1]
+    # energy a bit over whole words, data lane plus a sixteenth of the clock path
+    start, stop = word_edges[0], word_edges[-1]
     data = sum(measure.energy_from_ngspice_source(time, table[f"i(v{name})"], vdd, start, stop)
                for name in ("txd", "rxd"))
     clock = sum(measure.energy_from_ngspice_source(time, table[f"i(v{name})"], vdd, start, stop)
                 for name in ("txc", "rxc"))
     bits_in_window = (stop - start) / UI
 
-    return {"errors": errors, "bits": compared, "stream_offset": offset, "rotation": rotation,
-            "odd_first": int(order_name == "odd_first"),
+    return {"errors": errors, "bits": compared, "latency_offset_bits": offset,
+            "cal_ck_edges": cal_edges,
             "setup_margin_ps": setup_margin * 1e12, "hold_margin_ps": hold_margin * 1e12,
             "energy_pj": (data + clock / 16) / bits_in_window * 1e12}
 
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m myscoil.lane")
@@ -315,23 +496,23 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     corner = corner_from_environment()
 
-    data_words, aggressor_words = stimulus.words_from_rtl(WORDS, corner.workdir / "rtl")
+    data_words, aggressor_words = stimulus.words_from_rtl(words_needed(), corner.workdir / "rtl")
     aggressor_bits = stimulus.bits_of(aggressor_words)
     sent_bits = stimulus.bits_of(data_words)
 
-    setup, hold = rflop_window(corner)
+    setup, hold, rflop_cpu = rflop_window(corner)
     print(f"rflop_setup_ps = {setup * 1e12:.1f}")
     print(f"rflop_hold_ps = {hold * 1e12:.1f}")
+    print(f"rflop_cpu_s = {rflop_cpu:.1f}")
 
     # A table left by an earlier run must never stand in for this one
     (corner.workdir / "lane.dat").unlink(missing_ok=True)
-    text = run_ngspice(lane_deck(corner, data_words, aggressor_bits, arguments.half), "lane", corner)
+    deck = lane_deck(corner, data_words, aggressor_bits, arguments.half)
+    text, cpu = run_ngspice(deck, "lane", corner)
     found = figures(text)
-    for name in ("code_d", "code_c", "cal_ck_edges"):
+    for name in ("code_d", "code_c", "sar_ck_edges"):
         if name not in found:
             raise RuntimeError(f"the lane deck printed no {name}")
-    if found["cal_ck_edges"] != 0:
-        raise RuntimeError("clktree gave an edge while the latches were released")
 
     table = measure.read_ngspice_table(corner.workdir / "lane.dat", ["time"] + PROBES)
     results = lane_figures(table, sent_bits, setup, hold, corner.vdd)
@@ -339,6 +520,11 @@ def main(argv=None):
     print(f"code_clock = {int(round(found['code_c']))}")
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
+    print(f"lane_cpu_s = {cpu:.1f}")
+    print(f"simulated_ui = {simulated_ui(True):.0f}")
+    print(f"cpu_s_per_ui = {cpu / simulated_ui(True):.3g}")
+    if found["sar_ck_edges"] != 0 or results["cal_ck_edges"] != 0:
+        raise RuntimeError("clktree gave an edge while the latches were released")
     return 0
 
 
