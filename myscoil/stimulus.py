@@ -1,5 +1,5 @@
 # ==============================================================================
-# stimulus.py                         PRBS7 words from the RTL, PWL sources
+# stimulus.py                      lane words from the RTL, PWL sources
 # ==============================================================================
 
 """Words from the TX logic in Icarus, and ngspice PWL text with real edges.
@@ -17,12 +17,12 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL_SOURCES = [ROOT / "rtl/prbs7.sv", ROOT / "rtl/myscoil_tx_gearbox.sv",
+RTL_SOURCES = [ROOT / "rtl/prbs7.sv", ROOT / "rtl/prbs9.sv", ROOT / "rtl/myscoil_tx_gearbox.sv",
                ROOT / "rtl/lane_words_tb.sv"]
 TESTBENCH = "lane_words_tb"
 
-DATA_SEED = 0x7F               # the data lane's generator
-AGGRESSOR_SEED = 0x70          # 63 bits along the same sequence from DATA_SEED
+DATA_SEED      = 0x7F          # PRBS7, the data lane's generator
+AGGRESSOR_SEED = 0x1FF         # PRBS9, the neighbour's generator
 
 PAIRS_PER_LINE = 6             # PWL time/value pairs before a "+" continuation
 
@@ -76,12 +76,12 @@ def read_words(path, count):
 
 
 def words_from_rtl(count, workdir, data_seed=DATA_SEED, aggressor_seed=AGGRESSOR_SEED):
-    """Data and aggressor bytes from PRBS7 and the gearbox, run in Icarus."""
+    """Data bytes from PRBS7 and aggressor bytes from PRBS9, through the gearbox in Icarus."""
     if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 1:
         raise ValueError(f"count must be a positive integer, got {count!r}")
-    for name, seed in (("data_seed", data_seed), ("aggressor_seed", aggressor_seed)):
-        if not isinstance(seed, (int, np.integer)) or not 1 <= seed <= 0x7F:
-            raise ValueError(f"{name} must be 1..0x7f, got {seed!r}")
+    for name, seed, top in (("data_seed", data_seed, 0x7F), ("aggressor_seed", aggressor_seed, 0x1FF)):
+        if isinstance(seed, bool) or not isinstance(seed, (int, np.integer)) or not 1 <= seed <= top:
+            raise ValueError(f"{name} must be 1..{top:#x}, got {seed!r}")
 
     workdir = Path(workdir).resolve()
     image = compile_lane_words(workdir)
@@ -89,7 +89,7 @@ def words_from_rtl(count, workdir, data_seed=DATA_SEED, aggressor_seed=AGGRESSOR
     words_path.unlink(missing_ok=True)
 
     command = [_tool("vvp"), "-n", str(image), f"+words={words_path}", f"+count={count}",
-               f"+data_seed={data_seed:02x}", f"+aggressor_seed={aggressor_seed:02x}"]
+               f"+data_seed={data_seed:02x}", f"+aggressor_seed={aggressor_seed:03x}"]
     done = subprocess.run(command, cwd=workdir, capture_output=True, text=True, timeout=600)
     if done.returncode != 0:
         raise RuntimeError(f"vvp failed ({done.returncode}):\n{done.stdout}{done.stderr}")

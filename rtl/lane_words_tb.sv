@@ -1,5 +1,5 @@
 // ==============================================================================
-// lane_words_tb.sv                        PRBS7 byte streams for the lane
+// lane_words_tb.sv              PRBS7 data and PRBS9 aggressor bytes
 // ==============================================================================
 
 `timescale 1ns/1ps
@@ -9,14 +9,14 @@ module lane_words_tb;
   // ---- settings --------------------------------------------------------------
   localparam time         ClockHalf     = 2ns;
   localparam logic [6:0]  DataSeed      = 7'h7f;
-  localparam logic [6:0]  AggressorSeed = 7'h70;
+  localparam logic [8:0]  AggressorSeed = 9'h1ff;
 
   string       words_path;
   int          count;
   int          written;
   int          words_file;
   logic [6:0]  data_seed;
-  logic [6:0]  aggressor_seed;
+  logic [8:0]  aggressor_seed;
 
   // ---- clocks and reset ------------------------------------------------------
   // Both clocks change in one blocking sequence, so every flop on either clock
@@ -50,7 +50,9 @@ module lane_words_tb;
     .word_o (data_word)
   );
 
-  prbs7 u_aggressor_prbs (
+  // The aggressor runs another polynomial, so no offset of the data stream
+  // can match it.
+  prbs9 u_aggressor_prbs (
     .clk_i  (clk_word),
     .rst_ni (rst_n),
     .seed_i (aggressor_seed),
