@@ -1,74 +1,83 @@
-des8 words from de and do patterns, from both divider states
+des8 and rx_div words after reset, and first-stage slack
 
 * ==============================================================================
-* des8.sp                                       deserialiser word and start bench
+* des8.sp                               deserialiser and word-clock divider
 * ==============================================================================
 
-* The even stream (de) and the odd stream (do) change where the two retiming
-* flops would launch them: de about 600 ps and do about 1050 ps after the
-* clock source's rising edge. Pair k of the stream is (s[2k] on de, s[2k+1]
-* on do). The clock runs from the start with en low, so ck and ckb stay low,
-* and en rises at 1.5 ns. Both dividers start in state st (0 or 1), set by
-* .ic on the slave nodes of their flops.
-*
-* Three words are read in each state, 2 ns after each rising edge of ck250_rx
-* from 9 ns on. A word matches when q0..q7 equal s[n0]..s[n0+7] for one even
-* n0 shared by the consecutive words (s[n0+8]..s[n0+15] for the next). The
-* best even n0 is taken, and every bit that differs from it is an error.
-* A ck250_rx that does not toggle stops the bench without a figure.
-
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include circuits/clkbuf.sp
 .include circuits/dff.sp
 .include circuits/clktree.sp
+.include circuits/replica.sp
+.include circuits/rflop.sp
+.include circuits/rx_div.sp
 .include circuits/des8.sp
+
+* Bit j of the stream is sent from 0.75 + 0.5j ns, so the clock source edge
+* at n ns sits in the middle of bit 2n - 2 and the ckb edge half a period
+* later in the middle of bit 2n - 1. rst is released at 2.5 ns with the clock
+* gated, and en rises at 3.3 ns while in is high, so the first ck edge comes
+* from the source edge at 4 ns and samples bit 6. Word k must then hold bits
+* 6 + 8k to 13 + 8k.
 
 * ==============================================================================
 * Stimulus
 * ==============================================================================
 
-.param st = 0
-
 vdd     vdd    0      {vdd}
-vtree   vddt   0      {vdd}
+vdiv    vddc   0      {vdd}
 
-* ---- forwarded clock, held off for the first 1.5 ns ------------------------------
+* ---- forwarded clock from the clock latch's q and qb -------------------------
 vck     cks    0      pulse(0 {vdd} 1n 30p 30p 470p 1n)
+vckb    cksb   0      pulse({vdd} 0 1n 30p 30p 470p 1n)
 rck     cks    ckr    100
+rckb    cksb   ckbr   100
 xbck    ckr    in     vdd    0      clkbuf
-ven     ens    0      pwl(0 0 1.5n 0 1.53n {vdd})
+xbckb   ckbr   inb    vdd    0      clkbuf
+ven     ens    0      pwl(0 0 3.3n 0 3.33n {vdd})
 ren     ens    en     1k
+vrst    rsts   0      pwl(0 {vdd} 2.5n {vdd} 2.53n 0)
+rrst    rsts   rst    1k
 
-* ---- even and odd streams, PRBS7 ---------------------------------------------------
-vde     des    0      pwl(0 0
-+ 1.60n 0 1.63n {vdd} 2.60n {vdd} 2.63n {vdd} 3.60n {vdd} 3.63n 0 4.60n 0
-+ 4.63n 0 5.60n 0 5.63n 0 6.60n 0 6.63n 0 7.60n 0 7.63n {vdd} 8.60n {vdd}
-+ 8.63n 0 9.60n 0 9.63n {vdd} 10.60n {vdd} 10.63n 0 11.60n 0 11.63n 0 12.60n 0
-+ 12.63n 0 13.60n 0 13.63n {vdd} 14.60n {vdd} 14.63n {vdd} 15.60n {vdd} 15.63n
-+ {vdd} 16.60n {vdd} 16.63n {vdd} 17.60n {vdd} 17.63n 0 18.60n 0 18.63n 0
-+ 19.60n 0 19.63n {vdd} 20.60n {vdd} 20.63n 0 21.60n 0 21.63n 0 22.60n 0
-+ 22.63n 0 23.60n 0 23.63n {vdd}
+* ---- data latch outputs, bits 69 to 108 of PRBS7 (x^7 + x^6 + 1) from all ones ----
+vd      ds     0      pwl(
++ 0 {vdd} 1.25n {vdd} 1.28n 0 2.75n 0 2.78n {vdd} 3.25n {vdd} 3.28n 0
++ 4.25n 0 4.28n {vdd} 4.75n {vdd} 4.78n 0 5.75n 0 5.78n {vdd}
++ 6.75n {vdd} 6.78n 0 7.25n 0 7.28n {vdd} 8.25n {vdd} 8.28n 0
++ 8.75n 0 8.78n {vdd} 9.25n {vdd} 9.28n 0 9.75n 0 9.78n {vdd}
++ 10.75n {vdd} 10.78n 0 11.25n 0 11.28n {vdd} 13.25n {vdd} 13.28n 0
++ 13.75n 0 13.78n {vdd} 14.75n {vdd} 14.78n 0 16.25n 0 16.28n {vdd}
++ 17.25n {vdd} 17.28n 0 17.75n 0 17.78n {vdd} 18.25n {vdd} 18.28n 0
++ 19.25n 0 19.28n {vdd} 19.75n {vdd} 19.78n 0 20.25n 0 20.28n {vdd}
 + )
-vdo     dos    0      pwl(0 {vdd}
-+ 2.05n {vdd} 2.08n {vdd} 3.05n {vdd} 3.08n 0 4.05n 0 4.08n {vdd} 5.05n {vdd}
-+ 5.08n 0 6.05n 0 6.08n {vdd} 7.05n {vdd} 7.08n {vdd} 8.05n {vdd} 8.08n 0
-+ 9.05n 0 9.08n {vdd} 10.05n {vdd} 10.08n {vdd} 11.05n {vdd} 11.08n {vdd}
-+ 12.05n {vdd} 12.08n {vdd} 13.05n {vdd} 13.08n 0 14.05n 0 14.08n {vdd} 15.05n
-+ {vdd} 15.08n {vdd} 16.05n {vdd} 16.08n 0 17.05n 0 17.08n 0 18.05n 0 18.08n 0
-+ 19.05n 0 19.08n {vdd} 20.05n {vdd} 20.08n {vdd} 21.05n {vdd} 21.08n 0 22.05n
-+ 0 22.08n {vdd} 23.05n {vdd} 23.08n 0 24.05n 0 24.08n 0
+vdb     dbs    0      pwl(
++ 0 0 1.25n 0 1.28n {vdd} 2.75n {vdd} 2.78n 0 3.25n 0 3.28n {vdd}
++ 4.25n {vdd} 4.28n 0 4.75n 0 4.78n {vdd} 5.75n {vdd} 5.78n 0
++ 6.75n 0 6.78n {vdd} 7.25n {vdd} 7.28n 0 8.25n 0 8.28n {vdd}
++ 8.75n {vdd} 8.78n 0 9.25n 0 9.28n {vdd} 9.75n {vdd} 9.78n 0
++ 10.75n 0 10.78n {vdd} 11.25n {vdd} 11.28n 0 13.25n 0 13.28n {vdd}
++ 13.75n {vdd} 13.78n 0 14.75n 0 14.78n {vdd} 16.25n {vdd} 16.28n 0
++ 17.25n 0 17.28n {vdd} 17.75n {vdd} 17.78n 0 18.25n 0 18.28n {vdd}
++ 19.25n {vdd} 19.28n 0 19.75n 0 19.78n {vdd} 20.25n {vdd} 20.28n 0
 + )
-rde     des    der    100
-rdo     dos    dor    100
-xbde    der    de     vdd    0      clkbuf
-xbdo    dor    do     vdd    0      clkbuf
+rd      ds     dr     100
+rdb     dbs    dbr    100
+xbd     dr     lq     vdd    0      clkbuf
+xbdb    dbr    lqb    vdd    0      clkbuf
 
 * ==============================================================================
-* Device under test
+* Retiming, divider and deserialiser
 * ==============================================================================
 
-xtree   in     en     ck     ckb    vddt   0      clktree
-xdes    de do ck ckb q0 q1 q2 q3 q4 q5 q6 q7 ck250_rx vdd 0 des8
+xtree   in     inb    en     ck     ckb    vdd    0      clktree
+xrq     lq     dq     vdd    0      replica
+xrqb    lqb    dqb    vdd    0      replica
+xfle    dq     dqb    ck     de     vdd    0      rflop
+xflo    dq     dqb    ckb    do     vdd    0      rflop
+xdiv    ck     ckb    rst    wck    ck250_rx      vddc   0      rx_div
+xdes    de do ck ckb wck q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 des8
+cwde    de     0      3f                                     $ 10 um of Metal2 into des8
+cwdo    do     0      3f                                     $ 10 um of Metal2 into des8
+cwck    ck250_rx 0    20f                                    $ 100 um of Metal3 to the FIFO
 cq0     q0     0      5f                                     $ FIFO pin and wire
 cq1     q1     0      5f                                     $ FIFO pin and wire
 cq2     q2     0      5f                                     $ FIFO pin and wire
@@ -77,74 +86,128 @@ cq4     q4     0      5f                                     $ FIFO pin and wire
 cq5     q5     0      5f                                     $ FIFO pin and wire
 cq6     q6     0      5f                                     $ FIFO pin and wire
 cq7     q7     0      5f                                     $ FIFO pin and wire
-cwck    ck250_rx 0    20f                                    $ wire to the FIFO
 
-.ic v(xdes.xd2.s1)={vdd*(1-st)} v(xdes.xd4.s1)={vdd*(1-st)}
-
-.tran 10p 21.5n
+.tran 10p 18.5n
 
 * ==============================================================================
-* Word check
+* Checks
 * ==============================================================================
 
 .control
 set num_threads=1
-save v(vdd) v(ck250_rx) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) i(vdd) i(vtree)
-compose stream values 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0
+save v(vdd) v(ck) v(ckb) v(ck250_rx) v(de) v(do) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
++ v(xdes.r0) v(xdes.e0) v(xdes.o0) v(xdes.cki) v(xdes.ckbi) v(xdes.wcki) i(vdiv)
+compose stream values 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1
 set ok = 1
-let errors = 0
-let words = 0
-foreach st 0 1
-  alterparam st = $st
-  reset
-  run
-  meas tran vsup find v(vdd) at=1n > /dev/null
-  let vh = vsup/2
-  meas tran hi max v(ck250_rx) from=9n to=21.5n > /dev/null
-  meas tran lo min v(ck250_rx) from=9n to=21.5n > /dev/null
-  if (hi - lo) lt vh
-    echo "des8: ck250_rx does not toggle from state $st"
-    set ok = 0
-  else
-    meas tran t0 when v(ck250_rx)=$&vh rise=1 td=9n > /dev/null
-    meas tran t1 when v(ck250_rx)=$&vh rise=2 td=9n > /dev/null
-    let period = (t1 - t0)*1e9
-    if abs(period - 4) gt 0.05
-      echo "des8: ck250_rx period $&period ns from state $st"
-      set ok = 0
-    end
-    let word = vector(24)*0
-    let j = 0
-    while j lt 3
-      let ts = t0 + 2n + 4n*j
-      let i = 0
-      while i lt 8
-        meas tran b find v(q$&i) at=$&ts > /dev/null
-        let word[8*j + i] = b gt vh
-        let i = i + 1
-      end
-      let j = j + 1
-    end
-    let best = 99
-    let n0 = 0
-    while n0 le 24
-      let part = stream[n0,n0+23]
-      let miss = mean(abs(word - part))*24
-      if miss lt best
-        let best = miss
-        let bestn = n0
-      end
-      let n0 = n0 + 2
-    end
-    echo "des8: state $st gives $&best errors in 24 bits, q0 = s[$&bestn]"
-    let errors = errors + best
-    let words = words + 3
-  end
-  destroy all
+run
+meas tran vsup find v(vdd) at=1n > /dev/null
+let vh = vsup/2
+
+* ---- no clock while en is low ------------------------------------------------
+meas tran ckidle max v(ck) from=0 to=3.3n > /dev/null
+meas tran ckbidle max v(ckb) from=0 to=3.3n > /dev/null
+if (ckidle gt 0.1*vsup) or (ckbidle gt 0.1*vsup)
+  echo "des8: ck or ckb moved while en was low"
+  set ok = 0
 end
+
+* ---- word clock --------------------------------------------------------------
+meas tran hi max v(ck250_rx) from=5n to=18.5n > /dev/null
+meas tran lo min v(ck250_rx) from=5n to=18.5n > /dev/null
+if (hi - lo) lt vh
+  echo "des8: ck250_rx does not toggle"
+  set ok = 0
+end
+
 if $ok = 1
+  meas tran w1 when v(ck250_rx)=vh rise=1 td=3.3n > /dev/null
+  meas tran w2 when v(ck250_rx)=vh rise=2 td=3.3n > /dev/null
+  let period = (w2 - w1)*1e9
+  if abs(period - 4) gt 0.05
+    echo "des8: ck250_rx period $&period ns"
+    set ok = 0
+  end
+
+* ---- words from the second word-clock edge on --------------------------------
+  let errors = 0
+  let j = 0
+  while j lt 3
+    let ts = w2 + 1.5n + 4n*j
+    let i = 0
+    while i lt 8
+      meas tran b find v(q$&i) at=$&ts > /dev/null
+      let bit = b gt vh
+      if bit ne stream[6 + 8*j + i]
+        let errors = errors + 1
+      end
+      let i = i + 1
+    end
+    let j = j + 1
+  end
+
+* ---- slack of each register stage against its clock pin ----------------------
+* Each expected data change is found from the start of the cycle that
+* launches it, and its phase is taken modulo the 1 ns clock period.
+  meas tran tck when v(xdes.cki)=vh rise=1 td=6n > /dev/null
+  meas tran tckb when v(xdes.ckbi)=vh rise=1 td=6n > /dev/null
+  meas tran twck when v(xdes.wcki)=vh rise=2 td=3.3n > /dev/null
+  let first_hold = 1
+  let first_setup = 1
+  let word_hold = 1
+  let word_setup = 1
+  let old_hold = 1
+  let n = 5
+  while n le 16
+    let t0 = n*1n
+    let t1 = t0 + 0.5n
+    let t2 = t0 + 1n
+    if stream[2*n - 2] ne stream[2*n - 4]
+      meas tran tx when v(de)=vh cross=1 td=$&t0 > /dev/null
+      let phase = (tx - tckb) - floor((tx - tckb)/1n)*1n
+      let first_hold = (phase lt first_hold) ? phase : first_hold
+      let first_setup = (1n - phase lt first_setup) ? 1n - phase : first_setup
+      let phase = (tx - tck) - floor((tx - tck)/1n)*1n
+      let old_hold = (phase lt old_hold) ? phase : old_hold
+      meas tran tx when v(xdes.r0)=vh cross=1 td=$&t1 > /dev/null
+      let phase = (tx - tck) - floor((tx - tck)/1n)*1n
+      let first_hold = (phase lt first_hold) ? phase : first_hold
+      let first_setup = (1n - phase lt first_setup) ? 1n - phase : first_setup
+      meas tran tx when v(xdes.e0)=vh cross=1 td=$&t2 > /dev/null
+      let phase = (tx - twck) - floor((tx - twck)/1n)*1n
+      let word_hold = (phase lt word_hold) ? phase : word_hold
+      let word_setup = (1n - phase lt word_setup) ? 1n - phase : word_setup
+    end
+    if stream[2*n - 1] ne stream[2*n - 3]
+      meas tran tx when v(do)=vh cross=1 td=$&t1 > /dev/null
+      let phase = (tx - tck) - floor((tx - tck)/1n)*1n
+      let first_hold = (phase lt first_hold) ? phase : first_hold
+      let first_setup = (1n - phase lt first_setup) ? 1n - phase : first_setup
+      meas tran tx when v(xdes.o0)=vh cross=1 td=$&t2 > /dev/null
+      let phase = (tx - twck) - floor((tx - twck)/1n)*1n
+      let word_hold = (phase lt word_hold) ? phase : word_hold
+      let word_setup = (1n - phase lt word_setup) ? 1n - phase : word_setup
+    end
+    let n = n + 1
+  end
+  meas tran idiv avg i(vdiv) from=w1 to=w2 > /dev/null
+end
+
+* ---- figures -----------------------------------------------------------------
+if $ok = 1
+  let first_hold_ps = first_hold*1e12
+  let first_setup_ps = first_setup*1e12
+  let word_hold_ps = word_hold*1e12
+  let word_setup_ps = word_setup*1e12
+  let old_hold_ps = old_hold*1e12
+  let div_uw = -idiv*vsup*1e6
   echo "errors = $&errors"
-  echo "words = $&words"
+  echo "words = 3"
+  echo "first_hold_ps = $&first_hold_ps"
+  echo "first_setup_ps = $&first_setup_ps"
+  echo "word_hold_ps = $&word_hold_ps"
+  echo "word_setup_ps = $&word_setup_ps"
+  echo "divider_uw = $&div_uw"
+  echo "des8: de against cki, the former first stage, $&old_hold_ps ps"
 else
   echo "des8: no figures"
 end
