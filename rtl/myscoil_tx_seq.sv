@@ -3,9 +3,9 @@
 // ==============================================================================
 
 module myscoil_tx_seq #(
-  parameter int unsigned QuietCycles = 750,
-  parameter int unsigned AlignCycles = 1125,
-  parameter int unsigned PrbsCycles  = 2250
+  parameter int unsigned QuietCycles = myscoil_pkg::ClockStart,
+  parameter int unsigned AlignCycles = myscoil_pkg::PrbsStart - myscoil_pkg::ClockStart,
+  parameter int unsigned PrbsCycles  = myscoil_pkg::StartSend - myscoil_pkg::PrbsStart
 ) (
   input  logic       clk_i,
   input  logic       rst_ni,

@@ -1,0 +1,344 @@
+# ==============================================================================
+# logic_bench.py                     cocotb logic bench against the link model
+# ==============================================================================
+
+from __future__ import annotations
+
+import argparse
+import dataclasses
+import json
+import os
+import pickle
+import re
+import resource
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+BENCH = RTL / "tb"
+
+LANES = 16
+RECEIVERS = 17
+CODE_BITS = 6
+CLOCK_RECEIVER = 16
+HISTORY_BITS = 256
+
+CASES = ("normal_training", "overrange", "clock_never", "idle_wake")
+OVERRANGE_CASES = ("+2x", "-2x", "+1.05x", "-1.05x")
+
+
+# ---- bit and code packing ------------------------------------------------------
+
+def unpack_lanes(value: int, lanes: int, width: int) -> np.ndarray:
+    """Split a packed bus into a (lanes, width) bit array, bit 0 of each lane first."""
+    if not isinstance(value, (int, np.integer)) or isinstance(value, bool):
+        raise TypeError(f"bus value must be an integer, not {type(value).__name__}")
+    value = int(value)
+    if value < 0 or value >> (lanes * width):
+        raise ValueError(f"bus value {value:#x} does not fit {lanes} x {width} bits")
+    raw = value.to_bytes((lanes * width + 7) // 8, "little")
+    bits = np.unpackbits(np.frombuffer(raw, np.uint8), bitorder="little")
+    return bits[: lanes * width].reshape(lanes, width).astype(np.int8)
+
+
+def pack_lanes(bits: np.ndarray) -> int:
+    """Inverse of unpack_lanes."""
+    bits = np.asarray(bits)
+    if bits.ndim != 2:
+        raise ValueError(f"expected a (lanes, width) array, got shape {bits.shape}")
+    if bits.size and (bits.min() < 0 or bits.max() > 1):
+        raise ValueError("bits must be 0 or 1")
+    packed = np.packbits(bits.reshape(-1).astype(np.uint8), bitorder="little")
+    return int.from_bytes(packed.tobytes(), "little")
+
+
+def decode_codes(vector: int) -> np.ndarray:
+    """Signed trim codes of the 17 receivers from code_o ({sgn, c4..c0} each)."""
+    fields = unpack_lanes(vector, RECEIVERS, CODE_BITS)
+    weights = 1 << np.arange(CODE_BITS - 1)
+    magnitude = fields[:, : CODE_BITS - 1].astype(int) @ weights
+    sign = np.where(fields[:, CODE_BITS - 1] == 1, -1, 1)
+    return sign * magnitude
+
+
+# ---- channel between ser_o and rx_byte_i ---------------------------------------
+
+class Channel:
+    """Bits launched by the TX lanes, decided by the analog side, delayed per lane.
+
+    Bit positions are absolute and advance by 8 on every 250 MHz edge, so the
+    receiving side reads by time: a byte that no word-clock edge takes is lost,
+    as it is in des8. Bytes are handed to the analog side in batches as long
+    as the shortest lane delay allows, because each call has a fixed cost.
+    """
+
+    def __init__(self, analog_side, latency_bits):
+        latency = np.asarray(latency_bits, dtype=int)
+        if latency.shape != (LANES,):
+            raise ValueError(f"need {LANES} lane latencies, got shape {latency.shape}")
+        if (latency < 8).any() or (latency > HISTORY_BITS - 16).any():
+            raise ValueError(f"lane latency out of range: {latency}")
+        self.analog_side = analog_side
+        self.latency = latency.copy()
+        self.batch = int(latency.min()) // 8
+        self.received = np.zeros((LANES, HISTORY_BITS), np.int8)
+        self.held = np.zeros(LANES, np.int8)
+        self.pending = []
+        self.pending_key = None
+        self.pending_start = 0
+        self.driving = False
+        self.position = 0
+
+    def shift(self, bits: int) -> None:
+        """Move every lane's delay, as a flipped clock latch does."""
+        latency = self.latency + int(bits)
+        if (latency < 8 * self.batch).any() or (latency > HISTORY_BITS - 16).any():
+            raise ValueError(f"lane latency out of range: {latency}")
+        self.latency = latency
+
+    def launch(self, byte_bits: np.ndarray, codes: np.ndarray, half: bool, driving: bool) -> None:
+        """One byte of every lane, sent on one 250 MHz edge."""
+        codes = np.asarray(codes)
+        if codes.shape != (RECEIVERS,):
+            raise ValueError(f"expected {RECEIVERS} codes, got {codes.shape}")
+
+        # Without a running clock receiver nothing is sampled either.
+        if driving:
+            driving = self.analog_side.clock_runs(int(codes[CLOCK_RECEIVER]), bool(half))
+        key = (tuple(int(code) for code in codes), bool(half), bool(driving))
+        if key != self.pending_key:
+            self.flush()
+            self.pending_key = key
+            self.pending_start = self.position
+        if driving:
+            byte_bits = np.asarray(byte_bits)
+            if byte_bits.shape != (LANES, 8):
+                raise ValueError(f"expected ({LANES}, 8) bits, got {byte_bits.shape}")
+            self.pending.append(byte_bits)
+        else:
+            index = (self.position + np.arange(8)) % HISTORY_BITS
+            self.received[:, index] = self.held[:, None]
+        self.position += 8
+        if len(self.pending) >= self.batch:
+            self.flush()
+            self.pending_start = self.position
+
+    def flush(self) -> None:
+        """Decide the bytes held back."""
+        if self.pending_key is None:
+            return
+        codes, half, driving = self.pending_key
+
+        # Released drivers send no pulse, so each latch holds its last level,
+        # and the line starts afresh when they come back.
+        if driving and self.pending:
+            bits = np.concatenate(self.pending, axis=1)
+            decided = np.asarray(self.analog_side.receive_lanes(
+                bits, list(codes[:LANES]), half, clock_code=codes[CLOCK_RECEIVER]))
+            if decided.shape != bits.shape:
+                raise ValueError(f"receive_lanes returned shape {decided.shape}")
+            index = (self.pending_start + np.arange(bits.shape[1])) % HISTORY_BITS
+            self.received[:, index] = decided
+            self.held = decided[:, -1].astype(np.int8)
+        elif not driving and self.driving:
+            self.analog_side.reset()
+        self.driving = driving
+        self.pending = []
+
+    def byte_out(self) -> np.ndarray:
+        """The (16, 8) bits that des8 presents at the next word-clock edge."""
+        start = self.position - 8 - self.latency
+        index = (start[:, None] + np.arange(8)) % HISTORY_BITS
+        return np.take_along_axis(self.received, index, axis=1)
+
+
+# ---- results -------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class TrainResult:
+    train_us: float
+    codes: tuple
+    overrange: tuple
+    run_lanes: int
+
+
+def count_failures(results: dict, cases) -> int:
+    """Failed checks over the cases run; a case that left no record counts once."""
+    failures = 0
+    for case in cases:
+        record = results.get(case)
+        if record is None or not record.get("finished", False):
+            failures += 1
+        if record is not None:
+            failures += sum(1 for check in record["checks"] if not check["passed"])
+    return failures
+
+
+def parse_figure(text: str, name: str) -> int:
+    """The integer printed as 'name = N'; a missing or garbled line raises."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"expected one '{name} = N' line, found {len(found)}")
+    if not re.fullmatch(r"\d+", found[0]):
+        raise ValueError(f"'{name}' is not a count: {found[0]!r}")
+    return int(found[0])
+
+
+# ---- simulation ----------------------------------------------------------------
+
+def rtl_sources() -> list[Path]:
+    package = RTL / "myscoil_pkg.sv"
+    if not package.is_file():
+        raise FileNotFoundError(f"missing {package}")
+    design = [path for path in sorted(RTL.glob("*.sv"))
+              if path != package and not path.stem.endswith("_tb")]
+    return [package, *design, BENCH / "logic_top.sv"]
+
+
+def simulate(setups: dict, workdir: Path) -> dict:
+    """Build once and run the named cases; returns each case's record."""
+    from cocotb_tools.runner import get_runner
+
+    workdir.mkdir(parents=True, exist_ok=True)
+    setup_path = workdir / "setups.pkl"
+    with open(setup_path, "wb") as handle:
+        pickle.dump(setups, handle)
+    output_dir = workdir / "results"
+    output_dir.mkdir(exist_ok=True)
+
+    # The runner hands its own sys.path to the simulator's Python as PYTHONPATH.
+    runner = get_runner("icarus")
+    saved_path = list(sys.path)
+    sys.path[:0] = [str(BENCH), str(ROOT)]
+    try:
+        runner.build(sources=rtl_sources(), hdl_toplevel="logic_top",
+                     build_dir=workdir / "sim_build", timescale=("1ns", "1ps"),
+                     build_args=["-g2012"], always=True, log_file=workdir / "build.log")
+        runner.test(test_module="logic_cases", hdl_toplevel="logic_top",
+                    build_dir=workdir / "sim_build", test_dir=workdir,
+                    testcase=list(setups), seed=1,
+                    extra_env={"MYSCOIL_BENCH_SETUPS": str(setup_path),
+                               "MYSCOIL_BENCH_RESULTS": str(output_dir)},
+                    results_xml=str(workdir / "results.xml"), log_file=workdir / "sim.log")
+    except SystemExit as stop:
+        raise RuntimeError(f"logic simulation failed (exit {stop.code}), see {workdir}") from stop
+    except subprocess.CalledProcessError as error:
+        raise RuntimeError(f"logic build failed, see {workdir / 'build.log'}") from error
+    finally:
+        sys.path[:] = saved_path
+    if not (workdir / "results.xml").is_file():
+        raise RuntimeError(f"logic simulation left no results, see {workdir / 'sim.log'}")
+
+    results = {}
+    for case in setups:
+        path = output_dir / f"{case}.json"
+        if path.is_file():
+            results[case] = json.loads(path.read_text())
+    return results
+
+
+def work_directory(tag: str) -> Path:
+    base = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic_bench"))
+    base.mkdir(parents=True, exist_ok=True)
+    return Path(tempfile.mkdtemp(prefix=f"{tag}_", dir=base))
+
+
+def train(analog_side, latency_bits=None, ck250_offset_ps: int = 1300,
+          workdir: Path | None = None) -> TrainResult:
+    """Normal training of both dies from reset against the analog side."""
+    setup = {"analog_side": analog_side, "latency_bits": latency_bits,
+             "ck250_offset_ps": ck250_offset_ps, "extended": False}
+    results = simulate({"normal_training": setup}, workdir or work_directory("train"))
+    record = results.get("normal_training")
+    if record is None or not record.get("finished", False):
+        raise RuntimeError("training left no record")
+    failed = [check["name"] for check in record["checks"] if not check["passed"]]
+    if failed:
+        raise RuntimeError(f"training failed its checks: {', '.join(failed)}")
+    return TrainResult(train_us=float(record["train_us"]), codes=tuple(record["codes"]),
+                       overrange=tuple(record["overrange"]), run_lanes=int(record["run_lanes"]))
+
+
+# ---- logic command -------------------------------------------------------------
+
+def case_offsets(trim_range_mv: float, seed: int) -> dict:
+    """Receiver offsets of each case, in mV at the amplifier input."""
+    rng = np.random.default_rng(seed)
+    normal = rng.normal(0.0, 8.0, RECEIVERS)
+    overrange = normal.copy()
+    overrange[1:7] = np.array([2.0, -2.0, 1.05, -1.05, 0.9, -0.9]) * trim_range_mv
+    return {"normal": normal, "overrange": overrange}
+
+
+def logic_setups(parameters_path: Path) -> dict:
+    from myscoil import link
+
+    parameters = link.load_parameters(parameters_path)
+    probe = link.AnalogSide(parameters, np.zeros(RECEIVERS))
+    offsets = case_offsets(probe.trim_range_mv, seed=7)
+    latency = 40 + (np.arange(LANES) * 7) % 16
+
+    def side(name):
+        return link.AnalogSide(parameters, offsets[name])
+
+    return {
+        "normal_training": {"analog_side": side("normal"), "latency_bits": latency,
+                            "ck250_offset_ps": 1300, "extended": True},
+        "overrange":       {"analog_side": side("overrange"), "latency_bits": latency[::-1],
+                            "ck250_offset_ps": 700, "overrange_receivers": [1, 2, 3, 4],
+                            "inrange_receivers": [5, 6]},
+        "clock_never":     {"analog_side": side("normal"), "latency_bits": latency,
+                            "ck250_offset_ps": 1300, "forward_dead": True},
+        "idle_wake":       {"analog_side": side("normal"), "latency_bits": latency,
+                            "ck250_offset_ps": 2900, "wake_delay_us": 12.0},
+    }
+
+
+def reset_unknowns() -> int:
+    """Run the reset test of both dies in Icarus and read its count."""
+    script = ROOT / "tests" / "test_reset.py"
+    if not script.is_file():
+        raise FileNotFoundError(f"missing reset test {script}")
+    done = subprocess.run([sys.executable, str(script)], cwd=ROOT,
+                          capture_output=True, text=True)
+    if done.returncode != 0 and "reset_unknowns" not in done.stdout:
+        raise RuntimeError(f"reset test failed:\n{done.stdout}\n{done.stderr}")
+    return parse_figure(done.stdout, "reset_unknowns")
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description="logic bench of both dies against the link model")
+    parser.add_argument("--parameters", type=Path,
+                        default=ROOT / "tests" / "cases" / "link_parameters_tt.json")
+    parser.add_argument("--cases", nargs="*", default=list(CASES), choices=CASES)
+    args = parser.parse_args(argv)
+
+    setups = logic_setups(args.parameters)
+    setups = {case: setups[case] for case in args.cases}
+    results = simulate(setups, work_directory("logic"))
+
+    for case in args.cases:
+        record = results.get(case, {"checks": [], "finished": False})
+        for check in record["checks"]:
+            mark = "pass" if check["passed"] else "FAIL"
+            print(f"# {mark} {case}: {check['name']} {check['detail']}")
+        if not record.get("finished", False):
+            print(f"# FAIL {case}: did not finish")
+
+    overrange = results.get("overrange", {}).get("overrange_flagged", 0)
+    unknowns = reset_unknowns()
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"failures = {count_failures(results, args.cases)}")
+    print(f"overrange_flagged = {overrange}")
+    print(f"reset_unknowns = {unknowns}")
+    print(f"# simulation CPU seconds {usage.ru_utime + usage.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,440 @@
+# ==============================================================================
+# logic_cases.py                     cocotb cases of both dies against the model
+# ==============================================================================
+
+import json
+import os
+import pickle
+from pathlib import Path
+
+import numpy as np
+
+import cocotb
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import Event, FallingEdge, First, Timer
+
+from myscoil.logic_bench import (CLOCK_RECEIVER, LANES, RECEIVERS, Channel, decode_codes, pack_lanes,
+                                 unpack_lanes)
+
+# ---- register maps -------------------------------------------------------------
+TX_CTRL = 0x00
+TX_STATUS = 0x01
+TX_ENABLE = 0x1
+TX_HALF = 0x2
+TX_IDLE = 0x4
+TX_STATE_DATA = 5
+
+RX_CTRL = 0x00
+RX_ENABLE = 0x1
+RX_IDLE = 0x2
+RX_STATE = 0x01
+RX_NO_CLOCK = 0x80
+RX_CLOCK_RANGE = 0x100
+RX_RANGE = 0x05
+RX_CODE_BASE = 0x10
+
+ALL_LANES = (1 << LANES) - 1
+DEFAULT_LATENCY = 40 + (np.arange(LANES) * 7) % 16
+
+
+def value_of(handle) -> int:
+    value = handle.value
+    if hasattr(value, "to_unsigned"):
+        return value.to_unsigned()
+    return int(value)
+
+
+def now_us() -> float:
+    return get_sim_time(unit="ns") / 1000.0
+
+
+class Record:
+    """Checks of one case, written out whether or not the case finishes."""
+
+    def __init__(self, case: str):
+        self.case = case
+        self.checks = []
+        self.figures = {}
+
+    def check(self, name: str, passed: bool, detail: str = "") -> bool:
+        self.checks.append({"name": name, "passed": bool(passed), "detail": detail})
+        cocotb.log.info("%s %s: %s %s", "pass" if passed else "FAIL", self.case, name, detail)
+        return bool(passed)
+
+    def save(self, finished: bool) -> None:
+        path = Path(os.environ["MYSCOIL_BENCH_RESULTS"]) / f"{self.case}.json"
+        path.write_text(json.dumps({"checks": self.checks, "finished": finished,
+                                    **self.figures}, indent=1))
+
+
+def load_setup(case: str) -> dict:
+    with open(os.environ["MYSCOIL_BENCH_SETUPS"], "rb") as handle:
+        return pickle.load(handle)[case]
+
+
+# ---- bench -----------------------------------------------------------------------
+
+class Bench:
+    """The analog side and the user of both dies, stepped on every 250 MHz edge."""
+
+    def __init__(self, dut, setup: dict):
+        self.dut = dut
+        self.side = setup["analog_side"]
+        latency = setup.get("latency_bits")
+        self.channel = Channel(self.side, DEFAULT_LATENCY if latency is None else latency)
+        self.setup = setup
+        self.rng = np.random.default_rng(11)
+
+        self.code_vector = None
+        self.codes = np.zeros(RECEIVERS, int)
+        self.q_codes = None
+        self.clock_was_on = False
+        self.clock_returns = 0
+        self.flip_on_return = False
+
+        self.words = np.zeros(LANES, np.int64)
+        self.ready_before = False
+        self.epoch_open = False
+        self.sent = []
+        self.received = np.zeros(LANES, int)
+        self.compared = 0
+        self.mismatches = 0
+        self.first_mismatch = ""
+        self.split_words = 0
+        self.early_valid = 0
+        self.valid_ever = 0
+        self.expected_mask = ALL_LANES
+        self.run_event = Event()
+        self.run_us = None
+        self.reset_us = 0.0
+
+    # ---- start -----------------------------------------------------------------
+    async def start(self) -> None:
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.data.value = 0
+        dut.q.value = 0
+        dut.rx_byte_next.value = 0
+        self.rx_byte = 0
+        dut.forward_dead.value = int(self.setup.get("forward_dead", False))
+        dut.clock_stopped.value = 0
+        self.clock_key = None
+        dut.ck250_offset_ps.value = int(self.setup.get("ck250_offset_ps", 1300))
+        for prefix in ("tx", "rx"):
+            getattr(dut, f"{prefix}_reg_addr").value = 0
+            getattr(dut, f"{prefix}_reg_we").value = 0
+            getattr(dut, f"{prefix}_reg_wdata").value = 0
+
+        await Timer(50, unit="ns")
+        await FallingEdge(dut.clk)
+        dut.rst_n.value = 1
+        self.reset_us = now_us()
+        cocotb.start_soon(self.analog_loop())
+
+    # ---- analog side, every 250 MHz cycle --------------------------------------
+    # The loop runs on the falling edge, halfway between the edges that the
+    # logic uses, so it reads settled outputs and its writes are taken at the
+    # next rising edge. Both clocks rise inside one blocking step of the top,
+    # where a rising-edge callback would see clk half updated.
+    async def analog_loop(self) -> None:
+        dut = self.dut
+        while True:
+            await FallingEdge(dut.clk_byte)
+            code_vector = value_of(dut.code)
+            if code_vector != self.code_vector:
+                self.code_vector = code_vector
+                self.codes = decode_codes(code_vector)
+
+            # released latches follow the chain's sign, a held latch keeps its level
+            if value_of(dut.rel) and code_vector != self.q_codes:
+                self.q_codes = code_vector
+                dut.q.value = sum(int(self.side.sign(receiver, int(self.codes[receiver]))) << receiver
+                                  for receiver in range(RECEIVERS))
+
+            # a clock latch that wakes on the other phase swaps even and odd bits
+            clock_on = bool(value_of(dut.clk_en))
+            if clock_on and not self.clock_was_on:
+                self.clock_returns += 1
+                if self.flip_on_return:
+                    self.channel.shift(1)
+                    self.flip_on_return = False
+            self.clock_was_on = clock_on
+
+            # the forwarded clock needs a clock receiver that follows its pulses
+            half = bool(value_of(dut.half))
+            clock_key = (int(self.codes[CLOCK_RECEIVER]), half)
+            if clock_key != self.clock_key:
+                self.clock_key = clock_key
+                dut.clock_stopped.value = int(not self.side.clock_runs(*clock_key))
+
+            driving = bool(value_of(dut.drv_en))
+            byte_bits = unpack_lanes(value_of(dut.ser), LANES, 8) if driving else None
+            self.channel.launch(byte_bits, self.codes, half, driving)
+            rx_byte = pack_lanes(self.channel.byte_out())
+            if rx_byte != self.rx_byte:
+                self.rx_byte = rx_byte
+                dut.rx_byte_next.value = rx_byte
+
+            if not value_of(dut.clk):
+                self.word_edge()
+
+    # ---- user side, before every 125 MHz edge ----------------------------------
+    def word_edge(self) -> None:
+        dut = self.dut
+        self.words = self.rng.integers(0, 1 << 16, LANES)
+        dut.data.value = pack_words(self.words)
+        ready = bool(value_of(dut.ready))
+        if ready:
+            if not self.ready_before:
+                self.epoch_open = True
+                self.sent = []
+                self.received[:] = 0
+            self.sent.append(self.words.copy())
+        self.ready_before = ready
+
+        valid = value_of(dut.valid)
+        self.valid_ever |= valid
+        if valid and not self.epoch_open:
+            self.early_valid += 1
+        elif valid:
+            lanes = np.flatnonzero(unpack_lanes(valid, LANES, 1)[:, 0])
+            words = unpack_lanes(value_of(dut.rx_data), LANES, 16).astype(np.int64) @ (1 << np.arange(16))
+            index = self.received[lanes]
+            if len(set(index.tolist())) > 1:
+                self.split_words += 1
+            for lane, position in zip(lanes, index):
+                if position >= len(self.sent) or words[lane] != self.sent[position][lane]:
+                    self.mismatches += 1
+                    if not self.first_mismatch:
+                        nearby = [f"{int(word[lane]):04x}" for word in self.sent[max(0, position - 2):position + 3]]
+                        self.first_mismatch = (f"lane {lane} word {position} got {int(words[lane]):04x}, "
+                                               f"sent {' '.join(nearby)} from word {max(0, position - 2)}")
+            self.received[lanes] += 1
+            self.compared += len(lanes)
+        if self.run_us is None and valid == self.expected_mask:
+            self.run_us = now_us() - self.reset_us
+            self.run_event.set()
+
+    def close_epoch(self) -> None:
+        self.epoch_open = False
+
+    async def wait_run(self, mask: int, limit_us: float) -> bool:
+        self.expected_mask = mask
+        self.run_us = None
+        self.run_event = Event()
+        await First(self.run_event.wait(), Timer(limit_us, unit="us"))
+        return self.run_us is not None
+
+    async def run_words(self, count: int) -> None:
+        await Timer(8 * count, unit="ns")
+
+    # ---- register ports --------------------------------------------------------
+    async def write(self, die: str, address: int, data: int) -> None:
+        dut = self.dut
+        await FallingEdge(dut.clk)
+        getattr(dut, f"{die}_reg_addr").value = address
+        getattr(dut, f"{die}_reg_wdata").value = data
+        getattr(dut, f"{die}_reg_we").value = 1
+        await FallingEdge(dut.clk)
+        getattr(dut, f"{die}_reg_we").value = 0
+
+    async def read(self, die: str, address: int) -> int:
+        dut = self.dut
+        await FallingEdge(dut.clk)
+        getattr(dut, f"{die}_reg_addr").value = address
+        await FallingEdge(dut.clk)
+        return value_of(getattr(dut, f"{die}_reg_rdata"))
+
+    async def rx_codes(self) -> np.ndarray:
+        fields = [await self.read("rx", RX_CODE_BASE + receiver) for receiver in range(RECEIVERS)]
+        vector = sum((field & 0x3f) << (6 * receiver) for receiver, field in enumerate(fields))
+        return decode_codes(vector)
+
+    async def rx_overrange(self) -> int:
+        lanes = await self.read("rx", RX_RANGE)
+        state = await self.read("rx", RX_STATE)
+        return lanes | (int(bool(state & RX_CLOCK_RANGE)) << LANES)
+
+
+def pack_words(words: np.ndarray) -> int:
+    return sum(int(word) << (16 * lane) for lane, word in enumerate(words))
+
+
+def flip_points(side, codes) -> list:
+    """Receivers whose code does not sit where the latch flips within one step."""
+    wrong = []
+    for receiver, code in enumerate(codes):
+        below = side.sign(receiver, max(int(code) - 1, -31))
+        above = side.sign(receiver, min(int(code) + 1, 31))
+        if abs(int(code)) < 31 and below == above:
+            wrong.append(receiver)
+    return wrong
+
+
+def data_checks(record: Record, bench: Bench, words: int) -> None:
+    record.check("data_i equals data_o on every valid lane", bench.mismatches == 0
+                 and bench.compared >= words, f"{bench.mismatches} of {bench.compared} words differ {bench.first_mismatch}")
+    record.check("all lanes of one word arrive together", bench.split_words == 0,
+                 f"{bench.split_words} words split across cycles")
+    record.check("no valid before the start word", bench.early_valid == 0,
+                 f"{bench.early_valid} early valid words")
+
+
+# ---- cases -----------------------------------------------------------------------
+
+@cocotb.test()
+async def normal_training(dut):
+    record = Record("normal_training")
+    setup = load_setup("normal_training")
+    finished = False
+    try:
+        bench = Bench(dut, setup)
+        await bench.start()
+        reached = await bench.wait_run(ALL_LANES, 50.0)
+        record.check("all 16 lanes in RUN within 50 us", reached,
+                     f"train_us {bench.run_us}")
+        await bench.run_words(200)
+        data_checks(record, bench, 200 * LANES)
+
+        codes = bench.codes.copy()
+        wrong = flip_points(bench.side, codes)
+        record.check("every code within one step of the flip", not wrong, f"receivers {wrong}")
+        flags = await bench.rx_overrange()
+        record.check("no receiver flagged", flags == 0, f"flags {flags:#x}")
+        record.figures.update(train_us=bench.run_us or -1.0, codes=codes.tolist(),
+                              overrange=[(flags >> r) & 1 for r in range(RECEIVERS)],
+                              run_lanes=bin(value_of(dut.valid)).count("1"))
+
+        if setup.get("extended", False):
+            read_codes = await bench.rx_codes()
+            record.check("RX code registers equal code_o", (read_codes == codes).all(),
+                         f"{read_codes.tolist()}")
+            ctrl = await bench.read("tx", TX_CTRL)
+            status = await bench.read("tx", TX_STATUS)
+            record.check("TX control resets to enable", ctrl == TX_ENABLE, f"{ctrl:#x}")
+            record.check("TX status reads data state, drivers on",
+                         status == (TX_STATE_DATA | 0x70), f"{status:#x}")
+
+            # half drive on a running link
+            before = bench.compared
+            await bench.write("tx", TX_CTRL, TX_ENABLE | TX_HALF)
+            ctrl = await bench.read("tx", TX_CTRL)
+            record.check("TX half drive reads back and reaches half_o",
+                         ctrl == TX_ENABLE | TX_HALF and value_of(dut.half) == 1, f"{ctrl:#x}")
+            await bench.run_words(250)
+            record.check("half drive carries data", bench.compared - before >= 250 * LANES,
+                         f"{bench.compared - before} words")
+            data_checks(record, bench, before + 250 * LANES)
+        finished = True
+    finally:
+        record.save(finished)
+    assert all(check["passed"] for check in record.checks)
+
+
+@cocotb.test()
+async def overrange(dut):
+    record = Record("overrange")
+    setup = load_setup("overrange")
+    finished = False
+    try:
+        bench = Bench(dut, setup)
+        flagged_lanes = setup["overrange_receivers"]
+        mask = ALL_LANES & ~sum(1 << lane for lane in flagged_lanes)
+        await bench.start()
+        reached = await bench.wait_run(mask, 50.0)
+        record.check("in-range lanes in RUN within 50 us", reached, f"train_us {bench.run_us}")
+        await bench.run_words(200)
+        data_checks(record, bench, 200 * (LANES - len(flagged_lanes)))
+
+        flags = await bench.rx_overrange()
+        codes = bench.codes
+        flagged = [r for r in flagged_lanes if (flags >> r) & 1]
+        record.figures["overrange_flagged"] = len(flagged)
+        record.check("2x and 1.05x receivers flagged", len(flagged) == len(flagged_lanes),
+                     f"flags {flags:#x}")
+        inrange = [r for r in setup["inrange_receivers"] if not (flags >> r) & 1]
+        record.check("0.9x receivers not flagged", len(inrange) == len(setup["inrange_receivers"]),
+                     f"flags {flags:#x}")
+        record.check("flagged receivers keep full-scale codes",
+                     all(abs(int(codes[r])) == 31 for r in flagged_lanes),
+                     f"codes {[int(codes[r]) for r in flagged_lanes]}")
+        record.check("flagged lanes never valid",
+                     not any((bench.valid_ever >> r) & 1 for r in flagged_lanes),
+                     f"valid seen {bench.valid_ever:#x}")
+        finished = True
+    finally:
+        record.save(finished)
+    assert all(check["passed"] for check in record.checks)
+
+
+@cocotb.test()
+async def clock_never(dut):
+    record = Record("clock_never")
+    setup = load_setup("clock_never")
+    finished = False
+    try:
+        bench = Bench(dut, setup)
+        await bench.start()
+        reported_us = None
+        while now_us() - bench.reset_us < 12.0:
+            state = await bench.read("rx", RX_STATE)
+            if state & RX_NO_CLOCK:
+                reported_us = now_us() - bench.reset_us
+                break
+            await Timer(100, unit="ns")
+        record.check("RX reports the clock time-out at its 7 us deadline",
+                     reported_us is not None and 7.0 <= reported_us <= 7.5,
+                     f"reported at {reported_us} us")
+        await Timer(2, unit="us")
+        record.check("no valid without the forwarded clock", bench.valid_ever == 0,
+                     f"valid seen {bench.valid_ever:#x}")
+        finished = True
+    finally:
+        record.save(finished)
+    assert all(check["passed"] for check in record.checks)
+
+
+@cocotb.test()
+async def idle_wake(dut):
+    record = Record("idle_wake")
+    setup = load_setup("idle_wake")
+    delay_us = setup.get("wake_delay_us", 20.0)
+    finished = False
+    try:
+        bench = Bench(dut, setup)
+        await bench.start()
+        reached = await bench.wait_run(ALL_LANES, 50.0)
+        record.check("RUN before IDLE", reached, f"train_us {bench.run_us}")
+        await bench.run_words(100)
+        trained = bench.codes.copy()
+
+        for order in ("tx_first", "rx_first"):
+            await bench.write("rx", RX_CTRL, RX_ENABLE | RX_IDLE)
+            await Timer(500, unit="ns")
+            bench.close_epoch()
+            await bench.write("tx", TX_CTRL, TX_ENABLE | TX_IDLE)
+            await Timer(2, unit="us")
+            record.check(f"{order}: drivers and clock lane stopped in IDLE",
+                         value_of(dut.drv_en) == 0 and value_of(dut.clk_en) == 0)
+
+            bench.flip_on_return = True
+            if order == "tx_first":
+                await bench.write("tx", TX_CTRL, TX_ENABLE)
+                await Timer(delay_us, unit="us")
+                await bench.write("rx", RX_CTRL, RX_ENABLE)
+            else:
+                await bench.write("rx", RX_CTRL, RX_ENABLE)
+                await Timer(delay_us, unit="us")
+                await bench.write("tx", TX_CTRL, TX_ENABLE)
+            start_us = now_us()
+            reached = await bench.wait_run(ALL_LANES, 60.0)
+            record.check(f"{order}: back in RUN on all lanes", reached,
+                         f"{now_us() - start_us:.2f} us after the second wake")
+            await bench.run_words(100)
+            record.check(f"{order}: every code unchanged",
+                         (bench.codes == trained).all(), f"{bench.codes.tolist()}")
+            data_checks(record, bench, 100 * LANES)
+        finished = True
+    finally:
+        record.save(finished)
+    assert all(check["passed"] for check in record.checks)
