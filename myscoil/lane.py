@@ -200,7 +200,7 @@ def rflop_window(corner):
 # Lane netlist
 # ------------------------------------------------------------------------------
 
-UPPER_LEVELS = ["circuits/ser8.sp", "circuits/des8.sp", "circuits/lane.sp"]
+UPPER_LEVELS = ["circuits/ser8.sp", "circuits/des8.sp", "circuits/rx_div.sp", "circuits/lane.sp"]
 CODE_BITS = ["sgn", "c0", "c1", "c2", "c3", "c4"]
 PHASES = {"ck250": (4e-9, FIRST_CK250_RISE, 0.0), "ck500": (2e-9, 2e-9, 0.0),
           "ck1g": (1e-9, 1e-9, 0.0), "ck1gb": (1e-9, 1.5e-9, 0.0),
@@ -333,36 +333,43 @@ def edge_count_lines(indent=""):
              "let edge_count = edge_count + $cal_edges", "set cal_edges = \"$&edge_count\""]]
 
 
+def code_alters(receiver, sign, magnitude, indent=""):
+    """Alters that put sign and magnitude (control variables) on a receiver's code sources."""
+    lines = [f"alter vk_sgn_{receiver} dc = {sign}*$vhi"]
+    for index, weight in enumerate((1, 2, 4, 8, 16)):
+        lines += [f"let level = (floor({magnitude}/{weight}) - 2*floor({magnitude}/{2 * weight}))*$vhi",
+                  f"alter vk_c{index}_{receiver} dc = level"]
+    return [indent + line for line in lines]
+
+
 def sar_script(vdd):
     """Calibration by SAR on q with the latches released and the drivers idle.
 
     Every read is a short transient from the calibration state, which holds
-    until REL_FALL, and the codes found are left on the code sources.
+    until REL_FALL. Each transient is preceded by a reset, because an
+    operating point that starts from the end of the previous transient can
+    converge by source stepping to a false solution (tens of volts on the
+    bridge nodes). The reset drops the alters, so the codes are put back.
     """
     lines = ["set cal_edges = 0", f"tran 5p {CAL_STEP} 0 20p"] + edge_count_lines()
     for receiver, node in (("d", "xlane.q_d"), ("c", "xlane.q_c")):
         lines += [f"let qnow = v({node})[length(v({node}))-1]",
                   f"let sign_{receiver} = qnow gt $vhi/2", f"set sign_{receiver} = \"$&sign_{receiver}\"",
-                  f"alter vk_sgn_{receiver} dc = $sign_{receiver}*$vhi",
                   f"set mag_{receiver} = 0"]
 
-    lines += ["foreach bit 16 8 4 2 1"]
+    lines += ["foreach bit 16 8 4 2 1", "  reset"]
     for receiver in ("d", "c"):
         lines += [f"  let trial_{receiver} = $mag_{receiver} + $bit",
                   f"  set trial_{receiver} = \"$&trial_{receiver}\""]
-        for index, weight in enumerate((1, 2, 4, 8, 16)):
-            lines += [f"  let level = (floor(trial_{receiver}/{weight}) - 2*floor(trial_{receiver}/{2 * weight}))*$vhi",
-                      f"  alter vk_c{index}_{receiver} dc = level"]
+        lines += code_alters(receiver, f"$sign_{receiver}", f"$trial_{receiver}", "  ")
     lines += [f"  tran 5p {CAL_STEP} 0 20p"] + edge_count_lines("  ")
     for receiver, node in (("d", "xlane.q_d"), ("c", "xlane.q_c")):
         lines += [f"  let qnow = v({node})[length(v({node}))-1]",
                   f"  let keep = (qnow gt $vhi/2) eq ($sign_{receiver} gt 0.5)",
                   "  if keep", f"    set mag_{receiver} = $trial_{receiver}", "  end"]
-        for index, weight in enumerate((1, 2, 4, 8, 16)):
-            lines += [f"  let level = (floor($mag_{receiver}/{weight}) - 2*floor($mag_{receiver}/{2 * weight}))*$vhi",
-                      f"  alter vk_c{index}_{receiver} dc = level"]
-    lines += ["end"]
+    lines += ["end", "reset"]
     for receiver in ("d", "c"):
+        lines += code_alters(receiver, f"$sign_{receiver}", f"$mag_{receiver}")
         lines += [f"let code_{receiver} = (1 - 2*$sign_{receiver})*$mag_{receiver}",
                   f"echo \"code_{receiver} = $&code_{receiver}\""]
     lines += ["echo \"sar_ck_edges = $cal_edges\""]
@@ -436,9 +443,22 @@ def compare_words(sent_bits, word_times, words):
     return best[0], int(received.size), best[1]
 
 
+SUPPLY_LIMIT_A = 0.2           # far above any supply current of the lane
+
+
+def check_levels(table, vdd):
+    """Raises where a waveform leaves the supply range, as after a false operating point."""
+    for name, values in table.items():
+        if name.startswith("v(") and (values.min() < -0.5 or values.max() > vdd + 0.5):
+            raise RuntimeError(f"{name} reaches {values.min():.3g}..{values.max():.3g} V")
+        if name.startswith("i(") and np.abs(values).max() > SUPPLY_LIMIT_A:
+            raise RuntimeError(f"{name} reaches {np.abs(values).max():.3g} A")
+
+
 def lane_figures(table, sent_bits, setup, hold, vdd):
     time = table["time"]
     level = vdd / 2
+    check_levels(table, vdd)
 
     # clock edges while the latches are released
     released = table["v(rel)"] > level
@@ -490,40 +510,77 @@ def lane_figures(table, sent_bits, setup, hold, vdd):
 # Command
 # ------------------------------------------------------------------------------
 
+def transistor_lane(corner, half, setup, hold, codes=None):
+    """Runs the lane deck at this corner and returns its figures.
+
+    codes is (data, clock) from the training. Without it the deck finds its
+    own codes by SAR before the run.
+    """
+    data_words, aggressor_words = stimulus.words_from_rtl(words_needed(), corner.workdir / "rtl")
+    aggressor_bits = stimulus.bits_of(aggressor_words)
+    sent_bits = stimulus.bits_of(data_words)
+    sar = codes is None
+
+    # A table left by an earlier run must never stand in for this one
+    (corner.workdir / "lane.dat").unlink(missing_ok=True)
+    deck = lane_deck(corner, data_words, aggressor_bits, half, (0, 0) if sar else codes, sar)
+    text, cpu = run_ngspice(deck, "lane", corner)
+    if sar:
+        found = figures(text)
+        for name in ("code_d", "code_c", "sar_ck_edges"):
+            if name not in found:
+                raise RuntimeError(f"the lane deck printed no {name}")
+        codes = (int(round(found["code_d"])), int(round(found["code_c"])))
+
+    table = measure.read_ngspice_table(corner.workdir / "lane.dat", ["time"] + PROBES)
+    results = {"code_data": codes[0], "code_clock": codes[1]}
+    results.update(lane_figures(table, sent_bits, setup, hold, corner.vdd))
+    if sar:
+        results["cal_ck_edges"] += int(found["sar_ck_edges"])
+    results["lane_cpu_s"] = cpu
+    results["simulated_ui"] = simulated_ui(sar)
+    results["cpu_s_per_ui"] = cpu / simulated_ui(sar)
+    return results
+
+
+def link_model():
+    """The model's module, or None while it is not in the tree."""
+    try:
+        from myscoil import model
+    except ModuleNotFoundError as error:
+        if error.name != "myscoil.model":
+            raise
+        return None
+    return model
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m myscoil.lane")
+    parser.add_argument("command", nargs="?", default="lane", choices=["lane", "model"])
     parser.add_argument("--half", action="store_true", help="half-drive mode")
     arguments = parser.parse_args(argv)
     corner = corner_from_environment()
 
-    data_words, aggressor_words = stimulus.words_from_rtl(words_needed(), corner.workdir / "rtl")
-    aggressor_bits = stimulus.bits_of(aggressor_words)
-    sent_bits = stimulus.bits_of(data_words)
+    model = link_model()
+    if model is None and arguments.command == "model":
+        raise RuntimeError("myscoil.model is not in the tree, so the model cannot run")
 
     setup, hold, rflop_cpu = rflop_window(corner)
     print(f"rflop_setup_ps = {setup * 1e12:.1f}")
     print(f"rflop_hold_ps = {hold * 1e12:.1f}")
     print(f"rflop_cpu_s = {rflop_cpu:.1f}")
 
-    # A table left by an earlier run must never stand in for this one
-    (corner.workdir / "lane.dat").unlink(missing_ok=True)
-    deck = lane_deck(corner, data_words, aggressor_bits, arguments.half)
-    text, cpu = run_ngspice(deck, "lane", corner)
-    found = figures(text)
-    for name in ("code_d", "code_c", "sar_ck_edges"):
-        if name not in found:
-            raise RuntimeError(f"the lane deck printed no {name}")
+    if model is None:
+        print("note: no link model in the tree; the codes come from the SAR in the lane deck",
+              file=sys.stderr)
+        codes = None
+    else:
+        raise RuntimeError("the link model's run() is not wired to the lane yet")
 
-    table = measure.read_ngspice_table(corner.workdir / "lane.dat", ["time"] + PROBES)
-    results = lane_figures(table, sent_bits, setup, hold, corner.vdd)
-    print(f"code_data = {int(round(found['code_d']))}")
-    print(f"code_clock = {int(round(found['code_c']))}")
+    results = transistor_lane(corner, arguments.half, setup, hold, codes)
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
-    print(f"lane_cpu_s = {cpu:.1f}")
-    print(f"simulated_ui = {simulated_ui(True):.0f}")
-    print(f"cpu_s_per_ui = {cpu / simulated_ui(True):.3g}")
-    if found["sar_ck_edges"] != 0 or results["cal_ck_edges"] != 0:
+    if results["cal_ck_edges"] != 0:
         raise RuntimeError("clktree gave an edge while the latches were released")
     return 0
 

@@ -2,17 +2,25 @@
 # test_lane_figures.py              lane figures on waveforms with known answers
 # ==============================================================================
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from myscoil import lane
 
+CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.2
 NS = 1e-9
 STEP = 5e-12
-STOP = 200 * NS
-LATENCY = 16
+WORD_RISE = 1.3 * NS           # ck250_rx phase within its period
+SETUP = 50e-12
+HOLD = 30e-12
 
+
+# ------------------------------------------------------------------------------
+# Waveforms
+# ------------------------------------------------------------------------------
 
 def square(time, period, first_rise, edge=20e-12):
     """A clock of the given period as a trapezoid, low before its first rise."""
@@ -32,31 +40,39 @@ def steps(time, change_times, values, edge=20e-12):
     return wave
 
 
-def table_for(sent, flip_bit=None, data_shift=0.0):
-    time = np.arange(0, STOP, STEP)
-    table = {"time": time}
+def first_index(edge_time):
+    return int(round((edge_time - lane.SEND_START) / lane.UI - lane.LATENCY_UI))
 
-    # words: ck250_rx rises at 1 + 4k ns, word k changes 0.5 ns after it
-    word_count = int(STOP / (4 * NS))
-    table["v(ck250_rx)"] = square(time, 4 * NS, 1 * NS)
-    received = np.zeros((word_count, 8), dtype=int)
-    for word in range(word_count):
-        for bit in range(8):
-            index = 8 * word + bit - LATENCY
-            received[word, bit] = sent[index] if 0 <= index < len(sent) else 0
+
+def table_for(stream, shift=0, flip_bit=None, data_shift=0.0, ckb_shift=0.0):
+    """Words read from stream at the stated latency plus shift bits."""
+    stop = lane.run_stop()
+    time = np.arange(0, stop, STEP)
+    table = {"time": time}
+    table["v(rel)"] = steps(time, [lane.REL_FALL], [1, 0])
+
+    # words: ck250_rx rises at WORD_RISE + 4k ns, each word changes 0.5 ns after it
+    table["v(ck250_rx)"] = square(time, 4 * NS, WORD_RISE)
+    rises = WORD_RISE + 4 * NS * np.arange(int(stop / (4 * NS)))
+    received = np.zeros((rises.size, 8), dtype=int)
+    for word, rise in enumerate(rises):
+        start = first_index(rise) + shift
+        if start >= 0:
+            received[word] = stream[start:start + 8]
     if flip_bit is not None:
-        received[flip_bit // 8, flip_bit % 8] ^= 1
-    changes = 1.5 * NS + 4 * NS * np.arange(word_count - 1)
+        word = int(np.searchsorted(rises, lane.COMPARE_FROM)) + flip_bit // 8
+        received[word, flip_bit % 8] ^= 1
+    loaded = np.vstack([np.zeros((1, 8), dtype=int), received])
     for bit in range(8):
-        table[f"v(q{bit})"] = steps(time, changes, received[:, bit])
+        table[f"v(q{bit})"] = steps(time, rises + 0.5 * NS, loaded[:, bit])
 
     # data at the flops changes every 0.5 ns from 0.25 ns; clocks rise mid-eye
-    transitions = 0.25 * NS + 0.5 * NS * np.arange(int(STOP / (0.5 * NS)) - 1) + data_shift
+    transitions = 0.25 * NS + 0.5 * NS * np.arange(int(stop / (0.5 * NS)) - 1) + data_shift
     toggles = np.arange(len(transitions) + 1) % 2
     table["v(xlane.dq)"] = steps(time, transitions, toggles)
     table["v(xlane.dqb)"] = steps(time, transitions, 1 - toggles)
-    table["v(xlane.ck)"] = square(time, 1 * NS, 0.5 * NS)
-    table["v(xlane.ckb)"] = square(time, 1 * NS, 1.0 * NS)
+    table["v(xlane.ck)"] = square(time, 1 * NS, 0.49 * NS) * (time > lane.CLKEN_RISE)
+    table["v(xlane.ckb)"] = square(time, 1 * NS, 0.99 * NS + ckb_shift) * (time > lane.CLKEN_RISE)
 
     # supplies as delivered by ngspice sources (negative when delivering)
     for name, amps in (("txd", 1e-3), ("rxd", 2e-3), ("txc", 1.6e-3), ("rxc", 1.6e-3)):
@@ -67,50 +83,197 @@ def table_for(sent, flip_bit=None, data_shift=0.0):
 @pytest.fixture
 def sent():
     generator = np.random.default_rng(7)
-    return generator.integers(0, 2, 8 * 60)
+    return generator.integers(0, 2, 8 * lane.words_needed())
 
+
+def figures_of(table, sent):
+    return lane.lane_figures(table, sent, SETUP, HOLD, VDD)
+
+
+# ------------------------------------------------------------------------------
+# Bits
+# ------------------------------------------------------------------------------
 
 def test_clean_lane_has_no_error_and_known_figures(sent):
-    figures = lane.lane_figures(table_for(sent), sent, 50e-12, 30e-12, VDD)
+    figures = figures_of(table_for(sent), sent)
     assert figures["errors"] == 0
-    assert figures["bits"] >= 8 * 20
-    # the first word read is the one after the first ck250_rx edge past start-up
-    first_edge = int(np.floor((lane.SETTLE - 1 * NS) / (4 * NS))) + 1
-    assert figures["stream_offset"] == 8 * (first_edge + 1) - LATENCY
-    assert figures["odd_first"] == 0 and figures["rotation"] == 0
+    assert figures["bits"] == 8 * lane.COMPARED_WORDS
+    assert figures["bits"] >= 254
+    assert figures["latency_offset_bits"] == 0
+    assert figures["cal_ck_edges"] == 0
     # ramps of 20 ps cross mid-supply 10 ps after they start
-    assert figures["setup_margin_ps"] == pytest.approx(250 - 50, abs=2)
-    assert figures["hold_margin_ps"] == pytest.approx(250 - 30, abs=2)
+    assert figures["setup_margin_ps"] == pytest.approx(240 - 50, abs=2)
+    assert figures["hold_margin_ps"] == pytest.approx(260 - 30, abs=2)
     # 3.6 mW of data lane and 3.84 mW / 16 of clock path over 0.5 ns a bit
     assert figures["energy_pj"] == pytest.approx(1.8 + 0.12, rel=1e-3)
 
 
 def test_one_wrong_bit_is_counted(sent):
-    figures = lane.lane_figures(table_for(sent, flip_bit=8 * 30 + 3), sent, 50e-12, 30e-12, VDD)
+    figures = figures_of(table_for(sent, flip_bit=8 * 20 + 3), sent)
     assert figures["errors"] == 1
 
 
+def test_even_offset_within_a_word_is_found(sent):
+    figures = figures_of(table_for(sent, shift=4), sent)
+    assert figures["errors"] == 0
+    assert figures["latency_offset_bits"] == 4
+
+
+@pytest.mark.parametrize("shift", [8, -8, 1, -1, 16])
+def test_data_a_word_away_or_on_the_other_clock_counts_as_errors(sent, shift):
+    figures = figures_of(table_for(sent, shift=shift), sent)
+    assert figures["errors"] > figures["bits"] // 4
+
+
+def test_aggressor_bits_count_as_errors(sent, tmp_path):
+    data, aggressor = lane.stimulus.words_from_rtl(lane.words_needed(), tmp_path)
+    data_bits, aggressor_bits = (lane.stimulus.bits_of(words) for words in (data, aggressor))
+    clean = figures_of(table_for(data_bits), data_bits)
+    copied = figures_of(table_for(aggressor_bits), data_bits)
+    assert clean["errors"] == 0
+    assert copied["errors"] > copied["bits"] // 4
+
+
+def test_compare_words_picks_the_fewest_errors_in_either_order():
+    sent = np.random.default_rng(3).integers(0, 2, 400)
+    times = lane.SEND_START + (lane.LATENCY_UI + 16 + 8 * np.arange(10)) * lane.UI
+    start = first_index(times[0])
+    for good in (2, -2):
+        words = sent[start + good:start + good + 80].reshape(10, 8).copy()
+        # one bit wrong at the right offset, still the best
+        words[5, 5] ^= 1
+        errors, compared, offset = lane.compare_words(sent, times, words)
+        assert (errors, compared, offset) == (1, 80, good)
+
+
+def test_compare_words_rejects_a_lost_word_clock():
+    sent = np.zeros(400, dtype=int)
+    times = lane.SEND_START + (lane.LATENCY_UI + 16 + 8 * np.arange(10)) * lane.UI
+    times[6:] += 2 * NS
+    with pytest.raises(RuntimeError):
+        lane.compare_words(sent, times, np.zeros((10, 8), dtype=int))
+
+
+def test_compare_words_rejects_a_short_stream():
+    times = lane.SEND_START + (lane.LATENCY_UI + 16 + 8 * np.arange(10)) * lane.UI
+    with pytest.raises(ValueError):
+        lane.compare_words(np.zeros(60, dtype=int), times, np.zeros((10, 8), dtype=int))
+
+
+# ------------------------------------------------------------------------------
+# Margins and the calibration check
+# ------------------------------------------------------------------------------
+
 def test_late_data_moves_margin_from_setup_to_hold(sent):
-    early = lane.lane_figures(table_for(sent, data_shift=-60e-12), sent, 50e-12, 30e-12, VDD)
-    late = lane.lane_figures(table_for(sent, data_shift=+60e-12), sent, 50e-12, 30e-12, VDD)
-    assert early["setup_margin_ps"] == pytest.approx(260, abs=2)
-    assert early["hold_margin_ps"] == pytest.approx(160, abs=2)
-    assert late["setup_margin_ps"] == pytest.approx(140, abs=2)
-    assert late["hold_margin_ps"] == pytest.approx(280, abs=2)
+    early = figures_of(table_for(sent, data_shift=-60e-12), sent)
+    late = figures_of(table_for(sent, data_shift=+60e-12), sent)
+    assert early["setup_margin_ps"] == pytest.approx(250, abs=2)
+    assert early["hold_margin_ps"] == pytest.approx(170, abs=2)
+    assert late["setup_margin_ps"] == pytest.approx(130, abs=2)
+    assert late["hold_margin_ps"] == pytest.approx(290, abs=2)
+
+
+@pytest.mark.parametrize("ckb_shift, setup, hold", [(+80e-12, 190, 150), (-80e-12, 110, 230)])
+def test_worst_margin_comes_from_either_flop(sent, ckb_shift, setup, hold):
+    figures = figures_of(table_for(sent, ckb_shift=ckb_shift), sent)
+    assert figures["setup_margin_ps"] == pytest.approx(setup, abs=2)
+    assert figures["hold_margin_ps"] == pytest.approx(hold, abs=2)
+
+
+def test_clock_edge_while_released_is_counted(sent):
+    table = table_for(sent)
+    time = table["time"]
+    table["v(xlane.ckb)"] = table["v(xlane.ckb)"] + steps(time, [2 * NS, 2.5 * NS], [0, 1, 0])
+    assert figures_of(table, sent)["cal_ck_edges"] == 1
 
 
 def test_missing_waveform_fails(sent):
     table = table_for(sent)
     del table["v(q5)"]
     with pytest.raises(KeyError):
-        lane.lane_figures(table, sent, 50e-12, 30e-12, VDD)
+        figures_of(table, sent)
 
 
 def test_dead_word_clock_fails(sent):
     table = table_for(sent)
     table["v(ck250_rx)"] = np.zeros_like(table["time"])
     with pytest.raises(RuntimeError):
-        lane.lane_figures(table, sent, 50e-12, 30e-12, VDD)
+        figures_of(table, sent)
+
+
+# ------------------------------------------------------------------------------
+# Logs, embedded benches and the deck
+# ------------------------------------------------------------------------------
+
+def test_redefined_kit_device_fails_the_run():
+    text = (CASES / "ngspice_redefined_subckt.log").read_text()
+    with pytest.raises(RuntimeError, match="redefinition"):
+        lane.check_log(text)
+
+
+def test_clean_log_passes():
+    text = (CASES / "ngspice_redefined_subckt.log").read_text()
+    clean = "\n".join(line for line in text.splitlines() if "redefinition" not in line)
+    assert lane.check_log(clean) == clean
+
+
+def test_embedded_bench_keeps_no_model_or_held_cell(tmp_path):
+    (tmp_path / "held.sp").write_text(".subckt rflop d db ck q vdd vss\n.ends\n")
+    (tmp_path / "upper.sp").write_text(".subckt upper a b\n.ends\n")
+    bench = ("title line\n"
+             ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n"
+             ".LIB cornerRES.lib res_typ\n"
+             f".include {tmp_path / 'held.sp'}\n"
+             f".inc '{tmp_path / 'upper.sp'}'\n"
+             "xdut d db ck q vdd 0 rflop\n")
+    netlist = ".subckt rflop d db ck q vdd vss\nxm1 q d vss vss sg13_lv_nmos\n.ends\n"
+    body = lane.embedded_body(bench, netlist, tmp_path)
+    assert "title line" not in body
+    assert ".lib" not in body.lower()
+    assert "held.sp" not in body
+    assert f".include {(tmp_path / 'upper.sp').resolve()}" in body
+    assert "xdut" in body
+
+
+def test_embedded_bench_with_a_missing_include_fails(tmp_path):
+    bench = "title\n.include absent.sp\n"
+    with pytest.raises(FileNotFoundError):
+        lane.embedded_body(bench, "", tmp_path)
+
+
+def test_lane_ports_follow_the_netlist():
+    text = ".subckt lane a b\n+ rst vss\nr1 a b 1\n.ends lane\n"
+    assert lane.lane_ports(text) == ["a", "b", "rst", "vss"]
+    with pytest.raises(ValueError):
+        lane.lane_ports("* nothing here\n")
+
+
+@pytest.mark.parametrize("code, levels", [(0, [0, 0, 0, 0, 0, 0]), (5, [0, 1, 0, 1, 0, 0]),
+                                          (-17, [1, 1, 0, 0, 0, 1]), (31, [0, 1, 1, 1, 1, 1])])
+def test_code_levels_are_sign_and_magnitude(code, levels):
+    assert lane.code_levels(code, VDD) == [VDD * level for level in levels]
+
+
+@pytest.mark.parametrize("code", [32, -32, 1.5, True])
+def test_code_levels_reject_bad_codes(code):
+    with pytest.raises(ValueError):
+        lane.code_levels(code, VDD)
+
+
+def test_netlist_starts_in_the_calibration_state(tmp_path):
+    corner = lane.Corner(tmp_path / "header.sp", tmp_path / "netlist.sp", tmp_path, VDD)
+    words = np.zeros(lane.words_needed(), dtype=int)
+    bits = np.zeros(lane.aggressor_bits_needed(), dtype=int)
+    text = lane.lane_netlist(corner, words, bits, False, (-3, 2))
+    assert ".control" not in text and ".end\n" not in text
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("vk_")}
+    assert lines["vk_rel"].startswith(f"vk_rel k_rel 0 pwl(0 {VDD:g} ")
+    assert lines["vk_en"].startswith("vk_en k_en 0 pwl(0 0 ")
+    assert lines["vk_clken"].startswith("vk_clken k_clken 0 pwl(0 0 ")
+    assert lines["vk_sgn_d"].endswith(f"dc {VDD:g}") and lines["vk_c0_d"].endswith(f"dc {VDD:g}")
+    assert lines["vk_sgn_c"].endswith("dc 0") and lines["vk_c1_c"].endswith(f"dc {VDD:g}")
+    with pytest.raises(ValueError):
+        lane.lane_netlist(corner, words[:-1], bits, False, (0, 0))
 
 
 def test_lane_refuses_to_run_outside_signoff(monkeypatch):
@@ -120,10 +283,10 @@ def test_lane_refuses_to_run_outside_signoff(monkeypatch):
         lane.corner_from_environment()
 
 
-def test_odd_stream_first_is_found(sent):
+@pytest.mark.parametrize("name, value", [("v(xlane.dq)", -56.7), ("v(q3)", 2.0), ("i(vtxd)", -21.8)])
+def test_false_operating_point_fails(sent, name, value):
     table = table_for(sent)
-    for even, odd in ((0, 1), (2, 3), (4, 5), (6, 7)):
-        table[f"v(q{even})"], table[f"v(q{odd})"] = table[f"v(q{odd})"], table[f"v(q{even})"]
-    figures = lane.lane_figures(table, sent, 50e-12, 30e-12, VDD)
-    assert figures["errors"] == 0
-    assert figures["odd_first"] == 1
+    table[name] = table[name].copy()
+    table[name][10] = value
+    with pytest.raises(RuntimeError):
+        figures_of(table, sent)

@@ -29,11 +29,26 @@ def prbs7_reference(seed, count):
     return np.array(bits[7:])
 
 
+def prbs9_reference(seed, count):
+    """x^9 + x^5 + 1: a[n] = a[n-5] xor a[n-9], seeded with the nine bits before a[0]."""
+    bits = [(seed >> k) & 1 for k in range(9)]
+    while len(bits) < count + 9:
+        bits.append(bits[-5] ^ bits[-9])
+    return np.array(bits[9:])
+
+
 def test_reference_is_a_maximal_sequence():
     bits = prbs7_reference(0x7F, 254)
     np.testing.assert_array_equal(bits[:127], bits[127:])
     assert bits[:127].sum() == 64
     assert all(not np.array_equal(bits[:127], np.roll(bits[:127], shift)) for shift in range(1, 127))
+
+
+def test_prbs9_reference_is_a_maximal_sequence():
+    bits = prbs9_reference(0x1FF, 1022)
+    np.testing.assert_array_equal(bits[:511], bits[511:])
+    assert bits[:511].sum() == 256
+    assert all(not np.array_equal(bits[:511], np.roll(bits[:511], shift)) for shift in range(1, 511))
 
 
 # ------------------------------------------------------------------------------
@@ -57,7 +72,7 @@ def test_rtl_data_words_match_reference(rtl_words):
 def test_rtl_aggressor_words_match_reference(rtl_words):
     _, aggressor = rtl_words
     np.testing.assert_array_equal(stimulus.bits_of(aggressor),
-                                  prbs7_reference(stimulus.AGGRESSOR_SEED, 8 * WORDS))
+                                  prbs9_reference(stimulus.AGGRESSOR_SEED, 8 * WORDS))
 
 
 def test_rtl_stream_is_plain_prbs7(rtl_words):
@@ -76,9 +91,24 @@ def test_rtl_aggressor_is_not_the_data_stream(rtl_words):
 
 
 def test_rtl_other_seed(tmp_path):
-    data, aggressor = stimulus.words_from_rtl(4, tmp_path, data_seed=0x01, aggressor_seed=0x55)
+    data, aggressor = stimulus.words_from_rtl(4, tmp_path, data_seed=0x01, aggressor_seed=0x155)
     np.testing.assert_array_equal(stimulus.bits_of(data), prbs7_reference(0x01, 32))
-    np.testing.assert_array_equal(stimulus.bits_of(aggressor), prbs7_reference(0x55, 32))
+    np.testing.assert_array_equal(stimulus.bits_of(aggressor), prbs9_reference(0x155, 32))
+
+
+def test_aggressor_is_no_offset_of_the_data_sequence(rtl_words):
+    data = prbs7_reference(stimulus.DATA_SEED, 127 + 8 * WORDS)
+    aggressor = stimulus.bits_of(rtl_words[1])
+    for offset in range(128):
+        mismatch = np.count_nonzero(aggressor != data[offset:offset + aggressor.size])
+        assert mismatch > aggressor.size // 4, offset
+
+
+@pytest.mark.parametrize("seeds", [{"data_seed": 0x80}, {"aggressor_seed": 0x200},
+                                   {"aggressor_seed": 0}, {"data_seed": True}])
+def test_words_from_rtl_rejects_bad_seeds(tmp_path, seeds):
+    with pytest.raises(ValueError):
+        stimulus.words_from_rtl(4, tmp_path, **seeds)
 
 
 @pytest.mark.parametrize("arguments, message", [
@@ -97,7 +127,8 @@ def test_testbench_fails_on_missing_plusarg(tmp_path, arguments, message):
 
 def test_rtl_outputs_known_in_and_after_reset(tmp_path):
     image = tmp_path / "reset_known.vvp"
-    sources = [str(source) for source in stimulus.RTL_SOURCES[:2]] + [str(CASES / "reset_known_tb.sv")]
+    sources = [str(source) for source in stimulus.RTL_SOURCES
+               if source.name in ("prbs7.sv", "myscoil_tx_gearbox.sv")] + [str(CASES / "reset_known_tb.sv")]
     for command in (["iverilog", "-g2012", "-o", str(image)] + sources, ["vvp", "-n", str(image)]):
         done = subprocess.run(command, cwd=tmp_path, capture_output=True, text=True, timeout=60)
         assert done.returncode == 0, done.stdout + done.stderr
