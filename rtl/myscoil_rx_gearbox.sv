@@ -62,7 +62,7 @@ module myscoil_rx_gearbox #(
     logic [15:0] slipped;
 
     assign window  = {raw_q[16*k +: 16], old_q[16*k +: 16]};
-    assign slipped = window[slip_i[4*k +: 4] +: 16];
+    assign slipped = window[5'(slip_i[4*k +: 4]) +: 16];
 
     always_ff @(posedge clk_i or negedge rst_ni) begin
       if (!rst_ni) begin

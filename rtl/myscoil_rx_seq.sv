@@ -120,11 +120,11 @@ module myscoil_rx_seq
   logic             restart_ready;
 
   logic             clock_flag;
-  logic             words_state;
-  logic             trained_state;
+  logic             expecting_words;
+  logic             idle_allowed;
 
-  assign words_state   = (state_q == RxAlign) || (state_q == RxCheck) || (state_q == RxRun);
-  assign trained_state = words_state || (state_q == RxWaitClock) || (state_q == RxFail);
+  assign expecting_words   = (state_q == RxAlign) || (state_q == RxCheck) || (state_q == RxRun);
+  assign idle_allowed = expecting_words || (state_q == RxWaitClock) || (state_q == RxFail);
   assign clock_flag    = flag_q[Lanes];
   assign eligible      = ~flag_q[Lanes-1:0];
   assign active        = eligible & ~fail_q;
@@ -221,10 +221,11 @@ module myscoil_rx_seq
         RxIdle: begin
           if (!present_q) absent_seen_d = 1'b1;
           if (present_q && (absent_seen_q || !idle_i)) begin
-            state_d = RxWaitClock;
-            timer_d = 13'(ClockStart);
-            step_d  = '0;
-            fail_d  = '0;
+            state_d    = RxWaitClock;
+            timer_d    = 13'(ClockStart);
+            step_d     = '0;
+            fail_d     = '0;
+            no_clock_d = 1'b0;
           end
         end
 
@@ -233,11 +234,11 @@ module myscoil_rx_seq
 
       // IDLE by request, from any state after calibration, or when the
       // forwarded clock stops while words are expected
-      if (trained_state && idle_pending_d) begin
+      if (idle_allowed && idle_pending_d) begin
         state_d        = RxIdle;
         idle_pending_d = 1'b0;
         absent_seen_d  = 1'b0;
-      end else if (words_state && !present_q) begin
+      end else if (expecting_words && !present_q) begin
         state_d       = RxIdle;
         absent_seen_d = 1'b0;
       end
@@ -245,14 +246,15 @@ module myscoil_rx_seq
   end
 
   // ---- registers -------------------------------------------------------------
+  // The analog controls are registered from the next state so that they
+  // never glitch on a state decode.
   logic divider_state;
-
-  assign divider_state = (state_d == RxWaitClock) || (state_d == RxAlign) ||
-                         (state_d == RxCheck) || (state_d == RxRun);
-
   logic rel_q;
   logic clken_q;
   logic div_rst_q;
+
+  assign divider_state = (state_d == RxWaitClock) || (state_d == RxAlign) ||
+                         (state_d == RxCheck) || (state_d == RxRun);
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
