@@ -7,6 +7,7 @@ from __future__ import annotations
 import argparse
 import dataclasses
 import json
+import math
 import os
 import pickle
 import re
@@ -115,6 +116,12 @@ class Channel:
             self.flush()
             self.pending_key = key
             self.pending_start = self.position
+
+        # Released drivers send no pulse, so each latch holds its last level,
+        # and the line starts afresh when they come back.
+        if self.driving and not driving:
+            self.analog_side.reset()
+        self.driving = bool(driving)
         if driving:
             byte_bits = np.asarray(byte_bits)
             if byte_bits.shape != (LANES, 8):
@@ -130,24 +137,17 @@ class Channel:
 
     def flush(self) -> None:
         """Decide the bytes held back."""
-        if self.pending_key is None:
+        if not self.pending:
             return
-        codes, half, driving = self.pending_key
-
-        # Released drivers send no pulse, so each latch holds its last level,
-        # and the line starts afresh when they come back.
-        if driving and self.pending:
-            bits = np.concatenate(self.pending, axis=1)
-            decided = np.asarray(self.analog_side.receive_lanes(
-                bits, list(codes[:LANES]), half, clock_code=codes[CLOCK_RECEIVER]))
-            if decided.shape != bits.shape:
-                raise ValueError(f"receive_lanes returned shape {decided.shape}")
-            index = (self.pending_start + np.arange(bits.shape[1])) % HISTORY_BITS
-            self.received[:, index] = decided
-            self.held = decided[:, -1].astype(np.int8)
-        elif not driving and self.driving:
-            self.analog_side.reset()
-        self.driving = driving
+        codes, half, _ = self.pending_key
+        bits = np.concatenate(self.pending, axis=1)
+        decided = np.asarray(self.analog_side.receive_lanes(
+            bits, list(codes[:LANES]), half, clock_code=codes[CLOCK_RECEIVER]))
+        if decided.shape != bits.shape:
+            raise ValueError(f"receive_lanes returned shape {decided.shape}")
+        index = (self.pending_start + np.arange(bits.shape[1])) % HISTORY_BITS
+        self.received[:, index] = decided
+        self.held = decided[:, -1].astype(np.int8)
         self.pending = []
 
     def byte_out(self) -> np.ndarray:
@@ -161,10 +161,11 @@ class Channel:
 
 @dataclasses.dataclass(frozen=True)
 class TrainResult:
-    train_us: float
-    codes: tuple
-    overrange: tuple
-    run_lanes: int
+    train_us: float              # reset to all 16 lanes valid, inf if never
+    codes: tuple                 # signed code of receivers 0 to 16
+    overrange: tuple             # over-range flag of receivers 0 to 16
+    run_lanes: int               # lanes valid at the end of the run
+    failed_checks: tuple         # names of the bench's checks that failed
 
 
 def count_failures(results: dict, cases) -> int:
@@ -257,11 +258,11 @@ def train(analog_side, latency_bits=None, ck250_offset_ps: int = 1300,
     record = results.get("normal_training")
     if record is None or not record.get("finished", False):
         raise RuntimeError("training left no record")
-    failed = [check["name"] for check in record["checks"] if not check["passed"]]
-    if failed:
-        raise RuntimeError(f"training failed its checks: {', '.join(failed)}")
-    return TrainResult(train_us=float(record["train_us"]), codes=tuple(record["codes"]),
-                       overrange=tuple(record["overrange"]), run_lanes=int(record["run_lanes"]))
+    failed = tuple(check["name"] for check in record["checks"] if not check["passed"])
+    train_us = float(record["train_us"])
+    return TrainResult(train_us=train_us if train_us > 0 else math.inf,
+                       codes=tuple(record["codes"]), overrange=tuple(record["overrange"]),
+                       run_lanes=int(record["run_lanes"]), failed_checks=failed)
 
 
 # ---- logic command -------------------------------------------------------------

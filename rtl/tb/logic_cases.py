@@ -30,7 +30,12 @@ RX_IDLE = 0x2
 RX_STATE = 0x01
 RX_NO_CLOCK = 0x80
 RX_CLOCK_RANGE = 0x100
+RX_STATE_RUN = 5
+RX_TRAINED = 0x02
+RX_RUN = 0x03
+RX_FAIL = 0x04
 RX_RANGE = 0x05
+RX_SLIP_BASE = 0x08
 RX_CODE_BASE = 0x10
 
 ALL_LANES = (1 << LANES) - 1
@@ -250,6 +255,10 @@ class Bench:
         vector = sum((field & 0x3f) << (6 * receiver) for receiver, field in enumerate(fields))
         return decode_codes(vector)
 
+    async def rx_slips(self) -> np.ndarray:
+        groups = [await self.read("rx", RX_SLIP_BASE + group) for group in range(LANES // 4)]
+        return np.array([(groups[lane // 4] >> (4 * (lane % 4))) & 0xf for lane in range(LANES)])
+
     async def rx_overrange(self) -> int:
         lanes = await self.read("rx", RX_RANGE)
         state = await self.read("rx", RX_STATE)
@@ -309,6 +318,17 @@ async def normal_training(dut):
             read_codes = await bench.rx_codes()
             record.check("RX code registers equal code_o", (read_codes == codes).all(),
                          f"{read_codes.tolist()}")
+            state = await bench.read("rx", RX_STATE)
+            trained = await bench.read("rx", RX_TRAINED)
+            running = await bench.read("rx", RX_RUN)
+            failed = await bench.read("rx", RX_FAIL)
+            record.check("RX registers read RUN on every lane",
+                         (state & 0x7) == RX_STATE_RUN and trained == ALL_LANES
+                         and running == ALL_LANES and failed == 0,
+                         f"state {state:#x} trained {trained:#x} run {running:#x} fail {failed:#x}")
+            await bench.write("rx", RX_CTRL, RX_ENABLE)
+            control = await bench.read("rx", RX_CTRL)
+            record.check("RX control reads back", control == RX_ENABLE, f"{control:#x}")
             ctrl = await bench.read("tx", TX_CTRL)
             status = await bench.read("tx", TX_STATUS)
             record.check("TX control resets to enable", ctrl == TX_ENABLE, f"{ctrl:#x}")
@@ -407,6 +427,7 @@ async def idle_wake(dut):
         record.check("RUN before IDLE", reached, f"train_us {bench.run_us}")
         await bench.run_words(100)
         trained = bench.codes.copy()
+        slips = await bench.rx_slips()
 
         for order in ("tx_first", "rx_first"):
             await bench.write("rx", RX_CTRL, RX_ENABLE | RX_IDLE)
@@ -433,6 +454,11 @@ async def idle_wake(dut):
             await bench.run_words(100)
             record.check(f"{order}: every code unchanged",
                          (bench.codes == trained).all(), f"{bench.codes.tolist()}")
+            moved = await bench.rx_slips()
+            steps = set(((moved - slips) % 16).tolist())
+            record.check(f"{order}: every lane slipped one more bit after the clock flip",
+                         len(steps) == 1 and steps != {0}, f"slips {moved.tolist()}")
+            slips = moved
             data_checks(record, bench, 100 * LANES)
         finished = True
     finally:
