@@ -1,0 +1,331 @@
+Myscoil receiver offset, trimmed by SAR and held over temperature
+* ==============================================================================
+* offset.sp                           raw and trimmed offset, flip thresholds
+* ==============================================================================
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.param vdd=1.2
+
+* ---- supply -------------------------------------------------------------------
+vdd   vdd  0  {vdd}
+vss   vss  0  0
+
+* ---- idle transmitter, pulse generator and coupler ----------------------------
+* The driver stays idle. The generator sits at mid-supply through 100 ohm a
+* side and only moves during the flip test, where its steps set the primary
+* current with 60 ps edges.
+vtin  tin0 0  0
+rtin  tin0 tin 200
+vten  ten0 0  0
+rten  ten0 ten 200
+vthf  thf0 0  0
+rthf  thf0 thf 200
+xtx   tin ten thf tp tn vdd vss tx_driver
+vgp   gp0  0  pwl(0 {vdd/2} 1n {vdd/2})
+rgp   gp0  tp 100
+vgn   gn0  0  pwl(0 {vdd/2} 1n {vdd/2})
+rgn   gn0  tn 100
+xcp   tp tn rp rn ap an vss coupler
+rap   ap vss 50
+ran   an vss 50
+
+* ---- receiver chain -----------------------------------------------------------
+xfe   rp rn sgn c0 c1 c2 c3 c4 fe vdd vss rx_frontend
+xrs   fe rs vdd vss rx_restore
+xlt   rs rel q qb vdd vss rx_latch
+xrq   q  qr  vdd vss replica
+xrqb  qb qbr vdd vss replica
+csq   q  vss 3f                                          $ synchroniser flop input and 20 um of wire
+
+* ---- latch release and code bits, logic levels through 1 kohm -----------------
+vrel  rel0 0  {vdd}
+rrel  rel0 rel 1k
+vsgn  sgn0 0  0
+rsgn  sgn0 sgn 1k
+vc0   c00  0  0
+rc0   c00  c0 1k
+vc1   c10  0  0
+rc1   c10  c1 1k
+vc2   c20  0  0
+rc2   c20  c2 1k
+vc3   c30  0  0
+rc3   c30  c3 1k
+vc4   c40  0  0
+rc4   c40  c4 1k
+
+.control
+set num_threads=1
+
+* Gmin stepping goes straight to the released chain's operating point. The
+* direct Newton attempt fails on its gain and doubles the cost of every read.
+option noopiter
+
+setplot const
+let vsup = @vdd[dc]
+set vsup = $&vsup
+
+* ==============================================================================
+* Offset at the amplifier input
+* ==============================================================================
+* The offset is referred to the amplifier input as the differential voltage
+* at the sense nodes (sp - sn) at which the released latch changes its
+* decision, found through the DAC's own steps. Two adjacent codes that read q
+* low and high bracket it, and the point between them is interpolated on the
+* restore output (rs), which stays linear over one step, against the latch's
+* trip replica (vm). The raw offset is that point less sp - sn at code 0, and
+* the residual is its distance from sp - sn at the code that trim keeps.
+
+* ---- SAR at the corner temperature --------------------------------------------
+* Sign read at code 0, magnitude bits 16 to 1, each kept while q still reads
+* the first sign, and a final rounding read one step further out under the
+* same rule. Every read is a fresh operating point with rel high.
+set magnitude = 0
+set first = 0
+set reads = 0
+foreach bit 0 16 8 4 2 1 1
+  if $bit = 0
+    let code = 0
+  else
+    let code = (1 - 2*$first)*($magnitude + $bit)
+  end
+  if abs(code) > 31
+    let code = (1 - 2*$first)*$magnitude
+  end
+  let mag = abs(code)
+  let level = $vsup*(code lt 0)
+  alter vsgn dc = $&level
+  let level = $vsup*(mag % 2)
+  alter vc0 dc = $&level
+  let level = $vsup*(floor(mag/2) % 2)
+  alter vc1 dc = $&level
+  let level = $vsup*(floor(mag/4) % 2)
+  alter vc2 dc = $&level
+  let level = $vsup*(floor(mag/8) % 2)
+  alter vc3 dc = $&level
+  let level = $vsup*(floor(mag/16) % 2)
+  alter vc4 dc = $&level
+  set now = $&code
+  destroy all
+  op
+  let qhigh = v(q) gt 0.5*v(vdd)
+  let vin = v(xfe.sp) - v(xfe.sn)
+  set before = $reads
+  let count = $reads + 1 + 0*vin
+  set reads = $&count
+  if $reads = $before
+    echo "offset: operating point failed at code $now"
+    quit 1
+  end
+  if $bit = 0
+    set first = $&qhigh
+    set vzero = $&vin
+  else
+    if qhigh = $first
+      let kept = abs($now)
+      set magnitude = $&kept
+    end
+  end
+end
+let held = (1 - 2*$first)*$magnitude
+set held = $&held
+
+* An instance reads its temperature only once an analysis has run.
+let tcorner = @rrel[temp]
+set tcorner = $&tcorner
+
+* ---- flip point at each temperature, code held --------------------------------
+* The corner's own temperature comes first. From the held code the code is
+* walked one step at a time until q changes, which brackets the flip point.
+set worst = 0
+set pass = 0
+foreach temperature $tcorner -40 27 125
+  let skip = ($pass gt 0)*(abs($temperature - $tcorner) lt 0.5)
+  if skip = 0
+    option temp=$temperature
+    let code = $held
+    set start = -1
+    set found = 0
+    while $found = 0
+      let mag = abs(code)
+      let level = $vsup*(code lt 0)
+      alter vsgn dc = $&level
+      let level = $vsup*(mag % 2)
+      alter vc0 dc = $&level
+      let level = $vsup*(floor(mag/2) % 2)
+      alter vc1 dc = $&level
+      let level = $vsup*(floor(mag/4) % 2)
+      alter vc2 dc = $&level
+      let level = $vsup*(floor(mag/8) % 2)
+      alter vc3 dc = $&level
+      let level = $vsup*(floor(mag/16) % 2)
+      alter vc4 dc = $&level
+      set now = $&code
+      destroy all
+      op
+      let qhigh = v(q) gt 0.5*v(vdd)
+      let vin = v(xfe.sp) - v(xfe.sn)
+      let restore = v(rs)
+      let trip = v(xlt.vm)
+      set before = $reads
+      let count = $reads + 1 + 0*vin + 0*restore + 0*trip
+      set reads = $&count
+      if $reads = $before
+        echo "offset: operating point failed at code $now and $temperature C"
+        quit 1
+      end
+      if $start = -1
+        set start = $&qhigh
+        set vheld = $&vin
+      else
+        if qhigh = 1 - $start
+          set found = 1
+        end
+      end
+      if $found = 0
+        set vlast = $&vin
+        set rlast = $&restore
+        let code = $now + 1 - 2*$start
+        if abs(code) > 31
+          echo "offset: flip point outside the trim range at $temperature C"
+          quit 1
+        end
+      end
+    end
+
+    * ---- interpolation between the bracketing codes ----------------------------
+    if $start = 1
+      let vlow = vin
+      let rlow = restore
+      let vhigh = $vlast
+      let rhigh = $rlast
+    else
+      let vlow = $vlast
+      let rlow = $rlast
+      let vhigh = vin
+      let rhigh = restore
+    end
+    let fraction = (trip - rlow)/(rhigh - rlow)
+    if fraction < 0
+      let fraction = 0
+    end
+    if fraction > 1
+      let fraction = 1
+    end
+    let vflip = vlow + fraction*(vhigh - vlow)
+    let residual = 1000*abs($vheld - vflip)
+    if $pass = 0
+      let raw = 1000*abs($vzero - vflip)
+      set raw = $&raw
+      let step = 1000*abs(vhigh - vlow)
+      set step = $&step
+    end
+    if residual > $worst
+      set worst = $&residual
+    end
+    echo "residual at $temperature C: $&residual mV"
+    let next = $pass + 1
+    set pass = $&next
+  end
+end
+option temp=$tcorner
+
+* ==============================================================================
+* Flip thresholds in run mode
+* ==============================================================================
+* The held code is set again, because the walks leave the last code read.
+* With rel low, each transient forces the latch low, tries
+* one rising pulse, forces it high and tries one falling pulse. The pulse
+* height is set by a current step in the primary and bisected for each
+* direction, and the figure is the smallest pulse seen to flip the latch.
+* Slow ramps set up each forcing step, so that only fast steps make pulses
+* of any size. The latch is read 0.9 ns after each test pulse.
+let mag = abs($held)
+let level = $vsup*($held lt 0)
+alter vsgn dc = $&level
+let level = $vsup*(mag % 2)
+alter vc0 dc = $&level
+let level = $vsup*(floor(mag/2) % 2)
+alter vc1 dc = $&level
+let level = $vsup*(floor(mag/4) % 2)
+alter vc2 dc = $&level
+let level = $vsup*(floor(mag/8) % 2)
+alter vc3 dc = $&level
+let level = $vsup*(floor(mag/16) % 2)
+alter vc4 dc = $&level
+alter vrel dc = 0
+set uplow = 0
+set uphigh = 1.2
+set downlow = 0
+set downhigh = 1.2
+set upflip = 0
+set downflip = 0
+foreach trial 1 2 3 4
+  let up = ($uplow + $uphigh)/2
+  let down = ($downlow + $downhigh)/2
+  let mid = $vsup/2
+  let force = 1.6
+  let pa = mid + force/2
+  let pb = mid + up/2
+  let pc = mid - force/2
+  let pd = mid - down/2
+  let na = mid - force/2
+  let nb = mid - up/2
+  let nc = mid + force/2
+  let nd = mid + down/2
+  alter @vgp[pwl] = [ 0 $&mid 0.2n $&mid 1.7n $&pa 2n $&pa 2.06n $&mid 5n $&mid 5.06n $&pb 6n $&pb 7.5n $&pc 7.8n $&pc 7.86n $&mid 10.8n $&mid 10.86n $&pd 12n $&pd ]
+  alter @vgn[pwl] = [ 0 $&mid 0.2n $&mid 1.7n $&na 2n $&na 2.06n $&mid 5n $&mid 5.06n $&nb 6n $&nb 7.5n $&nc 7.8n $&nc 7.86n $&mid 10.8n $&mid 10.86n $&nd 12n $&nd ]
+  set uptry = $&up
+  set downtry = $&down
+  destroy all
+  tran 50p 11.8n
+  let vin = v(xfe.sp) - v(xfe.sn)
+  let half = 0.5*$vsup
+  let qforced = -1
+  let qup = -1
+  let qhold = -1
+  let qdown = -1
+  meas tran qforced find v(q) at=4.9n > /dev/null
+  meas tran qup find v(q) at=5.95n > /dev/null
+  meas tran qhold find v(q) at=10.7n > /dev/null
+  meas tran qdown find v(q) at=11.75n > /dev/null
+  meas tran baseup find vin at=4.95n > /dev/null
+  meas tran peakup max vin from=5n to=5.5n > /dev/null
+  meas tran basedown find vin at=10.75n > /dev/null
+  meas tran peakdown min vin from=10.8n to=11.3n > /dev/null
+  if qforced > half | qhold < half | qforced < 0 | qhold < 0
+    echo "offset: the forcing pulses did not set the latch in trial $trial"
+    quit 1
+  end
+  if qup > half
+    set uphigh = $uptry
+    let height = 1000*(peakup - baseup)
+    set upflip = $&height
+  else
+    set uplow = $uptry
+  end
+  if qdown < half
+    set downhigh = $downtry
+    let height = 1000*(basedown - peakdown)
+    set downflip = $&height
+  else
+    set downlow = $downtry
+  end
+end
+
+* ---- figures ------------------------------------------------------------------
+if $upflip = 0 | $downflip = 0
+  echo "offset: no pulse up to 1.2 V at the generator flipped the latch"
+  quit 1
+end
+echo "code = $held"
+echo "reads = $reads"
+echo "step_mv = $step"
+echo "raw_mv = $raw"
+echo "residual_mv = $worst"
+echo "flip_up_mv = $upflip"
+echo "flip_down_mv = $downflip"
+.endc
+
+.end
