@@ -68,8 +68,8 @@ module myscoil_tx (
     logic [15:0] user_word;
     logic [15:0] word;
 
-    // Seeds 8 apart keep every lane on its own phase of the sequence, so a
-    // swapped lane shows up as errors at the receiver.
+    // Every lane starts from its own seed, so neighbouring lanes, which are
+    // each other's aggressors, never send the same word at once.
     prbs7 u_prbs (
       .clk_i  (clk_i),
       .rst_ni (rst_ni),
