@@ -63,6 +63,7 @@ module myscoil_rx #(
   logic [4*Lanes-1:0]      slip;
   logic [16*Lanes-1:0]     errors;
   logic [16*Lanes-1:0]     word;
+  logic                    word_valid;
 
   myscoil_rx_regs u_regs (
     .clk_i       (clk_i),
@@ -154,6 +155,7 @@ module myscoil_rx #(
   // ---- word crossing ---------------------------------------------------------
   // The FIFO restarts with the shared divider.
   logic [8*Lanes-1:0] fifo_byte;
+  logic               fifo_valid;
 
   myscoil_rx_fifo #(
     .Width (8 * Lanes),
@@ -165,6 +167,7 @@ module myscoil_rx #(
     .clear_i     (div_rst_o),
     .wdata_i     (rx_byte_i),
     .rdata_o     (fifo_byte),
+    .rvalid_o    (fifo_valid),
     .reading_o   (reading),
     .wptr_gray_o (wptr_gray)
   );
@@ -181,12 +184,14 @@ module myscoil_rx #(
   myscoil_rx_gearbox #(
     .Lanes (Lanes)
   ) u_gearbox (
-    .clk_i      (clk_i),
-    .clk_byte_i (clk_byte_i),
-    .rst_ni     (rst_ni),
-    .byte_i     (fifo_byte),
-    .slip_i     (slip),
-    .word_o     (word)
+    .clk_i        (clk_i),
+    .clk_byte_i   (clk_byte_i),
+    .rst_ni       (rst_ni),
+    .byte_i       (fifo_byte),
+    .byte_valid_i (fifo_valid),
+    .slip_i       (slip),
+    .word_o       (word),
+    .word_valid_o (word_valid)
   );
 
   // ---- lanes -----------------------------------------------------------------
@@ -218,15 +223,16 @@ module myscoil_rx #(
   myscoil_rx_start #(
     .Lanes (Lanes)
   ) u_start (
-    .clk_i    (clk_i),
-    .rst_ni   (rst_ni),
-    .enable_i (run),
-    .lanes_i  (run_lanes),
-    .word_i   (word),
-    .data_o   (data_o),
-    .valid_o  (valid_o),
-    .stop_o   (stop),
-    .missed_o (missed)
+    .clk_i        (clk_i),
+    .rst_ni       (rst_ni),
+    .enable_i     (run),
+    .lanes_i      (run_lanes),
+    .word_i       (word),
+    .word_valid_i (word_valid),
+    .data_o       (data_o),
+    .valid_o      (valid_o),
+    .stop_o       (stop),
+    .missed_o     (missed)
   );
 
 endmodule

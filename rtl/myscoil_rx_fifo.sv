@@ -13,6 +13,7 @@ module myscoil_rx_fifo #(
   input  logic                     clear_i,
   input  logic [Width-1:0]         wdata_i,
   output logic [Width-1:0]         rdata_o,
+  output logic                     rvalid_o,
   output logic                     reading_o,
   output logic [$clog2(Depth):0]   wptr_gray_o
 );
@@ -81,12 +82,15 @@ module myscoil_rx_fifo #(
 
   // ---- read side -------------------------------------------------------------
   // Both clocks come from the stack reference, so once reading starts the fill
-  // level holds at StartLevel plus the synchroniser delay.
+  // level seen here holds at StartLevel, give or take one. A level of zero
+  // means that the writes have stopped. Reading stops there, before any stale
+  // entry is read, and rvalid_o marks every byte that was really written.
   logic [PtrWidth-1:0] wgray_sync;
   logic [PtrWidth-1:0] level;
   logic [PtrWidth-1:0] rptr_q;
   logic                reading_q;
   logic [Width-1:0]    rdata_q;
+  logic                rvalid_q;
 
   myscoil_sync2 #(
     .Width (PtrWidth)
@@ -104,17 +108,23 @@ module myscoil_rx_fifo #(
       rptr_q    <= '0;
       reading_q <= 1'b0;
       rdata_q   <= '0;
+      rvalid_q  <= 1'b0;
     end else begin
-      if (reading_q) begin
-        rdata_q <= memory_q[rptr_q[AddrWidth-1:0]];
-        rptr_q  <= rptr_q + 1'b1;
-      end else if (level >= PtrWidth'(StartLevel)) begin
-        reading_q <= 1'b1;
+      rvalid_q <= 1'b0;
+      if (!reading_q) begin
+        if (level >= PtrWidth'(StartLevel)) reading_q <= 1'b1;
+      end else if (level == '0) begin
+        reading_q <= 1'b0;
+      end else begin
+        rdata_q  <= memory_q[rptr_q[AddrWidth-1:0]];
+        rptr_q   <= rptr_q + 1'b1;
+        rvalid_q <= 1'b1;
       end
     end
   end
 
   assign rdata_o   = rdata_q;
+  assign rvalid_o  = rvalid_q;
   assign reading_o = reading_q;
 
 endmodule

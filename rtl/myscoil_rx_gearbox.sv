@@ -9,8 +9,10 @@ module myscoil_rx_gearbox #(
   input  logic                clk_byte_i,
   input  logic                rst_ni,
   input  logic [8*Lanes-1:0]  byte_i,
+  input  logic                byte_valid_i,
   input  logic [4*Lanes-1:0]  slip_i,
-  output logic [16*Lanes-1:0] word_o
+  output logic [16*Lanes-1:0] word_o,
+  output logic                word_valid_o
 );
 
   // ---- word phase ------------------------------------------------------------
@@ -37,25 +39,48 @@ module myscoil_rx_gearbox #(
   logic [8*Lanes-1:0] byte_last_q;
   logic [8*Lanes-1:0] low_q;
   logic [8*Lanes-1:0] high_q;
+  logic               byte_last_valid_q;
+  logic               pair_valid_q;
 
   always_ff @(posedge clk_byte_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      byte_last_q <= '0;
-      low_q       <= '0;
-      high_q      <= '0;
+      byte_last_q       <= '0;
+      low_q             <= '0;
+      high_q            <= '0;
+      byte_last_valid_q <= 1'b0;
+      pair_valid_q      <= 1'b0;
     end else begin
-      byte_last_q <= byte_i;
+      byte_last_q       <= byte_i;
+      byte_last_valid_q <= byte_valid_i;
       if (between) begin
-        low_q  <= byte_last_q;
-        high_q <= byte_i;
+        low_q        <= byte_last_q;
+        high_q       <= byte_i;
+        pair_valid_q <= byte_last_valid_q && byte_valid_i;
       end
     end
   end
 
   // ---- slip, clk_i -----------------------------------------------------------
+  // A slipped word takes bits from two byte pairs, so it is valid when both
+  // pairs are.
   logic [16*Lanes-1:0] raw_q;
   logic [16*Lanes-1:0] old_q;
   logic [16*Lanes-1:0] word_q;
+  logic                raw_valid_q;
+  logic                old_valid_q;
+  logic                word_valid_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      raw_valid_q  <= 1'b0;
+      old_valid_q  <= 1'b0;
+      word_valid_q <= 1'b0;
+    end else begin
+      raw_valid_q  <= pair_valid_q;
+      old_valid_q  <= raw_valid_q;
+      word_valid_q <= raw_valid_q && old_valid_q;
+    end
+  end
 
   for (genvar k = 0; k < Lanes; k++) begin : g_lane
     logic [31:0] window;
@@ -77,6 +102,7 @@ module myscoil_rx_gearbox #(
     end
   end
 
-  assign word_o = word_q;
+  assign word_o       = word_q;
+  assign word_valid_o = word_valid_q;
 
 endmodule

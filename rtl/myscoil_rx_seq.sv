@@ -109,6 +109,7 @@ module myscoil_rx_seq
   logic [Lanes:0]   flag_q, flag_d;
   logic [Lanes-1:0] fail_q, fail_d;
   logic             absent_seen_q, absent_seen_d;
+  logic             lost_q, lost_d;
   logic             cal_late_q, cal_late_d;
   logic             no_clock_q, no_clock_d;
   logic             sar_start;
@@ -137,6 +138,7 @@ module myscoil_rx_seq
     flag_d         = flag_q;
     fail_d         = fail_q;
     absent_seen_d  = absent_seen_q;
+    lost_d         = lost_q;
     cal_late_d     = cal_late_q;
     no_clock_d     = no_clock_q;
     idle_pending_d = idle_pending_q || (idle_i && !idle_last_q);
@@ -218,9 +220,12 @@ module myscoil_rx_seq
           fail_d = fail_q | missed_i;
         end
 
+        // After a lost clock the RX waits for it to stop and return. After a
+        // request it also leaves when the request is cleared while the clock
+        // runs, for a TX that never stopped.
         RxIdle: begin
           if (!present_q) absent_seen_d = 1'b1;
-          if (present_q && (absent_seen_q || !idle_i)) begin
+          if (present_q && (absent_seen_q || (!idle_i && !lost_q))) begin
             state_d    = RxWaitClock;
             timer_d    = 13'(ClockStart);
             step_d     = '0;
@@ -233,14 +238,16 @@ module myscoil_rx_seq
       endcase
 
       // IDLE by request, from any state after calibration, or when the
-      // forwarded clock stops while words are expected
+      // forwarded clock stops or the FIFO runs dry while words are expected
       if (idle_allowed && idle_pending_d) begin
         state_d        = RxIdle;
         idle_pending_d = 1'b0;
         absent_seen_d  = 1'b0;
-      end else if (expecting_words && !present_q) begin
+        lost_d         = 1'b0;
+      end else if (expecting_words && !(present_q && filled_i)) begin
         state_d       = RxIdle;
         absent_seen_d = 1'b0;
+        lost_d        = 1'b1;
       end
     end
   end
@@ -264,6 +271,7 @@ module myscoil_rx_seq
       flag_q         <= '0;
       fail_q         <= '0;
       absent_seen_q  <= 1'b0;
+      lost_q         <= 1'b0;
       cal_late_q     <= 1'b0;
       no_clock_q     <= 1'b0;
       idle_last_q    <= 1'b0;
@@ -278,6 +286,7 @@ module myscoil_rx_seq
       flag_q         <= flag_d;
       fail_q         <= fail_d;
       absent_seen_q  <= absent_seen_d;
+      lost_q         <= lost_d;
       cal_late_q     <= cal_late_d;
       no_clock_q     <= no_clock_d;
       idle_last_q    <= idle_i;

@@ -10,6 +10,7 @@ module myscoil_rx_start #(
   input  logic                enable_i,
   input  logic [Lanes-1:0]    lanes_i,
   input  logic [16*Lanes-1:0] word_i,
+  input  logic                word_valid_i,
   output logic [16*Lanes-1:0] data_o,
   output logic [Lanes-1:0]    valid_o,
   output logic [Lanes-1:0]    stop_o,
@@ -73,6 +74,8 @@ module myscoil_rx_start #(
   assign missed_o = missed_q;
 
   // ---- data out --------------------------------------------------------------
+  // Lanes delayed by one word show last_q, so valid needs both words.
+  logic                last_valid_q;
   logic [16*Lanes-1:0] last_q;
   logic [16*Lanes-1:0] data_q;
   logic [Lanes-1:0]    valid_q;
@@ -86,9 +89,14 @@ module myscoil_rx_start #(
       end else begin
         last_q[16*k +: 16] <= word_i[16*k +: 16];
         data_q[16*k +: 16] <= early_q[k] ? last_q[16*k +: 16] : word_i[16*k +: 16];
-        valid_q[k]         <= run_q[k] && enable_i;
+        valid_q[k]         <= run_q[k] && enable_i && word_valid_i && last_valid_q;
       end
     end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) last_valid_q <= 1'b0;
+    else         last_valid_q <= word_valid_i;
   end
 
   assign data_o  = data_q;
