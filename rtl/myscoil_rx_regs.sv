@@ -19,7 +19,12 @@
 // 0x30-3F  ERRORS     ro      [15:0] PRBS7 bit errors of lane 0 to 15
 //
 // Sequencer states: 0 OFF, 1 CAL, 2 WAIT_CLOCK, 3 ALIGN, 4 CHECK, 5 RUN,
-// 6 IDLE, 7 FAIL. Unlisted addresses read as zero.
+// 6 IDLE, 7 FAIL. Clearing enable holds the sequencer in OFF, and setting it
+// again restarts training from CAL. A rising edge of the idle request enters
+// IDLE. The RX leaves IDLE when the forwarded clock returns after a stop, or
+// when the request is cleared while the clock still runs. Error counts
+// restart with each training and saturate. Read data is registered and valid
+// one cycle after the address. Unlisted addresses read as zero.
 
 module myscoil_rx_regs (
   input  logic                clk_i,
