@@ -30,7 +30,6 @@ CLOCK_RECEIVER = 16
 HISTORY_BITS = 256
 
 CASES = ("normal_training", "overrange", "clock_never", "idle_wake")
-OVERRANGE_CASES = ("+2x", "-2x", "+1.05x", "-1.05x")
 
 
 # ---- bit and code packing ------------------------------------------------------

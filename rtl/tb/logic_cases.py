@@ -13,8 +13,8 @@ import cocotb
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import Event, FallingEdge, First, Timer
 
-from myscoil.logic_bench import (CLOCK_RECEIVER, LANES, RECEIVERS, Channel, decode_codes, pack_lanes,
-                                 unpack_lanes)
+from myscoil.logic_bench import (CLOCK_RECEIVER, LANES, RECEIVERS, Channel, decode_codes,
+                                 pack_lanes, unpack_lanes)
 
 # ---- register maps -------------------------------------------------------------
 TX_CTRL = 0x00
@@ -93,9 +93,10 @@ class Bench:
         self.code_vector = None
         self.codes = np.zeros(RECEIVERS, int)
         self.q_codes = None
+        self.clock_key = None
         self.clock_was_on = False
-        self.clock_returns = 0
         self.flip_on_return = False
+        self.rx_byte = 0
 
         self.words = np.zeros(LANES, np.int64)
         self.ready_before = False
@@ -120,10 +121,8 @@ class Bench:
         dut.data.value = 0
         dut.q.value = 0
         dut.rx_byte_next.value = 0
-        self.rx_byte = 0
         dut.forward_dead.value = int(self.setup.get("forward_dead", False))
         dut.clock_stopped.value = 0
-        self.clock_key = None
         dut.ck250_offset_ps.value = int(self.setup.get("ck250_offset_ps", 1300))
         for prefix in ("tx", "rx"):
             getattr(dut, f"{prefix}_reg_addr").value = 0
@@ -158,11 +157,9 @@ class Bench:
 
             # a clock latch that wakes on the other phase swaps even and odd bits
             clock_on = bool(value_of(dut.clk_en))
-            if clock_on and not self.clock_was_on:
-                self.clock_returns += 1
-                if self.flip_on_return:
-                    self.channel.shift(1)
-                    self.flip_on_return = False
+            if clock_on and not self.clock_was_on and self.flip_on_return:
+                self.channel.shift(1)
+                self.flip_on_return = False
             self.clock_was_on = clock_on
 
             # the forwarded clock needs a clock receiver that follows its pulses
