@@ -113,6 +113,10 @@ class Bench:
         self.run_event = Event()
         self.run_us = None
         self.reset_us = 0.0
+        self.drivers_on_us = None
+        self.ready_us = None
+        self.released_driving = 0
+        self.released_clocked = 0
 
     # ---- start -----------------------------------------------------------------
     async def start(self) -> None:
@@ -150,7 +154,8 @@ class Bench:
                 self.codes = decode_codes(code_vector)
 
             # released latches follow the chain's sign, a held latch keeps its level
-            if value_of(dut.rel) and code_vector != self.q_codes:
+            released = value_of(dut.rel)
+            if released and code_vector != self.q_codes:
                 self.q_codes = code_vector
                 dut.q.value = sum(int(self.side.sign(receiver, int(self.codes[receiver]))) << receiver
                                   for receiver in range(RECEIVERS))
@@ -170,6 +175,11 @@ class Bench:
                 dut.clock_stopped.value = int(not self.side.clock_runs(*clock_key))
 
             driving = bool(value_of(dut.drv_en))
+            if driving and self.drivers_on_us is None:
+                self.drivers_on_us = now_us() - self.reset_us
+            if released:
+                self.released_driving += driving
+                self.released_clocked += value_of(dut.clken)
             byte_bits = unpack_lanes(value_of(dut.ser), LANES, 8) if driving else None
             self.channel.launch(byte_bits, self.codes, half, driving)
             rx_byte = pack_lanes(self.channel.byte_out())
@@ -186,6 +196,8 @@ class Bench:
         self.words = self.rng.integers(0, 1 << 16, LANES)
         dut.data.value = pack_words(self.words)
         ready = bool(value_of(dut.ready))
+        if ready and self.ready_us is None:
+            self.ready_us = now_us() - self.reset_us
         if ready:
             if not self.ready_before:
                 self.epoch_open = True
@@ -301,6 +313,14 @@ async def normal_training(dut):
                      f"train_us {bench.run_us}")
         await bench.run_words(200)
         data_checks(record, bench, 200 * LANES)
+
+        record.check("TX drivers idle until 6 us, user data from 33 us",
+                     bench.drivers_on_us is not None and abs(bench.drivers_on_us - 6.0) < 0.02
+                     and bench.ready_us is not None and abs(bench.ready_us - 33.0) < 0.02,
+                     f"drivers on at {bench.drivers_on_us} us, ready at {bench.ready_us} us")
+        record.check("latches released only with drivers idle and clock tree held",
+                     bench.released_driving == 0 and bench.released_clocked == 0,
+                     f"{bench.released_driving} cycles driving, {bench.released_clocked} clocked")
 
         codes = bench.codes.copy()
         wrong = flip_points(bench.side, codes)
