@@ -6,8 +6,8 @@
 
 A transition of the data launches the driver's current edge. The coupler
 turns the edge into a pulse, which the front end scales to the amplifier
-input. The latch flips when the pulse passes its threshold plus the residual
-offset, and its crossing reaches the retiming flops after a delay that
+input and the chain's pole smooths. The latch flips when that pulse passes
+its threshold plus the residual offset, and its crossing reaches the retiming flops after a delay that
 depends on the overdrive. The flops sample on ck and ckb, whose edges come
 from the clock lane through the same chain and the clock tree.
 
@@ -21,6 +21,7 @@ from dataclasses import dataclass, fields
 from pathlib import Path
 
 import numpy as np
+from scipy.signal import lfilter
 
 SOURCE_KEY = "generated_by"
 
@@ -40,9 +41,11 @@ class Parameters:
 
     # coupler and front end
     response_step_ps: float
-    coupler_impulse_ohm_per_ps: tuple        # secondary voltage per primary current, impulse
+    impulse_start_ps: float                  # time of the impulse's first sample, from the current
+    coupler_impulse_ohm_per_ps: tuple        # amplifier input per bridge current, impulse
     aggressor_v_per_v: float                 # neighbour's pulse per own pulse at the secondary
     sense_gain_v_per_v: float                # amplifier input per coupler output
+    chain_time_constant_ps: float            # amplifier and restore stage as one pole
 
     # receiver chain, driver input to latch q
     threshold_rise_mv: float
@@ -84,6 +87,7 @@ class Parameters:
                 object.__setattr__(self, field.name, float(value))
 
         positive = ("ui_ps", "drive_current_ma", "drive_edge_ps", "response_step_ps",
+                    "chain_time_constant_ps",
                     "sense_gain_v_per_v", "threshold_rise_mv", "threshold_fall_mv",
                     "dac_step_mv", "trim_range_mv")
         for name in positive:
@@ -153,21 +157,49 @@ def edge_response(parameters):
 
     The pulse is the coupler's impulse response convolved with the primary
     current, scaled by the front end. Sampled every response_step_ps from the
-    launch.
+    launch. The impulse may start before its current (a band-limited
+    response rings on both sides), so it is placed impulse_start_ps after the
+    current's samples.
     """
     step = parameters.response_step_ps
     impulse = np.asarray(parameters.coupler_impulse_ohm_per_ps)
+    shift = int(round(parameters.impulse_start_ps / step))
     lead = int(math.ceil((parameters.drive_delay_ps + parameters.drive_edge_ps) / step)) + 1
+    if lead + shift < 0:
+        raise ValueError("the impulse starts before the launch")
     time = np.arange(lead + impulse.size) * step
     current = primary_current_edge(parameters, time) + parameters.drive_current_ma
-    volts = np.convolve(current, impulse)[:time.size] * step
+    volts = np.convolve(current, impulse) * step
+    volts = np.concatenate((np.zeros(max(shift, 0)), volts))[max(-shift, 0):][:time.size]
     return parameters.sense_gain_v_per_v * volts
 
 
-@functools.lru_cache(maxsize=16)
-def response_by_ui(parameters):
-    """edge_response cut into rows of one UI: row m is the pulse m bits after its launch."""
-    response = edge_response(parameters)
+def low_pass(signal, step_ps, time_constant_ps):
+    """One real pole of unity DC gain, on a uniform grid."""
+    if not (time_constant_ps > 0 and step_ps > 0):
+        raise ValueError("the step and the time constant must be positive")
+    decay = math.exp(-step_ps / time_constant_ps)
+    return lfilter([1 - decay], [1, -decay], np.asarray(signal, dtype=float))
+
+
+def decision_response(parameters):
+    """The pulse as the latch sees it, referred to the amplifier input (mV).
+
+    The amplifier and the restore stage pass the pulse through their own
+    pole, so a short overshoot after a pulse moves the latch far less than
+    its height at the amplifier input suggests.
+    """
+    return low_pass(edge_response(parameters), parameters.response_step_ps,
+                    parameters.chain_time_constant_ps)
+
+
+@functools.lru_cache(maxsize=32)
+def response_by_ui(parameters, decision=True):
+    """A pulse cut into rows of one UI: row m is the pulse m bits after its launch.
+
+    The pulse is decision_response, or edge_response where decision is False.
+    """
+    response = decision_response(parameters) if decision else edge_response(parameters)
     samples = int(round(parameters.ui_ps / parameters.response_step_ps))
     taps = int(math.ceil(response.size / samples))
     padded = np.zeros(taps * samples)
@@ -216,14 +248,15 @@ def _extremes(shape, bits, history, drive, aggressor_v_per_v=0.0, aggressor_bits
 
 
 def window_extremes(parameters, bits, drive, history=None, aggressor_bits=None,
-                    aggressor_history=None):
-    """Largest and smallest amplifier input (mV) within each bit's UI.
+                    aggressor_history=None, decision=True):
+    """Largest and smallest decision pulse (mV at the amplifier input) within each bit's UI.
 
     Each bit's window is the UI after its launch. history holds the bits sent
     before, the latest last; without it the line held the complement of the
     first bit, so bit 0 is a transition. The neighbour's pulse is the own
     pulse scaled by aggressor_v_per_v, launched on the same edges, and its
-    line held its first bit.
+    line held its first bit. With decision False the pulse is the one at the
+    amplifier input, before the chain's pole.
     """
     bits = _bit_array("bits", bits)
     history = _history(history, 1 - bits[0])
@@ -233,7 +266,7 @@ def window_extremes(parameters, bits, drive, history=None, aggressor_bits=None,
             raise ValueError("aggressor_bits and bits differ in length")
         aggressor_history = _history(aggressor_history, aggressor_bits[0])[None]
         aggressor_bits = aggressor_bits[None]
-    highs, lows = _extremes(response_by_ui(parameters), bits[None], history[None], drive,
+    highs, lows = _extremes(response_by_ui(parameters, decision), bits[None], history[None], drive,
                             parameters.aggressor_v_per_v, aggressor_bits, aggressor_history)
     return highs[0], lows[0]
 
@@ -350,7 +383,10 @@ def _sample(parameters, bits, states, overdrive, rising, clock, first_on_ck):
     crossing = np.where(flipped, launch + delay, np.nan)
 
     parity = (np.arange(count) % 2 == 0)
-    on_ck = parity[None, :] == np.asarray(first_on_ck)[..., None]
+    if np.ndim(first_on_ck) == 0:
+        on_ck = parity == bool(first_on_ck)
+    else:
+        on_ck = parity[None, :] == np.asarray(first_on_ck, dtype=bool)[:, None]
     edge = launch + np.where(on_ck, ck, ckb)
     setup_side = edge - parameters.setup_ps - crossing
     following = np.concatenate((crossing[..., 1:], np.full(crossing.shape[:-1] + (1,), np.nan)),
@@ -381,7 +417,6 @@ def simulate(parameters, bits, residual_mv=0.0, drive=1.0, aggressor_bits=None,
     states, overdrive, rising = _decide_one(highs, lows, float(residual_mv), parameters, state)
     received, crossing, setup_side, hold_side, on_ck = _sample(
         parameters, bits, states, overdrive, rising, clock, bool(first_on_ck))
-    on_ck = on_ck[0] if on_ck.ndim == 2 else on_ck
 
     setup_values = setup_side[np.isfinite(setup_side)]
     hold_values = hold_side[np.isfinite(hold_side)]

@@ -1,0 +1,913 @@
+# ==============================================================================
+# blocks.py                     block runs at one corner for the link model
+# ==============================================================================
+
+"""Block simulations that set the link model's parameters at one corner.
+
+Every deck includes the corner's header and netlist and nothing else of the
+kit's. Run through signoff as a command bench, or call measure(corner).
+"""
+
+import argparse
+import math
+import os
+import re
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+import skrf as rf
+from scipy.optimize import curve_fit
+
+from myscoil import coupler, lane, link, stimulus
+from myscoil import measure as waveform
+from myscoil.lane import Corner
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ---- impulse response --------------------------------------------------------
+STEP_PS        = 2.0
+RESPONSE_PS    = 3000.0
+IMPULSE_LEAD   = 200.0       # the 40 GHz band edge rings before t = 0 as well as after
+AGGRESSOR_AT   = 2e9         # pulse band, for the neighbour's coupling ratio
+CHAIN_REFERENCE = 100e6      # below every pole of the amplifier and restore stage
+
+# ---- path transient ----------------------------------------------------------
+UI             = 500e-12
+FIRST_LAUNCH   = 2e-9        # a falling edge of ck1g, which launches bit 0
+PATTERN_BITS   = 24
+PATTERN_FROM   = 40          # PRBS7 bit, where runs and single bits mix
+SETTLED        = 4e-9        # transitions before this are left out
+CLOCK_EDGE     = 30e-12
+DATA_EDGE      = 40e-12
+SOURCE_OHMS    = 50
+CONTROL_OHMS   = 1000
+MAX_STEP       = 10e-12
+SHUNT_OHMS     = (30, 12)    # across the primaries of two more lanes at half drive
+
+# ---- delay law ---------------------------------------------------------------
+OVERDRIVE_GRID = np.geomspace(0.5, 400.0, 40)
+
+# ---- noise -------------------------------------------------------------------
+NOISE_START    = 10e6
+NOISE_STOP     = 20e9
+GAIN_AT        = 2e9         # amplifier gain that refers the output noise back
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+def _cpu_of_children():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def _report(name, seconds):
+    print(f"cpu_s_{name} = {seconds:.1f}")
+
+
+def prbs7(count, seed=0x7F):
+    """x^7 + x^6 + 1, bit 0 first, as rtl/prbs7.sv."""
+    state = seed
+    bits = []
+    for _ in range(count):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        bits.append((state >> 6) & 1)
+        state = ((state << 1) | bit) & 0x7F
+    return np.array(bits, dtype=np.int64)
+
+
+def _ports(netlist_text, cell):
+    match = re.search(rf"^\s*\.subckt\s+{cell}\s+(.*?)^(?!\+)", netlist_text + "\n",
+                      re.I | re.M | re.S)
+    if not match:
+        raise BlockError(f"the netlist holds no .subckt {cell}")
+    return match[1].replace("\n+", " ").split()
+
+
+# ==============================================================================
+# Coupler
+# ==============================================================================
+
+def port_impedances(corner):
+    """Driver output, front-end input and coupling-capacitor transfer, from an .ac run.
+
+    The driver runs with en high and a static input, the front end at code 0
+    with its restore stage as load. A 1 A AC current across each port gives
+    its impedance on the coupler's frequency grid.
+    """
+    stop = coupler.STEP * coupler.POINTS
+    lines = ["myscoil link model: port impedances"] + _sources(corner) + [
+        "xtx tin en half p n vdd 0 tx_driver",
+        "is n p dc 0 ac 1",
+        "vk_low k_low 0 dc 0",
+        f"rk_low k_low low {CONTROL_OHMS}",
+        "xfe inp inn low low low low low low fe vdd 0 rx_frontend",
+        "xrs fe rs vdd 0 rx_restore",
+        "il inn inp dc 0 ac 1",
+        "cw_p inp 0 8f",
+        "cw_n inn 0 8f",
+        "* the coupling capacitors leave the inputs without a DC path",
+        "rb_p inp 0 1meg",
+        "rb_n inn 0 1meg",
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        f"ac lin {coupler.POINTS} {coupler.STEP:g} {stop:g}",
+        "let zs = v(p) - v(n)",
+        "let zl = v(inp) - v(inn)",
+        "let hc = (v(xfe.sp) - v(xfe.sn))/zl",
+        "let zs_re = real(zs)", "let zs_im = imag(zs)",
+        "let zl_re = real(zl)", "let zl_im = imag(zl)",
+        "let hc_re = real(hc)", "let hc_im = imag(hc)",
+        "let hr = abs(v(rs)/(v(xfe.sp) - v(xfe.sn)))",
+        "wrdata ports.txt zs_re zs_im zl_re zl_im hc_re hc_im hr",
+        ".endc", ".end"]
+    (corner.workdir / "ports.txt").unlink(missing_ok=True)
+    _, seconds = lane.run_ngspice("\n".join(lines) + "\n", "ports", corner)
+    _report("ports", seconds)
+    table = coupler.read_table(corner.workdir / "ports.txt", 8, coupler.POINTS)
+    return (table[:, 1] + 1j * table[:, 2], table[:, 3] + 1j * table[:, 4],
+            table[:, 5] + 1j * table[:, 6], chain_time_constant(table[:, 0], table[:, 7]))
+
+
+def chain_time_constant(frequency, gain):
+    """Time constant (ps) of the pole where the chain's gain falls 3 dB below its 100 MHz value."""
+    reference = gain[coupler.index_of(frequency, CHAIN_REFERENCE)]
+    below = np.flatnonzero((frequency > CHAIN_REFERENCE) & (gain < reference / math.sqrt(2)))
+    if below.size == 0:
+        raise BlockError("the chain's gain does not fall 3 dB within the .ac sweep")
+    index = below[0]
+    corner = np.interp(reference / math.sqrt(2), [gain[index], gain[index - 1]],
+                       [frequency[index], frequency[index - 1]])
+    return 1e12 / (2 * math.pi * corner)
+
+
+def coupler_response(corner):
+    """Impulse response from the bridge current to the amplifier input (ohm/ps).
+
+    The coupler's S21 at 50 ohm is taken from its .ac run through scikit-rf,
+    and its Z parameters are then terminated by the driver's own output
+    impedance and the front end's input impedance from their .ac run. The
+    front end's coupling capacitors carry the secondary voltage to sp - sn.
+    """
+    before = _cpu_of_children()
+    frequency, z = coupler.z_matrix(corner.netlist.resolve(), corner.header.resolve(),
+                                    corner.workdir.resolve())
+    _report("coupler", _cpu_of_children() - before)
+    two_port = coupler.network(frequency, z)
+    source, load, capacitors, pole = port_impedances(corner)
+
+    z11, z12, z21, z22 = (two_port.z[:, i, j] for i, j in ((0, 0), (0, 1), (1, 0), (1, 1)))
+    input_impedance = z11 - z12 * z21 / (load + z22)
+    primary = source / (source + input_impedance)
+    transimpedance = primary * z21 * load / (load + z22) * capacitors
+
+    step = frequency[1] - frequency[0]
+    spectrum = np.concatenate(([0.0], transimpedance))
+    count = int(round(1 / (step * STEP_PS * 1e-12)))
+    impulse = np.fft.irfft(spectrum, count) * count * step * 1e-12
+    lead = int(IMPULSE_LEAD / STEP_PS)
+    impulse = np.roll(impulse, lead)[:int(RESPONSE_PS / STEP_PS)]
+
+    index = coupler.index_of(frequency, AGGRESSOR_AT)
+    aggressor = float((z[index, 1, 2] / z[index, 1, 0]).real)
+    return impulse, aggressor, pole
+
+
+# ==============================================================================
+# Data and clock paths
+# ==============================================================================
+
+def _pwl(points):
+    return stimulus.step_pwl(points)
+
+
+def _clock(first_rise, stop, vdd):
+    return stimulus.clock_pwl(1e-9, first_rise, stop, CLOCK_EDGE, 0.0, vdd)
+
+
+PROBES = ["v(txd)", "i(vpd)", "v(xfed.sp)", "v(xfed.sn)", "v(q_d)", "v(dq)"]
+CLOCK_PROBES = ["v(txc)", "v(xfec.sp)", "v(xfec.sn)", "v(q_c)", "v(ck)", "v(ckb)"]
+
+
+def paths_deck(corner, bits, half, with_clock, name):
+    """Data and clock lanes of one slice from the TX mux to the retiming flops.
+
+    The last serialiser stage (a mux2 on ck1g) and the clock lane's mux2 on
+    ck1g_q launch the two lanes as in the lane, so their skew is the lane's.
+    Both drivers, couplers and receiver chains are the lane's cells, and the
+    flops load the data as in the lane. Without the clock lane, the flops'
+    clock pins are held low.
+    """
+    vdd = corner.vdd
+    stop = FIRST_LAUNCH + (bits.size + 2) * UI
+    netlist = corner.netlist.read_text()
+    tree_ports = _ports(netlist, "clktree")
+    if tree_ports == ["in", "inb", "en", "ck", "ckb", "vdd", "vss"]:
+        tree = "xtree q_c qb_c en ck ckb vdd 0 clktree"
+    elif tree_ports == ["in", "en", "ck", "ckb", "vdd", "vss"]:
+        tree = "xtree q_c en ck ckb vdd 0 clktree"
+    else:
+        raise BlockError(f"clktree has ports {tree_ports}, which this deck does not wire")
+
+    even = bits[0::2]
+    odd = bits[1::2]
+    lines = [
+        "myscoil link model: data and clock paths",
+        f".include {corner.header.resolve()}",
+        f".include {corner.netlist.resolve()}",
+        f"vdd vdd 0 {vdd}",
+        "",
+        "* ---- bench phases and bits",
+        f"vs_ck1g s_ck1g 0 {_clock(FIRST_LAUNCH - UI, stop, vdd)}",
+        f"rs_ck1g s_ck1g ck1g_in {SOURCE_OHMS}",
+        f"vs_ck1gq s_ck1gq 0 {_clock(FIRST_LAUNCH - UI + 250e-12, stop, vdd)}",
+        f"rs_ck1gq s_ck1gq ck1gq_in {SOURCE_OHMS}",
+        f"vs_a s_a 0 {stimulus.serial_pwl(even, FIRST_LAUNCH - UI / 2, 2 * UI, DATA_EDGE, 0.0, vdd)}",
+        f"rs_a s_a a_in {SOURCE_OHMS}",
+        f"vs_b s_b 0 {stimulus.serial_pwl(odd, FIRST_LAUNCH + UI / 2, 2 * UI, DATA_EDGE, 0.0, vdd)}",
+        f"rs_b s_b b_in {SOURCE_OHMS}",
+        f"vk_half k_half 0 dc {vdd if half else 0}",
+        f"rk_half k_half half {CONTROL_OHMS}",
+        f"vk_en k_en 0 dc {vdd}",
+        f"rk_en k_en en {CONTROL_OHMS}",
+        f"vk_low k_low 0 dc 0",
+        f"rk_low k_low low {CONTROL_OHMS}",
+        "",
+        "* ---- data lane, neighbour idle",
+        "xbck1g  ck1g_in  ck1g  vdd 0 clkbuf",
+        "xbck1gq ck1gq_in ck1g_q vdd 0 clkbuf",
+        "xba     a_in     a     vdd 0 clkbuf",
+        "xbb     b_in     b     vdd 0 clkbuf",
+        "xmuxd   a b ck1g txd vdd 0 mux2",
+        "xdrvd   txd en half tpd tn_d vdd 0 tx_driver",
+        "vpd     tpd tp_d 0",
+        "xcpd    tp_d tn_d rp_d rn_d ap_d an_d 0 coupler",
+        "rnd_p   ap_d vdd 10",
+        "rnd_n   an_d vdd 10",
+        "xfed    rp_d rn_d low low low low low low fe_d vdd 0 rx_frontend",
+        "xrsd    fe_d rs_d vdd 0 rx_restore",
+        "xltd    rs_d low q_d qb_d vdd 0 rx_latch",
+        "xrpq    q_d  dq  vdd 0 replica",
+        "xrpb    qb_d dqb vdd 0 replica",
+        "xfle    dq dqb ck  de vdd 0 rflop",
+        "xflo    dq dqb ckb do vdd 0 rflop",
+        "cw_tpd  tp_d  0 8f",
+        "cw_tnd  tn_d  0 8f",
+        "cw_rpd  rp_d  0 8f",
+        "cw_rnd  rn_d  0 8f",
+        "cw_txd  txd   0 4f",
+        "cw_qd   q_d   0 3f",
+        "cw_de   de    0 6f",
+        "cw_do   do    0 6f",
+        ""]
+    if with_clock:
+        lines += [
+            "* ---- clock lane, neighbour idle",
+            "xmuxc   0 vdd ck1g_q txc vdd 0 mux2",
+            "xdrvc   txc en half tp_c tn_c vdd 0 tx_driver",
+            "xcpc    tp_c tn_c rp_c rn_c ap_c an_c 0 coupler",
+            "rnc_p   ap_c vdd 10",
+            "rnc_n   an_c vdd 10",
+            "xfec    rp_c rn_c low low low low low low fe_c vdd 0 rx_frontend",
+            "xrsc    fe_c rs_c vdd 0 rx_restore",
+            "xltc    rs_c low q_c qb_c vdd 0 rx_latch",
+            tree,
+            "cw_tpc  tp_c  0 8f",
+            "cw_tnc  tn_c  0 8f",
+            "cw_rpc  rp_c  0 8f",
+            "cw_rnc  rn_c  0 8f",
+            "cw_txc  txc   0 4f",
+            "cw_qc   q_c   0 3f"]
+        probes = PROBES + CLOCK_PROBES
+    else:
+        lines += [
+            "* ---- flop clocks held low",
+            "rck_low ck low 1",
+            "rckb_low ckb low 1",
+            "* ---- data lanes with their primaries shunted",
+            "* Each shunt takes part of the bridge current past the spiral, which gives",
+            "* pulses below the half drive one for the threshold and the delay law."]
+        probes = list(PROBES)
+        for index, ohms in enumerate(SHUNT_OHMS, start=1):
+            lines += [line.replace("#", str(index)) for line in (
+                "xdrvs#  txd en half tp_s# tn_s# vdd 0 tx_driver",
+                f"rsh#    tp_s# tn_s# {ohms:g}",
+                "xcps#   tp_s# tn_s# rp_s# rn_s# ap_s# an_s# 0 coupler",
+                "rns#_p  ap_s# vdd 10",
+                "rns#_n  an_s# vdd 10",
+                "xfes#   rp_s# rn_s# low low low low low low fe_s# vdd 0 rx_frontend",
+                "xrss#   fe_s# rs_s# vdd 0 rx_restore",
+                "xlts#   rs_s# low q_s# qb_s# vdd 0 rx_latch",
+                "xrps#   q_s#  dqs#  vdd 0 replica",
+                "xrpbs#  qb_s# dqbs# vdd 0 replica",
+                "cw_tps# tp_s# 0 8f",
+                "cw_tns# tn_s# 0 8f",
+                "cw_rps# rp_s# 0 8f",
+                "cw_rns# rn_s# 0 8f",
+                "cw_qs#  q_s#  0 3f",
+                "cw_dqs# dqs#  0 9f",
+                "cw_dqbs# dqbs# 0 9f")]
+            probes += [f"v(xfes{index}.sp)", f"v(xfes{index}.sn)", f"v(q_s{index})"]
+    lines += ["", ".control", "set num_threads=1",
+              f"tran 2p {stop:.4g} 0 {MAX_STEP:.3g}",
+              f"wrdata {name}.txt {' '.join(probes)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", probes
+
+
+def _paired_delays(starts, ends, limit):
+    """Delay from each start to the first end after it, where one comes within limit."""
+    index = np.searchsorted(ends, starts, side="right")
+    found = index < ends.size
+    delays = np.full(starts.size, np.nan)
+    delays[found] = ends[index[found]] - starts[found]
+    delays[delays > limit] = np.nan
+    return delays
+
+
+def decision_signal(time, difference_mv, time_constant_ps):
+    """The amplifier input through the chain's pole, back on the run's own times."""
+    if time_constant_ps is None:
+        return difference_mv
+    grid = np.arange(time[0], time[-1], STEP_PS * 1e-12)
+    smooth = link.low_pass(np.interp(grid, time, difference_mv), STEP_PS, time_constant_ps)
+    return np.interp(time, grid, smooth)
+
+
+def path_records(table, vdd, time_constant_ps=None):
+    """(direction, peak mV, delay ps) of each driver input transition after settling.
+
+    The peak is the amplifier input's, through the chain's pole when its time
+    constant is given.
+
+    The delay runs from the driver input to the latch's q, and is NaN where
+    the latch did not follow. A transition that finds the latch already in
+    its new state says nothing about the threshold and is left out.
+    """
+    time = table["time"]
+    level = vdd / 2
+    lanes = [("v(txd)", "v(xfed.sp)", "v(xfed.sn)", "v(q_d)")]
+    if "v(txc)" in table:
+        lanes.append(("v(txc)", "v(xfec.sp)", "v(xfec.sn)", "v(q_c)"))
+    for index in range(1, len(SHUNT_OHMS) + 1):
+        if f"v(q_s{index})" in table:
+            lanes.append(("v(txd)", f"v(xfes{index}.sp)", f"v(xfes{index}.sn)", f"v(q_s{index})"))
+    records = []
+    for driver_input, plus, minus, output in lanes:
+        starts, directions = waveform.crossings(time, table[driver_input], level)
+        keep = (starts > SETTLED) & (starts < time[-1] - 2 * UI)
+        difference = decision_signal(time, (table[plus] - table[minus]) * 1e3, time_constant_ps)
+        q_times, q_directions = waveform.crossings(time, table[output], level)
+        for start, direction in zip(starts[keep], directions[keep]):
+            before = np.interp(start, time, table[output]) > level
+            if before == (direction > 0):
+                continue
+            window = (time >= start) & (time < start + UI)
+            peak = difference[window].max() if direction > 0 else -difference[window].min()
+            following = q_times[(q_times > start) & (q_directions == direction)]
+            delay = following[0] - start if following.size and following[0] - start < 2 * UI \
+                else math.nan
+            records.append((direction, peak, delay * 1e12))
+    return np.array(records)
+
+
+def clock_tree_delays(table, vdd):
+    time = table["time"]
+    level = vdd / 2
+    q_rise = waveform.edges(time, table["v(q_c)"], level, +1)
+    q_fall = waveform.edges(time, table["v(q_c)"], level, -1)
+    ck = waveform.edges(time, table["v(ck)"], level, +1)
+    ckb = waveform.edges(time, table["v(ckb)"], level, +1)
+    tree_ck = _paired_delays(q_rise[q_rise > SETTLED], ck, 2 * UI)
+    tree_ckb = _paired_delays(q_fall[q_fall > SETTLED], ckb, 2 * UI)
+    if np.isnan(tree_ck).all() or np.isnan(tree_ckb).all():
+        raise BlockError("the clock tree gave no ck or ckb edge after the clock latch")
+    return float(np.nanmean(tree_ck) * 1e12), float(np.nanmean(tree_ckb) * 1e12)
+
+
+def replica_delays(table, vdd):
+    time = table["time"]
+    level = vdd / 2
+    result = []
+    for direction in (+1, -1):
+        q = waveform.edges(time, table["v(q_d)"], level, direction)
+        dq = waveform.edges(time, table["v(dq)"], level, direction)
+        delays = _paired_delays(q[q > SETTLED], dq, UI)
+        if np.isnan(delays).all():
+            raise BlockError("dq does not follow q_d")
+        result.append(float(np.nanmean(delays) * 1e12))
+    return tuple(result)
+
+
+def launch_skew(data_in, clock_in):
+    """Mean time from a data transition at the driver input to the next clock one."""
+    delays = _paired_delays(data_in[0][data_in[0] > SETTLED], clock_in[0], UI)
+    if np.isnan(delays).all():
+        raise BlockError("no clock driver input edge follows the data's")
+    return float(np.nanmean(delays) * 1e12)
+
+
+def driver_current(table, data_in, vdd):
+    """Primary current at full drive (mA), its 10-90 % edge and its delay (ps)."""
+    time = table["time"]
+    current = table["i(vpd)"] * 1e3
+    steady = time > SETTLED
+    amplitude = (np.percentile(current[steady], 98) - np.percentile(current[steady], 2)) / 2
+    middle = (np.percentile(current[steady], 98) + np.percentile(current[steady], 2)) / 2
+    starts, directions = data_in
+    keep = starts > SETTLED
+    starts, directions = starts[keep], directions[keep]
+    rising = starts[directions > 0]
+    if rising.size == 0:
+        raise BlockError("the data pattern has no rising transition after settling")
+    after = np.interp(rising + UI * 0.9, time, current) - middle
+    if np.median(after) < 0:
+        raise BlockError("a rising driver input draws current out of tp: the chain's sign "
+                         "convention is swapped")
+    low = waveform.crossings(time, current - middle, -0.8 * amplitude)
+    high = waveform.crossings(time, current - middle, 0.8 * amplitude)
+    zero = waveform.edges(time, current - middle, 0.0, +1)
+    rise_low = low[0][low[1] > 0]
+    rise_high = high[0][high[1] > 0]
+    edges = _paired_delays(rise_low[rise_low > SETTLED], rise_high, UI)
+    delays = _paired_delays(rising, zero, UI)
+    if np.isnan(edges).all() or np.isnan(delays).all():
+        raise BlockError("no primary current edge could be timed")
+    return float(amplitude), float(np.nanmean(edges) * 1e12), float(np.nanmean(delays) * 1e12)
+
+
+def delay_law(overdrive_mv, base_ps, slope_ps_mv):
+    return base_ps + slope_ps_mv / overdrive_mv
+
+
+def fit_threshold(peaks, delays, missed):
+    """Threshold (mV) and delay law of one polarity from pulse peaks and delays.
+
+    The delay of a latch that flips on a pulse grows without bound as the
+    peak falls to the threshold: delay = base + slope / (peak - threshold).
+    A peak that did not flip the latch bounds the threshold from below.
+    """
+    floor = max(missed) if len(missed) else 0.0
+    top = 0.98 * peaks.min()
+    if peaks.size < 4 or top <= floor:
+        raise BlockError(f"{peaks.size} timed pulses from {peaks.min():.1f} mV, and a missed "
+                         f"one at {floor:.1f} mV: the threshold can't be fitted")
+
+    def model(peak, threshold, base, slope):
+        return delay_law(peak - threshold, base, slope)
+
+    start = (0.5 * (floor + top), delays.min() * 0.8, np.ptp(delays) * peaks.min() + 1.0)
+    values, _ = curve_fit(model, peaks, delays, p0=start,
+                          bounds=([floor, 0.0, 0.0], [top, 5000.0, 1e7]), maxfev=20000)
+    residual = delays - model(peaks, *values)
+    return values, float(np.sqrt(np.mean(residual ** 2)))
+
+
+def measure_paths(corner, bits):
+    """Full drive with both lanes, then half drive on the data lane alone."""
+    tables = {}
+    for level, half, with_clock in (("full", False, True), ("half", True, False)):
+        name = f"paths_{level}"
+        deck, probes = paths_deck(corner, bits, half, with_clock, name)
+        (corner.workdir / f"{name}.txt").unlink(missing_ok=True)
+        _, seconds = lane.run_ngspice(deck, name, corner)
+        _report(name, seconds)
+        tables[level] = waveform.read_ngspice_table(corner.workdir / f"{name}.txt",
+                                                    ["time"] + probes)
+    return tables
+
+
+# ==============================================================================
+# Offset, DAC step and noise of the receiver chain
+# ==============================================================================
+
+def _sources(corner):
+    return [
+        f".include {corner.header.resolve()}",
+        f".include {corner.netlist.resolve()}",
+        f"vdd vdd 0 {corner.vdd}",
+        "vk_in k_in 0 dc 0",
+        f"rk_in k_in tin {CONTROL_OHMS}",
+        f"vk_en k_en 0 dc {corner.vdd}",
+        f"rk_en k_en en {CONTROL_OHMS}",
+        "vk_half k_half 0 dc 0",
+        f"rk_half k_half half {CONTROL_OHMS}"]
+
+
+def _chain_lines(corner):
+    return _sources(corner) + [
+        "xtx tin en half tp tn vdd 0 tx_driver",
+        "xcp tp tn rp rn ap an 0 coupler",
+        "rn_p ap vdd 10",
+        "rn_n an vdd 10"]
+
+
+CODE_SOURCES = ["sgn", "c0", "c1", "c2", "c3", "c4"]
+
+
+def _code_alters(code, vdd, suffix=""):
+    levels = lane.code_levels(int(code), vdd)
+    return [f"alter vk_{bit}{suffix} dc = {level:.6g}" for bit, level in zip(CODE_SOURCES, levels)]
+
+
+COARSE_CODES = [-31, -24, -16, -8, 0, 8, 16, 24, 31]
+
+
+def flip_bracket(read, codes, vdd):
+    """The two neighbouring codes of the list between which q changes."""
+    highs = [read(code)[0] > vdd / 2 for code in codes]
+    if highs[0] == highs[-1]:
+        return None
+    for index in range(len(codes) - 1):
+        if highs[index] != highs[index + 1]:
+            return codes[index], codes[index + 1]
+
+
+def flip_code(read, low, high):
+    """Fractional flip code between two adjacent codes, and sp - sn there (V).
+
+    read(code) returns (q, vin, g, vm): the latch output, sp - sn, and the
+    latch input and its trip replica, which cross at the flip.
+    """
+    _, vin_low, g_low, vm_low = read(low)
+    _, vin_high, g_high, vm_high = read(high)
+    distance_low = g_low - vm_low
+    distance_high = g_high - vm_high
+    if np.sign(distance_low) == np.sign(distance_high):
+        raise BlockError(f"the latch input does not cross its trip between codes {low} and {high}")
+    fraction = distance_low / (distance_low - distance_high)
+    return low + fraction, vin_low + fraction * (vin_high - vin_low)
+
+
+def search_flips(points, vdd):
+    """Fractional flip code and sp - sn there for every receiver of points."""
+    points.run(COARSE_CODES)
+    brackets = {}
+    for suffix in points.receivers:
+        bracket = flip_bracket(points.reader(suffix), COARSE_CODES, vdd)
+        if bracket is None:
+            raise BlockError(f"receiver {suffix or 'chain'} does not flip within the trim range")
+        brackets[suffix] = bracket
+    points.run([code for low, high in brackets.values() for code in range(low, high + 1)])
+    found = {}
+    for suffix, (low, high) in brackets.items():
+        read = points.reader(suffix)
+        low, high = flip_bracket(read, list(range(low, high + 1)), vdd)
+        found[suffix] = flip_code(read, low, high)
+    return found
+
+
+def dc_deck(corner, body, receivers, codes, vdd):
+    """Operating points of a receiver set at each code in codes, printed one line each."""
+    lines = ["myscoil link model: receiver operating points"] + body + [".control",
+                                                                       "set num_threads=1"]
+    for code in codes:
+        for suffix in receivers:
+            lines += _code_alters(code, vdd, suffix)
+        lines += ["op"]
+        for suffix, nodes in receivers.items():
+            for index, node in enumerate(nodes):
+                lines += [f"let value_{index} = v({node})"]
+            values = " ".join(f"$&value_{index}" for index in range(len(nodes)))
+            lines += [f"echo \"point {suffix or '-'} {code} {values}\""]
+        lines += ["destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+POINT = re.compile(r"^point\s+(\S+)\s+(-?\d+)\s+(.*)$")
+
+
+def read_points(text, receivers, codes):
+    found = {}
+    for line in text.splitlines():
+        match = POINT.match(line.strip())
+        if not match:
+            continue
+        values = match[3].split()
+        try:
+            numbers = [float(value) for value in values]
+        except ValueError:
+            raise BlockError(f"an operating point printed {line!r}") from None
+        found[(match[1].lstrip("-"), int(match[2]))] = numbers
+    for suffix in receivers:
+        for code in codes:
+            if (suffix, code) not in found or len(found[(suffix, code)]) != len(receivers[suffix]):
+                raise BlockError(f"no operating point for receiver {suffix!r} at code {code}")
+    return found
+
+
+class ChainPoints:
+    """Operating points of receivers, simulated in batches as a search asks for them."""
+
+    def __init__(self, corner, body, receivers, name):
+        self.corner, self.body, self.receivers, self.name = corner, body, receivers, name
+        self.points = {}
+        self.seconds = 0.0
+
+    def run(self, codes):
+        codes = sorted(set(codes) - {code for (_, code) in self.points})
+        if not codes:
+            return
+        deck = dc_deck(self.corner, self.body, self.receivers, codes, self.corner.vdd)
+        text, seconds = lane.run_ngspice(deck, self.name, self.corner)
+        self.seconds += seconds
+        self.points.update(read_points(text, self.receivers, codes))
+
+    def reader(self, suffix):
+        def read(code):
+            if (suffix, code) not in self.points:
+                self.run([code])
+            q, plus, minus, g, vm = self.points[(suffix, code)]
+            return q, plus - minus, g, vm
+        return read
+
+
+def latch_nodes(netlist_text):
+    """Internal latch input and trip replica of rx_latch, by name."""
+    match = re.search(r"^\s*\.subckt\s+rx_latch\b(.*?)^\s*\.ends", netlist_text, re.I | re.M | re.S)
+    if not match:
+        raise BlockError("the netlist holds no rx_latch")
+    body = match[1]
+    for name in ("g", "vm"):
+        if not re.search(rf"\s{name}\s", body):
+            raise BlockError(f"rx_latch has no node {name}, which the offset search reads")
+    return "g", "vm"
+
+
+def trim_and_offset(corner):
+    """DAC step, trim range and the chain's own offset at the amplifier input."""
+    vdd = corner.vdd
+    g, vm = latch_nodes(corner.netlist.read_text())
+    body = _chain_lines(corner) + [
+        f"vk_rel k_rel 0 dc {vdd}",
+        f"rk_rel k_rel rel {CONTROL_OHMS}"]
+    for bit in CODE_SOURCES:
+        body += [f"vk_{bit} k_{bit} 0 dc 0", f"rk_{bit} k_{bit} {bit} {CONTROL_OHMS}"]
+    body += ["xfe rp rn sgn c0 c1 c2 c3 c4 fe vdd 0 rx_frontend",
+             "xrs fe rs vdd 0 rx_restore",
+             "xlt rs rel q qb vdd 0 rx_latch",
+             "xrq q qr vdd 0 replica",
+             "xrqb qb qbr vdd 0 replica",
+             "cw_q q 0 3f"]
+    receivers = {"": ["q", "xfe.sp", "xfe.sn", f"xlt.{g}", f"xlt.{vm}"]}
+    points = ChainPoints(corner, body, receivers, "chain_dc")
+    code, vin_flip = search_flips(points, vdd)[""]
+    read = points.reader("")
+    vin = {code_: read(code_)[1] * 1e3 for code_ in (-31, 0, 31)}
+    step = (vin[31] - vin[-31]) / 62
+    trim_range = min(vin[31] - vin[0], vin[0] - vin[-31])
+    _report("chain_dc", points.seconds)
+    return step, trim_range, vin_flip * 1e3 - vin[0], code
+
+
+def lane_offsets(corner):
+    """Raw offsets (mV) of the lane's data and clock receivers at the amplifier input.
+
+    The deck is the lane's own netlist, so a mismatch sample's seed gives the
+    devices of its PRBS run. Its time-zero state has rel high and the drivers
+    idle, which is where the operating points are taken.
+    """
+    vdd = corner.vdd
+    g, vm = latch_nodes(corner.netlist.read_text())
+    latch, frontend = _lane_instances()
+    words = np.zeros(lane.words_needed(), dtype=np.int64)
+    aggressor = np.zeros(lane.aggressor_bits_needed(), dtype=np.int64)
+    body = ["* lane netlist", lane.lane_netlist(corner, words, aggressor, False, (0, 0))]
+    receivers = {}
+    for receiver in ("d", "c"):
+        receivers[f"_{receiver}"] = [f"xlane.q_{receiver}",
+                                     f"xlane.{frontend[receiver]}.sp",
+                                     f"xlane.{frontend[receiver]}.sn",
+                                     f"xlane.{latch[receiver]}.{g}",
+                                     f"xlane.{latch[receiver]}.{vm}"]
+    points = ChainPoints(corner, body, receivers, "lane_dc")
+    found = search_flips(points, vdd)
+    offsets = [(found[f"_{receiver}"][1] - points.reader(f"_{receiver}")(0)[1]) * 1e3
+               for receiver in ("d", "c")]
+    _report("lane_dc", points.seconds)
+    return tuple(offsets)
+
+
+def _lane_instances():
+    """rx_latch and rx_frontend instances of the data (q_d) and clock (q_c) receivers."""
+    text = (ROOT / "circuits/lane.sp").read_text()
+    latch, frontend = {}, {}
+    lines = [line.split() for line in text.splitlines() if line.strip().lower().startswith("x")]
+    for fields in lines:
+        if fields[-1] == "rx_latch" and len(fields) >= 4:
+            receiver = {"q_d": "d", "q_c": "c"}.get(fields[3])
+            if receiver:
+                latch[receiver] = fields[0]
+    for fields in lines:
+        if fields[-1] == "rx_frontend":
+            receiver = {"rp_d": "d", "rp_c": "c"}.get(fields[1])
+            if receiver:
+                frontend[receiver] = fields[0]
+    if set(latch) != {"d", "c"} or set(frontend) != {"d", "c"}:
+        raise BlockError(f"circuits/lane.sp: receivers not found (latch {latch}, front end {frontend})")
+    return latch, frontend
+
+
+def input_noise(corner):
+    """Input-referred noise (mV rms) of the front end at the amplifier input.
+
+    The noise at the front end's output, integrated from NOISE_START to
+    NOISE_STOP, is referred back through the gain from sp - sn to that output
+    at GAIN_AT. Every resistor and device of the idle driver, the coupler and
+    the chain contributes.
+    """
+    body = _chain_lines(corner) + [
+        "vk_rel k_rel 0 dc 0",
+        f"rk_rel k_rel rel {CONTROL_OHMS}",
+        "vk_low k_low 0 dc 0",
+        f"rk_low k_low low {CONTROL_OHMS}",
+        "vin rp rpx dc 0 ac 1",
+        "xfe rpx rn low low low low low low fe vdd 0 rx_frontend",
+        "xrs fe rs vdd 0 rx_restore",
+        "xlt rs rel q qb vdd 0 rx_latch",
+        "xrq q qr vdd 0 replica",
+        "xrqb qb qbr vdd 0 replica"]
+    lines = ["myscoil link model: front-end noise"] + body + [
+        ".control", "set num_threads=1",
+        f"ac lin 1 {GAIN_AT:g} {GAIN_AT:g}",
+        "let gain = abs(v(fe)/(v(xfe.sp) - v(xfe.sn)))",
+        "echo \"noise_gain = $&gain\"",
+        f"noise v(fe) vin dec 20 {NOISE_START:g} {NOISE_STOP:g}",
+        "setplot noise2",
+        "echo \"noise_out_v = $&onoise_total\"",
+        ".endc", ".end"]
+    text, seconds = lane.run_ngspice("\n".join(lines) + "\n", "noise", corner)
+    _report("noise", seconds)
+    found = lane.figures(text)
+    for name in ("noise_gain", "noise_out_v"):
+        if name not in found or not math.isfinite(found[name]) or found[name] <= 0:
+            raise BlockError(f"the noise run printed no usable {name}")
+    return found["noise_out_v"] / found["noise_gain"] * 1e3
+
+
+# ==============================================================================
+# Retiming flop
+# ==============================================================================
+
+def rflop_figures(corner):
+    """setup_ps, hold_ps and clk_q_ps of the rflop bench at this corner."""
+    netlist = corner.netlist.read_text()
+    body = lane.embedded_body((ROOT / "benches/rflop.sp").read_text(), netlist)
+    text, seconds = lane.run_ngspice(f"rflop window\n.include {corner.header.resolve()}\n"
+                                     f".include {corner.netlist.resolve()}\n{body}",
+                                     "rflop", corner)
+    _report("rflop", seconds)
+    found = lane.figures(text)
+    missing = [name for name in ("setup_ps", "hold_ps", "clk_q_ps") if name not in found]
+    if missing:
+        raise BlockError(f"the rflop bench printed no {', '.join(missing)}")
+    return found["setup_ps"], found["hold_ps"], found["clk_q_ps"]
+
+
+# ==============================================================================
+# Parameters
+# ==============================================================================
+
+def measure(corner, rflop=None):
+    """Runs every block at this corner and returns the link's Parameters.
+
+    rflop, when given, is (setup_ps, hold_ps, clk_q_ps) from a run of the
+    rflop bench at this corner, which the lane command makes anyway.
+    """
+    corner.workdir.mkdir(parents=True, exist_ok=True)
+    started = time.process_time() + _cpu_of_children()
+
+    impulse, aggressor, pole = coupler_response(corner)
+    bits = prbs7(PATTERN_FROM + PATTERN_BITS)[PATTERN_FROM:]
+    tables = measure_paths(corner, bits)
+    step, trim_range, offset, _ = trim_and_offset(corner)
+    noise = input_noise(corner)
+    setup, hold, clk_q = rflop if rflop is not None else rflop_figures(corner)
+
+    full = tables["full"]
+    level = corner.vdd / 2
+    data_in = waveform.crossings(full["time"], full["v(txd)"], level)
+    clock_in = waveform.crossings(full["time"], full["v(txc)"], level)
+    records_full = path_records(full, corner.vdd, pole)
+    records_half = path_records(tables["half"], corner.vdd, pole)
+    current, edge, delay = driver_current(full, data_in, corner.vdd)
+    tree_ck, tree_ckb = clock_tree_delays(full, corner.vdd)
+    replica_rise, replica_fall = replica_delays(full, corner.vdd)
+    skew = launch_skew(data_in, clock_in)
+
+    # front-end gain from the full-drive data pulses
+    draft = link.Parameters(
+        ui_ps=UI * 1e12, drive_current_ma=current, drive_edge_ps=edge, drive_delay_ps=delay,
+        response_step_ps=STEP_PS, impulse_start_ps=-IMPULSE_LEAD,
+        coupler_impulse_ohm_per_ps=tuple(impulse),
+        aggressor_v_per_v=aggressor, sense_gain_v_per_v=1.0, chain_time_constant_ps=pole,
+        threshold_rise_mv=1.0,
+        threshold_fall_mv=1.0, overdrive_mv=(1.0, 2.0), delay_rise_ps=(0.0, 0.0),
+        delay_fall_ps=(0.0, 0.0), replica_rise_ps=replica_rise, replica_fall_ps=replica_fall,
+        clktree_ck_ps=tree_ck, clktree_ckb_ps=tree_ckb, launch_skew_ps=skew, setup_ps=setup,
+        hold_ps=hold, clk_q_ps=clk_q, dac_step_mv=step, trim_range_mv=trim_range,
+        offset_mv=offset, noise_mv_rms=noise)
+    gain = front_end_gain(draft, bits, full, data_in, corner.vdd)
+
+    records = np.vstack((records_full, records_half))
+    laws = {}
+    for direction, name in ((+1, "rise"), (-1, "fall")):
+        chosen = records[records[:, 0] == direction]
+        timed = chosen[np.isfinite(chosen[:, 2])]
+        missed = chosen[~np.isfinite(chosen[:, 2]), 1]
+        (threshold, base, slope), error = fit_threshold(timed[:, 1], timed[:, 2], missed)
+        print(f"fit_{name}_rms_ps = {error:.2f}")
+        print(f"fit_{name}_points = {timed.shape[0]}")
+        laws[name] = (threshold, base, slope)
+
+    parameters = link.Parameters(
+        **{**draft.to_dict(),
+           "sense_gain_v_per_v": gain,
+           "threshold_rise_mv": laws["rise"][0] - offset,
+           "threshold_fall_mv": laws["fall"][0] + offset,
+           "overdrive_mv": tuple(OVERDRIVE_GRID),
+           "delay_rise_ps": tuple(delay_law(OVERDRIVE_GRID, *laws["rise"][1:])),
+           "delay_fall_ps": tuple(delay_law(OVERDRIVE_GRID, *laws["fall"][1:]))})
+    print(f"cpu_s_measure = {time.process_time() + _cpu_of_children() - started:.1f}")
+    return parameters
+
+
+def front_end_gain(draft, bits, table, data_in, vdd):
+    """Amplifier-input peaks of the transient over the model's coupler peaks."""
+    highs, lows = link.window_extremes(draft, bits, 1.0, decision=False)
+    starts, directions = data_in
+    launches = FIRST_LAUNCH + np.arange(bits.size) * UI
+    time = table["time"]
+    difference = (table["v(xfed.sp)"] - table["v(xfed.sn)"]) * 1e3
+    measured, modelled = [], []
+    for index, launch in enumerate(launches):
+        if launch < SETTLED or index == 0 or bits[index] == bits[index - 1]:
+            continue
+        nearby = starts[np.abs(starts - launch) < UI / 2]
+        if nearby.size != 1:
+            raise BlockError(f"bit {index} has {nearby.size} driver input transitions near its launch")
+        window = (time >= nearby[0]) & (time < nearby[0] + UI)
+        if bits[index] == 1:
+            measured.append(difference[window].max())
+            modelled.append(highs[index])
+        else:
+            measured.append(-difference[window].min())
+            modelled.append(-lows[index])
+    measured, modelled = np.array(measured), np.array(modelled)
+    if (measured <= 0).any() or (modelled <= 0).any():
+        raise BlockError("a pulse at the amplifier input has the wrong sign for its transition")
+    return float(np.sum(measured * modelled) / np.sum(modelled ** 2))
+
+
+SCALARS_PRINTED = ("drive_current_ma", "drive_edge_ps", "drive_delay_ps", "aggressor_v_per_v",
+                   "sense_gain_v_per_v", "threshold_rise_mv", "threshold_fall_mv",
+                   "replica_rise_ps", "replica_fall_ps", "clktree_ck_ps", "clktree_ckb_ps",
+                   "launch_skew_ps", "setup_ps", "hold_ps", "clk_q_ps", "dac_step_mv",
+                   "trim_range_mv", "offset_mv", "noise_mv_rms")
+
+
+def print_parameters(parameters):
+    for name in SCALARS_PRINTED:
+        print(f"{name} = {getattr(parameters, name):.6g}")
+    print(f"pulse_peak_mv = {link.edge_response(parameters).max():.6g}")
+    print(f"delay_rise_at_50mv_ps = {link.latch_delay_ps(parameters, 50.0, True):.6g}")
+    print(f"delay_fall_at_50mv_ps = {link.latch_delay_ps(parameters, 50.0, False):.6g}")
+
+
+def rflop_argument(text):
+    try:
+        values = tuple(float(value) for value in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not three numbers: {text!r}") from None
+    if len(values) != 3 or not all(math.isfinite(value) for value in values):
+        raise argparse.ArgumentTypeError(f"need setup, hold and clock-to-q in ps, got {text!r}")
+    return values
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m myscoil.blocks")
+    parser.add_argument("--write", metavar="PATH", help="also write the parameter record")
+    parser.add_argument("--rflop", metavar="SETUP,HOLD,CLKQ", type=rflop_argument,
+                        help="rflop figures in ps from an rflop bench run at this corner, "
+                             "instead of running the bench here")
+    arguments = parser.parse_args(argv)
+    corner = lane.corner_from_environment()
+    try:
+        parameters = measure(corner, arguments.rflop)
+    except (BlockError, RuntimeError, ValueError) as error:
+        print(f"blocks: {error}", file=sys.stderr)
+        return 1
+    print_parameters(parameters)
+    if arguments.write:
+        command = " ".join(["python -m myscoil.blocks"] + list(sys.argv[1:] if argv is None else argv))
+        note = (f"Generated by '{command}' through signoff at corner "
+                f"{os.environ.get('SIGNOFF_CORNER', 'unknown')} (schematic). Do not edit.")
+        link.save_parameters(parameters, ROOT / arguments.write, note)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,249 @@
+# ==============================================================================
+# model.py                       model command: blocks, link, bathtub, training
+# ==============================================================================
+
+"""The model's steps at one corner, for the model and lane commands."""
+
+import argparse
+import math
+import os
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from myscoil import bathtub, blocks, lane, link
+
+ROOT = Path(__file__).resolve().parent.parent
+
+PRBS7_BITS = 127 * 4
+LONG_BITS = 100_000
+AGGRESSOR_SEED = 0x1FF       # PRBS9 for the neighbour, never the data's polynomial
+
+
+@dataclass
+class ModelResult:
+    parameters: link.Parameters
+    offsets_mv: np.ndarray       # raw offset of receivers 0 to 16 at the amplifier input
+    codes: tuple                 # trim code of receivers 0 to 16
+    train_us: float              # NaN when training was not run
+    prbs7: link.LinkResult       # PRBS7 with a PRBS9 neighbour
+    long: link.LinkResult        # LONG_BITS of the same
+    sigma_ps: float              # random spread of a transition against its edge
+    slope_mv_per_ps: float
+    transition_density: float
+    timing_margin_ui: float
+    setup_margin_ber_ps: float   # each side at the target rate, worse flop
+    hold_margin_ber_ps: float
+    assumptions: list
+
+    @property
+    def setup_margin_ps(self):
+        return self.long.setup_margin_ps
+
+    @property
+    def hold_margin_ps(self):
+        return self.long.hold_margin_ps
+
+    @property
+    def errors(self):
+        return self.prbs7.errors + self.long.errors
+
+
+# ==============================================================================
+# Streams
+# ==============================================================================
+
+def prbs9(count, seed=AGGRESSOR_SEED):
+    """x^9 + x^5 + 1, bit 0 first."""
+    state = seed
+    bits = np.empty(count, dtype=np.int64)
+    for index in range(count):
+        bits[index] = (state >> 8) & 1
+        feedback = ((state >> 8) ^ (state >> 4)) & 1
+        state = ((state << 1) | feedback) & 0x1FF
+    return bits
+
+
+def pulse_slope_mv_per_ps(parameters, drive=1.0):
+    """Slope of the amplifier-input pulse where its leading edge crosses the threshold."""
+    pulse = link.edge_response(parameters) * drive
+    peak = int(np.argmax(pulse))
+    leading = pulse[:peak + 1]
+    above = np.flatnonzero(leading >= parameters.threshold_rise_mv)
+    if above.size == 0 or above[0] == 0:
+        raise ValueError("the pulse does not cross the threshold on its leading edge")
+    index = above[0]
+    return float((leading[index] - leading[index - 1]) / parameters.response_step_ps)
+
+
+def trim_code(parameters, offset_mv):
+    """The code a SAR settles on for this offset: the flip code rounded to a step."""
+    code = int(round(offset_mv / parameters.dac_step_mv))
+    return max(-link.CODE_LIMIT, min(link.CODE_LIMIT, code))
+
+
+# ==============================================================================
+# Steps
+# ==============================================================================
+
+def link_runs(parameters, residual_mv, residual_clock_mv, drive=1.0):
+    data = blocks.prbs7(LONG_BITS)
+    neighbour = prbs9(LONG_BITS)
+    short = link.simulate(parameters, data[:PRBS7_BITS], residual_mv, drive,
+                          neighbour[:PRBS7_BITS], residual_clock_mv, first_on_ck=False)
+    long = link.simulate(parameters, data, residual_mv, drive, neighbour, residual_clock_mv,
+                         first_on_ck=False)
+    return short, long
+
+
+def bathtub_of(parameters, long, drive=1.0):
+    slope = pulse_slope_mv_per_ps(parameters, drive)
+    sigma = bathtub.timing_sigma_ps(bathtub.RANDOM_JITTER_PS, parameters.noise_mv_rms, slope)
+    density = float(np.mean(np.isfinite(long.crossing_ps)))
+    margin = bathtub.timing_margin_ui(long.setup_side_ps, long.hold_side_ps, long.sampled_by_ck,
+                                      parameters.ui_ps, sigma, density)
+    sides = []
+    for flop in (True, False):
+        chosen = long.sampled_by_ck == flop
+        setup = bathtub.Side.from_margins(long.setup_side_ps[chosen])
+        hold = bathtub.Side.from_margins(long.hold_side_ps[chosen])
+        sides.append(bathtub.opening_ps(setup, hold, sigma, density))
+    setup_ber = min(-earliest for earliest, _ in sides)
+    hold_ber = min(latest for _, latest in sides)
+    notes = bathtub.assumptions(bathtub.RANDOM_JITTER_PS, parameters.noise_mv_rms, slope, sigma,
+                                density)
+    return slope, sigma, density, margin, setup_ber, hold_ber, notes
+
+
+def receiver_offsets(corner, parameters):
+    """Raw offsets of the 17 receivers: the lane's own at a mismatch sample.
+
+    Without a mismatch seed every receiver has the chain's own offset. With
+    one, the lane's data and clock receivers are read from the lane's deck,
+    and the 15 other data lanes take the data receiver's offset.
+    """
+    if not os.environ.get("SIGNOFF_SEED"):
+        return np.full(link.RECEIVERS, parameters.offset_mv)
+    data, clock = blocks.lane_offsets(corner)
+    offsets = np.full(link.RECEIVERS, data)
+    offsets[link.CLOCK_RECEIVER] = clock
+    return offsets
+
+
+def train(parameters, offsets):
+    from myscoil import logic_bench
+    result = logic_bench.train(link.AnalogSide(parameters, offsets))
+    if result.failed_checks:
+        raise RuntimeError(f"training failed its checks: {', '.join(result.failed_checks)}")
+    return result.train_us, tuple(int(code) for code in result.codes)
+
+
+def run(corner, rflop=None, training=True):
+    """Block runs, link, bathtub and training at this corner."""
+    parameters = blocks.measure(corner, rflop)
+    offsets = receiver_offsets(corner, parameters)
+
+    train_us = math.nan
+    if training:
+        started = time.process_time()
+        train_us, codes = train(parameters, offsets)
+        print(f"cpu_s_training = {time.process_time() - started:.1f}")
+    else:
+        codes = tuple(trim_code(parameters, offset) for offset in offsets)
+
+    started = time.process_time()
+    residual = link.residual_offset_mv(offsets[0], codes[0], parameters.dac_step_mv)
+    residual_clock = link.residual_offset_mv(offsets[link.CLOCK_RECEIVER],
+                                             codes[link.CLOCK_RECEIVER], parameters.dac_step_mv)
+    short, long = link_runs(parameters, residual, residual_clock)
+    slope, sigma, density, margin, setup_ber, hold_ber, notes = bathtub_of(parameters, long)
+    print(f"cpu_s_link = {time.process_time() - started:.1f}")
+    return ModelResult(parameters=parameters, offsets_mv=offsets, codes=codes, train_us=train_us,
+                       prbs7=short, long=long, sigma_ps=sigma, slope_mv_per_ps=slope,
+                       transition_density=density, timing_margin_ui=margin,
+                       setup_margin_ber_ps=setup_ber, hold_margin_ber_ps=hold_ber,
+                       assumptions=notes)
+
+
+# ==============================================================================
+# Agreement with the transistors
+# ==============================================================================
+
+def model_error_pct(model_margins, transistor_margins, floor_ps=10.0):
+    """The model's sampling margin against the transistors', in percent.
+
+    Both arguments are (setup_ps, hold_ps). The side compared is the
+    transistors' worse one, and the error is the model's margin on that side
+    less the transistors', over the transistors' margin. Where the
+    transistors' margin is below floor_ps (small, zero or negative), the
+    error is taken over floor_ps instead, so a few ps of difference near zero
+    do not read as hundreds of percent. The result is a magnitude.
+    """
+    model_setup, model_hold = (float(value) for value in model_margins)
+    setup, hold = (float(value) for value in transistor_margins)
+    for value in (model_setup, model_hold, setup, hold):
+        if not math.isfinite(value):
+            raise ValueError("every margin must be finite")
+    if not (math.isfinite(floor_ps) and floor_ps > 0):
+        raise ValueError("floor_ps must be positive")
+    if setup <= hold:
+        model, transistors = model_setup, setup
+    else:
+        model, transistors = model_hold, hold
+    return 100.0 * abs(model - transistors) / max(transistors, floor_ps)
+
+
+# ==============================================================================
+# Command
+# ==============================================================================
+
+def print_result(result):
+    for line in result.assumptions:
+        print(line)
+    print(f"train_us = {result.train_us:.4g}" if math.isfinite(result.train_us)
+          else "model: training was not run")
+    print(f"timing_margin_ui = {result.timing_margin_ui:.4f}")
+    print(f"setup_margin_ps = {result.setup_margin_ps:.2f}")
+    print(f"hold_margin_ps = {result.hold_margin_ps:.2f}")
+    print(f"setup_margin_ber_ps = {result.setup_margin_ber_ps:.2f}")
+    print(f"hold_margin_ber_ps = {result.hold_margin_ber_ps:.2f}")
+    print(f"errors = {result.errors}")
+    print(f"bits = {result.prbs7.received.size + result.long.received.size}")
+    print(f"sigma_ps = {result.sigma_ps:.3f}")
+    print(f"code_data = {result.codes[0]}")
+    print(f"code_clock = {result.codes[link.CLOCK_RECEIVER]}")
+    print(f"offset_data_mv = {result.offsets_mv[0]:.3f}")
+    print(f"offset_clock_mv = {result.offsets_mv[link.CLOCK_RECEIVER]:.3f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m myscoil.model")
+    parser.add_argument("--no-training", action="store_true",
+                        help="take each code from the model's offset instead of the logic")
+    parser.add_argument("--plot", metavar="PATH", help="also draw the bathtub")
+    arguments = parser.parse_args(argv)
+    corner = lane.corner_from_environment()
+    started = time.process_time()
+    try:
+        result = run(corner, training=not arguments.no_training)
+    except (blocks.BlockError, RuntimeError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    blocks.print_parameters(result.parameters)
+    print_result(result)
+    if arguments.plot:
+        corner_name = os.environ.get("SIGNOFF_CORNER", "?")
+        bathtub.plot(result.long.setup_side_ps, result.long.hold_side_ps,
+                     result.long.sampled_by_ck, result.parameters.ui_ps, result.sigma_ps,
+                     result.transition_density, ROOT / arguments.plot,
+                     f"link model at {corner_name}, {result.long.received.size} bits, "
+                     f"{result.sigma_ps:.1f} ps rms random")
+    print(f"cpu_s_model_python = {time.process_time() - started:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

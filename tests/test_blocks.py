@@ -1,0 +1,153 @@
+# ==============================================================================
+# test_blocks.py                 tests of the block-run measurements of the model
+# ==============================================================================
+
+import argparse
+
+import numpy as np
+import pytest
+
+from myscoil import blocks
+
+VDD = 1.2
+
+
+def test_prbs7_matches_the_serial_order_of_the_rtl():
+    expected = [1, 1, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 1, 1, 0, 0, 0, 0, 1, 0, 1]
+    np.testing.assert_array_equal(blocks.prbs7(len(expected)), expected)
+    assert np.array_equal(blocks.prbs7(254)[:127], blocks.prbs7(254)[127:])
+
+
+def test_paired_delays():
+    starts = np.array([1.0, 2.0, 3.0])
+    ends = np.array([1.4, 2.9, 9.0])
+    np.testing.assert_allclose(blocks._paired_delays(starts, ends, 1.0), [0.4, 0.9, np.nan])
+
+
+# ------------------------------------------------------------------------------
+# Threshold and delay law
+# ------------------------------------------------------------------------------
+
+def test_fit_recovers_a_known_law():
+    peaks = np.array([16.0, 16.5, 27.0, 28.0, 38.0, 39.0, 72.0, 73.0])
+    delays = blocks.delay_law(peaks - 12.0, 380.0, 900.0)
+    (threshold, base, slope), error = blocks.fit_threshold(peaks, delays, np.array([8.5]))
+    assert threshold == pytest.approx(12.0, abs=0.05)
+    assert base == pytest.approx(380.0, abs=0.5)
+    assert slope == pytest.approx(900.0, rel=2e-3)
+    assert error < 0.01
+
+
+def test_fit_keeps_the_threshold_above_a_missed_pulse():
+    peaks = np.array([16.0, 27.0, 38.0, 72.0])
+    delays = blocks.delay_law(peaks - 5.0, 380.0, 900.0)
+    (threshold, _, _), _ = blocks.fit_threshold(peaks, delays, np.array([10.0]))
+    assert threshold >= 10.0
+
+
+@pytest.mark.parametrize("peaks, missed", [(np.array([20.0, 30.0, 40.0]), np.array([])),
+                                           (np.array([20.0, 30.0, 40.0, 50.0]), np.array([25.0]))])
+def test_fit_refuses_too_few_or_contradicted_points(peaks, missed):
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_threshold(peaks, blocks.delay_law(peaks, 400.0, 500.0), missed)
+
+
+# ------------------------------------------------------------------------------
+# Flip code of a released latch
+# ------------------------------------------------------------------------------
+
+def reader(flip, step_v=0.003, rising=True):
+    """A receiver whose latch input crosses its trip at code `flip`."""
+    def read(code):
+        distance = (code - flip) * 0.01 * (1 if rising else -1)
+        q = VDD if distance > 0 else 0.0
+        return q, code * step_v, 0.6 + distance, 0.6
+    return read
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_flip_code_is_interpolated_in_both_directions(rising):
+    read = reader(4.3, rising=rising)
+    codes = list(range(-31, 32))
+    low, high = blocks.flip_bracket(read, codes, VDD)
+    assert (low, high) == (4, 5)
+    code, vin = blocks.flip_code(read, low, high)
+    assert code == pytest.approx(4.3, abs=1e-9)
+    assert vin == pytest.approx(4.3 * 0.003, abs=1e-12)
+
+
+def test_flip_bracket_none_when_the_latch_never_flips():
+    assert blocks.flip_bracket(reader(40.0), [-31, 0, 31], VDD) is None
+
+
+def test_flip_code_refuses_a_latch_input_that_does_not_cross():
+    def read(code):
+        return (VDD if code > 0 else 0.0), code * 0.003, 0.7, 0.6
+    with pytest.raises(blocks.BlockError):
+        blocks.flip_code(read, 0, 1)
+
+
+def test_read_points_rejects_garbled_and_missing_lines():
+    receivers = {"_d": ["a", "b"]}
+    assert blocks.read_points("point _d 3 1.0 2.0\n", receivers, [3]) == {("_d", 3): [1.0, 2.0]}
+    assert blocks.read_points("point - 3 1.0\n", {"": ["a"]}, [3]) == {("", 3): [1.0]}
+    with pytest.raises(blocks.BlockError):
+        blocks.read_points("point _d 3 1.0 x\n", receivers, [3])
+    with pytest.raises(blocks.BlockError):
+        blocks.read_points("point _d 3 1.0 2.0\n", receivers, [3, 4])
+    with pytest.raises(blocks.BlockError):
+        blocks.read_points("point _d 3 1.0\n", receivers, [3])
+
+
+def test_latch_nodes_must_exist():
+    assert blocks.latch_nodes(".subckt rx_latch in rel q qb vdd vss\nxa g vm x vss n\n.ends\n") == \
+        ("g", "vm")
+    with pytest.raises(blocks.BlockError):
+        blocks.latch_nodes(".subckt rx_latch in rel q qb vdd vss\nxa g x y vss n\n.ends\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.latch_nodes(".subckt other a b\n.ends\n")
+
+
+def test_rflop_argument():
+    assert blocks.rflop_argument("45,40.5,232") == (45.0, 40.5, 232.0)
+    for text in ("45,40", "45,x,1", "45,nan,1"):
+        with pytest.raises(argparse.ArgumentTypeError):
+            blocks.rflop_argument(text)
+
+
+# ------------------------------------------------------------------------------
+# Pulse records of a path run
+# ------------------------------------------------------------------------------
+
+def synthetic_paths(latch_delay=420e-12, peak=0.07):
+    """Driver input toggling every 1 ns from 5 ns, q following after latch_delay."""
+    time = np.arange(0, 12e-9, 2e-12)
+    starts = np.arange(5e-9, 10e-9, 1e-9)
+    level = np.zeros_like(time)
+    q = np.zeros_like(time)
+    pulse = np.zeros_like(time)
+    for index, start in enumerate(starts):
+        value = 1.0 if index % 2 == 0 else 0.0
+        level[time >= start] = value
+        q[time >= start + latch_delay] = value
+        sign = 1.0 if value else -1.0
+        window = (time >= start + 50e-12) & (time < start + 150e-12)
+        pulse[window] = sign * peak
+    return {"time": time, "v(txd)": level * VDD, "v(xfed.sp)": pulse / 2,
+            "v(xfed.sn)": -pulse / 2, "v(q_d)": q * VDD}
+
+
+def test_path_records_known_peaks_and_delays():
+    records = blocks.path_records(synthetic_paths(), VDD)
+    assert records.shape == (5, 3)
+    np.testing.assert_array_equal(records[:, 0], [1, -1, 1, -1, 1])
+    np.testing.assert_allclose(records[:, 1], 70.0, atol=1e-9)
+    np.testing.assert_allclose(records[:, 2], 420.0 + 0.0, atol=2.5)
+
+
+def test_path_records_mark_a_missed_flip():
+    table = synthetic_paths()
+    table["v(q_d)"][table["time"] > 7.2e-9] = VDD
+    records = blocks.path_records(table, VDD)
+    assert np.isnan(records[3, 2])
+    assert len(records) == 4

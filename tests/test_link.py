@@ -1,0 +1,313 @@
+# ==============================================================================
+# test_link.py                         tests of the link equations and analog side
+# ==============================================================================
+
+import dataclasses
+import json
+import pickle
+
+import numpy as np
+import pytest
+
+from myscoil import link, model
+
+STEP = 2.0
+WIDTH = 60            # samples of the rectangular pulse, 120 ps
+PEAK_MV = 60.0
+
+
+def rectangular_impulse(peak_mv=PEAK_MV, current_ma=2.0):
+    """Impulse whose response to the full-drive current step is a flat pulse.
+
+    A step of 2 x current_ma through +c at 0 and -c at WIDTH samples gives a
+    pulse of 2 current_ma c STEP over WIDTH samples.
+    """
+    impulse = np.zeros(400)
+    height = peak_mv / (2 * current_ma * STEP)
+    impulse[0] = height
+    impulse[WIDTH] = -height
+    return impulse
+
+
+def parameters(**changes):
+    values = dict(
+        ui_ps=500.0, drive_current_ma=2.0, drive_edge_ps=1.6, drive_delay_ps=20.0,
+        response_step_ps=STEP, impulse_start_ps=0.0,
+        coupler_impulse_ohm_per_ps=tuple(rectangular_impulse()),
+        aggressor_v_per_v=-0.05, sense_gain_v_per_v=1.0, chain_time_constant_ps=1e-3,
+        threshold_rise_mv=20.0,
+        threshold_fall_mv=20.0, overdrive_mv=(1.0, 40.0, 100.0),
+        delay_rise_ps=(400.0, 300.0, 250.0), delay_fall_ps=(400.0, 300.0, 250.0),
+        replica_rise_ps=100.0, replica_fall_ps=100.0, clktree_ck_ps=100.0,
+        clktree_ckb_ps=100.0, launch_skew_ps=250.0, setup_ps=40.0, hold_ps=30.0,
+        clk_q_ps=200.0, dac_step_mv=3.0, trim_range_mv=90.0, offset_mv=0.0, noise_mv_rms=0.5)
+    values.update(changes)
+    return link.Parameters(**values)
+
+
+# ------------------------------------------------------------------------------
+# Parameter record
+# ------------------------------------------------------------------------------
+
+def test_record_round_trip(tmp_path):
+    record = parameters()
+    path = tmp_path / "record.json"
+    link.save_parameters(record, path, "test")
+    assert link.load_parameters(path) == record
+
+
+@pytest.mark.parametrize("name", ["noise_mv_rms", "coupler_impulse_ohm_per_ps"])
+def test_record_missing_field_raises(tmp_path, name):
+    values = parameters().to_dict()
+    del values[name]
+    path = tmp_path / "record.json"
+    path.write_text(json.dumps({"generated_by": "test", "parameters": values}))
+    with pytest.raises(ValueError, match=name):
+        link.load_parameters(path)
+
+
+def test_record_garbled_or_missing_raises(tmp_path):
+    path = tmp_path / "record.json"
+    path.write_text('{"generated_by": "test", "parameters": {"ui_ps": 5')
+    with pytest.raises(ValueError):
+        link.load_parameters(path)
+    with pytest.raises(FileNotFoundError):
+        link.load_parameters(tmp_path / "absent.json")
+    path.write_text(json.dumps({"parameters": parameters().to_dict()}))
+    with pytest.raises(ValueError, match="generated_by"):
+        link.load_parameters(path)
+
+
+@pytest.mark.parametrize("name, value", [("setup_ps", float("nan")), ("dac_step_mv", 0.0),
+                                         ("threshold_rise_mv", "20"),
+                                         ("overdrive_mv", (40.0, 1.0, 100.0)),
+                                         ("delay_rise_ps", (1.0, 2.0))])
+def test_record_rejects_bad_values(name, value):
+    with pytest.raises(ValueError):
+        parameters(**{name: value})
+
+
+# ------------------------------------------------------------------------------
+# Pulse and decision
+# ------------------------------------------------------------------------------
+
+def test_pulse_of_known_height_and_width():
+    pulse = link.edge_response(parameters())
+    assert pulse.max() == pytest.approx(PEAK_MV, rel=1e-9)
+    assert np.count_nonzero(pulse > PEAK_MV / 2) == pytest.approx(WIDTH, abs=1)
+
+
+@pytest.mark.parametrize("start", [-40.0, 40.0])
+def test_impulse_start_moves_the_pulse(start):
+    base = link.edge_response(parameters(drive_delay_ps=100.0))
+    moved = link.edge_response(parameters(drive_delay_ps=100.0, impulse_start_ps=start))
+    shift = int(start / STEP)
+    assert np.argmax(moved) - np.argmax(base) == shift
+    assert moved.max() == pytest.approx(base.max())
+
+
+def test_impulse_before_the_launch_raises():
+    with pytest.raises(ValueError):
+        link.edge_response(parameters(impulse_start_ps=-200.0))
+
+
+def test_chain_pole_smooths_the_decision_pulse():
+    # 120 ps through a 60 ps pole reaches 1 - exp(-2) of the height
+    record = parameters(chain_time_constant_ps=60.0)
+    assert link.decision_response(record).max() == pytest.approx(PEAK_MV * (1 - np.exp(-2.0)),
+                                                                 rel=0.02)
+    assert link.edge_response(record).max() == pytest.approx(PEAK_MV)
+    highs, _ = link.window_extremes(record, np.array([0, 1]), 1.0)
+    assert highs[1] == pytest.approx(link.decision_response(record).max(), abs=0.05)
+
+
+def test_low_pass_step_and_bad_input():
+    output = link.low_pass(np.ones(101), 1.0, 20.0)
+    assert output[20] == pytest.approx(1 - np.exp(-21 / 20.0), rel=1e-9)
+    with pytest.raises(ValueError):
+        link.low_pass(np.ones(3), 1.0, 0.0)
+
+
+def test_half_drive_halves_the_pulse():
+    bits = np.array([0, 1, 0, 1, 1, 0])
+    full = link.window_extremes(parameters(), bits, 1.0)
+    half = link.window_extremes(parameters(), bits, 0.5)
+    np.testing.assert_allclose(half[0], full[0] / 2)
+    np.testing.assert_allclose(half[1], full[1] / 2)
+
+
+def test_rising_bit_gives_positive_pulse_and_falling_negative():
+    highs, lows = link.window_extremes(parameters(), np.array([0, 1, 1, 0]), 1.0)
+    assert highs[1] == pytest.approx(PEAK_MV)
+    assert lows[3] == pytest.approx(-PEAK_MV)
+    assert highs[2] == pytest.approx(0.0) and lows[2] == pytest.approx(0.0)
+
+
+def test_known_decision_delay_and_margins():
+    bits = np.array([1, 0, 1, 1, 0, 0, 1, 0])
+    result = link.simulate(parameters(), bits, first_on_ck=True)
+    assert result.errors == 0
+    np.testing.assert_array_equal(result.received, bits)
+
+    # overdrive 40 mV gives 300 ps, plus 100 ps of replica
+    launches = np.arange(bits.size) * 500.0
+    flipped = np.isfinite(result.crossing_ps)
+    np.testing.assert_allclose(result.crossing_ps[flipped], launches[flipped] + 400.0)
+
+    # ck and ckb: skew 250, latch 300 at 40 mV of overdrive, tree 100
+    ck, ckb = link.clock_offsets_ps(parameters())
+    assert ck == pytest.approx(ckb)
+    assert result.setup_margin_ps == pytest.approx(ck - 40.0 - 400.0)
+    assert result.hold_margin_ps == pytest.approx(400.0 + 500.0 - ck - 30.0)
+
+
+def test_swapped_sign_is_caught():
+    swapped = parameters(coupler_impulse_ohm_per_ps=tuple(-rectangular_impulse()))
+    bits = np.tile([0, 1, 1, 0], 8)
+    assert link.simulate(parameters(), bits).errors == 0
+    with pytest.raises(link.ClockStopped):
+        link.simulate(swapped, bits)
+    side = link.AnalogSide(swapped, np.zeros(17))
+    assert not side.clock_runs(0)
+
+
+def test_residual_offset_beyond_the_pulse_stops_the_latch():
+    bits = np.tile([0, 1], 8)
+    assert link.simulate(parameters(), bits, residual_mv=35.0).errors == 0
+    assert link.simulate(parameters(), bits, residual_mv=45.0).errors > 0
+    assert link.simulate(parameters(), bits, residual_mv=-45.0).errors > 0
+
+
+def test_late_crossing_violates_setup():
+    slow = parameters(delay_rise_ps=(900.0, 800.0, 700.0))
+    bits = np.tile([0, 1], 8)
+    result = link.simulate(slow, bits)
+    assert result.setup_margin_ps < 0
+    assert result.errors > 0
+
+
+@pytest.mark.parametrize("rise, fall", [(300.0, 340.0), (340.0, 300.0)])
+def test_worst_setup_is_the_slower_edge_in_both_orders(rise, fall):
+    record = parameters(delay_rise_ps=(rise,) * 3, delay_fall_ps=(fall,) * 3)
+    result = link.simulate(record, np.tile([0, 1, 1, 0], 6))
+    ck, ckb = link.clock_offsets_ps(record)
+    slowest = max(rise, fall) + 100.0
+    assert result.setup_margin_ps == pytest.approx(min(ck, ckb) - 40.0 - slowest)
+
+
+def test_clock_stops_when_its_residual_exceeds_the_pulse():
+    with pytest.raises(link.ClockStopped):
+        link.clock_offsets_ps(parameters(), 45.0)
+
+
+# ------------------------------------------------------------------------------
+# Analog side
+# ------------------------------------------------------------------------------
+
+def test_sign_follows_the_code():
+    offsets = np.zeros(17)
+    offsets[3] = 10.0
+    offsets[16] = -10.0
+    side = link.AnalogSide(parameters(), offsets)
+    assert side.sign(3, 3) == 0 and side.sign(3, 4) == 1 and side.sign(3, -31) == 0
+    assert side.sign(16, -3) == 1 and side.sign(16, -4) == 0
+    assert side.sign(0, 0) == 0 and side.sign(0, 1) == 1
+
+
+@pytest.mark.parametrize("call", [lambda side: side.sign(17, 0), lambda side: side.sign(0, 32),
+                                  lambda side: side.sign(0, 1.5),
+                                  lambda side: side.receive(16, [0, 1], 0, False),
+                                  lambda side: side.receive(0, [0, 2], 0, False),
+                                  lambda side: side.receive(0, [0, 1], 0, False, [1])])
+def test_analog_side_rejects_bad_input(call):
+    side = link.AnalogSide(parameters(), np.zeros(17))
+    with pytest.raises(ValueError):
+        call(side)
+
+
+def test_analog_side_rejects_wrong_offsets():
+    with pytest.raises(ValueError):
+        link.AnalogSide(parameters(), np.zeros(16))
+    with pytest.raises(ValueError):
+        link.AnalogSide(parameters(), np.full(17, np.nan))
+
+
+def test_receive_in_chunks_equals_one_stream():
+    rng = np.random.default_rng(3)
+    bits = rng.integers(0, 2, 96)
+    neighbour = rng.integers(0, 2, 96)
+    whole = link.simulate(parameters(), bits, residual_mv=12.0, aggressor_bits=neighbour,
+                          residual_clock_mv=12.0, first_on_ck=False, latch_state=0, history=[0],
+                          aggressor_history=[0])
+    side = link.AnalogSide(parameters(), np.full(17, 12.0))
+    pieces = [side.receive(2, bits[start:start + 8], 0, False, neighbour[start:start + 8])
+              for start in range(0, 96, 8)]
+    np.testing.assert_array_equal(np.concatenate(pieces), whole.received)
+
+
+def test_receive_lanes_equals_receive():
+    rng = np.random.default_rng(4)
+    bits = rng.integers(0, 2, (16, 32))
+    offsets = rng.normal(0, 8, 17)
+    codes = [int(round(value / 3.0)) for value in offsets[:16]]
+    together = link.AnalogSide(parameters(), offsets)
+    alone = link.AnalogSide(parameters(), offsets)
+    received = np.vstack([together.receive_lanes(bits[:, start:start + 8], codes, False)
+                          for start in range(0, 32, 8)]).reshape(4, 16, 8)
+    received = np.concatenate(list(received), axis=1)
+    neighbours = np.r_[1:16, 14]
+    for lane in range(16):
+        one = np.concatenate([alone.receive(lane, bits[lane, start:start + 8], codes[lane], False,
+                                            bits[neighbours[lane], start:start + 8])
+                              for start in range(0, 32, 8)])
+        np.testing.assert_array_equal(one, received[lane])
+
+
+def test_analog_side_survives_pickling():
+    side = link.AnalogSide(parameters(), np.arange(17.0))
+    copy = pickle.loads(pickle.dumps(side))
+    assert copy.sign(5, 1) == side.sign(5, 1)
+    np.testing.assert_array_equal(copy.receive(1, [0, 1, 0, 1], 0, False),
+                                  side.receive(1, [0, 1, 0, 1], 0, False))
+
+
+def test_over_range_offset_leaves_errors_at_full_code():
+    offsets = np.zeros(17)
+    offsets[0] = 2 * 90.0
+    side = link.AnalogSide(parameters(), offsets)
+    assert side.sign(0, 31) == 0
+    received = side.receive(0, np.tile([0, 1], 8), 31, False)
+    assert np.count_nonzero(received != np.tile([0, 1], 8)) > 0
+
+
+# ------------------------------------------------------------------------------
+# Model against transistors
+# ------------------------------------------------------------------------------
+
+def test_model_error_on_the_worse_side():
+    assert model.model_error_pct((110.0, 300.0), (100.0, 200.0)) == pytest.approx(10.0)
+    assert model.model_error_pct((300.0, 90.0), (200.0, 100.0)) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("model_margins, transistor_margins", [
+    ((150.0, 200.0), (100.0, 200.0)), ((200.0, 150.0), (200.0, 100.0))])
+def test_model_error_in_both_orders(model_margins, transistor_margins):
+    assert model.model_error_pct(model_margins, transistor_margins) == pytest.approx(50.0)
+
+
+def test_model_error_near_zero_uses_the_floor():
+    assert model.model_error_pct((5.0, 200.0), (-3.0, 200.0)) == pytest.approx(80.0)
+    assert model.model_error_pct((5.0, 200.0), (-3.0, 200.0), floor_ps=20.0) == \
+        pytest.approx(40.0)
+
+
+def test_model_error_rejects_garbled_margins():
+    with pytest.raises(ValueError):
+        model.model_error_pct((float("nan"), 1.0), (1.0, 1.0))
+    with pytest.raises(ValueError):
+        model.model_error_pct((1.0,), (1.0, 1.0))
+
+
+def test_parameters_are_frozen():
+    with pytest.raises(dataclasses.FrozenInstanceError):
+        parameters().ui_ps = 400.0
