@@ -22,7 +22,9 @@ TX_STATUS = 0x01
 TX_ENABLE = 0x1
 TX_HALF = 0x2
 TX_IDLE = 0x4
+TX_STATE_OFF = 0
 TX_STATE_DATA = 5
+TX_STATE_IDLE = 6
 
 RX_CTRL = 0x00
 RX_ENABLE = 0x1
@@ -362,6 +364,14 @@ async def normal_training(dut):
             record.check("half drive carries data", bench.compared - before >= 250 * LANES,
                          f"{bench.compared - before} words")
             data_checks(record, bench, before + 250 * LANES)
+
+            # enable low stops every driver and the user data
+            await bench.write("tx", TX_CTRL, TX_HALF)
+            status = await bench.read("tx", TX_STATUS)
+            record.check("TX enable low stops the drivers and the data",
+                         status == TX_STATE_OFF and value_of(dut.drv_en) == 0
+                         and value_of(dut.clk_en) == 0 and value_of(dut.ready) == 0,
+                         f"{status:#x}")
         finished = True
     finally:
         record.save(finished)
@@ -452,8 +462,10 @@ async def idle_wake(dut):
             bench.close_epoch()
             await bench.write("tx", TX_CTRL, TX_ENABLE | TX_IDLE)
             await Timer(2, unit="us")
+            status = await bench.read("tx", TX_STATUS)
             record.check(f"{order}: drivers and clock lane stopped in IDLE",
-                         value_of(dut.drv_en) == 0 and value_of(dut.clk_en) == 0)
+                         status == TX_STATE_IDLE and value_of(dut.drv_en) == 0
+                         and value_of(dut.clk_en) == 0, f"{status:#x}")
 
             bench.flip_on_return = True
             if order == "tx_first":
