@@ -165,6 +165,7 @@ class TrainResult:
     overrange: tuple             # over-range flag of receivers 0 to 16
     run_lanes: int               # lanes valid at the end of the run
     failed_checks: tuple         # names of the bench's checks that failed
+    simulation_cpu_s: float      # CPU time of Icarus and the bench's Python
 
 
 def count_failures(results: dict, cases) -> int:
@@ -242,6 +243,12 @@ def simulate(setups: dict, workdir: Path) -> dict:
     return results
 
 
+def child_cpu_s() -> float:
+    """CPU time of finished child processes; the simulator runs as one."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def work_directory(tag: str) -> Path:
     base = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic_bench"))
     base.mkdir(parents=True, exist_ok=True)
@@ -253,7 +260,9 @@ def train(analog_side, latency_bits=None, ck250_offset_ps: int = 1300,
     """Normal training of both dies from reset against the analog side."""
     setup = {"analog_side": analog_side, "latency_bits": latency_bits,
              "ck250_offset_ps": ck250_offset_ps, "extended": False}
+    before = child_cpu_s()
     results = simulate({"normal_training": setup}, workdir or work_directory("train"))
+    cpu_s = child_cpu_s() - before
     record = results.get("normal_training")
     if record is None or not record.get("finished", False):
         raise RuntimeError("training left no record")
@@ -261,7 +270,8 @@ def train(analog_side, latency_bits=None, ck250_offset_ps: int = 1300,
     train_us = float(record["train_us"])
     return TrainResult(train_us=train_us if train_us > 0 else math.inf,
                        codes=tuple(record["codes"]), overrange=tuple(record["overrange"]),
-                       run_lanes=int(record["run_lanes"]), failed_checks=failed)
+                       run_lanes=int(record["run_lanes"]), failed_checks=failed,
+                       simulation_cpu_s=cpu_s)
 
 
 # ---- logic command -------------------------------------------------------------
@@ -332,11 +342,10 @@ def main(argv=None) -> int:
 
     overrange = results.get("overrange", {}).get("overrange_flagged", 0)
     unknowns = reset_unknowns()
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"failures = {count_failures(results, args.cases)}")
     print(f"overrange_flagged = {overrange}")
     print(f"reset_unknowns = {unknowns}")
-    print(f"# simulation CPU seconds {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"# CPU seconds of the simulations and the reset test: {child_cpu_s():.1f}")
     return 0
 
 
