@@ -260,6 +260,7 @@ module rx_link_tb;
       stream[k]       = '0;
     end
     forward_dead = $test$plusargs("dead");
+    void'($value$plusargs("offset=%d", ck250_offset_ps));
 
     #1ns rst_n = 1'b0;
     repeat (5) @(posedge clk);
