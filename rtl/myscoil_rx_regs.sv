@@ -8,11 +8,12 @@
 // 0x01     STATE      ro      [2:0] sequencer state, [4] forwarded clock present,
 //                             [5] FIFO filled, [6] calibration late,
 //                             [7] no clock by its deadline,
-//                             [8] clock receiver out of range
+//                             [8] clock receiver flagged in CAL
 // 0x02     TRAINED    ro      [15:0] lane passed CHECK
 // 0x03     RUN        ro      [15:0] lane valid
 // 0x04     FAIL       ro      [15:0] lane failed or out of range
-// 0x05     RANGE      ro      [15:0] lane receiver out of range
+// 0x05     RANGE      ro      [15:0] lane receiver flagged in CAL: out of range,
+//                             or not done by the CAL deadline
 // 0x06     TIMER      ro      [12:0] schedule timer, 8 ns cycles
 // 0x08-0B  SLIP       ro      bit slip of lanes 4n to 4n+3, 4 bits each
 // 0x10-20  CODE       ro      [5:0] {sgn, c4..c0} of receiver 0 to 16
