@@ -42,12 +42,14 @@ LOAD_F           = 3e-15       # FIFO pin and wire on each des8 output
 AGGRESSOR_DELAY  = 100e-12     # aggressor launch after ck1g, as the data lane's
 MAX_STEP         = 50e-12      # transient step limit
 
-# The logic's sequence, in one transient from the calibration state
-REL_FALL         = 4e-9        # after the SAR reads, which run with rel high
-EN_RISE          = 4.5e-9
-RST_FALL         = 12e-9
-CLKEN_RISE       = 14e-9
-COMPARE_FROM     = 30e-9       # first word edge compared
+# The logic's sequence, in one transient from the calibration state. The
+# divider's first word edge after clken carries no data, and the receivers
+# need about 10 ns after en, so the comparison starts at the second word.
+REL_FALL         = 3.5e-9      # after the SAR reads, which run with rel high
+EN_RISE          = 4e-9
+RST_FALL         = 11e-9
+CLKEN_RISE       = 13e-9
+COMPARE_FROM     = 20e-9       # first word edge compared comes after this
 COMPARED_WORDS   = 32          # 256 bits
 
 # Calibration reads while the SAR still runs in the deck
@@ -77,7 +79,7 @@ def corner_from_environment():
 
 
 def run_stop():
-    return COMPARE_FROM + (COMPARED_WORDS + 1.5) * WORD_PERIOD
+    return COMPARE_FROM + (COMPARED_WORDS + 0.75) * WORD_PERIOD
 
 
 def words_needed():
@@ -403,8 +405,11 @@ def lane_deck(corner, data_words, aggressor_bits, half, codes=(0, 0), sar=True):
 # ------------------------------------------------------------------------------
 
 # The bit in q0 of a word was sent this long before the ck250_rx edge that
-# loads it, counted from the start of its ser8 slot.
-LATENCY_UI = 21.0
+# loads it, counted from the start of its ser8 slot. With rst released before
+# clken the divider starts on the first forwarded ck edge, so this holds from
+# the second word on. The design gives 10.98 UI at tt, and the comparison
+# rounds to whole bits, so half a UI of drift is tolerated.
+LATENCY_UI = 11.0
 
 # Offsets searched around the stated latency: less than one word either side,
 # and only those that keep the even bits on ck.
@@ -467,17 +472,17 @@ def lane_figures(table, sent_bits, setup, hold, vdd):
         rises = measure.edges(time, table[clock], level, +1)
         cal_edges += int(np.count_nonzero(np.interp(rises, time, released.astype(float)) > 0.5))
 
-    # words, read mid-way between ck250_rx rising edges
+    # words, read half a word after each ck250_rx rising edge
     word_edges = measure.edges(time, table["v(ck250_rx)"], level, +1)
-    word_edges = word_edges[word_edges > COMPARE_FROM]
-    if len(word_edges) < COMPARED_WORDS + 1:
+    word_edges = word_edges[(word_edges > COMPARE_FROM) & (word_edges < time[-1] - WORD_PERIOD / 2)]
+    if len(word_edges) < COMPARED_WORDS:
         raise RuntimeError(f"ck250_rx has {len(word_edges)} rising edges after "
-                           f"{COMPARE_FROM * 1e9:.0f} ns, {COMPARED_WORDS + 1} needed")
-    word_edges = word_edges[:COMPARED_WORDS + 1]
-    read_times = word_edges[:-1] + np.diff(word_edges) / 2
-    words = np.column_stack([measure.sample(time, table[f"v(q{index})"], read_times, level)
+                           f"{COMPARE_FROM * 1e9:.0f} ns, {COMPARED_WORDS} needed")
+    word_edges = word_edges[:COMPARED_WORDS]
+    words = np.column_stack([measure.sample(time, table[f"v(q{index})"],
+                                            word_edges + WORD_PERIOD / 2, level)
                              for index in range(8)])
-    errors, compared, offset = compare_words(sent_bits, word_edges[:-1], words)
+    errors, compared, offset = compare_words(sent_bits, word_edges, words)
 
     # sampling margins at both retiming flops, from the send time of the first bit compared
     margin_from = word_edges[0] - LATENCY_UI * UI
