@@ -11,15 +11,15 @@ xmd1    dn     d      vdd    vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.6
 xmd2    dn     d      vss    vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2:1 to the p side
 xmd3    dbn    db     vdd    vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ about 4.6 fF on each data pin
 xmd4    dbn    db     vss    vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2:1 to the p side
-xmd5    dd     dn     vdd    vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sets the delay, centres setup and hold at ss
-xmd6    dd     dn     vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 2:1 to the p side
-xmd7    dbd    dbn    vdd    vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sets the delay, centres setup and hold at ss
-xmd8    dbd    dbn    vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 2:1 to the p side
+xmd5    dd     dn     vdd    vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ with the input pair, centres setup and hold at ss
+xmd6    dd     dn     vss    vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2:1 to the p side
+xmd7    dbd    dbn    vdd    vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ with the input pair, centres setup and hold at ss
+xmd8    dbd    dbn    vss    vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2:1 to the p side
 
 * ---- sense amplifier ---------------------------------------------------------
 xmt     tail   ck     vss    vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ fast turn-on narrows the aperture
-xmi1    xs     dd     tail   vss  sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u $ half the tail, full-swing inputs
-xmi2    xr     dbd    tail   vss  sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u $ half the tail, full-swing inputs
+xmi1    xs     dd     tail   vss  sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ light load on dd, full-swing inputs
+xmi2    xr     dbd    tail   vss  sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ light load on dbd, full-swing inputs
 xmn1    sb     rb     xs     vss  sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 1.5 times the p pair for regeneration gain
 xmn2    rb     sb     xr     vss  sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 1.5 times the p pair for regeneration gain
 xmp1    sb     rb     vdd    vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ holds the high side during evaluation
