@@ -442,27 +442,42 @@ def delay_law(overdrive_mv, base_ps, slope_ps_mv):
     return base_ps + slope_ps_mv / overdrive_mv
 
 
-def fit_threshold(peaks, delays, missed):
-    """Threshold (mV) and delay law of one polarity from pulse peaks and delays.
+def fit_threshold(rising, falling, missed):
+    """Threshold (mV) and the delay law of each polarity from pulse peaks and delays.
 
+    rising and falling are (peaks, delays) of pulses that flipped the latch.
     The delay of a latch that flips on a pulse grows without bound as the
     peak falls to the threshold: delay = base + slope / (peak - threshold).
-    A peak that did not flip the latch bounds the threshold from below.
+    One threshold serves both polarities, and a peak that did not flip the
+    latch bounds it from below. Returns (threshold, (base, slope) rising,
+    (base, slope) falling) and the rms error of the fit in ps.
     """
+    (rise_peaks, rise_delays), (fall_peaks, fall_delays) = rising, falling
     floor = max(missed) if len(missed) else 0.0
-    top = 0.98 * peaks.min()
-    if peaks.size < 4 or top <= floor:
-        raise BlockError(f"{peaks.size} timed pulses from {peaks.min():.1f} mV, and a missed "
-                         f"one at {floor:.1f} mV: the threshold can't be fitted")
+    lowest = min(rise_peaks.min(), fall_peaks.min())
+    top = 0.98 * lowest
+    if rise_peaks.size < 3 or fall_peaks.size < 3 or top <= floor:
+        raise BlockError(f"{rise_peaks.size} rising and {fall_peaks.size} falling pulses from "
+                         f"{lowest:.1f} mV, and a missed one at {floor:.1f} mV: the threshold "
+                         "can't be fitted")
+    peaks = np.concatenate((rise_peaks, fall_peaks))
+    delays = np.concatenate((rise_delays, fall_delays))
+    is_rise = np.concatenate((np.ones(rise_peaks.size), np.zeros(fall_peaks.size)))
 
-    def model(peak, threshold, base, slope):
+    def model(peak, threshold, rise_base, rise_slope, fall_base, fall_slope):
+        base = np.where(is_rise > 0, rise_base, fall_base)
+        slope = np.where(is_rise > 0, rise_slope, fall_slope)
         return delay_law(peak - threshold, base, slope)
 
-    start = (0.5 * (floor + top), delays.min() * 0.8, np.ptp(delays) * peaks.min() + 1.0)
+    guess_slope = np.ptp(delays) * lowest + 1.0
+    start = (0.5 * (floor + top), delays.min() * 0.8, guess_slope, delays.min() * 0.8, guess_slope)
     values, _ = curve_fit(model, peaks, delays, p0=start,
-                          bounds=([floor, 0.0, 0.0], [top, 5000.0, 1e7]), maxfev=20000)
+                          bounds=([floor, 0.0, 0.0, 0.0, 0.0], [top, 5000.0, 1e7, 5000.0, 1e7]),
+                          maxfev=20000)
     residual = delays - model(peaks, *values)
-    return values, float(np.sqrt(np.mean(residual ** 2)))
+    threshold, rise_base, rise_slope, fall_base, fall_slope = values
+    return (threshold, (rise_base, rise_slope), (fall_base, fall_slope)), \
+        float(np.sqrt(np.mean(residual ** 2)))
 
 
 def measure_paths(corner, bits):
@@ -813,24 +828,24 @@ def measure(corner, rflop=None):
     gain = front_end_gain(draft, bits, full, data_in, corner.vdd)
 
     records = np.vstack((records_full, records_half))
-    laws = {}
-    for direction, name in ((+1, "rise"), (-1, "fall")):
-        chosen = records[records[:, 0] == direction]
-        timed = chosen[np.isfinite(chosen[:, 2])]
-        missed = chosen[~np.isfinite(chosen[:, 2]), 1]
-        (threshold, base, slope), error = fit_threshold(timed[:, 1], timed[:, 2], missed)
-        print(f"fit_{name}_rms_ps = {error:.2f}")
-        print(f"fit_{name}_points = {timed.shape[0]}")
-        laws[name] = (threshold, base, slope)
+    timed = records[np.isfinite(records[:, 2])]
+    missed = records[~np.isfinite(records[:, 2]), 1]
+    rising = timed[timed[:, 0] > 0]
+    falling = timed[timed[:, 0] < 0]
+    (threshold, rise_law, fall_law), error = fit_threshold(
+        (rising[:, 1], rising[:, 2]), (falling[:, 1], falling[:, 2]), missed)
+    print(f"fit_rms_ps = {error:.2f}")
+    print(f"fit_points = {timed.shape[0]}")
+    print(f"threshold_bound_mv = {max(missed) if missed.size else 0.0:.2f}")
 
     parameters = link.Parameters(
         **{**draft.to_dict(),
            "sense_gain_v_per_v": gain,
-           "threshold_rise_mv": laws["rise"][0] - offset,
-           "threshold_fall_mv": laws["fall"][0] + offset,
+           "threshold_rise_mv": threshold - offset,
+           "threshold_fall_mv": threshold + offset,
            "overdrive_mv": tuple(OVERDRIVE_GRID),
-           "delay_rise_ps": tuple(delay_law(OVERDRIVE_GRID, *laws["rise"][1:])),
-           "delay_fall_ps": tuple(delay_law(OVERDRIVE_GRID, *laws["fall"][1:]))})
+           "delay_rise_ps": tuple(delay_law(OVERDRIVE_GRID, *rise_law)),
+           "delay_fall_ps": tuple(delay_law(OVERDRIVE_GRID, *fall_law))})
     print(f"cpu_s_measure = {time.process_time() + _cpu_of_children() - started:.1f}")
     return parameters
 

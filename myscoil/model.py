@@ -134,10 +134,12 @@ def receiver_offsets(corner, parameters):
 
 
 def train(parameters, offsets):
+    """train_us and the 17 codes that the real logic finds on this analog side."""
     from myscoil import logic_bench
     result = logic_bench.train(link.AnalogSide(parameters, offsets))
     if result.failed_checks:
         raise RuntimeError(f"training failed its checks: {', '.join(result.failed_checks)}")
+    print(f"cpu_s_training = {result.simulation_cpu_s:.1f}")
     return result.train_us, tuple(int(code) for code in result.codes)
 
 
@@ -148,9 +150,7 @@ def run(corner, rflop=None, training=True):
 
     train_us = math.nan
     if training:
-        started = time.process_time()
         train_us, codes = train(parameters, offsets)
-        print(f"cpu_s_training = {time.process_time() - started:.1f}")
     else:
         codes = tuple(trim_code(parameters, offset) for offset in offsets)
 
@@ -223,7 +223,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m myscoil.model")
     parser.add_argument("--no-training", action="store_true",
                         help="take each code from the model's offset instead of the logic")
-    parser.add_argument("--plot", metavar="PATH", help="also draw the bathtub")
+    parser.add_argument("--plot", metavar="PATH",
+                        help="where to draw the bathtub (default: bathtub.png in the work folder)")
     arguments = parser.parse_args(argv)
     corner = lane.corner_from_environment()
     started = time.process_time()
@@ -234,11 +235,12 @@ def main(argv=None):
         return 1
     blocks.print_parameters(result.parameters)
     print_result(result)
-    if arguments.plot:
-        corner_name = os.environ.get("SIGNOFF_CORNER", "?")
+    plot = ROOT / arguments.plot if arguments.plot else corner.workdir / "bathtub.png"
+    corner_name = os.environ.get("SIGNOFF_CORNER", "unknown")
+    if math.isfinite(result.timing_margin_ui):
         bathtub.plot(result.long.setup_side_ps, result.long.hold_side_ps,
                      result.long.sampled_by_ck, result.parameters.ui_ps, result.sigma_ps,
-                     result.transition_density, ROOT / arguments.plot,
+                     result.transition_density, plot,
                      f"link model at {corner_name}, {result.long.received.size} bits, "
                      f"{result.sigma_ps:.1f} ps rms random")
     print(f"cpu_s_model_python = {time.process_time() - started:.1f}")

@@ -28,28 +28,34 @@ def test_paired_delays():
 # Threshold and delay law
 # ------------------------------------------------------------------------------
 
-def test_fit_recovers_a_known_law():
+def law_points(threshold, rise=(380.0, 900.0), fall=(400.0, 700.0)):
     peaks = np.array([16.0, 16.5, 27.0, 28.0, 38.0, 39.0, 72.0, 73.0])
-    delays = blocks.delay_law(peaks - 12.0, 380.0, 900.0)
-    (threshold, base, slope), error = blocks.fit_threshold(peaks, delays, np.array([8.5]))
+    return ((peaks, blocks.delay_law(peaks - threshold, *rise)),
+            (peaks + 2.0, blocks.delay_law(peaks + 2.0 - threshold, *fall)))
+
+
+def test_fit_recovers_a_known_law():
+    rising, falling = law_points(12.0)
+    (threshold, rise, fall), error = blocks.fit_threshold(rising, falling, np.array([8.5]))
     assert threshold == pytest.approx(12.0, abs=0.05)
-    assert base == pytest.approx(380.0, abs=0.5)
-    assert slope == pytest.approx(900.0, rel=2e-3)
+    np.testing.assert_allclose(rise, (380.0, 900.0), rtol=2e-3)
+    np.testing.assert_allclose(fall, (400.0, 700.0), rtol=2e-3)
     assert error < 0.01
 
 
 def test_fit_keeps_the_threshold_above_a_missed_pulse():
-    peaks = np.array([16.0, 27.0, 38.0, 72.0])
-    delays = blocks.delay_law(peaks - 5.0, 380.0, 900.0)
-    (threshold, _, _), _ = blocks.fit_threshold(peaks, delays, np.array([10.0]))
+    rising, falling = law_points(5.0)
+    (threshold, _, _), _ = blocks.fit_threshold(rising, falling, np.array([10.0]))
     assert threshold >= 10.0
 
 
-@pytest.mark.parametrize("peaks, missed", [(np.array([20.0, 30.0, 40.0]), np.array([])),
-                                           (np.array([20.0, 30.0, 40.0, 50.0]), np.array([25.0]))])
-def test_fit_refuses_too_few_or_contradicted_points(peaks, missed):
+def test_fit_refuses_too_few_or_contradicted_points():
+    rising, falling = law_points(5.0)
+    short = (rising[0][:2], rising[1][:2])
     with pytest.raises(blocks.BlockError):
-        blocks.fit_threshold(peaks, blocks.delay_law(peaks, 400.0, 500.0), missed)
+        blocks.fit_threshold(short, falling, np.array([]))
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_threshold(rising, falling, np.array([17.0]))
 
 
 # ------------------------------------------------------------------------------
