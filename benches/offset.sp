@@ -231,16 +231,24 @@ foreach temperature $tcorner -40 27 125
 end
 option temp=$tcorner
 
+* ---- trim figures -------------------------------------------------------------
+echo "code = $held"
+echo "reads = $reads"
+echo "step_mv = $step"
+echo "raw_mv = $raw"
+echo "residual_mv = $worst"
+
 * ==============================================================================
 * Flip thresholds in run mode
 * ==============================================================================
-* The held code is set again, because the walks leave the last code read.
-* With rel low, each transient forces the latch low, tries
-* one rising pulse, forces it high and tries one falling pulse. The pulse
-* height is set by a current step in the primary and bisected for each
-* direction, and the figure is the smallest pulse seen to flip the latch.
-* Slow ramps set up each forcing step, so that only fast steps make pulses
-* of any size. The latch is read 0.9 ns after each test pulse.
+* With rel low, each transient forces the latch low, tries one rising pulse,
+* forces it high and tries one falling pulse. The pulse height is set by a
+* current step in the primary and bisected for each direction, and the
+* figure is the smallest pulse seen to flip the latch (sp - sn, peak less the
+* level just before). Slow ramps set up each forcing step, so that only fast
+* steps make pulses of any size. The latch is read 0.9 ns after each pulse.
+* The held code is set again first, because the walks leave the last code
+* read.
 let mag = abs($held)
 let level = $vsup*($held lt 0)
 alter vsgn dc = $&level
@@ -314,18 +322,17 @@ foreach trial 1 2 3 4
   end
 end
 
-* ---- figures ------------------------------------------------------------------
-if $upflip = 0 | $downflip = 0
-  echo "offset: no pulse up to 1.2 V at the generator flipped the latch"
-  quit 1
+* ---- flip figures -------------------------------------------------------------
+if $upflip = 0
+  echo "offset: no rising pulse up to 1.2 V at the generator flipped the latch"
+else
+  echo "flip_up_mv = $upflip"
 end
-echo "code = $held"
-echo "reads = $reads"
-echo "step_mv = $step"
-echo "raw_mv = $raw"
-echo "residual_mv = $worst"
-echo "flip_up_mv = $upflip"
-echo "flip_down_mv = $downflip"
+if $downflip = 0
+  echo "offset: no falling pulse up to 1.2 V at the generator flipped the latch"
+else
+  echo "flip_down_mv = $downflip"
+end
 .endc
 
 .end

@@ -199,7 +199,7 @@ echo "trim codes: data $coded, clock $codec"
 * is printed.
 alter vrel dc = 0
 destroy all
-tran 20p 25n
+tran 20p 26n
 let half = 0.5*$vsup
 set half = $&half
 compose bits values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1
