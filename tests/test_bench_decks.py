@@ -1,0 +1,168 @@
+# ==============================================================================
+# test_bench_decks.py         offset and skew deck measures on known answers
+# ==============================================================================
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+# ---- deck assembly and run ----------------------------------------------------
+
+def control_block(bench):
+    text = (ROOT / "benches" / bench).read_text()
+    start = text.index("\n.control")
+    end = text.index("\n.endc") + len("\n.endc")
+    return text[start + 1:end]
+
+
+def run_deck(tmp_path, title, circuit, control):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(f"{title}\n{circuit}\n{control}\n.end\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=300)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return result.returncode, figures, result.stdout
+
+
+# ==============================================================================
+# Offset
+# ==============================================================================
+
+def offset_run(tmp_path, vflip_mv, drift_mv, tup_mv=20.0, tdown_mv=10.0):
+    parameters = (f".param step=3m vzero=0.5m vflip={vflip_mv}m drift={drift_mv}m "
+                  f"tup={tup_mv}m tdown={tdown_mv}m")
+    circuit = parameters + "\n" + (CASES / "offset_chain.sp").read_text()
+    return run_deck(tmp_path, "offset deck on a stand-in chain", circuit, control_block("offset.sp"))
+
+
+def test_offset_raw_and_residual_known(tmp_path):
+    # vflip 11 mV: the SAR keeps code 3 (9.5 mV), so the residual is 1.5 mV
+    status, figures, log = offset_run(tmp_path, 11, 0)
+    assert status == 0, log
+    assert figures["code"] == 3
+    assert figures["raw_mv"] == pytest.approx(10.5, abs=0.05)
+    assert figures["residual_mv"] == pytest.approx(1.5, abs=0.05)
+    assert figures["step_mv"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_offset_negative_side(tmp_path):
+    # vflip -11 mV: the SAR stays on the side of its first read at code -3
+    # (-8.5 mV), so raw is 11.5 mV and the residual 2.5 mV
+    status, figures, log = offset_run(tmp_path, -11, 0)
+    assert status == 0, log
+    assert figures["code"] == -3
+    assert figures["raw_mv"] == pytest.approx(11.5, abs=0.05)
+    assert figures["residual_mv"] == pytest.approx(2.5, abs=0.05)
+
+
+def test_offset_worst_temperature_hot(tmp_path):
+    # +20 uV/C: the flip point is 12.96 mV at 125 C and 9.66 mV at -40 C
+    status, figures, log = offset_run(tmp_path, 11, 0.02)
+    assert status == 0, log
+    assert figures["residual_mv"] == pytest.approx(3.46, abs=0.05)
+
+
+def test_offset_worst_temperature_cold(tmp_path):
+    # -20 uV/C: 12.34 mV at -40 C against 9.04 mV at 125 C
+    status, figures, log = offset_run(tmp_path, 11, -0.02)
+    assert status == 0, log
+    assert figures["residual_mv"] == pytest.approx(2.84, abs=0.05)
+
+
+def test_offset_flip_thresholds(tmp_path):
+    # Bisection in steps of 0.075 V at the generator, 3.2 mV at sp - sn
+    status, figures, log = offset_run(tmp_path, 11, 0, tup_mv=20, tdown_mv=10)
+    assert status == 0, log
+    assert 20 <= figures["flip_up_mv"] <= 23.3
+    assert 10 <= figures["flip_down_mv"] <= 13.3
+
+
+def test_offset_flip_thresholds_swapped(tmp_path):
+    status, figures, log = offset_run(tmp_path, 11, 0, tup_mv=10, tdown_mv=20)
+    assert status == 0, log
+    assert 10 <= figures["flip_up_mv"] <= 13.3
+    assert 20 <= figures["flip_down_mv"] <= 23.3
+
+
+def test_offset_beyond_range_fails(tmp_path):
+    # 31 steps reach 93.5 mV, so a flip point at 120 mV is never bracketed
+    status, figures, log = offset_run(tmp_path, 120, 0)
+    assert status != 0
+    assert "residual_mv" not in figures
+    assert "outside the trim range" in log
+
+
+# ==============================================================================
+# Skew
+# ==============================================================================
+
+def skew_bits():
+    text = control_block("skew.sp")
+    start = text.index("compose bits values")
+    lines = [text[start:].splitlines()[0]]
+    for line in text[start:].splitlines()[1:]:
+        if not line.startswith("+"):
+            break
+        lines.append(line)
+    values = " ".join(lines).replace("compose bits values", "").replace("+", " ")
+    return [int(value) for value in values.split()]
+
+
+def skew_run(tmp_path, latency_ps, even_ps, odd_ps, stuck=False):
+    bits = skew_bits()
+    points = [f"0 {1.2 * bits[0]}"]
+    if not stuck:
+        for index in range(1, len(bits)):
+            if bits[index] != bits[index - 1]:
+                edge = index * 500 + latency_ps
+                points.append(f"{edge}p {1.2 * bits[index - 1]} {edge + 40}p {1.2 * bits[index]}")
+    ck_delay = 260 + latency_ps + even_ps - 250
+    ckb_delay = 760 + latency_ps + odd_ps - 250
+    sources = (f"vdq dq 0 pwl({' '.join(points)})\n"
+               f"vck ck 0 pulse(0 1.2 {ck_delay}p 20p 20p 480p 1n)\n"
+               f"vckb ckb 0 pulse(0 1.2 {ckb_delay}p 20p 20p 480p 1n)\n")
+    circuit = (CASES / "skew_lanes.sp").read_text() + sources
+    status, figures, log = run_deck(tmp_path, "skew deck on stand-in lanes", circuit, control_block("skew.sp"))
+    expected = []
+    for index in range(19, 48):
+        if bits[index] != bits[index - 1]:
+            expected.append(even_ps if index % 2 == 0 else odd_ps)
+    return status, figures, log, sum(expected) / len(expected)
+
+
+def test_skew_known_delays(tmp_path):
+    status, figures, log, mean = skew_run(tmp_path, 600, 270, 220)
+    assert status == 0, log
+    assert figures["latency_ps"] == pytest.approx(600, abs=1)
+    assert figures["clock_data_even_ps"] == pytest.approx(270, abs=1)
+    assert figures["clock_data_odd_ps"] == pytest.approx(220, abs=1)
+    assert figures["clock_data_ps"] == pytest.approx(mean, abs=1)
+    assert figures["clock_data_spread_ps"] == pytest.approx(50, abs=1)
+
+
+def test_skew_phases_swapped(tmp_path):
+    status, figures, log, mean = skew_run(tmp_path, 850, 215, 290)
+    assert status == 0, log
+    assert figures["clock_data_even_ps"] == pytest.approx(215, abs=1)
+    assert figures["clock_data_odd_ps"] == pytest.approx(290, abs=1)
+    assert figures["clock_data_ps"] == pytest.approx(mean, abs=1)
+
+
+def test_skew_stuck_data_fails(tmp_path):
+    status, figures, log, _ = skew_run(tmp_path, 600, 250, 250, stuck=True)
+    assert status != 0
+    assert "clock_data_ps" not in figures
