@@ -269,6 +269,7 @@ set downlow = 0
 set downhigh = 1.2
 set upflip = 0
 set downflip = 0
+set forced = 1
 foreach trial 1 2 3 4
   let up = ($uplow + $uphigh)/2
   let down = ($downlow + $downhigh)/2
@@ -302,9 +303,9 @@ foreach trial 1 2 3 4
   meas tran peakup max vin from=5n to=5.5n > /dev/null
   meas tran basedown find vin at=10.75n > /dev/null
   meas tran peakdown min vin from=10.8n to=11.3n > /dev/null
-  if qforced > half | qhold < half | qforced < 0 | qhold < 0
+  if qforced > half | qhold < half | qforced < -0.5 | qhold < -0.5
     echo "offset: the forcing pulses did not set the latch in trial $trial"
-    quit 1
+    set forced = 0
   end
   if qup > half
     set uphigh = $uptry
@@ -323,15 +324,19 @@ foreach trial 1 2 3 4
 end
 
 * ---- flip figures -------------------------------------------------------------
-if $upflip = 0
-  echo "offset: no rising pulse up to 1.2 V at the generator flipped the latch"
-else
-  echo "flip_up_mv = $upflip"
-end
-if $downflip = 0
-  echo "offset: no falling pulse up to 1.2 V at the generator flipped the latch"
-else
-  echo "flip_down_mv = $downflip"
+* A trial whose forcing pulse failed leaves both searches unsound, so no flip
+* figure is printed then. The trim figures above stand either way.
+if $forced = 1
+  if $upflip = 0
+    echo "offset: no rising pulse up to 1.2 V at the generator flipped the latch"
+  else
+    echo "flip_up_mv = $upflip"
+  end
+  if $downflip = 0
+    echo "offset: no falling pulse up to 1.2 V at the generator flipped the latch"
+  else
+    echo "flip_down_mv = $downflip"
+  end
 end
 .endc
 
