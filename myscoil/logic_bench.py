@@ -205,6 +205,8 @@ def simulate(setups: dict, workdir: Path) -> dict:
     """Build once and run the named cases; returns each case's record."""
     from cocotb_tools.runner import get_runner
 
+    # The simulator runs in its own folder, so every path handed to it is absolute.
+    workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     setup_path = workdir / "setups.pkl"
     with open(setup_path, "wb") as handle:
