@@ -68,8 +68,8 @@ def prbs9(count, seed=AGGRESSOR_SEED):
 
 
 def pulse_slope_mv_per_ps(parameters, drive=1.0):
-    """Slope of the amplifier-input pulse where its leading edge crosses the threshold."""
-    pulse = link.edge_response(parameters) * drive
+    """Slope of the decision pulse where its leading edge crosses the threshold."""
+    pulse = link.decision_response(parameters) * drive
     peak = int(np.argmax(pulse))
     leading = pulse[:peak + 1]
     above = np.flatnonzero(leading >= parameters.threshold_rise_mv)

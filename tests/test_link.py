@@ -281,6 +281,31 @@ def test_over_range_offset_leaves_errors_at_full_code():
 
 
 # ------------------------------------------------------------------------------
+# Model steps
+# ------------------------------------------------------------------------------
+
+def test_pulse_slope_on_a_known_ramp():
+    # 80 ps from 10 to 90 % is a 100 ps ramp, so the 60 mV pulse rises at 0.6 mV/ps
+    record = parameters(drive_edge_ps=80.0)
+    assert model.pulse_slope_mv_per_ps(record) == pytest.approx(0.6, rel=0.02)
+    assert model.pulse_slope_mv_per_ps(record, 0.5) == pytest.approx(0.3, rel=0.02)
+    with pytest.raises(ValueError):
+        model.pulse_slope_mv_per_ps(parameters(threshold_rise_mv=70.0))
+
+
+def test_prbs9_is_not_the_data_sequence():
+    bits = model.prbs9(1022)
+    assert np.array_equal(bits[:511], bits[511:])
+    assert not np.array_equal(bits[:127], bits[127:254])
+    assert bits[:9].tolist() == [1] * 9
+
+
+@pytest.mark.parametrize("offset, code", [(10.0, 3), (-10.0, -3), (500.0, 31), (-500.0, -31)])
+def test_trim_code_rounds_and_clamps(offset, code):
+    assert model.trim_code(parameters(), offset) == code
+
+
+# ------------------------------------------------------------------------------
 # Model against transistors
 # ------------------------------------------------------------------------------
 
