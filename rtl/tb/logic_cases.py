@@ -477,7 +477,7 @@ async def idle_wake(dut):
                 await Timer(delay_us, unit="us")
                 await bench.write("tx", TX_CTRL, TX_ENABLE)
             start_us = now_us()
-            reached = await bench.wait_run(ALL_LANES, 60.0)
+            reached = await bench.wait_run(ALL_LANES, 40.0)
             record.check(f"{order}: back in RUN on all lanes", reached,
                          f"{now_us() - start_us:.2f} us after the second wake")
             await bench.run_words(100)
