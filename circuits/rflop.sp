@@ -18,8 +18,8 @@ xmd8    dbd    dbn    vss    vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.3
 
 * ---- sense amplifier ---------------------------------------------------------
 xmt     tail   ck     vss    vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ fast turn-on narrows the aperture
-xmi1    xs     dd     tail   vss  sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ light load on dd, full-swing inputs
-xmi2    xr     dbd    tail   vss  sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ light load on dbd, full-swing inputs
+xmi1    xs     dd     tail   vss  sg13_lv_nmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u $ light load on dd, full-swing inputs
+xmi2    xr     dbd    tail   vss  sg13_lv_nmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u $ light load on dbd, full-swing inputs
 xmn1    sb     rb     xs     vss  sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 1.5 times the p pair for regeneration gain
 xmn2    rb     sb     xr     vss  sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 1.5 times the p pair for regeneration gain
 xmp1    sb     rb     vdd    vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ holds the high side during evaluation
