@@ -23,37 +23,36 @@ from scipy.optimize import curve_fit
 
 from myscoil import coupler, lane, link, stimulus
 from myscoil import measure as waveform
-from myscoil.lane import Corner
 
 ROOT = Path(__file__).resolve().parent.parent
 
 # ---- impulse response --------------------------------------------------------
-STEP_PS        = 2.0
-RESPONSE_PS    = 3000.0
-IMPULSE_LEAD   = 200.0       # the 40 GHz band edge rings before t = 0 as well as after
-AGGRESSOR_AT   = 2e9         # pulse band, for the neighbour's coupling ratio
-CHAIN_REFERENCE = 100e6      # below every pole of the amplifier and restore stage
+STEP_PS         = 2.0
+RESPONSE_PS     = 3000.0
+IMPULSE_LEAD    = 200.0       # the 40 GHz band edge rings before t = 0 as well as after
+AGGRESSOR_AT    = 2e9         # pulse band, for the neighbour's coupling ratio
+CHAIN_REFERENCE = 100e6       # below every pole of the amplifier and restore stage
 
 # ---- path transient ----------------------------------------------------------
-UI             = 500e-12
-FIRST_LAUNCH   = 2e-9        # a falling edge of ck1g, which launches bit 0
-PATTERN_BITS   = 24
-PATTERN_FROM   = 40          # PRBS7 bit, where runs and single bits mix
-SETTLED        = 4e-9        # transitions before this are left out
-CLOCK_EDGE     = 30e-12
-DATA_EDGE      = 40e-12
-SOURCE_OHMS    = 50
-CONTROL_OHMS   = 1000
-MAX_STEP       = 10e-12
-SHUNT_OHMS     = (30, 12)    # across the primaries of two more lanes at half drive
+UI              = 500e-12
+FIRST_LAUNCH    = 2e-9        # a falling edge of ck1g, which launches bit 0
+PATTERN_BITS    = 24
+PATTERN_FROM    = 40          # PRBS7 bit, where runs and single bits mix
+SETTLED         = 4e-9        # transitions before this are left out
+CLOCK_EDGE      = 30e-12
+DATA_EDGE       = 40e-12
+SOURCE_OHMS     = 50
+CONTROL_OHMS    = 1000
+MAX_STEP        = 10e-12
+SHUNTS          = ((100, False), (30, True), (12, True))   # ohms, half drive
 
 # ---- delay law ---------------------------------------------------------------
-OVERDRIVE_GRID = np.geomspace(0.5, 400.0, 40)
+OVERDRIVE_GRID  = np.geomspace(0.5, 400.0, 40)
 
 # ---- noise -------------------------------------------------------------------
-NOISE_START    = 10e6
-NOISE_STOP     = 20e9
-GAIN_AT        = 2e9         # amplifier gain that refers the output noise back
+NOISE_START     = 10e6
+NOISE_STOP      = 20e9
+GAIN_AT         = 2e9         # amplifier gain that refers the output noise back
 
 
 class BlockError(RuntimeError):
@@ -180,10 +179,6 @@ def coupler_response(corner):
 # Data and clock paths
 # ==============================================================================
 
-def _pwl(points):
-    return stimulus.step_pwl(points)
-
-
 def _clock(first_rise, stop, vdd):
     return stimulus.clock_pwl(1e-9, first_rise, stop, CLOCK_EDGE, 0.0, vdd)
 
@@ -289,11 +284,13 @@ def paths_deck(corner, bits, half, with_clock, name):
             "rckb_low ckb low 1",
             "* ---- data lanes with their primaries shunted",
             "* Each shunt takes part of the bridge current past the spiral, which gives",
-            "* pulses below the half drive one for the threshold and the delay law."]
+            "* pulses between and below the full and half drive ones, for the threshold",
+            "* and the delay law."]
         probes = list(PROBES)
-        for index, ohms in enumerate(SHUNT_OHMS, start=1):
+        for index, (ohms, shunt_half) in enumerate(SHUNTS, start=1):
+            drive = "half" if shunt_half else "low"
             lines += [line.replace("#", str(index)) for line in (
-                "xdrvs#  txd en half tp_s# tn_s# vdd 0 tx_driver",
+                f"xdrvs#  txd en {drive} tp_s# tn_s# vdd 0 tx_driver",
                 f"rsh#    tp_s# tn_s# {ohms:g}",
                 "xcps#   tp_s# tn_s# rp_s# rn_s# ap_s# an_s# 0 coupler",
                 "rns#_p  ap_s# vdd 10",
@@ -351,7 +348,7 @@ def path_records(table, vdd, time_constant_ps=None):
     lanes = [("v(txd)", "v(xfed.sp)", "v(xfed.sn)", "v(q_d)")]
     if "v(txc)" in table:
         lanes.append(("v(txc)", "v(xfec.sp)", "v(xfec.sn)", "v(q_c)"))
-    for index in range(1, len(SHUNT_OHMS) + 1):
+    for index in range(1, len(SHUNTS) + 1):
         if f"v(q_s{index})" in table:
             lanes.append(("v(txd)", f"v(xfes{index}.sp)", f"v(xfes{index}.sn)", f"v(q_s{index})"))
     records = []
@@ -360,15 +357,25 @@ def path_records(table, vdd, time_constant_ps=None):
         keep = (starts > SETTLED) & (starts < time[-1] - 2 * UI)
         difference = decision_signal(time, (table[plus] - table[minus]) * 1e3, time_constant_ps)
         q_times, q_directions = waveform.crossings(time, table[output], level)
+        claimed = np.zeros(q_times.size, dtype=bool)
         for start, direction in zip(starts[keep], directions[keep]):
-            before = np.interp(start, time, table[output]) > level
-            if before == (direction > 0):
+            # At a slow corner q may still owe the previous transition its flip.
+            soon = (q_times > start) & (q_times < start + 2 * UI)
+            own = np.flatnonzero(soon & ~claimed & (q_directions == direction))
+            owed = np.flatnonzero(soon & (q_directions != direction))
+            if owed.size and (not own.size or owed[0] < own[0]):
+                before_high = direction < 0
+            else:
+                before_high = np.interp(start, time, table[output]) > level
+            if before_high == (direction > 0):
                 continue
             window = (time >= start) & (time < start + UI)
             peak = difference[window].max() if direction > 0 else -difference[window].min()
-            following = q_times[(q_times > start) & (q_directions == direction)]
-            delay = following[0] - start if following.size and following[0] - start < 2 * UI \
-                else math.nan
+            if own.size:
+                claimed[own[0]] = True
+                delay = q_times[own[0]] - start
+            else:
+                delay = math.nan
             records.append((direction, peak, delay * 1e12))
     return np.array(records)
 
@@ -519,12 +526,9 @@ def _chain_lines(corner):
         "rn_n an vdd 10"]
 
 
-CODE_SOURCES = ["sgn", "c0", "c1", "c2", "c3", "c4"]
-
-
 def _code_alters(code, vdd, suffix=""):
     levels = lane.code_levels(int(code), vdd)
-    return [f"alter vk_{bit}{suffix} dc = {level:.6g}" for bit, level in zip(CODE_SOURCES, levels)]
+    return [f"alter vk_{bit}{suffix} dc = {level:.6g}" for bit, level in zip(lane.CODE_BITS, levels)]
 
 
 COARSE_CODES = [-31, -24, -16, -8, 0, 8, 16, 24, 31]
@@ -659,7 +663,7 @@ def trim_and_offset(corner):
     body = _chain_lines(corner) + [
         f"vk_rel k_rel 0 dc {vdd}",
         f"rk_rel k_rel rel {CONTROL_OHMS}"]
-    for bit in CODE_SOURCES:
+    for bit in lane.CODE_BITS:
         body += [f"vk_{bit} k_{bit} 0 dc 0", f"rk_{bit} k_{bit} {bit} {CONTROL_OHMS}"]
     body += ["xfe rp rn sgn c0 c1 c2 c3 c4 fe vdd 0 rx_frontend",
              "xrs fe rs vdd 0 rx_restore",
@@ -861,10 +865,12 @@ def front_end_gain(draft, bits, table, data_in, vdd):
     for index, launch in enumerate(launches):
         if launch < SETTLED or index == 0 or bits[index] == bits[index - 1]:
             continue
-        nearby = starts[np.abs(starts - launch) < UI / 2]
-        if nearby.size != 1:
-            raise BlockError(f"bit {index} has {nearby.size} driver input transitions near its launch")
-        window = (time >= nearby[0]) & (time < nearby[0] + UI)
+        direction = 1 if bits[index] else -1
+        following = starts[(starts > launch) & (starts < launch + UI) & (directions == direction)]
+        if following.size != 1:
+            raise BlockError(f"bit {index} has {following.size} driver input transitions "
+                             "in the UI after its launch")
+        window = (time >= following[0]) & (time < following[0] + UI)
         if bits[index] == 1:
             measured.append(difference[window].max())
             modelled.append(highs[index])

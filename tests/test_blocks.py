@@ -125,10 +125,10 @@ def test_rflop_argument():
 # Pulse records of a path run
 # ------------------------------------------------------------------------------
 
-def synthetic_paths(latch_delay=420e-12, peak=0.07):
-    """Driver input toggling every 1 ns from 5 ns, q following after latch_delay."""
+def synthetic_paths(latch_delay=420e-12, peak=0.07, period=1e-9):
+    """Driver input toggling every period from 5 ns, q following after latch_delay."""
     time = np.arange(0, 12e-9, 2e-12)
-    starts = np.arange(5e-9, 10e-9, 1e-9)
+    starts = np.arange(5e-9, 10e-9 - period / 2, period)
     level = np.zeros_like(time)
     q = np.zeros_like(time)
     pulse = np.zeros_like(time)
@@ -157,3 +157,9 @@ def test_path_records_mark_a_missed_flip():
     records = blocks.path_records(table, VDD)
     assert np.isnan(records[3, 2])
     assert len(records) == 4
+
+
+def test_path_records_with_a_delay_longer_than_a_bit():
+    records = blocks.path_records(synthetic_paths(latch_delay=650e-12, period=0.5e-9), VDD)
+    assert len(records) == 10
+    np.testing.assert_allclose(records[:, 2], 650.0, atol=2.5)
