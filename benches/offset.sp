@@ -246,7 +246,10 @@ echo "residual_mv = $worst"
 * current step in the primary and bisected for each direction, and the
 * figure is the smallest pulse seen to flip the latch (sp - sn, peak less the
 * level just before). Slow ramps set up each forcing step, so that only fast
-* steps make pulses of any size. The latch is read 0.9 ns after each pulse.
+* steps make pulses of any size. The first forcing step waits 3 ns, because
+* the operating point of a held latch can start the sense nodes some 20 mV
+* off their level, which settles with the coupling capacitors. The latch is
+* read 0.9 ns after each pulse.
 * The held code is set again first, because the walks leave the last code
 * read.
 let mag = abs($held)
@@ -274,7 +277,7 @@ foreach trial 1 2 3 4
   let up = ($uplow + $uphigh)/2
   let down = ($downlow + $downhigh)/2
   let mid = $vsup/2
-  let force = 1.6
+  let force = 2.4
   let pa = mid + force/2
   let pb = mid + up/2
   let pc = mid - force/2
@@ -283,26 +286,26 @@ foreach trial 1 2 3 4
   let nb = mid - up/2
   let nc = mid + force/2
   let nd = mid + down/2
-  alter @vgp[pwl] = [ 0 $&mid 0.2n $&mid 1.7n $&pa 2n $&pa 2.06n $&mid 5n $&mid 5.06n $&pb 6n $&pb 7.5n $&pc 7.8n $&pc 7.86n $&mid 10.8n $&mid 10.86n $&pd 12n $&pd ]
-  alter @vgn[pwl] = [ 0 $&mid 0.2n $&mid 1.7n $&na 2n $&na 2.06n $&mid 5n $&mid 5.06n $&nb 6n $&nb 7.5n $&nc 7.8n $&nc 7.86n $&mid 10.8n $&mid 10.86n $&nd 12n $&nd ]
+  alter @vgp[pwl] = [ 0 $&mid 1.2n $&mid 2.7n $&pa 3n $&pa 3.06n $&mid 6n $&mid 6.06n $&pb 7n $&pb 8.5n $&pc 8.8n $&pc 8.86n $&mid 11.8n $&mid 11.86n $&pd 13n $&pd ]
+  alter @vgn[pwl] = [ 0 $&mid 1.2n $&mid 2.7n $&na 3n $&na 3.06n $&mid 6n $&mid 6.06n $&nb 7n $&nb 8.5n $&nc 8.8n $&nc 8.86n $&mid 11.8n $&mid 11.86n $&nd 13n $&nd ]
   set uptry = $&up
   set downtry = $&down
   destroy all
-  tran 50p 11.8n
+  tran 50p 12.8n
   let vin = v(xfe.sp) - v(xfe.sn)
   let half = 0.5*$vsup
   let qforced = -1
   let qup = -1
   let qhold = -1
   let qdown = -1
-  meas tran qforced find v(q) at=4.9n > /dev/null
-  meas tran qup find v(q) at=5.95n > /dev/null
-  meas tran qhold find v(q) at=10.7n > /dev/null
-  meas tran qdown find v(q) at=11.75n > /dev/null
-  meas tran baseup find vin at=4.95n > /dev/null
-  meas tran peakup max vin from=5n to=5.5n > /dev/null
-  meas tran basedown find vin at=10.75n > /dev/null
-  meas tran peakdown min vin from=10.8n to=11.3n > /dev/null
+  meas tran qforced find v(q) at=5.9n > /dev/null
+  meas tran qup find v(q) at=6.95n > /dev/null
+  meas tran qhold find v(q) at=11.7n > /dev/null
+  meas tran qdown find v(q) at=12.75n > /dev/null
+  meas tran baseup find vin at=5.95n > /dev/null
+  meas tran peakup max vin from=6n to=6.5n > /dev/null
+  meas tran basedown find vin at=11.75n > /dev/null
+  meas tran peakdown min vin from=11.8n to=12.3n > /dev/null
   if qforced > half | qhold < half | qforced < -0.5 | qhold < -0.5
     echo "offset: the forcing pulses did not set the latch in trial $trial"
     set forced = 0
