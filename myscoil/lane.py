@@ -15,6 +15,7 @@ import re
 import resource
 import subprocess
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -45,15 +46,12 @@ MAX_STEP         = 50e-12      # transient step limit
 # The logic's sequence, in one transient from the calibration state. The
 # divider's first word edge after clken carries no data, and the receivers
 # need about 10 ns after en, so the comparison starts at the second word.
-REL_FALL         = 3.5e-9      # after the SAR reads, which run with rel high
-EN_RISE          = 4e-9
-RST_FALL         = 11e-9
-CLKEN_RISE       = 13e-9
-COMPARE_FROM     = 20e-9       # first word edge compared comes after this
+REL_FALL         = 2e-9
+EN_RISE          = 2.5e-9
+RST_FALL         = 9.5e-9
+CLKEN_RISE       = 11.5e-9
+COMPARE_FROM     = 18.5e-9     # first word edge compared comes after this
 COMPARED_WORDS   = 32          # 256 bits
-
-# Calibration reads while the SAR still runs in the deck
-CAL_STEP         = 3e-9
 
 
 @dataclass
@@ -187,15 +185,15 @@ def embedded_body(bench_text, netlist_text, bench_folder=ROOT / "benches"):
 
 
 def rflop_window(corner):
-    """Setup and hold of rflop at its pins, from the rflop bench at this corner."""
+    """setup_ps, hold_ps and clk_q_ps of rflop at its pins, and the CPU seconds taken."""
     body = embedded_body((ROOT / "benches/rflop.sp").read_text(), corner.netlist.read_text())
     text, cpu = run_ngspice(f"rflop window\n.include {corner.header}\n.include {corner.netlist}\n"
                             f"{body}", "rflop", corner)
     found = figures(text)
-    for name in ("setup_ps", "hold_ps"):
-        if name not in found:
-            raise RuntimeError(f"the rflop bench printed no {name}")
-    return found["setup_ps"] * 1e-12, found["hold_ps"] * 1e-12, cpu
+    missing = [name for name in ("setup_ps", "hold_ps", "clk_q_ps") if name not in found]
+    if missing:
+        raise RuntimeError(f"the rflop bench printed no {', '.join(missing)}")
+    return (found["setup_ps"], found["hold_ps"], found["clk_q_ps"]), cpu
 
 
 # ------------------------------------------------------------------------------
@@ -327,77 +325,20 @@ def lane_netlist(corner, data_words, aggressor_bits, half, codes):
 # Control script
 # ------------------------------------------------------------------------------
 
-def edge_count_lines(indent=""):
-    """Adds the ck and ckb edges of the last transient to $cal_edges."""
-    return [indent + line for line in
-            ["let edge_count = vecmax(v(xlane.ck)) gt $vhi/2",
-             "let edge_count = edge_count + (vecmax(v(xlane.ckb)) gt $vhi/2)",
-             "let edge_count = edge_count + $cal_edges", "set cal_edges = \"$&edge_count\""]]
-
-
-def code_alters(receiver, sign, magnitude, indent=""):
-    """Alters that put sign and magnitude (control variables) on a receiver's code sources."""
-    lines = [f"alter vk_sgn_{receiver} dc = {sign}*$vhi"]
-    for index, weight in enumerate((1, 2, 4, 8, 16)):
-        lines += [f"let level = (floor({magnitude}/{weight}) - 2*floor({magnitude}/{2 * weight}))*$vhi",
-                  f"alter vk_c{index}_{receiver} dc = level"]
-    return [indent + line for line in lines]
-
-
-def sar_script(vdd):
-    """Calibration by SAR on q with the latches released and the drivers idle.
-
-    Every read is a short transient from the calibration state, which holds
-    until REL_FALL. Each transient is preceded by a reset, because an
-    operating point that starts from the end of the previous transient can
-    converge by source stepping to a false solution (tens of volts on the
-    bridge nodes). The reset drops the alters, so the codes are put back.
-    """
-    lines = ["set cal_edges = 0", f"tran 5p {CAL_STEP} 0 20p"] + edge_count_lines()
-    for receiver, node in (("d", "xlane.q_d"), ("c", "xlane.q_c")):
-        lines += [f"let qnow = v({node})[length(v({node}))-1]",
-                  f"let sign_{receiver} = qnow gt $vhi/2", f"set sign_{receiver} = \"$&sign_{receiver}\"",
-                  f"set mag_{receiver} = 0"]
-
-    lines += ["foreach bit 16 8 4 2 1", "  reset"]
-    for receiver in ("d", "c"):
-        lines += [f"  let trial_{receiver} = $mag_{receiver} + $bit",
-                  f"  set trial_{receiver} = \"$&trial_{receiver}\""]
-        lines += code_alters(receiver, f"$sign_{receiver}", f"$trial_{receiver}", "  ")
-    lines += [f"  tran 5p {CAL_STEP} 0 20p"] + edge_count_lines("  ")
-    for receiver, node in (("d", "xlane.q_d"), ("c", "xlane.q_c")):
-        lines += [f"  let qnow = v({node})[length(v({node}))-1]",
-                  f"  let keep = (qnow gt $vhi/2) eq ($sign_{receiver} gt 0.5)",
-                  "  if keep", f"    set mag_{receiver} = $trial_{receiver}", "  end"]
-    lines += ["end", "reset"]
-    for receiver in ("d", "c"):
-        lines += code_alters(receiver, f"$sign_{receiver}", f"$mag_{receiver}")
-        lines += [f"let code_{receiver} = (1 - 2*$sign_{receiver})*$mag_{receiver}",
-                  f"echo \"code_{receiver} = $&code_{receiver}\""]
-    lines += ["echo \"sar_ck_edges = $cal_edges\""]
-    return lines
-
-
-def control_script(vdd, sar):
-    lines = [".control", "set num_threads=1", f"set vhi = {vdd}"]
-    if sar:
-        lines += sar_script(vdd)
-    lines += [f"tran 2p {run_stop():.4g} 0 {MAX_STEP:.3g}",
-              "wrdata lane.dat " + " ".join(PROBES), ".endc"]
+def control_script():
+    lines = [".control", "set num_threads=1",
+             f"tran 2p {run_stop():.4g} 0 {MAX_STEP:.3g}",
+             "wrdata lane.dat " + " ".join(PROBES), ".endc"]
     return "\n".join(lines) + "\n"
 
 
-def sar_reads():
-    return 6
+def simulated_ui():
+    return run_stop() / UI
 
 
-def simulated_ui(sar):
-    return (run_stop() + (sar_reads() * CAL_STEP if sar else 0.0)) / UI
-
-
-def lane_deck(corner, data_words, aggressor_bits, half, codes=(0, 0), sar=True):
+def lane_deck(corner, data_words, aggressor_bits, half, codes):
     return ("myscoil lane\n" + lane_netlist(corner, data_words, aggressor_bits, half, codes)
-            + control_script(corner.vdd, sar) + ".end\n")
+            + control_script() + ".end\n")
 
 
 # ------------------------------------------------------------------------------
@@ -515,48 +456,28 @@ def lane_figures(table, sent_bits, setup, hold, vdd):
 # Command
 # ------------------------------------------------------------------------------
 
-def transistor_lane(corner, half, setup, hold, codes=None):
-    """Runs the lane deck at this corner and returns its figures.
-
-    codes is (data, clock) from the training. Without it the deck finds its
-    own codes by SAR before the run.
-    """
+def transistor_lane(corner, half, setup, hold, codes):
+    """Runs the lane deck at this corner with the codes (data, clock) and returns its figures."""
     data_words, aggressor_words = stimulus.words_from_rtl(words_needed(), corner.workdir / "rtl")
     aggressor_bits = stimulus.bits_of(aggressor_words)
     sent_bits = stimulus.bits_of(data_words)
-    sar = codes is None
 
     # A table left by an earlier run must never stand in for this one
     (corner.workdir / "lane.dat").unlink(missing_ok=True)
-    deck = lane_deck(corner, data_words, aggressor_bits, half, (0, 0) if sar else codes, sar)
-    text, cpu = run_ngspice(deck, "lane", corner)
-    if sar:
-        found = figures(text)
-        for name in ("code_d", "code_c", "sar_ck_edges"):
-            if name not in found:
-                raise RuntimeError(f"the lane deck printed no {name}")
-        codes = (int(round(found["code_d"])), int(round(found["code_c"])))
+    _, cpu = run_ngspice(lane_deck(corner, data_words, aggressor_bits, half, codes), "lane", corner)
 
     table = measure.read_ngspice_table(corner.workdir / "lane.dat", ["time"] + PROBES)
     results = {"code_data": codes[0], "code_clock": codes[1]}
     results.update(lane_figures(table, sent_bits, setup, hold, corner.vdd))
-    if sar:
-        results["cal_ck_edges"] += int(found["sar_ck_edges"])
     results["lane_cpu_s"] = cpu
-    results["simulated_ui"] = simulated_ui(sar)
-    results["cpu_s_per_ui"] = cpu / simulated_ui(sar)
+    results["simulated_ui"] = simulated_ui()
+    results["cpu_s_per_ui"] = cpu / simulated_ui()
     return results
 
 
-def link_model():
-    """The model's module, or None while it is not in the tree."""
-    try:
-        from myscoil import model
-    except ModuleNotFoundError as error:
-        if error.name != "myscoil.model":
-            raise
-        return None
-    return model
+def print_figures(values):
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
 
 
 def main(argv=None):
@@ -565,26 +486,30 @@ def main(argv=None):
     parser.add_argument("--half", action="store_true", help="half-drive mode")
     arguments = parser.parse_args(argv)
     corner = corner_from_environment()
+    from myscoil import link, model
 
-    model = link_model()
-    if model is None and arguments.command == "model":
-        raise RuntimeError("myscoil.model is not in the tree, so the model cannot run")
+    # flop window, block runs, link model and training
+    rflop, rflop_cpu = rflop_window(corner)
+    print_figures({"rflop_setup_ps": rflop[0], "rflop_hold_ps": rflop[1], "rflop_clk_q_ps": rflop[2],
+                   "rflop_cpu_s": rflop_cpu})
+    started = time.process_time()
+    result = model.run(corner, rflop=rflop)
+    codes = (int(result.codes[0]), int(result.codes[link.CLOCK_RECEIVER]))
+    print_figures({"train_us": result.train_us, "timing_margin_ui": result.timing_margin_ui,
+                   "model_setup_margin_ps": result.setup_margin_ps,
+                   "model_hold_margin_ps": result.hold_margin_ps,
+                   "code_data": codes[0], "code_clock": codes[1],
+                   "model_cpu_s": time.process_time() - started})
+    if arguments.command == "model":
+        return 0
 
-    setup, hold, rflop_cpu = rflop_window(corner)
-    print(f"rflop_setup_ps = {setup * 1e12:.1f}")
-    print(f"rflop_hold_ps = {hold * 1e12:.1f}")
-    print(f"rflop_cpu_s = {rflop_cpu:.1f}")
-
-    if model is None:
-        print("note: no link model in the tree; the codes come from the SAR in the lane deck",
-              file=sys.stderr)
-        codes = None
-    else:
-        raise RuntimeError("the link model's run() is not wired to the lane yet")
-
-    results = transistor_lane(corner, arguments.half, setup, hold, codes)
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+    # transistor lane with the codes that the logic found
+    results = transistor_lane(corner, arguments.half, rflop[0] * 1e-12, rflop[1] * 1e-12, codes)
+    del results["code_data"], results["code_clock"]
+    results["model_error_pct"] = model.model_error_pct(
+        (result.setup_margin_ps, result.hold_margin_ps),
+        (results["setup_margin_ps"], results["hold_margin_ps"]))
+    print_figures(results)
     if results["cal_ck_edges"] != 0:
         raise RuntimeError("clktree gave an edge while the latches were released")
     return 0
