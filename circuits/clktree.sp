@@ -13,13 +13,13 @@
 * clears as soon as en falls, so a released clock latch never reaches ck.
 xmpea   enbc   en     vdd    vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ minimum logic
 xmnea   enbc   en     vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ minimum logic
-xmpes   sc     enbc   vdd    vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ set stack, wins over the weak keeper
-xmpec   lc     in     sc     vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ set only while in is low
+xmpes   sc     enbc   vdd    vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ set stack, sets within 100 ps at ss
+xmpec   lc     in     sc     vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ set only while in is low
 xmnec   lc     enbc   vss    vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ asynchronous clear
 xmpek   lcb    lc     vdd    vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ keeper loop
 xmnek   lcb    lc     vss    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ keeper loop
 xmpew   lc     lcb    vdd    vdd  sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ weak keeper
-xmnew   lc     lcb    vss    vss  sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ weak keeper
+xmnew   lc     lcb    vss    vss  sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ weak keeper
 
 * ---- gate, predriver, trunk --------------------------------------------------
 xmpgca  nc     in     vdd    vdd  sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u     $ equal rise and fall with the stack below
@@ -53,13 +53,13 @@ xmlcp   vdd    oc     vdd    vdd  sg13_lv_pmos w=2u l=0.13u ng=1 m=15 as=0.68p a
 * the first ck edge and the word clock counts from a known edge.
 xmpeb   enbd   lc     vdd    vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ minimum logic
 xmneb   enbd   lc     vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ minimum logic
-xmpds   sd     enbd   vdd    vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ set stack, wins over the weak keeper
-xmped   ld     inb    sd     vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ set only while inb is low
+xmpds   sd     enbd   vdd    vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ set stack, sets within 100 ps at ss
+xmped   ld     inb    sd     vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ set only while inb is low
 xmned   ld     enbd   vss    vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ asynchronous clear
 xmpdk   ldb    ld     vdd    vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ keeper loop
 xmndk   ldb    ld     vss    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ keeper loop
 xmpdw   ld     ldb    vdd    vdd  sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ weak keeper
-xmndw   ld     ldb    vss    vss  sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ weak keeper
+xmndw   ld     ldb    vss    vss  sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ weak keeper
 
 * ---- gate, predriver, trunk --------------------------------------------------
 xmpgda  nd     inb    vdd    vdd  sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u     $ copy of the ck gate

@@ -10,7 +10,7 @@
 .subckt replica in out vdd vss
 
 * ---- input load --------------------------------------------------------------
-xmpl    vdd    in     vdd    vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ clock pin of the clktree enable latch
+xmpl    vdd    in     vdd    vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ clock pin of the clktree enable latch
 xmpi    vdd    in     vdd    vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ other half of the clktree gate input
 xmni    vss    in     vss    vss  sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u   $ other half of the clktree gate input
 
