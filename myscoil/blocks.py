@@ -547,16 +547,23 @@ def flip_bracket(read, codes, vdd):
 def flip_code(read, low, high):
     """Fractional flip code between two adjacent codes, and sp - sn there (V).
 
-    read(code) returns (q, vin, g, vm): the latch output, sp - sn, and the
-    latch input and its trip replica, which cross at the flip.
+    read(code) returns (q, vin, distances): the latch output, sp - sn, and
+    the distances of the latch's inner nodes from their trips, first stage
+    first. The flip is interpolated on the first of them that changes sign
+    between the two codes. Where none does, every stage has left its linear
+    range and the flip is taken half-way, which is within half a step.
     """
-    _, vin_low, g_low, vm_low = read(low)
-    _, vin_high, g_high, vm_high = read(high)
-    distance_low = g_low - vm_low
-    distance_high = g_high - vm_high
-    if np.sign(distance_low) == np.sign(distance_high):
-        raise BlockError(f"the latch input does not cross its trip between codes {low} and {high}")
-    fraction = distance_low / (distance_low - distance_high)
+    _, vin_low, distances_low = read(low)
+    _, vin_high, distances_high = read(high)
+    fraction = None
+    for before, after in zip(distances_low, distances_high):
+        if np.sign(before) != np.sign(after):
+            fraction = before / (before - after)
+            break
+    if fraction is None:
+        print(f"blocks: no latch node crosses its trip between codes {low} and {high}; "
+              "the flip is taken half-way")
+        fraction = 0.5
     return low + fraction, vin_low + fraction * (vin_high - vin_low)
 
 
@@ -639,27 +646,30 @@ class ChainPoints:
         def read(code):
             if (suffix, code) not in self.points:
                 self.run([code])
-            q, plus, minus, g, vm = self.points[(suffix, code)]
-            return q, plus - minus, g, vm
+            q, plus, minus, g, vm, x = self.points[(suffix, code)]
+            return q, plus - minus, (g - vm, x - self.corner.vdd / 2)
         return read
 
 
 def latch_nodes(netlist_text):
-    """Internal latch input and trip replica of rx_latch, by name."""
+    """Latch input, its trip replica and the first stage's output inside rx_latch."""
     match = re.search(r"^\s*\.subckt\s+rx_latch\b(.*?)^\s*\.ends", netlist_text, re.I | re.M | re.S)
     if not match:
         raise BlockError("the netlist holds no rx_latch")
     body = match[1]
-    for name in ("g", "vm"):
+    for name in LATCH_NODES:
         if not re.search(rf"\s{name}\s", body):
             raise BlockError(f"rx_latch has no node {name}, which the offset search reads")
-    return "g", "vm"
+    return LATCH_NODES
+
+
+LATCH_NODES = ("g", "vm", "x")
 
 
 def trim_and_offset(corner):
     """DAC step, trim range and the chain's own offset at the amplifier input."""
     vdd = corner.vdd
-    g, vm = latch_nodes(corner.netlist.read_text())
+    nodes = latch_nodes(corner.netlist.read_text())
     body = _chain_lines(corner) + [
         f"vk_rel k_rel 0 dc {vdd}",
         f"rk_rel k_rel rel {CONTROL_OHMS}"]
@@ -671,7 +681,7 @@ def trim_and_offset(corner):
              "xrq q qr vdd 0 replica",
              "xrqb qb qbr vdd 0 replica",
              "cw_q q 0 3f"]
-    receivers = {"": ["q", "xfe.sp", "xfe.sn", f"xlt.{g}", f"xlt.{vm}"]}
+    receivers = {"": ["q", "xfe.sp", "xfe.sn"] + [f"xlt.{node}" for node in nodes]}
     points = ChainPoints(corner, body, receivers, "chain_dc")
     code, vin_flip = search_flips(points, vdd)[""]
     read = points.reader("")
@@ -690,7 +700,7 @@ def lane_offsets(corner):
     idle, which is where the operating points are taken.
     """
     vdd = corner.vdd
-    g, vm = latch_nodes(corner.netlist.read_text())
+    nodes = latch_nodes(corner.netlist.read_text())
     latch, frontend = _lane_instances()
     words = np.zeros(lane.words_needed(), dtype=np.int64)
     aggressor = np.zeros(lane.aggressor_bits_needed(), dtype=np.int64)
@@ -699,9 +709,8 @@ def lane_offsets(corner):
     for receiver in ("d", "c"):
         receivers[f"_{receiver}"] = [f"xlane.q_{receiver}",
                                      f"xlane.{frontend[receiver]}.sp",
-                                     f"xlane.{frontend[receiver]}.sn",
-                                     f"xlane.{latch[receiver]}.{g}",
-                                     f"xlane.{latch[receiver]}.{vm}"]
+                                     f"xlane.{frontend[receiver]}.sn"] + \
+            [f"xlane.{latch[receiver]}.{node}" for node in nodes]
     points = ChainPoints(corner, body, receivers, "lane_dc")
     found = search_flips(points, vdd)
     offsets = [(found[f"_{receiver}"][1] - points.reader(f"_{receiver}")(0)[1]) * 1e3

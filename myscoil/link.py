@@ -4,14 +4,7 @@
 
 """Bit-by-bit model of one Myscoil lane.
 
-A transition of the data launches the driver's current edge. The coupler
-turns the edge into a pulse, which the front end scales to the amplifier
-input and the chain's pole smooths. The latch flips when that pulse passes
-its threshold plus the residual offset, and its crossing reaches the retiming flops after a delay that
-depends on the overdrive. The flops sample on ck and ckb, whose edges come
-from the clock lane through the same chain and the clock tree.
-
-Times are in ps and voltages at the amplifier input (sp - sn) in mV.
+Times are in ps and voltages in mV at the amplifier input (sp - sn).
 """
 
 import functools

@@ -67,7 +67,7 @@ def reader(flip, step_v=0.003, rising=True):
     def read(code):
         distance = (code - flip) * 0.01 * (1 if rising else -1)
         q = VDD if distance > 0 else 0.0
-        return q, code * step_v, 0.6 + distance, 0.6
+        return q, code * step_v, (distance, -10 * distance)
     return read
 
 
@@ -86,11 +86,23 @@ def test_flip_bracket_none_when_the_latch_never_flips():
     assert blocks.flip_bracket(reader(40.0), [-31, 0, 31], VDD) is None
 
 
-def test_flip_code_refuses_a_latch_input_that_does_not_cross():
+def test_flip_code_uses_the_next_stage_when_the_input_does_not_cross():
     def read(code):
-        return (VDD if code > 0 else 0.0), code * 0.003, 0.7, 0.6
-    with pytest.raises(blocks.BlockError):
-        blocks.flip_code(read, 0, 1)
+        return (VDD if code > 0 else 0.0), code * 0.003, (0.1, 0.05 - 0.1 * code)
+    code, vin = blocks.flip_code(read, 0, 1)
+    assert code == pytest.approx(0.5)
+    assert vin == pytest.approx(0.0015)
+
+    def shifted(code):
+        return (VDD if code > 0 else 0.0), code * 0.003, (0.1, 0.02 - 0.1 * code)
+    assert blocks.flip_code(shifted, 0, 1)[0] == pytest.approx(0.2)
+
+
+def test_flip_code_half_way_when_every_stage_is_saturated(capsys):
+    def read(code):
+        return (VDD if code > 0 else 0.0), code * 0.003, (0.1, 0.6)
+    assert blocks.flip_code(read, 0, 1)[0] == pytest.approx(0.5)
+    assert "half-way" in capsys.readouterr().out
 
 
 def test_read_points_rejects_garbled_and_missing_lines():
@@ -107,9 +119,9 @@ def test_read_points_rejects_garbled_and_missing_lines():
 
 def test_latch_nodes_must_exist():
     assert blocks.latch_nodes(".subckt rx_latch in rel q qb vdd vss\nxa g vm x vss n\n.ends\n") == \
-        ("g", "vm")
+        ("g", "vm", "x")
     with pytest.raises(blocks.BlockError):
-        blocks.latch_nodes(".subckt rx_latch in rel q qb vdd vss\nxa g x y vss n\n.ends\n")
+        blocks.latch_nodes(".subckt rx_latch in rel q qb vdd vss\nxa g y z vss n\n.ends\n")
     with pytest.raises(blocks.BlockError):
         blocks.latch_nodes(".subckt other a b\n.ends\n")
 
