@@ -44,8 +44,8 @@ AGGRESSOR_DELAY  = 100e-12     # aggressor launch after ck1g, as the data lane's
 MAX_STEP         = 50e-12      # transient step limit
 
 # The logic's sequence, in one transient from the calibration state. The
-# divider's first word edge after clken carries no data, and the receivers
-# need about 10 ns after en, so the comparison starts at the second word.
+# divider's first word after clken carries no data, and the receivers need
+# about 12 ns after en, so the comparison starts at the third word edge.
 REL_FALL         = 2e-9
 EN_RISE          = 2.5e-9
 RST_FALL         = 9.5e-9
@@ -173,7 +173,7 @@ def embedded_body(bench_text, netlist_text, bench_folder=ROOT / "benches"):
             if not path.is_absolute():
                 candidates = [bench_folder / path, ROOT / path]
                 path = next((item for item in candidates if item.is_file()), candidates[0])
-            if kit and str(path).startswith(kit) or "ihp-sg13g2" in str(path):
+            if (kit and str(path).startswith(kit)) or "ihp-sg13g2" in str(path):
                 continue
             if not path.is_file():
                 raise FileNotFoundError(f"the bench includes {path}, which does not exist")
@@ -235,10 +235,10 @@ def control_pwl(vdd, changes, start_level):
     """A logic output that starts at start_level and toggles at each time in changes."""
     points = [(0.0, start_level * vdd)]
     level = start_level
-    for time in changes:
-        points.append((time, level * vdd))
+    for moment in changes:
+        points.append((moment, level * vdd))
         level = 1 - level
-        points.append((time + CONTROL_EDGE, level * vdd))
+        points.append((moment + CONTROL_EDGE, level * vdd))
     return stimulus.step_pwl(points)
 
 
