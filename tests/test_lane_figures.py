@@ -290,3 +290,64 @@ def test_false_operating_point_fails(sent, name, value):
     table[name][10] = value
     with pytest.raises(RuntimeError):
         figures_of(table, sent)
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+class FakeResult:
+    codes = (5,) + (0,) * 15 + (-7,)
+    train_us = 31.5
+    timing_margin_ui = 0.31
+    setup_margin_ps = 150.0
+    hold_margin_ps = 190.0
+
+
+@pytest.fixture
+def command(monkeypatch, tmp_path):
+    from myscoil import model
+    calls = {}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("* empty\n")
+        monkeypatch.setenv(name, str(tmp_path / name))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "work"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setattr(lane, "rflop_window", lambda corner: ((40.0, 35.0, 230.0), 60.0))
+
+    def fake_run(corner, rflop=None):
+        calls["rflop"] = rflop
+        return FakeResult()
+
+    def fake_lane(corner, half, setup, hold, codes):
+        calls.update(half=half, setup=setup, hold=hold, codes=codes)
+        return {"code_data": codes[0], "code_clock": codes[1], "errors": 0, "bits": 256,
+                "cal_ck_edges": 0, "setup_margin_ps": 120.0, "hold_margin_ps": 200.0}
+
+    monkeypatch.setattr(model, "run", fake_run)
+    monkeypatch.setattr(lane, "transistor_lane", fake_lane)
+    return calls
+
+
+def printed(capsys):
+    return lane.figures(capsys.readouterr().out)
+
+
+def test_lane_command_runs_the_trained_codes(command, capsys):
+    assert lane.main(["lane", "--half"]) == 0
+    found = printed(capsys)
+    assert command["codes"] == (5, -7) and command["half"] is True
+    assert command["rflop"] == (40.0, 35.0, 230.0)
+    assert command["setup"] == pytest.approx(40e-12) and command["hold"] == pytest.approx(35e-12)
+    assert found["code_data"] == 5 and found["code_clock"] == -7
+    assert found["train_us"] == 31.5 and found["errors"] == 0
+    # the transistors' worse side is setup: |150 - 120| / 120
+    assert found["model_error_pct"] == pytest.approx(25.0)
+
+
+def test_model_command_stops_before_the_transistor_lane(command, capsys):
+    assert lane.main(["model"]) == 0
+    found = printed(capsys)
+    assert "codes" not in command
+    assert found["train_us"] == 31.5 and found["timing_margin_ui"] == 0.31
+    assert "errors" not in found
