@@ -17,13 +17,13 @@ rflop setup and hold at its pins, both clock phases, with clktree and replica ed
 *   hold_ps     smallest time from the clock crossing to the next d crossing
 *               at which q still takes the bit that d held at the edge
 *   clk_q_ps    settled clock-to-q (d changes 300 ps ahead at the sources)
-*   tree_ps     in to ck and inb to ckb, rising
+*   tree_ps     in to ck, rising (tree_b_ps, inb to ckb)
 *   replica_ps  replica in to out, rising
 *   spacing_ps  ck rising to ckb rising minus 500 ps, from matched in and inb
 *   match_ps    replica_ps minus tree_ps
-* Each stream tests its own flop four times, 1 ns apart: setup of a rising d
-* from a clean 0, setup of a falling d from a clean 1, then hold of a 1 and
-* hold of a 0. A hold test passes when q ends at the held bit, so it does not
+* Each stream tests its own flop on the clock edges at 2, 4, 5 and 6 ns: setup
+* of a rising d from a clean 0, setup of a falling d from a clean 1, then hold
+* of a 1 and hold of a 0. A hold test passes when q ends at the held bit, so it does not
 * need a clean start. The ckb stream repeats the ck stream 500 ps later. All
 * eight edges are bisected together over -100 to 156 ps of source timing in
 * seven runs, which resolves each to 2 ps. A search that never passes or never
