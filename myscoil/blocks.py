@@ -48,6 +48,7 @@ SHUNTS          = ((100, False), (30, True), (12, True))   # ohms, half drive
 
 # ---- delay law ---------------------------------------------------------------
 OVERDRIVE_GRID  = np.geomspace(0.5, 400.0, 40)
+OVERLAP         = 1.1         # a miss this far above the smallest flip is an error
 
 # ---- noise -------------------------------------------------------------------
 NOISE_START     = 10e6
@@ -463,6 +464,12 @@ def fit_threshold(rising, falling, missed):
     floor = max(missed) if len(missed) else 0.0
     lowest = min(rise_peaks.min(), fall_peaks.min())
     top = 0.98 * lowest
+    if top <= floor <= OVERLAP * lowest:
+        # Near the threshold the latch's history decides, so a flip and a miss
+        # can overlap by a few percent. The threshold is then at that level.
+        print(f"blocks: a missed pulse of {floor:.2f} mV overlaps the smallest flip "
+              f"({lowest:.2f} mV)")
+        floor = 0.95 * lowest
     if rise_peaks.size < 3 or fall_peaks.size < 3 or top <= floor:
         raise BlockError(f"{rise_peaks.size} rising and {fall_peaks.size} falling pulses from "
                          f"{lowest:.1f} mV, and a missed one at {floor:.1f} mV: the threshold "

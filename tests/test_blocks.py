@@ -49,13 +49,20 @@ def test_fit_keeps_the_threshold_above_a_missed_pulse():
     assert threshold >= 10.0
 
 
+def test_fit_takes_an_overlapping_miss_as_the_threshold():
+    rising, falling = law_points(12.0)
+    low_rise = (np.append(rising[0], 12.3), np.append(rising[1], blocks.delay_law(0.3, 380.0, 900.0)))
+    (threshold, _, _), _ = blocks.fit_threshold(low_rise, falling, np.array([12.5]))
+    assert 0.95 * 12.3 <= threshold <= 0.98 * 12.3
+
+
 def test_fit_refuses_too_few_or_contradicted_points():
     rising, falling = law_points(5.0)
     short = (rising[0][:2], rising[1][:2])
     with pytest.raises(blocks.BlockError):
         blocks.fit_threshold(short, falling, np.array([]))
     with pytest.raises(blocks.BlockError):
-        blocks.fit_threshold(rising, falling, np.array([17.0]))
+        blocks.fit_threshold(rising, falling, np.array([18.0]))
 
 
 # ------------------------------------------------------------------------------
