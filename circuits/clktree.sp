@@ -13,7 +13,7 @@
 * clears as soon as en falls, so a released clock latch never reaches ck.
 xmpea   enbc   en     vdd    vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ minimum logic
 xmnea   enbc   en     vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ minimum logic
-xmpes   sc     enbc   vdd    vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ set stack, sets within 100 ps at ss
+xmpes   sc     enbc   vdd    vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ set stack, wide against the keeper
 xmpec   lc     in     sc     vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ set only while in is low
 xmnec   lc     enbc   vss    vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ asynchronous clear
 xmpek   lcb    lc     vdd    vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ keeper loop
@@ -53,7 +53,7 @@ xmlcp   vdd    oc     vdd    vdd  sg13_lv_pmos w=2u l=0.13u ng=1 m=15 as=0.68p a
 * the first ck edge and the word clock counts from a known edge.
 xmpeb   enbd   lc     vdd    vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ minimum logic
 xmneb   enbd   lc     vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ minimum logic
-xmpds   sd     enbd   vdd    vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ set stack, sets within 100 ps at ss
+xmpds   sd     enbd   vdd    vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ set stack, wide against the keeper
 xmped   ld     inb    sd     vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ set only while inb is low
 xmned   ld     enbd   vss    vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ asynchronous clear
 xmpdk   ldb    ld     vdd    vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ keeper loop
