@@ -18,6 +18,18 @@ des8 and rx_div words after reset, and first-stage slack
 * gated, and en rises at 3.3 ns while in is high, so the first ck edge comes
 * from the source edge at 4 ns and samples bit 6. Word k must then hold bits
 * 6 + 8k to 13 + 8k.
+*
+* Figures, in ps where timed, at 50 % of vdd:
+*   errors             wrong bits in the three words
+*   first_hold_ps      least time from a clock pin edge of xr0, xe0 or xo0 to
+*                      the next change of its d (first_setup_ps, from that
+*                      change to the following edge)
+*   word_hold_ps       the same for the word register against e0 and o0
+*   word_delay_min_ps  ck250_rx rising to the first changed word bit
+*                      (word_delay_max_ps, to the last)
+*   divider_uw         rx_div supply power
+* Slack is taken at the clock pin and does not include the flop's own setup
+* or hold.
 
 * ==============================================================================
 * Stimulus
@@ -189,6 +201,20 @@ if $ok = 1
     end
     let n = n + 1
   end
+
+* ---- word change after ck250_rx ---------------------------------------------
+  meas tran w3 when v(ck250_rx)=vh rise=3 td=3.3n > /dev/null
+  let first_change = 1
+  let last_change = 0
+  let i = 0
+  while i lt 8
+    if stream[14 + i] ne stream[6 + i]
+      meas tran tx when v(q$&i)=vh cross=1 td=w3 > /dev/null
+      let first_change = (tx - w3 lt first_change) ? tx - w3 : first_change
+      let last_change = (tx - w3 gt last_change) ? tx - w3 : last_change
+    end
+    let i = i + 1
+  end
   meas tran idiv avg i(vdiv) from=w1 to=w2 > /dev/null
 end
 
@@ -200,6 +226,8 @@ if $ok = 1
   let word_setup_ps = word_setup*1e12
   let old_hold_ps = old_hold*1e12
   let div_uw = -idiv*vsup*1e6
+  let word_min_ps = first_change*1e12
+  let word_max_ps = last_change*1e12
   echo "errors = $&errors"
   echo "words = 3"
   echo "first_hold_ps = $&first_hold_ps"
@@ -207,6 +235,8 @@ if $ok = 1
   echo "word_hold_ps = $&word_hold_ps"
   echo "word_setup_ps = $&word_setup_ps"
   echo "divider_uw = $&div_uw"
+  echo "word_delay_min_ps = $&word_min_ps"
+  echo "word_delay_max_ps = $&word_max_ps"
   echo "des8: de against cki, the former first stage, $&old_hold_ps ps"
 else
   echo "des8: no figures"
