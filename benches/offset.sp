@@ -249,7 +249,9 @@ echo "residual_mv = $worst"
 * steps make pulses of any size. The first forcing step waits 3 ns, because
 * the operating point of a held latch can start the sense nodes some 20 mV
 * off their level, which settles with the coupling capacitors. The latch is
-* read 0.9 ns after each pulse.
+* read 0.9 ns after each pulse. Each trial ends with the generator ramped
+* back to mid-supply, because a trial that ends with current in the primary
+* leaves the next operating point some 40 mV off across the secondary.
 * The held code is set again first, because the walks leave the last code
 * read.
 let mag = abs($held)
@@ -286,12 +288,12 @@ foreach trial 1 2 3 4
   let nb = mid - up/2
   let nc = mid + force/2
   let nd = mid + down/2
-  alter @vgp[pwl] = [ 0 $&mid 1.2n $&mid 2.7n $&pa 3n $&pa 3.06n $&mid 6n $&mid 6.06n $&pb 7n $&pb 8.5n $&pc 8.8n $&pc 8.86n $&mid 11.8n $&mid 11.86n $&pd 13n $&pd ]
-  alter @vgn[pwl] = [ 0 $&mid 1.2n $&mid 2.7n $&na 3n $&na 3.06n $&mid 6n $&mid 6.06n $&nb 7n $&nb 8.5n $&nc 8.8n $&nc 8.86n $&mid 11.8n $&mid 11.86n $&nd 13n $&nd ]
+  alter @vgp[pwl] = [ 0 $&mid 1.2n $&mid 2.7n $&pa 3n $&pa 3.06n $&mid 6n $&mid 6.06n $&pb 7n $&pb 8.5n $&pc 8.8n $&pc 8.86n $&mid 11.8n $&mid 11.86n $&pd 12.8n $&pd 14n $&mid ]
+  alter @vgn[pwl] = [ 0 $&mid 1.2n $&mid 2.7n $&na 3n $&na 3.06n $&mid 6n $&mid 6.06n $&nb 7n $&nb 8.5n $&nc 8.8n $&nc 8.86n $&mid 11.8n $&mid 11.86n $&nd 12.8n $&nd 14n $&mid ]
   set uptry = $&up
   set downtry = $&down
   destroy all
-  tran 50p 12.8n
+  tran 50p 14n
   let vin = v(xfe.sp) - v(xfe.sn)
   let half = 0.5*$vsup
   let qforced = -1
