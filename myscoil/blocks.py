@@ -49,6 +49,7 @@ SHUNTS          = ((100, False), (30, True), (12, True))   # ohms, half drive
 # ---- delay law ---------------------------------------------------------------
 OVERDRIVE_GRID  = np.geomspace(0.5, 400.0, 40)
 OVERLAP         = 1.1         # a miss this far above the smallest flip is an error
+FIT_SCALE_PS    = 10.0        # residual beyond which the fit's loss grows linearly
 
 # ---- noise -------------------------------------------------------------------
 NOISE_START     = 10e6
@@ -446,52 +447,52 @@ def driver_current(table, data_in, vdd):
     return float(amplitude), float(np.nanmean(edges) * 1e12), float(np.nanmean(delays) * 1e12)
 
 
-def delay_law(overdrive_mv, base_ps, slope_ps_mv):
-    return base_ps + slope_ps_mv / overdrive_mv
+def delay_law(peak_mv, base_ps, regeneration_ps):
+    """Latch delay against the pulse peak: the latch regenerates from what the pulse left."""
+    return base_ps - regeneration_ps * np.log(peak_mv)
+
+
+def pulse_threshold(lowest_flip, missed):
+    """Smallest pulse (mV) that flips the latch, between the largest miss and the smallest flip.
+
+    Near the threshold the latch's history decides, so a flip and a miss can
+    overlap by a few percent. The threshold is then the smallest flip.
+    """
+    if len(missed) == 0:
+        raise BlockError("no pulse failed to flip the latch, so its threshold is not bounded")
+    largest_miss = max(missed)
+    if largest_miss > OVERLAP * lowest_flip:
+        raise BlockError(f"a pulse of {largest_miss:.1f} mV missed while one of "
+                         f"{lowest_flip:.1f} mV flipped the latch")
+    if largest_miss >= lowest_flip:
+        print(f"blocks: a missed pulse of {largest_miss:.2f} mV overlaps the smallest flip "
+              f"({lowest_flip:.2f} mV)")
+        return lowest_flip
+    return (largest_miss + lowest_flip) / 2
 
 
 def fit_threshold(rising, falling, missed):
     """Threshold (mV) and the delay law of each polarity from pulse peaks and delays.
 
-    rising and falling are (peaks, delays) of pulses that flipped the latch.
-    The delay of a latch that flips on a pulse grows without bound as the
-    peak falls to the threshold: delay = base + slope / (peak - threshold).
-    One threshold serves both polarities, and a peak that did not flip the
-    latch bounds it from below. Returns (threshold, (base, slope) rising,
-    (base, slope) falling) and the rms error of the fit in ps.
+    rising and falling are (peaks, delays) of pulses that flipped the latch,
+    and missed the peaks of those that did not. Each polarity's delay follows
+    delay_law. Returns (threshold, (base, regeneration) rising, (base,
+    regeneration) falling) and the median error of the fit in ps.
     """
-    (rise_peaks, rise_delays), (fall_peaks, fall_delays) = rising, falling
-    floor = max(missed) if len(missed) else 0.0
-    lowest = min(rise_peaks.min(), fall_peaks.min())
-    top = 0.98 * lowest
-    if top <= floor <= OVERLAP * lowest:
-        # Near the threshold the latch's history decides, so a flip and a miss
-        # can overlap by a few percent. The threshold is then at that level.
-        print(f"blocks: a missed pulse of {floor:.2f} mV overlaps the smallest flip "
-              f"({lowest:.2f} mV)")
-        floor = 0.95 * lowest
-    if rise_peaks.size < 3 or fall_peaks.size < 3 or top <= floor:
-        raise BlockError(f"{rise_peaks.size} rising and {fall_peaks.size} falling pulses from "
-                         f"{lowest:.1f} mV, and a missed one at {floor:.1f} mV: the threshold "
-                         "can't be fitted")
-    peaks = np.concatenate((rise_peaks, fall_peaks))
-    delays = np.concatenate((rise_delays, fall_delays))
-    is_rise = np.concatenate((np.ones(rise_peaks.size), np.zeros(fall_peaks.size)))
-
-    def model(peak, threshold, rise_base, rise_slope, fall_base, fall_slope):
-        base = np.where(is_rise > 0, rise_base, fall_base)
-        slope = np.where(is_rise > 0, rise_slope, fall_slope)
-        return delay_law(peak - threshold, base, slope)
-
-    guess_slope = np.ptp(delays) * lowest + 1.0
-    start = (0.5 * (floor + top), delays.min() * 0.8, guess_slope, delays.min() * 0.8, guess_slope)
-    values, _ = curve_fit(model, peaks, delays, p0=start,
-                          bounds=([floor, 0.0, 0.0, 0.0, 0.0], [top, 5000.0, 1e7, 5000.0, 1e7]),
-                          maxfev=20000)
-    residual = delays - model(peaks, *values)
-    threshold, rise_base, rise_slope, fall_base, fall_slope = values
-    return (threshold, (rise_base, rise_slope), (fall_base, fall_slope)), \
-        float(np.sqrt(np.mean(residual ** 2)))
+    laws, errors = [], []
+    for peaks, delays in (rising, falling):
+        if peaks.size < 3 or np.ptp(peaks) < 0.2 * peaks.max():
+            raise BlockError(f"{peaks.size} timed pulses from {peaks.min():.1f} to "
+                             f"{peaks.max():.1f} mV: the delay law can't be fitted")
+        # A Cauchy loss keeps one odd pulse near the threshold from bending the law.
+        values, _ = curve_fit(delay_law, peaks, delays, p0=(delays.max(), 50.0),
+                              bounds=([0.0, 0.0], [1e4, 1e3]), loss="cauchy",
+                              f_scale=FIT_SCALE_PS, max_nfev=20000)
+        laws.append(tuple(values))
+        errors.append(np.abs(delays - delay_law(peaks, *values)))
+    lowest = min(rising[0].min(), falling[0].min())
+    threshold = pulse_threshold(lowest, missed)
+    return (threshold, laws[0], laws[1]), float(np.median(np.concatenate(errors)))
 
 
 def measure_paths(corner, bits):
@@ -854,9 +855,9 @@ def measure(corner, rflop=None):
     falling = timed[timed[:, 0] < 0]
     (threshold, rise_law, fall_law), error = fit_threshold(
         (rising[:, 1], rising[:, 2]), (falling[:, 1], falling[:, 2]), missed)
-    print(f"fit_rms_ps = {error:.2f}")
+    print(f"fit_median_error_ps = {error:.2f}")
     print(f"fit_points = {timed.shape[0]}")
-    print(f"threshold_bound_mv = {max(missed) if missed.size else 0.0:.2f}")
+    print(f"threshold_mv = {threshold:.2f}")
 
     parameters = link.Parameters(
         **{**draft.to_dict(),
@@ -864,8 +865,8 @@ def measure(corner, rflop=None):
            "threshold_rise_mv": threshold - offset,
            "threshold_fall_mv": threshold + offset,
            "overdrive_mv": tuple(OVERDRIVE_GRID),
-           "delay_rise_ps": tuple(delay_law(OVERDRIVE_GRID, *rise_law)),
-           "delay_fall_ps": tuple(delay_law(OVERDRIVE_GRID, *fall_law))})
+           "delay_rise_ps": tuple(delay_law(OVERDRIVE_GRID + threshold, *rise_law)),
+           "delay_fall_ps": tuple(delay_law(OVERDRIVE_GRID + threshold, *fall_law))})
     print(f"cpu_s_measure = {time.process_time() + _cpu_of_children() - started:.1f}")
     return parameters
 

@@ -28,41 +28,51 @@ def test_paired_delays():
 # Threshold and delay law
 # ------------------------------------------------------------------------------
 
-def law_points(threshold, rise=(380.0, 900.0), fall=(400.0, 700.0)):
-    peaks = np.array([16.0, 16.5, 27.0, 28.0, 38.0, 39.0, 72.0, 73.0])
-    return ((peaks, blocks.delay_law(peaks - threshold, *rise)),
-            (peaks + 2.0, blocks.delay_law(peaks + 2.0 - threshold, *fall)))
+def law_points(rise=(700.0, 80.0), fall=(720.0, 70.0)):
+    peaks = np.array([9.3, 9.5, 20.0, 21.0, 28.0, 29.0, 36.0, 37.0])
+    return ((peaks, blocks.delay_law(peaks, *rise)), (peaks + 2.0, blocks.delay_law(peaks + 2.0, *fall)))
 
 
-def test_fit_recovers_a_known_law():
-    rising, falling = law_points(12.0)
-    (threshold, rise, fall), error = blocks.fit_threshold(rising, falling, np.array([8.5]))
-    assert threshold == pytest.approx(12.0, abs=0.05)
-    np.testing.assert_allclose(rise, (380.0, 900.0), rtol=2e-3)
-    np.testing.assert_allclose(fall, (400.0, 700.0), rtol=2e-3)
+def test_delay_law_grows_as_the_peak_falls():
+    assert blocks.delay_law(10.0, 700.0, 80.0) - blocks.delay_law(20.0, 700.0, 80.0) == \
+        pytest.approx(80.0 * np.log(2.0))
+
+
+def test_fit_recovers_known_laws():
+    rising, falling = law_points()
+    (threshold, rise, fall), error = blocks.fit_threshold(rising, falling, np.array([5.0]))
+    np.testing.assert_allclose(rise, (700.0, 80.0), rtol=1e-4)
+    np.testing.assert_allclose(fall, (720.0, 70.0), rtol=1e-4)
+    assert threshold == pytest.approx((5.0 + 9.3) / 2)
     assert error < 0.01
 
 
-def test_fit_keeps_the_threshold_above_a_missed_pulse():
-    rising, falling = law_points(5.0)
-    (threshold, _, _), _ = blocks.fit_threshold(rising, falling, np.array([10.0]))
-    assert threshold >= 10.0
+def test_fit_ignores_one_odd_pulse():
+    rising, falling = law_points()
+    delays = rising[1].copy()
+    delays[1] -= 250.0
+    (_, rise, _), _ = blocks.fit_threshold((rising[0], delays), falling, np.array([5.0]))
+    np.testing.assert_allclose(rise, (700.0, 80.0), rtol=0.03)
 
 
-def test_fit_takes_an_overlapping_miss_as_the_threshold():
-    rising, falling = law_points(12.0)
-    low_rise = (np.append(rising[0], 12.3), np.append(rising[1], blocks.delay_law(0.3, 380.0, 900.0)))
-    (threshold, _, _), _ = blocks.fit_threshold(low_rise, falling, np.array([12.5]))
-    assert 0.95 * 12.3 <= threshold <= 0.98 * 12.3
+def test_threshold_between_miss_and_flip_or_at_an_overlap():
+    assert blocks.pulse_threshold(9.0, [5.0, 7.0]) == pytest.approx(8.0)
+    assert blocks.pulse_threshold(12.25, [6.5, 12.48]) == pytest.approx(12.25)
 
 
-def test_fit_refuses_too_few_or_contradicted_points():
-    rising, falling = law_points(5.0)
-    short = (rising[0][:2], rising[1][:2])
+@pytest.mark.parametrize("missed", [[], [11.0]])
+def test_threshold_unbounded_or_contradicted_raises(missed):
     with pytest.raises(blocks.BlockError):
-        blocks.fit_threshold(short, falling, np.array([]))
+        blocks.pulse_threshold(9.0, missed)
+
+
+def test_fit_refuses_too_few_or_bunched_points():
+    rising, falling = law_points()
     with pytest.raises(blocks.BlockError):
-        blocks.fit_threshold(rising, falling, np.array([18.0]))
+        blocks.fit_threshold((rising[0][:2], rising[1][:2]), falling, np.array([5.0]))
+    bunched = (np.array([36.0, 36.2, 36.4]), np.array([420.0, 419.0, 418.0]))
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_threshold(bunched, falling, np.array([5.0]))
 
 
 # ------------------------------------------------------------------------------
