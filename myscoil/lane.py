@@ -45,12 +45,12 @@ MAX_STEP         = 50e-12      # transient step limit
 
 # The logic's sequence, in one transient from the calibration state. The
 # divider's first word after clken carries no data, and the receivers need
-# about 12 ns after en, so the comparison starts at the third word edge.
+# about 17 ns after en at ss, so the comparison starts at the fourth word edge.
 REL_FALL         = 2e-9
 EN_RISE          = 2.5e-9
 RST_FALL         = 9.5e-9
 CLKEN_RISE       = 11.5e-9
-COMPARE_FROM     = 18.5e-9     # first word edge compared comes after this
+COMPARE_FROM     = 22.5e-9     # first word edge compared comes after this
 COMPARED_WORDS   = 32          # 256 bits
 
 
@@ -348,13 +348,11 @@ def lane_deck(corner, data_words, aggressor_bits, half, codes):
 # The bit in q0 of a word was sent this long before the ck250_rx edge that
 # loads it, counted from the start of its ser8 slot. With rst released before
 # clken the divider starts on the first forwarded ck edge, so this holds from
-# the second word on. The design gives 10.98 UI at tt, and the comparison
-# rounds to whole bits, so half a UI of drift is tolerated.
+# the second word on. The clock path's delay against the data path's moves
+# it by whole bits between corners (11.99 UI at ss), which the bit slip of
+# the logic absorbs, so offsets of less than one word either side are searched.
 LATENCY_UI = 11.0
-
-# Offsets searched around the stated latency: less than one word either side,
-# and only those that keep the even bits on ck.
-OFFSETS = [0, -2, 2, -4, 4, -6, 6]
+OFFSETS = [0, -1, 1, -2, 2, -3, 3, -4, 4, -5, 5, -6, 6, -7, 7]
 
 
 def compare_words(sent_bits, word_times, words):
@@ -363,8 +361,10 @@ def compare_words(sent_bits, word_times, words):
     word_times are the ck250_rx rising edges that loaded the words (N x 8, q0
     the earliest). Word k is compared with sent bits m0 + 8k + offset .. + 7,
     where m0 follows from the first edge and LATENCY_UI, for each offset in
-    OFFSETS. Returns (errors, compared, offset) at the offset with the fewest
-    errors, ties going to the smaller offset.
+    OFFSETS. The words are read in the des8 order only (q0 the earliest, even
+    positions from the ck flop), never rotated or reordered. Returns (errors,
+    compared, offset) at the offset with the fewest errors, ties going to the
+    smaller offset.
     """
     sent = measure._bits("sent_bits", sent_bits)
     words = measure._bits("words", words, ndim=2)

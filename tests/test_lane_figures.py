@@ -119,10 +119,26 @@ def test_even_offset_within_a_word_is_found(sent):
     assert figures["latency_offset_bits"] == 4
 
 
-@pytest.mark.parametrize("shift", [8, -8, 1, -1, 16])
-def test_data_a_word_away_or_on_the_other_clock_counts_as_errors(sent, shift):
+@pytest.mark.parametrize("shift", [-7, 7])
+def test_every_offset_within_a_word_is_found(sent, shift):
+    figures = figures_of(table_for(sent, shift=shift), sent)
+    assert figures["errors"] == 0
+    assert figures["latency_offset_bits"] == shift
+
+
+@pytest.mark.parametrize("shift", [8, -8, 16])
+def test_data_a_word_away_counts_as_errors(sent, shift):
     figures = figures_of(table_for(sent, shift=shift), sent)
     assert figures["errors"] > figures["bits"] // 4
+
+
+def test_words_out_of_des8_order_count_as_errors(sent):
+    table = table_for(sent)
+    for even, odd in ((0, 1), (2, 3), (4, 5), (6, 7)):
+        table[f"v(q{even})"], table[f"v(q{odd})"] = table[f"v(q{odd})"], table[f"v(q{even})"]
+    figures = figures_of(table, sent)
+    # an offset of one bit still matches half of the pairs
+    assert figures["errors"] > figures["bits"] // 8
 
 
 def test_aggressor_bits_count_as_errors(sent, tmp_path):
