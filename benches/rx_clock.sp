@@ -98,12 +98,16 @@ echo "code = $&code"
 * ==============================================================================
 * Each edge of txc from 5.5 ns on, once the driver has its full current, is
 * timed to the next crossing of q in the same direction and of qb in the
-* other, both searched from the txc edge. Measures are preset to -1 because a failed one keeps its old value,
-* and an edge of q that is absent or more than 1 ns late is counted as missed.
-* Figures are averaged over the last 10 ns. The pair error is the spacing from
-* a rising q to the next rising qb against 500 ps, as ck and ckb will see it. The settling time runs from the
-* release to the end of the last half period whose q delay lies more than
-* 5 ps from that average.
+* other, both searched from the txc edge. Measures are preset to -1 because a
+* failed one keeps its old value, and an edge of q that is absent or more than
+* 1 ns late is counted as missed.
+*
+* Figures are averaged over the last 10 ns. The duty error is the time q
+* spends high against 500 ps. The pair error is the spacing from a rising q to
+* the next rising qb against 500 ps, as ck and ckb will see it. The input duty
+* error is that of txc, to which the receiver adds its own. The settling time
+* runs from the release to the end of the last half period whose q delay lies
+* more than 5 ps from its average.
 
 destroy all
 tran 2p 46n 0 10p
@@ -116,6 +120,7 @@ let chain_ua = -1e6*(ife + irx)
 
 let count = 80
 let delays = vector(80)
+let intimes = vector(80)
 let qtimes = vector(80)
 let qbtimes = vector(80)
 let missed = 0
@@ -140,6 +145,7 @@ while index < count
   let delay = tq - tin
   if tin > 0 & tq > tin & delay < 1e-9 & tqb > 0
     let delays[index] = delay
+    let intimes[index] = tin
     let qtimes[index] = tq
     let qbtimes[index] = tqb
   else
@@ -154,6 +160,7 @@ let rise_sum = 0
 let fall_sum = 0
 let high_sum = 0
 let pair_sum = 0
+let input_sum = 0
 let skew_rise = 0
 let skew_fall = 0
 let index = 60
@@ -166,6 +173,7 @@ while index < count
     let skew_fall = skew_fall + qbtimes[index] - qtimes[index]
     let high_sum = high_sum + qtimes[index] - qtimes[index - 1]
     let pair_sum = pair_sum + qbtimes[index] - qtimes[index - 1]
+    let input_sum = input_sum + intimes[index] - intimes[index - 1]
   end
   let index = index + 1
 end
@@ -191,6 +199,7 @@ if missed = 0
   let fall_delay_ps = 1e12*fall_delay
   let duty_error_ps = 1e12*high_sum/10 - 500
   let pair_error_ps = 1e12*pair_sum/10 - 500
+  let input_duty_error_ps = 1e12*input_sum/10 - 500
   let qb_skew_rise_ps = 1e12*skew_rise/10
   let qb_skew_fall_ps = 1e12*skew_fall/10
   let settle_ns = 1e9*settle
@@ -198,6 +207,7 @@ if missed = 0
   echo "settle_ns = $&settle_ns"
   echo "duty_error_ps = $&duty_error_ps"
   echo "pair_error_ps = $&pair_error_ps"
+  echo "input_duty_error_ps = $&input_duty_error_ps"
   echo "rise_delay_ps = $&rise_delay_ps"
   echo "fall_delay_ps = $&fall_delay_ps"
   echo "qb_skew_rise_ps = $&qb_skew_rise_ps"

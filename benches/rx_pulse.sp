@@ -210,8 +210,8 @@ end
 * ---- settling against the same bits one period later ---------------------------
 * Bits 9 to 48 have the same seven predecessors 127 bits later, so any
 * difference in their delay is left over from the release. The settling time
-* runs from the release to the first timed edge after which every pair agrees
-* within 5 ps.
+* runs from the release to the end of the last bit whose delay differs from
+* its twin by more than 5 ps, and is the first pair's time when none does.
 let settle = 0
 let first_pair = 0
 let index = 9
