@@ -15,7 +15,6 @@ import re
 import resource
 import subprocess
 import sys
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -475,6 +474,15 @@ def transistor_lane(corner, half, setup, hold, codes):
     return results
 
 
+def cpu_seconds():
+    """User and system time of this process and every child that has ended."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
 def print_figures(values):
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
@@ -492,14 +500,14 @@ def main(argv=None):
     rflop, rflop_cpu = rflop_window(corner)
     print_figures({"rflop_setup_ps": rflop[0], "rflop_hold_ps": rflop[1], "rflop_clk_q_ps": rflop[2],
                    "rflop_cpu_s": rflop_cpu})
-    started = time.process_time()
+    started = cpu_seconds()
     result = model.run(corner, rflop=rflop)
     codes = (int(result.codes[0]), int(result.codes[link.CLOCK_RECEIVER]))
     print_figures({"train_us": result.train_us, "timing_margin_ui": result.timing_margin_ui,
                    "model_setup_margin_ps": result.setup_margin_ps,
                    "model_hold_margin_ps": result.hold_margin_ps,
                    "code_data": codes[0], "code_clock": codes[1],
-                   "model_cpu_s": time.process_time() - started})
+                   "model_cpu_s": cpu_seconds() - started})
     if arguments.command == "model":
         return 0
 
