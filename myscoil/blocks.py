@@ -27,34 +27,36 @@ from myscoil import measure as waveform
 ROOT = Path(__file__).resolve().parent.parent
 
 # ---- impulse response --------------------------------------------------------
-STEP_PS         = 2.0
-RESPONSE_PS     = 3000.0
-IMPULSE_LEAD    = 200.0       # the 40 GHz band edge rings before t = 0 as well as after
-AGGRESSOR_AT    = 2e9         # pulse band, for the neighbour's coupling ratio
-CHAIN_REFERENCE = 100e6       # below every pole of the amplifier and restore stage
+STEP_PS          = 2.0
+RESPONSE_PS      = 3000.0
+IMPULSE_LEAD     = 200.0         # the 40 GHz band edge rings before t = 0 as well as after
+AGGRESSOR_AT     = 2e9           # pulse band, for the neighbour's coupling ratio
+CHAIN_REFERENCE  = 100e6         # below every pole of the amplifier and restore stage
 
 # ---- path transient ----------------------------------------------------------
-UI              = 500e-12
-FIRST_LAUNCH    = 2e-9        # a falling edge of ck1g, which launches bit 0
-PATTERN_BITS    = 24
-PATTERN_FROM    = 40          # PRBS7 bit, where runs and single bits mix
-SETTLED         = 4e-9        # transitions before this are left out
-CLOCK_EDGE      = 30e-12
-DATA_EDGE       = 40e-12
-SOURCE_OHMS     = 50
-CONTROL_OHMS    = 1000
-MAX_STEP        = 10e-12
-SHUNTS          = ((100, False), (30, True), (12, True))   # ohms, half drive
+UI               = 500e-12
+FIRST_LAUNCH     = 2e-9          # a falling edge of ck1g, which launches bit 0
+PATTERN_BITS     = 24
+PATTERN_FROM     = 40            # PRBS7 bit, where runs and single bits mix
+SETTLED          = 4e-9          # transitions before this are left out
+CLOCK_EDGE       = 30e-12
+DATA_EDGE        = 40e-12
+SOURCE_OHMS      = 50
+CONTROL_OHMS     = 1000
+MAX_STEP         = 10e-12
+SHUNTS           = ((100, False), (30, True), (12, True))   # ohms, half drive
 
 # ---- delay law ---------------------------------------------------------------
-OVERDRIVE_GRID  = np.geomspace(0.5, 400.0, 40)
-OVERLAP         = 1.1         # a miss this far above the smallest flip is an error
-FIT_SCALE_PS    = 10.0        # residual beyond which the fit's loss grows linearly
+OVERDRIVE_START  = 0.5
+OVERDRIVE_REACH  = 1.5           # of the largest pulse simulated
+OVERDRIVE_POINTS = 40
+OVERLAP          = 1.1           # a miss this far above the smallest flip is an error
+FIT_SCALE_PS     = 10.0          # residual scale of the fit's Cauchy loss
 
 # ---- noise -------------------------------------------------------------------
-NOISE_START     = 10e6
-NOISE_STOP      = 20e9
-GAIN_AT         = 2e9         # amplifier gain that refers the output noise back
+NOISE_START      = 10e6
+NOISE_STOP       = 20e9
+GAIN_AT          = 2e9           # amplifier gain that refers the output noise back
 
 
 class BlockError(RuntimeError):
@@ -859,14 +861,23 @@ def measure(corner, rflop=None):
     print(f"fit_points = {timed.shape[0]}")
     print(f"threshold_mv = {threshold:.2f}")
 
+    # The table stops a little past the largest pulse simulated, and np.interp
+    # holds its last value beyond, so the law is never extrapolated far.
+    grid = np.geomspace(OVERDRIVE_START, OVERDRIVE_REACH * timed[:, 1].max() - threshold,
+                        OVERDRIVE_POINTS)
+    rise_delays = delay_law(grid + threshold, *rise_law)
+    fall_delays = delay_law(grid + threshold, *fall_law)
+    if min(rise_delays.min(), fall_delays.min()) <= 0:
+        raise BlockError("the delay law gives no positive delay over the pulses simulated")
+
     parameters = link.Parameters(
         **{**draft.to_dict(),
            "sense_gain_v_per_v": gain,
            "threshold_rise_mv": threshold - offset,
            "threshold_fall_mv": threshold + offset,
-           "overdrive_mv": tuple(OVERDRIVE_GRID),
-           "delay_rise_ps": tuple(delay_law(OVERDRIVE_GRID + threshold, *rise_law)),
-           "delay_fall_ps": tuple(delay_law(OVERDRIVE_GRID + threshold, *fall_law))})
+           "overdrive_mv": tuple(grid),
+           "delay_rise_ps": tuple(rise_delays),
+           "delay_fall_ps": tuple(fall_delays)})
     print(f"cpu_s_measure = {time.process_time() + _cpu_of_children() - started:.1f}")
     return parameters
 

@@ -300,8 +300,10 @@ def clock_offsets_ps(parameters, residual_clock_mv=0.0, drive=1.0):
     ckb = parameters.launch_skew_ps + latch_delay_ps(parameters, fall_over, False) + \
         parameters.clktree_ckb_ps
 
-    nominal = parameters.delay_rise_ps[-1] + parameters.replica_rise_ps
-    middle = nominal + parameters.ui_ps / 2
+    # the data lane's chain is the clock lane's, so its pulses are alike
+    data = latch_delay_ps(parameters, rise_peak - parameters.threshold_rise_mv, True) + \
+        parameters.replica_rise_ps
+    middle = data + parameters.ui_ps / 2
     period = 2 * parameters.ui_ps
     ck -= period * round((ck - middle) / period)
     ckb -= period * round((ckb - middle) / period)
