@@ -60,7 +60,10 @@ set num_threads=1
 
 * Gmin stepping goes straight to the released chain's operating point. The
 * direct Newton attempt fails on its gain and doubles the cost of every read.
-option noopiter
+* The pseudo-transient that follows a failed gmin and source stepping is cut
+* to 20 ns, so that an operating point that will not converge fails in
+* seconds.
+optran 0 1 1 1n 20n 0
 
 setplot const
 let vsup = @vdd[dc]

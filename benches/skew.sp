@@ -120,7 +120,11 @@ rcc4  cc40 c4c 1k
 
 .control
 set num_threads=1
-option noopiter
+
+* The first Newton attempt is skipped, and the pseudo-transient that follows
+* a failed gmin and source stepping is cut to 20 ns, so that an operating
+* point that will not converge fails in seconds.
+optran 0 1 1 1n 20n 0
 setplot const
 let vsup = @vdd[dc]
 set vsup = $&vsup
