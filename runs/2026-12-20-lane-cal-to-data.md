@@ -37,17 +37,17 @@ lane command of the repository. The ss column is the same command at ss.
 
 | Figure | tt | ss |
 |---|---|---|
-| errors (of bits) | 0 of 256 | SS_ERRORS |
-| latency_offset_bits | 0 | SS_OFFSET |
-| setup_margin_ps | 152.1 | SS_SETUP |
-| hold_margin_ps | 185.5 | SS_HOLD |
-| energy_pj | 5.28 | SS_ENERGY |
-| code_data, code_clock | 0, 0 | SS_CODES |
-| rflop setup, hold (ps) | 37.4, 40.9 | SS_RFLOP |
-| model setup, hold margin (ps) | 196.8, 169.7 | SS_MODEL |
-| model_error_pct | 29.4 | SS_MODEL_ERROR |
-| train_us | 33.1 | SS_TRAIN |
-| timing_margin_ui | 0.690 | SS_TIMING |
+| errors (of bits) | 0 of 256 | 0 of 256 |
+| latency_offset_bits | 0 | -1 |
+| setup_margin_ps | 152.1 | 75.7 |
+| hold_margin_ps | 185.5 | 165.5 |
+| energy_pj | 5.28 | 4.36 |
+| code_data, code_clock | 0, 0 | 1, 1 |
+| rflop setup, hold (ps) | 37.4, 40.9 | 54.2, 56.8 |
+| model setup, hold margin (ps) | 196.8, 169.7 | 69.0, 56.6 |
+| model_error_pct | 29.4 | 69.0, 56.6_ERROR |
+| train_us | 33.1 | 33.1 |
+| timing_margin_ui | 0.690 | 0.419 |
 
 ## 3. Cost
 
@@ -57,18 +57,28 @@ command.
 
 | Step | tt (CPU s) | ss (CPU s) |
 |---|---|---|
-| rflop bench | 46.7 | SS_RFLOP_CPU |
-| model block runs | 103.9 | SS_MEASURE_CPU |
-| training (logic bench) | 38.8 | SS_TRAIN_CPU |
-| lane transient, 307 UI | 785.7 | SS_LANE_CPU |
-| CPU s per simulated UI | 2.56 | SS_PER_UI |
-| whole command | 982 | SS_TOTAL |
+| rflop bench | 46.7 | 54.2, 56.8_CPU |
+| model block runs | 103.9 | 121.1 |
+| training (logic bench) | 38.8 | 33.1_CPU |
+| lane transient, 307 UI | 785.7 | 820.2 |
+| CPU s per simulated UI | 2.56 | 2.67 |
+| whole command | 982 | 1057 |
 
 A lane run at tt takes 16.4 CPU-min, over the budget of 15 CPU-min. The
 transient alone is 13.1 CPU-min, and 307 UI is close to the least that gives
 254 compared bits after the receivers have settled.
 
-## 4. Earlier runs
+## 4. Open
+
+The setup margin at ss is 75.7 ps against the specification's 100 ps, on
+the retiming flops with rflop's own ss window (54.2 ps setup). At ss the
+bit in q0 was sent one UI earlier than at tt (latency offset -1), so the
+forwarded ck sits early in the eye of the data it samples. The model's
+agreement at tt is 29.4 %, against at most 20 %, because the model gives
+196.8 ps of setup margin where the transistors give 152.1 ps. The lane was
+not run at ff, in half-drive mode or on mismatch samples.
+
+## 5. Earlier runs
 
 Two scratch runs drove `transistor_lane` directly with a hand-built cell
 netlist, before the lane command took its codes from the model. Their
