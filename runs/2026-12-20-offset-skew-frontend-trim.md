@@ -48,20 +48,21 @@ bits in the lane even with its offset trimmed.
 
 A deliberate input offset was placed in series with the amplifier's sp input
 in a copy of the deck and netlist under build/ (not committed), at tt with no
-mismatch, on the receiver chain of commit bf1340d. The figure without it was
-2.31 mV (the chain's own offset), so a planted offset V should read
-|V - 2.31 mV|.
+mismatch, on the receiver chain of commit 7cb8d52 and the deck as committed.
+The figure without it is 2.05 mV (the chain's own offset), so a planted
+offset V should read |V - 2.05 mV|.
 
 | Planted | expected raw_mv | raw_mv | error | step there |
 |---|---|---|---|---|
-| +20 mV | 17.69 | 17.08 | 0.61 | 2.74 |
-| -20 mV | 22.31 | 22.28 | 0.03 | 2.52 |
-| +50 mV | 47.69 | 45.95 | 1.74 | 2.16 |
-| -50 mV | 52.31 | 52.30 | 0.01 | 2.21 |
+| +20 mV | 17.95 | 17.15 | 0.80 | 2.78 |
+| -20 mV | 22.05 | 22.06 | 0.01 | 2.68 |
+| +50 mV | 47.95 | 46.21 | 1.74 | 2.29 |
+| -50 mV | 52.05 | 52.04 | 0.01 | 2.23 |
 
-Every case is within a step. The larger error on the positive side comes
-from the DAC's current on sn moving the amplifier's common mode, which the
-DAC steps include as they should.
+Every case is within a step, as it was on the chain of commit bf1340d. The
+larger error on the positive side comes from the DAC's current into sn
+moving the amplifier's common mode, which the DAC steps include as they
+should.
 
 ## 3. Front-end trim step
 
