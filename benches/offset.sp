@@ -77,8 +77,10 @@ set vsup = $&vsup
 * decision, found through the DAC's own steps. Two adjacent codes that read q
 * low and high bracket it, and the point between them is interpolated on the
 * restore output (rs), which stays linear over one step, against the latch's
-* trip replica (vm). The raw offset is that point less sp - sn at code 0, and
-* the residual is its distance from sp - sn at the code that trim keeps.
+* trip replica (vm). The replica's own mismatch can put that point outside
+* its bracket, and it is then held at the nearer end. The raw offset is that
+* point less sp - sn at code 0, and the residual is its distance from sp - sn
+* at the code that trim keeps.
 
 * ---- SAR at the corner temperature --------------------------------------------
 * Sign read at code 0, magnitude bits 16 to 1, each kept while q still reads
