@@ -477,7 +477,8 @@ def fit_threshold(rising, falling, missed):
     """Threshold (mV) and the delay law of each polarity from pulse peaks and delays.
 
     rising and falling are (peaks, delays) of pulses that flipped the latch,
-    and missed the peaks of those that did not. Each polarity's delay follows
+    and missed the peaks of those that did not, or a pair (rising, falling)
+    of them so that each polarity bounds its own threshold. Each polarity's delay follows
     delay_law. Returns (threshold, (base, regeneration) rising, (base,
     regeneration) falling) and the median error of the fit in ps.
     """
@@ -492,8 +493,17 @@ def fit_threshold(rising, falling, missed):
                               f_scale=FIT_SCALE_PS, max_nfev=20000)
         laws.append(tuple(values))
         errors.append(np.abs(delays - delay_law(peaks, *values)))
-    lowest = min(rising[0].min(), falling[0].min())
-    threshold = pulse_threshold(lowest, missed)
+    if isinstance(missed, tuple):
+        # A receiver's offset raises one polarity's threshold and lowers the
+        # other's, so each is bounded by its own pulses and the mean is taken.
+        bounds = [pulse_threshold(peaks.min(), misses)
+                  for (peaks, _), misses in zip((rising, falling), missed) if len(misses)]
+        if not bounds:
+            raise BlockError("no pulse of either polarity failed to flip the latch, "
+                             "so its threshold is not bounded")
+        threshold = float(np.mean(bounds))
+    else:
+        threshold = pulse_threshold(min(rising[0].min(), falling[0].min()), missed)
     return (threshold, laws[0], laws[1]), float(np.median(np.concatenate(errors)))
 
 
@@ -852,11 +862,12 @@ def measure(corner, rflop=None):
 
     records = np.vstack((records_full, records_half))
     timed = records[np.isfinite(records[:, 2])]
-    missed = records[~np.isfinite(records[:, 2]), 1]
+    missed = records[~np.isfinite(records[:, 2])]
     rising = timed[timed[:, 0] > 0]
     falling = timed[timed[:, 0] < 0]
     (threshold, rise_law, fall_law), error = fit_threshold(
-        (rising[:, 1], rising[:, 2]), (falling[:, 1], falling[:, 2]), missed)
+        (rising[:, 1], rising[:, 2]), (falling[:, 1], falling[:, 2]),
+        (missed[missed[:, 0] > 0, 1], missed[missed[:, 0] < 0, 1]))
     print(f"fit_median_error_ps = {error:.2f}")
     print(f"fit_points = {timed.shape[0]}")
     print(f"threshold_mv = {threshold:.2f}")

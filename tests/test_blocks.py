@@ -192,3 +192,16 @@ def test_path_records_with_a_delay_longer_than_a_bit():
     records = blocks.path_records(synthetic_paths(latch_delay=650e-12, period=0.5e-9), VDD)
     assert len(records) == 10
     np.testing.assert_allclose(records[:, 2], 650.0, atol=2.5)
+
+
+def test_fit_bounds_each_polarity_apart_under_an_offset():
+    # An offset of 6 mV moves the rising threshold to 13 mV and the falling one to 1 mV
+    rising, falling = law_points()
+    rising = (rising[0] + 6.0, rising[1])
+    falling = (falling[0] - 6.0, falling[1])
+    (threshold, _, _), _ = blocks.fit_threshold(rising, falling, (np.array([12.0]), np.array([4.0])))
+    assert threshold == pytest.approx(((12.0 + 15.3) / 2 + (4.0 + 5.3) / 2) / 2)
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_threshold(rising, falling, (np.array([20.0]), np.array([4.0])))
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_threshold(rising, falling, (np.array([]), np.array([])))
