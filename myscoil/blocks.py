@@ -473,6 +473,28 @@ def pulse_threshold(lowest_flip, missed):
     return (largest_miss + lowest_flip) / 2
 
 
+def separating_threshold(flips, misses):
+    """Pulse threshold (mV) of one polarity that misclassifies the fewest pulses.
+
+    A mismatched latch keeps some memory of the bits before, so a miss can lie
+    above a flip. The threshold is put where the fewest flips lie below it and
+    the fewest misses above it, midway between the pulses that bound that
+    place, or at the smallest flip where no miss lies below every flip.
+    """
+    flips = np.asarray(flips, dtype=float)
+    misses = np.asarray(misses, dtype=float)
+    if flips.size == 0 or misses.size == 0:
+        raise BlockError("a threshold needs both flipped and missed pulses")
+    values = np.unique(np.concatenate((flips, misses)))
+    candidates = np.concatenate(([values[0]], (values[:-1] + values[1:]) / 2))
+    wrong = np.array([(flips < level).sum() + (misses >= level).sum() for level in candidates])
+    best = candidates[np.argmin(wrong)]
+    if wrong.min() > 0:
+        print(f"blocks: {wrong.min()} of {flips.size + misses.size} pulses lie on the wrong "
+              f"side of the threshold of {best:.2f} mV")
+    return float(best)
+
+
 def fit_threshold(rising, falling, missed):
     """Threshold (mV) and the delay law of each polarity from pulse peaks and delays.
 
@@ -496,7 +518,7 @@ def fit_threshold(rising, falling, missed):
     if isinstance(missed, tuple):
         # A receiver's offset raises one polarity's threshold and lowers the
         # other's, so each is bounded by its own pulses and the mean is taken.
-        bounds = [pulse_threshold(peaks.min(), misses)
+        bounds = [separating_threshold(peaks, misses)
                   for (peaks, _), misses in zip((rising, falling), missed) if len(misses)]
         if not bounds:
             raise BlockError("no pulse of either polarity failed to flip the latch, "

@@ -201,7 +201,17 @@ def test_fit_bounds_each_polarity_apart_under_an_offset():
     falling = (falling[0] - 6.0, falling[1])
     (threshold, _, _), _ = blocks.fit_threshold(rising, falling, (np.array([12.0]), np.array([4.0])))
     assert threshold == pytest.approx(((12.0 + 15.3) / 2 + (4.0 + 5.3) / 2) / 2)
-    with pytest.raises(blocks.BlockError):
-        blocks.fit_threshold(rising, falling, (np.array([20.0]), np.array([4.0])))
+    # a miss above the smallest rising flip: the rising threshold falls to that flip
+    (threshold, _, _), _ = blocks.fit_threshold(rising, falling, (np.array([20.0]), np.array([4.0])))
+    assert threshold == pytest.approx((15.3 + (4.0 + 5.3) / 2) / 2)
     with pytest.raises(blocks.BlockError):
         blocks.fit_threshold(rising, falling, (np.array([]), np.array([])))
+
+
+def test_separating_threshold_counts_each_side():
+    assert blocks.separating_threshold([9.0, 12.0], [5.0, 7.0]) == pytest.approx(8.0)
+    assert blocks.separating_threshold([12.0, 9.0], [7.0, 5.0]) == pytest.approx(8.0)
+    # one miss among the flips: two flips would fall below any higher threshold
+    assert blocks.separating_threshold([9.0, 10.0, 14.0], [5.0, 11.0]) == pytest.approx(7.0)
+    with pytest.raises(blocks.BlockError):
+        blocks.separating_threshold([9.0], [])
