@@ -6,8 +6,8 @@ devices against the passives, on the short benches of the receiver, the
 retiming flop and the clock path. They are outside CI. Every figure is from
 the schematic, with circuits and benches at commit 7cb8d52.
 
-Run: `signoff sim signoff/crossed.toml BENCH --corner C -j 1` for each bench
-and corner. signoff/crossed.toml is a configuration of kind models with its
+Run: `signoff sim benches/crossed.toml BENCH --corner C -j 1` for each bench
+and corner. benches/crossed.toml is a configuration of kind models with its
 own corners and rows, and it includes no locked limits.
 
 ## 1. Corners
