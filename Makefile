@@ -2,12 +2,15 @@
 # Makefile                                 build, tests and sign-off of Myscoil
 # ==============================================================================
 
-PYTHON  := .venv/bin/python
-CONFIG  := signoff/myscoil.toml
-CORNER  ?= tt
+PYTHON   := .venv/bin/python
+CONFIG   := signoff/myscoil.toml
+FRONTEND := signoff/rx_frontend.toml
+CROSSED  := benches/crossed.toml
+CORNER   ?= tt
 LANE_DAT ?= build/signoff/myscoil/spec/lane/tt/lane.dat
 
-.PHONY: all venv test signoff pending check lane lane-half trim rflop coupler plots clean
+.PHONY: all venv test signoff pending check lane lane-half model logic trim offset skew \
+        rflop coupler frontend-trim pulse clock des8 crossed plots clean
 
 all: check
 
@@ -19,12 +22,16 @@ venv: .venv/installed
 	.venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# ---- tests and sign-off -----------------------------------------------------------
+# ---- tests and sign-off ----------------------------------------------------------
 test: venv
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations always run, and the worse status is returned.
 signoff: venv
-	signoff run $(CONFIG)
+	status=0; \
+	signoff run $(CONFIG) || status=$$?; \
+	signoff run $(FRONTEND) || status=$$?; \
+	exit $$status
 
 pending:
 	@echo "---- signoff/pending ----"
@@ -34,15 +41,27 @@ check: venv
 	$(MAKE) --no-print-directory test
 	$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
-# ---- single benches while designing ------------------------------------------------
+# ---- single benches while designing ----------------------------------------------
 lane: venv
 	signoff sim $(CONFIG) lane --corner $(CORNER) --samples 0
 
 lane-half: venv
 	signoff sim $(CONFIG) lane_half --corner $(CORNER) --samples 0
 
+model: venv
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0
+
+logic: venv
+	signoff sim $(CONFIG) logic
+
 trim: venv
 	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 0
+
+offset: venv
+	signoff sim $(CONFIG) offset --corner $(CORNER) --samples 30
+
+skew: venv
+	signoff sim $(CONFIG) skew --corner $(CORNER) --samples 0 --at temp=-40,27,125
 
 rflop: venv
 	signoff sim $(CONFIG) rflop --corner $(CORNER)
@@ -50,10 +69,31 @@ rflop: venv
 coupler: venv
 	signoff sim $(CONFIG) coupler
 
+frontend-trim: venv
+	signoff sim $(FRONTEND) frontend_trim --corner $(CORNER) --samples 0
+
+# ---- outside CI: block benches and crossed corners ---------------------------------
+pulse: venv
+	signoff sim $(CROSSED) rx_pulse --corner $(CORNER)
+
+clock: venv
+	signoff sim $(CROSSED) rx_clock --corner $(CORNER)
+
+des8: venv
+	signoff sim $(CROSSED) des8 --corner $(CORNER)
+
+crossed: venv
+	signoff sim $(CROSSED) trim rx_pulse rx_clock rflop skew -j 1 \
+	  --corner slow_cold,fast_hot_low,ss_fast_passives,ff_slow_passives
+
 # ---- figures ---------------------------------------------------------------------
+# The bathtub comes from the model bench at tt, the eye from the last lane run.
 plots: venv
 	$(PYTHON) -m myscoil.coupler --plot doc/coupler_s21.png
 	$(PYTHON) -m myscoil.eye $(LANE_DAT) doc/eye_tt.png
+	$(PYTHON) -m myscoil.trace doc/training_trace.png
+	signoff sim $(CONFIG) model --corner tt --samples 0
+	cp build/signoff/myscoil.sim.model/spec/model/tt/bathtub.png doc/bathtub.png
 
 clean:
 	rm -rf build
