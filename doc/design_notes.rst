@@ -2,7 +2,7 @@
 Myscoil design notes
 =====================
 
-Each note records a design failure met while building the lane: what was
+Each note records a design failure met while building the slice: what was
 seen, its cause, and the fix. Figures are from schematic simulation unless a
 note says otherwise.
 
@@ -34,6 +34,42 @@ The driver bench first took its 10 % and 90 % levels from the minimum and
 maximum of the current, which include the overshoot, and printed a negative
 edge time. The bench now takes settled levels in windows placed from the
 current's zero crossing, so that they follow the path delay at each corner.
+
+1.4 Damping resistor in place of the diode loads
+------------------------------------------------
+
+The 150 ohm resistor of note 1.2 set the driver's output impedance, where
+the design calls for diode-connected devices. It was replaced by a pair of
+diode-connected NMOS from p and n to a node sunk by 1.2 mA, which gives about
+300 ohm across p and n at 1 GHz (tt) and damps the primary without the
+resistor.
+
+1.5 Tail charge dumped into the primary
+---------------------------------------
+
+The first diode-damped bridge overshot by 36 % of the swing at tt and 62 %
+at ff. This was not ringing. When the shared top and steering gates crossed
+at mid-supply, both steering devices were nearly off, the tail node fell to
+50 mV, and its charge went into the primary. The top and steering gates now
+have their own drivers, and the steering drivers pull up hard and fall
+slowly, so that both steering devices conduct through the crossover.
+
+1.6 Start-up that never let go
+------------------------------
+
+The first beta-multiplier start-up sensed the core node at about 0.42 V, so
+at ff it never fully released and kept injecting about 5 uA into the
+reference. It now senses the bias line, which leaks nothing once the
+reference has started.
+
+1.7 Bridge current over corners
+-------------------------------
+
+The first reference followed the supply and the resistor corner, so the
+swing moved -27 % at ss and +36 % at ff. A beta-multiplier on a kit rppd
+resistor, a wider enable header and tails of 0.3 um length bring this to
+-13 % and +19 %. The output mirror is still near triode at ss, which is what
+is left of the spread.
 
 1.8 Resistor rating warnings
 ----------------------------
@@ -163,10 +199,188 @@ later change of the tree's edges raised rflop setup at ss to 61.7 ps on a
 falling d, and a larger first data inverter in rflop brought it back to
 57.4 ps.
 
-4. Benches and measurement
+3.11 Coupling capacitors cut to fit the strip
+---------------------------------------------
+
+The 9 pF coupling capacitors (77.5 um square) did not fit the 45 um by 145 um
+strip beside the spiral. At 3 pF with the 250 ohm sense loads the tail time
+constant fell to 0.75 ns, and a pulse-bench run at tt showed the restore
+output undershooting by about 130 mV after a 400 mV pulse, so the latch lost
+its high state one bit after a rising pulse. The sense loads now run at
+500 ohm (10 um at 190 uA, the same current density), which keeps the time
+constant at 1.5 ns, and the DAC unit was halved in the bias mirror so that
+the trim step is unchanged. With the latch's kick capacitor at 15 fF the latch
+stopped flipping down at ss (48 errors in 175 bits), and at 5 fF it lost the
+high state at ff on a rising pulse's opposite lobe. 6.6 fF gives 0 errors of
+175 bits at tt, ss and ff on the pulse bench.
+
+3.12 Slow settling after release
+--------------------------------
+
+While rel was high, the bypass gate held the latch input at the restore
+output. The trim leaves that up to about 90 mV from the latch trip (one step
+times a chain gain near 30), and after release the input returned to vm
+through the long gate over tens of ns, which was the 50 ns settling seen in
+the lane at ss. The input is now held at vm in both states. While rel is high
+a tri-state calibration inverter drives the latch node from the restore
+output, so the SAR still reads the DC offset of the whole chain, and vm got
+100 fF because the pulse at the input pulled it. On the pulse and clock-pattern
+benches at ss the old chain settled in 29 ns and 25 ns, the new one in 18 ns
+and 19 ns.
+
+3.13 Clock receiver duty
+------------------------
+
+On the 1 GHz pattern at ss (clock-pattern bench), q of the old chain was high
+for 476 ps and qb led q by 16 to 18 ps, so ck to ckb was 42 ps short. The qb
+pass gate was narrowed, which puts q and qb within 4.5 ps, and vm was moved a
+little below the input inverter's trip, which shortens the falling delay. The
+q duty error is now -6.5, +2.0 and -11.8 ps at tt, ss and ff, of which the
+driver input contributes -13.4, -25.7 and -12.1 ps. At ss the receiver itself
+adds +27.7 ps, which the transmit path happens to cancel.
+
+3.14 Trim step over temperature
+-------------------------------
+
+The DAC step grows about 1.4 times from -40 C to 125 C, because the DAC
+current develops its voltage across the loads' 1/gm. An rsil part in the bias
+resistor lowers the DAC unit when hot and cut that growth to 1.24 at tt (1.17
+with rsil alone), but it also moved the sense bias with temperature and cost
+7 errors at ff on the pulse bench (6 at ss with rsil alone). rppd alone was
+kept. The step is 2.80, 3.16 and 3.99 mV at -40, 27 and 125 C at tt.
+
+4. Clock path and deserialiser
+==============================
+
+4.1 ckb from a pass gate
+------------------------
+
+The forwarded clock's ckb was made from ck's input node through an always-on
+pass gate, and the replica carried that gate only as load. At ss ckb rose
+about 38 ps early on average in the lane. Each half of clktree now takes its
+own clock-latch output (q for ck, qb for ckb) through identical stages, and
+the replica is a copy of one half. The rflop bench gives a ck-to-ckb spacing
+error under 0.6 ps and the replica within 1.4 ps of the tree at tt, ss and ff.
+
+4.2 First deserialiser stage on a delayed ck
+--------------------------------------------
+
+des8 sampled de on ck two inverters late, while de changes one rflop
+clock-to-q after ck. The des8 bench left 53 ps from that clock pin edge to the
+next de change at ff. de is now retimed on ckb first, which leaves at least
+551 ps at every corner without moving the word order.
+
+4.3 Retiming aperture after the new clock edges
+-----------------------------------------------
+
+With the new clktree, rflop setup at ss rose to 63.8 ps on a falling d. q
+falls one latch stage sooner than it rises, so the 10 % push-out rule allows a
+falling q less delay. Larger second data inverters and a 2.5 um input pair
+moved the aperture, which gives 54.2 ps setup and 56.8 ps hold at ss. Hold is
+87.8 ps at ss, 1.14 V and -40 C, outside the sign-off corners.
+
+4.4 Replica switching energy
+----------------------------
+
+A full copy of the clktree trunk in each replica cost 380 fJ a toggle at tt,
+0.38 pJ a bit for the two replicas of a data lane. Every stage after the input
+gate is now half width with half the load, which costs 0.19 pJ a bit and
+stays within 1.9 ps of the full copy at every corner.
+
+4.5 Slow clock enable latch
+---------------------------
+
+The first enable latch of the new clktree took over 330 ps to set at tt, so an
+en edge early in the low phase of the clock waited a whole period. Its set
+stack went from 1 um to 2 um and the keeper from 0.5 um to 1 um long. The
+first pulse is now whole unless en rises within about 150 ps of the clock's
+rising edge at ss, where it comes late and short (334 ps).
+
+5. Logic
+========
+
+5.1 Receiver left IDLE too early after a lost clock
+---------------------------------------------------
+
+In the two-die test (RTL), a transmitter stopped without a receiver request
+put the receiver into IDLE through the FIFO running dry. The clock-present
+flag was still set, since it needs 8 still cycles to clear, so the receiver
+left IDLE at once and failed its clock deadline 1 us later. IDLE entered on a
+lost clock now waits for the clock to stop and then return.
+
+5.2 Stale words reached the user
+--------------------------------
+
+The first FIFO read on through a clock stop and replayed old entries with
+valid_o set until the loss was detected. The FIFO now stops reading at zero
+fill and tags every byte that it really wrote, and valid_o needs two tagged
+words.
+
+5.3 Logic bench on the wrong clock edge
+---------------------------------------
+
+In the logic bench's normal case every compared word equalled the word sent
+one cycle later. The top raises both clocks in one blocking step, so clk_i
+still read low when the bench sampled on the rising edge of the 250 MHz clock,
+and the bench took the wrong edges for word edges. The bench now reads and
+drives on the falling edge of the 250 MHz clock, halfway between the edges
+that the logic uses.
+
+6. Link model
+=============
+
+6.1 Coupler impulse cut at time zero
+------------------------------------
+
+The coupler's impulse response was first taken from the inverse FFT of the
+terminated S21 from t = 0. The 40 GHz band edge rings on both sides of zero,
+and the part before zero wrapped to the end of the 100 ns record, so the 3 ns
+response summed to -0.78 ohm instead of zero. Every transition then left a
+tail of about 10 mV at the amplifier input in the model, against under 1 mV in
+the schematic path run at tt. The response now starts 200 ps before the
+current edge.
+
+6.2 Decision on the amplifier input
+-----------------------------------
+
+With the threshold taken on the amplifier input's peaks, the model's latch
+flipped back on the 35 % overshoot after every pulse (65,968 errors in
+100,000 bits at tt in the model, none in the schematic path run). The
+amplifier and restore stage smooth that 30 ps overshoot away. The decision
+now uses the pulse through the chain's own pole (69.8 ps at tt, from .ac).
+
+6.3 Delay longer than a bit at ss
+---------------------------------
+
+At ss the chain delay from the driver input to q is 590 to 700 ps, so the
+path records paired flips with the wrong transition and the ss fit had five
+points. Each flip is now paired with the transition that it answers. The
+1/(peak - threshold) delay law also left 20 ps of median error at tt, and a
+regenerative law (base - tau ln(peak)) leaves 3 ps.
+
+6.4 Clock placed a period wrong
+-------------------------------
+
+The model's clock edge was centred on the delay at the far end of the delay
+table, extrapolated to 400 mV, which gave 50,644 errors at ss in the model.
+The clock is now centred on the data's own delay, and the table ends at 1.5
+times the largest pulse simulated.
+
+6.5 Threshold contradicted at mismatch samples
+----------------------------------------------
+
+The lane command stopped at every ss and ff mismatch sample, because the
+path run found a missed pulse larger than the smallest flip (35.7 mV missed
+against 13.9 mV flipped at ss, sample 1). An offset raises one polarity's
+threshold and lowers the other's, and a mismatched latch keeps some memory
+of the bits before, so flips and misses overlap. Each polarity's threshold
+is now put where the fewest of its own pulses lie on the wrong side, the two
+are averaged, and the number on the wrong side is printed.
+
+7. Benches and measurement
 ==========================
 
-4.1 Output redirect in a control line
+7.1 Output redirect in a control line
 -------------------------------------
 
 In ngspice's control language a ``>`` inside a ``let`` line is an output
@@ -175,14 +389,14 @@ Comparisons use ``gt``. Vectors made with ``let`` also vanish when a new
 transient makes a new plot, so values that a SAR keeps across runs are held
 in ``set`` variables.
 
-4.2 Unknown test in Icarus
+7.2 Unknown test in Icarus
 --------------------------
 
 Icarus 13 takes ``$isunknown({a, b})`` on a concatenation as true even when
 every bit is known, so the word testbench stopped with a false error. The
 testbench tests ``(^{...}) === 1'bx`` instead.
 
-4.3 Received run ahead of the sent stream
+7.3 Received run ahead of the sent stream
 -----------------------------------------
 
 The first comparison searched only for a receiver that lags the sent stream
@@ -191,59 +405,24 @@ word lies well into the stream and the search found no match. The lane now
 looks for the received run anywhere in the longer sent stream, which is
 generated past the end of the run.
 
-1.4 Damping resistor in place of the diode loads
-------------------------------------------------
-
-The 150 ohm resistor of note 1.2 set the driver's output impedance, where
-the design calls for diode-connected devices. It was replaced by a pair of
-diode-connected NMOS from p and n to a node sunk by 1.2 mA, which gives about
-300 ohm across p and n at 1 GHz (tt) and damps the primary without the
-resistor.
-
-1.5 Tail charge dumped into the primary
----------------------------------------
-
-The first diode-damped bridge overshot by 36 % of the swing at tt and 62 %
-at ff. This was not ringing. When the shared top and steering gates crossed
-at mid-supply, both steering devices were nearly off, the tail node fell to
-50 mV, and its charge went into the primary. The top and steering gates now
-have their own drivers, and the steering drivers pull up hard and fall
-slowly, so that both steering devices conduct through the crossover.
-
-1.6 Start-up that never let go
-------------------------------
-
-The first beta-multiplier start-up sensed the core node at about 0.42 V, so
-at ff it never fully released and kept injecting about 5 uA into the
-reference. It now senses the bias line, which leaks nothing once the
-reference has started.
-
-1.7 Bridge current over corners
--------------------------------
-
-The first reference followed the supply and the resistor corner, so the
-swing moved -27 % at ss and +36 % at ff. A beta-multiplier on a kit rppd
-resistor, a wider enable header and tails of 0.3 um length bring this to
--13 % and +19 %. The output mirror is still near triode at ss, which is what
-is left of the spread.
-
-4.4 Start-up counted as errors
+7.4 Start-up counted as errors
 ------------------------------
 
 The first whole run on the final receiver gave one error at tt and 34 at ss,
 every one of them in the first 40 ns of the PRBS run. The run starts from an
 operating point, where the latch's AC-coupled input has no data history, and
-it takes about 40 ns at ss to reach its running level. The lane now runs an
-80 ns preamble, as the alignment words precede PRBS7 in the training
-schedule, and compares only after it.
+it takes about 40 ns at ss to reach its running level. The lane then ran an
+80 ns preamble and compared only after it. Since the latch input is held at
+its running bias through calibration (note 3.12), the lane compares from the
+fourth word edge after clken, about 23 ns into the run.
 
-4.5 Constant name in a control script
+7.5 Constant name in a control script
 -------------------------------------
 
 The des8 bench first reported 2.718 errors, because a variable named ``e``
 collided with ngspice's built-in constant. It was renamed.
 
-4.6 Transient step of the lane
+7.6 Transient step of the lane
 ------------------------------
 
 A lane run at tt took about 25 minutes of CPU with a 10 ps step limit, which
@@ -252,3 +431,49 @@ after the same tt lane with 25 ps gave 161.2 ps and 189.8 ps of setup and
 hold margin, against 159.1 ps and 191.0 ps with 50 ps, with no error in
 either. ngspice still shortens the step at every edge by its truncation
 error control.
+
+7.7 Control vector named like a net
+-----------------------------------
+
+The first two-flop rflop bench reported no edge for any search. Its bracket
+vector lo had the name of the net lo, so assignments went to the node voltage
+in the transient plot. The vectors were renamed lower and upper.
+
+7.8 False operating point between SAR reads
+-------------------------------------------
+
+The first lane from calibration to data took each SAR read as a transient of
+its own. An operating point that started from the end of the previous
+transient converged by source stepping to a false solution (-56.7 V on the
+data driver's bridge and 21.8 A from its supply), so the SAR returned codes
+of 0 and the PRBS transient started from that state. The codes now come from
+the logic on the link model and the lane runs one transient, and it fails
+when a probe leaves the supply range by more than 0.5 V or a supply current
+exceeds 0.2 A.
+
+7.9 Run-mode flip thresholds near the pulse
+-------------------------------------------
+
+The offset bench at tt (30 samples) gives run-mode flip thresholds of 22 to
+46 mV at the sense nodes, and 6 of 30 samples do not flip up on any pulse up
+to about 48 mV (12 of 30 at ss). The restore stage's gain of about 38 V/V
+saturates the pulse, so the threshold depends on where its output sits at DC,
+which the trim moves by one step at a time. A trimmed mismatch sample can
+therefore miss bits. No fix is in yet; the lane's mismatch samples are the
+check.
+
+7.10 Receiver stuck at ss below 125 C
+-------------------------------------
+
+At ss, 1.14 V and 27 C or -40 C, neither the data latch nor the clock latch
+follows its pulses, and q stays where the first pulse put it, on the skew,
+pulse and clock-pattern benches alike. The sign-off corner ss is at 125 C,
+where the chain works. The cause is not analysed yet, so three points of the
+skew rows and the slow-cold crossed corner have no figure.
+
+7.11 Offset drift with temperature at ss
+----------------------------------------
+
+The worst residual at ss (9.87 mV at -40 C, 30 samples) is from a sample that
+trims to code 0 at 125 C, so no DAC current flows and the 7 mV drift is the
+chain's own offset moving with temperature, not the DAC step.
