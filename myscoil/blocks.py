@@ -504,17 +504,38 @@ def fit_threshold(rising, falling, missed):
     delay_law. Returns (threshold, (base, regeneration) rising, (base,
     regeneration) falling) and the median error of the fit in ps.
     """
-    laws, errors = [], []
-    for peaks, delays in (rising, falling):
-        if peaks.size < 3 or np.ptp(peaks) < 0.2 * peaks.max():
-            raise BlockError(f"{peaks.size} timed pulses from {peaks.min():.1f} to "
-                             f"{peaks.max():.1f} mV: the delay law can't be fitted")
+    def spread(peaks):
+        return peaks.size >= 3 and np.ptp(peaks) >= 0.2 * peaks.max()
+
+    laws, errors = [None, None], []
+    for index, (peaks, delays) in enumerate((rising, falling)):
+        if not spread(peaks):
+            continue
         # A Cauchy loss keeps one odd pulse near the threshold from bending the law.
         values, _ = curve_fit(delay_law, peaks, delays, p0=(delays.max(), 50.0),
                               bounds=([0.0, 0.0], [1e4, 1e3]), loss="cauchy",
                               f_scale=FIT_SCALE_PS, max_nfev=20000)
-        laws.append(tuple(values))
+        laws[index] = tuple(values)
         errors.append(np.abs(delays - delay_law(peaks, *values)))
+
+    # An offset can leave one polarity with only its largest pulses flipping.
+    # That polarity then takes the other's regeneration time, and only its
+    # base delay is fitted.
+    for index, (peaks, delays) in enumerate((rising, falling)):
+        if laws[index] is not None:
+            continue
+        other = laws[1 - index]
+        if other is None or peaks.size == 0:
+            raise BlockError(f"{peaks.size} timed pulses from "
+                             f"{peaks.min() if peaks.size else 0:.1f} to "
+                             f"{peaks.max() if peaks.size else 0:.1f} mV: "
+                             "the delay law can't be fitted")
+        regeneration = other[1]
+        base = float(np.median(delays + regeneration * np.log(peaks)))
+        laws[index] = (base, regeneration)
+        errors.append(np.abs(delays - delay_law(peaks, base, regeneration)))
+        print(f"blocks: {peaks.size} pulses of one polarity from {peaks.min():.1f} to "
+              f"{peaks.max():.1f} mV take the other's regeneration time")
     if isinstance(missed, tuple):
         # A receiver's offset raises one polarity's threshold and lowers the
         # other's, so each is bounded by its own pulses and the mean is taken.

@@ -69,10 +69,25 @@ def test_threshold_unbounded_or_contradicted_raises(missed):
 def test_fit_refuses_too_few_or_bunched_points():
     rising, falling = law_points()
     with pytest.raises(blocks.BlockError):
-        blocks.fit_threshold((rising[0][:2], rising[1][:2]), falling, np.array([5.0]))
+        blocks.fit_threshold((rising[0][:2], rising[1][:2]), (falling[0][:2], falling[1][:2]),
+                             np.array([5.0]))
     bunched = (np.array([36.0, 36.2, 36.4]), np.array([420.0, 419.0, 418.0]))
     with pytest.raises(blocks.BlockError):
-        blocks.fit_threshold(bunched, falling, np.array([5.0]))
+        blocks.fit_threshold(bunched, bunched, np.array([5.0]))
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_threshold((np.array([]), np.array([])), falling, np.array([5.0]))
+
+
+def test_bunched_polarity_takes_the_other_regeneration_time():
+    rising, falling = law_points()
+    peaks = np.array([36.0, 36.2, 36.4])
+    bunched = (peaks, blocks.delay_law(peaks, 650.0, 70.0))
+    (_, rise, fall), _ = blocks.fit_threshold(bunched, falling, np.array([5.0]))
+    np.testing.assert_allclose(fall, (720.0, 70.0), rtol=1e-4)
+    np.testing.assert_allclose(rise, (650.0, 70.0), rtol=1e-4)
+    (_, rise, fall), _ = blocks.fit_threshold(rising, bunched, np.array([5.0]))
+    np.testing.assert_allclose(rise, (700.0, 80.0), rtol=1e-4)
+    assert fall[1] == pytest.approx(80.0, rel=1e-4)
 
 
 # ------------------------------------------------------------------------------
