@@ -27,6 +27,7 @@ LANES = 16
 RECEIVERS = 17
 CODE_BITS = 6
 CLOCK_RECEIVER = 16
+TRAIN_GIVE_UP_US = 60.0        # normal training's wait, past the 50 us limit
 HISTORY_BITS = 256
 
 CASES = ("normal_training", "overrange", "clock_never", "idle_wake")

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import dataclasses
+import math
 import json
 import pickle
 
@@ -336,3 +337,33 @@ def test_model_error_rejects_garbled_margins():
 def test_parameters_are_frozen():
     with pytest.raises(dataclasses.FrozenInstanceError):
         parameters().ui_ps = 400.0
+
+
+# ------------------------------------------------------------------------------
+# Training through the logic bench, as the model command takes it
+# ------------------------------------------------------------------------------
+
+def _trained(train_us, failed=()):
+    from myscoil import logic_bench
+    return logic_bench.TrainResult(train_us=train_us, codes=tuple(range(17)),
+                                   overrange=(0,) * 17, run_lanes=16, failed_checks=failed,
+                                   simulation_cpu_s=1.0)
+
+
+def test_training_time_passes_through(monkeypatch):
+    from myscoil import logic_bench, model
+    monkeypatch.setattr(logic_bench, "train", lambda side: _trained(33.114))
+    monkeypatch.setattr(model.link, "AnalogSide", lambda parameters, offsets: None)
+    train_us, codes = model.train(None, None)
+    assert train_us == pytest.approx(33.114)
+    assert codes == tuple(range(17))
+
+
+def test_training_that_never_completes_reads_as_the_time_simulated(monkeypatch, capsys):
+    from myscoil import logic_bench, model
+    monkeypatch.setattr(logic_bench, "train",
+                        lambda side: _trained(math.inf, ("all 16 lanes in RUN within 50 us",)))
+    monkeypatch.setattr(model.link, "AnalogSide", lambda parameters, offsets: None)
+    train_us, _ = model.train(None, None)
+    assert train_us == logic_bench.TRAIN_GIVE_UP_US > 50
+    assert "training failed its checks" in capsys.readouterr().out

@@ -13,8 +13,8 @@ import cocotb
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import Event, FallingEdge, First, Timer
 
-from myscoil.logic_bench import (CLOCK_RECEIVER, LANES, RECEIVERS, Channel, decode_codes,
-                                 pack_lanes, unpack_lanes)
+from myscoil.logic_bench import (CLOCK_RECEIVER, LANES, RECEIVERS, TRAIN_GIVE_UP_US, Channel,
+                                 decode_codes, pack_lanes, unpack_lanes)
 
 # ---- register maps -------------------------------------------------------------
 TX_CTRL = 0x00
@@ -25,6 +25,8 @@ TX_IDLE = 0x4
 TX_STATE_OFF = 0
 TX_STATE_DATA = 5
 TX_STATE_IDLE = 6
+
+TRAIN_LIMIT_US = 50.0
 
 RX_CTRL = 0x00
 RX_ENABLE = 0x1
@@ -310,9 +312,11 @@ async def normal_training(dut):
     try:
         bench = Bench(dut, setup)
         await bench.start()
-        reached = await bench.wait_run(ALL_LANES, 50.0)
-        record.check("all 16 lanes in RUN within 50 us", reached,
-                     f"train_us {bench.run_us}")
+        # The wait runs past the 50 us limit, so a late training still reads
+        # as a time over the limit and not as a time-out at it.
+        reached = await bench.wait_run(ALL_LANES, TRAIN_GIVE_UP_US)
+        record.check("all 16 lanes in RUN within 50 us",
+                     reached and bench.run_us <= TRAIN_LIMIT_US, f"train_us {bench.run_us}")
         await bench.run_words(200)
         data_checks(record, bench, 200 * LANES)
 
