@@ -45,7 +45,7 @@ lane command of the repository. The ss column is the same command at ss.
 | code_data, code_clock | 0, 0 | 1, 1 |
 | rflop setup, hold (ps) | 37.4, 40.9 | 54.2, 56.8 |
 | model setup, hold margin (ps) | 196.8, 169.7 | 69.0, 56.6 |
-| model_error_pct | 29.4 | 69.0, 56.6_ERROR |
+| model_error_pct | 29.4 | 8.9 |
 | train_us | 33.1 | 33.1 |
 | timing_margin_ui | 0.690 | 0.419 |
 
