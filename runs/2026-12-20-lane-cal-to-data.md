@@ -33,21 +33,22 @@ carried errors while the receivers settled after en.
 
 The figures of each corner are listed in the table below. The tt column is
 `signoff sim signoff/<config>.toml lane --corner tt --samples 0` with the
-lane command of the repository. The ss column is the same command at ss.
+lane command of the repository. The ss and ff columns are the same command
+at ss and ff.
 
-| Figure | tt | ss |
-|---|---|---|
-| errors (of bits) | 0 of 256 | 0 of 256 |
-| latency_offset_bits | 0 | -1 |
-| setup_margin_ps | 152.1 | 75.7 |
-| hold_margin_ps | 185.5 | 165.5 |
-| energy_pj | 5.28 | 4.36 |
-| code_data, code_clock | 0, 0 | 1, 1 |
-| rflop setup, hold (ps) | 37.4, 40.9 | 54.2, 56.8 |
-| model setup, hold margin (ps) | 196.8, 169.7 | 69.0, 56.6 |
-| model_error_pct | 29.4 | 8.9 |
-| train_us | 33.1 | 33.1 |
-| timing_margin_ui | 0.690 | 0.419 |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| errors (of bits) | 0 of 256 | 0 of 256 | 0 of 256 |
+| latency_offset_bits | 0 | -1 | 1 |
+| setup_margin_ps | 152.1 | 75.7 | 170.2 |
+| hold_margin_ps | 185.5 | 165.5 | 192.8 |
+| energy_pj | 5.28 | 4.36 | 6.72 |
+| code_data, code_clock | 0, 0 | 1, 1 | 0, 0 |
+| rflop setup, hold (ps) | 37.4, 40.9 | 54.2, 56.8 | 35.3, 35.0 |
+| model setup, hold margin (ps) | 196.8, 169.7 | 69.0, 56.6 | 213.8, 203.0 |
+| model_error_pct | 29.4 | 8.9 | 25.6 |
+| train_us | 33.1 | 33.1 | 33.1 |
+| timing_margin_ui | 0.690 | 0.419 | 0.753 |
 
 ## 3. Cost
 
@@ -55,14 +56,14 @@ The CPU time of each step is given in the table below, from the command's
 own figures (ngspice children) and from `/usr/bin/time -v` on the whole
 command.
 
-| Step | tt (CPU s) | ss (CPU s) |
-|---|---|---|
-| rflop bench | 46.7 | 54.2, 56.8_CPU |
-| model block runs | 103.9 | 121.1 |
-| training (logic bench) | 38.8 | 33.1_CPU |
-| lane transient, 307 UI | 785.7 | 820.2 |
-| CPU s per simulated UI | 2.56 | 2.67 |
-| whole command | 982 | 1057 |
+| Step | tt (CPU s) | ss (CPU s) | ff (CPU s) |
+|---|---|---|---|
+| rflop bench | 46.7 | 64.4 | 69.5 |
+| model block runs | 103.9 | 121.1 | 109.8 |
+| training (logic bench) | 38.8 | 43.1 | 28.5 |
+| lane transient, 307 UI | 785.7 | 820.2 | 1141.4 |
+| CPU s per simulated UI | 2.56 | 2.67 | 3.72 |
+| whole command | 982 | 1057 | 1358 |
 
 A lane run at tt takes 16.4 CPU-min, over the budget of 15 CPU-min. The
 transient alone is 13.1 CPU-min, and 307 UI is close to the least that gives
@@ -74,9 +75,10 @@ The setup margin at ss is 75.7 ps against the specification's 100 ps, on
 the retiming flops with rflop's own ss window (54.2 ps setup). At ss the
 bit in q0 was sent one UI earlier than at tt (latency offset -1), so the
 forwarded ck sits early in the eye of the data it samples. The model's
-agreement at tt is 29.4 %, against at most 20 %, because the model gives
-196.8 ps of setup margin where the transistors give 152.1 ps. The lane was
-not run at ff, in half-drive mode or on mismatch samples.
+agreement is 29.4 % at tt and 25.6 % at ff, against at most 20 %, because
+the model gives 196.8 ps of setup margin at tt where the transistors give
+152.1 ps (213.8 ps against 170.2 ps at ff). The lane was not run in
+half-drive mode or on mismatch samples.
 
 ## 5. Earlier runs
 
