@@ -509,6 +509,7 @@ def main(argv=None):
                    "code_data": codes[0], "code_clock": codes[1],
                    "model_cpu_s": cpu_seconds() - started})
     if arguments.command == "model":
+        model.draw_bathtub(result, corner.workdir / "bathtub.png")
         return 0
 
     # transistor lane with the codes that the logic found

@@ -242,16 +242,22 @@ def main(argv=None):
         return 1
     blocks.print_parameters(result.parameters)
     print_result(result)
-    plot = ROOT / arguments.plot if arguments.plot else corner.workdir / "bathtub.png"
-    corner_name = os.environ.get("SIGNOFF_CORNER", "unknown")
-    if math.isfinite(result.timing_margin_ui):
-        bathtub.plot(result.long.setup_side_ps, result.long.hold_side_ps,
-                     result.long.sampled_by_ck, result.parameters.ui_ps, result.sigma_ps,
-                     result.transition_density, plot,
-                     f"link model at {corner_name}, {result.long.received.size} bits, "
-                     f"{result.sigma_ps:.1f} ps rms random")
+    draw_bathtub(result, ROOT / arguments.plot if arguments.plot
+                 else corner.workdir / "bathtub.png")
     print(f"cpu_s_model_python = {time.process_time() - started:.1f}")
     return 0
+
+
+def draw_bathtub(result, path):
+    """The bathtub of the model's long run, where it has a timing margin."""
+    if not math.isfinite(result.timing_margin_ui):
+        return
+    corner_name = os.environ.get("SIGNOFF_CORNER", "unknown")
+    bathtub.plot(result.long.setup_side_ps, result.long.hold_side_ps,
+                 result.long.sampled_by_ck, result.parameters.ui_ps, result.sigma_ps,
+                 result.transition_density, path,
+                 f"link model at {corner_name}, {result.long.received.size} bits, "
+                 f"{result.sigma_ps:.1f} ps rms random")
 
 
 if __name__ == "__main__":

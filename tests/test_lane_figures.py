@@ -341,6 +341,7 @@ def command(monkeypatch, tmp_path):
                 "cal_ck_edges": 0, "setup_margin_ps": 120.0, "hold_margin_ps": 200.0}
 
     monkeypatch.setattr(model, "run", fake_run)
+    monkeypatch.setattr(model, "draw_bathtub", lambda result, path: calls.update(bathtub=path))
     monkeypatch.setattr(lane, "transistor_lane", fake_lane)
     return calls
 
@@ -365,5 +366,6 @@ def test_model_command_stops_before_the_transistor_lane(command, capsys):
     assert lane.main(["model"]) == 0
     found = printed(capsys)
     assert "codes" not in command
+    assert command["bathtub"].name == "bathtub.png"
     assert found["train_us"] == 31.5 and found["timing_margin_ui"] == 0.31
     assert "errors" not in found
