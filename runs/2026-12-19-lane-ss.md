@@ -46,3 +46,42 @@ The same configuration as attempt 2, run by `bash .ci/run` in a fresh clone,
 gave the same tt and ss figures to the last digit, and at ff: 0 errors of 272
 (nominal and both mismatch samples), setup margin 186.3 ps and hold margin
 202.4 ps (nominal). The run ended SIGNOFF OPEN after 43 minutes.
+
+## Attempt 3 (2026-12-20)
+
+The clock path was rebuilt (ck from the clock latch's q and ckb from its qb
+through identical stages, a half-width replica), the coupling capacitors went
+to 3 pF at a 500 ohm sense load, the latch input is held at its running bias
+through calibration, and the lane runs from calibration to data in one
+transient with the codes that the logic found on the link model. Command:
+`signoff sim signoff/<config>.toml lane --corner ss --samples 2`, schematic.
+
+| Figure | ss | ss sample 1 |
+|---|---|---|
+| errors (of 256) | 0 | 0 |
+| setup_margin_ps | 75.7 | 61.3 |
+| hold_margin_ps | 165.5 | 156.9 |
+| rflop setup, hold (ps) | 54.2, 56.8 | 49.7, 62.5 |
+
+The margins of each flop over the run, from the same waveforms, are given
+below for the nominal ss run (worst in each window, ps).
+
+| Window (ns) | ck setup | ck hold | ckb setup | ckb hold |
+|---|---|---|---|---|
+| 20 to 30 | 193.6 | 201.7 | 122.3 | 185.3 |
+| 30 to 60 | 89.2 | 192.9 | 131.7 | 173.5 |
+| 60 to 100 | 75.7 | 195.6 | 116.7 | 165.5 |
+| 100 to 160 | 93.1 | 197.5 | 124.2 | 173.7 |
+
+The worst setup is on the ck flop in the steady part of the run, so it is no
+longer the settling of the receivers. The ck edge sits about 60 ps before the
+middle of its eye and the ckb edge about 25 ps before it. Two causes are
+left: a common offset of about 40 ps, where the data's pattern-dependent
+late transitions (64 ps of delay spread on the pulse bench at ss) are not
+matched by the clock lane's regular pattern, and a difference of about 35 ps
+between the even and odd eyes, from the duty of the clock lane or of the
+last serialiser stage. Delaying both clock halves by about 40 ps at ss (two
+inverters in clktree that replica does not copy) would leave both sides over
+100 ps at ss and, scaled by the corner, at tt and ff on these figures, but it
+was not simulated. The row stays open with 75.7 ps as its best figure.
+
