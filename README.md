@@ -1,10 +1,10 @@
 # Myscoil
 
-Myscoil is a vertical I/O slice for face-to-back die stacks in IHP SG13G2 1.2 V CMOS. A slice carries 16 data lanes and one forwarded clock lane at 2 Gb/s per lane with half-rate (1 GHz) clocking. Each lane crosses between the dies through a pair of stacked spirals (2.3 nH, k = 0.25 at 20 um) instead of a signal via, so the through vias are kept for power, ground and heat. The transmitter is an 8:1 CMOS serialiser and an H-bridge current driver. The transformer passes only the edges, and the receiver turns each current pulse back into NRZ with a low-impedance current sense, a self-biased amplifier, a restore stage and a latch. A binary-weighted current DAC at the sense nodes trims the receiver offset. The forwarded clock uses the same driver, coupler and receiver, launched a quarter clock period after the data, and clocks retiming flops on both edges into a 1:8 deserialiser.
+Myscoil is a vertical I/O slice for face-to-back die stacks in IHP SG13G2 1.2 V CMOS. A slice carries 16 data lanes and one forwarded clock lane at 2 Gb/s per lane with half-rate (1 GHz) clocking. Each lane crosses between the dies through a pair of stacked spirals (2.3 nH, k = 0.25 at 20 um) instead of a signal via, so the through vias are kept for power, ground and heat. The transmitter is an 8:1 CMOS serialiser and an H-bridge current driver. The transformer passes only the edges, and the receiver turns each current pulse back into NRZ with a low-impedance current sense, a self-biased amplifier, a restore stage and a latch. A binary-weighted current DAC at the sense nodes trims the receiver offset, and the training logic finds every code with the latches released and the drivers idle. The forwarded clock uses the same driver, coupler and receiver, launched a quarter clock period after the data. Its latch's two outputs drive the ck and ckb halves of the clock tree, which clock retiming flops on both edges into a 1:8 deserialiser. One resettable divider makes the word clock of all 16 deserialisers.
 
 ## 1. Block diagram
 
-The data lane and the clock lane are shown below. One data lane and the clock lane are built at transistor level.
+The data lane and the clock lane are shown below. One data lane and the clock lane are built at transistor level. The other 15 data lanes exist in the logic and the link model, and load the clock tree.
 
 ```
  TX die                                      channel             RX die
@@ -14,40 +14,81 @@ The data lane and the clock lane are shown below. One data lane and the clock la
  ck250 ck500 ck1g ^                          ^ ap,an          | dac, bias   |                                     |
  (clkbuf)                                    aggressor        +-------------+                                +----v----+
                                                                                                               | rflop x2 |-> des8 -> q[7:0]
- clock lane: mux2(0,1) on ck1g_q -> tx_driver -> coupler -> rx_frontend -> rx_restore -> rx_latch -> clktree -> +----------+   ck250_rx
+ clock lane: mux2(0,1) on ck1g_q -> tx_driver -> coupler -> rx_frontend -> rx_restore -> rx_latch -> clktree -> +----------+
+                                                                                        q, qb     ck, ckb       rx_div -> ck250_rx
 ```
+
+The logic is split by die. myscoil_tx (TX die) runs the open-loop training schedule, a PRBS7 generator per lane and the 16:8 gearbox to ser8. myscoil_rx (RX die) holds 17 SAR trim engines that read each latch through a two-flop synchroniser, the gray-pointer FIFO from ck250_rx, the 8:16 gearbox with bit slip, PRBS7 checkers, the training sequencer and the register block.
 
 ## 2. Results
 
-The figures below are from the whole sign-off run of 2026-12-19 (`signoff run signoff/myscoil.toml`), bench and corner as named, unless a line says otherwise. Every figure is from the schematic: no block is drawn yet, so none is from an extracted layout, and the link model is not built yet. The limits are the specification's.
+The figures below come from single bench runs of 2026-12-20 (`signoff sim signoff/myscoil.toml BENCH --corner C`), each at the corner named, with the run records in runs/. The column Source says whether a figure is from the schematic or from the model. The receiver front end is not drawn yet, so no figure is from an extracted layout. The limits are the specification's.
 
-| Figure | Limit | tt | ss | ff | Run |
+| Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
-| PRBS7 errors at 2 Gb/s, after trim | 0 | 0 of 272 | 6 of 272 | 0 of 272 | lane, schematic |
-| PRBS7 errors, two mismatch samples | 0 | | 0 and 0 of 272 | 0 and 0 of 272 | lane, schematic |
-| sampling margin before the retiming edge (ps) | at least 100 | 159.1 | -4.1 | 186.3 | lane, schematic |
-| sampling margin after the retiming edge (ps) | at least 100 | 191.0 | 180.4 | 202.4 | lane, schematic |
-| energy a bit, data lane and a sixteenth of the clock path (pJ) | at most 10 (tt) | 5.77 | 4.80 | 7.27 | lane, schematic |
-| half-drive PRBS7 errors (stretch) | 0 | 0 of 272 | | | lane_half, schematic |
-| trim range, smaller side (mV) | at least 45 | 72.8 | 74.6 | 69.6 | trim, schematic |
-| largest trim step over 63 codes (mV) | at most 6 | 3.09 | 3.46 | 2.92 | trim, schematic |
-| trim codes found by the lane's SAR (data, clock) | | 0, 0 | 0, 1 | -1, 0 | lane, schematic |
-| rflop setup and hold at its pins (ps) | | 38.2, 36.8 | 49.1, 36.5 | 31.5, 34.1 | lane (rflop bench inside it), schematic |
-| coupler S21 at 1 GHz, 50 ohm ports (dB) | | -18.79 | | | coupler, channel model |
-| aggressor coupling coefficient to the secondary | | -0.0084 | | | coupler, channel model |
+| PRBS7 errors at 2 Gb/s, after trim | 0 | 0 of 256 | 0 of 256 | 0 of 256 | schematic, lane |
+| PRBS7 errors, two mismatch samples | 0 | | 0 and 0 of 256 | 0 and 0 of 256 | schematic, lane |
+| sampling margins on the mismatch samples, before and after the edge (ps, stretch) | at least 100 | | 61.3, 156.9 and 14.1, 170.3 | 177.6, 188.5 and 172.4, 187.4 | schematic, lane |
+| sampling margin before the retiming edge (ps) | at least 100 | 152.1 | 75.7 | 170.2 | schematic, lane |
+| sampling margin after the retiming edge (ps) | at least 100 | 185.5 | 165.5 | 192.8 | schematic, lane |
+| energy a bit, data lane and a sixteenth of the clock path (pJ) | at most 10 (tt) | 5.28 | 4.36 | 6.72 | schematic, lane |
+| model against transistors on sampling margin (%) | at most 20 | 29.4 | 8.9 | 25.6 | model and schematic, lane |
+| trim codes found by the logic on the model (data, clock) | | 0, 0 | 1, 1 | 0, 0 | model, lane |
+| training time of all 17 receivers (us) | at most 50 | 33.11 | 33.11 | 33.11 | model, model |
+| timing margin at an estimated 1e-12 error rate (UI, stretch) | at least 0.25 | 0.700 | 0.419 | 0.753 | model, model |
+| residual offset after trim, worst of 30 samples, code held from -40 to 125 C (mV) | at most 10 | 5.37 | 9.87 | 6.72 | schematic, offset |
+| raw offset, worst of 30 samples (mV, stretch) | at most 45 | 16.10 | 18.70 | 14.18 | schematic, offset |
+| trim range, smaller side (mV) | at least 45 | 75.8 | 88.1 | 71.2 | schematic, trim |
+| largest trim step over 63 codes (mV) | at most 6 | 3.16 | 3.70 | 2.97 | schematic, trim |
+| clock-to-data delay at -40, 27, 125 C (ps) | change at most 40 | 249.9, 248.6, 245.5 | none, none, 240.5 | 250.7, 251.4, none | schematic, skew |
+| rflop setup and hold at its pins, both flops (ps) | | 37.4, 40.9 | 54.2, 56.8 | 35.3, 35.0 | schematic, rflop |
+| coupler S21 at 1 GHz, 50 ohm ports (dB) | | -18.79 | | | channel model, coupler |
+| aggressor coupling coefficient to the secondary | | -0.0084 | | | channel model, coupler |
 
-The lane compares 272 bits of PRBS7 after the deserialiser at each corner, after an 80 ns preamble that stands for the alignment words of the training schedule. A run of that length proves no low error rate, and ngspice adds no device noise in a transient. The trim step grows from 2.75 mV at -40 C to 3.81 mV at 125 C at tt (trim bench with `--at temp=-40,27,125`), which the offset bench still has to bound.
+At the second ss mismatch sample the logic did not finish training on the model (its link errs on that sample's offsets), and the model bench reports such a case as a training time of 60 us, the time simulated. The lane still ran with the codes that the calibration found, and made no error.
 
-The aggressor coefficient comes from a Neumann filament model of the spirals (myscoil/spiral.py): a neighbouring 5-turn spiral of 100 um, one pitch of 150 um away in the transmitter's plane, couples to this lane's secondary with k = -0.0087 in the netlist (-0.0084 at the terminals, with the skin ladders) and to its primary with -0.0101. The same model gives 0.42 for the stacked pair at 20 um, where the specification's 0.25 is kept. The aggressor values are not scaled down by that ratio, so crosstalk is not understated.
+The logic bench (`logic`, RTL in Icarus against the link model's tt record) gives 0 failed checks, 4 over-range receivers flagged (the 2x and 1.05x cases of both signs, with the 0.9x cases not flagged) and 0 unknown outputs after reset.
 
-Rows that are not met, and parts not built yet, stand in `signoff/pending`, which CI prints. The design review is in doc/design_review.rst and the design failures met on the way in doc/design_notes.rst. The eye at the retiming flops from the tt lane is in doc/eye_tt.png and the coupler's S21 in doc/coupler_s21.png.
+The lane runs one data lane and the clock lane on transistors from the calibration state through the logic's own sequence in one transient (rel falls, the drivers start, the word-clock divider is released while clken is low, clken rises). It compares 256 bits of PRBS7 after the deserialiser, from the fourth word edge after clken, with the codes that the logic found on the link model. The aggressor spiral carries PRBS9 from its own driver. A run of that length proves no low error rate, and ngspice adds no device noise in a transient. The bathtub assumes 3.0 ps rms of random jitter and the input noise from a .noise run (0.24, 0.31 and 0.20 mV rms at tt, ss and ff) turned into time through the decision pulse's slope. It is in doc/bathtub.png, and the training trace of the model at tt is in doc/training_trace.png.
+
+The skew bench gives no figure at ss at -40 C and 27 C, where the receiver latches stop following their pulses, nor at ff and 125 C, where one data transition is missing. The same failure shows on the crossed corners (slow and cold, ss at 1.14 V and -40 C), recorded in runs/2026-12-20-crossed-corners.md. Rows that are not met, and parts not built yet, stand in `signoff/pending`, which CI prints. The design review is in doc/design_review.rst and the design failures met on the way in doc/design_notes.rst.
 
 ![Eye at the rflop pins, tt](doc/eye_tt.png)
 
+## 3. Registers
 
-## 3. Use
+Each die has a plain register port (6-bit address, 16-bit data, write enable), with read data registered and valid one clock cycle after the address. Unlisted addresses read as zero. The TX die's registers are listed below.
 
-The project needs the sign-off command `signoff`, which is installed on the design machines, together with ngspice 45, Icarus Verilog and Python 3.11. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows of the specification stand in `signoff/pending`, a whole run ends `SIGNOFF OPEN`.
+| Address | Name | Bits | Access | Reset | Field |
+|---|---|---|---|---|---|
+| 0x00 | CTRL | 0 | rw | 1 | enable, low holds the drivers off and the schedule still |
+| | | 1 | rw | 0 | half drive on every driver |
+| | | 2 | rw | 0 | idle request |
+| 0x01 | STATUS | 2:0 | ro | 1 | schedule state: 0 off, 1 quiet, 2 alignment word, 3 PRBS7, 4 start word, 5 user data, 6 idle |
+| | | 4 | ro | 0 | data drivers enabled |
+| | | 5 | ro | 0 | clock lane driver enabled |
+| | | 6 | ro | 0 | user data taken (ready) |
+
+The RX die's registers are listed below.
+
+| Address | Name | Access | Bits |
+|---|---|---|---|
+| 0x00 | CTRL | rw | [0] enable (reset 1), [1] idle request |
+| 0x01 | STATE | ro | [2:0] sequencer state, [4] forwarded clock present, [5] FIFO filled, [6] calibration late, [7] no clock by its deadline, [8] clock receiver flagged |
+| 0x02 | TRAINED | ro | [15:0] lane passed CHECK |
+| 0x03 | RUN | ro | [15:0] lane valid |
+| 0x04 | FAIL | ro | [15:0] lane failed or out of range |
+| 0x05 | RANGE | ro | [15:0] receiver flagged in calibration (out of range, or not done by the deadline) |
+| 0x06 | TIMER | ro | [12:0] schedule timer in 8 ns cycles |
+| 0x08 to 0x0B | SLIP | ro | bit slip of lanes 4n to 4n+3, 4 bits each |
+| 0x10 to 0x20 | CODE | ro | [5:0] {sgn, c4..c0} of receivers 0 to 16 (16 is the clock lane) |
+| 0x30 to 0x3F | ERRORS | ro | [15:0] PRBS7 bit errors of lanes 0 to 15, saturating, cleared at each training |
+
+The RX sequencer states are 0 OFF, 1 CAL, 2 WAIT_CLOCK, 3 ALIGN, 4 CHECK, 5 RUN, 6 IDLE and 7 FAIL. A rising edge of the idle request enters IDLE, which keeps every code. The RX leaves IDLE when the forwarded clock returns after a stop, or when the request is cleared while the clock still runs, and counts its deadlines from the clock's return. The alignment word is 0xF948 and the start word 0x00FF, both sent bit 0 first (rtl/myscoil_pkg.sv).
+
+## 4. Use
+
+The project needs the sign-off command `signoff`, which is installed on the design machines, together with ngspice 45, Icarus Verilog 13 and Python 3.11. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows of the specification stand in `signoff/pending`, a whole run ends `SIGNOFF OPEN`.
 
 The lane at the typical corner is run with the following command.
 
@@ -55,26 +96,27 @@ The lane at the typical corner is run with the following command.
 make lane
 ```
 
-The tests, the whole sign-off run and the pending list are run with the following command, which is also what CI runs.
+The tests, the whole sign-off run of both configurations (signoff/myscoil.toml and signoff/rx_frontend.toml) and the pending list are run with the following command, which is also what CI runs.
 
 ```
 make check
 ```
 
-A whole CI run (`bash .ci/run` in a fresh clone, empty HOME) took 43 minutes of wall time on 8 cores on 2026-12-19, over the 30 minutes aimed at. The eight transistor lane runs set it, and the three at ff take the longest.
+A whole CI run prints its wall time and the CPU time of every process it waited for on its last lines (`ci wall time`, `ci cpu time`).
 
-Single benches run at one corner with `make trim CORNER=ss`, `make rflop` and `make coupler`. `make plots` redraws the committed figures from the last runs.
+Single benches run at one corner with `make model CORNER=ss`, `make trim`, `make offset`, `make skew`, `make rflop`, `make logic`, `make coupler` and `make frontend-trim`. The receiver pulse, clock-pattern and deserialiser benches, and the crossed corners, run outside CI through benches/crossed.toml (`make pulse`, `make clock`, `make des8`, `make crossed`). `make plots` redraws the committed figures from the last runs.
 
-## 4. Repository
+## 5. Repository
 
 The repository is laid out as given in the following table.
 
 | Path | Contents |
 |---|---|
 | circuits/ | one block a file, hand-written SPICE on the kit's devices; lane.sp is the assembly of both lanes |
-| benches/ | ngspice decks: trim, rflop, ser8, tx_driver, rx_pulse |
-| myscoil/ | the coupler command, the lane command, stimulus and measurement code |
-| rtl/ | PRBS7 generator, 16:8 gearbox and the word testbench run in Icarus |
-| signoff/ | the locked limits, the project's configuration and the pending list |
-| tests/ | pytest tests; tests/cases holds inputs written for them |
+| benches/ | ngspice decks: trim, offset, skew, rflop, des8, frontend_trim, rx_pulse, rx_clock, ser8, tx_driver; crossed.toml for the crossed corners |
+| myscoil/ | the coupler command, the lane and model command, the link model (blocks, link, bathtub, model), the logic bench runner, stimulus and measurement code |
+| rtl/ | myscoil_tx and myscoil_rx with their modules, the PRBS generators and the lane's word testbench; rtl/tb holds the cocotb bench and the reset test |
+| signoff/ | the locked limits, the project's two configurations and the pending list |
+| tests/ | pytest tests; tests/cases holds inputs written for them, tests/faults the planted faults |
+| runs/ | records of the runs behind the figures, failures too |
 | doc/ | design review, design notes and the committed figures |
