@@ -32,6 +32,7 @@ The figures below come from single bench runs of 2026-12-20 (`signoff sim signof
 | sampling margin before the retiming edge (ps) | at least 100 | 152.1 | 75.7 | 170.2 | schematic, lane |
 | sampling margin after the retiming edge (ps) | at least 100 | 185.5 | 165.5 | 192.8 | schematic, lane |
 | energy a bit, data lane and a sixteenth of the clock path (pJ) | at most 10 (tt) | 5.28 | 4.36 | 6.72 | schematic, lane |
+| half-drive PRBS7 errors (stretch) | 0 | 0 of 256 | | | schematic, lane_half |
 | model against transistors on sampling margin (%) | at most 20 | 29.4 | 8.9 | 25.6 | model and schematic, lane |
 | trim codes found by the logic on the model (data, clock) | | 0, 0 | 1, 1 | 0, 0 | model, lane |
 | training time of all 17 receivers (us) | at most 50 | 33.11 | 33.11 | 33.11 | model, model |
