@@ -477,3 +477,13 @@ skew rows and the slow-cold crossed corner have no figure.
 The worst residual at ss (9.87 mV at -40 C, 30 samples) is from a sample that
 trims to code 0 at 125 C, so no DAC current flows and the 7 mV drift is the
 chain's own offset moving with temperature, not the DAC step.
+
+7.12 CPU line that stopped CI
+-----------------------------
+
+The first whole CI run with the CPU-time line ended with exit 1 after every
+check had passed or stood open. The line read the children's times through a
+pipe into ``read``, whose input had no newline, so ``read`` failed under
+``set -e``, and ``times`` in a pipe runs in a subshell that has no children
+anyway. The script now writes ``times`` to a file from its own shell and
+prints the last line.

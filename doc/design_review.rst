@@ -193,7 +193,7 @@ gives each case as it stands in this repository.
        receivers settle within 19 ns of release. Block benches stay short.
      - CPU time of every bench from the run's logs, recorded in the README
        and in the lane's run records
-     - open (pending rows lane_cpu and ci_cpu)
+     - open: 247 CPU-min for the whole run (pending rows lane_cpu and ci_cpu)
    * - R15
      - ckb came from ck's input node through an always-on pass gate, which
        replica carried only as load, so ckb rose about 38 ps early at ss.

@@ -22,7 +22,7 @@ The logic is split by die. myscoil_tx (TX die) runs the open-loop training sched
 
 ## 2. Results
 
-The figures below come from single bench runs of 2026-12-20 (`signoff sim signoff/myscoil.toml BENCH --corner C`), each at the corner named, with the run records in runs/. The column Source says whether a figure is from the schematic or from the model. The receiver front end is not drawn yet, so no figure is from an extracted layout. The limits are the specification's.
+The figures below come from single bench runs of 2026-12-20 (`signoff sim signoff/myscoil.toml BENCH --corner C`), each at the corner named, with the run records in runs/. The whole sign-off run of the same day gave the same figures, except the model's agreement at tt (31.9 %). The column Source says whether a figure is from the schematic or from the model. The receiver front end is not drawn yet, so no figure is from an extracted layout. The limits are the specification's.
 
 | Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
@@ -103,7 +103,7 @@ The tests, the whole sign-off run of both configurations (signoff/myscoil.toml a
 make check
 ```
 
-A whole CI run prints its wall time and the CPU time of every process it waited for on its last lines (`ci wall time`, `ci cpu time`).
+A whole CI run prints its wall time and the CPU time of every process it waited for on its last lines (`ci wall time`, `ci cpu time`). The run of 2026-12-20 (`bash .ci/run` in a fresh clone, empty HOME, 8 cores) took 37 minutes of wall time and 247 CPU-minutes, over the 30 minutes and 180 CPU-minutes aimed at, so a 2-core machine would need about two hours. The eight transistor lane runs take most of it (about 16 CPU-minutes each at tt and 25 at ff and on the mismatch samples).
 
 Single benches run at one corner with `make model CORNER=ss`, `make trim`, `make offset`, `make skew`, `make rflop`, `make logic`, `make coupler` and `make frontend-trim`. The receiver pulse, clock-pattern and deserialiser benches, and the crossed corners, run outside CI through benches/crossed.toml (`make pulse`, `make clock`, `make des8`, `make crossed`). `make plots` redraws the committed figures from the last runs.
 
