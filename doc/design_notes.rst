@@ -375,7 +375,10 @@ against 13.9 mV flipped at ss, sample 1). An offset raises one polarity's
 threshold and lowers the other's, and a mismatched latch keeps some memory
 of the bits before, so flips and misses overlap. Each polarity's threshold
 is now put where the fewest of its own pulses lie on the wrong side, the two
-are averaged, and the number on the wrong side is printed.
+are averaged, and the number on the wrong side is printed. At the second ss
+sample only the largest pulses of one polarity (21.5 to 26.8 mV) flipped the
+latch, so that polarity's delay law could not be fitted. It now takes the
+other polarity's regeneration time, and only its base delay is fitted.
 
 7. Benches and measurement
 ==========================
