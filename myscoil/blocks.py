@@ -749,10 +749,35 @@ def trim_and_offset(corner):
     code, vin_flip = search_flips(points, vdd)[""]
     read = points.reader("")
     vin = {code_: read(code_)[1] * 1e3 for code_ in (-31, 0, 31)}
-    step = (vin[31] - vin[-31]) / 62
-    trim_range = min(vin[31] - vin[0], vin[0] - vin[-31])
+    step, trim_range = dac_step_and_range(vin)
     _report("chain_dc", points.seconds)
     return step, trim_range, vin_flip * 1e3 - vin[0], code
+
+
+def dac_step_and_range(vin_mv):
+    """Signed DAC step and the trim range either side of code 0, in mV.
+
+    vin_mv maps the codes -31, 0 and 31 to sp - sn. The step is positive
+    where a positive code raises sp - sn, as the logic's SAR expects, and
+    negative where the DAC drives the other side. The range is the smaller
+    reach from code 0 in the step's own direction, so a DAC that can move
+    sp - sn only one way from code 0 is refused.
+    """
+    try:
+        low, middle, high = (float(vin_mv[code]) for code in (-31, 0, 31))
+    except (KeyError, TypeError, ValueError):
+        raise BlockError(f"the DAC needs sp - sn at codes -31, 0 and 31, got {vin_mv!r}") from None
+    if not all(math.isfinite(value) for value in (low, middle, high)):
+        raise BlockError(f"sp - sn is not finite at every end code: {low}, {middle}, {high} mV")
+    step = (high - low) / 62
+    if step == 0:
+        raise BlockError("the DAC does not move sp - sn between codes -31 and 31")
+    direction = math.copysign(1.0, step)
+    trim_range = min(direction * (high - middle), direction * (middle - low))
+    if trim_range <= 0:
+        raise BlockError(f"the DAC does not reach both sides of code 0 (sp - sn {low:.2f}, "
+                         f"{middle:.2f}, {high:.2f} mV at codes -31, 0, 31)")
+    return step, trim_range
 
 
 def lane_offsets(corner):

@@ -511,6 +511,8 @@ def main(argv=None):
     if arguments.command == "model":
         model.draw_bathtub(result, corner.workdir / "bathtub.png")
         return 0
+    if not math.isfinite(result.setup_margin_ps) or not math.isfinite(result.hold_margin_ps):
+        raise RuntimeError("the link model gave no sampling margin to compare the lane with")
 
     # transistor lane with the codes that the logic found
     results = transistor_lane(corner, arguments.half, rflop[0] * 1e-12, rflop[1] * 1e-12, codes)

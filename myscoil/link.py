@@ -58,7 +58,7 @@ class Parameters:
     clk_q_ps: float
 
     # trim and noise
-    dac_step_mv: float
+    dac_step_mv: float                       # sp - sn per code, signed
     trim_range_mv: float
     offset_mv: float                         # chain offset without mismatch
     noise_mv_rms: float
@@ -82,10 +82,12 @@ class Parameters:
         positive = ("ui_ps", "drive_current_ma", "drive_edge_ps", "response_step_ps",
                     "chain_time_constant_ps",
                     "sense_gain_v_per_v", "threshold_rise_mv", "threshold_fall_mv",
-                    "dac_step_mv", "trim_range_mv")
+                    "trim_range_mv")
         for name in positive:
             if getattr(self, name) <= 0:
                 raise ValueError(f"{name} must be positive, got {getattr(self, name)}")
+        if self.dac_step_mv == 0:
+            raise ValueError("dac_step_mv must not be zero")
         if self.noise_mv_rms < 0:
             raise ValueError("noise_mv_rms must not be negative")
         overdrive = np.asarray(self.overdrive_mv)
@@ -213,7 +215,7 @@ def latch_delay_ps(parameters, overdrive_mv, rising):
 
 
 def residual_offset_mv(offset_mv, code, dac_step_mv):
-    """Offset left at the amplifier input after trim; a positive code raises q."""
+    """Offset left at the amplifier input after trim; a positive step and code raise q."""
     return offset_mv - code * dac_step_mv
 
 

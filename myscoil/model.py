@@ -29,8 +29,8 @@ class ModelResult:
     offsets_mv: np.ndarray       # raw offset of receivers 0 to 16 at the amplifier input
     codes: tuple                 # trim code of receivers 0 to 16
     train_us: float              # NaN when training was not run
-    prbs7: link.LinkResult       # PRBS7 with a PRBS9 neighbour
-    long: link.LinkResult        # LONG_BITS of the same
+    prbs7: link.LinkResult       # PRBS7 with a PRBS9 neighbour, None without a sampling clock
+    long: link.LinkResult        # LONG_BITS of the same, None without a sampling clock
     sigma_ps: float              # random spread of a transition against its edge
     slope_mv_per_ps: float
     transition_density: float
@@ -40,12 +40,16 @@ class ModelResult:
     assumptions: list
 
     @property
+    def clocked(self):
+        return self.long is not None
+
+    @property
     def setup_margin_ps(self):
-        return self.long.setup_margin_ps
+        return self.long.setup_margin_ps if self.clocked else math.nan
 
     @property
     def hold_margin_ps(self):
-        return self.long.hold_margin_ps
+        return self.long.hold_margin_ps if self.clocked else math.nan
 
     @property
     def errors(self):
@@ -161,6 +165,17 @@ def run(corner, rflop=None, training=True):
     else:
         codes = tuple(trim_code(parameters, offset) for offset in offsets)
 
+    # A clock receiver left outside its pulses gives the flops no clock, so the
+    # link has no margin to measure. Its figures are then NaN, which fail.
+    if not link.AnalogSide(parameters, offsets).clock_runs(codes[link.CLOCK_RECEIVER]):
+        print(f"# the clock receiver does not follow its pulses at code "
+              f"{codes[link.CLOCK_RECEIVER]}, so the link model has no sampling clock")
+        return ModelResult(parameters=parameters, offsets_mv=offsets, codes=codes,
+                           train_us=train_us, prbs7=None, long=None, sigma_ps=math.nan,
+                           slope_mv_per_ps=math.nan, transition_density=math.nan,
+                           timing_margin_ui=math.nan, setup_margin_ber_ps=math.nan,
+                           hold_margin_ber_ps=math.nan, assumptions=[])
+
     started = time.process_time()
     residual = link.residual_offset_mv(offsets[0], codes[0], parameters.dac_step_mv)
     residual_clock = link.residual_offset_mv(offsets[link.CLOCK_RECEIVER],
@@ -217,8 +232,9 @@ def print_result(result):
     print(f"hold_margin_ps = {result.hold_margin_ps:.2f}")
     print(f"setup_margin_ber_ps = {result.setup_margin_ber_ps:.2f}")
     print(f"hold_margin_ber_ps = {result.hold_margin_ber_ps:.2f}")
-    print(f"errors = {result.errors}")
-    print(f"bits = {result.prbs7.received.size + result.long.received.size}")
+    if result.clocked:
+        print(f"errors = {result.errors}")
+        print(f"bits = {result.prbs7.received.size + result.long.received.size}")
     print(f"sigma_ps = {result.sigma_ps:.3f}")
     print(f"code_data = {result.codes[0]}")
     print(f"code_clock = {result.codes[link.CLOCK_RECEIVER]}")

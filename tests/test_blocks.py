@@ -137,6 +137,30 @@ def test_flip_code_half_way_when_every_stage_is_saturated(capsys):
     assert "half-way" in capsys.readouterr().out
 
 
+def test_dac_step_and_range_of_a_known_dac():
+    step, reach = blocks.dac_step_and_range({-31: -70.0, 0: 2.0, 31: 80.0})
+    assert step == pytest.approx(150.0 / 62)
+    assert reach == pytest.approx(72.0)
+    assert blocks.dac_step_and_range({-31: -80.0, 0: 2.0, 31: 70.0})[1] == pytest.approx(68.0)
+
+
+def test_dac_driving_the_other_side_has_a_negative_step():
+    step, reach = blocks.dac_step_and_range({-31: 80.0, 0: 2.0, 31: -70.0})
+    assert step == pytest.approx(-150.0 / 62)
+    assert reach == pytest.approx(72.0)
+    assert blocks.dac_step_and_range({-31: 70.0, 0: 2.0, 31: -80.0})[1] == pytest.approx(68.0)
+
+
+@pytest.mark.parametrize("vin", [None, {-31: -70.0, 31: 80.0}, {-31: -70.0, 0: "x", 31: 80.0},
+                                 {-31: -70.0, 0: float("nan"), 31: 80.0},
+                                 {-31: 5.0, 0: 5.0, 31: 5.0},
+                                 {-31: -70.0, 0: 90.0, 31: 80.0},
+                                 {-31: 70.0, 0: -90.0, 31: -80.0}])
+def test_dac_step_refuses_garbled_or_one_sided_readings(vin):
+    with pytest.raises(blocks.BlockError):
+        blocks.dac_step_and_range(vin)
+
+
 def test_read_points_rejects_garbled_and_missing_lines():
     receivers = {"_d": ["a", "b"]}
     assert blocks.read_points("point _d 3 1.0 2.0\n", receivers, [3]) == {("_d", 3): [1.0, 2.0]}

@@ -2,6 +2,7 @@
 # test_lane_figures.py              lane figures on waveforms with known answers
 # ==============================================================================
 
+import math
 from pathlib import Path
 
 import numpy as np
@@ -360,6 +361,25 @@ def test_lane_command_runs_the_trained_codes(command, capsys):
     assert found["train_us"] == 31.5 and found["errors"] == 0
     # the transistors' worse side is setup: |150 - 120| / 120
     assert found["model_error_pct"] == pytest.approx(25.0)
+
+
+class UnclockedResult(FakeResult):
+    codes = (31,) * 17
+    train_us = 60.0
+    timing_margin_ui = setup_margin_ps = hold_margin_ps = math.nan
+
+
+def test_model_without_a_sampling_clock_still_prints_its_training_time(command, monkeypatch,
+                                                                       capsys):
+    from myscoil import model
+    monkeypatch.setattr(model, "run", lambda corner, rflop=None: UnclockedResult())
+    assert lane.main(["model"]) == 0
+    out = capsys.readouterr().out
+    assert lane.figures(out)["train_us"] == 60.0
+    assert "timing_margin_ui = nan" in out
+    with pytest.raises(RuntimeError, match="no sampling margin"):
+        lane.main(["lane"])
+    assert "codes" not in command
 
 
 def test_model_command_stops_before_the_transistor_lane(command, capsys):

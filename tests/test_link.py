@@ -215,6 +215,15 @@ def test_sign_follows_the_code():
     assert side.sign(0, 0) == 0 and side.sign(0, 1) == 1
 
 
+def test_negative_step_turns_the_code_around():
+    offsets = np.zeros(17)
+    offsets[3] = 10.0
+    side = link.AnalogSide(parameters(dac_step_mv=-3.0), offsets)
+    assert side.sign(3, -3) == 0 and side.sign(3, -4) == 1 and side.sign(3, 31) == 0
+    assert side.sign(0, 0) == 0 and side.sign(0, -1) == 1 and side.sign(0, 1) == 0
+    assert link.residual_offset_mv(10.0, 4, -3.0) == pytest.approx(22.0)
+
+
 @pytest.mark.parametrize("call", [lambda side: side.sign(17, 0), lambda side: side.sign(0, 32),
                                   lambda side: side.sign(0, 1.5),
                                   lambda side: side.receive(16, [0, 1], 0, False),
@@ -367,3 +376,27 @@ def test_training_that_never_completes_reads_as_the_time_simulated(monkeypatch, 
     train_us, _ = model.train(None, None)
     assert train_us == logic_bench.TRAIN_GIVE_UP_US > 50
     assert "training failed its checks" in capsys.readouterr().out
+
+
+def _model_run(monkeypatch, record, codes):
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    monkeypatch.setattr(model.blocks, "measure", lambda corner, rflop=None: record)
+    monkeypatch.setattr(model, "train", lambda parameters, offsets: (60.0, codes))
+    return model.run(None)
+
+
+def test_clock_left_outside_its_pulses_gives_no_margin(monkeypatch, capsys):
+    # offset 0 less 31 steps of -3 mV leaves 93 mV against a 60 mV pulse
+    result = _model_run(monkeypatch, parameters(dac_step_mv=-3.0), (31,) * 17)
+    assert "no sampling clock" in capsys.readouterr().out
+    assert result.train_us == 60.0 and result.codes == (31,) * 17
+    assert not result.clocked
+    for value in (result.timing_margin_ui, result.setup_margin_ps, result.hold_margin_ps):
+        assert math.isnan(value)
+
+
+def test_clock_inside_its_pulses_gives_a_margin(monkeypatch):
+    monkeypatch.setattr(model, "LONG_BITS", 2000)
+    result = _model_run(monkeypatch, parameters(dac_step_mv=-3.0), (-5,) * 17)
+    assert result.clocked and result.long.errors == 0
+    assert math.isfinite(result.timing_margin_ui) and math.isfinite(result.setup_margin_ps)
