@@ -191,7 +191,7 @@ PROBES = ["v(txd)", "i(vpd)", "v(xfed.sp)", "v(xfed.sn)", "v(q_d)", "v(dq)"]
 CLOCK_PROBES = ["v(txc)", "v(xfec.sp)", "v(xfec.sn)", "v(q_c)", "v(ck)", "v(ckb)"]
 
 
-def paths_deck(corner, bits, half, with_clock, name):
+def paths_deck(corner, bits, half, with_clock, name, code=0):
     """Data and clock lanes of one slice from the TX mux to the retiming flops.
 
     The last serialiser stage (a mux2 on ck1g) and the clock lane's mux2 on
@@ -234,6 +234,11 @@ def paths_deck(corner, bits, half, with_clock, name):
         f"rk_en k_en en {CONTROL_OHMS}",
         f"vk_low k_low 0 dc 0",
         f"rk_low k_low low {CONTROL_OHMS}",
+        "* every receiver at the code that the chain's own offset trims to"]
+    for bit, level in zip(lane.CODE_BITS, lane.code_levels(code, vdd)):
+        lines += [f"vk_t{bit} k_t{bit} 0 dc {level:.6g}", f"rk_t{bit} k_t{bit} t{bit} {CONTROL_OHMS}"]
+    trim = " ".join(f"t{bit}" for bit in lane.CODE_BITS)
+    lines += [
         "",
         "* ---- data lane, neighbour idle",
         "xbck1g  ck1g_in  ck1g  vdd 0 clkbuf",
@@ -246,7 +251,7 @@ def paths_deck(corner, bits, half, with_clock, name):
         "xcpd    tp_d tn_d rp_d rn_d ap_d an_d 0 coupler",
         "rnd_p   ap_d vdd 10",
         "rnd_n   an_d vdd 10",
-        "xfed    rp_d rn_d low low low low low low fe_d vdd 0 rx_frontend",
+        f"xfed    rp_d rn_d {trim} fe_d vdd 0 rx_frontend",
         "xrsd    fe_d rs_d vdd 0 rx_restore",
         "xltd    rs_d low q_d qb_d vdd 0 rx_latch",
         "xrpq    q_d  dq  vdd 0 replica",
@@ -270,10 +275,19 @@ def paths_deck(corner, bits, half, with_clock, name):
             "xcpc    tp_c tn_c rp_c rn_c ap_c an_c 0 coupler",
             "rnc_p   ap_c vdd 10",
             "rnc_n   an_c vdd 10",
-            "xfec    rp_c rn_c low low low low low low fe_c vdd 0 rx_frontend",
+            f"xfec    rp_c rn_c {trim} fe_c vdd 0 rx_frontend",
             "xrsc    fe_c rs_c vdd 0 rx_restore",
             "xltc    rs_c low q_c qb_c vdd 0 rx_latch",
             tree,
+            "* des8 and rx_div as ck and ckb see them in the lane: one inverter each",
+            "xmpl1   ckl1 ck  vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1",
+            "xmnl1   ckl1 ck  0   0   sg13_lv_nmos w=1u l=0.13u ng=1",
+            "xmpl2   ckl2 ckb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1",
+            "xmnl2   ckl2 ckb 0   0   sg13_lv_nmos w=1u l=0.13u ng=1",
+            "xmpl3   ckl3 ck  vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1",
+            "xmnl3   ckl3 ck  0   0   sg13_lv_nmos w=1u l=0.13u ng=1",
+            "xmpl4   ckl4 ckb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1",
+            "xmnl4   ckl4 ckb 0   0   sg13_lv_nmos w=1u l=0.13u ng=1",
             "cw_tpc  tp_c  0 8f",
             "cw_tnc  tn_c  0 8f",
             "cw_rpc  rp_c  0 8f",
@@ -299,7 +313,7 @@ def paths_deck(corner, bits, half, with_clock, name):
                 "xcps#   tp_s# tn_s# rp_s# rn_s# ap_s# an_s# 0 coupler",
                 "rns#_p  ap_s# vdd 10",
                 "rns#_n  an_s# vdd 10",
-                "xfes#   rp_s# rn_s# low low low low low low fe_s# vdd 0 rx_frontend",
+                f"xfes#   rp_s# rn_s# {trim} fe_s# vdd 0 rx_frontend",
                 "xrss#   fe_s# rs_s# vdd 0 rx_restore",
                 "xlts#   rs_s# low q_s# qb_s# vdd 0 rx_latch",
                 "xrps#   q_s#  dqs#  vdd 0 replica",
@@ -338,13 +352,14 @@ def decision_signal(time, difference_mv, time_constant_ps):
 
 
 def path_records(table, vdd, time_constant_ps=None):
-    """(direction, peak mV, delay ps) of each driver input transition after settling.
+    """(direction, peak mV, delay ps, gap ps) of each driver input transition after settling.
 
     The peak is the amplifier input's, through the chain's pole when its time
     constant is given.
 
     The delay runs from the driver input to the latch's q, and is NaN where
-    the latch did not follow. A transition that finds the latch already in
+    the latch did not follow. The gap is the time since the driver input
+    transition that last flipped the latch, infinite before the first. A transition that finds the latch already in
     its new state says nothing about the threshold and is left out.
     """
     time = table["time"]
@@ -357,30 +372,44 @@ def path_records(table, vdd, time_constant_ps=None):
             lanes.append(("v(txd)", f"v(xfes{index}.sp)", f"v(xfes{index}.sn)", f"v(q_s{index})"))
     records = []
     for driver_input, plus, minus, output in lanes:
+        last_flip = -math.inf
         starts, directions = waveform.crossings(time, table[driver_input], level)
         keep = (starts > SETTLED) & (starts < time[-1] - 2 * UI)
         difference = decision_signal(time, (table[plus] - table[minus]) * 1e3, time_constant_ps)
         q_times, q_directions = waveform.crossings(time, table[output], level)
-        claimed = np.zeros(q_times.size, dtype=bool)
-        for start, direction in zip(starts[keep], directions[keep]):
-            # At a slow corner q may still owe the previous transition its flip.
-            soon = (q_times > start) & (q_times < start + 2 * UI)
-            own = np.flatnonzero(soon & ~claimed & (q_directions == direction))
-            owed = np.flatnonzero(soon & (q_directions != direction))
-            if owed.size and (not own.size or owed[0] < own[0]):
-                before_high = direction < 0
+
+        # Flips come out in the order of the transitions that caused them, and at
+        # a slow corner one may come after the next transition has started. So
+        # every transition from the start of the run takes the next flip in
+        # order, where it has the transition's direction and comes within 2 UI;
+        # the latch's state is the one that the flips claimed so far leave.
+        high = table[output][0] > level
+        following = 0
+        for start, direction, kept in zip(starts, directions, keep):
+            # a flip that no transition claimed in time is taken as it stands
+            while following < q_times.size and q_times[following] <= start:
+                high = q_directions[following] > 0
+                following += 1
+            if high == (direction > 0):
+                continue
+            flips = (following < q_times.size and q_directions[following] == direction
+                     and start < q_times[following] < start + 2 * UI)
+            if flips:
+                delay = q_times[following] - start
+                following += 1
+                high = direction > 0
             else:
-                before_high = np.interp(start, time, table[output]) > level
-            if before_high == (direction > 0):
+                delay = math.nan
+            if not kept:
+                if flips:
+                    last_flip = start
                 continue
             window = (time >= start) & (time < start + UI)
             peak = difference[window].max() if direction > 0 else -difference[window].min()
-            if own.size:
-                claimed[own[0]] = True
-                delay = q_times[own[0]] - start
-            else:
-                delay = math.nan
-            records.append((direction, peak, delay * 1e12))
+            gap = (start - last_flip) * 1e12
+            if flips:
+                last_flip = start
+            records.append((direction, peak, delay * 1e12, gap))
     return np.array(records)
 
 
@@ -410,6 +439,62 @@ def replica_delays(table, vdd):
             raise BlockError("dq does not follow q_d")
         result.append(float(np.nanmean(delays) * 1e12))
     return tuple(result)
+
+
+def _grid_ps(times, first_launch=FIRST_LAUNCH):
+    """Times after the bench edge that launches bit 0, in ps."""
+    return (np.asarray(times) - first_launch - CLOCK_EDGE / 2) * 1e12
+
+
+def tx_launch(table, bits, vdd, first_launch=FIRST_LAUNCH):
+    """Driver input crossing after the ck1g edge that launches its bit (ps).
+
+    Returns the mean for rising bits sampled by ck, rising bits sampled by
+    ckb, falling bits on ck and falling bits on ckb. Bit k leaves on the bench
+    edge at FIRST_LAUNCH + k UI, bit 0 on a falling edge of ck1g, and ck
+    samples the bits launched on rising edges. Each crossing must be a
+    transition of the bits sent, in its own direction.
+    """
+    bits = np.asarray(bits)
+    times, directions = waveform.crossings(table["time"], table["v(txd)"], vdd / 2)
+    ui = UI * 1e12
+    grid = _grid_ps(times, first_launch)
+    keep = (grid > ui) & (grid < bits.size * ui)
+    groups = {key: [] for key in ((1, True), (1, False), (-1, True), (-1, False))}
+    for moment, direction in zip(grid[keep], directions[keep]):
+        index = int(moment // ui)
+        if index < 1 or bits[index] == bits[index - 1] or \
+                (bits[index] == 1) != (direction > 0):
+            raise BlockError(f"a driver input crossing {moment:.0f} ps after bit 0's edge "
+                             f"is no transition of the bits sent there")
+        groups[(int(direction), index % 2 == 1)].append(moment - index * ui)
+    missing = [key for key, values in groups.items() if not values]
+    if missing:
+        raise BlockError(f"the pattern has no transition of kind {missing} to time the launch")
+    return tuple(float(np.mean(groups[key])) for key in
+                 ((1, True), (1, False), (-1, True), (-1, False)))
+
+
+def clock_edges(table, vdd):
+    """ck and ckb after the ck1g edges of the bits that each samples (ps).
+
+    ck samples the bits launched on ck1g's rising edges (odd bits) and ckb
+    those on its falling edges. Each is the mean over the run, taken modulo
+    the clock period.
+    """
+    period = 2 * UI * 1e12
+    found = []
+    for name, first in (("v(ck)", UI * 1e12), ("v(ckb)", 0.0)):
+        edges = waveform.edges(table["time"], table[name], vdd / 2, +1)
+        edges = edges[edges > SETTLED]
+        if edges.size < 2:
+            raise BlockError(f"{name} has no steady edges to time")
+        phase = np.mod(_grid_ps(edges) - first, period)
+        unwrapped = phase[0] + np.mod(phase - phase[0] + period / 2, period) - period / 2
+        if np.ptp(unwrapped) > period / 4:
+            raise BlockError(f"{name} wanders by {np.ptp(unwrapped):.0f} ps over the run")
+        found.append(float(np.mod(np.mean(unwrapped), period)))
+    return tuple(found)
 
 
 def launch_skew(data_in, clock_in):
@@ -550,12 +635,153 @@ def fit_threshold(rising, falling, missed):
     return (threshold, laws[0], laws[1]), float(np.median(np.concatenate(errors)))
 
 
-def measure_paths(corner, bits):
+# ---- latch recovery ------------------------------------------------------------
+RECOVERY_TAUS_PS = (100.0, 150.0, 200.0, 300.0, 400.0, 600.0, 800.0)
+RECOVERY_LIMIT   = 200.0         # ps, far above any saving seen
+NEVER_PS         = 1e9           # gap before the first flip, as curve_fit takes no inf
+
+
+def recovery_term(gap_ps, amplitude_ps, tau_ps, ui_ps=UI * 1e12):
+    """Delay saved where the latch flipped gap_ps before, one UI before saving all of amplitude_ps."""
+    gap = np.asarray(gap_ps, dtype=float)
+    return amplitude_ps * np.exp(-(np.where(np.isfinite(gap), gap, np.inf) - ui_ps) / tau_ps)
+
+
+def _cauchy_cost(residuals):
+    return float(np.sum(np.log1p((np.asarray(residuals) / FIT_SCALE_PS) ** 2)))
+
+
+def fit_recovery(polarities, laws):
+    """The delay laws refitted with the latch's recovery from its last flip.
+
+    A latch that flipped a UI or two before has not settled back, so it flips
+    again sooner than its pulse alone would give. polarities holds (peaks,
+    delays, gaps) of the rising and falling pulses that flipped the latch,
+    and laws the (base, regeneration) of each from fit_threshold. One time
+    constant serves both polarities and is chosen from RECOVERY_TAUS_PS. A
+    polarity whose peaks are bunched keeps its regeneration time, and one
+    with no pulse soon after a flip, or none long after, takes the other's
+    saving. Returns (law rising, law falling, saving rising, saving falling,
+    tau) and the median error in ps.
+    """
+    ui = UI * 1e12
+
+    def both_kinds(gaps):
+        recent = np.isfinite(gaps) & (gaps < 2.5 * ui)
+        return recent.any() and not recent.all()
+
+    order = sorted(range(2), key=lambda index: not both_kinds(polarities[index][2]))
+    if not both_kinds(polarities[order[0]][2]):
+        raise BlockError("neither polarity has pulses both soon and long after a flip, "
+                         "so the latch's recovery can't be fitted")
+
+    best = None
+    for tau in RECOVERY_TAUS_PS:
+        cost, fitted, errors = 0.0, [None, None], []
+        for index in order:
+            peaks, delays, gaps = polarities[index]
+            base, regeneration = laws[index]
+            gaps = np.where(np.isfinite(gaps), gaps, NEVER_PS)
+            saving = None if both_kinds(polarities[index][2]) else fitted[1 - index][1]
+            spread = peaks.size >= 3 and np.ptp(peaks) >= 0.2 * peaks.max()
+
+            def model(points, *values):
+                values = list(values)
+                base_ = values.pop(0)
+                regeneration_ = values.pop(0) if spread else regeneration
+                saving_ = values.pop(0) if saving is None else saving
+                return delay_law(points[0], base_, regeneration_) - \
+                    recovery_term(points[1], saving_, tau)
+
+            start = [base] + ([regeneration] if spread else []) + ([10.0] if saving is None else [])
+            upper = [1e4] + ([1e3] if spread else []) + ([RECOVERY_LIMIT] if saving is None else [])
+            values, _ = curve_fit(model, np.vstack((peaks, gaps)), delays, p0=start,
+                                  bounds=([0.0] * len(start), upper), loss="cauchy",
+                                  f_scale=FIT_SCALE_PS, max_nfev=20000)
+            residuals = delays - model(np.vstack((peaks, gaps)), *values)
+            cost += _cauchy_cost(residuals)
+            errors.append(np.abs(residuals))
+            values = list(values)
+            law = (values.pop(0), values.pop(0) if spread else regeneration)
+            fitted[index] = (law, values.pop(0) if saving is None else saving)
+        if best is None or cost < best[0]:
+            best = (cost, tau, fitted, float(np.median(np.concatenate(errors))))
+    _, tau, ((rise_law, rise_saving), (fall_law, fall_saving)), error = best
+    return (tuple(map(float, rise_law)), tuple(map(float, fall_law)), float(rise_saving),
+            float(fall_saving), float(tau)), error
+
+
+def sar_code(offset_mv, step_mv):
+    """The code that the logic's SAR settles on for this offset.
+
+    The search keeps each magnitude bit while q still shows its first sign,
+    so it ends on the last code before the residual changes sign.
+    """
+    code = int(np.fix(offset_mv / step_mv))
+    return max(-link.CODE_LIMIT, min(link.CODE_LIMIT, code))
+
+
+LAUNCH_WORDS     = 4
+
+
+def launch_deck(corner, bits, name):
+    """ser8 from the lane's bench phases and words into the data driver.
+
+    The data lane's bits leave ser8's last stage as in the lane, so the
+    driver input's timing against the bench's ck1g edges is the lane's. Bit 0
+    of word 0 leaves on the ck1g falling edge at lane.SEND_START.
+    """
+    vdd = corner.vdd
+    words = (bits.reshape(-1, 8) << np.arange(8)).sum(axis=1)
+    stop = lane.SEND_START + (bits.size + 2) * UI
+    lines = ["myscoil link model: data launch through ser8",
+             f".include {corner.header.resolve()}",
+             f".include {corner.netlist.resolve()}",
+             f".include {ROOT / 'circuits/ser8.sp'}",
+             f"vdd vdd 0 {vdd}",
+             f"vk_en k_en 0 dc {vdd}",
+             f"rk_en k_en en {CONTROL_OHMS}",
+             f"vk_half k_half 0 dc 0",
+             f"rk_half k_half half {CONTROL_OHMS}"]
+    for phase in ("ck250", "ck500", "ck1g", "ck1gb"):
+        period, first, delay = lane.PHASES[phase]
+        text = stimulus.clock_pwl(period, first, stop, lane.CLOCK_EDGE, 0.0, vdd, delay=delay)
+        lines += [f"vs_{phase} s_{phase} 0 {text}", f"rs_{phase} s_{phase} {phase}_in {SOURCE_OHMS}",
+                  f"xb_{phase} {phase}_in {phase} vdd 0 clkbuf"]
+    for bit in range(8):
+        text = stimulus.word_pwl(words, bit, lane.WORD_START, lane.WORD_PERIOD, lane.DATA_EDGE,
+                                 0.0, vdd)
+        lines += [f"vs_d{bit} s_d{bit} 0 {text}", f"rs_d{bit} s_d{bit} d{bit} {SOURCE_OHMS}"]
+    lines += ["xser d0 d1 d2 d3 d4 d5 d6 d7 ck250 ck500 ck1g ck1gb txd vdd 0 ser8",
+              "cw_txd txd 0 4f",
+              "xdrvd txd en half tp_d tn_d vdd 0 tx_driver",
+              "xcpd  tp_d tn_d rp_d rn_d ap_d an_d 0 coupler",
+              "rnd_p ap_d vdd 10",
+              "rnd_n an_d vdd 10",
+              "rrp   rp_d vdd 500",
+              "rrn   rn_d vdd 500",
+              "", ".control", "set num_threads=1",
+              f"tran 2p {stop:.4g} 0 {lane.MAX_STEP:.3g}",
+              f"wrdata {name}.txt v(txd)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measure_launch(corner, bits):
+    """tx_launch of the lane's ser8, from a run of launch_deck."""
+    name = "launch"
+    (corner.workdir / f"{name}.txt").unlink(missing_ok=True)
+    _, seconds = lane.run_ngspice(launch_deck(corner, bits, name), name, corner)
+    _report(name, seconds)
+    table = waveform.read_ngspice_table(corner.workdir / f"{name}.txt", ["time", "v(txd)"])
+    return tx_launch(table, bits, corner.vdd, lane.SEND_START)
+
+
+def measure_paths(corner, bits, code=0):
     """Full drive with both lanes, then half drive on the data lane alone."""
     tables = {}
     for level, half, with_clock in (("full", False, True), ("half", True, False)):
         name = f"paths_{level}"
-        deck, probes = paths_deck(corner, bits, half, with_clock, name)
+        deck, probes = paths_deck(corner, bits, half, with_clock, name, code)
         (corner.workdir / f"{name}.txt").unlink(missing_ok=True)
         _, seconds = lane.run_ngspice(deck, name, corner)
         _report(name, seconds)
@@ -898,8 +1124,14 @@ def measure(corner, rflop=None):
 
     impulse, aggressor, pole = coupler_response(corner)
     bits = prbs7(PATTERN_FROM + PATTERN_BITS)[PATTERN_FROM:]
-    tables = measure_paths(corner, bits)
+    # The paths run at the code that the chain's own offset trims to, because
+    # in run mode a code moves the two polarities' delays otherwise than the
+    # DC residual suggests, and the lane runs at the code it was trained to.
     step, trim_range, offset, _ = trim_and_offset(corner)
+    path_code = sar_code(offset, step)
+    tables = measure_paths(corner, bits, path_code)
+    path_residual = link.residual_offset_mv(offset, path_code, step)
+    print(f"path_code = {path_code}")
     noise = input_noise(corner)
     setup, hold, clk_q = rflop if rflop is not None else rflop_figures(corner)
 
@@ -913,6 +1145,8 @@ def measure(corner, rflop=None):
     tree_ck, tree_ckb = clock_tree_delays(full, corner.vdd)
     replica_rise, replica_fall = replica_delays(full, corner.vdd)
     skew = launch_skew(data_in, clock_in)
+    launch = measure_launch(corner, prbs7(PATTERN_FROM + 8 * LAUNCH_WORDS)[PATTERN_FROM:])
+    clock_ck, clock_ckb = clock_edges(full, corner.vdd)
 
     # front-end gain from the full-drive data pulses
     draft = link.Parameters(
@@ -922,8 +1156,12 @@ def measure(corner, rflop=None):
         aggressor_v_per_v=aggressor, sense_gain_v_per_v=1.0, chain_time_constant_ps=pole,
         threshold_rise_mv=1.0,
         threshold_fall_mv=1.0, overdrive_mv=(1.0, 2.0), delay_rise_ps=(0.0, 0.0),
-        delay_fall_ps=(0.0, 0.0), replica_rise_ps=replica_rise, replica_fall_ps=replica_fall,
-        clktree_ck_ps=tree_ck, clktree_ckb_ps=tree_ckb, launch_skew_ps=skew, setup_ps=setup,
+        delay_fall_ps=(0.0, 0.0), recovery_rise_ps=0.0, recovery_fall_ps=0.0,
+        recovery_tau_ps=RECOVERY_TAUS_PS[0], replica_rise_ps=replica_rise,
+        replica_fall_ps=replica_fall,
+        clktree_ck_ps=tree_ck, clktree_ckb_ps=tree_ckb, launch_skew_ps=skew,
+        tx_launch_ps=launch, clock_ck_ps=clock_ck, clock_ckb_ps=clock_ckb,
+        clock_residual_mv=path_residual, setup_ps=setup,
         hold_ps=hold, clk_q_ps=clk_q, dac_step_mv=step, trim_range_mv=trim_range,
         offset_mv=offset, noise_mv_rms=noise)
     gain = front_end_gain(draft, bits, full, data_in, corner.vdd)
@@ -937,6 +1175,10 @@ def measure(corner, rflop=None):
         (rising[:, 1], rising[:, 2]), (falling[:, 1], falling[:, 2]),
         (missed[missed[:, 0] > 0, 1], missed[missed[:, 0] < 0, 1]))
     print(f"fit_median_error_ps = {error:.2f}")
+    (rise_law, fall_law, rise_recovery, fall_recovery, recovery_tau), error = fit_recovery(
+        ((rising[:, 1], rising[:, 2], rising[:, 3]), (falling[:, 1], falling[:, 2], falling[:, 3])),
+        (rise_law, fall_law))
+    print(f"fit_recovery_median_error_ps = {error:.2f}")
     print(f"fit_points = {timed.shape[0]}")
     print(f"threshold_mv = {threshold:.2f}")
 
@@ -952,11 +1194,14 @@ def measure(corner, rflop=None):
     parameters = link.Parameters(
         **{**draft.to_dict(),
            "sense_gain_v_per_v": gain,
-           "threshold_rise_mv": threshold - offset,
-           "threshold_fall_mv": threshold + offset,
+           "threshold_rise_mv": threshold - path_residual,
+           "threshold_fall_mv": threshold + path_residual,
            "overdrive_mv": tuple(grid),
            "delay_rise_ps": tuple(rise_delays),
-           "delay_fall_ps": tuple(fall_delays)})
+           "delay_fall_ps": tuple(fall_delays),
+           "recovery_rise_ps": rise_recovery,
+           "recovery_fall_ps": fall_recovery,
+           "recovery_tau_ps": recovery_tau})
     print(f"cpu_s_measure = {time.process_time() + _cpu_of_children() - started:.1f}")
     return parameters
 
@@ -993,7 +1238,9 @@ def front_end_gain(draft, bits, table, data_in, vdd):
 SCALARS_PRINTED = ("drive_current_ma", "drive_edge_ps", "drive_delay_ps", "aggressor_v_per_v",
                    "sense_gain_v_per_v", "threshold_rise_mv", "threshold_fall_mv",
                    "replica_rise_ps", "replica_fall_ps", "clktree_ck_ps", "clktree_ckb_ps",
-                   "launch_skew_ps", "setup_ps", "hold_ps", "clk_q_ps", "dac_step_mv",
+                   "launch_skew_ps", "clock_ck_ps", "clock_ckb_ps", "clock_residual_mv",
+                   "recovery_rise_ps", "recovery_fall_ps", "recovery_tau_ps",
+                   "setup_ps", "hold_ps", "clk_q_ps", "dac_step_mv",
                    "trim_range_mv", "offset_mv", "noise_mv_rms")
 
 

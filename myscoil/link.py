@@ -46,6 +46,9 @@ class Parameters:
     overdrive_mv: tuple
     delay_rise_ps: tuple
     delay_fall_ps: tuple
+    recovery_rise_ps: float                  # delay saved one UI after the last flip
+    recovery_fall_ps: float
+    recovery_tau_ps: float                   # how fast that saving fades with the gap
 
     # retiming
     replica_rise_ps: float                   # q rising to dq rising
@@ -53,6 +56,11 @@ class Parameters:
     clktree_ck_ps: float                     # clock latch q rising to ck rising
     clktree_ckb_ps: float                    # clock latch q falling to ckb rising
     launch_skew_ps: float                    # clock driver input after the data's, same ck1g edge
+    tx_launch_ps: tuple                      # driver input after its ck1g edge: rise on ck,
+                                             # rise on ckb, fall on ck, fall on ckb
+    clock_ck_ps: float                       # ck after the ck1g edge of the bits it samples
+    clock_ckb_ps: float                      # ckb after the ck1g edge of the bits it samples
+    clock_residual_mv: float                 # clock receiver's residual where those were run
     setup_ps: float
     hold_ps: float
     clk_q_ps: float
@@ -64,7 +72,8 @@ class Parameters:
     noise_mv_rms: float
 
     def __post_init__(self):
-        tables = ("coupler_impulse_ohm_per_ps", "overdrive_mv", "delay_rise_ps", "delay_fall_ps")
+        tables = ("coupler_impulse_ohm_per_ps", "overdrive_mv", "delay_rise_ps", "delay_fall_ps",
+                  "tx_launch_ps")
         for field in fields(self):
             value = getattr(self, field.name)
             if field.name in tables:
@@ -86,6 +95,10 @@ class Parameters:
         for name in positive:
             if getattr(self, name) <= 0:
                 raise ValueError(f"{name} must be positive, got {getattr(self, name)}")
+        if self.recovery_rise_ps < 0 or self.recovery_fall_ps < 0 or self.recovery_tau_ps <= 0:
+            raise ValueError("the latch recovery must be a saving with a positive time constant")
+        if len(self.tx_launch_ps) != 4:
+            raise ValueError("tx_launch_ps must hold four delays")
         if self.dac_step_mv == 0:
             raise ValueError("dac_step_mv must not be zero")
         if self.noise_mv_rms < 0:
@@ -284,10 +297,10 @@ class ClockStopped(RuntimeError):
 def clock_offsets_ps(parameters, residual_clock_mv=0.0, drive=1.0):
     """Edge of ck and of ckb after the launch of the data bit that each samples.
 
-    The clock lane carries 1010, so its pulses are the steady 1 GHz pattern's.
-    ck follows the clock driver's rising input and ckb its falling input. Each
-    offset is moved by whole clock periods to the one nearest the middle of the
-    data eye.
+    Both edges are the clock path's own, measured on the 1 GHz pattern with
+    the clock receiver at clock_residual_mv. Another residual or drive moves
+    each by the change of the latch delay that its pulse gives. Each offset is
+    moved by whole clock periods to the one nearest the middle of the data eye.
     """
     pattern = np.tile([0, 1], 16)
     highs, lows = window_extremes(parameters, pattern, drive)
@@ -297,13 +310,20 @@ def clock_offsets_ps(parameters, residual_clock_mv=0.0, drive=1.0):
     if rise_over <= 0 or fall_over <= 0:
         raise ClockStopped(f"the clock lane's pulses ({rise_peak:.1f}, {-fall_peak:.1f} mV) "
                            f"do not flip its latch at a residual of {residual_clock_mv:.1f} mV")
-    ck = parameters.launch_skew_ps + latch_delay_ps(parameters, rise_over, True) + \
-        parameters.clktree_ck_ps
-    ckb = parameters.launch_skew_ps + latch_delay_ps(parameters, fall_over, False) + \
-        parameters.clktree_ckb_ps
+    full_highs, full_lows = window_extremes(parameters, pattern, 1.0)
+    measured = parameters.clock_residual_mv
+    rise_there = full_highs[-1] - measured - parameters.threshold_rise_mv
+    fall_there = -full_lows[-2] + measured - parameters.threshold_fall_mv
+    if rise_there <= 0 or fall_there <= 0:
+        raise ValueError("the clock path was measured at a residual that stops its latch")
+    ck = parameters.clock_ck_ps + latch_delay_ps(parameters, rise_over, True) - \
+        latch_delay_ps(parameters, rise_there, True)
+    ckb = parameters.clock_ckb_ps + latch_delay_ps(parameters, fall_over, False) - \
+        latch_delay_ps(parameters, fall_there, False)
 
     # the data lane's chain is the clock lane's, so its pulses are alike
-    data = latch_delay_ps(parameters, rise_peak - parameters.threshold_rise_mv, True) + \
+    data = np.mean(parameters.tx_launch_ps) + \
+        latch_delay_ps(parameters, rise_peak - parameters.threshold_rise_mv, True) + \
         parameters.replica_rise_ps
     middle = data + parameters.ui_ps / 2
     period = 2 * parameters.ui_ps
@@ -369,7 +389,25 @@ def _decide_one(highs, lows, residual, parameters, state):
     return states, overdrive, rising
 
 
-def _sample(parameters, bits, states, overdrive, rising, clock, first_on_ck):
+def flip_gaps(flipped, carried=np.inf):
+    """Bits since the latch's previous flip (last axis is time).
+
+    carried is the count of bits from the last flip before bit 0 to bit 0,
+    one for each lane or one for all; infinite where the latch never flipped.
+    """
+    flipped = np.asarray(flipped, dtype=bool)
+    index = np.arange(flipped.shape[-1])
+    last = np.where(flipped, index, -1)
+    previous = np.maximum.accumulate(last, axis=-1)
+    previous = np.concatenate((np.full(flipped.shape[:-1] + (1,), -1), previous[..., :-1]),
+                              axis=-1)
+    carried = np.asarray(carried, dtype=float)
+    if carried.ndim:
+        carried = carried[:, None]
+    return np.where(previous >= 0, index - previous, index + carried)
+
+
+def _sample(parameters, bits, states, overdrive, rising, clock, first_on_ck, carried=np.inf):
     ck, ckb = clock
     count = bits.shape[-1]
     launch = np.arange(count) * parameters.ui_ps
@@ -377,13 +415,19 @@ def _sample(parameters, bits, states, overdrive, rising, clock, first_on_ck):
     over = np.where(flipped, overdrive, parameters.overdrive_mv[-1])
     delay = np.where(rising, latch_delay_ps(parameters, over, True) + parameters.replica_rise_ps,
                      latch_delay_ps(parameters, over, False) + parameters.replica_fall_ps)
-    crossing = np.where(flipped, launch + delay, np.nan)
 
     parity = (np.arange(count) % 2 == 0)
     if np.ndim(first_on_ck) == 0:
         on_ck = parity == bool(first_on_ck)
     else:
         on_ck = parity[None, :] == np.asarray(first_on_ck, dtype=bool)[:, None]
+    saving = np.where(rising, parameters.recovery_rise_ps, parameters.recovery_fall_ps)
+    gap = flip_gaps(flipped, carried) * parameters.ui_ps
+    delay = delay - saving * np.exp(-(gap - parameters.ui_ps) / parameters.recovery_tau_ps)
+    rise_ck, rise_ckb, fall_ck, fall_ckb = parameters.tx_launch_ps
+    delay = delay + np.where(rising, np.where(on_ck, rise_ck, rise_ckb),
+                             np.where(on_ck, fall_ck, fall_ckb))
+    crossing = np.where(flipped, launch + delay, np.nan)
     edge = launch + np.where(on_ck, ck, ckb)
     setup_side = edge - parameters.setup_ps - crossing
     following = np.concatenate((crossing[..., 1:], np.full(crossing.shape[:-1] + (1,), np.nan)),
@@ -477,6 +521,7 @@ class AnalogSide:
         self._aggressor = np.zeros((LANES, 1), dtype=np.int64)
         self._state = np.zeros(LANES, dtype=np.int64)
         self._count = np.zeros(LANES, dtype=np.int64)
+        self._since_flip = np.full(LANES, np.inf)
 
     def sign(self, receiver, code):
         """q of a released latch (1 high) at this code."""
@@ -542,7 +587,12 @@ class AnalogSide:
                                             self._state[lanes])
         first_on_ck = (self._count[lanes] % 2 == 0) == self.first_on_ck
         received = _sample(self.parameters, bits, states, overdrive, rising, clock,
-                           first_on_ck)[0]
+                           first_on_ck, self._since_flip[lanes])[0]
+        flipped = np.isfinite(overdrive)
+        last = np.where(flipped.any(axis=1), bits.shape[1] - 1 - np.argmax(flipped[:, ::-1], axis=1),
+                        -1)
+        self._since_flip[lanes] = np.where(last >= 0, bits.shape[1] - last,
+                                           self._since_flip[lanes] + bits.shape[1])
 
         keep = HISTORY_BITS
         self._bits = self._store(self._bits, lanes, bits, keep)

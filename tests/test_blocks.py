@@ -213,10 +213,12 @@ def synthetic_paths(latch_delay=420e-12, peak=0.07, period=1e-9):
 
 def test_path_records_known_peaks_and_delays():
     records = blocks.path_records(synthetic_paths(), VDD)
-    assert records.shape == (5, 3)
+    assert records.shape == (5, 4)
     np.testing.assert_array_equal(records[:, 0], [1, -1, 1, -1, 1])
     np.testing.assert_allclose(records[:, 1], 70.0, atol=1e-9)
     np.testing.assert_allclose(records[:, 2], 420.0 + 0.0, atol=2.5)
+    assert np.isinf(records[0, 3])
+    np.testing.assert_allclose(records[1:, 3], 1000.0, atol=2.5)
 
 
 def test_path_records_mark_a_missed_flip():
@@ -225,6 +227,8 @@ def test_path_records_mark_a_missed_flip():
     records = blocks.path_records(table, VDD)
     assert np.isnan(records[3, 2])
     assert len(records) == 4
+    # the gap runs from the last transition that flipped the latch
+    np.testing.assert_allclose(records[1:3, 3], 1000.0, atol=2.5)
 
 
 def test_path_records_with_a_delay_longer_than_a_bit():
@@ -254,3 +258,117 @@ def test_separating_threshold_counts_each_side():
     assert blocks.separating_threshold([9.0, 10.0, 14.0], [5.0, 11.0]) == pytest.approx(7.0)
     with pytest.raises(blocks.BlockError):
         blocks.separating_threshold([9.0], [])
+
+
+# ------------------------------------------------------------------------------
+# Launch timing, clock edges and the latch's recovery
+# ------------------------------------------------------------------------------
+
+def launch_table(bits, offsets, first=blocks.FIRST_LAUNCH):
+    """txd crossing offsets[(rising, on_ck)] ps after each bit's bench edge, 10 ps ramps."""
+    time = np.arange(0, first + (len(bits) + 2) * blocks.UI, 1e-12)
+    level = np.full(time.size, float(bits[0]))
+    for index in range(1, len(bits)):
+        if bits[index] == bits[index - 1]:
+            continue
+        edge = first + blocks.CLOCK_EDGE / 2 + index * blocks.UI + \
+            offsets[(bits[index] == 1, index % 2 == 1)] * 1e-12
+        ramp = np.clip((time - edge) / 10e-12 + 0.5, 0.0, 1.0)
+        level = np.where(time >= edge - 5e-12, bits[index - 1] + (bits[index] - bits[index - 1]) * ramp,
+                         level)
+    return {"time": time, "v(txd)": level * VDD}
+
+
+LAUNCH_BITS = np.array([0, 1, 0, 0, 1, 1, 0, 1, 1, 0, 0, 1, 0, 1])
+LAUNCH_OFFSETS = {(True, True): 240.0, (True, False): 220.0, (False, True): 200.0,
+                  (False, False): 225.0}
+
+
+def test_tx_launch_known_offsets():
+    table = launch_table(LAUNCH_BITS, LAUNCH_OFFSETS)
+    found = blocks.tx_launch(table, LAUNCH_BITS, VDD)
+    np.testing.assert_allclose(found, (240.0, 220.0, 200.0, 225.0), atol=0.5)
+
+
+def test_tx_launch_refuses_a_crossing_of_other_bits():
+    table = launch_table(LAUNCH_BITS, LAUNCH_OFFSETS)
+    other = LAUNCH_BITS.copy()
+    other[4:6] = 0
+    with pytest.raises(blocks.BlockError):
+        blocks.tx_launch(table, other, VDD)
+
+
+def test_tx_launch_needs_every_kind():
+    bits = np.array([0, 1, 1, 0, 0, 1, 1, 0, 0, 1])      # rising only on ck, falling only on ckb
+    with pytest.raises(blocks.BlockError):
+        blocks.tx_launch(launch_table(bits, LAUNCH_OFFSETS), bits, VDD)
+
+
+def clock_table(ck_ps, ckb_ps, wander_ps=0.0):
+    time = np.arange(0, 20e-9, 1e-12)
+    table = {"time": time}
+    for name, offset, first in (("v(ck)", ck_ps, blocks.UI * 1e12), ("v(ckb)", ckb_ps, 0.0)):
+        rises = blocks.FIRST_LAUNCH + blocks.CLOCK_EDGE / 2 + (first + offset) * 1e-12 + \
+            np.arange(-2, 18) * 2 * blocks.UI
+        rises = rises + np.linspace(0, wander_ps, rises.size) * 1e-12
+        phase = np.zeros(time.size)
+        for rise in rises:
+            phase[(time >= rise) & (time < rise + blocks.UI)] = 1.0
+        table[name] = phase * VDD
+    return table
+
+
+def test_clock_edges_known_answer():
+    ck, ckb = blocks.clock_edges(clock_table(87.0, 940.0), VDD)
+    assert ck == pytest.approx(87.0, abs=1.0)
+    assert ckb == pytest.approx(940.0, abs=1.0)
+    ck, ckb = blocks.clock_edges(clock_table(940.0, 87.0), VDD)
+    assert (ck, ckb) == (pytest.approx(940.0, abs=1.0), pytest.approx(87.0, abs=1.0))
+
+
+def test_clock_edges_refuse_a_wandering_clock():
+    with pytest.raises(blocks.BlockError):
+        blocks.clock_edges(clock_table(87.0, 940.0, wander_ps=400.0), VDD)
+
+
+def recovery_points(rise_saving=20.0, fall_saving=60.0, tau=200.0):
+    peaks = np.tile([12.0, 20.0, 30.0, 40.0], 4)
+    gaps = np.repeat([500.0, 1000.0, 1500.0, np.inf], 4)
+    rise_law, fall_law = (700.0, 80.0), (720.0, 70.0)
+    polarities = []
+    for law, saving in ((rise_law, rise_saving), (fall_law, fall_saving)):
+        delays = blocks.delay_law(peaks, *law) - blocks.recovery_term(gaps, saving, tau)
+        polarities.append((peaks, delays, gaps))
+    return polarities, (rise_law, fall_law)
+
+
+def test_recovery_term_known_values():
+    assert blocks.recovery_term(500.0, 30.0, 200.0) == pytest.approx(30.0)
+    assert blocks.recovery_term(700.0, 30.0, 200.0) == pytest.approx(30.0 / np.e)
+    assert blocks.recovery_term(np.inf, 30.0, 200.0) == 0.0
+
+
+@pytest.mark.parametrize("savings", [(20.0, 60.0), (60.0, 20.0)])
+def test_fit_recovery_finds_known_savings(savings):
+    polarities, laws = recovery_points(*savings)
+    (rise_law, fall_law, rise_saving, fall_saving, tau), error = \
+        blocks.fit_recovery(polarities, ((650.0, 60.0), (650.0, 60.0)))
+    assert tau == 200.0
+    assert (rise_saving, fall_saving) == (pytest.approx(savings[0], abs=0.5),
+                                          pytest.approx(savings[1], abs=0.5))
+    np.testing.assert_allclose(rise_law, laws[0], rtol=1e-3)
+    np.testing.assert_allclose(fall_law, laws[1], rtol=1e-3)
+    assert error < 0.5
+
+
+def test_fit_recovery_lends_a_saving_to_a_polarity_without_both_kinds():
+    polarities, laws = recovery_points(30.0, 30.0)
+    peaks, delays, gaps = polarities[0]
+    soon = gaps == 500.0
+    only_soon = (peaks[soon], delays[soon], gaps[soon])
+    for pair in ((only_soon, polarities[1]), (polarities[1], only_soon)):
+        (_, _, rise_saving, fall_saving, _), _ = blocks.fit_recovery(pair, laws)
+        assert rise_saving == pytest.approx(30.0, abs=0.5)
+        assert fall_saving == pytest.approx(30.0, abs=0.5)
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_recovery((only_soon, only_soon), laws)

@@ -41,8 +41,21 @@ def parameters(**changes):
         delay_rise_ps=(400.0, 300.0, 250.0), delay_fall_ps=(400.0, 300.0, 250.0),
         replica_rise_ps=100.0, replica_fall_ps=100.0, clktree_ck_ps=100.0,
         clktree_ckb_ps=100.0, launch_skew_ps=250.0, setup_ps=40.0, hold_ps=30.0,
-        clk_q_ps=200.0, dac_step_mv=3.0, trim_range_mv=90.0, offset_mv=0.0, noise_mv_rms=0.5)
+        clk_q_ps=200.0, dac_step_mv=3.0, trim_range_mv=90.0, offset_mv=0.0, noise_mv_rms=0.5,
+        tx_launch_ps=(0.0, 0.0, 0.0, 0.0), recovery_rise_ps=0.0, recovery_fall_ps=0.0,
+        recovery_tau_ps=100.0, clock_residual_mv=0.0, clock_ck_ps=0.0, clock_ckb_ps=0.0)
     values.update(changes)
+    if "clock_ck_ps" in changes:
+        return link.Parameters(**values)
+    # the clock path as launch skew, latch delay on the 1 GHz pattern and clock tree
+    draft = link.Parameters(**values)
+    highs, lows = link.window_extremes(draft, np.tile([0, 1], 16), 1.0)
+    over_rise = highs[-1] - values["clock_residual_mv"] - values["threshold_rise_mv"]
+    over_fall = -lows[-2] + values["clock_residual_mv"] - values["threshold_fall_mv"]
+    values["clock_ck_ps"] = values["launch_skew_ps"] + values["clktree_ck_ps"] + \
+        link.latch_delay_ps(draft, over_rise, True)
+    values["clock_ckb_ps"] = values["launch_skew_ps"] + values["clktree_ckb_ps"] + \
+        link.latch_delay_ps(draft, over_fall, False)
     return link.Parameters(**values)
 
 
@@ -400,3 +413,60 @@ def test_clock_inside_its_pulses_gives_a_margin(monkeypatch):
     result = _model_run(monkeypatch, parameters(dac_step_mv=-3.0), (-5,) * 17)
     assert result.clocked and result.long.errors == 0
     assert math.isfinite(result.timing_margin_ui) and math.isfinite(result.setup_margin_ps)
+
+
+# ------------------------------------------------------------------------------
+# Launch timing and the latch's recovery
+# ------------------------------------------------------------------------------
+
+def test_flip_gaps_known_answer():
+    flipped = np.array([False, True, False, False, True, True])
+    np.testing.assert_array_equal(link.flip_gaps(flipped), [np.inf, np.inf, 1, 2, 3, 1])
+    np.testing.assert_array_equal(link.flip_gaps(flipped, 2), [2, 3, 1, 2, 3, 1])
+    both = np.vstack((flipped, flipped[::-1]))
+    np.testing.assert_array_equal(link.flip_gaps(both, np.array([np.inf, 1.0]))[1],
+                                  [1, 1, 1, 2, 3, 1])
+
+
+def test_launch_offsets_move_each_kind_of_crossing():
+    bits = np.array([1, 0, 1, 1, 0, 0, 1, 0])
+    plain = link.simulate(parameters(), bits, first_on_ck=True)
+    launch = (10.0, 20.0, 30.0, 40.0)
+    moved = link.simulate(parameters(tx_launch_ps=launch), bits, first_on_ck=True)
+    shift = moved.crossing_ps - plain.crossing_ps
+    rising = np.diff(np.concatenate(([1 - bits[0]], bits))) > 0
+    on_ck = np.arange(bits.size) % 2 == 0
+    expected = np.where(rising, np.where(on_ck, 10.0, 20.0), np.where(on_ck, 30.0, 40.0))
+    flipped = np.isfinite(plain.crossing_ps)
+    np.testing.assert_allclose(shift[flipped], expected[flipped])
+
+
+def test_recovery_saves_delay_one_bit_after_a_flip():
+    bits = np.array([0, 1, 0, 0, 1, 1, 1, 0])
+    plain = link.simulate(parameters(), bits)
+    saving = link.simulate(parameters(recovery_rise_ps=30.0, recovery_fall_ps=10.0,
+                                      recovery_tau_ps=500.0), bits)
+    change = plain.crossing_ps - saving.crossing_ps
+    # bit 1 rises one bit after bit 0's flip, bit 2 falls one after bit 1, bit 4 rises two
+    # after bit 2, bit 7 falls three after bit 4
+    np.testing.assert_allclose(change[[0, 1, 2, 4, 7]],
+                               [0.0, 30.0, 10.0, 30.0 * np.exp(-1.0), 10.0 * np.exp(-2.0)])
+
+
+def test_receive_in_chunks_carries_the_recovery():
+    rng = np.random.default_rng(5)
+    bits = rng.integers(0, 2, 96)
+    record = parameters(recovery_rise_ps=120.0, recovery_fall_ps=90.0, recovery_tau_ps=400.0)
+    whole = link.simulate(record, bits, residual_mv=0.0, first_on_ck=False, latch_state=0,
+                          history=[0])
+    side = link.AnalogSide(record, np.zeros(17))
+    pieces = [side.receive(2, bits[start:start + 8], 0, False) for start in range(0, 96, 8)]
+    np.testing.assert_array_equal(np.concatenate(pieces), whole.received)
+
+    # the count of bits since the last flip runs on across calls
+    side.reset()
+    side.receive(3, np.array([1, 0, 0, 0]), 0, False)
+    assert side._since_flip[3] == 3
+    side.receive(3, np.array([0, 0]), 0, False)
+    assert side._since_flip[3] == 5
+    assert np.isinf(side._since_flip[4])
