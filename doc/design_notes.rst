@@ -380,6 +380,53 @@ sample only the largest pulses of one polarity (21.5 to 26.8 mV) flipped the
 latch, so that polarity's delay law could not be fitted. It now takes the
 other polarity's regeneration time, and only its base delay is fitted.
 
+6.6 Launch taken from a mux with ideal inputs
+---------------------------------------------
+
+The model placed each bit's launch on a grid a UI apart and timed the data
+from the driver input of a paths deck whose last mux took ideal inputs. In
+the transistor lane at tt the data's transitions at the flops spread over
+86 ps where the model's spread over 46 ps, and they came 40 to 60 ps later
+than the model put them. ser8's last stage launches rising bits about 20 ps
+after falling ones and differs between the bits that ck and ckb sample. The
+launch is now timed on a run of ser8 itself with the lane's bench phases and
+words, for each polarity and each sampling flop.
+
+6.7 Clock edges built from the data's delay law
+-----------------------------------------------
+
+ck and ckb were the launch skew plus the data chain's delay law at the clock
+pulse plus the clock tree's delay. The law gave a 36 ps difference between
+the clock latch's rising and falling delays where its q showed 3.5 ps at tt,
+so ckb sat 32 ps after ck plus a UI in the model and 6.5 ps before it in the
+lane. ck and ckb are now measured on the paths deck's 1 GHz pattern against
+the ck1g edges, with des8's and rx_div's input stages on both nets, and the
+law only moves them where the trained residual differs from the deck's.
+
+6.8 Recovery of the latch after a flip
+--------------------------------------
+
+A transition one UI after the latch's last flip came 15 to 25 ps sooner than
+one after a longer run at tt, and up to 60 ps at ss, in the lane and in the
+paths deck alike, which the law of delay against peak could not follow. The
+law is now fitted together with a saving that fades with the time since the
+last flip, one time constant for both polarities. The median error of the
+fit at tt fell from 3.1 to 1.6 ps.
+
+6.9 Trim code moving the polarities the other way in run mode
+-------------------------------------------------------------
+
+With the launch, clock and recovery in, the model agreed within 5 % at tt and
+13 % at ff but gave 19.8 ps of setup margin at ss against the transistors'
+75.7 ps. The paths deck ran the receivers at code 0, where the chain's 4.7 mV
+offset made falling pulses 50 to 120 ps late, and the model moved the
+thresholds to the trained code 1 by the DC residual, which made falling
+later still. A paths deck at code 1 gave the two polarities within 40 ps of
+each other. The paths decks now run at the code that the logic's SAR settles
+on for the chain's own offset, with the thresholds referred to the residual
+there. Flips are also paired with their transitions in order, because at ss a
+flip can come after the next transition has started and was taken for it.
+
 7. Benches and measurement
 ==========================
 
@@ -490,3 +537,36 @@ pipe into ``read``, whose input had no newline, so ``read`` failed under
 ``set -e``, and ``times`` in a pipe runs in a subshell that has no children
 anyway. The script now writes ``times`` to a file from its own shell and
 prints the last line.
+
+7.13 Planted fault stopped before its row
+-----------------------------------------
+
+The first planted circuit fault for the model, the clock tree's ck branch fed
+from the predriver, stopped the model bench inside the rflop deck's fixed
+measurement windows before training, and other slips stopped inside the
+block runs. A crash is no catch, so no fault entry could name training_time.
+The fault now planted is a swapped DAC sign (tests/faults/dac_sign_swapped.patch),
+which leaves every block run able to measure, and the clock tree patch was
+removed.
+
+7.14 Negative DAC step refused by the parameter record
+------------------------------------------------------
+
+With the DAC's steering pairs gated the other way round, the chain's DC run
+measured a step of -2.45 mV and a trim range of -75.8 mV at tt, and the
+parameter record took only a positive step, so the model stopped before
+training. The step is now recorded with its sign, positive where a positive
+code raises sp - sn, and the trim range is the smaller reach from code 0 in
+the step's own direction. A DAC that moves sp - sn only one way from code 0,
+and a zero step, are still refused.
+
+7.15 Link model stopped by a clock receiver at full code
+--------------------------------------------------------
+
+With the reversed DAC the logic's SAR ends every receiver at full code, which
+leaves the clock receiver about 78 mV from its threshold against 42 mV pulses
+at tt. The link model raised ClockStopped after training, so train_us was
+never printed. The model now checks the clock receiver at its trained code
+first, and where it does not follow its pulses the link is not run and the
+margins are printed as NaN, which fails. The lane command stops before the
+transistor lane in that case, because it has no model margin to compare.
