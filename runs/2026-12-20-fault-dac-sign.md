@@ -43,3 +43,4 @@ ss and ff were not run without the fault after the change. The change leaves
 the model's arithmetic unchanged for a positive step and a running clock. The
 faults check (`signoff run ... --only faults`) was not run. The fault adds
 three model runs, about 12.5 CPU-min, to a CI run already over its CPU budget
+(pending row ci_cpu).
