@@ -249,6 +249,26 @@ with rsil alone), but it also moved the sense bias with temperature and cost
 7 errors at ff on the pulse bench (6 at ss with rsil alone). rppd alone was
 kept. The step is 2.80, 3.16 and 3.99 mV at -40, 27 and 125 C at tt.
 
+3.15 Receiver chain starved at slow-cold (open)
+----------------------------------------------
+
+At ss, 1.14 V and -40 C, and at ss and 27 C, neither receiver follows its
+pulses. Every analog stage of the chain is biased by the supply against two
+thresholds (the amplifier's self-biased tail, the restore inverters held at
+their trip, the latch input at vm), and at slow-cold Vtn + |Vtp| comes within
+about 0.1 V of the supply, so the bias currents fall 5 to 6 times from tt. The
+restore's always-on transmission gates rise from 9.9 to 108 kohm, the gain
+from the sense nodes to the latch node falls from 19.0 to -1.2 dB at 3 GHz,
+and the latch's hysteresis grows (a 400 ps pulse must reach +375/-369 mV at
+its input against +259/-209 mV at tt). The transmitter's vbb, passed from vb
+by an always-on gate, also needs tens of ns to settle there. Minimum-length
+NMOS is the slowest device near threshold at this corner, and 0.25 um NMOS
+narrows its corner spread from 12 to 4 times. A restore with 0.25 um NMOS and
+resistor-paralleled gates held its 2 GHz gain within 12.5 to 16.7 dB over the
+corners, but no latch tried passed slow-cold without letting the tails
+through at tt or at fast-hot low supply. Not mended; the variants and their
+results are in run record 2026-12-20-slow-cold-receiver.
+
 4. Clock path and deserialiser
 ==============================
 
