@@ -33,8 +33,8 @@ WORD_PERIOD      = 4e-9        # 8 bits at 250 MHz
 FIRST_CK250_RISE = 4e-9        # every bench phase rises here; ck1g and ck500 also before
 WORD_START       = 2e-9        # words change at ck250's falling edge
 SEND_START       = FIRST_CK250_RISE + 3.5e-9   # d0 of word 0 leaves ser8 on ck1g falling
-CLOCK_EDGE       = 30e-12      # 10-90 % of the bench phases
-DATA_EDGE        = 40e-12      # 10-90 % of the bench words
+CLOCK_EDGE       = 30e-12      # ramp of the bench phases, 24 ps from 10 to 90 %
+DATA_EDGE        = 40e-12      # ramp of the bench words, 32 ps from 10 to 90 %
 CONTROL_EDGE     = 100e-12     # logic outputs
 SOURCE_OHMS      = 50          # bench source impedance
 CONTROL_OHMS     = 1000        # logic outputs driving en, rel, clken, rst and codes
@@ -251,7 +251,6 @@ def lane_netlist(corner, data_words, aggressor_bits, half, codes):
     (bit sgn, c0..c4, receiver d or c) that a control script can alter.
     """
     vdd = corner.vdd
-    stop = run_stop()
     data_words = np.asarray(data_words)
     if data_words.ndim != 1 or data_words.size < words_needed():
         raise ValueError(f"the lane needs {words_needed()} data words, got {data_words.size}")
@@ -272,8 +271,8 @@ def lane_netlist(corner, data_words, aggressor_bits, half, codes):
 
     lines.append("* ---- bench phases and words")
     for name, (period, first, delay) in PHASES.items():
-        text = stimulus.clock_pwl(period, first, stop, CLOCK_EDGE, 0.0, vdd, delay=delay)
-        lines.append(f"vs_{name} s_{name} 0 {text}")
+        text = stimulus.smooth_clock(period, first, CLOCK_EDGE, 0.0, vdd, delay=delay)
+        lines.append(f"bs_{name} s_{name} 0 {text}")
         lines.append(f"rs_{name} s_{name} {name}_in {SOURCE_OHMS}")
     for bit in range(8):
         text = stimulus.word_pwl(data_words, bit, WORD_START, WORD_PERIOD, DATA_EDGE, 0.0, vdd)

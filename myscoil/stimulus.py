@@ -1,12 +1,14 @@
 # ==============================================================================
-# stimulus.py                      lane words from the RTL, PWL sources
+# stimulus.py              lane words from the RTL, PWL and clock sources
 # ==============================================================================
 
 """Words from the TX logic in Icarus, and ngspice PWL text with real edges.
 
 Every PWL transition starts at its nominal instant and takes `edge` to reach
 the new level, so its mid-level crossing is edge/2 later. Clocks and data
-built with the same edge keep their relative timing.
+built with the same edge keep their relative timing. A clock can also be a
+behavioural source with tanh edges at the same crossings, which sets no
+breakpoints.
 """
 
 import math
@@ -200,6 +202,29 @@ def clock_pwl(period, t_first_rise, stop, edge, low, high, delay=0.0):
             points.append((fall, high))
             points.append((fall + edge, low))
     return _pwl_text(points)
+
+
+def smooth_clock(period, t_first_rise, edge, low, high, delay=0.0):
+    """A 50 % clock as a behavioural source, with no corners for the step control to stop at.
+
+    Returns the "v = ..." part of a B source line. Each edge is a tanh with the
+    mid-level crossing and the 10-90 % time (0.8 edge) of the clock_pwl ramp
+    given the same arguments, so the two sources are interchangeable. The
+    level is held at low until a quarter period before the first rise, where
+    the tanh is already flat.
+    """
+    first = t_first_rise + delay
+    _check_timing(first, period / 2, edge, "period/2")
+    if isinstance(low, str) or isinstance(high, str):
+        raise ValueError("the levels of a behavioural clock must be numbers")
+    low, high = (float(_level_text(level)) for level in (low, high))
+
+    middle = first + edge / 2
+    steepness = 2 * math.atanh(0.8) / (0.8 * edge) * period / (2 * math.pi)
+    swing = (high - low) / 2
+    wave = (f"{low + swing:.6g}+{swing:.6g}*tanh({steepness:.9g}*"
+            f"sin({2 * math.pi / period:.12g}*(time-{_time_text(middle)})))")
+    return f"v = time < {_time_text(middle - period / 4)} ? {low:.6g} : {wave}"
 
 
 def step_pwl(points):

@@ -293,6 +293,20 @@ def test_netlist_starts_in_the_calibration_state(tmp_path):
         lane.lane_netlist(corner, words[:-1], bits, False, (0, 0))
 
 
+def test_bench_phases_are_smooth_sources_at_their_pwl_times(tmp_path):
+    # a breakpoint at every corner of a PWL clock holds the step down
+    corner = lane.Corner(tmp_path / "header.sp", tmp_path / "netlist.sp", tmp_path, VDD)
+    words = np.zeros(lane.words_needed(), dtype=int)
+    bits = np.zeros(lane.aggressor_bits_needed(), dtype=int)
+    text = lane.lane_netlist(corner, words, bits, False, (0, 0))
+    for name, (period, first, delay) in lane.PHASES.items():
+        line = next(line for line in text.splitlines() if line.startswith(f"bs_{name} "))
+        assert "pwl" not in line
+        middle = first + delay + lane.CLOCK_EDGE / 2
+        assert f"*(time-{middle:.12g})" in line, line
+    assert not any(line.startswith("vs_ck") for line in text.splitlines())
+
+
 def test_lane_refuses_to_run_outside_signoff(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_stimulus.py                       tests of RTL words and PWL sources
+# test_stimulus.py           tests of RTL words, PWL and clock sources
 # ==============================================================================
 
 import re
@@ -358,3 +358,79 @@ wrdata pwl.dat v(d3) v(ck) v(en)
     np.testing.assert_allclose(rising[:3], np.array([4, 8, 12]) * NS + 15 * PS, rtol=0, atol=5 * PS)
     assert table["v(en)"][-1] == pytest.approx(vdd, rel=1e-6)
     assert np.max(np.abs(table["v(d3)"])) == pytest.approx(vdd, rel=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Behavioural sources
+# ------------------------------------------------------------------------------
+
+def run_sources(tmp_path, sources, stop, names):
+    """Runs B sources (name, text) in ngspice with a 1 ps step and returns the table."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    lines = ["behavioural sources"]
+    for name, text in sources:
+        lines += [f"b{name} {name} 0 {text}", f"r{name} {name} 0 1k"]
+    lines += [".control", "set num_threads=1", f"tran 1p {stop:.6g} 0 1p",
+              "wrdata smooth.dat " + " ".join(f"v({name})" for name in names), ".endc", ".end"]
+    deck = tmp_path / "smooth.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
+                          text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "error" not in (done.stdout + done.stderr).lower(), done.stdout + done.stderr
+    return measure.read_ngspice_table(tmp_path / "smooth.dat", [f"v({name})" for name in names])
+
+
+def ten_ninety(time, level, low, high, after):
+    """10-90 % time of the first rising edge after `after`."""
+    first = [measure.edges(time, level, low + fraction * (high - low), +1) for fraction in (0.1, 0.9)]
+    first = [crossings[crossings > after][0] for crossings in first]
+    return first[1] - first[0]
+
+
+def test_smooth_clock_in_ngspice(tmp_path):
+    low, high = 0.1, 1.14
+    fast = stimulus.smooth_clock(1 * NS, 1 * NS, 30 * PS, low, high, delay=250 * PS)
+    slow = stimulus.smooth_clock(4 * NS, 4 * NS, 60 * PS, low, high)
+    table = run_sources(tmp_path, [("fast", fast), ("slow", slow)], 14 * NS, ["fast", "slow"])
+    time, middle = table["time"], (low + high) / 2
+
+    # crossings: ramp start plus half the ramp, falls half a period later
+    np.testing.assert_allclose(measure.edges(time, table["v(fast)"], middle, +1),
+                               (np.arange(1, 14) + 0.265) * NS, rtol=0, atol=0.5 * PS)
+    np.testing.assert_allclose(measure.edges(time, table["v(fast)"], middle, -1),
+                               (np.arange(1, 14) + 0.765) * NS, rtol=0, atol=0.5 * PS)
+    np.testing.assert_allclose(measure.edges(time, table["v(slow)"], middle, +1),
+                               np.array([4.03, 8.03, 12.03]) * NS, rtol=0, atol=0.5 * PS)
+    np.testing.assert_allclose(measure.edges(time, table["v(slow)"], middle, -1),
+                               np.array([6.03, 10.03]) * NS, rtol=0, atol=0.5 * PS)
+
+    # 10-90 % as the PWL ramp of the same edge
+    assert ten_ninety(time, table["v(fast)"], low, high, 5 * NS) == pytest.approx(24 * PS, abs=1 * PS)
+    assert ten_ninety(time, table["v(slow)"], low, high, 5 * NS) == pytest.approx(48 * PS, abs=1 * PS)
+
+    # low before the first rise, flat between edges
+    np.testing.assert_array_equal(table["v(fast)"][time < 1.0 * NS], low)
+    np.testing.assert_array_equal(table["v(slow)"][time < 3.0 * NS], low)
+    assert abs(table["v(fast)"][time < 1.2 * NS] - low).max() < 1e-4
+    plateau = (time > 5.4 * NS) & (time < 5.6 * NS)
+    np.testing.assert_allclose(table["v(fast)"][plateau], high, rtol=0, atol=1e-6)
+
+
+def test_smooth_clock_text():
+    text = stimulus.smooth_clock(1 * NS, 1 * NS, 30 * PS, 0.0, 1.2, delay=250 * PS)
+    assert text.startswith("v = time < 1.015e-09 ? 0 : 0.6+0.6*tanh(")
+    assert "(time-1.265e-09)" in text
+
+
+@pytest.mark.parametrize("call", [
+    lambda: stimulus.smooth_clock(1 * NS, 0.0, 0.5 * NS, 0.0, 1.2),
+    lambda: stimulus.smooth_clock(1 * NS, -1 * NS, 30 * PS, 0.0, 1.2),
+    lambda: stimulus.smooth_clock(1 * NS, 0.0, 0.0, 0.0, 1.2),
+    lambda: stimulus.smooth_clock(1 * NS, 0.0, 30 * PS, 0.0, float("nan")),
+    lambda: stimulus.smooth_clock(1 * NS, 0.0, 30 * PS, 0.0, "{vdd}"),
+    lambda: stimulus.smooth_clock(float("inf"), 0.0, 30 * PS, 0.0, 1.2),
+])
+def test_smooth_clock_rejects_bad_arguments(call):
+    with pytest.raises(ValueError):
+        call()
