@@ -43,13 +43,14 @@ AGGRESSOR_DELAY  = 100e-12     # aggressor launch after ck1g, as the data lane's
 MAX_STEP         = 50e-12      # transient step limit
 
 # The logic's sequence, in one transient from the calibration state. The
-# divider's first word after clken carries no data, and the receivers need
-# about 17 ns after en at ss, so the comparison starts at the fourth word edge.
+# divider's first word after clken carries no data, so the comparison starts
+# at the third word edge (20.5 ns at tt, 21 ns at ss). At ss the words of the
+# second and third edges already read without error.
 REL_FALL         = 2e-9
 EN_RISE          = 2.5e-9
 RST_FALL         = 9.5e-9
 CLKEN_RISE       = 11.5e-9
-COMPARE_FROM     = 22.5e-9     # first word edge compared comes after this
+COMPARE_FROM     = 18.5e-9     # first word edge compared comes after this
 COMPARED_WORDS   = 32          # 256 bits
 
 
@@ -76,7 +77,8 @@ def corner_from_environment():
 
 
 def run_stop():
-    return COMPARE_FROM + (COMPARED_WORDS + 0.75) * WORD_PERIOD
+    """End of the transient, which at ss comes 1.5 ns after the last word is read."""
+    return COMPARE_FROM + (COMPARED_WORDS + 0.5) * WORD_PERIOD
 
 
 def words_needed():
