@@ -84,12 +84,15 @@ set vsup = $&vsup
 
 * ---- SAR at the corner temperature --------------------------------------------
 * Sign read at code 0, magnitude bits 16 to 1, each kept while q still reads
-* the first sign, and a final rounding read one step further out under the
-* same rule. Every read is a fresh operating point with rel high.
+* the first sign. Every read is a fresh operating point with rel high. The
+* last kept read is the held code and the last refused read is the code one
+* step further out, so both are stored for the walk at this temperature.
 set magnitude = 0
 set first = 0
 set reads = 0
-foreach bit 0 16 8 4 2 1 1
+set keptcode = 0
+set refusedcode = 99
+foreach bit 0 16 8 4 2 1
   if $bit = 0
     let code = 0
   else
@@ -116,8 +119,10 @@ foreach bit 0 16 8 4 2 1 1
   op
   let qhigh = v(q) gt 0.5*v(vdd)
   let vin = v(xfe.sp) - v(xfe.sn)
+  let restore = v(rs)
+  let trip = v(xlt.vm)
   set before = $reads
-  let count = $reads + 1 + 0*vin
+  let count = $reads + 1 + 0*vin + 0*restore + 0*trip
   set reads = $&count
   if $reads = $before
     echo "offset: operating point failed at code $now"
@@ -126,11 +131,21 @@ foreach bit 0 16 8 4 2 1 1
   if $bit = 0
     set first = $&qhigh
     set vzero = $&vin
+  end
+  if qhigh = $first
+    let kept = abs($now)
+    set magnitude = $&kept
+    set keptcode = $now
+    set keptq = $&qhigh
+    set keptvin = $&vin
+    set keptrestore = $&restore
+    set kepttrip = $&trip
   else
-    if qhigh = $first
-      let kept = abs($now)
-      set magnitude = $&kept
-    end
+    set refusedcode = $now
+    set refusedq = $&qhigh
+    set refusedvin = $&vin
+    set refusedrestore = $&restore
+    set refusedtrip = $&trip
   end
 end
 let held = (1 - 2*$first)*$magnitude
@@ -143,6 +158,8 @@ set tcorner = $&tcorner
 * ---- flip point at each temperature, code held --------------------------------
 * The corner's own temperature comes first. From the held code the code is
 * walked one step at a time until q changes, which brackets the flip point.
+* At the corner's temperature a code that the SAR read is taken from its
+* store rather than solved again.
 set worst = 0
 set pass = 0
 foreach temperature $tcorner -40 27 125
@@ -167,18 +184,41 @@ foreach temperature $tcorner -40 27 125
       let level = $vsup*(floor(mag/16) % 2)
       alter vc4 dc = $&level
       set now = $&code
-      destroy all
-      op
-      let qhigh = v(q) gt 0.5*v(vdd)
-      let vin = v(xfe.sp) - v(xfe.sn)
-      let restore = v(rs)
-      let trip = v(xlt.vm)
-      set before = $reads
-      let count = $reads + 1 + 0*vin + 0*restore + 0*trip
-      set reads = $&count
-      if $reads = $before
-        echo "offset: operating point failed at code $now and $temperature C"
-        quit 1
+      set stored = 0
+      if $pass = 0
+        if $now = $keptcode
+          set stored = 1
+        end
+        if $now = $refusedcode
+          set stored = 2
+        end
+      end
+      if $stored = 0
+        destroy all
+        op
+        let qhigh = v(q) gt 0.5*v(vdd)
+        let vin = v(xfe.sp) - v(xfe.sn)
+        let restore = v(rs)
+        let trip = v(xlt.vm)
+        set before = $reads
+        let count = $reads + 1 + 0*vin + 0*restore + 0*trip
+        set reads = $&count
+        if $reads = $before
+          echo "offset: operating point failed at code $now and $temperature C"
+          quit 1
+        end
+      end
+      if $stored = 1
+        let qhigh = $keptq
+        let vin = $keptvin
+        let restore = $keptrestore
+        let trip = $kepttrip
+      end
+      if $stored = 2
+        let qhigh = $refusedq
+        let vin = $refusedvin
+        let restore = $refusedrestore
+        let trip = $refusedtrip
       end
       if $start = -1
         set start = $&qhigh

@@ -83,6 +83,14 @@ def test_offset_worst_temperature_cold(tmp_path):
     assert figures["residual_mv"] == pytest.approx(2.84, abs=0.05)
 
 
+def test_offset_reads_each_code_once(tmp_path):
+    # six SAR reads, then two a temperature away from the corner's own, whose
+    # held code and the code one step out come from the SAR
+    status, figures, log = offset_run(tmp_path, 11, 0)
+    assert status == 0, log
+    assert figures["reads"] == 10
+
+
 def test_offset_flip_thresholds(tmp_path):
     # Bisection in steps of 0.075 V at the generator, 3.2 mV at sp - sn
     status, figures, log = offset_run(tmp_path, 11, 0, tup_mv=20, tdown_mv=10)
