@@ -14,16 +14,23 @@ vss   vss  0  0
 
 * ---- data, 2 Gb/s, 40 ps edges through 200 ohm ---------------------------------
 * PRBS7 (x^7 + x^6 + 1, seed all ones), bits 0 to 51, bit k from k x 500 ps.
-vtd   tdi0 0  pwl(0p {vdd} 3500p {vdd} 3540p 0 6500p 0 6540p {vdd} 7000p {vdd} 7040p 0
-+ 9500p 0 9540p {vdd} 10500p {vdd} 10540p 0 12500p 0 12540p {vdd} 13000p {vdd} 13040p
-+ 0 13500p 0 13540p {vdd} 14000p {vdd} 14040p 0 15500p 0 15540p {vdd} 17500p {vdd}
-+ 17540p 0 18500p 0 18540p {vdd} 19000p {vdd} 19040p 0 20500p 0 20540p {vdd} 21000p
-+ {vdd} 21040p 0 21500p 0 21540p {vdd} 22500p {vdd} 22540p 0 23500p 0 23540p {vdd}
-+ 25000p {vdd} 25040p 0 25500p 0 25540p {vdd})
+* Every edge of data and clock is a tanh with the mid-level crossing and the
+* 10-90 % time (32 ps) of a 40 ps ramp. The corners of PWL and pulse sources
+* are breakpoints, which cost a third of the transient's time points.
+.param kedge = {2*atanh(0.8)/32p}
+btd   tdi0 0  v = {vdd} + {vdd/2}*(
++ - tanh({kedge}*(time-3.52e-9)) + tanh({kedge}*(time-6.52e-9)) - tanh({kedge}*(time-7.02e-9))
++ + tanh({kedge}*(time-9.52e-9)) - tanh({kedge}*(time-10.52e-9)) + tanh({kedge}*(time-12.52e-9))
++ - tanh({kedge}*(time-13.02e-9)) + tanh({kedge}*(time-13.52e-9)) - tanh({kedge}*(time-14.02e-9))
++ + tanh({kedge}*(time-15.52e-9)) - tanh({kedge}*(time-17.52e-9)) + tanh({kedge}*(time-18.52e-9))
++ - tanh({kedge}*(time-19.02e-9)) + tanh({kedge}*(time-20.52e-9)) - tanh({kedge}*(time-21.02e-9))
++ + tanh({kedge}*(time-21.52e-9)) - tanh({kedge}*(time-22.52e-9)) + tanh({kedge}*(time-23.52e-9))
++ - tanh({kedge}*(time-25.02e-9)) + tanh({kedge}*(time-25.52e-9)))
 rtd   tdi0 tdi 200
 
 * ---- forwarded clock, 1 GHz, launched a quarter period after the data -------
-vtc   tci0 0  pulse(0 {vdd} 250p 40p 40p 460p 1n)
+* Low until 20 ps, then rising through mid-supply at 270 ps and falling at 770 ps.
+btc   tci0 0  v = time < 20e-12 ? 0 : {vdd/2}*(1 + tanh({kedge*1n/(2*pi)}*sin(2*pi*1e9*(time-270e-12))))
 rtc   tci0 tci 200
 
 * ---- driver enable and drive mode ---------------------------------------------
