@@ -40,7 +40,7 @@ SOURCE_OHMS      = 50          # bench source impedance
 CONTROL_OHMS     = 1000        # logic outputs driving en, rel, clken, rst and codes
 LOAD_F           = 3e-15       # FIFO pin and wire on each des8 output
 AGGRESSOR_DELAY  = 100e-12     # aggressor launch after ck1g, as the data lane's
-MAX_STEP         = 50e-12      # transient step limit
+MAX_STEP         = 25e-12      # transient step limit
 
 # The logic's sequence, in one transient from the calibration state. The
 # divider's first word after clken carries no data, so the comparison starts
@@ -326,6 +326,9 @@ def lane_netlist(corner, data_words, aggressor_bits, half, codes):
 # ------------------------------------------------------------------------------
 
 def control_script():
+    # With the smooth bench clocks a 25 ps step limit costs less than 50 ps,
+    # because far fewer steps are rejected, and it keeps the edges as close to
+    # a 5 ps reference as the PWL clocks at 50 ps did.
     lines = [".control", "set num_threads=1",
              f"tran 2p {run_stop():.4g} 0 {MAX_STEP:.3g}",
              "wrdata lane.dat " + " ".join(PROBES), ".endc"]
