@@ -649,14 +649,20 @@ def search_flips(points, vdd):
 
 
 def dc_deck(corner, body, receivers, codes, vdd):
-    """Operating points of a receiver set at each code in codes, printed one line each."""
+    """Operating points of a receiver set, one for each entry of codes, printed one line each.
+
+    An entry is either one code for every receiver or a {suffix: code} map,
+    and a receiver that a map leaves out keeps its code from the entry before.
+    """
     lines = ["myscoil link model: receiver operating points"] + body + [".control",
                                                                        "set num_threads=1"]
-    for code in codes:
-        for suffix in receivers:
+    for entry in codes:
+        setting = entry if isinstance(entry, dict) else {suffix: entry for suffix in receivers}
+        for suffix, code in setting.items():
             lines += _code_alters(code, vdd, suffix)
         lines += ["op"]
-        for suffix, nodes in receivers.items():
+        for suffix, code in setting.items():
+            nodes = receivers[suffix]
             for index, node in enumerate(nodes):
                 lines += [f"let value_{index} = v({node})"]
             values = " ".join(f"$&value_{index}" for index in range(len(nodes)))
@@ -799,12 +805,68 @@ def lane_offsets(corner):
                                      f"xlane.{frontend[receiver]}.sp",
                                      f"xlane.{frontend[receiver]}.sn"] + \
             [f"xlane.{latch[receiver]}.{node}" for node in nodes]
-    points = ChainPoints(corner, body, receivers, "lane_dc")
-    found = search_flips(points, vdd)
+    points = ReceiverPoints(corner, body, receivers, "lane_dc")
+    found = bisect_flips(points, vdd)
     offsets = [(found[f"_{receiver}"][1] - points.reader(f"_{receiver}")(0)[1]) * 1e3
                for receiver in ("d", "c")]
     _report("lane_dc", points.seconds)
     return tuple(offsets)
+
+
+class ReceiverPoints(ChainPoints):
+    """Operating points in which every receiver can sit at its own code.
+
+    run() takes the entries of dc_deck, one operating point each, all in one
+    ngspice run.
+    """
+
+    def run(self, codes):
+        settings = [entry if isinstance(entry, dict) else dict.fromkeys(self.receivers, entry)
+                    for entry in codes]
+        settings = [setting for setting in settings
+                    if any((suffix, code) not in self.points for suffix, code in setting.items())]
+        if settings:
+            self.points.update(self.simulate(settings))
+
+    def simulate(self, settings):
+        deck = dc_deck(self.corner, self.body, self.receivers, settings, self.corner.vdd)
+        text, seconds = lane.run_ngspice(deck, self.name, self.corner)
+        self.seconds += seconds
+        found = {}
+        for setting in settings:
+            for suffix, code in setting.items():
+                found.update(read_points(text, {suffix: self.receivers[suffix]}, [code]))
+        return found
+
+
+def bisect_flips(points, vdd):
+    """Fractional flip code and sp - sn there for every receiver, by bisection.
+
+    The ends of the trim range and code 0 are read first, then each receiver
+    halves its own bracket in every operating point until its two codes are
+    adjacent. For a q that changes once over the range this finds the pair
+    that a scan of every code finds, in 8 operating points rather than 16.
+    """
+    points.run([-31, 0, 31])
+    brackets = {}
+    for suffix in points.receivers:
+        read = points.reader(suffix)
+        highs = [read(code)[0] > vdd / 2 for code in (-31, 0, 31)]
+        if highs[0] == highs[2]:
+            raise BlockError(f"receiver {suffix or 'chain'} does not flip within the trim range")
+        brackets[suffix] = (-31, 0) if highs[0] != highs[1] else (0, 31)
+
+    while any(high - low > 1 for low, high in brackets.values()):
+        trial = {suffix: (low + high) // 2 for suffix, (low, high) in brackets.items()
+                 if high - low > 1}
+        points.run([trial])
+        for suffix, code in trial.items():
+            read = points.reader(suffix)
+            low, high = brackets[suffix]
+            same_as_low = (read(code)[0] > vdd / 2) == (read(low)[0] > vdd / 2)
+            brackets[suffix] = (code, high) if same_as_low else (low, code)
+    return {suffix: flip_code(points.reader(suffix), low, high)
+            for suffix, (low, high) in brackets.items()}
 
 
 def _lane_instances():

@@ -137,6 +137,63 @@ def test_flip_code_half_way_when_every_stage_is_saturated(capsys):
     assert "half-way" in capsys.readouterr().out
 
 
+class FakePoints(blocks.ReceiverPoints):
+    """Receivers given as readers, counting operating points and runs."""
+
+    def __init__(self, readers):
+        self.readers = readers
+        self.receivers = {suffix: [] for suffix in readers}
+        self.points = {}
+        self.operating_points = 0
+        self.runs = 0
+
+        class Corner:
+            vdd = VDD
+        self.corner = Corner()
+
+    def simulate(self, settings):
+        self.runs += 1
+        found = {}
+        for setting in settings:
+            self.operating_points += 1
+            for suffix, code in setting.items():
+                q, vin, (first, second) = self.readers[suffix](code)
+                found[(suffix, code)] = (q, vin, 0.0, first, 0.0, second + VDD / 2)
+        return found
+
+
+def test_dc_deck_sets_and_prints_only_the_receivers_of_a_map():
+    class Corner:
+        vdd = VDD
+    deck = blocks.dc_deck(Corner(), [], {"_d": ["qd"], "_c": ["qc"]}, [0, {"_c": -5}], VDD)
+    points = [line for line in deck.splitlines() if line.startswith("echo")]
+    assert points == ['echo "point _d 0 $&value_0"', 'echo "point _c 0 $&value_0"',
+                      'echo "point _c -5 $&value_0"']
+    second = deck.split("\nop\n")[1]
+    assert f"alter vk_sgn_c dc = {VDD:g}" in second and "vk_sgn_d" not in second
+
+
+def test_bisect_flips_finds_each_receivers_own_pair():
+    points = FakePoints({"_d": reader(4.3), "_c": reader(-17.6, rising=False)})
+    found = blocks.bisect_flips(points, VDD)
+    assert found["_d"][0] == pytest.approx(4.3, abs=1e-9)
+    assert found["_c"][0] == pytest.approx(-17.6, abs=1e-9)
+    assert found["_c"][1] == pytest.approx(-17.6 * 0.003, abs=1e-12)
+    assert points.operating_points == 8
+    assert points.runs == 6
+
+
+@pytest.mark.parametrize("flip", [-30.5, -0.5, 0.5, 30.5])
+def test_bisect_flips_near_the_ends_and_zero(flip):
+    found = blocks.bisect_flips(FakePoints({"_d": reader(flip)}), VDD)
+    assert found["_d"][0] == pytest.approx(flip, abs=1e-9)
+
+
+def test_bisect_flips_fails_when_a_receiver_never_flips():
+    with pytest.raises(blocks.BlockError, match="_c"):
+        blocks.bisect_flips(FakePoints({"_d": reader(3.5), "_c": reader(40.0)}), VDD)
+
+
 def test_dac_step_and_range_of_a_known_dac():
     step, reach = blocks.dac_step_and_range({-31: -70.0, 0: 2.0, 31: 80.0})
     assert step == pytest.approx(150.0 / 62)
