@@ -33,23 +33,24 @@ WORD_PERIOD      = 4e-9        # 8 bits at 250 MHz
 FIRST_CK250_RISE = 4e-9        # every bench phase rises here; ck1g and ck500 also before
 WORD_START       = 2e-9        # words change at ck250's falling edge
 SEND_START       = FIRST_CK250_RISE + 3.5e-9   # d0 of word 0 leaves ser8 on ck1g falling
-CLOCK_EDGE       = 30e-12      # 10-90 % of the bench phases
-DATA_EDGE        = 40e-12      # 10-90 % of the bench words
+CLOCK_EDGE       = 30e-12      # ramp of the bench phases, 24 ps from 10 to 90 %
+DATA_EDGE        = 40e-12      # ramp of the bench words, 32 ps from 10 to 90 %
 CONTROL_EDGE     = 100e-12     # logic outputs
 SOURCE_OHMS      = 50          # bench source impedance
 CONTROL_OHMS     = 1000        # logic outputs driving en, rel, clken, rst and codes
 LOAD_F           = 3e-15       # FIFO pin and wire on each des8 output
 AGGRESSOR_DELAY  = 100e-12     # aggressor launch after ck1g, as the data lane's
-MAX_STEP         = 50e-12      # transient step limit
+MAX_STEP         = 25e-12      # transient step limit
 
 # The logic's sequence, in one transient from the calibration state. The
-# divider's first word after clken carries no data, and the receivers need
-# about 17 ns after en at ss, so the comparison starts at the fourth word edge.
+# divider's first word after clken carries no data, so the comparison starts
+# at the third word edge (20.5 ns at tt, 21 ns at ss). At ss the words of the
+# second and third edges already read without error.
 REL_FALL         = 2e-9
 EN_RISE          = 2.5e-9
 RST_FALL         = 9.5e-9
 CLKEN_RISE       = 11.5e-9
-COMPARE_FROM     = 22.5e-9     # first word edge compared comes after this
+COMPARE_FROM     = 18.5e-9     # first word edge compared comes after this
 COMPARED_WORDS   = 32          # 256 bits
 
 
@@ -76,7 +77,8 @@ def corner_from_environment():
 
 
 def run_stop():
-    return COMPARE_FROM + (COMPARED_WORDS + 0.75) * WORD_PERIOD
+    """End of the transient, which at ss comes 1.5 ns after the last word is read."""
+    return COMPARE_FROM + (COMPARED_WORDS + 0.5) * WORD_PERIOD
 
 
 def words_needed():
@@ -251,7 +253,6 @@ def lane_netlist(corner, data_words, aggressor_bits, half, codes):
     (bit sgn, c0..c4, receiver d or c) that a control script can alter.
     """
     vdd = corner.vdd
-    stop = run_stop()
     data_words = np.asarray(data_words)
     if data_words.ndim != 1 or data_words.size < words_needed():
         raise ValueError(f"the lane needs {words_needed()} data words, got {data_words.size}")
@@ -272,8 +273,8 @@ def lane_netlist(corner, data_words, aggressor_bits, half, codes):
 
     lines.append("* ---- bench phases and words")
     for name, (period, first, delay) in PHASES.items():
-        text = stimulus.clock_pwl(period, first, stop, CLOCK_EDGE, 0.0, vdd, delay=delay)
-        lines.append(f"vs_{name} s_{name} 0 {text}")
+        text = stimulus.smooth_clock(period, first, CLOCK_EDGE, 0.0, vdd, delay=delay)
+        lines.append(f"bs_{name} s_{name} 0 {text}")
         lines.append(f"rs_{name} s_{name} {name}_in {SOURCE_OHMS}")
     for bit in range(8):
         text = stimulus.word_pwl(data_words, bit, WORD_START, WORD_PERIOD, DATA_EDGE, 0.0, vdd)
@@ -325,6 +326,9 @@ def lane_netlist(corner, data_words, aggressor_bits, half, codes):
 # ------------------------------------------------------------------------------
 
 def control_script():
+    # With the smooth bench clocks a 25 ps step limit costs less than 50 ps,
+    # because far fewer steps are rejected, and it keeps the edges as close to
+    # a 5 ps reference as the PWL clocks at 50 ps did.
     lines = [".control", "set num_threads=1",
              f"tran 2p {run_stop():.4g} 0 {MAX_STEP:.3g}",
              "wrdata lane.dat " + " ".join(PROBES), ".endc"]
