@@ -21,11 +21,15 @@ xmnek   lcb    lc     vss    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=
 xmpew   lc     lcb    vdd    vdd  sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ weak keeper
 xmnew   lc     lcb    vss    vss  sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ weak keeper
 
-* ---- gate, predriver, trunk --------------------------------------------------
+* ---- gate, delay, predriver, trunk -------------------------------------------
 xmpgca  nc     in     vdd    vdd  sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u     $ equal rise and fall with the stack below
 xmpgcb  nc     lc     vdd    vdd  sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u     $ lc low holds ck low
 xmngca  nc     in     sgc    vss  sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u     $ clock on the upper device, nearer the output
 xmngcb  sgc    lc     vss    vss  sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u     $ static while the clock runs
+* The gate output is loaded with a MIM capacitor that replica does not copy,
+* so ck and ckb sample 46 ps later than the data path's copy at ss (29 ps at
+* tt, 19 ps at ff) and land nearer the middle of their eyes.
+xcdc    nc     vss    cap_cmim w=3.5u l=3.5u                                                               $ 19 fF on the gate's own drive
 xmppc   pc     nc     vdd    vdd  sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u    $ fanout of four into the trunk
 xmnpc   pc     nc     vss    vss  sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u     $ 2:1 to the p side
 xmptc   tc     pc     vdd    vdd  sg13_lv_pmos w=32u l=0.13u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u $ drives 16 branch inputs, about 450 fF
@@ -61,11 +65,12 @@ xmndk   ldb    ld     vss    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=
 xmpdw   ld     ldb    vdd    vdd  sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ weak keeper
 xmndw   ld     ldb    vss    vss  sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ weak keeper
 
-* ---- gate, predriver, trunk --------------------------------------------------
+* ---- gate, delay, predriver, trunk -------------------------------------------
 xmpgda  nd     inb    vdd    vdd  sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u     $ copy of the ck gate
 xmpgdb  nd     ld     vdd    vdd  sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u     $ ld low holds ckb low
 xmngda  nd     inb    sgd    vss  sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u     $ copy of the ck gate
 xmngdb  sgd    ld     vss    vss  sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u     $ copy of the ck gate
+xcdd    nd     vss    cap_cmim w=3.5u l=3.5u                                                               $ copy of the ck delay
 xmppd   pd     nd     vdd    vdd  sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u    $ copy of the ck predriver
 xmnpd   pd     nd     vss    vss  sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u     $ copy of the ck predriver
 xmptd   td     pd     vdd    vdd  sg13_lv_pmos w=32u l=0.13u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u $ copy of the ck trunk
