@@ -745,8 +745,8 @@ def launch_deck(corner, bits, name):
              f"rk_half k_half half {CONTROL_OHMS}"]
     for phase in ("ck250", "ck500", "ck1g", "ck1gb"):
         period, first, delay = lane.PHASES[phase]
-        text = stimulus.clock_pwl(period, first, stop, lane.CLOCK_EDGE, 0.0, vdd, delay=delay)
-        lines += [f"vs_{phase} s_{phase} 0 {text}", f"rs_{phase} s_{phase} {phase}_in {SOURCE_OHMS}",
+        text = stimulus.smooth_clock(period, first, lane.CLOCK_EDGE, 0.0, vdd, delay=delay)
+        lines += [f"bs_{phase} s_{phase} 0 {text}", f"rs_{phase} s_{phase} {phase}_in {SOURCE_OHMS}",
                   f"xb_{phase} {phase}_in {phase} vdd 0 clkbuf"]
     for bit in range(8):
         text = stimulus.word_pwl(words, bit, lane.WORD_START, lane.WORD_PERIOD, lane.DATA_EDGE,
