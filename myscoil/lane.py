@@ -327,8 +327,9 @@ def lane_netlist(corner, data_words, aggressor_bits, half, codes):
 
 def control_script():
     # With the smooth bench clocks a 25 ps step limit costs less than 50 ps,
-    # because far fewer steps are rejected, and it keeps the edges as close to
-    # a 5 ps reference as the PWL clocks at 50 ps did.
+    # because far fewer steps are rejected. Against a 5 ps limit its edges come
+    # 8 to 11 ps late, up to 4 ps later than with PWL clocks at 50 ps, and ck
+    # moves with dq, so the margins keep their accuracy.
     lines = [".control", "set num_threads=1",
              f"tran 2p {run_stop():.4g} 0 {MAX_STEP:.3g}",
              "wrdata lane.dat " + " ".join(PROBES), ".endc"]
