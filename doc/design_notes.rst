@@ -590,3 +590,46 @@ never printed. The model now checks the clock receiver at its trained code
 first, and where it does not follow its pulses the link is not run and the
 margins are printed as NaN, which fails. The lane command stops before the
 transistor lane in that case, because it has no model margin to compare.
+
+7.16 PWL clock corners held the lane's time step down
+-----------------------------------------------------
+
+On 41.5 ns of the tt lane deck the transient took 3777 time points and 269
+CPU-s. Every corner of the five PWL bench clocks is a breakpoint, about 8 a
+ns, and ngspice cuts the step at each one. The clocks are now behavioural
+sources (stimulus.smooth_clock) with tanh edges at the PWL ramp's mid-level
+crossings and 10-90 % time, held low until a quarter period before the first
+rise. A first version took the 30 ps ramp as the 10-90 % time, which made
+every edge 2.4 ps later through one clkbuf. With the ramp's own 10-90 % time
+(24 ps) the difference is 0.4 ps. Smooth data words and aggressor saved
+another 3 to 4 % and were not kept.
+
+7.17 Larger steps moved every lane edge late
+--------------------------------------------
+
+Against a run of the same deck with a 5 ps step limit, the dq and ck edges
+came 4 to 8 ps late at tt and 6 to 8 ps late at ss with the PWL clocks and the
+50 ps limit. With the smooth clocks at 50 ps they came 7 to 13 ps late, and
+the worst setup margin of a 10 ns window moved by up to 8 ps. At a 25 ps
+limit the smooth clocks put the edges 8 to 11 ps late at tt and 8 to 9 ps
+late at ss, with ck moving with dq, and the window margins within the scatter
+of the PWL run. The 25 ps limit also took less CPU time than 50 ps, because
+far fewer steps were rejected, so the lane now runs at 25 ps.
+
+7.18 Skew bench sources
+-----------------------
+
+The skew bench's PWL data and pulse clock cost it about a third of its time
+points in breakpoints. Both are tanh sources now, with the same crossings and
+10-90 % time. clock_data_ps moved by -0.7 to +0.4 ps at tt and ss and by -1.3
+and -1.5 ps at ff.
+
+7.19 Repeated operating points in the offset bench
+--------------------------------------------------
+
+The SAR's final rounding read repeated the read made at that code's lowest
+set bit, so it could never change the code. The walk at the corner's own
+temperature read the held code and the code one step out again, which are the
+SAR's last kept and last refused reads. The rounding read is gone and those
+two reads are taken from a store, so a sample needs 10 operating points
+rather than 13, with the same code, residual and flip thresholds.

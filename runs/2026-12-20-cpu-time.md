@@ -1,0 +1,114 @@
+# CPU time of the sign-off benches
+
+Rows: prbs_typical, prbs_bits, margin_setup, margin_hold, energy_per_bit,
+offset_residual, offset_raw, clock_data_delay_latest and
+clock_data_delay_earliest, rerun after changes made only to save CPU time.
+Every figure is from the schematic. Runs were made through a development
+copy of signoff/myscoil.toml, one bench at a time. Cut lane decks were built
+by a scratch script with lane.lane_deck on the kit's corner headers and the
+circuits' netlists, with the trained codes of each corner (0 and 0 at tt and
+ff, 1 and 1 at ss). The machine was shared with other runs, and one deck's
+CPU time varied by up to 30 % between runs (the rflop deck at tt took 43.5
+to 64.0 CPU-s), so every comparison below is of two runs made side by side,
+with ngspice's counts of time points or operating points where they exist.
+
+## 1. Lane at tt, whole command
+
+Run: `signoff sim signoff/<config>.toml lane --corner tt --samples 0 -j 1`,
+at commit 92c9767 and at commit 16503d6, side by side. CPU s from the
+command's own figures and `/usr/bin/time -v`.
+
+| Figure | 92c9767 | 16503d6 |
+|---|---|---|
+| errors (of bits) | 0 of 256 | 0 of 256 |
+| setup_margin_ps | 152.46 | 151.51 |
+| hold_margin_ps | 188.12 | 183.20 |
+| energy_pj | 5.283 | 5.282 |
+| model_error_pct | 31.87 | 32.70 |
+| simulated UI | 307 | 297 |
+| rflop bench (CPU s) | 53.4 | 44.6 |
+| model block runs and training (CPU s) | 174.8 | 164.0 |
+| lane transient (CPU s) | 971.2 | 768.6 |
+| CPU s per simulated UI | 3.16 | 2.59 |
+| whole command (CPU s) | 1205.9 | 983.6 |
+
+The whole command took 18 % less CPU time and the lane transient 21 % less.
+The same command at 92c9767 took 982 CPU-s in the run of the lane from
+calibration to data, so on that day's machine the new lane would take about
+800 CPU-s (13.3 CPU-min). The model's own figures did not change (setup and
+hold margin 201.06 and 175.88 ps, train_us 33.1). The hold margin is 4.9 ps
+lower, within the scatter of section 2.
+
+## 2. Lane deck cut to 41.5 ns
+
+The first 41.5 ns of the lane deck were run with `rusage all`. The CPU s of
+the transient and its time points are given below; the reference is the PWL
+deck with a 5 ps step limit.
+
+| Corner | Clocks | Step limit | CPU s | Accepted | Rejected |
+|---|---|---|---|---|---|
+| tt | PWL | 50 ps | 269.3 | 3273 | 504 |
+| tt | smooth | 50 ps | 231.1 | 2221 | 654 |
+| tt | smooth, data and aggressor smooth too | 50 ps | 221.7 | 1912 | 680 |
+| tt | PWL | 25 ps | 233.4 | 3338 | 350 |
+| tt | smooth | 25 ps | 184.0 | 2317 | 423 |
+| tt | PWL (reference) | 5 ps | 483.1 | 9551 | 0 |
+| ss | PWL | 50 ps | 220.8 | 2875 | 426 |
+| ss | smooth | 50 ps | 166.5 | 1807 | 501 |
+| ss | smooth | 25 ps (40.5 ns) | 165.2 | 2068 | 162 |
+| ss | smooth, trtol 3 | 50 ps (40.5 ns) | 240.9 | 2591 | 853 |
+| ff | PWL | 50 ps | 334.4 | 3811 | 768 |
+| ff | smooth | 25 ps | 276.0 | 2731 | 805 |
+
+The mean delay of the dq and ck edges after those of the 5 ps reference is
+given below (ps, from 12 ns on).
+
+| Corner | Run | dq, dqb | ck, ckb |
+|---|---|---|---|
+| tt | PWL, 50 ps | 4.2 to 5.6 | 6.4 to 7.8 |
+| tt | smooth, 50 ps | 6.8 to 9.0 | 10.4 to 11.6 |
+| tt | smooth, 25 ps | 7.8 to 8.8 | 9.0 to 11.5 |
+| ss | PWL, 50 ps | 6.8 to 7.5 | 6.1 to 7.6 |
+| ss | smooth, 50 ps | 9.5 to 13.1 | 11.9 to 13.2 |
+| ss | smooth, 25 ps | 8.3 to 9.1 | 7.6 to 8.5 |
+
+At ss the worst setup margin from 30 to 40 ns was 104.9 ps in the reference,
+101.8 ps with the PWL clocks, 112.1 ps with the smooth clocks at 50 ps and
+105.2 ps at 25 ps. At ss the words of the second and third word edges after
+clken (17 and 21 ns) read without error in every run, and the setup margins
+from 16 to 24 ns were 115 to 123 ps on the ckb flop and above 190 ps on the
+ck flop, so the comparison now starts at the third edge. The ss mismatch
+samples were not run.
+
+## 3. Other benches
+
+| Bench | Change | Before | After | Figures |
+|---|---|---|---|---|
+| rflop, tt | 7 transients, not 8 | 63.0, 55.1 CPU-s | 58.1, 49.5 CPU-s | same to the last digit at tt and ss |
+| offset, tt, 30 samples | 10 to 12 reads a sample, not 13 to 15 | 451.6 CPU-s | 432.2 CPU-s | code and flip figures equal, raw within 1e-5 mV |
+| skew, tt, three temperatures | tanh sources | 197.1 CPU-s | 147.6 CPU-s | -0.33, +0.11, -0.70 ps |
+| skew, ss | tanh sources | 182.0 CPU-s | 140.8 CPU-s | +0.40 ps at 125 C |
+| skew, ff | tanh sources | 201.2 CPU-s | 170.8 CPU-s | -1.34, -1.50 ps |
+| lane_offsets, tt nominal deck | bisection, 8 operating points, not 16 | 89.6 CPU-s | 54.8 CPU-s | same offsets to the last digit |
+
+The offset bench after the change gave these worst figures over 30 samples
+(`signoff sim ... offset --corner C --samples 30 -j 2`): residual 5.368,
+9.866 and 6.721 mV and raw 16.103, 18.702 and 14.181 mV at tt, ss and ff.
+The skew points that gave no figure before (ss at -40 and 27 C, ff at
+125 C) give none after. lane_offsets was run on the nominal tt deck only, not
+at a mismatch sample.
+
+## 4. Training
+
+One training run (logic_bench.train on the committed tt parameters) took 36
+to 46 CPU-s. With its calls timed, the link model's receive_lanes took 10.2
+CPU-s and the rest of the Channel 1.3 CPU-s. The same RTL in Icarus with
+cocotb reading the same handles every 250 MHz cycle and no analog side took
+5 to 7 CPU-s for the same 35 us. Nothing was changed. The link model's window
+extremes (a 16 x 40 x 7 by 7 x 250 product and its maximum and minimum for
+each batch of five bytes) are the largest part that Python runs.
+
+## 5. Not done
+
+The ss and ff lanes, the half-drive lane and the mismatch samples were not
+run with the changes, nor the whole CI run.
