@@ -25,11 +25,9 @@ rflop setup and hold at its pins, both clock phases, with clktree and replica ed
 * of a rising d from a clean 0, setup of a falling d from a clean 1, then hold
 * of a 1 and hold of a 0. A hold test passes when q ends at the held bit, so it does not
 * need a clean start. The ckb stream repeats the ck stream 500 ps later. All
-* eight edges are bisected together over -4 to 124 ps of source timing in six
-* runs, which resolves each to 2 ps on the same grid of trials as a search
-* from -100 to 156 ps. The edges found at every corner and crossed corner
-* lie between 29 and 88 ps. A search that never passes or never fails stops
-* the bench without figures. The time step is held to 20 ps, which
+* eight edges are bisected together over -100 to 156 ps of source timing in
+* seven runs, which resolves each to 2 ps. A search that never passes or never
+* fails stops the bench without figures. The time step is held to 20 ps, which
 * at ss reads setup, hold and tree delay within 2 ps of a 5 ps step at half
 * the CPU time.
 
@@ -128,8 +126,8 @@ cwdo    do     0      3f                                     $ 10 um of Metal2 i
 set num_threads=1
 save v(vdd) v(in) v(inb) v(ck) v(ckb) v(le) v(pe) v(po) v(de) v(do)
 setplot const
-let lower = vector(8)*0 - 4
-let upper = vector(8)*0 + 124
+let lower = vector(8)*0 - 100
+let upper = vector(8)*0 + 156
 let trial = vector(8)*0 + 300
 let fig = vector(8)*0
 let npass = vector(8)*0
@@ -138,7 +136,7 @@ let cq = vector(4)*0
 let paths = vector(4)*0
 set ok = 1
 
-foreach step 0 1 2 3 4 5 6
+foreach step 0 1 2 3 4 5 6 7
   if $step gt 0
     let trial = (lower + upper)/2
   end
@@ -252,7 +250,7 @@ end
 setplot const
 foreach k 0 1 2 3 4 5 6 7
   if (npass[$k] lt 1) or (nfail[$k] lt 1)
-    echo "rflop: test $k has no edge inside -4 to 124 ps"
+    echo "rflop: test $k has no edge inside -100 to 156 ps"
     set ok = 0
   end
 end
