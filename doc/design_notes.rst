@@ -633,3 +633,13 @@ temperature read the held code and the code one step out again, which are the
 SAR's last kept and last refused reads. The rounding read is gone and those
 two reads are taken from a store, so a sample needs 10 operating points
 rather than 13, with the same code, residual and flip thresholds.
+
+7.20 rflop search bracket narrowed past the edges
+-------------------------------------------------
+
+The rflop bench's search was narrowed from -100 to 156 ps to -4 to 124 ps of
+source timing, where every edge found before lay (29 to 88 ps), to save one
+of its eight transients. The clock tree then gained a delay that replica does
+not copy (46 ps at ss), which moved the setup edges below -4 ps and the hold
+edges above 124 ps at the sources, and the lane stopped at ss with no flop
+window. The bracket is back at -100 to 156 ps.
