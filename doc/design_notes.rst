@@ -316,6 +316,27 @@ stack went from 1 um to 2 um and the keeper from 0.5 um to 1 um long. The
 first pulse is now whole unless en rises within about 150 ps of the clock's
 rising edge at ss, where it comes late and short (334 ps).
 
+4.6 Sampling edges early in the eye at ss
+-----------------------------------------
+
+With the matched clock halves, the lane at ss gave 75.7 ps of setup margin
+on the ck flop and 165.5 ps of hold margin on the ckb flop. Both edges sat
+early in their eyes, ck by about 60 ps and ckb by about 25 ps, so a common
+delay of about 45 ps balances the worst setup against the worst hold. The
+replica tracks the clock tree stage for stage, so the delay has to be in
+clktree alone. Two inverters between the gate and the predriver were tried
+first on a short clock bench, and none of the sizings tried (2/1 um to
+16/8 um) gave less than 51 ps at tt and 71 ps at ss, which would have taken
+the ss hold margin under 100 ps. Each half of clktree now has a 3.5 um square
+MIM capacitor (19 fF) on its gate output, which replica does not copy. It
+delays ck and ckb by 46 ps at ss, 29 ps at tt and 19 ps at ff, and slows the
+gate output's edge at ss from 64 to 116 ps (10 to 90 %). The lane at ss gave
+122.7 ps setup and 122.6 ps hold margin (run record 2026-12-20-clock-delay).
+The mismatch samples at ss still miss the stretch margin (98.0 and 61.9 ps of
+setup). On sample 2 the ck edge is about 55 ps early and the ckb edge about
+10 ps late in its eye, a difference between the even and odd eyes that a
+delay common to both halves cannot remove.
+
 5. Logic
 ========
 
