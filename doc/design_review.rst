@@ -189,11 +189,14 @@ gives each case as it stands in this repository.
        past CI's limit.
      - costs every landing
      - The lane runs from calibration to data in one transient and compares
-       from the fourth word edge after clken (307 UI for 256 bits). The
-       receivers settle within 19 ns of release. Block benches stay short.
+       from the third word edge after clken (297 UI for 256 bits). The
+       receivers settle within 19 ns of release. The bench clocks are smooth
+       sources that set no breakpoints, the lane's step limit is 25 ps, and
+       the offset, skew and lane-offset searches take fewer solves.
      - CPU time of every bench from the run's logs, recorded in the README
-       and in the lane's run records
-     - open: 247 CPU-min for the whole run (pending rows lane_cpu and ci_cpu)
+       and in the run records (2026-12-20-cpu-time for paired runs)
+     - open: 17.7 CPU-min for a lane at tt on a shared machine, and the whole
+       run over 180 CPU-min (pending rows lane_cpu and ci_cpu)
    * - R15
      - ckb came from ck's input node through an always-on pass gate, which
        replica carried only as load, so ckb rose about 38 ps early at ss.
