@@ -664,3 +664,17 @@ of its eight transients. The clock tree then gained a delay that replica does
 not copy (46 ps at ss), which moved the setup edges below -4 ps and the hold
 edges above 124 ps at the sources, and the lane stopped at ss with no flop
 window. The bracket is back at -100 to 156 ps.
+
+7.21 Paths decks at a mismatch sample
+-------------------------------------
+
+The first whole run with the paths decks at the trained code stopped the lane
+at both ss mismatch samples: at sample 1 the clock tree gave no edge, at
+sample 2 dq did not follow q_d. At a sample every receiver of the paths decks
+has an offset of its own, which the chain's DC run does not give, so the
+code found for the chain (-1 at both) pushed those receivers off their
+pulses. At a sample the paths decks now run at code 0 again, and at ss sample
+1 the untrimmed clock receiver's edges still wandered by 273 ps over the
+deck, so there ck and ckb are built from the data's launch, the clock
+driver's skew, the chain's delay law and the clock tree's delays. The
+nominal corners keep the measured clock path.

@@ -497,6 +497,28 @@ def clock_edges(table, vdd):
     return tuple(found)
 
 
+def composed_clock(parameters):
+    """The parameters with ck and ckb built from the launch, the chain's law and the tree.
+
+    Each edge is the data's mean launch, the clock driver's skew, the latch
+    delay that the 1 GHz pattern's pulse gives at clock_residual_mv and the
+    clock tree's delay.
+    """
+    highs, lows = link.window_extremes(parameters, np.tile([0, 1], 16), 1.0)
+    residual = parameters.clock_residual_mv
+    rise_over = highs[-1] - residual - parameters.threshold_rise_mv
+    fall_over = -lows[-2] + residual - parameters.threshold_fall_mv
+    if rise_over <= 0 or fall_over <= 0:
+        raise BlockError("the clock lane's pulses do not flip its latch at the deck's residual")
+    start = float(np.mean(parameters.tx_launch_ps)) + parameters.launch_skew_ps
+    values = parameters.to_dict()
+    values["clock_ck_ps"] = start + float(link.latch_delay_ps(parameters, rise_over, True)) + \
+        parameters.clktree_ck_ps
+    values["clock_ckb_ps"] = start + float(link.latch_delay_ps(parameters, fall_over, False)) + \
+        parameters.clktree_ckb_ps
+    return link.Parameters.from_dict(values)
+
+
 def launch_skew(data_in, clock_in):
     """Mean time from a data transition at the driver input to the next clock one."""
     delays = _paired_delays(data_in[0][data_in[0] > SETTLED], clock_in[0], UI)
@@ -1189,8 +1211,10 @@ def measure(corner, rflop=None):
     # The paths run at the code that the chain's own offset trims to, because
     # in run mode a code moves the two polarities' delays otherwise than the
     # DC residual suggests, and the lane runs at the code it was trained to.
+    # At a mismatch sample every receiver of the paths decks has an offset of
+    # its own, which the chain's DC run does not give, so they run at code 0.
     step, trim_range, offset, _ = trim_and_offset(corner)
-    path_code = sar_code(offset, step)
+    path_code = 0 if os.environ.get("SIGNOFF_SEED") else sar_code(offset, step)
     tables = measure_paths(corner, bits, path_code)
     path_residual = link.residual_offset_mv(offset, path_code, step)
     print(f"path_code = {path_code}")
@@ -1208,7 +1232,10 @@ def measure(corner, rflop=None):
     replica_rise, replica_fall = replica_delays(full, corner.vdd)
     skew = launch_skew(data_in, clock_in)
     launch = measure_launch(corner, prbs7(PATTERN_FROM + 8 * LAUNCH_WORDS)[PATTERN_FROM:])
-    clock_ck, clock_ckb = clock_edges(full, corner.vdd)
+    # At a mismatch sample the paths decks' clock receiver runs untrimmed with
+    # an offset of its own, so its edges are built after the fit below instead.
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    clock_ck, clock_ckb = (0.0, 0.0) if sample else clock_edges(full, corner.vdd)
 
     # front-end gain from the full-drive data pulses
     draft = link.Parameters(
@@ -1264,6 +1291,8 @@ def measure(corner, rflop=None):
            "recovery_rise_ps": rise_recovery,
            "recovery_fall_ps": fall_recovery,
            "recovery_tau_ps": recovery_tau})
+    if sample:
+        parameters = composed_clock(parameters)
     print(f"cpu_s_measure = {time.process_time() + _cpu_of_children() - started:.1f}")
     return parameters
 
