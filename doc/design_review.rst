@@ -195,8 +195,8 @@ gives each case as it stands in this repository.
        the offset, skew and lane-offset searches take fewer solves.
      - CPU time of every bench from the run's logs, recorded in the README
        and in the run records (2026-12-20-cpu-time for paired runs)
-     - open: 17.7 CPU-min for a lane at tt on a shared machine, and the whole
-       run over 180 CPU-min (pending rows lane_cpu and ci_cpu)
+     - open: 15.8 CPU-min for a lane at tt and 200 CPU-min for the whole run
+       of 2026-12-20 (pending rows lane_cpu and ci_cpu)
    * - R15
      - ckb came from ck's input node through an always-on pass gate, which
        replica carried only as load, so ckb rose about 38 ps early at ss.

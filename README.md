@@ -22,37 +22,37 @@ The logic is split by die. myscoil_tx (TX die) runs the open-loop training sched
 
 ## 2. Results
 
-The figures below come from single bench runs of 2026-12-20 (`signoff sim signoff/myscoil.toml BENCH --corner C`), each at the corner named, with the run records in runs/. The whole sign-off run of the same day gave the same figures, except the model's agreement at tt (31.9 %). The column Source says whether a figure is from the schematic or from the model. The receiver front end is not drawn yet, so no figure is from an extracted layout. The limits are the specification's.
+The figures below come from the whole CI run of 2026-12-20 (`bash .ci/run` in a fresh clone at commit 5330add), except where a row names another run, with the run records in runs/. The column Source says whether a figure is from the schematic or from the model. The receiver front end is not drawn yet, so no figure is from an extracted layout. The limits are the specification's.
 
 | Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
 | PRBS7 errors at 2 Gb/s, after trim | 0 | 0 of 256 | 0 of 256 | 0 of 256 | schematic, lane |
 | PRBS7 errors, two mismatch samples | 0 | | 0 and 0 of 256 | 0 and 0 of 256 | schematic, lane |
-| sampling margins on the mismatch samples, before and after the edge (ps, stretch) | at least 100 | | 61.3, 156.9 and 14.1, 170.3 | 177.6, 188.5 and 172.4, 187.4 | schematic, lane |
-| sampling margin before the retiming edge (ps) | at least 100 | 152.1 | 75.7 | 170.2 | schematic, lane |
-| sampling margin after the retiming edge (ps) | at least 100 | 185.5 | 165.5 | 192.8 | schematic, lane |
+| sampling margins on the mismatch samples, before and after the edge (ps, stretch) | at least 100 | | 70.9, 101.5 and 66.1, 124.7 | 193.4, 174.4 and 199.2, 166.6 | schematic, lane |
+| sampling margin before the retiming edge (ps) | at least 100 | 179.8 | 122.7 | 196.6 | schematic, lane |
+| sampling margin after the retiming edge (ps) | at least 100 | 162.3 | 125.1 | 169.2 | schematic, lane |
 | energy a bit, data lane and a sixteenth of the clock path (pJ) | at most 10 (tt) | 5.28 | 4.36 | 6.72 | schematic, lane |
 | half-drive PRBS7 errors (stretch) | 0 | 0 of 256 | | | schematic, lane_half |
-| model against transistors on sampling margin (%) | at most 20 | 29.4 | 8.9 | 25.6 | model and schematic, lane |
+| model against transistors on sampling margin (%) | at most 20 | 2.3 | 4.1 | 3.8 | model and schematic, lane |
 | trim codes found by the logic on the model (data, clock) | | 0, 0 | 1, 1 | 0, 0 | model, lane |
 | training time of all 17 receivers (us) | at most 50 | 33.11 | 33.11 | 33.11 | model, model |
-| timing margin at an estimated 1e-12 error rate (UI, stretch) | at least 0.25 | 0.700 | 0.419 | 0.753 | model, model |
+| timing margin at an estimated 1e-12 error rate (UI, stretch) | at least 0.25 | 0.632 | 0.381 | 0.690 | model, model |
 | residual offset after trim, worst of 30 samples, code held from -40 to 125 C (mV) | at most 10 | 5.37 | 9.87 | 6.72 | schematic, offset |
 | raw offset, worst of 30 samples (mV, stretch) | at most 45 | 16.10 | 18.70 | 14.18 | schematic, offset |
 | trim range, smaller side (mV) | at least 45 | 75.8 | 88.1 | 71.2 | schematic, trim |
-| largest trim step over 63 codes (mV) | at most 6 | 3.16 | 3.70 | 2.97 | schematic, trim |
-| clock-to-data delay at -40, 27, 125 C (ps) | change at most 40 | 249.9, 248.6, 245.5 | none, none, 240.5 | 250.7, 251.4, none | schematic, skew |
-| rflop setup and hold at its pins, both flops (ps) | | 37.4, 40.9 | 54.2, 56.8 | 35.3, 35.0 | schematic, rflop |
+| largest trim step over 63 codes (mV) | at most 6 | 3.17 | 3.70 | 2.97 | schematic, trim |
+| clock-to-data delay at -40, 27, 125 C (ps) | change at most 40 | 278.6, 276.8, 275.7 | none, none, 286.7 | 269.8, 270.7, none | schematic, skew |
+| rflop setup and hold at its pins, both flops (ps) | | 38.1, 33.9 | 53.1, 54.3 | 32.9, 36.0 | schematic, rflop window of the lane |
 | coupler S21 at 1 GHz, 50 ohm ports (dB) | | -18.79 | | | channel model, coupler |
 | aggressor coupling coefficient to the secondary | | -0.0084 | | | channel model, coupler |
 
-At the second ss mismatch sample the logic did not finish training on the model (its link errs on that sample's offsets), and the model bench reports such a case as a training time of 60 us, the time simulated. The lane still ran with the codes that the calibration found, and made no error.
+The lane at ss now samples near the middle of its eyes: each clktree half carries a 19 fF MIM capacitor on its gate output that the replica does not copy, which delays ck and ckb by 46 ps at ss, 29 ps at tt and 19 ps at ff (run record 2026-12-20-clock-delay). The link model times the data's launch on a run of ser8, takes ck and ckb from the clock path on the 1 GHz pattern, fits the latch's faster flip soon after a previous flip, and runs its paths at the code that the SAR settles on (run record 2026-12-20-model-agreement). At a mismatch sample the model's sampling margins are not compared with the transistors', and at the second ss sample the logic does not finish training on the model (its link errs on that sample's offsets), which the model bench reports as a training time of 60 us, the time simulated. The lane still runs with the codes that the calibration found.
 
 The logic bench (`logic`, RTL in Icarus against the link model's tt record) gives 0 failed checks, 4 over-range receivers flagged (the 2x and 1.05x cases of both signs, with the 0.9x cases not flagged) and 0 unknown outputs after reset.
 
-The lane runs one data lane and the clock lane on transistors from the calibration state through the logic's own sequence in one transient (rel falls, the drivers start, the word-clock divider is released while clken is low, clken rises). It compares 256 bits of PRBS7 after the deserialiser, from the fourth word edge after clken, with the codes that the logic found on the link model. The aggressor spiral carries PRBS9 from its own driver. A run of that length proves no low error rate, and ngspice adds no device noise in a transient. The bathtub assumes 3.0 ps rms of random jitter and the input noise from a .noise run (0.24, 0.31 and 0.20 mV rms at tt, ss and ff) turned into time through the decision pulse's slope. It is in doc/bathtub.png, and the training trace of the model at tt is in doc/training_trace.png.
+The lane runs one data lane and the clock lane on transistors from the calibration state through the logic's own sequence in one transient (rel falls, the drivers start, the word-clock divider is released while clken is low, clken rises). It compares 256 bits of PRBS7 after the deserialiser, from the third word edge after clken, with the codes that the logic found on the link model. The aggressor spiral carries PRBS9 from its own driver. A run of that length proves no low error rate, and ngspice adds no device noise in a transient. The bathtub assumes 3.0 ps rms of random jitter and the input noise from a .noise run turned into time through the decision pulse's slope. It is in doc/bathtub.png, and the training trace of the model at tt is in doc/training_trace.png.
 
-The skew bench gives no figure at ss at -40 C and 27 C, where the receiver latches stop following their pulses, nor at ff and 125 C, where one data transition is missing. The same failure shows on the crossed corners (slow and cold, ss at 1.14 V and -40 C), recorded in runs/2026-12-20-crossed-corners.md. Rows that are not met, and parts not built yet, stand in `signoff/pending`, which CI prints. The design review is in doc/design_review.rst and the design failures met on the way in doc/design_notes.rst.
+The skew bench gives no figure at ss at -40 C and 27 C, where the receiver latches stop following their pulses, nor at ff and 125 C, where one data transition is missing. The cause is analysed in design note 3.15 and run record 2026-12-20-slow-cold-receiver; it is not mended. The crossed corners are recorded in runs/2026-12-20-crossed-corners.md. Rows that are not met, and parts not built yet, stand in `signoff/pending`, which CI prints. The design review is in doc/design_review.rst and the design failures met on the way in doc/design_notes.rst.
 
 ![Eye at the rflop pins, tt](doc/eye_tt.png)
 
@@ -103,7 +103,7 @@ The tests, the whole sign-off run of both configurations (signoff/myscoil.toml a
 make check
 ```
 
-A whole CI run prints its wall time and the CPU time of every process it waited for on its last lines (`ci wall time`, `ci cpu time`). The run of 2026-12-20 (`bash .ci/run` in a fresh clone, empty HOME, 8 cores) took 37 minutes of wall time and 247 CPU-minutes, over the 30 minutes and 180 CPU-minutes aimed at, so a 2-core machine would need about two hours. The eight transistor lane runs take most of it (about 16 CPU-minutes each at tt and 25 at ff and on the mismatch samples).
+A whole CI run prints its wall time and the CPU time of every process it waited for on its last lines (`ci wall time`, `ci cpu time`). The run of 2026-12-20 at commit 5330add (`bash .ci/run` in a fresh clone, empty HOME, 8 cores) passed 369 tests, ended SIGNOFF OPEN on both configurations and took 37 minutes of wall time and 200 CPU-minutes, over the 30 minutes and 180 CPU-minutes aimed at, so a 2-core machine would need about 100 minutes. The eight transistor lane runs take most of it (a lane run at tt took 15.8 CPU-minutes in that run, of which 12.1 in its transient).
 
 Single benches run at one corner with `make model CORNER=ss`, `make trim`, `make offset`, `make skew`, `make rflop`, `make logic`, `make coupler` and `make frontend-trim`. The receiver pulse, clock-pattern and deserialiser benches, and the crossed corners, run outside CI through benches/crossed.toml (`make pulse`, `make clock`, `make des8`, `make crossed`). `make plots` redraws the committed figures from the last runs.
 

@@ -112,3 +112,27 @@ each batch of five bytes) are the largest part that Python runs.
 
 The ss and ff lanes, the half-drive lane and the mismatch samples were not
 run with the changes, nor the whole CI run.
+
+## 6. Whole CI run after the cuts
+
+Run: `bash .ci/run` in a fresh clone at commit 5330add with an empty HOME,
+on 8 cores, with the clock tree's delay and the reworked link model in. It
+passed 369 tests and ended SIGNOFF OPEN on both configurations, in 2202 s of
+wall time and 197.4 CPU-min user plus 2.5 system. The lane runs' own figures
+are given below (CPU s; the model step includes the block runs and training,
+and at a mismatch sample the lane's own receiver offsets).
+
+| Run | rflop | model | lane transient | CPU s per UI |
+|---|---|---|---|---|
+| tt | 55 | 158 | 725 | 2.44 |
+| tt, half drive | 52 | 158 | 728 | 2.45 |
+| ss | 47 | 152 | 601 | 2.02 |
+| ss, sample 1 | 47 | 250 | 602 | 2.03 |
+| ss, sample 2 | 51 | 234 | 600 | 2.02 |
+| ff | 58 | 168 | 914 | 3.08 |
+| ff, sample 1 | 60 | 272 | 884 | 2.98 |
+| ff, sample 2 | 55 | 255 | 864 | 2.91 |
+
+The eight lane runs took about 138 CPU-min of the 200. One lane run at tt
+took about 15.8 CPU-min against 15, and the whole run stays over 180 CPU-min
+and 30 minutes (pending rows lane_cpu and ci_cpu).
