@@ -279,6 +279,8 @@ def paths_deck(corner, bits, half, with_clock, name, code=0):
             "xrsc    fe_c rs_c vdd 0 rx_restore",
             "xltc    rs_c low q_c qb_c vdd 0 rx_latch",
             tree,
+            # 2/1 um, the input inverters of des8 and rx_div on each clock;
+            # the kit computes their junction areas, as as and ad are not given
             "* des8 and rx_div as ck and ckb see them in the lane: one inverter each",
             "xmpl1   ckl1 ck  vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1",
             "xmnl1   ckl1 ck  0   0   sg13_lv_nmos w=1u l=0.13u ng=1",
@@ -774,6 +776,9 @@ def launch_deck(corner, bits, name):
         text = stimulus.word_pwl(words, bit, lane.WORD_START, lane.WORD_PERIOD, lane.DATA_EDGE,
                                  0.0, vdd)
         lines += [f"vs_d{bit} s_d{bit} 0 {text}", f"rs_d{bit} s_d{bit} d{bit} {SOURCE_OHMS}"]
+    # Only txd is read here. The driver and coupler load ser8 as in the lane,
+    # and 500 ohm to vdd stands in for the receiver's sense loads, which do
+    # not reach back to txd. The lane's 8 fF spiral wires are not drawn in.
     lines += ["xser d0 d1 d2 d3 d4 d5 d6 d7 ck250 ck500 ck1g ck1gb txd vdd 0 ser8",
               "cw_txd txd 0 4f",
               "xdrvd txd en half tp_d tn_d vdd 0 tx_driver",
