@@ -26,20 +26,33 @@ venv: .venv/installed
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations always run, and the worse status is returned.
+# Both configurations always run, side by side, and the worse status is returned.
+# The front end's run is short, so its log is printed after the slice's.
 signoff: venv
+	@mkdir -p build
 	status=0; \
+	signoff run $(FRONTEND) > build/signoff_frontend.log 2>&1 & frontend=$$!; \
 	signoff run $(CONFIG) || status=$$?; \
-	signoff run $(FRONTEND) || status=$$?; \
+	wait $$frontend || status=$$?; \
+	cat build/signoff_frontend.log; \
 	exit $$status
 
 pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
+# The tests run beside the sign-off to save wall time, and their log is
+# printed once both are done.
 check: venv
-	$(MAKE) --no-print-directory test
-	$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+	@mkdir -p build
+	status=0; \
+	$(MAKE) --no-print-directory test > build/test.log 2>&1 & tests=$$!; \
+	$(MAKE) --no-print-directory signoff || status=$$?; \
+	wait $$tests || status=$$?; \
+	echo "---- tests ----"; \
+	cat build/test.log; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
 
 # ---- single benches while designing ----------------------------------------------
 lane: venv

@@ -15,6 +15,7 @@ import re
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -57,6 +58,7 @@ FIT_SCALE_PS     = 10.0          # residual scale of the fit's Cauchy loss
 NOISE_START      = 10e6
 NOISE_STOP       = 20e9
 GAIN_AT          = 2e9           # amplifier gain that refers the output noise back
+BLOCK_WORKERS    = 3             # decks run side by side, one ngspice thread each
 
 
 class BlockError(RuntimeError):
@@ -803,18 +805,24 @@ def measure_launch(corner, bits):
     return tx_launch(table, bits, corner.vdd, lane.SEND_START)
 
 
-def measure_paths(corner, bits, code=0):
-    """Full drive with both lanes, then half drive on the data lane alone."""
-    tables = {}
-    for level, half, with_clock in (("full", False, True), ("half", True, False)):
+def measure_paths(corner, bits, code=0, pool=None):
+    """Full drive with both lanes, then half drive on the data lane alone.
+
+    With a pool, the two decks run side by side.
+    """
+    def one(level, half, with_clock):
         name = f"paths_{level}"
         deck, probes = paths_deck(corner, bits, half, with_clock, name, code)
         (corner.workdir / f"{name}.txt").unlink(missing_ok=True)
         _, seconds = lane.run_ngspice(deck, name, corner)
         _report(name, seconds)
-        tables[level] = waveform.read_ngspice_table(corner.workdir / f"{name}.txt",
-                                                    ["time"] + probes)
-    return tables
+        return waveform.read_ngspice_table(corner.workdir / f"{name}.txt", ["time"] + probes)
+
+    runs = (("full", False, True), ("half", True, False))
+    if pool is None:
+        return {level: one(level, half, with_clock) for level, half, with_clock in runs}
+    jobs = {level: pool.submit(one, level, half, with_clock) for level, half, with_clock in runs}
+    return {level: job.result() for level, job in jobs.items()}
 
 
 # ==============================================================================
@@ -1183,21 +1191,6 @@ def input_noise(corner):
 # Retiming flop
 # ==============================================================================
 
-def rflop_figures(corner):
-    """setup_ps, hold_ps and clk_q_ps of the rflop bench at this corner."""
-    netlist = corner.netlist.read_text()
-    body = lane.embedded_body((ROOT / "benches/rflop.sp").read_text(), netlist)
-    text, seconds = lane.run_ngspice(f"rflop window\n.include {corner.header.resolve()}\n"
-                                     f".include {corner.netlist.resolve()}\n{body}",
-                                     "rflop", corner)
-    _report("rflop", seconds)
-    found = lane.figures(text)
-    missing = [name for name in ("setup_ps", "hold_ps", "clk_q_ps") if name not in found]
-    if missing:
-        raise BlockError(f"the rflop bench printed no {', '.join(missing)}")
-    return found["setup_ps"], found["hold_ps"], found["clk_q_ps"]
-
-
 # ==============================================================================
 # Parameters
 # ==============================================================================
@@ -1211,20 +1204,29 @@ def measure(corner, rflop=None):
     corner.workdir.mkdir(parents=True, exist_ok=True)
     started = time.process_time() + _cpu_of_children()
 
-    impulse, aggressor, pole = coupler_response(corner)
-    bits = prbs7(PATTERN_FROM + PATTERN_BITS)[PATTERN_FROM:]
-    # The paths run at the code that the chain's own offset trims to, because
-    # in run mode a code moves the two polarities' delays otherwise than the
-    # DC residual suggests, and the lane runs at the code it was trained to.
-    # At a mismatch sample every receiver of the paths decks has an offset of
-    # its own, which the chain's DC run does not give, so they run at code 0.
-    step, trim_range, offset, _ = trim_and_offset(corner)
-    path_code = 0 if os.environ.get("SIGNOFF_SEED") else sar_code(offset, step)
-    tables = measure_paths(corner, bits, path_code)
+    # The decks that need no trim code start at once, beside the chain's DC reads.
+    with ThreadPoolExecutor(max_workers=BLOCK_WORKERS) as pool:
+        launch_job = pool.submit(measure_launch, corner,
+                                 prbs7(PATTERN_FROM + 8 * LAUNCH_WORDS)[PATTERN_FROM:])
+        noise_job = pool.submit(input_noise, corner)
+        impulse, aggressor, pole = coupler_response(corner)
+        bits = prbs7(PATTERN_FROM + PATTERN_BITS)[PATTERN_FROM:]
+        # The paths run at the code that the chain's own offset trims to, because
+        # in run mode a code moves the two polarities' delays otherwise than the
+        # DC residual suggests, and the lane runs at the code it was trained to.
+        # At a mismatch sample every receiver of the paths decks has an offset of
+        # its own, which the chain's DC run does not give, so they run at code 0.
+        step, trim_range, offset, _ = trim_and_offset(corner)
+        path_code = 0 if os.environ.get("SIGNOFF_SEED") else sar_code(offset, step)
+        tables = measure_paths(corner, bits, path_code, pool)
+        noise = noise_job.result()
+        launch = launch_job.result()
     path_residual = link.residual_offset_mv(offset, path_code, step)
     print(f"path_code = {path_code}")
-    noise = input_noise(corner)
-    setup, hold, clk_q = rflop if rflop is not None else rflop_figures(corner)
+    if rflop is None:
+        rflop, seconds = lane.rflop_window(corner)
+        _report("rflop", seconds)
+    setup, hold, clk_q = rflop
 
     full = tables["full"]
     level = corner.vdd / 2
@@ -1236,7 +1238,6 @@ def measure(corner, rflop=None):
     tree_ck, tree_ckb = clock_tree_delays(full, corner.vdd)
     replica_rise, replica_fall = replica_delays(full, corner.vdd)
     skew = launch_skew(data_in, clock_in)
-    launch = measure_launch(corner, prbs7(PATTERN_FROM + 8 * LAUNCH_WORDS)[PATTERN_FROM:])
     # At a mismatch sample the paths decks' clock receiver runs untrimmed with
     # an offset of its own, so its edges are built after the fit below instead.
     sample = bool(os.environ.get("SIGNOFF_SEED"))

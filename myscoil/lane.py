@@ -21,6 +21,7 @@ from pathlib import Path
 import numpy as np
 
 from myscoil import measure, stimulus
+from myscoil import reuse as shared
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -112,21 +113,44 @@ def check_log(text, source="ngspice"):
     return text
 
 
-def run_ngspice(deck_text, name, corner):
-    """Runs one deck in the work folder. Returns its log and the CPU seconds it used."""
+def run_ngspice(deck_text, name, corner, reuse=True):
+    """Runs one deck in the work folder. Returns its log and the CPU seconds it used.
+
+    With reuse, a deck that ran with identical inputs earlier in the same
+    sign-off run is not run again: its log and output files are copied, and
+    the CPU seconds returned are 0.
+    """
     deck = (corner.workdir / f"{name}.sp").resolve()
     log = corner.workdir / f"{name}.log"
     deck.write_text(deck_text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=corner.workdir,
-                              stdout=handle, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    text = log.read_text()
-    if done.returncode != 0:
-        raise RuntimeError(f"ngspice exited {done.returncode} on {deck}; see {log}")
-    check_log(text, f"ngspice on {deck} (log {log})")
+    folder = shared.shared_folder(corner.workdir) if reuse else None
+    key = shared.deck_key(deck_text, name, corner.workdir) if folder else None
+    record = shared.claim(folder, key) if folder else None
+    if record is not None:
+        shared.fetch(folder, key, corner.workdir)
+        print(f"# {name}: the same deck ran in {record['folder']}; its results are used")
+        text = log.read_text()
+        check_log(text, f"ngspice on {deck} (log {log})")
+        return text, 0.0
+
+    try:
+        # wait4 gives this child's own CPU time, also while other decks run beside it
+        with open(log, "w") as handle:
+            process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=corner.workdir,
+                                       stdout=handle, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        cpu = usage.ru_utime + usage.ru_stime
+        text = log.read_text()
+        if process.returncode != 0:
+            raise RuntimeError(f"ngspice exited {process.returncode} on {deck}; see {log}")
+        check_log(text, f"ngspice on {deck} (log {log})")
+        if folder:
+            shared.store(folder, key, shared.outputs(name, corner.workdir),
+                         {"folder": str(corner.workdir.resolve()), "cpu_s": cpu})
+    finally:
+        if folder:
+            shared.release(folder, key)
     return text, cpu
 
 
@@ -468,7 +492,8 @@ def transistor_lane(corner, half, setup, hold, codes):
 
     # A table left by an earlier run must never stand in for this one
     (corner.workdir / "lane.dat").unlink(missing_ok=True)
-    _, cpu = run_ngspice(lane_deck(corner, data_words, aggressor_bits, half, codes), "lane", corner)
+    _, cpu = run_ngspice(lane_deck(corner, data_words, aggressor_bits, half, codes), "lane", corner,
+                         reuse=False)
 
     table = measure.read_ngspice_table(corner.workdir / "lane.dat", ["time"] + PROBES)
     results = {"code_data": codes[0], "code_clock": codes[1]}

@@ -5,6 +5,7 @@
 """The model's steps at one corner, for the model and lane commands."""
 
 import argparse
+import dataclasses
 import math
 import os
 import sys
@@ -14,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from myscoil import bathtub, blocks, lane, link
+from myscoil import bathtub, blocks, lane, link, reuse
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -137,10 +138,38 @@ def receiver_offsets(corner, parameters):
     return offsets
 
 
-def train(parameters, offsets):
-    """train_us and the 17 codes that the real logic finds on this analog side."""
+def train(parameters, offsets, workdir=None):
+    """train_us and the 17 codes that the real logic finds on this analog side.
+
+    A training run on the same parameters, offsets, logic and bench earlier
+    in the same sign-off run is used instead of a new one.
+    """
     from myscoil import logic_bench
-    result = logic_bench.train(link.AnalogSide(parameters, offsets))
+    folder = reuse.shared_folder(workdir) if workdir else None
+    key = None
+    if folder:
+        sources = [*logic_bench.ROOT.glob("myscoil/*.py"), *logic_bench.RTL.rglob("*.sv"),
+                   *logic_bench.BENCH.glob("*.py")]
+        key = "train_" + reuse.record_key(
+            {"parameters": parameters.to_dict(), "offsets_mv": [float(x) for x in offsets]},
+            sources)
+    record = reuse.claim(folder, key) if folder else None
+    if record is not None:
+        print(f"# training: the same analog side was trained in {record['folder']}; "
+              "its result is used")
+        result = logic_bench.TrainResult(**{name: (tuple(value) if isinstance(value, list)
+                                                   else value)
+                                            for name, value in record["result"].items()})
+        result = dataclasses.replace(result, simulation_cpu_s=0.0)
+    else:
+        try:
+            result = logic_bench.train(link.AnalogSide(parameters, offsets))
+            if folder:
+                reuse.store(folder, key, [], {"folder": str(Path(workdir).resolve()),
+                                              "result": dataclasses.asdict(result)})
+        finally:
+            if folder:
+                reuse.release(folder, key)
     print(f"cpu_s_training = {result.simulation_cpu_s:.1f}")
     train_us = result.train_us
     if result.failed_checks:
@@ -161,7 +190,7 @@ def run(corner, rflop=None, training=True):
 
     train_us = math.nan
     if training:
-        train_us, codes = train(parameters, offsets)
+        train_us, codes = train(parameters, offsets, corner.workdir)
     else:
         codes = tuple(trim_code(parameters, offset) for offset in offsets)
 

@@ -3,9 +3,10 @@
 # ==============================================================================
 
 import dataclasses
-import math
 import json
+import math
 import pickle
+import types
 
 import numpy as np
 import pytest
@@ -394,8 +395,8 @@ def test_training_that_never_completes_reads_as_the_time_simulated(monkeypatch, 
 def _model_run(monkeypatch, record, codes):
     monkeypatch.delenv("SIGNOFF_SEED", raising=False)
     monkeypatch.setattr(model.blocks, "measure", lambda corner, rflop=None: record)
-    monkeypatch.setattr(model, "train", lambda parameters, offsets: (60.0, codes))
-    return model.run(None)
+    monkeypatch.setattr(model, "train", lambda parameters, offsets, workdir: (60.0, codes))
+    return model.run(types.SimpleNamespace(workdir=None))
 
 
 def test_clock_left_outside_its_pulses_gives_no_margin(monkeypatch, capsys):
