@@ -1199,7 +1199,7 @@ def measure(corner, rflop=None):
     """Runs every block at this corner and returns the link's Parameters.
 
     rflop, when given, is (setup_ps, hold_ps, clk_q_ps) from a run of the
-    rflop bench at this corner, which the lane command makes anyway.
+    rflop bench at this corner; otherwise the bench runs here.
     """
     corner.workdir.mkdir(parents=True, exist_ok=True)
     started = time.process_time() + _cpu_of_children()
@@ -1209,6 +1209,7 @@ def measure(corner, rflop=None):
         launch_job = pool.submit(measure_launch, corner,
                                  prbs7(PATTERN_FROM + 8 * LAUNCH_WORDS)[PATTERN_FROM:])
         noise_job = pool.submit(input_noise, corner)
+        flop_job = pool.submit(lane.rflop_window, corner) if rflop is None else None
         impulse, aggressor, pole = coupler_response(corner)
         bits = prbs7(PATTERN_FROM + PATTERN_BITS)[PATTERN_FROM:]
         # The paths run at the code that the chain's own offset trims to, because
@@ -1221,11 +1222,11 @@ def measure(corner, rflop=None):
         tables = measure_paths(corner, bits, path_code, pool)
         noise = noise_job.result()
         launch = launch_job.result()
+        if flop_job is not None:
+            rflop, seconds = flop_job.result()
+            _report("rflop", seconds)
     path_residual = link.residual_offset_mv(offset, path_code, step)
     print(f"path_code = {path_code}")
-    if rflop is None:
-        rflop, seconds = lane.rflop_window(corner)
-        _report("rflop", seconds)
     setup, hold, clk_q = rflop
 
     full = tables["full"]

@@ -527,11 +527,12 @@ def main(argv=None):
     from myscoil import link, model
 
     # flop window, block runs, link model and training
-    rflop, rflop_cpu = rflop_window(corner)
-    print_figures({"rflop_setup_ps": rflop[0], "rflop_hold_ps": rflop[1], "rflop_clk_q_ps": rflop[2],
-                   "rflop_cpu_s": rflop_cpu})
     started = cpu_seconds()
-    result = model.run(corner, rflop=rflop)
+    result = model.run(corner)
+    flop = result.parameters
+    rflop = (flop.setup_ps, flop.hold_ps, flop.clk_q_ps)
+    print_figures({"rflop_setup_ps": rflop[0], "rflop_hold_ps": rflop[1],
+                   "rflop_clk_q_ps": rflop[2]})
     codes = (int(result.codes[0]), int(result.codes[link.CLOCK_RECEIVER]))
     print_figures({"train_us": result.train_us, "timing_margin_ui": result.timing_margin_ui,
                    "model_setup_margin_ps": result.setup_margin_ps,

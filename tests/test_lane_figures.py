@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import types
 from pathlib import Path
 
 import numpy as np
@@ -328,6 +329,7 @@ def test_false_operating_point_fails(sent, name, value):
 # ------------------------------------------------------------------------------
 
 class FakeResult:
+    parameters = types.SimpleNamespace(setup_ps=40.0, hold_ps=35.0, clk_q_ps=230.0)
     codes = (5,) + (0,) * 15 + (-7,)
     train_us = 31.5
     timing_margin_ui = 0.31
@@ -344,7 +346,6 @@ def command(monkeypatch, tmp_path):
         monkeypatch.setenv(name, str(tmp_path / name))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "work"))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setattr(lane, "rflop_window", lambda corner: ((40.0, 35.0, 230.0), 60.0))
 
     def fake_run(corner, rflop=None):
         calls["rflop"] = rflop
@@ -369,7 +370,8 @@ def test_lane_command_runs_the_trained_codes(command, capsys):
     assert lane.main(["lane", "--half"]) == 0
     found = printed(capsys)
     assert command["codes"] == (5, -7) and command["half"] is True
-    assert command["rflop"] == (40.0, 35.0, 230.0)
+    assert command["rflop"] is None
+    assert found["rflop_setup_ps"] == 40.0 and found["rflop_hold_ps"] == 35.0
     assert command["setup"] == pytest.approx(40e-12) and command["hold"] == pytest.approx(35e-12)
     assert found["code_data"] == 5 and found["code_clock"] == -7
     assert found["train_us"] == 31.5 and found["errors"] == 0
