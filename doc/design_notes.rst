@@ -678,3 +678,18 @@ pulses. At a sample the paths decks now run at code 0 again, and at ss sample
 deck, so there ck and ckb are built from the data's launch, the clock
 driver's skew, the chain's delay law and the clock tree's delays. The
 nominal corners keep the measured clock path.
+
+7.22 Block runs repeated by three benches at one corner
+-------------------------------------------------------
+
+The model bench, the lane and the half-drive lane each ran the rflop bench,
+the coupler, the chain's DC reads, both paths decks, the noise run, the launch
+deck and a training run at tt, and the first two at ss and ff, with the same
+netlist and inputs. That was about 200 CPU-s a repeat, 13 CPU-min of the
+whole run. Each deck's log and output files, and each training result, are
+now kept under build/signoff/NAME/shared for the rest of that sign-off run,
+keyed by the deck's text with the text of every file it includes, so a later
+or concurrent run with the same inputs copies them and says so in its log.
+A planted fault changes the netlist that every deck includes, so its runs
+never match the design's. The decks that need no trim code run side by side
+with the chain's DC reads, three at a time.
