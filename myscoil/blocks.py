@@ -43,7 +43,7 @@ CLOCK_EDGE       = 30e-12
 DATA_EDGE        = 40e-12
 SOURCE_OHMS      = 50
 CONTROL_OHMS     = 1000
-MAX_STEP         = 10e-12
+MAX_STEP         = 15e-12        # edges within 5 ps of a 2 ps step; 25 ps moves ck by 14 ps
 SHUNTS           = ((100, False), (30, True), (12, True))   # ohms, half drive
 
 # ---- delay law ---------------------------------------------------------------
@@ -183,8 +183,12 @@ def coupler_response(corner):
 # Data and clock paths
 # ==============================================================================
 
-def _clock(first_rise, stop, vdd):
-    return stimulus.clock_pwl(1e-9, first_rise, stop, CLOCK_EDGE, 0.0, vdd)
+def _clock(first_rise, vdd):
+    return stimulus.smooth_clock(1e-9, first_rise, CLOCK_EDGE, 0.0, vdd)
+
+
+def _bits(bits, first, vdd):
+    return stimulus.smooth_serial(bits, first, 2 * UI, DATA_EDGE, 0.0, vdd)
 
 
 PROBES = ["v(txd)", "i(vpd)", "v(xfed.sp)", "v(xfed.sn)", "v(q_d)", "v(dq)"]
@@ -220,13 +224,14 @@ def paths_deck(corner, bits, half, with_clock, name, code=0):
         f"vdd vdd 0 {vdd}",
         "",
         "* ---- bench phases and bits",
-        f"vs_ck1g s_ck1g 0 {_clock(FIRST_LAUNCH - UI, stop, vdd)}",
+        "* tanh sources, which set no breakpoints at the corners of their edges",
+        f"bs_ck1g s_ck1g 0 {_clock(FIRST_LAUNCH - UI, vdd)}",
         f"rs_ck1g s_ck1g ck1g_in {SOURCE_OHMS}",
-        f"vs_ck1gq s_ck1gq 0 {_clock(FIRST_LAUNCH - UI + 250e-12, stop, vdd)}",
+        f"bs_ck1gq s_ck1gq 0 {_clock(FIRST_LAUNCH - UI + 250e-12, vdd)}",
         f"rs_ck1gq s_ck1gq ck1gq_in {SOURCE_OHMS}",
-        f"vs_a s_a 0 {stimulus.serial_pwl(even, FIRST_LAUNCH - UI / 2, 2 * UI, DATA_EDGE, 0.0, vdd)}",
+        f"bs_a s_a 0 {_bits(even, FIRST_LAUNCH - UI / 2, vdd)}",
         f"rs_a s_a a_in {SOURCE_OHMS}",
-        f"vs_b s_b 0 {stimulus.serial_pwl(odd, FIRST_LAUNCH + UI / 2, 2 * UI, DATA_EDGE, 0.0, vdd)}",
+        f"bs_b s_b 0 {_bits(odd, FIRST_LAUNCH + UI / 2, vdd)}",
         f"rs_b s_b b_in {SOURCE_OHMS}",
         f"vk_half k_half 0 dc {vdd if half else 0}",
         f"rk_half k_half half {CONTROL_OHMS}",

@@ -1,14 +1,14 @@
 # ==============================================================================
-# stimulus.py              lane words from the RTL, PWL and clock sources
+# stimulus.py              lane words from the RTL, PWL and tanh sources
 # ==============================================================================
 
 """Words from the TX logic in Icarus, and ngspice PWL text with real edges.
 
 Every PWL transition starts at its nominal instant and takes `edge` to reach
 the new level, so its mid-level crossing is edge/2 later. Clocks and data
-built with the same edge keep their relative timing. A clock can also be a
-behavioural source with tanh edges at the same crossings, which sets no
-breakpoints.
+built with the same edge keep their relative timing. Clocks, serial streams
+and word bits can also be behavioural sources with tanh edges at the same
+crossings, which set no breakpoints.
 """
 
 import math
@@ -163,24 +163,33 @@ def _serial_points(values, t0, step, edge, low, high):
     return points
 
 
-def word_pwl(words, bit, t0, period, edge, low, high):
-    """Bit `bit` of each word, word k applied from t0 + k*period."""
+def _word_bit(words, bit):
     if isinstance(bit, bool) or not isinstance(bit, (int, np.integer)) or not 0 <= bit <= 7:
         raise ValueError(f"bit must be 0..7, got {bit!r}")
-    _check_timing(t0, period, edge, "period")
-    values = bits_of(words).reshape(-1, 8)[:, bit]
-    return _pwl_text(_serial_points(values, t0, period, edge, low, high))
+    return bits_of(words).reshape(-1, 8)[:, bit]
 
 
-def serial_pwl(bits, t0, ui, edge, low, high):
-    """A serial stream, bit k applied from t0 + k*ui."""
+def _serial_bits(bits):
     bits = np.asarray(bits)
     if bits.ndim != 1 or bits.size == 0:
         raise ValueError("bits must be a non-empty 1-D sequence")
     if not np.isin(bits, (0, 1)).all():
         raise ValueError("bits must be 0 or 1")
+    return bits.astype(int)
+
+
+def word_pwl(words, bit, t0, period, edge, low, high):
+    """Bit `bit` of each word, word k applied from t0 + k*period."""
+    values = _word_bit(words, bit)
+    _check_timing(t0, period, edge, "period")
+    return _pwl_text(_serial_points(values, t0, period, edge, low, high))
+
+
+def serial_pwl(bits, t0, ui, edge, low, high):
+    """A serial stream, bit k applied from t0 + k*ui."""
+    bits = _serial_bits(bits)
     _check_timing(t0, ui, edge, "ui")
-    return _pwl_text(_serial_points(bits.astype(int), t0, ui, edge, low, high))
+    return _pwl_text(_serial_points(bits, t0, ui, edge, low, high))
 
 
 def clock_pwl(period, t_first_rise, stop, edge, low, high, delay=0.0):
@@ -225,6 +234,66 @@ def smooth_clock(period, t_first_rise, edge, low, high, delay=0.0):
     wave = (f"{low + swing:.6g}+{swing:.6g}*tanh({steepness:.9g}*"
             f"sin({2 * math.pi / period:.12g}*(time-{_time_text(middle)})))")
     return f"v = time < {_time_text(middle - period / 4)} ? {low:.6g} : {wave}"
+
+
+TERMS_PER_LINE = 4              # tanh terms of a behavioural source before a "+" continuation
+
+
+def _smooth_text(points, edge):
+    """B source text through (start, level) ramps of length edge, as tanh steps.
+
+    Each ramp becomes a tanh with its mid-level crossing at start + edge/2 and
+    a 10-90 % time of 0.8 edge, as the PWL ramp has.
+    """
+    steepness = 2 * math.atanh(0.8) / (0.8 * edge)
+    offset = points[0][1]
+    terms = []
+    for (_, before), (start, after) in zip(points, points[1:]):
+        half_step = (after - before) / 2
+        middle = _time_text(start + edge / 2)
+        terms.append(f"{half_step:+.6g}*tanh({steepness:.9g}*(time-{middle}))")
+        offset += half_step
+    lines = [f"{offset:.6g}"] + ["".join(terms[index:index + TERMS_PER_LINE])
+                                for index in range(0, len(terms), TERMS_PER_LINE)]
+    return "v = " + "\n+ ".join(lines)
+
+
+def _smooth_levels(low, high):
+    if isinstance(low, str) or isinstance(high, str):
+        raise ValueError("the levels of a behavioural source must be numbers")
+    return tuple(float(_level_text(level)) for level in (low, high))
+
+
+def _serial_ramps(values, t0, step, low, high):
+    """(start, level) of every change, after the level at time 0."""
+    levels = (low, high)
+    ramps = [(0.0, low)]
+    current = 0
+    for index, value in enumerate(values):
+        if value != current:
+            ramps.append((t0 + index * step, levels[value]))
+            current = value
+    return ramps
+
+
+def smooth_serial(bits, t0, ui, edge, low, high):
+    """serial_pwl as a behavioural source, with tanh edges at the same crossings.
+
+    Returns the "v = ..." part of a B source line. The level is low at time 0
+    to within a few parts in 1e4 of the swing when t0 is an edge or more.
+    """
+    bits = _serial_bits(bits)
+    _check_timing(t0, ui, edge, "ui")
+    low, high = _smooth_levels(low, high)
+    return _smooth_text(_serial_ramps(bits, t0, ui, low, high), edge)
+
+
+def smooth_word(words, bit, t0, period, edge, low, high):
+    """word_pwl as a behavioural source, with tanh edges at the same crossings."""
+    values = _word_bit(words, bit)
+    _check_timing(t0, period, edge, "period")
+    low, high = _smooth_levels(low, high)
+    return _smooth_text(_serial_ramps(values, t0, period, low, high), edge)
 
 
 def step_pwl(points):

@@ -434,3 +434,70 @@ def test_smooth_clock_text():
 def test_smooth_clock_rejects_bad_arguments(call):
     with pytest.raises(ValueError):
         call()
+
+
+def test_smooth_serial_in_ngspice(tmp_path):
+    low, high = 0.1, 1.14
+    bits = [0, 1, 1, 0, 1, 0, 0, 0, 1, 1]
+    serial = stimulus.smooth_serial(bits, 1 * NS, 0.5 * NS, 40 * PS, low, high)
+    words = [0x00, 0x20, 0x20, 0x00, 0x20]
+    word = stimulus.smooth_word(words, 5, 2 * NS, 4 * NS, 80 * PS, low, high)
+    table = run_sources(tmp_path, [("serial", serial), ("word", word)], 22 * NS, ["serial", "word"])
+    time, middle = table["time"], (low + high) / 2
+
+    # crossings: transition start plus half the edge, as the PWL ramp
+    np.testing.assert_allclose(measure.edges(time, table["v(serial)"], middle, +1),
+                               np.array([1.52, 3.02, 5.02]) * NS, rtol=0, atol=0.5 * PS)
+    np.testing.assert_allclose(measure.edges(time, table["v(serial)"], middle, -1),
+                               np.array([2.52, 3.52]) * NS, rtol=0, atol=0.5 * PS)
+    np.testing.assert_allclose(measure.edges(time, table["v(word)"], middle, +1),
+                               np.array([6.04, 18.04]) * NS, rtol=0, atol=0.5 * PS)
+    np.testing.assert_allclose(measure.edges(time, table["v(word)"], middle, -1),
+                               [14.04 * NS], rtol=0, atol=0.5 * PS)
+
+    # 10-90 % as the PWL ramp of the same edge
+    serial_edge = ten_ninety(time, table["v(serial)"], low, high, 1 * NS)
+    word_edge = ten_ninety(time, table["v(word)"], low, high, 1 * NS)
+    assert serial_edge == pytest.approx(32 * PS, abs=1 * PS)
+    assert word_edge == pytest.approx(64 * PS, abs=1 * PS)
+
+    # levels before the first edge, on a run of ones and after the last edge
+    assert abs(table["v(serial)"][time < 1.3 * NS] - low).max() < 1e-3 * (high - low)
+    ones = (time > 5.3 * NS) & (time < 5.9 * NS)
+    np.testing.assert_allclose(table["v(serial)"][ones], high, rtol=0, atol=1e-6)
+    np.testing.assert_allclose(table["v(serial)"][time > 6 * NS], high, rtol=0, atol=1e-6)
+    np.testing.assert_allclose(table["v(word)"][(time > 10 * NS) & (time < 13.6 * NS)], high,
+                               rtol=0, atol=1e-6)
+    np.testing.assert_allclose(table["v(word)"][time < 5.8 * NS], low, rtol=0, atol=1e-6)
+
+
+def test_smooth_serial_text():
+    text = stimulus.smooth_serial([1, 1, 0], 1 * NS, 0.5 * NS, 40 * PS, 0.0, 1.2)
+    assert text.startswith("v = 0\n+ +0.6*tanh(")
+    assert "(time-1.02e-09))-0.6*tanh(" in text
+    assert text.endswith("(time-2.02e-09))")
+    assert stimulus.smooth_serial([0, 0], 1 * NS, 0.5 * NS, 40 * PS, 0.0, 1.2) == "v = 0"
+
+
+def test_long_smooth_serial_uses_continuation_lines():
+    text = stimulus.smooth_serial(np.tile([0, 1], 40), 1 * NS, 0.5 * NS, 40 * PS, 0.0, 1.2)
+    lines = text.split("\n")
+    assert len(lines) == 1 + 79 // stimulus.TERMS_PER_LINE + 1
+    assert all(line.startswith("+ ") for line in lines[1:])
+    assert text.count("tanh") == 79
+
+
+@pytest.mark.parametrize("call", [
+    lambda: stimulus.smooth_serial([0, 2], 1 * NS, 0.5 * NS, 40 * PS, 0.0, 1.2),
+    lambda: stimulus.smooth_serial([], 1 * NS, 0.5 * NS, 40 * PS, 0.0, 1.2),
+    lambda: stimulus.smooth_serial([0, 1], 1 * NS, 0.5 * NS, 0.6 * NS, 0.0, 1.2),
+    lambda: stimulus.smooth_serial([0, 1], -1 * NS, 0.5 * NS, 40 * PS, 0.0, 1.2),
+    lambda: stimulus.smooth_serial([0, 1], 1 * NS, 0.5 * NS, 40 * PS, 0.0, "{vdd}"),
+    lambda: stimulus.smooth_serial([0, 1], 1 * NS, 0.5 * NS, 40 * PS, 0.0, float("nan")),
+    lambda: stimulus.smooth_word([1, 2], 8, 1 * NS, 4 * NS, 40 * PS, 0.0, 1.2),
+    lambda: stimulus.smooth_word([1, 256], 0, 1 * NS, 4 * NS, 40 * PS, 0.0, 1.2),
+    lambda: stimulus.smooth_word([1, 2], 0, 1 * NS, 4 * NS, 0.0, 0.0, 1.2),
+])
+def test_smooth_serial_rejects_bad_arguments(call):
+    with pytest.raises(ValueError):
+        call()
