@@ -277,8 +277,8 @@ def lane_netlist(corner, data_words, aggressor_bits, half, codes):
         lines.append(f"bs_{name} s_{name} 0 {text}")
         lines.append(f"rs_{name} s_{name} {name}_in {SOURCE_OHMS}")
     for bit in range(8):
-        text = stimulus.word_pwl(data_words, bit, WORD_START, WORD_PERIOD, DATA_EDGE, 0.0, vdd)
-        lines.append(f"vs_d{bit} s_d{bit} 0 {text}")
+        text = stimulus.smooth_word(data_words, bit, WORD_START, WORD_PERIOD, DATA_EDGE, 0.0, vdd)
+        lines.append(f"bs_d{bit} s_d{bit} 0 {text}")
         lines.append(f"rs_d{bit} s_d{bit} d{bit} {SOURCE_OHMS}")
 
     lines.append("* ---- controls from the logic")
@@ -297,8 +297,8 @@ def lane_netlist(corner, data_words, aggressor_bits, half, codes):
             lines.append(f"rk_{bit}_{receiver} k_{bit}_{receiver} {bit}_{receiver} {CONTROL_OHMS}")
 
     lines.append("* ---- aggressor: the neighbour's driver, on en and half as every driver")
-    text = stimulus.serial_pwl(aggressor_bits, 1e-9 + AGGRESSOR_DELAY, UI, DATA_EDGE, 0.0, vdd)
-    lines.append(f"vs_agg s_agg 0 {text}")
+    text = stimulus.smooth_serial(aggressor_bits, 1e-9 + AGGRESSOR_DELAY, UI, DATA_EDGE, 0.0, vdd)
+    lines.append(f"bs_agg s_agg 0 {text}")
     lines.append(f"rs_agg s_agg agg_in {SOURCE_OHMS}")
     lines.append("xaggbuf agg_in agg vdd_bench 0 clkbuf")
     lines.append("xaggdrv agg en half ap_d an_d vdd_bench 0 tx_driver")

@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import argparse
-import re
 
 import numpy as np
 import pytest
@@ -251,33 +250,15 @@ def test_rflop_argument():
 # Paths deck
 # ------------------------------------------------------------------------------
 
-def paths_text(tmp_path, bits, with_clock=True):
+def paths_text(tmp_path, bits):
     netlist = tmp_path / "cells.sp"
     netlist.write_text(".subckt clktree in inb en ck ckb vdd vss\n.ends clktree\n")
     corner = lane.Corner(tmp_path / "header.sp", netlist, tmp_path, VDD)
-    text, _ = blocks.paths_deck(corner, np.asarray(bits), False, with_clock, "paths")
+    text, _ = blocks.paths_deck(corner, np.asarray(bits), False, True, "paths")
     return text
 
 
-def source_text(text, name):
-    """A source line with its continuation lines joined."""
-    lines = text.splitlines()
-    start = next(index for index, line in enumerate(lines) if line.startswith(f"{name} "))
-    joined = [lines[start]]
-    for line in lines[start + 1:]:
-        if not line.startswith("+"):
-            break
-        joined.append(line[1:])
-    return " ".join(joined)
-
-
-def tanh_steps(text):
-    """(half step, mid-level crossing) of each tanh term."""
-    found = re.findall(r"([+-][0-9.]+)\*tanh\([0-9.e+]+\*\(time-([0-9.e-]+)\)\)", text)
-    return [(float(half), float(at)) for half, at in found]
-
-
-def test_paths_bench_sources_are_tanh_at_the_pwl_crossings(tmp_path):
+def test_paths_bench_sources_are_tanh_at_the_pwl_crossings(tmp_path, source_text, tanh_terms):
     # even bits 1 0 1 1 on a from 1.75 ns, odd bits 0 1 1 0 on b from 2.25 ns, 1 ns apart
     text = paths_text(tmp_path, [1, 0, 0, 1, 1, 1, 1, 0])
     assert "pwl(" not in text.split("* ---- data lane")[0]
@@ -287,8 +268,8 @@ def test_paths_bench_sources_are_tanh_at_the_pwl_crossings(tmp_path):
     assert "*(time-1.515e-09)" in clock and clock.startswith("bs_ck1g s_ck1g 0 v = time < 1.265e-09 ? 0 :")
     assert "*(time-1.765e-09)" in source_text(text, "bs_ck1gq")
 
-    assert tanh_steps(source_text(text, "bs_a")) == [(0.6, 1.77e-9), (-0.6, 2.77e-9), (0.6, 3.77e-9)]
-    assert tanh_steps(source_text(text, "bs_b")) == [(0.6, 3.27e-9), (-0.6, 5.27e-9)]
+    assert tanh_terms(text, "bs_a") == [(0.6, 1.77e-9), (-0.6, 2.77e-9), (0.6, 3.77e-9)]
+    assert tanh_terms(text, "bs_b") == [(0.6, 3.27e-9), (-0.6, 5.27e-9)]
     assert f"tran 2p {blocks.FIRST_LAUNCH + 10 * blocks.UI:.4g} 0 1.5e-11" in text
 
 

@@ -307,6 +307,27 @@ def test_bench_phases_are_smooth_sources_at_their_pwl_times(tmp_path):
     assert not any(line.startswith("vs_ck") for line in text.splitlines())
 
 
+def test_words_and_aggressor_are_tanh_sources_at_their_pwl_times(tmp_path, tanh_terms):
+    # a breakpoint at every corner of a PWL word bit or aggressor bit holds the step down
+    corner = lane.Corner(tmp_path / "header.sp", tmp_path / "netlist.sp", tmp_path, VDD)
+    words = np.zeros(lane.words_needed(), dtype=int)
+    words[1:3] = 0x04
+    words[4] = 0x04
+    bits = np.zeros(lane.aggressor_bits_needed(), dtype=int)
+    bits[3:5] = 1
+    text = lane.lane_netlist(corner, words, bits, False, (0, 0))
+    assert not any(line.startswith(("vs_d", "vs_agg")) for line in text.splitlines())
+
+    # bit 2 rises with words 1 and 4 and falls with words 3 and 5
+    edges = [lane.WORD_START + index * lane.WORD_PERIOD + lane.DATA_EDGE / 2 for index in (1, 3, 4, 5)]
+    expected = [(VDD / 2, edges[0]), (-VDD / 2, edges[1]), (VDD / 2, edges[2]), (-VDD / 2, edges[3])]
+    np.testing.assert_allclose(tanh_terms(text, "bs_d2"), expected, rtol=1e-9)
+    assert tanh_terms(text, "bs_d3") == []
+    start = 1e-9 + lane.AGGRESSOR_DELAY + lane.DATA_EDGE / 2
+    expected = [(VDD / 2, start + 3 * lane.UI), (-VDD / 2, start + 5 * lane.UI)]
+    np.testing.assert_allclose(tanh_terms(text, "bs_agg"), expected, rtol=1e-9)
+
+
 def test_lane_refuses_to_run_outside_signoff(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
