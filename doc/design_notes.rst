@@ -693,3 +693,40 @@ or concurrent run with the same inputs copies them and says so in its log.
 A planted fault changes the netlist that every deck includes, so its runs
 never match the design's. The decks that need no trim code run side by side
 with the chain's DC reads, three at a time.
+
+7.23 Paths decks held at a 10 ps step
+-------------------------------------
+
+The two paths decks took about 115 of the block runs' 147 CPU-s at tt. Their
+bench clocks and bits were PWL sources under a 10 ps step limit, so the limit
+set almost every time point (1867 of 1868 at tt, none rejected). Clocks and
+bits are now tanh sources (stimulus.smooth_clock and stimulus.smooth_serial)
+with the PWL ramps' crossings and 10-90 % times, and the limit is 15 ps. The
+decks take 26 to 35 % less CPU time. The limit is not the lane's 25 ps,
+because against a 2 ps step the decks' ck and ckb came 5 ps late at 15 ps and
+13 to 14 ps late at 25 ps, which raised the model's tt setup margin by 5.4 ps.
+At 15 ps the model's margins moved by 0.2 to 4.2 ps (run record
+2026-12-20-paths-step).
+
+7.24 Tanh sources moved the rflop window
+----------------------------------------
+
+Tanh clocks and data in the rflop bench cut its time points by 27 %, but the
+tt setup figure rose from 38.1 to 41.4 ps, past the bench's 2 ps resolution.
+The PWL corners force short steps just where the flop decides, and a 5 ps
+step gives 35.8 ps, so the tanh runs lay further from it. The bench keeps its
+PWL sources. A 25 ps step limit in the skew bench rejected more steps and
+took more CPU time, so that bench is unchanged too.
+
+7.25 Lane data words and aggressor as tanh sources
+--------------------------------------------------
+
+Note 7.16 left the data words and the aggressor as PWL sources. With the
+paths decks' step settled, they were tried again on 41.5 ns of the tt lane:
+12 % less CPU time (185.9 against 211.3 CPU-s, 1927 against 2295 time
+points). They are now tanh sources (stimulus.smooth_word and
+stimulus.smooth_serial). Over a whole tt lane single edges of dq, dqb, ck
+and ckb moved by -9.4 to +10.9 ps, as far as a 25 ps step limit moves them
+against a 5 ps one, and by +0.5 to +3.3 ps on average. The margins moved by
+2.7 and 3.2 ps, and the ss and ff lanes stayed within 1.9 ps of their
+earlier margins.
