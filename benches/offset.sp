@@ -291,14 +291,11 @@ echo "residual_mv = $worst"
 * current step in the primary and bisected for each direction, and the
 * figure is the smallest pulse seen to flip the latch (sp - sn, peak less the
 * level just before). Slow ramps set up each forcing step, so that only fast
-* steps make pulses of any size. The first forcing step waits 3 ns, because
-* the operating point of a held latch can start the sense nodes some 20 mV
-* off their level, which settles with the coupling capacitors. The latch is
-* read 0.9 ns after each pulse. Each trial ends with the generator ramped
-* back to mid-supply, because a trial that ends with current in the primary
-* leaves the next operating point some 40 mV off across the secondary.
-* The held code is set again first, because the walks leave the last code
-* read.
+* steps make pulses of any size. The first forcing step comes 3 ns into the
+* transient, at the end of its ramp. The latch is read 0.9 ns after each
+* pulse, and after the last read the generator holds its level to the end
+* of the transient. The held code is set again first, because the walks
+* leave the last code read.
 let mag = abs($held)
 let level = $vsup*($held lt 0)
 alter vsgn dc = $&level
@@ -333,12 +330,35 @@ foreach trial 1 2 3 4
   let nb = mid - up/2
   let nc = mid + force/2
   let nd = mid + down/2
-  alter @vgp[pwl] = [ 0 $&mid 1.2n $&mid 2.7n $&pa 3n $&pa 3.06n $&mid 6n $&mid 6.06n $&pb 7n $&pb 8.5n $&pc 8.8n $&pc 8.86n $&mid 11.8n $&mid 11.86n $&pd 12.8n $&pd 14n $&mid ]
-  alter @vgn[pwl] = [ 0 $&mid 1.2n $&mid 2.7n $&na 3n $&na 3.06n $&mid 6n $&mid 6.06n $&nb 7n $&nb 8.5n $&nc 8.8n $&nc 8.86n $&mid 11.8n $&mid 11.86n $&nd 12.8n $&nd 14n $&mid ]
+
+  * Every corner of the generator is a breakpoint, after which the step
+  * restarts at a tenth of the one before, so the ramps run straight into
+  * the forcing edges with no hold.
+  alter @vgp[pwl] = [ 0 $&mid 3n $&pa 3.06n $&mid 6n $&mid 6.06n $&pb 7n $&pb 8.8n $&pc 8.86n $&mid 11.8n $&mid 11.86n $&pd 900n $&pd ]
+  alter @vgn[pwl] = [ 0 $&mid 3n $&na 3.06n $&mid 6n $&mid 6.06n $&nb 7n $&nb 8.8n $&nc 8.86n $&mid 11.8n $&mid 11.86n $&nd 900n $&nd ]
   set uptry = $&up
   set downtry = $&down
   destroy all
-  tran 50p 14n
+
+  * A transient that follows another one starts from a wrong operating
+  * point unless the step that ended the one before was long. With a last
+  * step of 500 ps the latch input swung 42 mV within 0.5 ns of a flat start,
+  * and with 100 ns it moved 0.04 mV. Without the coupler's mutual
+  * inductances it did not move at all, so the cause is most likely their
+  * integration coefficient, which ngspice keeps from that last step while
+  * it solves the next operating point. Each transient therefore runs on to
+  * 1 us. The corner at 900 ns, where the steps have grown past 100 ns,
+  * restarts them at 10 ns, so that the last step comes out at 30 ns, and a
+  * last step under 10 ns stops the bench. No tighter step limit is set,
+  * because the truncation-error control keeps steps of about 10 ps through
+  * each pulse and the ringing after each forcing step.
+  tran 50p 1u 0 1u
+  let points = length(time)
+  let laststep = time[points - 1] - time[points - 2]
+  if laststep < 10n
+    echo "offset: the transient of trial $trial ended on a step of $&laststep s"
+    quit 1
+  end
   let vin = v(xfe.sp) - v(xfe.sn)
   let half = 0.5*$vsup
   let qforced = -1

@@ -42,11 +42,12 @@ def run_deck(tmp_path, title, circuit, control):
 # Offset
 # ==============================================================================
 
-def offset_run(tmp_path, vflip_mv, drift_mv, tup_mv=20.0, tdown_mv=10.0):
+def offset_run(tmp_path, vflip_mv, drift_mv, tup_mv=20.0, tdown_mv=10.0, control=None):
     parameters = (f".param step=3m vzero=0.5m vflip={vflip_mv}m drift={drift_mv}m "
                   f"tup={tup_mv}m tdown={tdown_mv}m")
     circuit = parameters + "\n" + (CASES / "offset_chain.sp").read_text()
-    return run_deck(tmp_path, "offset deck on a stand-in chain", circuit, control_block("offset.sp"))
+    control = control or control_block("offset.sp")
+    return run_deck(tmp_path, "offset deck on a stand-in chain", circuit, control)
 
 
 def test_offset_raw_and_residual_known(tmp_path):
@@ -104,6 +105,18 @@ def test_offset_flip_thresholds_swapped(tmp_path):
     assert status == 0, log
     assert 10 <= figures["flip_up_mv"] <= 13.3
     assert 20 <= figures["flip_down_mv"] <= 23.3
+
+
+def test_offset_short_last_step_fails(tmp_path):
+    # a transient cut off at 12.8 ns ends on a step of 500 ps at most, which
+    # would reach the next trial's operating point, so the deck must stop
+    control = control_block("offset.sp")
+    assert "tran 50p 1u 0 1u" in control
+    control = control.replace("tran 50p 1u 0 1u", "tran 50p 12.8n 0 500p")
+    status, figures, log = offset_run(tmp_path, 11, 0, control=control)
+    assert status != 0
+    assert "flip_up_mv" not in figures
+    assert "ended on a step" in log
 
 
 def test_offset_beyond_range_fails(tmp_path):
