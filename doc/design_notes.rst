@@ -730,3 +730,25 @@ and ckb moved by -9.4 to +10.9 ps, as far as a 25 ps step limit moves them
 against a 5 ps one, and by +0.5 to +3.3 ps on average. The margins moved by
 2.7 and 3.2 ps, and the ss and ff lanes stayed within 1.9 ps of their
 earlier margins.
+
+7.26 Flip trials started from a stale operating point
+-----------------------------------------------------
+
+Every flip transient after the first in the offset deck started with a
+disturbance that the first did not have. On tt sample 28, with a flat
+generator, the latch input swung 42 mV within 0.5 ns after a transient that
+had ended on a 500 ps step, 0.04 mV after one that ended on a 100 ns step, and
+not at all with the coupler's mutual inductances taken out of a scratch copy
+of the netlist. The likely cause is that ngspice solves the next operating
+point with the mutual inductances still stamped at the last step's
+integration coefficient. Trials 2 to 4 thus met their pulse up to about 40 mV
+off, and the flip figures followed the time step (21 of 30 tt samples moved
+at a 10 ps step, by up to five bisection steps). Each trial now runs on to
+1 us and ends on a 30 ns step, and the deck stops if a last step is under
+10 ns. The 50 ps step limit and five generator corners a trial are gone,
+which cut a sample's CPU time by 23 to 27 %. Against a reference that resets
+the circuit before every trial, 2 to 3 samples a corner now differ by one
+bisection step, against 7 to 12 before. code, raw_mv and residual_mv are
+unchanged in all 90 samples (run record 2026-12-20-offset-flip). The samples
+that no rising pulse up to about 48 mV flips are the receiver's and not the
+bench's (note 7.9): at tt sample 1 one DAC step either way decides it.

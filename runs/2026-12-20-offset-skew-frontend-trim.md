@@ -105,3 +105,8 @@ figure:
 An earlier run on the receiver chain before commit c6b83b3 gave 242.6 to
 244.6 ps at tt, 244.4 to 246.7 ps at ff and 232.7 ps at ss and 125 C, with
 ss at -40 and 27 C failing in the same way.
+
+Note: the flip figures of section 1 came from a deck whose flip trials 2 to 4
+started from a stale operating point, so they followed the time step. The
+deck was mended later (run record 2026-12-20-offset-flip, design note 7.26);
+the samples that were not flipped are the same in number at tt and ff.
