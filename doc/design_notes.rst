@@ -688,11 +688,14 @@ deck and a training run at tt, and the first two at ss and ff, with the same
 netlist and inputs. That was about 200 CPU-s a repeat, 13 CPU-min of the
 whole run. Each deck's log and output files, and each training result, are
 now kept under build/signoff/NAME/shared for the rest of that sign-off run,
-keyed by the deck's text with the text of every file it includes, so a later
-or concurrent run with the same inputs copies them and says so in its log.
-A planted fault changes the netlist that every deck includes, so its runs
-never match the design's. The decks that need no trim code run side by side
-with the chain's DC reads, three at a time.
+keyed by the deck's lines and those of the files it includes, so a later or
+concurrent run with the same inputs copies them and says so in its log. The
+first whole run shared only the training: each bench's netlist begins with a
+comment naming the bench, and the key read it. Comments are now left out of
+the key, and so are the subcircuits that a deck does not reach, so under a
+planted fault in the DAC the rflop and launch decks are shared while every
+deck that holds the front end runs again. The decks that need no trim code
+run side by side with the chain's DC reads, three at a time.
 
 7.23 Paths decks held at a 10 ps step
 -------------------------------------
@@ -752,3 +755,17 @@ bisection step, against 7 to 12 before. code, raw_mv and residual_mv are
 unchanged in all 90 samples (run record 2026-12-20-offset-flip). The samples
 that no rising pulse up to about 48 mV flips are the receiver's and not the
 bench's (note 7.9): at tt sample 1 one DAC step either way decides it.
+
+7.27 Link model stopped at a mismatch sample by the error-rate slope
+--------------------------------------------------------------------
+
+The first whole run with the 15 ps paths decks stopped the lane at ss sample
+2 before its transient. There the paths decks run untrimmed (note 7.21), the
+fit of the delay law is poor (34 ps median error against 2 to 4 ps at the
+nominal corners), training on the model does not finish, and the rising
+threshold ends above the decision pulse's leading edge. The slope that turns
+the input noise into time was then undefined and raised an error. The model
+now prints NaN for its figures at an error rate in that case, which fail,
+and keeps the link's own sampling margins. At a mismatch sample those are
+not compared with the transistors', so the lane runs with the codes that the
+calibration found, as before.

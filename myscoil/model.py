@@ -72,6 +72,10 @@ def prbs9(count, seed=AGGRESSOR_SEED):
     return bits
 
 
+class PulseBelowThreshold(ValueError):
+    pass
+
+
 def pulse_slope_mv_per_ps(parameters, drive=1.0):
     """Slope of the decision pulse where its leading edge crosses the threshold."""
     pulse = link.decision_response(parameters) * drive
@@ -79,7 +83,7 @@ def pulse_slope_mv_per_ps(parameters, drive=1.0):
     leading = pulse[:peak + 1]
     above = np.flatnonzero(leading >= parameters.threshold_rise_mv)
     if above.size == 0 or above[0] == 0:
-        raise ValueError("the pulse does not cross the threshold on its leading edge")
+        raise PulseBelowThreshold("the pulse does not cross the threshold on its leading edge")
     index = above[0]
     return float((leading[index] - leading[index - 1]) / parameters.response_step_ps)
 
@@ -210,7 +214,15 @@ def run(corner, rflop=None, training=True):
     residual_clock = link.residual_offset_mv(offsets[link.CLOCK_RECEIVER],
                                              codes[link.CLOCK_RECEIVER], parameters.dac_step_mv)
     short, long = link_runs(parameters, residual, residual_clock)
-    slope, sigma, density, margin, setup_ber, hold_ber, notes = bathtub_of(parameters, long)
+    # A data pulse that stays below the threshold gives no slope to turn the
+    # noise into time, so the figures at an error rate are NaN, which fail.
+    try:
+        slope, sigma, density, margin, setup_ber, hold_ber, notes = bathtub_of(parameters, long)
+    except PulseBelowThreshold as error:
+        print(f"# {error}, so the model gives no margin at an error rate")
+        slope = sigma = margin = setup_ber = hold_ber = math.nan
+        density = float(np.mean(np.isfinite(long.crossing_ps)))
+        notes = []
     print(f"cpu_s_link = {time.process_time() - started:.1f}")
     return ModelResult(parameters=parameters, offsets_mv=offsets, codes=codes, train_us=train_us,
                        prbs7=short, long=long, sigma_ps=sigma, slope_mv_per_ps=slope,

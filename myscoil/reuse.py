@@ -8,8 +8,9 @@ The model bench, the lane and the half-drive lane at one corner run the same
 block decks on the same netlist, and train the logic on the same analog side.
 Their results are kept under build/signoff/NAME/shared, which every sign-off
 run empties first, and a later run with identical inputs copies them. The key
-covers the deck's text and the text of every file it includes, so a patched
-or edited circuit never matches. Outside build/signoff nothing is kept.
+covers the deck's lines and those of the files it includes, less comments
+and the subcircuits that the deck does not reach, so a deck that uses a
+patched or edited cell never matches. Outside build/signoff nothing is kept.
 """
 
 import hashlib
@@ -33,8 +34,9 @@ def shared_folder(workdir):
     return None
 
 
-def _text_digest(text, base, seen):
-    digest = hashlib.sha256()
+def _expanded(text, base, seen=frozenset()):
+    """A deck's lines with each include in place, continuations joined, and no comments."""
+    lines = []
     for line in text.splitlines():
         match = INCLUDE.match(line)
         if match:
@@ -45,17 +47,62 @@ def _text_digest(text, base, seen):
             path = path.resolve()
             if path in seen:
                 raise ValueError(f"{path} includes itself")
-            line = ".include " + _text_digest(path.read_text(errors="replace"), path.parent,
-                                              seen | {path})
-        digest.update(line.encode() + b"\n")
-    return digest.hexdigest()
+            lines += _expanded(path.read_text(errors="replace"), path.parent, seen | {path})
+            continue
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:].strip()
+            continue
+        lines.append(stripped)
+    return lines
+
+
+def _instance_of(line):
+    """The subcircuit that an x line instantiates, in lower case."""
+    words = [word for word in line.split()[1:] if "=" not in word and word.lower() != "params:"]
+    return words[-1].lower() if words else ""
+
+
+def _used_lines(lines):
+    """Lines outside subcircuits, then each subcircuit that they reach, by name."""
+    bodies = {}
+    top = []
+    current = None
+    for line in lines:
+        head = line.split()[0].lower()
+        if head == ".subckt":
+            current = line.split()[1].lower()
+            bodies[current] = [line]
+        elif current is not None:
+            bodies[current].append(line)
+            if head == ".ends":
+                current = None
+        else:
+            top.append(line)
+
+    used = set()
+    waiting = [_instance_of(line) for line in top if line[0] in "xX"]
+    while waiting:
+        name = waiting.pop()
+        if name in used or name not in bodies:
+            continue
+        used.add(name)
+        waiting += [_instance_of(line) for line in bodies[name][1:] if line[0] in "xX"]
+    return top + [line for name in sorted(used) for line in bodies[name]]
 
 
 def deck_key(deck_text, name, workdir):
-    """Digest of a deck run under this name, with each included file's text in place of its path."""
-    return hashlib.sha256(name.encode() + b"\0" +
-                          _text_digest(deck_text, Path(workdir).resolve(), frozenset())
-                          .encode()).hexdigest()
+    """Digest of a deck run under this name.
+
+    It covers the deck's own lines and the included files' lines, except
+    comments and the subcircuits that no instance of the deck reaches, so a
+    netlist that differs only in a cell this deck does not use gives the
+    same key.
+    """
+    lines = _used_lines(_expanded(deck_text, Path(workdir).resolve()))
+    return hashlib.sha256("\n".join([name, *lines]).encode()).hexdigest()
 
 
 def record_key(values, sources):

@@ -313,7 +313,7 @@ def test_pulse_slope_on_a_known_ramp():
     record = parameters(drive_edge_ps=80.0)
     assert model.pulse_slope_mv_per_ps(record) == pytest.approx(0.6, rel=0.02)
     assert model.pulse_slope_mv_per_ps(record, 0.5) == pytest.approx(0.3, rel=0.02)
-    with pytest.raises(ValueError):
+    with pytest.raises(model.PulseBelowThreshold):
         model.pulse_slope_mv_per_ps(parameters(threshold_rise_mv=70.0))
 
 
@@ -406,6 +406,19 @@ def test_clock_left_outside_its_pulses_gives_no_margin(monkeypatch, capsys):
     assert result.train_us == 60.0 and result.codes == (31,) * 17
     assert not result.clocked
     for value in (result.timing_margin_ui, result.setup_margin_ps, result.hold_margin_ps):
+        assert math.isnan(value)
+
+
+def test_pulse_below_threshold_leaves_the_link_margins_and_no_error_rate_figures(monkeypatch,
+                                                                               capsys):
+    def below(parameters, drive=1.0):
+        raise model.PulseBelowThreshold("the pulse does not cross the threshold")
+    monkeypatch.setattr(model, "LONG_BITS", 2000)
+    monkeypatch.setattr(model, "pulse_slope_mv_per_ps", below)
+    result = _model_run(monkeypatch, parameters(dac_step_mv=-3.0), (-5,) * 17)
+    assert "no margin at an error rate" in capsys.readouterr().out
+    assert result.clocked and math.isfinite(result.setup_margin_ps)
+    for value in (result.timing_margin_ui, result.setup_margin_ber_ps, result.sigma_ps):
         assert math.isnan(value)
 
 

@@ -72,6 +72,45 @@ def test_key_changes_with_an_included_file_and_with_the_name(tmp_path):
         reuse.deck_key(deck_in(first), "rflop", first)
 
 
+CELLS = """* The cells of bench {bench}
+.subckt leaf a b
+r1 a b {leaf}
+.ends
+.subckt top a b
+x1 a m leaf
+r2 m b 1k
+.ends
+.subckt other a b
+r3 a b {other}
+.ends
+"""
+
+
+def cells_deck(folder):
+    return f"title\n.include {folder / 'cells.spice'}\nxtop in 0 top\nvin in 0 1\n.end\n"
+
+
+def cells_keys(tmp_path, first, second):
+    keys = []
+    for index, values in enumerate((first, second)):
+        folder = run_folder(tmp_path, "spec", f"bench{index}", "tt")
+        (folder / "cells.spice").write_text(CELLS.format(**values))
+        keys.append(reuse.deck_key(cells_deck(folder), "chain_dc", folder))
+    return keys
+
+
+def test_key_ignores_comments_and_cells_the_deck_does_not_reach(tmp_path):
+    first, second = cells_keys(tmp_path, dict(bench="lane", leaf="1k", other="1k"),
+                               dict(bench="model", leaf="1k", other="5k"))
+    assert first == second
+
+
+def test_key_follows_a_cell_reached_through_another(tmp_path):
+    first, second = cells_keys(tmp_path, dict(bench="lane", leaf="1k", other="1k"),
+                               dict(bench="lane", leaf="2k", other="1k"))
+    assert first != second
+
+
 def test_key_of_a_deck_with_a_missing_include_fails(tmp_path):
     folder = run_folder(tmp_path, "spec", "lane", "tt")
     with pytest.raises(FileNotFoundError):
