@@ -190,13 +190,15 @@ gives each case as it stands in this repository.
      - costs every landing
      - The lane runs from calibration to data in one transient and compares
        from the third word edge after clken (297 UI for 256 bits). The
-       receivers settle within 19 ns of release. The bench clocks are smooth
-       sources that set no breakpoints, the lane's step limit is 25 ps, and
-       the offset, skew and lane-offset searches take fewer solves.
+       receivers settle within 19 ns of release. The bench clocks, data and
+       aggressor are smooth sources that set no breakpoints, the lane's step
+       limit is 25 ps, the offset, skew and lane-offset searches take fewer
+       solves, and the benches at one corner share identical block runs.
      - CPU time of every bench from the run's logs, recorded in the README
        and in the run records (2026-12-20-cpu-time for paired runs)
-     - open: 15.8 CPU-min for a lane at tt and 200 CPU-min for the whole run
-       of 2026-12-20 (pending rows lane_cpu and ci_cpu)
+     - open: 15.6 CPU-min for a lane at tt and 186.4 CPU-min for the whole
+       run of 2026-12-20 at 00bcc3e, in 29.0 minutes (pending rows lane_cpu
+       and ci_cpu, after three recorded rounds of cuts)
    * - R15
      - ckb came from ck's input node through an always-on pass gate, which
        replica carried only as load, so ckb rose about 38 ps early at ss.

@@ -22,21 +22,21 @@ The logic is split by die. myscoil_tx (TX die) runs the open-loop training sched
 
 ## 2. Results
 
-The figures below come from the whole CI run of 2026-12-20 (`bash .ci/run` in a fresh clone at commit 5330add), except where a row names another run, with the run records in runs/. The column Source says whether a figure is from the schematic or from the model. The receiver front end is not drawn yet, so no figure is from an extracted layout. The limits are the specification's.
+The figures below come from the whole CI run of 2026-12-20 (`bash .ci/run` in a fresh clone at commit 00bcc3e), except where a row names another run, with the run records in runs/. The column Source says whether a figure is from the schematic or from the model. The receiver front end is not drawn yet, so no figure is from an extracted layout. The limits are the specification's.
 
 | Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
 | PRBS7 errors at 2 Gb/s, after trim | 0 | 0 of 256 | 0 of 256 | 0 of 256 | schematic, lane |
 | PRBS7 errors, two mismatch samples | 0 | | 0 and 0 of 256 | 0 and 0 of 256 | schematic, lane |
-| sampling margins on the mismatch samples, before and after the edge (ps, stretch) | at least 100 | | 70.9, 101.5 and 66.1, 124.7 | 193.4, 174.4 and 199.2, 166.6 | schematic, lane |
-| sampling margin before the retiming edge (ps) | at least 100 | 179.8 | 122.7 | 196.6 | schematic, lane |
-| sampling margin after the retiming edge (ps) | at least 100 | 162.3 | 125.1 | 169.2 | schematic, lane |
+| sampling margins on the mismatch samples, before and after the edge (ps, stretch) | at least 100 | | 67.0, 100.6 and 56.5, 124.3 | 193.4, 176.9 and 197.2, 169.5 | schematic, lane |
+| sampling margin before the retiming edge (ps) | at least 100 | 176.6 | 122.9 | 195.6 | schematic, lane |
+| sampling margin after the retiming edge (ps) | at least 100 | 165.0 | 127.0 | 168.3 | schematic, lane |
 | energy a bit, data lane and a sixteenth of the clock path (pJ) | at most 10 (tt) | 5.28 | 4.36 | 6.72 | schematic, lane |
 | half-drive PRBS7 errors (stretch) | 0 | 0 of 256 | | | schematic, lane_half |
-| model against transistors on sampling margin (%) | at most 20 | 2.3 | 4.1 | 3.8 | model and schematic, lane |
+| model against transistors on sampling margin (%) | at most 20 | 4.0 | 5.2 | 1.9 | model and schematic, lane |
 | trim codes found by the logic on the model (data, clock) | | 0, 0 | 1, 1 | 0, 0 | model, lane |
 | training time of all 17 receivers (us) | at most 50 | 33.11 | 33.11 | 33.11 | model, model |
-| timing margin at an estimated 1e-12 error rate (UI, stretch) | at least 0.25 | 0.632 | 0.381 | 0.690 | model, model |
+| timing margin at an estimated 1e-12 error rate (UI, stretch) | at least 0.25 | 0.632 | 0.380 | 0.692 | model, model |
 | residual offset after trim, worst of 30 samples, code held from -40 to 125 C (mV) | at most 10 | 5.37 | 9.87 | 6.72 | schematic, offset |
 | raw offset, worst of 30 samples (mV, stretch) | at most 45 | 16.10 | 18.70 | 14.18 | schematic, offset |
 | trim range, smaller side (mV) | at least 45 | 75.8 | 88.1 | 71.2 | schematic, trim |
@@ -46,7 +46,7 @@ The figures below come from the whole CI run of 2026-12-20 (`bash .ci/run` in a 
 | coupler S21 at 1 GHz, 50 ohm ports (dB) | | -18.79 | | | channel model, coupler |
 | aggressor coupling coefficient to the secondary | | -0.0084 | | | channel model, coupler |
 
-The lane at ss now samples near the middle of its eyes: each clktree half carries a 19 fF MIM capacitor on its gate output that the replica does not copy, which delays ck and ckb by 46 ps at ss, 29 ps at tt and 19 ps at ff (run record 2026-12-20-clock-delay). The link model times the data's launch on a run of ser8, takes ck and ckb from the clock path on the 1 GHz pattern, fits the latch's faster flip soon after a previous flip, and runs its paths at the code that the SAR settles on (run record 2026-12-20-model-agreement). At a mismatch sample the model's sampling margins are not compared with the transistors', and at the second ss sample the logic does not finish training on the model (its link errs on that sample's offsets), which the model bench reports as a training time of 60 us, the time simulated. The lane still runs with the codes that the calibration found.
+The lane at ss now samples near the middle of its eyes: each clktree half carries a 19 fF MIM capacitor on its gate output that the replica does not copy, which delays ck and ckb by 46 ps at ss, 29 ps at tt and 19 ps at ff (run record 2026-12-20-clock-delay). The link model times the data's launch on a run of ser8, takes ck and ckb from the clock path on the 1 GHz pattern, fits the latch's faster flip soon after a previous flip, and runs its paths at the code that the SAR settles on (run record 2026-12-20-model-agreement). At a mismatch sample the model's sampling margins are not compared with the transistors', and at the second ss sample the logic does not finish training on the model (its link errs on that sample's offsets), which the model bench reports as a training time of 60 us, the time simulated. There the decision pulse also stays below the rising threshold of the model's untrimmed paths, so the model gives no timing margin at an error rate (design note 7.27). The lane still runs with the codes that the calibration found.
 
 The logic bench (`logic`, RTL in Icarus against the link model's tt record) gives 0 failed checks, 4 over-range receivers flagged (the 2x and 1.05x cases of both signs, with the 0.9x cases not flagged) and 0 unknown outputs after reset.
 
@@ -103,7 +103,7 @@ The tests, the whole sign-off run of both configurations (signoff/myscoil.toml a
 make check
 ```
 
-A whole CI run prints its wall time and the CPU time of every process it waited for on its last lines (`ci wall time`, `ci cpu time`). The run of 2026-12-20 at commit 5330add (`bash .ci/run` in a fresh clone, empty HOME, 8 cores) passed 369 tests, ended SIGNOFF OPEN on both configurations and took 37 minutes of wall time and 200 CPU-minutes, over the 30 minutes and 180 CPU-minutes aimed at, so a 2-core machine would need about 100 minutes. The eight transistor lane runs take most of it (a lane run at tt took 15.8 CPU-minutes in that run, of which 12.1 in its transient).
+A whole CI run prints its wall time and the CPU time of every process it waited for on its last lines (`ci wall time`, `ci cpu time`). The tests and the front end's sign-off run beside the slice's sign-off. The run of 2026-12-20 at commit 00bcc3e (`bash .ci/run` in a fresh clone, empty HOME, 8 cores) passed 400 tests, ended SIGNOFF OPEN on both configurations and took 29.0 minutes of wall time and 186.4 CPU-minutes, over the 180 CPU-minutes aimed at (pending row ci_cpu), so a 2-core machine would need about 95 minutes. The eight transistor lane runs take 137 CPU-minutes of it, and a lane run at tt that makes its own block runs took 15.6 CPU-minutes (run record 2026-12-20-cpu-time, sections 8 and 9).
 
 Single benches run at one corner with `make model CORNER=ss`, `make trim`, `make offset`, `make skew`, `make rflop`, `make logic`, `make coupler` and `make frontend-trim`. The receiver pulse, clock-pattern and deserialiser benches, and the crossed corners, run outside CI through benches/crossed.toml (`make pulse`, `make clock`, `make des8`, `make crossed`). `make plots` redraws the committed figures from the last runs.
 

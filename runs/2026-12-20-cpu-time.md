@@ -136,3 +136,106 @@ and at a mismatch sample the lane's own receiver offsets).
 The eight lane runs took about 138 CPU-min of the 200. One lane run at tt
 took about 15.8 CPU-min against 15, and the whole run stays over 180 CPU-min
 and 30 minutes (pending rows lane_cpu and ci_cpu).
+
+## 7. Block runs shared within a sign-off run
+
+The block decks and the training run of the model step are now kept for the
+rest of a sign-off run and used again by any run with identical inputs
+(design note 7.22, commits 9fdc564, a3a2002 and 00bcc3e). Runs:
+`signoff sim <development copy of myscoil.toml> model --corner C --samples 0 -j 1`
+with --out under that copy's build/signoff folder, so that the runs share it.
+
+| Run | Wall | CPU (command) | Figures |
+|---|---|---|---|
+| tt, first | 2 min 54 s | 159.7 CPU-s model step, 63.8 rflop | train_us 33.114, margins 194.36/158.60 ps, 0.63182 UI, as the whole CI run of 5330add |
+| tt, second, after the first | 7 s | 2.2 CPU-s model step | the same to the last digit |
+| ss, first | 3 min 0 s | 184.9 CPU-s model step, 61.2 rflop | 117.66/118.69 ps, 0.38112 UI, as CI |
+| ss, second, started 5 s after the first | 3 min 0 s | 7.7 CPU-s user in all | the same; it waited for every deck and the training of the first |
+| ff, rflop inside the block runs | 2 min 31 s | 273.1 CPU-s model step with rflop | 208.77/175.72 ps, 0.6901 UI, rflop 32.853/36.026 ps, as CI |
+
+In a whole CI run the model bench at each corner and the half-drive lane at
+tt can take the block runs and training of the lane at that corner, about 13
+CPU-min of the 200 of section 6. Under the planted DAC fault the rflop and
+launch decks can be shared, and every deck that holds the front end runs
+again.
+
+## 8. Whole CI run at commit 3ed9b07
+
+Run: `bash .ci/run` in a fresh clone at commit 3ed9b07 with an empty HOME,
+on 8 cores, with the shared runs, the tests and the front end's sign-off run
+beside the slice's, the 15 ps paths decks, the tanh lane sources and the
+mended offset deck. It ended SIGNOFF FAIL: the lane at ss sample 2 stopped
+in the link model before its transient (design note 7.27). 397 tests passed.
+Wall time 1603 s (26.7 min), CPU 175.9 min user plus 2.2 system, without the
+transient of that lane (about 500 CPU-s). Only the training was shared,
+because each bench's netlist began with a comment naming the bench (note
+7.22). The CPU s of the lane and model commands are given below.
+
+| Run | model step (with rflop) | lane transient |
+|---|---|---|
+| lane tt | 180.1 | 615.6 |
+| lane_half tt | 223.7 | 631.9 |
+| lane ss | 209.1 | 488.8 |
+| lane ss, sample 1 | 320.2 | 527.9 |
+| lane ss, sample 2 | stopped | not run |
+| lane ff | 239.7 | 891.1 |
+| lane ff, sample 1 | 351.0 | 914.8 |
+| lane ff, sample 2 | 330.6 | 892.9 |
+| model tt, ss, ff | 187.3, 172.5, 203.8 | |
+| model under the DAC fault, tt, ss, ff | 228.8, 216.2, 231.0 | |
+
+The spec checks took 1314 s of wall time and the faults 239 s. A lane run
+at tt took 13.3 CPU-min (rflop, block runs and lane transient).
+
+## 9. Whole CI run at commit 00bcc3e
+
+Run: `bash .ci/run` in a fresh clone at commit 00bcc3e with an empty HOME,
+on 8 cores, after the key of the shared runs left out comments and cells a
+deck does not reach, and with the link model's mend at ss sample 2. It
+passed 400 tests and ended SIGNOFF OPEN on both configurations, with 0
+errors of 256 in every lane run. Wall time 1740 s (29.0 min), CPU 184.1 min
+user plus 2.3 system (186.4 CPU-min). The spec checks took 1470 s of wall
+time and the faults 218 s. The model benches and the half-drive lane took
+every block run and training from the lanes (2.6 to 2.8 CPU-s each), and
+the DAC fault's model runs took the rflop and launch decks. The CPU s of the
+lane commands are given below.
+
+| Run | model step (with rflop) | lane transient | CPU s per UI |
+|---|---|---|---|
+| lane tt | 244.9 | 691.2 | 2.33 |
+| lane_half tt | 2.6 | 715.5 | 2.41 |
+| lane ss | 233.6 | 588.7 | 1.98 |
+| lane ss, sample 1 | 363.0 | 588.5 | 1.98 |
+| lane ss, sample 2 | 331.4 | 566.2 | 1.91 |
+| lane ff | 262.8 | 976.2 | 3.29 |
+| lane ff, sample 1 | 403.5 | 949.3 | 3.20 |
+| lane ff, sample 2 | 376.1 | 922.8 | 3.11 |
+| model under the DAC fault, tt, ss, ff | 136.6, 129.4, 142.0 | | |
+
+The eight lane runs took 137 CPU-min. The same decks took 10 to 20 % more
+CPU time than in the run of section 8 (the tt lane transient 691.2 against
+615.6 CPU-s, the ss one 588.7 against 488.8). In that run the lane at ss
+sample 2 stopped early, so one core fewer was busy for most of it, which is
+the likely cause. The same tt deck took 635.3 CPU-s with one other run
+beside it (run record 2026-12-20-paths-step). A lane run at tt that made its
+own block runs took 15.6 CPU-min.
+
+## 10. Where the budget stands
+
+Three rounds of cuts are recorded: the lane from calibration to data in one
+transient with fewer simulated UI (run record 2026-12-20-lane-cal-to-data,
+476 to 307 UI), then the smooth bench clocks, the 25 ps step limit, 297 UI
+and fewer solves (sections 1 to 6 here: 247 to 200 CPU-min), then the shared
+block runs, the paths decks, the lane's tanh sources and the offset deck's
+flip trials (sections 7 to 9, run records 2026-12-20-paths-step and
+2026-12-20-offset-flip: 200 to 186.4 CPU-min, and 37 to 29.0 minutes of wall
+time). The whole run stays over 180 CPU-min. Its remaining cost is the
+lane transients (about 100 CPU-min for eight runs of 297 UI, at an average
+step of 21.6 ps at tt under the 25 ps limit and with 86 % of the time in
+loading the PSP devices on 10 ns of the tt lane), the model step of the four
+mismatch samples (24.6 CPU-min, of which 7.5 in the lane's operating
+points for the receivers' offsets), and, from the CPU time a run of each
+took alone, the offset bench (about 17 CPU-min) and the skew bench (about 7
+CPU-min). A further cut needs fewer devices in the
+lane (des8 and ser8 hold 620 of its 1160 transistors) or a cheaper latch
+offset search at a mismatch sample; neither was made.
