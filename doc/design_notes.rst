@@ -773,14 +773,15 @@ calibration found, as before.
 7.28 CPU time still over the budget
 -----------------------------------
 
-After three rounds of cuts the whole CI run took 186.4 CPU-min and 29.0
-minutes on 8 cores, against 180 CPU-min and 30 minutes. The eight lane
+After three rounds of cuts two whole CI runs of the same code took 177.9
+and 186.4 CPU-min, and 27.2 and 29.0 minutes on 8 cores, against 180 CPU-min
+and 30 minutes. The eight lane
 transients take about 100 CPU-min: their steps average 21.6 ps at tt under
 the 25 ps limit, set by the truncation error of a circuit whose clocks,
 data and words switch in every UI, and most of the time goes to the PSP
 devices, of which des8 and ser8 hold 620 of the lane's 1160. The same decks
 took 10 to 20 % more CPU time in a run where every core was busy than in one
-with a core free, so the figure moves by several CPU-min between runs. No
-cut that keeps every corner, sample and compared bit was found beyond those
-recorded (run record 2026-12-20-cpu-time, section 10), and the rows lane_cpu
-and ci_cpu stay open.
+with a core free, so the figure moves by several CPU-min between runs and
+the budget has no margin. No cut that keeps every corner, sample and
+compared bit was found beyond those recorded (run record 2026-12-20-cpu-time,
+section 10), and the rows lane_cpu and ci_cpu stay open.

@@ -220,6 +220,14 @@ the likely cause. The same tt deck took 635.3 CPU-s with one other run
 beside it (run record 2026-12-20-paths-step). A lane run at tt that made its
 own block runs took 15.6 CPU-min.
 
+A second whole run of the same code (commit 4f17bd3, which changed only
+documents and the reasons of pending rows) printed the same figures to the
+last digit. It took 1633 s (27.2 min) and 175.6 CPU-min user plus 2.3
+system (177.9 CPU-min). Its lane commands took 898 (tt, with its block
+runs), 683 (half drive), 787, 888 and 875 (ss and its samples), and 1216,
+1299 and 1275 CPU-s (ff and its samples), and the model runs under the DAC
+fault 114 to 118 CPU-s each. The tt lane took 14.96 CPU-min.
+
 ## 10. Where the budget stands
 
 Three rounds of cuts are recorded: the lane from calibration to data in one
@@ -228,8 +236,9 @@ transient with fewer simulated UI (run record 2026-12-20-lane-cal-to-data,
 and fewer solves (sections 1 to 6 here: 247 to 200 CPU-min), then the shared
 block runs, the paths decks, the lane's tanh sources and the offset deck's
 flip trials (sections 7 to 9, run records 2026-12-20-paths-step and
-2026-12-20-offset-flip: 200 to 186.4 CPU-min, and 37 to 29.0 minutes of wall
-time). The whole run stays over 180 CPU-min. Its remaining cost is the
+2026-12-20-offset-flip: 200 to 177.9 and 186.4 CPU-min in two runs of the
+same code, and 37 to 27.2 and 29.0 minutes of wall time). The budget is met
+in one run and missed in the other, so it has no margin. Its remaining cost is the
 lane transients (about 100 CPU-min for eight runs of 297 UI, at an average
 step of 21.6 ps at tt under the 25 ps limit and with 86 % of the time in
 loading the PSP devices on 10 ns of the tt lane), the model step of the four
