@@ -773,9 +773,9 @@ calibration found, as before.
 7.28 CPU time still over the budget
 -----------------------------------
 
-After three rounds of cuts two whole CI runs of the same code took 177.9
-and 186.4 CPU-min, and 27.2 and 29.0 minutes on 8 cores, against 180 CPU-min
-and 30 minutes. The eight lane
+After three rounds of cuts three whole CI runs of the same code took 177.9,
+183.1 and 186.4 CPU-min, and 27.2 to 29.0 minutes on 8 cores, against 180
+CPU-min and 30 minutes. The eight lane
 transients take about 100 CPU-min: their steps average 21.6 ps at tt under
 the 25 ps limit, set by the truncation error of a circuit whose clocks,
 data and words switch in every UI, and most of the time goes to the PSP

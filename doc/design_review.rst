@@ -196,8 +196,8 @@ gives each case as it stands in this repository.
        solves, and the benches at one corner share identical block runs.
      - CPU time of every bench from the run's logs, recorded in the README
        and in the run records (2026-12-20-cpu-time for paired runs)
-     - open: a lane at tt took 15.0 and 15.6 CPU-min, and the whole run
-       177.9 and 186.4 CPU-min in 27.2 and 29.0 minutes, in two runs of the
+     - open: a lane at tt took 15.0 to 15.65 CPU-min, and the whole run
+       177.9 to 186.4 CPU-min in 27.2 to 29.0 minutes, in three runs of the
        same code on 2026-12-20 (pending rows lane_cpu and ci_cpu, after three
        recorded rounds of cuts)
    * - R15

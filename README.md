@@ -22,7 +22,7 @@ The logic is split by die. myscoil_tx (TX die) runs the open-loop training sched
 
 ## 2. Results
 
-The figures below come from the whole CI runs of 2026-12-20 (`bash .ci/run` in a fresh clone at commits 00bcc3e and 4f17bd3, which printed the same figures), except where a row names another run, with the run records in runs/. The column Source says whether a figure is from the schematic or from the model. The receiver front end is not drawn yet, so no figure is from an extracted layout. The limits are the specification's.
+The figures below come from the whole CI runs of 2026-12-20 (`bash .ci/run` in a fresh clone at commits 00bcc3e, 4f17bd3 and 35a33e4, which printed the same figures), except where a row names another run, with the run records in runs/. The column Source says whether a figure is from the schematic or from the model. The receiver front end is not drawn yet, so no figure is from an extracted layout. The limits are the specification's.
 
 | Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
@@ -103,7 +103,7 @@ The tests, the whole sign-off run of both configurations (signoff/myscoil.toml a
 make check
 ```
 
-A whole CI run prints its wall time and the CPU time of every process it waited for on its last lines (`ci wall time`, `ci cpu time`). The tests and the front end's sign-off run beside the slice's sign-off. Two runs of 2026-12-20 on the same code (`bash .ci/run` in a fresh clone, empty HOME, 8 cores) passed 400 tests and ended SIGNOFF OPEN on both configurations with the same figures. The run at commit 4f17bd3 took 27.2 minutes of wall time and 177.9 CPU-minutes, and the run at 00bcc3e took 29.0 minutes and 186.4 CPU-minutes, against 30 minutes and 180 CPU-minutes, so a 2-core machine needs about 90 to 95 minutes. The spread between the runs is larger than the margin, so the pending row ci_cpu stays open. The eight transistor lane runs take about 135 CPU-minutes, and a lane run at tt that makes its own block runs took 15.0 and 15.6 CPU-minutes (run record 2026-12-20-cpu-time, sections 8 to 10).
+A whole CI run prints its wall time and the CPU time of every process it waited for on its last lines (`ci wall time`, `ci cpu time`). The tests and the front end's sign-off run beside the slice's sign-off. Three runs of 2026-12-20 on the same code (`bash .ci/run` in a fresh clone, empty HOME, 8 cores) passed 400 tests and ended SIGNOFF OPEN on both configurations with the same figures. The last, at commit 35a33e4, took 28.3 minutes of wall time and 183.1 CPU-minutes; the runs at 4f17bd3 and 00bcc3e took 27.2 and 29.0 minutes and 177.9 and 186.4 CPU-minutes. The wall time is within the 30 minutes aimed at, but the CPU time is over the 180 CPU-minutes in two runs of three (pending row ci_cpu), so a 2-core machine needs about 90 to 95 minutes. The eight transistor lane runs take about 135 CPU-minutes, and a lane run at tt that makes its own block runs took 15.0 to 15.6 CPU-minutes (run record 2026-12-20-cpu-time, sections 8 to 10).
 
 Single benches run at one corner with `make model CORNER=ss`, `make trim`, `make offset`, `make skew`, `make rflop`, `make logic`, `make coupler` and `make frontend-trim`. The receiver pulse, clock-pattern and deserialiser benches, and the crossed corners, run outside CI through benches/crossed.toml (`make pulse`, `make clock`, `make des8`, `make crossed`). `make plots` redraws the committed figures from the last runs.
 

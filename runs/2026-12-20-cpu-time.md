@@ -228,6 +228,12 @@ runs), 683 (half drive), 787, 888 and 875 (ss and its samples), and 1216,
 1299 and 1275 CPU-s (ff and its samples), and the model runs under the DAC
 fault 114 to 118 CPU-s each. The tt lane took 14.96 CPU-min.
 
+A third run of the same code (commit 35a33e4, which added a pending row)
+again printed the same figures and 0 errors in all eight lane runs. It took
+1696 s (28.3 min) and 180.8 CPU-min user plus 2.3 system (183.1 CPU-min);
+its tt lane took 938.8 CPU-s (250.8 for the block runs with rflop and
+training, 688.0 for the transient), 15.65 CPU-min.
+
 ## 10. Where the budget stands
 
 Three rounds of cuts are recorded: the lane from calibration to data in one
@@ -236,9 +242,10 @@ transient with fewer simulated UI (run record 2026-12-20-lane-cal-to-data,
 and fewer solves (sections 1 to 6 here: 247 to 200 CPU-min), then the shared
 block runs, the paths decks, the lane's tanh sources and the offset deck's
 flip trials (sections 7 to 9, run records 2026-12-20-paths-step and
-2026-12-20-offset-flip: 200 to 177.9 and 186.4 CPU-min in two runs of the
-same code, and 37 to 27.2 and 29.0 minutes of wall time). The budget is met
-in one run and missed in the other, so it has no margin. Its remaining cost is the
+2026-12-20-offset-flip: 200 to 177.9, 186.4 and 183.1 CPU-min in three runs
+of the same code, and 37 to 27.2 to 29.0 minutes of wall time). The wall
+time is within 30 minutes in every run; the CPU time is within 180 CPU-min
+in one run of three. Its remaining cost is the
 lane transients (about 100 CPU-min for eight runs of 297 UI, at an average
 step of 21.6 ps at tt under the 25 ps limit and with 86 % of the time in
 loading the PSP devices on 10 ns of the tt lane), the model step of the four
