@@ -22,8 +22,9 @@ import numpy as np
 import skrf as rf
 from scipy.optimize import curve_fit
 
-from myscoil import coupler, lane, link, stimulus
+from myscoil import coupler, link, netlist, plan, spice, stimulus
 from myscoil import measure as waveform
+from myscoil.plan import CLOCK_EDGE, CONTROL_OHMS, DATA_EDGE, SOURCE_OHMS, UI
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -35,15 +36,10 @@ AGGRESSOR_AT     = 2e9           # pulse band, for the neighbour's coupling rati
 CHAIN_REFERENCE  = 100e6         # below every pole of the amplifier and restore stage
 
 # ---- path transient ----------------------------------------------------------
-UI               = 500e-12
 FIRST_LAUNCH     = 2e-9          # a falling edge of ck1g, which launches bit 0
 PATTERN_BITS     = 24
 PATTERN_FROM     = 40            # PRBS7 bit, where runs and single bits mix
 SETTLED          = 4e-9          # transitions before this are left out
-CLOCK_EDGE       = 30e-12
-DATA_EDGE        = 40e-12
-SOURCE_OHMS      = 50
-CONTROL_OHMS     = 1000
 MAX_STEP         = 15e-12        # edges within 5 ps of a 2 ps step; 25 ps moves ck by 14 ps
 SHUNTS           = ((100, False), (30, True), (12, True))   # ohms, half drive
 
@@ -130,7 +126,7 @@ def port_impedances(corner):
         "wrdata ports.txt zs_re zs_im zl_re zl_im hc_re hc_im hr",
         ".endc", ".end"]
     (corner.workdir / "ports.txt").unlink(missing_ok=True)
-    _, seconds = lane.run_ngspice("\n".join(lines) + "\n", "ports", corner)
+    _, seconds = spice.run_ngspice("\n".join(lines) + "\n", "ports", corner.workdir)
     _report("ports", seconds)
     table = coupler.read_table(corner.workdir / "ports.txt", 8, coupler.POINTS)
     return (table[:, 1] + 1j * table[:, 2], table[:, 3] + 1j * table[:, 4],
@@ -242,9 +238,9 @@ def paths_deck(corner, bits, half, with_clock, name, code=0):
         f"vk_low k_low 0 dc 0",
         f"rk_low k_low low {CONTROL_OHMS}",
         "* every receiver at the code that the chain's own offset trims to"]
-    for bit, level in zip(lane.CODE_BITS, lane.code_levels(code, vdd)):
+    for bit, level in zip(plan.CODE_BITS, plan.code_levels(code, vdd)):
         lines += [f"vk_t{bit} k_t{bit} 0 dc {level:.6g}", f"rk_t{bit} k_t{bit} t{bit} {CONTROL_OHMS}"]
-    trim = " ".join(f"t{bit}" for bit in lane.CODE_BITS)
+    trim = " ".join(f"t{bit}" for bit in plan.CODE_BITS)
     lines += [
         "",
         "* ---- data lane, neighbour idle",
@@ -749,7 +745,7 @@ def sar_code(offset_mv, step_mv):
     so it ends on the last code before the residual changes sign.
     """
     code = int(np.fix(offset_mv / step_mv))
-    return max(-link.CODE_LIMIT, min(link.CODE_LIMIT, code))
+    return max(-plan.CODE_LIMIT, min(plan.CODE_LIMIT, code))
 
 
 LAUNCH_WORDS     = 4
@@ -760,11 +756,11 @@ def launch_deck(corner, bits, name):
 
     The data lane's bits leave ser8's last stage as in the lane, so the
     driver input's timing against the bench's ck1g edges is the lane's. Bit 0
-    of word 0 leaves on the ck1g falling edge at lane.SEND_START.
+    of word 0 leaves on the ck1g falling edge at plan.SEND_START.
     """
     vdd = corner.vdd
     words = (bits.reshape(-1, 8) << np.arange(8)).sum(axis=1)
-    stop = lane.SEND_START + (bits.size + 2) * UI
+    stop = plan.SEND_START + (bits.size + 2) * UI
     lines = ["myscoil link model: data launch through ser8",
              f".include {corner.header.resolve()}",
              f".include {corner.netlist.resolve()}",
@@ -775,12 +771,12 @@ def launch_deck(corner, bits, name):
              f"vk_half k_half 0 dc 0",
              f"rk_half k_half half {CONTROL_OHMS}"]
     for phase in ("ck250", "ck500", "ck1g", "ck1gb"):
-        period, first, delay = lane.PHASES[phase]
-        text = stimulus.smooth_clock(period, first, lane.CLOCK_EDGE, 0.0, vdd, delay=delay)
+        period, first, delay = plan.PHASES[phase]
+        text = stimulus.smooth_clock(period, first, CLOCK_EDGE, 0.0, vdd, delay=delay)
         lines += [f"bs_{phase} s_{phase} 0 {text}", f"rs_{phase} s_{phase} {phase}_in {SOURCE_OHMS}",
                   f"xb_{phase} {phase}_in {phase} vdd 0 clkbuf"]
     for bit in range(8):
-        text = stimulus.word_pwl(words, bit, lane.WORD_START, lane.WORD_PERIOD, lane.DATA_EDGE,
+        text = stimulus.word_pwl(words, bit, plan.WORD_START, plan.WORD_PERIOD, DATA_EDGE,
                                  0.0, vdd)
         lines += [f"vs_d{bit} s_d{bit} 0 {text}", f"rs_d{bit} s_d{bit} d{bit} {SOURCE_OHMS}"]
     # Only txd is read here. The driver and coupler load ser8 as in the lane,
@@ -795,7 +791,7 @@ def launch_deck(corner, bits, name):
               "rrp   rp_d vdd 500",
               "rrn   rn_d vdd 500",
               "", ".control", "set num_threads=1",
-              f"tran 2p {stop:.4g} 0 {lane.MAX_STEP:.3g}",
+              f"tran 2p {stop:.4g} 0 {plan.MAX_STEP:.3g}",
               f"wrdata {name}.txt v(txd)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -804,10 +800,10 @@ def measure_launch(corner, bits):
     """tx_launch of the lane's ser8, from a run of launch_deck."""
     name = "launch"
     (corner.workdir / f"{name}.txt").unlink(missing_ok=True)
-    _, seconds = lane.run_ngspice(launch_deck(corner, bits, name), name, corner)
+    _, seconds = spice.run_ngspice(launch_deck(corner, bits, name), name, corner.workdir)
     _report(name, seconds)
     table = waveform.read_ngspice_table(corner.workdir / f"{name}.txt", ["time", "v(txd)"])
-    return tx_launch(table, bits, corner.vdd, lane.SEND_START)
+    return tx_launch(table, bits, corner.vdd, plan.SEND_START)
 
 
 def measure_paths(corner, bits, code=0, pool=None):
@@ -819,7 +815,7 @@ def measure_paths(corner, bits, code=0, pool=None):
         name = f"paths_{level}"
         deck, probes = paths_deck(corner, bits, half, with_clock, name, code)
         (corner.workdir / f"{name}.txt").unlink(missing_ok=True)
-        _, seconds = lane.run_ngspice(deck, name, corner)
+        _, seconds = spice.run_ngspice(deck, name, corner.workdir)
         _report(name, seconds)
         return waveform.read_ngspice_table(corner.workdir / f"{name}.txt", ["time"] + probes)
 
@@ -856,8 +852,8 @@ def _chain_lines(corner):
 
 
 def _code_alters(code, vdd, suffix=""):
-    levels = lane.code_levels(int(code), vdd)
-    return [f"alter vk_{bit}{suffix} dc = {level:.6g}" for bit, level in zip(lane.CODE_BITS, levels)]
+    levels = plan.code_levels(int(code), vdd)
+    return [f"alter vk_{bit}{suffix} dc = {level:.6g}" for bit, level in zip(plan.CODE_BITS, levels)]
 
 
 COARSE_CODES = [-31, -24, -16, -8, 0, 8, 16, 24, 31]
@@ -973,7 +969,7 @@ class ChainPoints:
         if not codes:
             return
         deck = dc_deck(self.corner, self.body, self.receivers, codes, self.corner.vdd)
-        text, seconds = lane.run_ngspice(deck, self.name, self.corner)
+        text, seconds = spice.run_ngspice(deck, self.name, self.corner.workdir)
         self.seconds += seconds
         self.points.update(read_points(text, self.receivers, codes))
 
@@ -1008,7 +1004,7 @@ def trim_and_offset(corner):
     body = _chain_lines(corner) + [
         f"vk_rel k_rel 0 dc {vdd}",
         f"rk_rel k_rel rel {CONTROL_OHMS}"]
-    for bit in lane.CODE_BITS:
+    for bit in plan.CODE_BITS:
         body += [f"vk_{bit} k_{bit} 0 dc 0", f"rk_{bit} k_{bit} {bit} {CONTROL_OHMS}"]
     body += ["xfe rp rn sgn c0 c1 c2 c3 c4 fe vdd 0 rx_frontend",
              "xrs fe rs vdd 0 rx_restore",
@@ -1062,9 +1058,9 @@ def lane_offsets(corner):
     vdd = corner.vdd
     nodes = latch_nodes(corner.netlist.read_text())
     latch, frontend = _lane_instances()
-    words = np.zeros(lane.words_needed(), dtype=np.int64)
-    aggressor = np.zeros(lane.aggressor_bits_needed(), dtype=np.int64)
-    body = ["* lane netlist", lane.lane_netlist(corner, words, aggressor, False, (0, 0))]
+    words = np.zeros(plan.words_needed(), dtype=np.int64)
+    aggressor = np.zeros(plan.aggressor_bits_needed(), dtype=np.int64)
+    body = ["* lane netlist", netlist.lane_netlist(corner, words, aggressor, False, (0, 0))]
     receivers = {}
     for receiver in ("d", "c"):
         receivers[f"_{receiver}"] = [f"xlane.q_{receiver}",
@@ -1096,7 +1092,7 @@ class ReceiverPoints(ChainPoints):
 
     def simulate(self, settings):
         deck = dc_deck(self.corner, self.body, self.receivers, settings, self.corner.vdd)
-        text, seconds = lane.run_ngspice(deck, self.name, self.corner)
+        text, seconds = spice.run_ngspice(deck, self.name, self.corner.workdir)
         self.seconds += seconds
         found = {}
         for setting in settings:
@@ -1183,9 +1179,9 @@ def input_noise(corner):
         "setplot noise2",
         "echo \"noise_out_v = $&onoise_total\"",
         ".endc", ".end"]
-    text, seconds = lane.run_ngspice("\n".join(lines) + "\n", "noise", corner)
+    text, seconds = spice.run_ngspice("\n".join(lines) + "\n", "noise", corner.workdir)
     _report("noise", seconds)
-    found = lane.figures(text)
+    found = spice.figures(text)
     for name in ("noise_gain", "noise_out_v"):
         if name not in found or not math.isfinite(found[name]) or found[name] <= 0:
             raise BlockError(f"the noise run printed no usable {name}")
@@ -1195,6 +1191,18 @@ def input_noise(corner):
 # ==============================================================================
 # Retiming flop
 # ==============================================================================
+
+def rflop_window(corner):
+    """setup_ps, hold_ps and clk_q_ps of rflop at its pins, and the CPU seconds taken."""
+    body = spice.embedded_body((ROOT / "benches/rflop.sp").read_text(), corner.netlist.read_text())
+    text, cpu = spice.run_ngspice(f"rflop window\n.include {corner.header}\n"
+                                  f".include {corner.netlist}\n{body}", "rflop", corner.workdir)
+    found = spice.figures(text)
+    missing = [name for name in ("setup_ps", "hold_ps", "clk_q_ps") if name not in found]
+    if missing:
+        raise RuntimeError(f"the rflop bench printed no {', '.join(missing)}")
+    return (found["setup_ps"], found["hold_ps"], found["clk_q_ps"]), cpu
+
 
 # ==============================================================================
 # Parameters
@@ -1214,7 +1222,7 @@ def measure(corner, rflop=None):
         launch_job = pool.submit(measure_launch, corner,
                                  prbs7(PATTERN_FROM + 8 * LAUNCH_WORDS)[PATTERN_FROM:])
         noise_job = pool.submit(input_noise, corner)
-        flop_job = pool.submit(lane.rflop_window, corner) if rflop is None else None
+        flop_job = pool.submit(rflop_window, corner) if rflop is None else None
         impulse, aggressor, pole = coupler_response(corner)
         bits = prbs7(PATTERN_FROM + PATTERN_BITS)[PATTERN_FROM:]
         # The paths run at the code that the chain's own offset trims to, because
@@ -1372,7 +1380,7 @@ def main(argv=None):
                         help="rflop figures in ps from an rflop bench run at this corner, "
                              "instead of running the bench here")
     arguments = parser.parse_args(argv)
-    corner = lane.corner_from_environment()
+    corner = plan.corner_from_environment()
     try:
         parameters = measure(corner, arguments.rflop)
     except (BlockError, RuntimeError, ValueError) as error:

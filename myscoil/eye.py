@@ -13,7 +13,8 @@ import sys
 import numpy as np
 
 from myscoil import measure
-from myscoil.lane import COMPARE_FROM, PROBES, UI
+from myscoil.netlist import PROBES
+from myscoil.plan import COMPARE_FROM, UI
 
 
 def folded_traces(table, vdd):

@@ -7,7 +7,6 @@
 Times are in ps and voltages in mV at the amplifier input (sp - sn).
 """
 
-import functools
 import json
 import math
 from dataclasses import dataclass, fields
@@ -15,6 +14,8 @@ from pathlib import Path
 
 import numpy as np
 from scipy.signal import lfilter
+
+from myscoil.plan import CLOCK_RECEIVER, CODE_LIMIT, LANES, RECEIVERS
 
 SOURCE_KEY = "generated_by"
 
@@ -201,7 +202,6 @@ def decision_response(parameters):
                     parameters.chain_time_constant_ps)
 
 
-@functools.lru_cache(maxsize=32)
 def response_by_ui(parameters, decision=True):
     """A pulse cut into rows of one UI: row m is the pulse m bits after its launch.
 
@@ -293,7 +293,6 @@ class ClockStopped(RuntimeError):
     pass
 
 
-@functools.lru_cache(maxsize=256)
 def clock_offsets_ps(parameters, residual_clock_mv=0.0, drive=1.0):
     """Edge of ck and of ckb after the launch of the data bit that each samples.
 
@@ -482,10 +481,6 @@ def _bit_array(name, values, empty=False, ndim=1):
 # Analog side of the logic bench
 # ==============================================================================
 
-RECEIVERS = 17
-LANES = 16
-CLOCK_RECEIVER = 16
-CODE_LIMIT = 31
 HISTORY_BITS = 16
 
 

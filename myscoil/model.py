@@ -5,7 +5,6 @@
 """The model's steps at one corner, for the model and lane commands."""
 
 import argparse
-import dataclasses
 import math
 import os
 import sys
@@ -15,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from myscoil import bathtub, blocks, lane, link, reuse
+from myscoil import bathtub, blocks, link, logic_bench, plan
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -91,7 +90,7 @@ def pulse_slope_mv_per_ps(parameters, drive=1.0):
 def trim_code(parameters, offset_mv):
     """The code a SAR settles on for this offset: the flip code rounded to a step."""
     code = int(round(offset_mv / parameters.dac_step_mv))
-    return max(-link.CODE_LIMIT, min(link.CODE_LIMIT, code))
+    return max(-plan.CODE_LIMIT, min(plan.CODE_LIMIT, code))
 
 
 # ==============================================================================
@@ -135,45 +134,16 @@ def receiver_offsets(corner, parameters):
     and the 15 other data lanes take the data receiver's offset.
     """
     if not os.environ.get("SIGNOFF_SEED"):
-        return np.full(link.RECEIVERS, parameters.offset_mv)
+        return np.full(plan.RECEIVERS, parameters.offset_mv)
     data, clock = blocks.lane_offsets(corner)
-    offsets = np.full(link.RECEIVERS, data)
-    offsets[link.CLOCK_RECEIVER] = clock
+    offsets = np.full(plan.RECEIVERS, data)
+    offsets[plan.CLOCK_RECEIVER] = clock
     return offsets
 
 
-def train(parameters, offsets, workdir=None):
-    """train_us and the 17 codes that the real logic finds on this analog side.
-
-    A training run on the same parameters, offsets, logic and bench earlier
-    in the same sign-off run is used instead of a new one.
-    """
-    from myscoil import logic_bench
-    folder = reuse.shared_folder(workdir) if workdir else None
-    key = None
-    if folder:
-        sources = [*logic_bench.ROOT.glob("myscoil/*.py"), *logic_bench.RTL.rglob("*.sv"),
-                   *logic_bench.BENCH.glob("*.py")]
-        key = "train_" + reuse.record_key(
-            {"parameters": parameters.to_dict(), "offsets_mv": [float(x) for x in offsets]},
-            sources)
-    record = reuse.claim(folder, key) if folder else None
-    if record is not None:
-        print(f"# training: the same analog side was trained in {record['folder']}; "
-              "its result is used")
-        result = logic_bench.TrainResult(**{name: (tuple(value) if isinstance(value, list)
-                                                   else value)
-                                            for name, value in record["result"].items()})
-        result = dataclasses.replace(result, simulation_cpu_s=0.0)
-    else:
-        try:
-            result = logic_bench.train(link.AnalogSide(parameters, offsets))
-            if folder:
-                reuse.store(folder, key, [], {"folder": str(Path(workdir).resolve()),
-                                              "result": dataclasses.asdict(result)})
-        finally:
-            if folder:
-                reuse.release(folder, key)
+def train(parameters, offsets):
+    """train_us and the 17 codes that the real logic finds on this analog side."""
+    result = logic_bench.train(link.AnalogSide(parameters, offsets))
     print(f"cpu_s_training = {result.simulation_cpu_s:.1f}")
     train_us = result.train_us
     if result.failed_checks:
@@ -194,15 +164,15 @@ def run(corner, rflop=None, training=True):
 
     train_us = math.nan
     if training:
-        train_us, codes = train(parameters, offsets, corner.workdir)
+        train_us, codes = train(parameters, offsets)
     else:
         codes = tuple(trim_code(parameters, offset) for offset in offsets)
 
     # A clock receiver left outside its pulses gives the flops no clock, so the
     # link has no margin to measure. Its figures are then NaN, which fail.
-    if not link.AnalogSide(parameters, offsets).clock_runs(codes[link.CLOCK_RECEIVER]):
+    if not link.AnalogSide(parameters, offsets).clock_runs(codes[plan.CLOCK_RECEIVER]):
         print(f"# the clock receiver does not follow its pulses at code "
-              f"{codes[link.CLOCK_RECEIVER]}, so the link model has no sampling clock")
+              f"{codes[plan.CLOCK_RECEIVER]}, so the link model has no sampling clock")
         return ModelResult(parameters=parameters, offsets_mv=offsets, codes=codes,
                            train_us=train_us, prbs7=None, long=None, sigma_ps=math.nan,
                            slope_mv_per_ps=math.nan, transition_density=math.nan,
@@ -211,8 +181,8 @@ def run(corner, rflop=None, training=True):
 
     started = time.process_time()
     residual = link.residual_offset_mv(offsets[0], codes[0], parameters.dac_step_mv)
-    residual_clock = link.residual_offset_mv(offsets[link.CLOCK_RECEIVER],
-                                             codes[link.CLOCK_RECEIVER], parameters.dac_step_mv)
+    residual_clock = link.residual_offset_mv(offsets[plan.CLOCK_RECEIVER],
+                                             codes[plan.CLOCK_RECEIVER], parameters.dac_step_mv)
     short, long = link_runs(parameters, residual, residual_clock)
     # A data pulse that stays below the threshold gives no slope to turn the
     # noise into time, so the figures at an error rate are NaN, which fail.
@@ -278,9 +248,9 @@ def print_result(result):
         print(f"bits = {result.prbs7.received.size + result.long.received.size}")
     print(f"sigma_ps = {result.sigma_ps:.3f}")
     print(f"code_data = {result.codes[0]}")
-    print(f"code_clock = {result.codes[link.CLOCK_RECEIVER]}")
+    print(f"code_clock = {result.codes[plan.CLOCK_RECEIVER]}")
     print(f"offset_data_mv = {result.offsets_mv[0]:.3f}")
-    print(f"offset_clock_mv = {result.offsets_mv[link.CLOCK_RECEIVER]:.3f}")
+    print(f"offset_clock_mv = {result.offsets_mv[plan.CLOCK_RECEIVER]:.3f}")
 
 
 def main(argv=None):
@@ -290,7 +260,7 @@ def main(argv=None):
     parser.add_argument("--plot", metavar="PATH",
                         help="where to draw the bathtub (default: bathtub.png in the work folder)")
     arguments = parser.parse_args(argv)
-    corner = lane.corner_from_environment()
+    corner = plan.corner_from_environment()
     started = time.process_time()
     try:
         result = run(corner, training=not arguments.no_training)

@@ -7,7 +7,7 @@ import argparse
 import numpy as np
 import pytest
 
-from myscoil import blocks, lane
+from myscoil import blocks, plan
 
 VDD = 1.2
 
@@ -253,7 +253,7 @@ def test_rflop_argument():
 def paths_text(tmp_path, bits):
     netlist = tmp_path / "cells.sp"
     netlist.write_text(".subckt clktree in inb en ck ckb vdd vss\n.ends clktree\n")
-    corner = lane.Corner(tmp_path / "header.sp", netlist, tmp_path, VDD)
+    corner = plan.Corner(tmp_path / "header.sp", netlist, tmp_path, VDD)
     text, _ = blocks.paths_deck(corner, np.asarray(bits), False, True, "paths")
     return text
 

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from myscoil import eye, lane
+from myscoil import eye, plan
 
 VDD = 1.2
 NS = 1e-9
@@ -30,7 +30,7 @@ def test_transitions_land_half_a_ui_before_the_edge():
     for trace in traces:
         jumps = offsets[1:][np.abs(np.diff(trace)) > VDD / 2]
         assert len(jumps) == 2
-        assert jumps == pytest.approx([-lane.UI / 2, lane.UI / 2], abs=10e-12)
+        assert jumps == pytest.approx([-plan.UI / 2, plan.UI / 2], abs=10e-12)
 
 
 def test_no_clock_after_preamble_fails():

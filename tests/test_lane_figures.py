@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from myscoil import lane
+from myscoil import lane, netlist, plan, spice, stimulus
 
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.2
@@ -43,15 +43,15 @@ def steps(time, change_times, values, edge=20e-12):
 
 
 def first_index(edge_time):
-    return int(round((edge_time - lane.SEND_START) / lane.UI - lane.LATENCY_UI))
+    return int(round((edge_time - plan.SEND_START) / plan.UI - plan.LATENCY_UI))
 
 
 def table_for(stream, shift=0, flip_bit=None, data_shift=0.0, ckb_shift=0.0):
     """Words read from stream at the stated latency plus shift bits."""
-    stop = lane.run_stop()
+    stop = plan.run_stop()
     time = np.arange(0, stop, STEP)
     table = {"time": time}
-    table["v(rel)"] = steps(time, [lane.REL_FALL], [1, 0])
+    table["v(rel)"] = steps(time, [plan.REL_FALL], [1, 0])
 
     # words: ck250_rx rises at WORD_RISE + 4k ns, each word changes 0.5 ns after it
     table["v(ck250_rx)"] = square(time, 4 * NS, WORD_RISE)
@@ -62,7 +62,7 @@ def table_for(stream, shift=0, flip_bit=None, data_shift=0.0, ckb_shift=0.0):
         if start >= 0:
             received[word] = stream[start:start + 8]
     if flip_bit is not None:
-        word = int(np.searchsorted(rises, lane.COMPARE_FROM)) + flip_bit // 8
+        word = int(np.searchsorted(rises, plan.COMPARE_FROM)) + flip_bit // 8
         received[word, flip_bit % 8] ^= 1
     loaded = np.vstack([np.zeros((1, 8), dtype=int), received])
     for bit in range(8):
@@ -73,8 +73,8 @@ def table_for(stream, shift=0, flip_bit=None, data_shift=0.0, ckb_shift=0.0):
     toggles = np.arange(len(transitions) + 1) % 2
     table["v(xlane.dq)"] = steps(time, transitions, toggles)
     table["v(xlane.dqb)"] = steps(time, transitions, 1 - toggles)
-    table["v(xlane.ck)"] = square(time, 1 * NS, 0.49 * NS) * (time > lane.CLKEN_RISE)
-    table["v(xlane.ckb)"] = square(time, 1 * NS, 0.99 * NS + ckb_shift) * (time > lane.CLKEN_RISE)
+    table["v(xlane.ck)"] = square(time, 1 * NS, 0.49 * NS) * (time > plan.CLKEN_RISE)
+    table["v(xlane.ckb)"] = square(time, 1 * NS, 0.99 * NS + ckb_shift) * (time > plan.CLKEN_RISE)
 
     # supplies as delivered by ngspice sources (negative when delivering)
     for name, amps in (("txd", 1e-3), ("rxd", 2e-3), ("txc", 1.6e-3), ("rxc", 1.6e-3)):
@@ -85,7 +85,7 @@ def table_for(stream, shift=0, flip_bit=None, data_shift=0.0, ckb_shift=0.0):
 @pytest.fixture
 def sent():
     generator = np.random.default_rng(7)
-    return generator.integers(0, 2, 8 * lane.words_needed())
+    return generator.integers(0, 2, 8 * plan.words_needed())
 
 
 def figures_of(table, sent):
@@ -99,7 +99,7 @@ def figures_of(table, sent):
 def test_clean_lane_has_no_error_and_known_figures(sent):
     figures = figures_of(table_for(sent), sent)
     assert figures["errors"] == 0
-    assert figures["bits"] == 8 * lane.COMPARED_WORDS
+    assert figures["bits"] == 8 * plan.COMPARED_WORDS
     assert figures["bits"] >= 254
     assert figures["latency_offset_bits"] == 0
     assert figures["cal_ck_edges"] == 0
@@ -144,8 +144,8 @@ def test_words_out_of_des8_order_count_as_errors(sent):
 
 
 def test_aggressor_bits_count_as_errors(sent, tmp_path):
-    data, aggressor = lane.stimulus.words_from_rtl(lane.words_needed(), tmp_path)
-    data_bits, aggressor_bits = (lane.stimulus.bits_of(words) for words in (data, aggressor))
+    data, aggressor = stimulus.words_from_rtl(plan.words_needed(), tmp_path)
+    data_bits, aggressor_bits = (stimulus.bits_of(words) for words in (data, aggressor))
     clean = figures_of(table_for(data_bits), data_bits)
     copied = figures_of(table_for(aggressor_bits), data_bits)
     assert clean["errors"] == 0
@@ -154,7 +154,7 @@ def test_aggressor_bits_count_as_errors(sent, tmp_path):
 
 def test_compare_words_picks_the_fewest_errors_in_either_order():
     sent = np.random.default_rng(3).integers(0, 2, 400)
-    times = lane.SEND_START + (lane.LATENCY_UI + 16 + 8 * np.arange(10)) * lane.UI
+    times = plan.SEND_START + (plan.LATENCY_UI + 16 + 8 * np.arange(10)) * plan.UI
     start = first_index(times[0])
     for good in (2, -2):
         words = sent[start + good:start + good + 80].reshape(10, 8).copy()
@@ -166,14 +166,14 @@ def test_compare_words_picks_the_fewest_errors_in_either_order():
 
 def test_compare_words_rejects_a_lost_word_clock():
     sent = np.zeros(400, dtype=int)
-    times = lane.SEND_START + (lane.LATENCY_UI + 16 + 8 * np.arange(10)) * lane.UI
+    times = plan.SEND_START + (plan.LATENCY_UI + 16 + 8 * np.arange(10)) * plan.UI
     times[6:] += 2 * NS
     with pytest.raises(RuntimeError):
         lane.compare_words(sent, times, np.zeros((10, 8), dtype=int))
 
 
 def test_compare_words_rejects_a_short_stream():
-    times = lane.SEND_START + (lane.LATENCY_UI + 16 + 8 * np.arange(10)) * lane.UI
+    times = plan.SEND_START + (plan.LATENCY_UI + 16 + 8 * np.arange(10)) * plan.UI
     with pytest.raises(ValueError):
         lane.compare_words(np.zeros(60, dtype=int), times, np.zeros((10, 8), dtype=int))
 
@@ -220,69 +220,33 @@ def test_dead_word_clock_fails(sent):
 
 
 # ------------------------------------------------------------------------------
-# Logs, embedded benches and the deck
+# Deck
 # ------------------------------------------------------------------------------
-
-def test_redefined_kit_device_fails_the_run():
-    text = (CASES / "ngspice_redefined_subckt.log").read_text()
-    with pytest.raises(RuntimeError, match="redefinition"):
-        lane.check_log(text)
-
-
-def test_clean_log_passes():
-    text = (CASES / "ngspice_redefined_subckt.log").read_text()
-    clean = "\n".join(line for line in text.splitlines() if "redefinition" not in line)
-    assert lane.check_log(clean) == clean
-
-
-def test_embedded_bench_keeps_no_model_or_held_cell(tmp_path):
-    (tmp_path / "held.sp").write_text(".subckt rflop d db ck q vdd vss\n.ends\n")
-    (tmp_path / "upper.sp").write_text(".subckt upper a b\n.ends\n")
-    bench = ("title line\n"
-             ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n"
-             ".LIB cornerRES.lib res_typ\n"
-             f".include {tmp_path / 'held.sp'}\n"
-             f".inc '{tmp_path / 'upper.sp'}'\n"
-             "xdut d db ck q vdd 0 rflop\n")
-    netlist = ".subckt rflop d db ck q vdd vss\nxm1 q d vss vss sg13_lv_nmos\n.ends\n"
-    body = lane.embedded_body(bench, netlist, tmp_path)
-    assert "title line" not in body
-    assert ".lib" not in body.lower()
-    assert "held.sp" not in body
-    assert f".include {(tmp_path / 'upper.sp').resolve()}" in body
-    assert "xdut" in body
-
-
-def test_embedded_bench_with_a_missing_include_fails(tmp_path):
-    bench = "title\n.include absent.sp\n"
-    with pytest.raises(FileNotFoundError):
-        lane.embedded_body(bench, "", tmp_path)
-
 
 def test_lane_ports_follow_the_netlist():
     text = ".subckt lane a b\n+ rst vss\nr1 a b 1\n.ends lane\n"
-    assert lane.lane_ports(text) == ["a", "b", "rst", "vss"]
+    assert netlist.lane_ports(text) == ["a", "b", "rst", "vss"]
     with pytest.raises(ValueError):
-        lane.lane_ports("* nothing here\n")
+        netlist.lane_ports("* nothing here\n")
 
 
 @pytest.mark.parametrize("code, levels", [(0, [0, 0, 0, 0, 0, 0]), (5, [0, 1, 0, 1, 0, 0]),
                                           (-17, [1, 1, 0, 0, 0, 1]), (31, [0, 1, 1, 1, 1, 1])])
 def test_code_levels_are_sign_and_magnitude(code, levels):
-    assert lane.code_levels(code, VDD) == [VDD * level for level in levels]
+    assert plan.code_levels(code, VDD) == [VDD * level for level in levels]
 
 
 @pytest.mark.parametrize("code", [32, -32, 1.5, True])
 def test_code_levels_reject_bad_codes(code):
     with pytest.raises(ValueError):
-        lane.code_levels(code, VDD)
+        plan.code_levels(code, VDD)
 
 
 def test_netlist_starts_in_the_calibration_state(tmp_path):
-    corner = lane.Corner(tmp_path / "header.sp", tmp_path / "netlist.sp", tmp_path, VDD)
-    words = np.zeros(lane.words_needed(), dtype=int)
-    bits = np.zeros(lane.aggressor_bits_needed(), dtype=int)
-    text = lane.lane_netlist(corner, words, bits, False, (-3, 2))
+    corner = plan.Corner(tmp_path / "header.sp", tmp_path / "netlist.sp", tmp_path, VDD)
+    words = np.zeros(plan.words_needed(), dtype=int)
+    bits = np.zeros(plan.aggressor_bits_needed(), dtype=int)
+    text = netlist.lane_netlist(corner, words, bits, False, (-3, 2))
     assert ".control" not in text and ".end\n" not in text
     lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("vk_")}
     assert lines["vk_rel"].startswith(f"vk_rel k_rel 0 pwl(0 {VDD:g} ")
@@ -291,41 +255,41 @@ def test_netlist_starts_in_the_calibration_state(tmp_path):
     assert lines["vk_sgn_d"].endswith(f"dc {VDD:g}") and lines["vk_c0_d"].endswith(f"dc {VDD:g}")
     assert lines["vk_sgn_c"].endswith("dc 0") and lines["vk_c1_c"].endswith(f"dc {VDD:g}")
     with pytest.raises(ValueError):
-        lane.lane_netlist(corner, words[:-1], bits, False, (0, 0))
+        netlist.lane_netlist(corner, words[:-1], bits, False, (0, 0))
 
 
 def test_bench_phases_are_smooth_sources_at_their_pwl_times(tmp_path):
     # a breakpoint at every corner of a PWL clock holds the step down
-    corner = lane.Corner(tmp_path / "header.sp", tmp_path / "netlist.sp", tmp_path, VDD)
-    words = np.zeros(lane.words_needed(), dtype=int)
-    bits = np.zeros(lane.aggressor_bits_needed(), dtype=int)
-    text = lane.lane_netlist(corner, words, bits, False, (0, 0))
-    for name, (period, first, delay) in lane.PHASES.items():
+    corner = plan.Corner(tmp_path / "header.sp", tmp_path / "netlist.sp", tmp_path, VDD)
+    words = np.zeros(plan.words_needed(), dtype=int)
+    bits = np.zeros(plan.aggressor_bits_needed(), dtype=int)
+    text = netlist.lane_netlist(corner, words, bits, False, (0, 0))
+    for name, (period, first, delay) in plan.PHASES.items():
         line = next(line for line in text.splitlines() if line.startswith(f"bs_{name} "))
         assert "pwl" not in line
-        middle = first + delay + lane.CLOCK_EDGE / 2
+        middle = first + delay + plan.CLOCK_EDGE / 2
         assert f"*(time-{middle:.12g})" in line, line
     assert not any(line.startswith("vs_ck") for line in text.splitlines())
 
 
 def test_words_and_aggressor_are_tanh_sources_at_their_pwl_times(tmp_path, tanh_terms):
     # a breakpoint at every corner of a PWL word bit or aggressor bit holds the step down
-    corner = lane.Corner(tmp_path / "header.sp", tmp_path / "netlist.sp", tmp_path, VDD)
-    words = np.zeros(lane.words_needed(), dtype=int)
+    corner = plan.Corner(tmp_path / "header.sp", tmp_path / "netlist.sp", tmp_path, VDD)
+    words = np.zeros(plan.words_needed(), dtype=int)
     words[1:3] = 0x04
     words[4] = 0x04
-    bits = np.zeros(lane.aggressor_bits_needed(), dtype=int)
+    bits = np.zeros(plan.aggressor_bits_needed(), dtype=int)
     bits[3:5] = 1
-    text = lane.lane_netlist(corner, words, bits, False, (0, 0))
+    text = netlist.lane_netlist(corner, words, bits, False, (0, 0))
     assert not any(line.startswith(("vs_d", "vs_agg")) for line in text.splitlines())
 
     # bit 2 rises with words 1 and 4 and falls with words 3 and 5
-    edges = [lane.WORD_START + index * lane.WORD_PERIOD + lane.DATA_EDGE / 2 for index in (1, 3, 4, 5)]
+    edges = [plan.WORD_START + index * plan.WORD_PERIOD + plan.DATA_EDGE / 2 for index in (1, 3, 4, 5)]
     expected = [(VDD / 2, edges[0]), (-VDD / 2, edges[1]), (VDD / 2, edges[2]), (-VDD / 2, edges[3])]
     np.testing.assert_allclose(tanh_terms(text, "bs_d2"), expected, rtol=1e-9)
     assert tanh_terms(text, "bs_d3") == []
-    start = 1e-9 + lane.AGGRESSOR_DELAY + lane.DATA_EDGE / 2
-    expected = [(VDD / 2, start + 3 * lane.UI), (-VDD / 2, start + 5 * lane.UI)]
+    start = 1e-9 + plan.AGGRESSOR_DELAY + plan.DATA_EDGE / 2
+    expected = [(VDD / 2, start + 3 * plan.UI), (-VDD / 2, start + 5 * plan.UI)]
     np.testing.assert_allclose(tanh_terms(text, "bs_agg"), expected, rtol=1e-9)
 
 
@@ -333,7 +297,7 @@ def test_lane_refuses_to_run_outside_signoff(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(SystemExit):
-        lane.corner_from_environment()
+        plan.corner_from_environment()
 
 
 @pytest.mark.parametrize("name, value", [("v(xlane.dq)", -56.7), ("v(q3)", 2.0), ("i(vtxd)", -21.8)])
@@ -384,7 +348,7 @@ def command(monkeypatch, tmp_path):
 
 
 def printed(capsys):
-    return lane.figures(capsys.readouterr().out)
+    return spice.figures(capsys.readouterr().out)
 
 
 def test_lane_command_runs_the_trained_codes(command, capsys):
@@ -412,7 +376,7 @@ def test_model_without_a_sampling_clock_still_prints_its_training_time(command, 
     monkeypatch.setattr(model, "run", lambda corner, rflop=None: UnclockedResult())
     assert lane.main(["model"]) == 0
     out = capsys.readouterr().out
-    assert lane.figures(out)["train_us"] == 60.0
+    assert spice.figures(out)["train_us"] == 60.0
     assert "timing_margin_ui = nan" in out
     with pytest.raises(RuntimeError, match="no sampling margin"):
         lane.main(["lane"])

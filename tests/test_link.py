@@ -395,7 +395,7 @@ def test_training_that_never_completes_reads_as_the_time_simulated(monkeypatch, 
 def _model_run(monkeypatch, record, codes):
     monkeypatch.delenv("SIGNOFF_SEED", raising=False)
     monkeypatch.setattr(model.blocks, "measure", lambda corner, rflop=None: record)
-    monkeypatch.setattr(model, "train", lambda parameters, offsets, workdir: (60.0, codes))
+    monkeypatch.setattr(model, "train", lambda parameters, offsets: (60.0, codes))
     return model.run(types.SimpleNamespace(workdir=None))
 
 

@@ -1,0 +1,7 @@
+# ==============================================================================
+# beta.py                           import cycle case: import in a function
+# ==============================================================================
+
+def second():
+    from import_cycle.gamma import third
+    return third() + 1
