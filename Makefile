@@ -6,11 +6,12 @@ PYTHON   := .venv/bin/python
 CONFIG   := signoff/myscoil.toml
 FRONTEND := signoff/rx_frontend.toml
 CROSSED  := benches/crossed.toml
+KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORNER   ?= tt
 LANE_DAT ?= build/signoff/myscoil/spec/lane/tt/lane.dat
 
 .PHONY: all venv test signoff pending check lane lane-half model logic trim offset skew \
-        rflop coupler frontend-trim pulse clock des8 crossed plots clean
+        rflop coupler frontend-trim pulse clock des8 crossed plots layout layout-png clean
 
 all: check
 
@@ -98,6 +99,14 @@ des8: venv
 crossed: venv
 	signoff sim $(CROSSED) trim rx_pulse rx_clock rflop skew -j 1 \
 	  --corner slow_cold,fast_hot_low,ss_fast_passives,ff_slow_passives
+
+# ---- layout ----------------------------------------------------------------------
+# The GDS is built, never committed; the picture in doc/ is.
+layout:
+	$(KLAYOUT) -r layout/rx_frontend.py
+
+layout-png: layout
+	$(KLAYOUT) -r layout/render.py
 
 # ---- figures ---------------------------------------------------------------------
 # The bathtub comes from the model bench at tt, the eye from the last lane run.

@@ -18,7 +18,4 @@ xs1  st    vss   vdd   vdd   sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p 
 xs2  st    n1    vss   vss   sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ senses the running core
 xs3  vbp   st    vss   vss   sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ kick into the PMOS diode
 
-* ---- wire ---------------------------------------------------------------------
-cw vbp vss 20f                                                                                   $ 150 um of Metal2 to the sense and DAC sources
-
 .ends rx_bias
