@@ -11,7 +11,7 @@ CORNER   ?= tt
 LANE_DAT ?= build/signoff/myscoil/spec/lane/tt/lane.dat
 
 .PHONY: all venv test signoff pending check lane lane-half model logic trim offset skew \
-        rflop coupler frontend-trim pulse clock des8 crossed plots layout layout-png clean
+        rflop coupler frontend-trim pulse clock des8 crossed plots layout layout-png extract clean
 
 all: check
 
@@ -29,7 +29,7 @@ test: venv
 
 # Both configurations always run, side by side, and the worse status is returned.
 # The front end's run is short, so its log is printed after the slice's.
-signoff: venv
+signoff: venv extract
 	@mkdir -p build
 	status=0; \
 	signoff run $(FRONTEND) > build/signoff_frontend.log 2>&1 & frontend=$$!; \
@@ -44,7 +44,7 @@ pending:
 
 # The tests run beside the sign-off to save wall time, and their log is
 # printed once both are done.
-check: venv
+check: venv extract
 	@mkdir -p build
 	status=0; \
 	$(MAKE) --no-print-directory test > build/test.log 2>&1 & tests=$$!; \
@@ -56,28 +56,28 @@ check: venv
 	exit $$status
 
 # ---- single benches while designing ----------------------------------------------
-lane: venv
+lane: venv extract
 	signoff sim $(CONFIG) lane --corner $(CORNER) --samples 0
 
-lane-half: venv
+lane-half: venv extract
 	signoff sim $(CONFIG) lane_half --corner $(CORNER) --samples 0
 
-model: venv
+model: venv extract
 	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0
 
 logic: venv
 	signoff sim $(CONFIG) logic
 
-trim: venv
+trim: venv extract
 	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 0
 
-offset: venv
+offset: venv extract
 	signoff sim $(CONFIG) offset --corner $(CORNER) --samples 30
 
-skew: venv
+skew: venv extract
 	signoff sim $(CONFIG) skew --corner $(CORNER) --samples 0 --at temp=-40,27,125
 
-rflop: venv
+rflop: venv extract
 	signoff sim $(CONFIG) rflop --corner $(CORNER)
 
 coupler: venv
@@ -102,11 +102,25 @@ crossed: venv
 
 # ---- layout ----------------------------------------------------------------------
 # The GDS is built, never committed; the picture in doc/ is.
-layout:
+GDS       := build/gds/rx_frontend.gds
+EXTRACTED := build/extracted/rx_frontend.merged.spice
+
+layout: $(GDS)
+
+$(GDS): layout/rx_frontend.py layout/footprint.py
 	$(KLAYOUT) -r layout/rx_frontend.py
 
-layout-png: layout
+layout-png: $(GDS)
 	$(KLAYOUT) -r layout/render.py
+
+# Magic's netlist of the drawn front end, with its parallel fingers merged into
+# one multiplied instance each, is what the lane benches simulate.
+extract: $(EXTRACTED)
+
+$(EXTRACTED): $(GDS) layout/parallel.py circuits/rx_frontend.sp circuits/rx_sense.sp \
+              circuits/rx_amp.sp circuits/rx_dac.sp circuits/rx_bias.sp
+	signoff extract $(FRONTEND) rx_frontend --out build/extract --to build/extracted
+	python3 layout/parallel.py build/extracted/rx_frontend.spice $@
 
 # ---- figures ---------------------------------------------------------------------
 # The bathtub comes from the model bench at tt, the eye from the last lane run.

@@ -785,3 +785,73 @@ with a core free, so the figure moves by several CPU-min between runs and
 the budget has no margin. No cut that keeps every corner, sample and
 compared bit was found beyond those recorded (run record 2026-12-20-cpu-time,
 section 10), and the rows lane_cpu and ci_cpu stay open.
+
+7.29 Kept block runs could stand in for a failing run
+-----------------------------------------------------
+
+The kept block runs of note 7.22 were keyed on deck text, so an input that
+the key missed (a parameter set outside the deck, a file read by path) let a
+clean result stand in for a run that would fail, and in the whole CI runs the
+model benches and the half-drive lane made none of their own block runs. The
+kept folder and every read of it are gone, so each bench makes its own block
+runs and training in its own run folder. The model bench at tt now takes
+about 230 CPU-s of its own (run record 2026-12-20-one-way-package).
+
+8. Layout
+=========
+
+8.1 Tail fingers with their gates on no net
+-------------------------------------------
+
+The first extraction of the drawn front end did not match. The two tail
+fingers at the ends of the input pair's row had no gate connection, because
+the Metal2 track of the mirror node stopped at the first tail strip, 10 nm
+short of the stubs from their gate contacts. The track now runs over both
+gates.
+
+8.2 Dummy gates inside the substrate tie
+----------------------------------------
+
+The dummies of the tail rows had their gate contacts on the side of the
+substrate tie, and their poly entered the tie's active area, so Magic found
+a device in the tie and the dummies' gates reached no net. The contacts
+moved to the side of the gate bar, and the outer strip carries them to the
+tie.
+
+8.3 First DRC run of the front end
+----------------------------------
+
+With LVS matched, the kit's deck found spacing and area faults: the tail rows
+0.18 um from the pSD of their ties (pSD.j, Gat.d), gate bars 0.185 um from
+wide ties (M1.e), 30 nm gaps between the PCells' pSD in each DAC slice
+(pSD.b), lone via pads under the minimum area (M1.d, M2.d), notches where
+square via pads met 0.2 um wires (M2.b to M4.b) and contacts of the ring off
+the 5 nm grid. The rows moved up, one pSD rectangle covers each slice, the
+Metal2 and Metal4 tracks are as wide as a via pad, and the third run was
+clean (run record 2026-12-20-rx-frontend-layout, section 4).
+
+8.4 Width and height of the drawn block
+---------------------------------------
+
+A goal on the block's width and height was refused, because an analog run
+reports the bounding box only as its area. The analog configuration bounds
+the area to 6,525 um^2, and the layout script refuses a block whose bounding
+box is over the strip's 45 um by 145 um. The open item stands in
+signoff/pending as a tool row.
+
+8.5 One device a finger in Magic's netlist
+------------------------------------------
+
+Magic gives each finger and unit of the drawn front end its own instance,
+375 transistors against the schematic's 58, and the tt lane with that
+netlist took 1,320 CPU-s against 858 CPU-s on the schematic. The fingers of
+one device sit on the same nets with the same sizes, areas and perimeters,
+so layout/parallel.py writes each group as one instance with m set to its
+count, which the kit's model evaluates exactly as the fingers (its mismatch
+sigma falls with the square root of m), and drops the 21 dummies whose pins
+all sit on one rail. Every wiring capacitor is kept. signoff matches that
+netlist against the schematic in every run of the slice's configuration and
+compares its capacitance with its own extraction. The tt lane then took
+1,036 CPU-s. The analog configuration keeps Magic's own netlist, so its LVS
+is of the GDS itself.
+

@@ -240,5 +240,111 @@ gives each case as it stands in this repository.
        constant at 1.5 ns. A device area budget of about 5,850 um^2 against
        6,525 um^2 of strip is kept beside the capacitors.
      - the lane and pulse bench at every corner with the resized front end;
-       the drawn block's size (not drawn yet)
-     - built on the schematic; layout not drawn yet
+       the drawn block's footprint, 44.2 um by 137.2 um with the capacitors
+       (the layout script refuses a block over 45 um by 145 um, and the
+       analog configuration bounds its area to 6,525 um^2)
+     - built
+
+4. Review of the logic, model and corners
+=========================================
+
+A reading of the landed logic, model and corners (the receiver netlists, the
+offset bench, the lane command, the shared block runs, the package's imports,
+the pending list and the run records), with a whole CI run on a fresh clone,
+found eight more cases. The following table gives each case as it stands in
+this repository. R20 and R23 to R26 belong to the receiver chain's repair over
+supply and temperature, which is not built yet, and their rows stand in
+signoff/pending with their figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 7
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R19
+     - Block runs and training results were kept under the sign-off's build
+       folder and handed to any later bench whose deck text matched, so the
+       model benches and the half-drive lane never made their own runs, and
+       a kept result could stand in for a run that would now fail.
+     - breaks the independence of benches
+     - Nothing is kept between benches or runs. Each bench makes its own
+       block runs and training in its own run folder.
+     - the shared-run module and its reads removed; a test that runs one
+       deck in two bench folders and finds nothing written outside them; the
+       CPU time of every bench from a whole CI run (run record
+       2026-12-20-bench-cpu)
+     - built
+   * - R20
+     - The receiver chain follows its pulses only at the three sign-off
+       corners. At ss and 27 C or -40 C neither receiver follows, and at ff,
+       1.14 V and 125 C the pulse bench counts errors.
+     - breaks the clock-to-data goal and prbs at ss below 125 C
+     - Currents from the reference, a kit resistor beside each feedback gate,
+       hysteresis from a capacitor ratio, a budget at ten points.
+     - the rows receiver_temperature and receiver_fast_hot_low (the rx_pulse
+       bench is not in the configuration yet)
+     - not built yet
+   * - R21
+     - The package imported in a circle (blocks from lane, lane from model,
+       model from lane), so the model could not be imported without the
+       lane command.
+     - costs every change to the timing plan
+     - The timing plan and corner reader, the ngspice runner and the lane
+       netlist sit in low modules. Data flows one way from the block runs to
+       the lane comparison.
+     - a test that builds the package's import graph and fails on a cycle
+       (itself tested on a planted cycle); the model and lane benches at tt
+       gave the recorded figures after the move (run record
+       2026-12-20-one-way-package)
+     - built
+   * - R22
+     - With nothing shared, the whole run cannot hold 180 CPU-min.
+     - costs every landing
+     - The whole run must stay within 45 minutes on 8 cores; the 180 CPU-min
+       and 30-minute aims stay open with their figures.
+     - the CPU and wall time of each whole CI run, recorded with each landing
+     - open (pending row ci_cpu)
+   * - R23
+     - The trimmed receiver has no sensitivity margin under mismatch. On the
+       offset bench no rising pulse flips the latch on 6 of 30 samples at tt
+       and 12 of 30 at ss, because the run-mode DC gain pushes the restore
+       stage towards a rail.
+     - breaks prbs at ss on a mismatch sample
+     - The run-mode DC gain from the amplifier input to the latch input is
+       bounded, and the smallest pulse that flips the trimmed latch is held
+       to 20 mV each way.
+     - the rows sensitivity_rising and sensitivity_falling on the offset
+       bench
+     - not built yet
+   * - R24
+     - An absolute receiver delay budget fails at ss with a perfect bias and
+       misses the real risk, the data receiver against the clock receiver.
+     - breaks the plan's own table
+     - The budget holds the data-to-clock receiver delay difference within
+       20 ps, with trim codes of opposite sign.
+     - the skew bench at nine points and the goal
+       clock_data_delay_change_ps
+     - not built yet
+   * - R25
+     - An inverter held at its trip has about 0.1 V for both overdrives at
+       ss, 1.14 V and -40 C, so it can take no series current source.
+     - breaks the bias plan at slow-cold
+     - The restore stages stay inverters held by transmission-gate feedback,
+       the amplifier takes its current without a stacked tail, and each
+       stage's headroom sum is written before its netlist.
+     - the rows of R20 and R23; the headroom sums in the design notes
+     - not built yet
+   * - R26
+     - The model agrees with the transistors only at nominal full drive:
+       39 to 300 % off on the mismatch samples and 69 % in half drive, and
+       training does not finish at the second ss sample.
+     - breaks the model row where training needs it
+     - The model's receiver delay is taken against overdrive at each
+       sample's trimmed code and drive mode, from the same netlist and seed.
+     - the rows model_agreement_mismatch and model_agreement_half
+     - not built yet

@@ -165,3 +165,77 @@ the schematic, which has now lost its estimated wire loads (8 fF on each of
 sp and sn, 10 fF on out, 20 fF on vbp). No lane, offset, trim or skew bench
 was rerun after that change. Mismatch samples, the crossed corners, the
 tests and a whole CI run were not run.
+
+## 8. Floating net and DAC faults
+
+### 8.1 Floating net
+
+Magic's netlist holds one net on no device, net_1_35_3_4 (a_270_680# in
+Magic's .ext). Its corner at 1.35 um, 3.4 um is the origin of the rppd, and
+it is the resistor's own body. The kit's Magic rules extract the rppd as
+`device rsubcircuit rppd pres ...`, in which the pres body identifies the
+device and enters the .ext as a terminal of its own, like the gate of a MOS,
+with 5200 ohm and 3.51 fF. ext2spice writes the resistor with its two ends
+and the substrate only, so the body keeps its capacitance on a node that
+reaches no device, and the netlist ties it off with Rfloat0. Its figures are
+those of the body, listed below.
+
+| Coupling | Value |
+|---|---|
+| area of the node | 20 um^2 (1 um by 20 um, the rppd's w and l) |
+| to vss (substrate) | 3.51 fF |
+| to vdd (the n-well, 0.65 um to its right) | 0.60 fF |
+| to xbias_nr | 52 aF |
+| to xdac_g4, sgn, sp, sn, vbp, xdac_d4 | 21 aF and less |
+
+No shape of the drawing floats, so layout/rx_frontend.py was left as it is
+and the image was not redrawn. The only loss is that the resistor's own
+capacitance, which is spread between nr and vss, is not on nr, a DC node of
+the bias core.
+
+With the drawing rebuilt by `make extract` (10.0 CPU-s), the whole run
+`signoff run signoff/rx_frontend.toml -j 3 --out build/flt -v` passed
+(61 devices and 11 ports match, no DRC violation, trim step 3.7007 mV at ss,
+pair_finger_open caught by LVS) in 96.9 CPU-s and 43.6 s.
+
+### 8.2 DAC faults
+
+The benches of signoff/myscoil.toml simulate the front end from the merged
+netlist of its layout, so a fault in circuits/rx_dac.sp alone no longer
+changes any simulation. Each DAC fault now makes the same slip in the
+schematic and in layout/rx_frontend.py, and its entry has
+build = "make extract", which redraws, matches and re-extracts the copy.
+The changes of each patch are listed below.
+
+| Fault | circuits/rx_dac.sp | layout/rx_frontend.py |
+|---|---|---|
+| dac_bit4_weight | xs4 from m=16 to m=8 | the eight bit 4 units in the third row of the source array drawn as spares on vdd |
+| dac_sign_swapped | xa0 to xa4 gated by sgnb, xb0 to xb4 by sgn | the gate drops of xa taken to the sgnb track, those of xb to the sgn track |
+
+Each patch was first applied to a copy of the tree, where `make extract`
+matched in netgen and `signoff run signoff/rx_frontend.toml --only drc,lvs`
+passed. The merged netlist held xs4 as one instance with m=8, or xa4 (to sp)
+on xdac_sgnb and xb4 (to sn) on sgn.
+
+Each fault was then checked with a copy of signoff/myscoil.toml that kept
+only that fault and the one bench its row needs (trim or model), with
+`signoff run signoff/dev_fault_NAME.toml --only faults -j 3 --out DIR`.
+Under --only faults, signoff reruns the whole spec check on a clean copy to
+see the row pass, since no spec results of the run exist. With every bench
+listed that includes the lanes at three corners, and a first attempt of the
+trim fault with the full copy was stopped for that reason. A whole run judges
+the fault against its own spec results. The results are listed below, and
+the CPU times are of the whole call (fault copy, clean copy and builds).
+
+| Fault | Caught by | With the fault (tt, ss, ff) | Clean (tt, ss, ff) | CPU | Wall |
+|---|---|---|---|---|---|
+| dac_bit4_weight | spec:trim_step | sweep refused, smallest step -17.5, -20.0, -16.5 mV, no value | step_mv 3.1648, 3.7007, 2.9692 | 189.9 CPU-s | 84.6 s |
+| dac_sign_swapped | spec:training_time | train_us 60 (not completed), codes 31, 31, -31 | train_us 33.114, codes 0, 1, 0 | 1405 CPU-s | 280.6 s |
+
+signoff reported them as "caught by spec:trim_step: 3 of 3 runs gave no
+value" and "caught by spec:training_time: 60 us (at most 50) at tt; 3 values
+from 60 to 60, 3 outside". With the sign fault, every corner failed the
+logic's checks that all lanes run within 50 us and that no receiver is
+flagged. The model bench took 211 to 240 CPU-s a corner. It runs up to three
+decks side by side at each corner, so the sign fault's call used about five
+cores on average at -j 3, and -j 1 keeps such a call within three.
