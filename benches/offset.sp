@@ -338,6 +338,8 @@ foreach trial 1 2 3 4
   alter @vgn[pwl] = [ 0 $&mid 3n $&na 3.06n $&mid 6n $&mid 6.06n $&nb 7n $&nb 8.8n $&nc 8.86n $&mid 11.8n $&mid 11.86n $&nd 900n $&nd ]
   set uptry = $&up
   set downtry = $&down
+  set heldp = $&pd
+  set heldn = $&nd
   destroy all
 
   * A transient that follows another one starts from a wrong operating
@@ -348,17 +350,13 @@ foreach trial 1 2 3 4
   * integration coefficient, which ngspice keeps from that last step while
   * it solves the next operating point. Each transient therefore runs on to
   * 1 us. The corner at 900 ns, where the steps have grown past 100 ns,
-  * restarts them at 10 ns, so that the last step comes out at 30 ns, and a
-  * last step under 10 ns stops the bench. No tighter step limit is set,
-  * because the truncation-error control keeps steps of about 10 ps through
-  * each pulse and the ringing after each forcing step.
+  * restarts them at 10 ns, so that the last step mostly comes out at 30 ns.
+  * No tighter step limit is set, because the truncation-error control keeps
+  * steps of about 10 ps through each pulse and the ringing after each
+  * forcing step.
   tran 50p 1u 0 1u
   let points = length(time)
   let laststep = time[points - 1] - time[points - 2]
-  if laststep < 10n
-    echo "offset: the transient of trial $trial ended on a step of $&laststep s"
-    quit 1
-  end
   let vin = v(xfe.sp) - v(xfe.sn)
   let half = 0.5*$vsup
   let qforced = -1
@@ -390,6 +388,31 @@ foreach trial 1 2 3 4
     set downflip = $&height
   else
     set downlow = $downtry
+  end
+
+  * ---- hand a clean start to the next trial ----------------------------------
+  * The steps can land so that the last one is cut short (8.5 ns after
+  * 10, 20, 20.5 and 41 ns on one sample). This trial started clean and
+  * stands, but the next one would not, so the generator is held at its
+  * last level through flat transients that stop at other times until one
+  * ends on a step of 10 ns or more. Three that all end short stop the
+  * bench.
+  set settle = 0
+  while laststep < 10n
+    if $settle = 3
+      echo "offset: after trial $trial no flat transient ended on a step of 10 ns or more"
+      quit 1
+    end
+    echo "offset: trial $trial ended on a step of $&laststep s, so the generator is held flat"
+    alter @vgp[pwl] = [ 0 $heldp 900n $heldp ]
+    alter @vgn[pwl] = [ 0 $heldn 900n $heldn ]
+    destroy all
+    let stop = 1u + ($settle + 1)*50n
+    tran 1n $&stop 0 1u
+    let points = length(time)
+    let laststep = time[points - 1] - time[points - 2]
+    let count = $settle + 1
+    set settle = $&count
   end
 end
 

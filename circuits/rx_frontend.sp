@@ -14,18 +14,20 @@
 * The block is drawn by layout/rx_frontend.py in a 45 um by 145 um strip
 * beside its spiral. Each capacitor is tall and narrow, so that both fit side
 * by side and each Metal5 plate stays under the 30 um width that needs slits.
-* Their top plates are on the winding. Drawn bands, bottom to top, 44.2 um wide:
+* The top plates are on the sense nodes and the Metal5 bottom plates on the
+* winding, because a bottom plate carries about 20 fF to the substrate, which
+* the winding drives at a few ohms. Drawn bands, bottom to top, 45.0 um wide:
 *
 *   band                                                height (um)   area (um^2)
-*   DAC logic NMOS, substrate ring                      2.6           115
-*   n-well: PMOS load, source array, DAC switches and   22.4          990
+*   DAC logic NMOS, substrate ring                      2.6           117
+*   n-well: PMOS load, source array, DAC switches and   22.4          1008
 *     logic PMOS, with the rppd beside it
-*   NMOS rows: rx_amp pair and tail, rx_sense loads,    12.8          565
+*   NMOS rows: rx_amp pair and tail, rx_sense loads,    14.4          647
 *     bias core
-*   xcp, xcn                                            99.4          4394
-*   total, against 6525 in the strip                   137.2         6064
-xcp inp sp cap_cmim w=20.6u l=98.2u                                                              $ 3.04 pF, 1.5 ns with the 500 ohm load
-xcn inn sn cap_cmim w=20.6u l=98.2u                                                              $ matches xcp
+*   xcp, xcn                                            99.4          4471
+*   total, against 6525 in the strip                   138.8         6243
+xcp sp inp cap_cmim w=20.6u l=98.2u                                                              $ 3.04 pF, 1.5 ns with the 500 ohm load; top plate on sp, away from the substrate
+xcn sn inn cap_cmim w=20.6u l=98.2u                                                              $ matches xcp, top plate on sn
 
 * ---- sense, amplifier, trim, bias ---------------------------------------------
 xsense sp sn vbp vdd vss rx_sense

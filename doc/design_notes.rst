@@ -797,6 +797,20 @@ kept folder and every read of it are gone, so each bench makes its own block
 runs and training in its own run folder. The model bench at tt now takes
 about 230 CPU-s of its own (run record 2026-12-20-one-way-package).
 
+7.30 Flip trial cut short at the end of its transient
+-----------------------------------------------------
+
+The first whole run with the drawn front end lost ss sample 5 of the offset
+bench: trial 2's transient ended on a step of 8.5 ns, because after the
+corner at 900 ns its steps came out at 10, 20, 20.5 and 41 ns and left 8.5 ns
+to the stop, and the guard of note 7.26 stopped the bench. That trial started
+clean, so its reads stand, and only the next trial's start is at risk. After
+a trial that ends on a step under 10 ns, the generator is now held at its
+last level through flat transients that stop 50, 100 and 150 ns later, until
+one ends on a step of 10 ns or more, and the bench stops only if all three
+end short. On ss sample 5 the first flat transient ended on a 45 ns step,
+and the bench printed its flip figures.
+
 8. Layout
 =========
 
@@ -855,3 +869,40 @@ compares its capacitance with its own extraction. The tt lane then took
 1,036 CPU-s. The analog configuration keeps Magic's own netlist, so its LVS
 is of the GDS itself.
 
+8.6 Wiring capacitance of the sense nodes
+-----------------------------------------
+
+With the drawn front end in the lane, the half-drive lane at tt made 1 error
+in 256 bits and the ss lane lost 8.6 ps of setup margin. Magic gave sp and
+sn about 84 fF of wiring each, against 8 fF estimated on the schematic, and
+at the 500 ohm sense load that is a time constant of 42 ps against a pulse
+of 60 to 80 ps. The largest part was the capacitors' Metal5 bottom plates,
+which carried sp and sn, with about 20 fF each to the substrate and 8.6 fF
+between the two plates, 0.6 um apart. The switches' sp and sn tracks,
+0.21 um apart, added 5.4 fF between the two nodes, and the input pair's
+gate bars, 0.225 um from the substrate ties, about 4 fF each to vss. The
+top plates are now on sp and sn and the bottom plates on the winding, which
+drives them at a few ohms. The capacitors stand 0.78 um further apart, the
+tracks are spread and the ties moved away from the bars. sp and sn now
+carry 58 fF each, 11.9 fF of it between them, and the half-drive lane at tt
+gave 0 errors with 67 ps of setup margin (run record
+2026-12-20-rx-frontend-layout, section 10). The nominal ss lane did not gain
+from it: its setup margin was 112.4 ps, against 114.3 ps before the change
+and 122.9 ps on the schematic, and the amplifier's own nodes (a, tail and
+out, with 59, 64 and 30 fF of wiring) were left as drawn.
+
+8.7 Mismatch samples drawn anew
+-------------------------------
+
+The merged netlist of the drawn front end holds its devices in another order
+than the schematic, so at each mismatch sample of the lane the front end's
+devices get other draws.
+On the two new ss samples the lane fails: at sample 1 the model bench stops
+before the transistor run, because the untrimmed clock receiver of its paths
+deck follows no pulse (note 7.21), and at sample 2 the logic does not finish
+training on the model and the lane counts 29 errors in 256 bits. Both ff
+samples give 0 errors. Turning the capacitors round moved sample 2 from 63
+to 29 errors and left sample 1 as it was. The causes are the receiver's lack
+of sensitivity margin under mismatch and the model's untrimmed receivers at a
+sample, which the repair of the receiver chain takes (design review, R23 and
+R26), so prbs_mismatch stands in signoff/pending until then.

@@ -15,6 +15,7 @@ OUT = "build/gds/rx_frontend.gds"
 ACTIV, POLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 VIA   = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
+TOPVIA = (125, 0)
 PORTS = ["inp", "inn", "sgn", "c0", "c1", "c2", "c3", "c4", "out", "vdd", "vss", "sp", "sn", "vbp"]
 
 layout = pya.Layout()
@@ -162,14 +163,18 @@ class Switch:
 # From the bottom: DAC logic, DAC switches, the PMOS source array, the
 # amplifier's PMOS load, its three NMOS rows, then the coupling capacitors.
 # The block is mirrored about XC. The sp and sn trunks come down from the
-# capacitors on Metal3 at XC - 1 and XC + 1, with vbp between them. Each
-# NMOS gate is kept 0.3 um from the pSD of its substrate tie (pSD.j).
+# capacitors on Metal3 at XC - 1.2 and XC + 1.2, with vbp between them. Each
+# NMOS gate is kept 0.3 um from the pSD of its substrate tie (pSD.j). The
+# gate bars of the input pair (sp above, sn below) and of the sense loads
+# keep 0.5 um or more from the ties beside them, since the pulse on sp and
+# sn develops across 500 ohm and their capacitance slows it.
 
 XC          = 22.3
 X0          = 4.21                             # active area of source unit 0
 PITCH       = 1.4
 CAP_W       = 20.6                             # 3.04 pF a side, under the 30 um slit limit
 CAP_L       = 98.2
+CAP_GAP     = 1.29                             # axis to each MIM edge, as wide as the strip allows
 
 RING        = (0.35, 2 * XC - 0.35)            # substrate ring sides
 WELL        = (3.0, 2 * XC - 3.0)              # n-well sides
@@ -179,7 +184,7 @@ WELL_BOTTOM = 2.61
 LOGIC_P     = 3.15                             # bottom of the DAC's PMOS
 WELL_TIE    = 4.32
 SWITCH      = 6.00
-TRACK       = {"sgn": 5.0, "sgnb": 5.5, "sp": 7.2, "sn": 7.7}
+TRACK       = {"sgn": 5.0, "sgnb": 5.5, "sp": 6.85, "sn": 7.9}
 T0, T1, T2  = 8.05, 14.80, 21.55               # well ties of the source array
 ROWS        = [8.72, 12.47, 15.47, 19.22]
 LOAD        = 22.22
@@ -188,12 +193,14 @@ TIE3        = 25.40                            # substrate ties under each NMOS 
 N3          = TIE3 + 0.67
 TIE2        = N3 + 2 + 0.7
 N2          = TIE2 + 0.67
-TIE1        = N2 + 2.5 + 0.945 + 0.22
-N1          = TIE1 + 0.34 + 0.7
-TIE0        = N1 + 2 + 0.7
+TIE1        = N2 + 2.5 + 1.275 + 0.5
+N1          = TIE1 + 0.34 + 1.2
+TIE0        = N1 + 2 + 1.2
 CAP_Y       = TIE0 + 0.34 + 1.2
 
-TRUNK       = {"sp": XC - 1.0, "vbp": XC, "sn": XC + 1.0}
+TRUNK       = {"sp": XC - 1.2, "vbp": XC, "sn": XC + 1.2}
+EDGE_TRACK  = {"sn": 0.25, "sp": 1.75}         # sp and sn over array rows 0 and 3, from the row's bottom
+RISER       = {"sp": 7.0, "sn": 11.8}          # DAC's sp and sn tracks up to row 0
 LINES       = {"tail": (XC - 9, XC + 9), "a": (XC - 6, XC + 6), "out": (XC - 4, XC + 4)}
 ST          = 12.72                            # start-up node, from xs1 up to xs2 and xs3
 
@@ -214,17 +221,26 @@ def origin(slot):
 # ------------------------------------------------------------------------------
 # Coupling capacitors
 # ------------------------------------------------------------------------------
+# The TopMetal1 top plates carry sp and sn, and the Metal5 bottom plates the
+# winding. A bottom plate puts about 20 fF on the substrate, which the
+# secondary drives at a few ohms but which would slow the 500 ohm sense node.
+# Each top plate leaves through a TopMetal1 tab at its inner corner, below
+# the bottom plate, and reaches its trunk on Metal5.
 
 def capacitors():
     cell = layout.create_cell("cmim", "SG13_dev", {"w": f"{CAP_W:g}u", "l": f"{CAP_L:g}u"})
-    for port, plate, x in (("inp", "sp", XC - 0.9 - CAP_W), ("inn", "sn", XC + 0.9)):
+    for port, plate, x in (("inp", "sp", XC - CAP_GAP - CAP_W), ("inn", "sn", XC + CAP_GAP)):
         top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, CAP_Y)))
-        label(port, 6, x + CAP_W / 2, CAP_Y + CAP_L / 2)
-        trunk = TRUNK[plate]
-        box(METAL[5], trunk - 0.3, CAP_Y - 0.95, trunk + 0.3, CAP_Y - 0.5)
-        stack(trunk, CAP_Y - 0.75, 3, 5)
-        vertical(3, trunk, CAP_Y - 0.75, TRACK[plate])
-        label(plate, 3, trunk, CAP_Y - 0.75)
+        label(port, 5, x + CAP_W / 2, CAP_Y - 0.3)
+
+        side = -1 if plate == "sp" else 1
+        tab, drop, trunk = XC + side * (CAP_GAP + 1.04), CAP_Y - 1.21, TRUNK[plate]
+        box(METAL[6], tab - 0.82, CAP_Y - 1.84, tab + 0.82, CAP_Y + 0.5)
+        box(TOPVIA, tab - 0.21, drop - 0.21, tab + 0.21, drop + 0.21)
+        box(METAL[5], min(tab, trunk) - 0.31, drop - 0.31, max(tab, trunk) + 0.31, drop + 0.31)
+        stack(trunk, drop, 3, 5)
+        vertical(3, trunk, drop, ROWS[0] + EDGE_TRACK[plate])
+        label(plate, 3, trunk, drop)
 
 
 # ------------------------------------------------------------------------------
@@ -245,7 +261,7 @@ def sense_loads():
     for i in (1, 2, 7, 8):
         p_bar = loads.head(i, True)
     for i in (3, 4, 5, 6):
-        n_bar = loads.head(i, True, level=0.47)
+        n_bar = loads.head(i, True, level=0.8)         # sn's bar 0.5 um above sp's
     loads.bar(1, 8, p_bar)
     box(METAL[1], loads.gate(3) - 0.08, n_bar - 0.145, TRUNK["sn"] + 0.145, n_bar + 0.145)
     for net, bar in (("sp", p_bar), ("sn", n_bar)):
@@ -346,7 +362,10 @@ def amplifier():
 # D, X: dummies on vdd. Every unit is w=2u l=0.5u on its own active area.
 # Rows 1 and 3 are flipped, so that rows 0 and 1 share the gate channel C1
 # and rows 2 and 3 share C2. In each channel the track of the DAC gates is
-# next to the row that has them.
+# next to the row that has them. Rows 0 and 3 hold sense sources only, so sp
+# and sn run 1.5 um apart at the row's edges there, each facing one vbp track.
+# sp at the top of row 3 faces the amplifier's out track, as sn's gate bar
+# does in the input pair, so that out couples about equally into both.
 
 ARRAY = ["D" + "PNNP" * 6 + "D",
          "D44443321MQPNNPQM12334444D",
@@ -368,6 +387,8 @@ def source_array():
         flipped, c, y = r in (1, 3), r // 2, ROWS[r]
         at = (lambda d: y + 2 - d) if flipped else (lambda d: y + d)
         track = {"sp": at(0.45), "dac": at(1.0), "sn": at(1.55)}
+        if set(pattern) <= set("PND"):
+            track = {net: y + offset for net, offset in EDGE_TRACK.items()}
         spans = {}
         for slot, unit in enumerate(pattern):
             fet = Fet("p", origin(slot), y, 2, 0.5)
@@ -437,7 +458,9 @@ def source_array():
 # ------------------------------------------------------------------------------
 # Each bit has a pair of turned switches under the array (xa to sp, xb to sn)
 # and a logic slice: xtp, xo and xi above xtn and xj, the four c_k gates on
-# one bar between them.
+# one bar between them. The switches' sp and sn tracks run 1.05 um apart, sn
+# above, so that it faces its own track at the bottom of row 0 of the array.
+# Both rise to that row at RISER, left of the logic's lines.
 
 def dac():
     xs = {net: [] for net in TRACK}
@@ -449,14 +472,18 @@ def dac():
             head_x, mid = fet.head(left), (fet.x + fet.right) / 2
             vertical(1, head_x, fet.gate, TRACK[gate], 0.16)
             via(1, head_x, TRACK[gate])
-            vertical(1, mid, fet.drain, TRACK[drain], 0.16)
-            via(1, mid, TRACK[drain])
+            landing = min(TRACK[drain], T0 - 0.6)         # via1 clear of the well tie
+            vertical(1, mid, fet.drain, landing, 0.16)
+            via(1, mid, landing)
+            vertical(2, mid, landing, TRACK[drain], 0.29)
             xs[gate].append(head_x)
             xs[drain].append(mid)
         stack(DRAIN_DROP[k], a.source, 1, 3)
         vertical(3, DRAIN_DROP[k], a.source, BUS[f"d{k}"])
-    for net in ("sp", "sn"):
-        cut(2, TRUNK[net], TRACK[net])
+    for net, x in RISER.items():
+        vertical(3, x, TRACK[net], ROWS[0] + EDGE_TRACK[net])
+        cut(2, x, TRACK[net])
+        cut(2, x, ROWS[0] + EDGE_TRACK[net])
 
     # sign inverter
     n, p = Fet("n", SIGN, LOGIC_N - 0.3, 0.3, 0.13), Fet("p", SIGN, LOGIC_P, 0.6, 0.13)
@@ -478,7 +505,7 @@ def dac():
     xs["sgn"].append(SIGN + 1.2)
     xs["sgnb"].append(n.strip(1))
     for net, y in TRACK.items():
-        ends = xs[net] + ([TRUNK[net]] if net in TRUNK else [])
+        ends = xs[net] + ([RISER[net]] if net in RISER else [])
         horizontal(2, min(ends), max(ends), y)
 
     # bit slices

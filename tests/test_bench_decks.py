@@ -107,16 +107,29 @@ def test_offset_flip_thresholds_swapped(tmp_path):
     assert 20 <= figures["flip_down_mv"] <= 23.3
 
 
-def test_offset_short_last_step_fails(tmp_path):
+def test_offset_short_last_step_is_settled_before_the_next_trial(tmp_path):
     # a transient cut off at 12.8 ns ends on a step of 500 ps at most, which
-    # would reach the next trial's operating point, so the deck must stop
+    # would reach the next trial's operating point, so a flat transient must
+    # follow it, and the figures stay those of the clean run above
     control = control_block("offset.sp")
     assert "tran 50p 1u 0 1u" in control
     control = control.replace("tran 50p 1u 0 1u", "tran 50p 12.8n 0 500p")
+    status, figures, log = offset_run(tmp_path, 11, 0, tup_mv=10, tdown_mv=20, control=control)
+    assert status == 0, log
+    assert log.count("so the generator is held flat") == 4
+    assert 10 <= figures["flip_up_mv"] <= 13.3
+    assert 20 <= figures["flip_down_mv"] <= 23.3
+
+
+def test_offset_short_flat_transients_fail(tmp_path):
+    control = control_block("offset.sp")
+    assert "tran 1n $&stop 0 1u" in control
+    control = control.replace("tran 50p 1u 0 1u", "tran 50p 12.8n 0 500p")
+    control = control.replace("tran 1n $&stop 0 1u", "tran 1n 12.8n 0 500p")
     status, figures, log = offset_run(tmp_path, 11, 0, control=control)
     assert status != 0
     assert "flip_up_mv" not in figures
-    assert "ended on a step" in log
+    assert "no flat transient ended on a step of 10 ns or more" in log
 
 
 def test_offset_beyond_range_fails(tmp_path):

@@ -157,14 +157,12 @@ entered in signoff/rx_frontend.toml with build = "make layout" and
 fails = "lvs". In the whole run and in the run of the faults alone, LVS
 caught it (21 NMOS against 20 in the schematic, with parallel ones as one).
 
-## 7. Not run
+## 7. Not run with the drawing alone
 
-The main configuration was not run. signoff/myscoil.toml has no layout key
-for rx_frontend yet, so the lane and every other bench there still simulate
-the schematic, which has now lost its estimated wire loads (8 fF on each of
-sp and sn, 10 fF on out, 20 fF on vbp). No lane, offset, trim or skew bench
-was rerun after that change. Mismatch samples, the crossed corners, the
-tests and a whole CI run were not run.
+When the drawing was first signed off, signoff/myscoil.toml had no layout key
+for rx_frontend, so the lane and every other bench there still simulated the
+schematic, which had lost its estimated wire loads (8 fF on each of sp and
+sn, 10 fF on out, 20 fF on vbp). Section 9 gives the runs that followed.
 
 ## 8. Floating net and DAC faults
 
@@ -239,3 +237,202 @@ logic's checks that all lanes run within 50 us and that no receiver is
 flagged. The model bench took 211 to 240 CPU-s a corner. It runs up to three
 decks side by side at each corner, so the sign fault's call used about five
 cores on average at -j 3, and -j 1 keeps such a call within three.
+
+
+## 9. The drawn block in the lane
+
+signoff/myscoil.toml now names the layout and the merged netlist of
+rx_frontend (`make extract`: Magic's netlist through `signoff extract`, then
+layout/parallel.py), so every bench of the slice that instantiates the front
+end simulates the drawn block. The lane at tt was run three ways with
+`signoff sim signoff/myscoil.toml lane --corner tt --samples 0 -j 3`, on a
+machine that other runs shared. The figures and CPU seconds are listed below.
+
+| Front end | setup (ps) | hold (ps) | energy (pJ) | model error (%) | block runs (CPU-s) | lane transient (CPU-s) |
+|---|---|---|---|---|---|---|
+| schematic, before the drawing (run record 2026-12-20-one-way-package) | 176.58 | 165.00 | 5.284 | 3.98 | 216.0 | 634.6 |
+| Magic's netlist, one instance a finger | 184.64 | 166.90 | 5.282 | 4.94 | 347.4 | 973.1 |
+| merged netlist | 179.32 | 167.56 | 5.282 | 5.31 | 260.5 | 776.2 |
+
+Every run gave 0 errors in 256 bits and the trim codes 0 and 0. The merged
+netlist holds the same devices as Magic's, each group of equal fingers as
+one instance with m set to their count, and draws the same DC currents in a
+test on a small case (tests/test_parallel.py), so the 5.3 ps between its
+setup margin and that of Magic's netlist comes from the transient's time
+steps, which follow the number of device instances; note 7.17 of the design
+notes records moves of the setup margin of up to 8 ps from the step alone. The trim bench at tt took
+75 CPU-s on Magic's netlist and 24 CPU-s on the merged one, with the same
+range and step.
+
+## 10. Wiring capacitance of sp and sn
+
+With the drawn block in the lane, the half-drive lane at tt made 1 error in
+256 bits with a setup margin of 11 ps, where the schematic had made none,
+and the setup margin of the ss lane fell from 122.9 to 114.3 ps. Magic's
+netlist gave sp and sn about 84 fF of wiring each, against the 8 fF that
+the schematic had estimated, and the pulse from each coupling capacitor
+develops across about 500 ohm. The capacitors were turned round and the
+sense nodes rerouted, with no change to any device's size or connection
+other than the capacitors' terminal order.
+
+### 10.1 Where the capacitance was
+
+The GDS was clipped in KLayout to four horizontal bands, and each band was
+extracted alone by Magic with the kit's rules, with sp and sn labelled on
+their trunks and the rails on their ties. The band figures of the drawing
+before the change are listed below. They add up to within 1 fF of the
+whole extraction.
+
+| Band | sp, all wiring (fF) | sp to sn (fF) | Cause |
+|---|---|---|---|
+| DAC switches (below 8 um) | 8.8 | 5.4 | the switches' sp and sn Metal2 tracks, 0.21 um apart over 22 um |
+| source array | 23.2 | 4.6 | the sp and sn tracks 0.81 um apart, each crossing the other's drain strips |
+| NMOS rows | 17.7 | 1.9 | the input pair's gate bars 0.225 um from the substrate ties (moving them 0.5 um away took about 4 fF off sp's 10.7 fF to vss in this band) |
+| capacitors | 33.4 | 8.6 | the Metal5 bottom plates on sp and sn, 0.6 um apart over 99 um, with about 20 fF each to the substrate |
+
+The Metal3 trunks face each other only above the top of the vbp line, over
+about 10 um of the NMOS rows, so they account for no more than part of that
+band's 1.9 fF.
+
+### 10.2 Changes to the drawing
+
+The changes to layout/rx_frontend.py are listed below.
+
+| Part | Before | After |
+|---|---|---|
+| xcp, xcn | top plates (TopMetal1) on inp and inn, Metal5 bottom plates on sp and sn, MIM edges 1.8 um apart | top plates on sp and sn, bottom plates on inp and inn, MIM edges 2.58 um apart |
+| top plate to trunk | Metal5 tab below each bottom plate | TopMetal1 tab at the inner corner of each top plate, a TopVia1 below the bottom plate, then Metal5 to the trunk |
+| trunks | Metal3 at 1.0 um from the axis, down to the switches' tracks | Metal3 at 1.2 um from the axis, down to row 0 of the source array |
+| switches' tracks | sp at 7.2 um, sn at 7.7 um, joined to the trunks | sp at 6.85 um, sn at 7.9 um, rising on Metal3 to row 0 at x = 7.0 and 11.8 um |
+| array rows 0 and 3 | sp and sn 1.1 um apart, sn facing both vbp gate tracks | sn 0.25 um and sp 1.75 um above the row's bottom, each facing one vbp gate track |
+| input pair | gate bars 0.225 um from the substrate ties | 0.725 um |
+| sense loads | sn's gate bar 0.18 um above sp's and 0.22 um below the tie | 0.51 um and 0.5 um |
+
+In circuits/rx_frontend.sp the capacitors became `xcp sp inp cap_cmim` and
+`xcn sn inn cap_cmim`, so that the MIM's top plate comes first, and the
+area table follows the new bands. The block grew from 44.2 um by 137.19 um
+to 44.98 um by 138.795 um (6243 um^2, against 6525 um^2 in the strip). The
+extra width is the wider gap between the capacitors, and the extra height
+is the space at the gate bars.
+
+Two choices keep the coupling from switching nets balanced. sp at the top
+of row 3 faces the amplifier's out track in the PMOS load, as sn's gate bar
+faces the out track in the input pair, and sn at the bottom of row 0 faces
+its own track from the switches. Moving the out track of the input pair
+between its tail and a tracks was tried and dropped, since it took out's
+coupling to a from 4.0 to 10.2 fF.
+
+### 10.3 Capacitance after the change
+
+The sums of the wiring capacitors on sp and sn in Magic's netlist
+(build/extracted/rx_frontend.spice) are listed below.
+
+| Coupling | sp before (fF) | sp after (fF) | sn before (fF) | sn after (fF) |
+|---|---|---|---|---|
+| all wiring | 83.6 | 58.4 | 84.6 | 57.2 |
+| to the other sense node | 21.5 | 11.9 | 21.5 | 11.9 |
+| to vss | 30.4 | 12.7 | 30.0 | 12.5 |
+| to vdd | 13.3 | 13.0 | 13.0 | 13.5 |
+| to vbp | 3.3 | 5.3 | 6.8 | 5.6 |
+| to its own winding (inp, inn) | 4.4 | 4.7 | 4.4 | 4.7 |
+| to out | 1.6 | 1.7 | 1.9 | 1.9 |
+
+rx_frontend.wiring_fF fell from 418.5 to 402.4 fF. inp and inn now carry
+28.8 fF each (16.5 fF before), of which 19.7 fF to vss is the bottom plate.
+Apart from the rails, no other net moved by more than 0.9 fF. The 4.7 fF
+from each sense node to its own winding lies in parallel with its 3.04 pF
+capacitor and loads nothing.
+
+The band figures after the change are listed below.
+
+| Band | sp, all wiring (fF) | sp to sn (fF) |
+|---|---|---|
+| DAC switches | 5.4 | 1.7 |
+| source array | 23.4 | 3.6 |
+| NMOS rows | 14.7 | 1.8 |
+| capacitors | 14.6 | 4.8 |
+
+The largest part of the coupling left is between the two TopMetal1 top
+plates, 3.02 um apart over 98 um. The strip's width sets that gap. Of the
+source array's 12 fF to vdd a side, about 8 fF by Magic's Metal1 sidewall
+coefficient is the units' drain strips beside the source strips of their
+own and the next unit.
+
+### 10.4 Checks
+
+The checks below were run from the project's root with at most 2 cores.
+
+| Step | Command | Result |
+|---|---|---|
+| build | `make layout`, `make extract` | 44.980 um by 138.795 um, 375 MOS merged into 58 |
+| analog sign-off | `signoff run signoff/rx_frontend.toml -j 2 --out build/pc -v` | PASS: no DRC violation, 61 devices and 11 ports match, 402.4 fF, trim step 3.7007 mV at ss, area 6243 um^2, pair_finger_open caught by LVS |
+| fault patches | `patch -p1 --dry-run` of each patch on a copy of the tree | all three apply with no offset or fuzz |
+| DAC faults | each DAC patch on a copy, `make extract`, `signoff run signoff/rx_frontend.toml --only drc,lvs -j 1` | DRC and LVS pass, xs4 with m=8, or xa on sgnb and xb on sgn |
+| half-drive lane | `make extract && signoff sim signoff/myscoil.toml lane_half --corner tt --samples 0 -j 2 --out build/pc_half` | section 10.5 |
+| picture | `make layout-png` | doc/rx_frontend_layout.png |
+
+The analog run took 104.0 CPU-s of user time and 4.0 of system time, and
+60.2 s of wall time. The trim figures are as in section 5 (step 3.1648,
+3.7007 and 2.9692 mV, range 75.80, 88.08 and 71.16 mV at tt, ss and ff),
+since the bench is a DC sweep. The three fault patches needed new hunk line
+numbers only. Their text, context and slip are unchanged.
+
+### 10.5 Half-drive lane
+
+The half-drive lane at tt on the new drawing gave the figures below.
+
+| Figure | Value |
+|---|---|
+| errors | 0 in 256 bits |
+| setup_margin_ps | 67.257 |
+| hold_margin_ps | 138.729 |
+| model_setup_margin_ps, model_hold_margin_ps | 198.118, 157.999 |
+| model_error_pct | 194.568 |
+| energy_pj | 4.031 |
+| code_data, code_clock | 0, 0 |
+| lane transient | 696.8 CPU-s for 297 UI |
+| whole call | 930.1 CPU-s of user time, 8.2 of system time, 827.5 s of wall time |
+
+The row half_drive is met. The row model_agreement_half misses its 20 %,
+as it did on the schematic (69.3 % in signoff/pending), and now by more,
+since the model still predicts 198 ps of setup margin. The amplifier's
+nodes were not changed. In Magic's netlist a, tail and out carry about
+59, 64 and 30 fF of wiring, where the schematic had estimated 10 fF on out
+alone.
+
+### 10.6 Not run
+
+The ss lane, the lane at tt, the model benches, the offset, trim and skew
+benches of signoff/myscoil.toml, mismatch samples, the tests and a whole CI
+run were not run with this drawing, so the ss setup margin of 114.3 ps was
+not rechecked.
+
+## 11. The ss lanes after the change
+
+The ss lanes were run on the drawing of section 10 with
+`signoff sim signoff/myscoil.toml lane --corner ss --samples 2 -j 4 --out build/lead_ss`,
+beside other runs. The figures are listed below with those of the first
+whole CI run on the drawing of section 9 (commit 6fa12c3) and those of the
+schematic (whole CI run at 35a33e4).
+
+| Lane at ss | schematic | drawing of section 9 | drawing of section 10 |
+|---|---|---|---|
+| nominal: errors, setup, hold (ps) | 0, 122.9, 127.0 | 0, 114.3, 111.4 | 0, 112.4, 112.1 |
+| sample 1 | 0 errors, 67.0, 100.6 | model bench stopped: no ck or ckb edge after the clock latch | the same |
+| sample 2 | 0 errors, 56.5, 124.3 | 63 errors, train_us 60, setup 50.3, hold -5.4 | 29 errors, train_us 60, setup -27.7, hold -44.3 |
+
+Both ff samples gave 0 errors in the whole CI run at 6fa12c3 (setup 192.6
+and 194.1 ps, hold 172.2 and 172.1 ps). The merged netlist orders the
+front end's devices otherwise than the schematic, so a sample gives the
+front end's devices other mismatch draws, and the ss samples here are not
+those of the schematic runs. At sample 1 the paths
+deck runs the clock receiver untrimmed (design note 7.21), and its offset
+keeps it from following the pulses, so the model has no clock tree delay and
+the lane does not start. At sample 2 training on the model does not finish,
+the codes come from an unfinished search (data 4, clock 0), and the data
+receiver misses bits. Neither cause is in the drawing: they are the
+receiver's lack of sensitivity margin under mismatch and the model's
+untrimmed receivers at a sample (design review, R23 and R26), both taken by
+the repair of the receiver chain. prbs_mismatch stands in signoff/pending
+with these figures.
+
