@@ -107,11 +107,16 @@ EXTRACTED := build/extracted/rx_frontend.merged.spice
 
 layout: $(GDS)
 
+# The kit's PCell library writes its preprocessed modules under fixed names in
+# the temporary folder and deletes them, so KLayout runs that start together
+# (planted faults built side by side) each get a folder of their own.
 $(GDS): layout/rx_frontend.py layout/footprint.py
-	$(KLAYOUT) -r layout/rx_frontend.py
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -r layout/rx_frontend.py; \
+	status=$$?; rm -rf $$scratch; exit $$status
 
 layout-png: $(GDS)
-	$(KLAYOUT) -r layout/render.py
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -r layout/render.py; \
+	status=$$?; rm -rf $$scratch; exit $$status
 
 # Magic's netlist of the drawn front end, with its parallel fingers merged into
 # one multiplied instance each, is what the lane benches simulate.

@@ -906,3 +906,16 @@ to 29 errors and left sample 1 as it was. The causes are the receiver's lack
 of sensitivity margin under mismatch and the model's untrimmed receivers at a
 sample, which the repair of the receiver chain takes (design review, R23 and
 R26), so prbs_mismatch stands in signoff/pending until then.
+
+8.8 Planted fault lost to a clash of KLayout runs
+-------------------------------------------------
+
+In the second whole run with the drawn block, the build of the DAC sign
+fault failed with a missing file /tmp/via_stack_code_pre.py, so the fault
+counted as not caught. The kit's PCell library writes each preprocessed
+module under a fixed name in the temporary folder, loads it and deletes it,
+and the two DAC faults redraw the block side by side. Six KLayout runs of the
+script started together failed twice in six. The Makefile now gives every
+KLayout run a temporary folder of its own (TMPDIR), and four started
+together all passed.
+

@@ -22,37 +22,69 @@ The logic is split by die. myscoil_tx (TX die) runs the open-loop training sched
 
 ## 2. Results
 
-The figures below come from the whole CI runs of 2026-12-20 (`bash .ci/run` in a fresh clone at commits 00bcc3e, 4f17bd3 and 35a33e4, which printed the same figures), except where a row names another run, with the run records in runs/. The column Source says whether a figure is from the schematic or from the model. The receiver front end is not drawn yet, so no figure is from an extracted layout. The limits are the specification's.
+The figures below come from the whole CI run of 2026-12-20 at commit 033a30b (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores), except where a row names another run, with the run records in runs/. The receiver front end is drawn, and every bench of the slice simulates its extracted netlist, while the other blocks are simulated from their schematics. The column Source says whether a figure comes from the model, from the schematic alone, or from transistors with the extracted front end (marked extracted). The limits are the specification's.
 
 | Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
-| PRBS7 errors at 2 Gb/s, after trim | 0 | 0 of 256 | 0 of 256 | 0 of 256 | schematic, lane |
-| PRBS7 errors, two mismatch samples | 0 | | 0 and 0 of 256 | 0 and 0 of 256 | schematic, lane |
-| sampling margins on the mismatch samples, before and after the edge (ps, stretch) | at least 100 | | 67.0, 100.6 and 56.5, 124.3 | 193.4, 176.9 and 197.2, 169.5 | schematic, lane |
-| sampling margin before the retiming edge (ps) | at least 100 | 176.6 | 122.9 | 195.6 | schematic, lane |
-| sampling margin after the retiming edge (ps) | at least 100 | 165.0 | 127.0 | 168.3 | schematic, lane |
-| energy a bit, data lane and a sixteenth of the clock path (pJ) | at most 10 (tt) | 5.28 | 4.36 | 6.72 | schematic, lane |
-| half-drive PRBS7 errors (stretch) | 0 | 0 of 256 | | | schematic, lane_half |
-| model against transistors on sampling margin (%) | at most 20 | 4.0 | 5.2 | 1.9 | model and schematic, lane |
+| PRBS7 errors at 2 Gb/s, after trim | 0 | 0 of 256 | 0 of 256 | 0 of 256 | extracted, lane |
+| PRBS7 errors, two mismatch samples | 0 | | no run (sample 1), 29 of 256 (sample 2) | 0 and 0 of 256 | extracted, lane |
+| sampling margins on the mismatch samples, before and after the edge (ps, stretch) | at least 100 | | none, and -27.7, -44.3 | 197.4, 175.0 and 197.1, 170.9 | extracted, lane |
+| sampling margin before the retiming edge (ps) | at least 100 | 179.3 | 112.4 | 193.6 | extracted, lane |
+| sampling margin after the retiming edge (ps) | at least 100 | 164.1 | 112.1 | 173.6 | extracted, lane |
+| energy a bit, data lane and a sixteenth of the clock path (pJ) | at most 10 (tt) | 5.28 | 4.36 | 6.72 | extracted, lane |
+| half-drive PRBS7 errors (stretch), with its margins (ps) | 0 | 0 of 256, 67.3 and 138.7 | | | extracted, lane_half |
+| model against transistors on sampling margin (%) | at most 20 | 3.7 | 8.6 | 1.3 | model and extracted, lane |
 | trim codes found by the logic on the model (data, clock) | | 0, 0 | 1, 1 | 0, 0 | model, lane |
 | training time of all 17 receivers (us) | at most 50 | 33.11 | 33.11 | 33.11 | model, model |
-| timing margin at an estimated 1e-12 error rate (UI, stretch) | at least 0.25 | 0.632 | 0.380 | 0.692 | model, model |
-| residual offset after trim, worst of 30 samples, code held from -40 to 125 C (mV) | at most 10 | 5.37 | 9.87 | 6.72 | schematic, offset |
-| raw offset, worst of 30 samples (mV, stretch) | at most 45 | 16.10 | 18.70 | 14.18 | schematic, offset |
-| trim range, smaller side (mV) | at least 45 | 75.8 | 88.1 | 71.2 | schematic, trim |
-| largest trim step over 63 codes (mV) | at most 6 | 3.17 | 3.70 | 2.97 | schematic, trim |
-| clock-to-data delay at -40, 27, 125 C (ps) | change at most 40 | 278.6, 276.8, 275.7 | none, none, 286.7 | 269.8, 270.7, none | schematic, skew |
+| timing margin at an estimated 1e-12 error rate (UI, stretch) | at least 0.25 | 0.628 | 0.372 | 0.676 | model, model |
+| residual offset after trim, worst of 30 samples, code held from -40 to 125 C (mV) | at most 10 | 4.10 | 8.38 | 6.93 | extracted, offset |
+| raw offset, worst of 30 samples (mV, stretch) | at most 45 | 14.43 | 15.93 | 14.34 | extracted, offset |
+| trim range, smaller side (mV) | at least 45 | 75.8 | 88.1 | 71.2 | extracted, trim |
+| largest trim step over 63 codes (mV) | at most 6 | 3.16 | 3.70 | 2.97 | extracted, trim |
+| clock-to-data delay at -40, 27, 125 C (ps) | change at most 40 | 281.9, 278.1, 276.5 | none, none, 289.2 | 268.9, 270.0, none | extracted, skew |
 | rflop setup and hold at its pins, both flops (ps) | | 38.1, 33.9 | 53.1, 54.3 | 32.9, 36.0 | schematic, rflop window of the lane |
 | coupler S21 at 1 GHz, 50 ohm ports (dB) | | -18.79 | | | channel model, coupler |
 | aggressor coupling coefficient to the secondary | | -0.0084 | | | channel model, coupler |
 
-The lane at ss now samples near the middle of its eyes: each clktree half carries a 19 fF MIM capacitor on its gate output that the replica does not copy, which delays ck and ckb by 46 ps at ss, 29 ps at tt and 19 ps at ff (run record 2026-12-20-clock-delay). The link model times the data's launch on a run of ser8, takes ck and ckb from the clock path on the 1 GHz pattern, fits the latch's faster flip soon after a previous flip, and runs its paths at the code that the SAR settles on (run record 2026-12-20-model-agreement). At a mismatch sample the model's sampling margins are not compared with the transistors', and at the second ss sample the logic does not finish training on the model (its link errs on that sample's offsets), which the model bench reports as a training time of 60 us, the time simulated. There the decision pulse also stays below the rising threshold of the model's untrimmed paths, so the model gives no timing margin at an error rate (design note 7.27). The lane still runs with the codes that the calibration found.
+The row prbs_mismatch is not met on the extracted front end. The merged netlist gives the front end's devices other mismatch draws than the schematic, whose two ss samples gave 0 errors. At the new ss sample 1 the model bench stops before the transistor run, because the untrimmed clock receiver of its paths deck follows no pulse (design note 7.21), and at ss sample 2 training on the model does not finish and the lane counts 29 errors. The causes are the receiver's lack of sensitivity margin under mismatch and the model's untrimmed receivers at a sample (design review, R23 and R26), which the repair of the receiver chain takes (design note 8.7, run record 2026-12-20-rx-frontend-layout, section 11). The row stands in signoff/pending with these figures.
+
+The lane at ss samples near the middle of its eyes: each clktree half carries a 19 fF MIM capacitor on its gate output that the replica does not copy, which delays ck and ckb by 46 ps at ss, 29 ps at tt and 19 ps at ff (run record 2026-12-20-clock-delay). The link model times the data's launch on a run of ser8, takes ck and ckb from the clock path on the 1 GHz pattern, fits the latch's faster flip soon after a previous flip, and runs its paths at the code that the SAR settles on (run record 2026-12-20-model-agreement). At a mismatch sample its paths decks run untrimmed, and in half drive it gives 198 ps of setup margin against 67.3 ps on transistors, so the rows model_agreement_mismatch and model_agreement_half stand in signoff/pending (design review, R26).
 
 The logic bench (`logic`, RTL in Icarus against the link model's tt record) gives 0 failed checks, 4 over-range receivers flagged (the 2x and 1.05x cases of both signs, with the 0.9x cases not flagged) and 0 unknown outputs after reset.
 
-The lane runs one data lane and the clock lane on transistors from the calibration state through the logic's own sequence in one transient (rel falls, the drivers start, the word-clock divider is released while clken is low, clken rises). It compares 256 bits of PRBS7 after the deserialiser, from the third word edge after clken, with the codes that the logic found on the link model. The aggressor spiral carries PRBS9 from its own driver. A run of that length proves no low error rate, and ngspice adds no device noise in a transient. The bathtub assumes 3.0 ps rms of random jitter and the input noise from a .noise run turned into time through the decision pulse's slope. It is in doc/bathtub.png, and the training trace of the model at tt is in doc/training_trace.png.
+The lane runs one data lane and the clock lane on transistors from the calibration state through the logic's own sequence in one transient (rel falls, the drivers start, the word-clock divider is released while clken is low, clken rises). It compares 256 bits of PRBS7 after the deserialiser, from the third word edge after clken, with the codes that the logic found on the link model. The aggressor spiral carries PRBS9 from its own driver. A run of that length proves no low error rate, and ngspice adds no device noise in a transient. The bathtub assumes 3.0 ps rms of random jitter and the input noise from a .noise run turned into time through the decision pulse's slope. It is in doc/bathtub.png, drawn by the model bench at tt of that CI run, which also gave the lane's waveforms for the eye below (`make plots` redraws both from a local run). The training trace of the model at tt is in doc/training_trace.png.
 
 The skew bench gives no figure at ss at -40 C and 27 C, where the receiver latches stop following their pulses, nor at ff and 125 C, where one data transition is missing. The cause is analysed in design note 3.15 and run record 2026-12-20-slow-cold-receiver; it is not mended. The crossed corners are recorded in runs/2026-12-20-crossed-corners.md. Rows that are not met, and parts not built yet, stand in `signoff/pending`, which CI prints. The design review is in doc/design_review.rst and the design failures met on the way in doc/design_notes.rst.
+
+### 2.1 Drawn receiver front end
+
+rx_frontend, with its coupling capacitors, trim DAC and bias, is drawn by layout/rx_frontend.py from the kit's PCells and stands in a strip 45 um wide beside its spiral. The two 3 pF capacitors stand side by side at the top with their bottom plates on the winding, and the circuit sits below them, mirrored about the strip's axis: the input pair in A B B A order and the sense loads interleaved, each with dummies, and the sense sources, bias mirror and 31 DAC units as 104 equal PMOS units in one array. The figures of the drawn block are listed below, from the analog configuration's run in the same CI run (Magic's netlist).
+
+| Figure | Value |
+|---|---|
+| width and height (um) | 44.98 by 138.80, against 45 by 145 |
+| area (um^2) | 6243 |
+| DRC errors under the kit's deck | 0 |
+| LVS in netgen | 61 devices and 11 ports match |
+| wiring capacitance, whole block (fF) | 402.4 |
+| wiring on sp, on sn, and between them (fF) | 58.4, 57.2, 11.9 |
+| largest trim step of the front end alone at tt, ss, ff (mV) | 3.16, 3.70, 2.97 |
+
+Magic gives each finger of the drawn block its own instance (375 transistors against 58 in the schematic), so the slice's benches simulate a netlist in which each group of equal fingers is one instance with m set to its count (layout/parallel.py, design note 8.5), which signoff matches against the schematic and whose capacitance it compares with its own extraction. The figures that moved between the schematic front end (whole CI run at 35a33e4) and the extracted one (033a30b) are listed below.
+
+| Figure | Schematic | Extracted |
+|---|---|---|
+| setup margin at tt, ss, ff (ps) | 176.6, 122.9, 195.6 | 179.3, 112.4, 193.6 |
+| hold margin at tt, ss, ff (ps) | 165.0, 127.0, 168.3 | 164.1, 112.1, 173.6 |
+| model against transistors at tt, ss, ff (%) | 4.0, 5.2, 1.9 | 3.7, 8.6, 1.3 |
+| timing margin at 1e-12 at tt, ss, ff (UI) | 0.632, 0.380, 0.692 | 0.628, 0.372, 0.676 |
+| half-drive lane at tt | 0 errors | 0 errors, 67.3 and 138.7 ps |
+| ss mismatch samples | 0 and 0 errors | no run and 29 errors (new draws) |
+| residual offset, worst at tt, ss, ff (mV) | 5.37, 9.87, 6.72 | 4.10, 8.38, 6.93 (new draws) |
+
+The ss lane lost 10.5 ps of setup margin to the wiring of the sense nodes and the amplifier's own nodes, after the capacitors were turned round to take their bottom plates off sp and sn (design note 8.6).
+
+![Layout of the receiver front end](doc/rx_frontend_layout.png)
 
 ![Eye at the rflop pins, tt](doc/eye_tt.png)
 
@@ -89,7 +121,9 @@ The RX sequencer states are 0 OFF, 1 CAL, 2 WAIT_CLOCK, 3 ALIGN, 4 CHECK, 5 RUN,
 
 ## 4. Use
 
-The project needs the sign-off command `signoff`, which is installed on the design machines, together with ngspice 45, Icarus Verilog 13 and Python 3.11. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows of the specification stand in `signoff/pending`, a whole run ends `SIGNOFF OPEN`.
+The project needs the sign-off command `signoff`, which is installed on the design machines, together with ngspice 45, KLayout with the kit's PCells, Magic and netgen (which signoff runs), Icarus Verilog 13 and Python 3.11. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows of the specification stand in `signoff/pending`, a whole run ends `SIGNOFF OPEN`.
+
+The front end's layout is drawn into build/gds with `make layout` and extracted with `make extract`, which the sign-off targets do first. The GDS and the netlists are built, never committed.
 
 The lane at the typical corner is run with the following command.
 
@@ -103,9 +137,9 @@ The tests, the whole sign-off run of both configurations (signoff/myscoil.toml a
 make check
 ```
 
-A whole CI run prints its wall time and the CPU time of every process it waited for on its last lines (`ci wall time`, `ci cpu time`). The tests and the front end's sign-off run beside the slice's sign-off. Three runs of 2026-12-20 on the same code (`bash .ci/run` in a fresh clone, empty HOME, 8 cores) passed 400 tests and ended SIGNOFF OPEN on both configurations with the same figures. The last, at commit 35a33e4, took 28.3 minutes of wall time and 183.1 CPU-minutes; the runs at 4f17bd3 and 00bcc3e took 27.2 and 29.0 minutes and 177.9 and 186.4 CPU-minutes. The wall time is within the 30 minutes aimed at, but the CPU time is over the 180 CPU-minutes in two runs of three (pending row ci_cpu), so a 2-core machine needs about 90 to 95 minutes. The eight transistor lane runs take about 135 CPU-minutes, and a lane run at tt that makes its own block runs took 15.0 to 15.6 CPU-minutes (run record 2026-12-20-cpu-time, sections 8 to 10).
+A whole CI run prints its wall time and the CPU time of every process it waited for on its last lines (`ci wall time`, `ci cpu time`). The tests and the front end's sign-off run beside the slice's sign-off. Every bench makes its own block runs and training in its own run folder, and nothing is kept between benches or runs. The run at commit 033a30b (`bash .ci/run` in a fresh clone, empty HOME, 8 cores) passed 420 tests and ended SIGNOFF OPEN on the slice's configuration and SIGNOFF PASS on the front end's, except that one planted fault's build failed on a clash of KLayout runs in the kit's PCell library, which the Makefile now avoids (design note 8.8). It took 33.8 minutes of wall time and 200.2 CPU-minutes, against the 30 minutes and 180 CPU-minutes aimed at and within the 45 minutes allowed (pending rows ci_wall and ci_cpu). The eight transistor lane runs took about 139 CPU-minutes, of which the three at ff, now the longest, about 72; a lane run at tt that makes its own block runs took 17.1 CPU-minutes (run record 2026-12-20-bench-cpu).
 
-Single benches run at one corner with `make model CORNER=ss`, `make trim`, `make offset`, `make skew`, `make rflop`, `make logic`, `make coupler` and `make frontend-trim`. The receiver pulse, clock-pattern and deserialiser benches, and the crossed corners, run outside CI through benches/crossed.toml (`make pulse`, `make clock`, `make des8`, `make crossed`). `make plots` redraws the committed figures from the last runs.
+Single benches run at one corner with `make lane`, `make lane-half`, `make model CORNER=ss`, `make trim`, `make offset`, `make skew`, `make rflop`, `make logic`, `make coupler` and `make frontend-trim`. The receiver pulse, clock-pattern and deserialiser benches, and the crossed corners, run outside CI through benches/crossed.toml (`make pulse`, `make clock`, `make des8`, `make crossed`). `make plots` redraws the committed figures from the last runs.
 
 ## 5. Repository
 
@@ -115,7 +149,8 @@ The repository is laid out as given in the following table.
 |---|---|
 | circuits/ | one block a file, hand-written SPICE on the kit's devices; lane.sp is the assembly of both lanes |
 | benches/ | ngspice decks: trim, offset, skew, rflop, des8, frontend_trim, rx_pulse, rx_clock, ser8, tx_driver; crossed.toml for the crossed corners |
-| myscoil/ | the coupler command, the lane and model command, the link model (blocks, link, bathtub, model), the logic bench runner, stimulus and measurement code |
+| myscoil/ | the coupler command, the lane and model command, the link model (plan, spice, netlist, blocks, link, bathtub, model, each importing only those before it), the logic bench runner, stimulus and measurement code |
+| layout/ | the front end's KLayout script, its footprint check, its picture and the merge of parallel fingers in its extracted netlist |
 | rtl/ | myscoil_tx and myscoil_rx with their modules, the PRBS generators and the lane's word testbench; rtl/tb holds the cocotb bench and the reset test |
 | signoff/ | the locked limits, the project's two configurations and the pending list |
 | tests/ | pytest tests; tests/cases holds inputs written for them, tests/faults the planted faults |

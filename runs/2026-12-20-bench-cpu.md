@@ -1,0 +1,73 @@
+# CPU time of every bench, nothing shared
+
+Run: `bash .ci/run` in a fresh clone at commit 033a30b with an empty HOME, on
+8 cores, on 2026-12-20. Every bench made its own block runs and training in
+its own run folder, and every bench of the slice simulated the extracted
+front end (the merged netlist of `make extract`). The run passed 420 tests,
+ended SIGNOFF OPEN on signoff/myscoil.toml but for one planted fault whose
+build failed (design note 8.8), and SIGNOFF PASS on signoff/rx_frontend.toml.
+Wall time 2026 s (33.8 min), CPU 197.3 min user plus 2.9 system (200.2
+CPU-min), from the last lines of the CI log.
+
+## 1. Command benches
+
+The lane and model commands print the CPU seconds of their own ngspice
+children (model_cpu_s for the block runs, the rflop window and the training;
+lane_cpu_s for the lane transient), taken from wait4. The figures are listed
+below with the wall time of each run.
+
+| Run | block runs and training (CPU-s) | lane transient (CPU-s) | CPU-s per UI | wall (s) |
+|---|---|---|---|---|
+| lane tt | 250.2 | 775.2 | 2.61 | 1110 |
+| lane_half tt | 251.4 | 725.8 | 2.44 | 1045 |
+| lane ss | 243.0 | 606.6 | 2.04 | 936 |
+| lane ss, sample 1 | stopped in the block runs | | | 241 |
+| lane ss, sample 2 | 327.3 | 592.8 | 2.00 | 1011 |
+| lane ff | 264.8 | 1079.9 | 3.64 | 1519 |
+| lane ff, sample 1 | 448.3 | 1078.4 | 3.63 | 1694 |
+| lane ff, sample 2 | 373.2 | 1064.1 | 3.58 | 1625 |
+| model tt, ss, ff | 260.4, 250.0, 285.3 | | | 226, 213, 214 |
+
+The eight lane runs took about 139 CPU-min (ss sample 1 counted at its wall
+time), and the model benches 13.3 CPU-min. With the block runs shared, the
+model benches and the half-drive lane took 2.6 to 2.8 CPU-s each for their
+block runs (run record 2026-12-20-cpu-time, section 9), so not sharing adds
+about 17 CPU-min. The lane transients at ff took 1064 to 1080 CPU-s against
+922 to 976 on the schematic front end (section 9 of that record), and at tt
+775 against 688 to 691.
+
+## 2. Deck benches
+
+A deck bench runs one single-threaded ngspice a corner or sample, and its
+log gives no CPU time, so the time from the deck's writing to the log's
+last write is given below. Each run had a core of its own for most of it,
+so these stand for CPU seconds within a few per cent.
+
+| Bench | runs | sum of run times (s) |
+|---|---|---|
+| offset | 90 | 1335 |
+| skew | 9 | 712 |
+| trim | 3 | 118 |
+
+The logic bench took 288 s of wall time and the coupler 2 s a corner.
+
+## 3. Checks and the rest
+
+The spec check of the slice took 1698 s of wall time and its faults 257 s
+(the trim runs of the DAC weight fault, the logic fault, and the DAC sign
+fault, whose build failed). The analog configuration took 195 s of wall
+time beside it (DRC 81 s, the trim row on Magic's netlist at three corners
+71 s, the layout fault 36 s), and the tests 296 s.
+
+## 4. Where the budget stands
+
+The run is within the 45 minutes allowed and over both aims, 30 minutes and
+180 CPU-min (pending rows ci_wall and ci_cpu). The three ff lanes set the
+wall time, at 25 to 28 minutes each, and the eight lane runs are 70 % of the
+CPU time. Against the 183.1 CPU-min of the last run with shared block
+runs on the schematic front end, not sharing costs about 17 CPU-min and the
+drawn front end about 9 more in the lane transients (516 CPU-s over the seven
+that ran), while the lane at ss sample 1, which stopped in its block runs,
+spent about 14 CPU-min less than a whole lane run. The levers left are those of
+section 10 of run record 2026-12-20-cpu-time: fewer simulated UI or fewer
+devices in the lanes.
