@@ -137,7 +137,7 @@ The tests, the whole sign-off run of both configurations (signoff/myscoil.toml a
 make check
 ```
 
-A whole CI run prints its wall time and the CPU time of every process it waited for on its last lines (`ci wall time`, `ci cpu time`). The tests and the front end's sign-off run beside the slice's sign-off. Every bench makes its own block runs and training in its own run folder, and nothing is kept between benches or runs. The run at commit 033a30b (`bash .ci/run` in a fresh clone, empty HOME, 8 cores) passed 420 tests and ended SIGNOFF OPEN on the slice's configuration and SIGNOFF PASS on the front end's, except that one planted fault's build failed on a clash of KLayout runs in the kit's PCell library, which the Makefile now avoids (design note 8.8). It took 33.8 minutes of wall time and 200.2 CPU-minutes, against the 30 minutes and 180 CPU-minutes aimed at and within the 45 minutes allowed (pending rows ci_wall and ci_cpu). The eight transistor lane runs took about 139 CPU-minutes, of which the three at ff, now the longest, about 72; a lane run at tt that makes its own block runs took 17.1 CPU-minutes (run record 2026-12-20-bench-cpu).
+A whole CI run prints its wall time and the CPU time of every process it waited for on its last lines (`ci wall time`, `ci cpu time`). The tests and the front end's sign-off run beside the slice's sign-off. Every bench makes its own block runs and training in its own run folder, and nothing is kept between benches or runs. The last run, at commit 6c39c65 (`bash .ci/run` in a fresh clone, empty HOME, 8 cores), passed 420 tests, caught all four planted faults and ended SIGNOFF OPEN on the slice's configuration and SIGNOFF PASS on the front end's, with the figures of section 2 to the last digit. It took 35.6 minutes of wall time and 220.5 CPU-minutes, against the 30 minutes and 180 CPU-minutes aimed at and within the 45 minutes allowed (pending rows ci_wall and ci_cpu). The run at 033a30b took 33.8 minutes and 200.2 CPU-minutes, because the build of one planted fault failed early there (design note 8.8). The eight transistor lane runs take about 140 CPU-minutes, of which the three at ff, now the longest, about 74; a lane run at tt that makes its own block runs took 17.1 and 17.8 CPU-minutes in the two runs (run record 2026-12-20-bench-cpu).
 
 Single benches run at one corner with `make lane`, `make lane-half`, `make model CORNER=ss`, `make trim`, `make offset`, `make skew`, `make rflop`, `make logic`, `make coupler` and `make frontend-trim`. The receiver pulse, clock-pattern and deserialiser benches, and the crossed corners, run outside CI through benches/crossed.toml (`make pulse`, `make clock`, `make des8`, `make crossed`). `make plots` redraws the committed figures from the last runs.
 

@@ -71,3 +71,32 @@ that ran), while the lane at ss sample 1, which stopped in its block runs,
 spent about 14 CPU-min less than a whole lane run. The levers left are those of
 section 10 of run record 2026-12-20-cpu-time: fewer simulated UI or fewer
 devices in the lanes.
+
+## 5. Whole CI run at commit 6c39c65
+
+Run: `bash .ci/run` in a fresh clone at commit 6c39c65, which gives every
+KLayout run its own temporary folder and changes only documents and the
+pending list besides. It passed 420 tests, caught all four planted faults
+(the DAC sign fault now built and failed training_time at tt, ss and ff),
+ended SIGNOFF OPEN on signoff/myscoil.toml and SIGNOFF PASS on
+signoff/rx_frontend.toml, and printed the figures of the run at 033a30b to
+the last digit. Wall time 2136 s (35.6 min), CPU 217.5 min user plus 3.0
+system (220.5 CPU-min). The spec check took 1755 s of wall time and the
+faults 306 s. The lane commands took the CPU seconds below, a few per cent
+over those of section 1, with the DAC sign fault's three model runs beside
+them.
+
+| Run | block runs and training (CPU-s) | lane transient (CPU-s) |
+|---|---|---|
+| lane tt | 265.8 | 805.2 |
+| lane_half tt | 268.1 | 761.2 |
+| lane ss | 259.5 | 630.1 |
+| lane ss, sample 2 | 345.0 | 637.4 |
+| lane ff | 288.3 | 1108.8 |
+| lane ff, sample 1 | 468.0 | 1102.6 |
+| lane ff, sample 2 | 388.9 | 1083.3 |
+
+The 20.3 CPU-min over the run at 033a30b are the DAC sign fault's model runs
+at three corners, which did not run there, and the load that they added to
+the lanes beside them.
+
