@@ -22,7 +22,7 @@ The logic is split by die. myscoil_tx (TX die) runs the open-loop training sched
 
 ## 2. Results
 
-The figures below come from the whole CI run of 2026-12-20 at commit 033a30b (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores), except where a row names another run, with the run records in runs/. The receiver front end is drawn, and every bench of the slice simulates its extracted netlist, while the other blocks are simulated from their schematics. The column Source says whether a figure comes from the model, from the schematic alone, or from transistors with the extracted front end (marked extracted). The limits are the specification's.
+The figures below come from the whole CI runs of 2026-12-20 at commits 033a30b and 6c39c65 (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores), which printed the same figures, except where a row names another run, with the run records in runs/. The receiver front end is drawn, and every bench of the slice simulates its extracted netlist, while the other blocks are simulated from their schematics. The column Source says whether a figure comes from the model, from the schematic alone, or from transistors with the extracted front end (marked extracted). The limits are the specification's.
 
 | Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
