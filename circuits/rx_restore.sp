@@ -23,6 +23,9 @@ xpf2 n2    vss   out   vdd   sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps
 xnf2 n2    vdd   out   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ feedback gate
 
 * ---- wire ---------------------------------------------------------------------
+* The route from rx_frontend lies outside the drawn block, whose extraction
+* stops at its out pin, so its estimate sits here on the input.
+cwi in vss 10f                                                                                   $ 50 um of Metal2 from rx_frontend's out
 cw out vss 6f                                                                                    $ 30 um of Metal2 to rx_latch
 
 .ends rx_restore

@@ -919,3 +919,13 @@ script started together failed twice in six. The Makefile now gives every
 KLayout run a temporary folder of its own (TMPDIR), and four started
 together all passed.
 
+8.9 Wire to rx_restore lost with the front end's estimates
+----------------------------------------------------------
+
+The drawn front end lost its estimated wire loads, and with them cwo, the
+10 fF of the 50 um Metal2 route from its out pin to rx_restore. That route
+lies outside the drawn block, so the extraction does not hold it, and every
+bench ran the route with no load from the first drawn runs on. The estimate
+now sits on rx_restore's input (cwi), which every bench that joins the two
+blocks instantiates.
+
