@@ -83,7 +83,9 @@ def merge(text):
     first_line = None
     kept = []
     before = 0
-    for index, line in enumerate(lines):
+    for line in lines:
+        if line.startswith("+"):
+            raise NetlistError(f"continuation line, which a merge would cut from its device: {line.strip()}")
         fields = mos_fields(line)
         if fields is None:
             kept.append(line)

@@ -59,7 +59,8 @@ def test_device_on_one_net_is_dropped_and_the_rest_is_kept():
 # ---- inputs that must fail ---------------------------------------------------------
 
 @pytest.mark.parametrize("case, message", [("multiplied.spice", "already multiplied"),
-                                           ("garbled.spice", "unreadable parameter")])
+                                           ("garbled.spice", "unreadable parameter"),
+                                           ("continued.spice", "continuation line")])
 def test_unreadable_netlist_raises(case, message):
     with pytest.raises(parallel.NetlistError, match=message):
         parallel.merge((CASES / case).read_text())
