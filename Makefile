@@ -10,6 +10,9 @@ KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORNER   ?= tt
 LANE_DAT ?= build/signoff/myscoil/spec/lane/tt/lane.dat
 
+# A recipe that fails leaves no half-made GDS or netlist behind.
+.DELETE_ON_ERROR:
+
 .PHONY: all venv test signoff pending check lane lane-half model logic trim offset skew \
         rflop coupler frontend-trim pulse clock des8 crossed plots layout layout-png extract clean
 
@@ -110,13 +113,14 @@ layout: $(GDS)
 # The kit's PCell library writes its preprocessed modules under fixed names in
 # the temporary folder and deletes them, so KLayout runs that start together
 # (planted faults built side by side) each get a folder of their own.
-$(GDS): layout/rx_frontend.py layout/footprint.py
-	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -r layout/rx_frontend.py; \
+klayout_run = scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -r $(1); \
 	status=$$?; rm -rf $$scratch; exit $$status
 
+$(GDS): layout/rx_frontend.py layout/footprint.py
+	$(call klayout_run,layout/rx_frontend.py)
+
 layout-png: $(GDS)
-	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -r layout/render.py; \
-	status=$$?; rm -rf $$scratch; exit $$status
+	$(call klayout_run,layout/render.py)
 
 # Magic's netlist of the drawn front end, with its parallel fingers merged into
 # one multiplied instance each, is what the lane benches simulate.

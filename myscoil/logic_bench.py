@@ -19,14 +19,13 @@ from pathlib import Path
 
 import numpy as np
 
+from myscoil.plan import CLOCK_RECEIVER, LANES, RECEIVERS
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 BENCH = RTL / "tb"
 
-LANES = 16
-RECEIVERS = 17
 CODE_BITS = 6
-CLOCK_RECEIVER = 16
 TRAIN_GIVE_UP_US = 60.0        # normal training's wait, past the 50 us limit
 HISTORY_BITS = 256
 
