@@ -240,7 +240,7 @@ gives each case as it stands in this repository.
        constant at 1.5 ns. A device area budget of about 5,850 um^2 against
        6,525 um^2 of strip is kept beside the capacitors.
      - the lane and pulse bench at every corner with the resized front end;
-       the drawn block's footprint, 44.2 um by 137.2 um with the capacitors
+       the drawn block's footprint, 44.98 um by 138.80 um with the capacitors
        (the layout script refuses a block over 45 um by 145 um, and the
        analog configuration bounds its area to 6,525 um^2)
      - built

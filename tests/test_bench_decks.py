@@ -92,19 +92,17 @@ def test_offset_reads_each_code_once(tmp_path):
     assert figures["reads"] == 10
 
 
-def test_offset_flip_thresholds(tmp_path):
+def assert_flips(figures, up_mv, down_mv):
     # Bisection in steps of 0.075 V at the generator, 3.2 mV at sp - sn
-    status, figures, log = offset_run(tmp_path, 11, 0, tup_mv=20, tdown_mv=10)
-    assert status == 0, log
-    assert 20 <= figures["flip_up_mv"] <= 23.3
-    assert 10 <= figures["flip_down_mv"] <= 13.3
+    assert up_mv <= figures["flip_up_mv"] <= up_mv + 3.3
+    assert down_mv <= figures["flip_down_mv"] <= down_mv + 3.3
 
 
-def test_offset_flip_thresholds_swapped(tmp_path):
-    status, figures, log = offset_run(tmp_path, 11, 0, tup_mv=10, tdown_mv=20)
+@pytest.mark.parametrize("up_mv, down_mv", [(20, 10), (10, 20)])
+def test_offset_flip_thresholds(tmp_path, up_mv, down_mv):
+    status, figures, log = offset_run(tmp_path, 11, 0, tup_mv=up_mv, tdown_mv=down_mv)
     assert status == 0, log
-    assert 10 <= figures["flip_up_mv"] <= 13.3
-    assert 20 <= figures["flip_down_mv"] <= 23.3
+    assert_flips(figures, up_mv, down_mv)
 
 
 def test_offset_short_last_step_is_settled_before_the_next_trial(tmp_path):
@@ -117,8 +115,7 @@ def test_offset_short_last_step_is_settled_before_the_next_trial(tmp_path):
     status, figures, log = offset_run(tmp_path, 11, 0, tup_mv=10, tdown_mv=20, control=control)
     assert status == 0, log
     assert log.count("so the generator is held flat") == 4
-    assert 10 <= figures["flip_up_mv"] <= 13.3
-    assert 20 <= figures["flip_down_mv"] <= 23.3
+    assert_flips(figures, 10, 20)
 
 
 def test_offset_short_flat_transients_fail(tmp_path):

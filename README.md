@@ -58,7 +58,7 @@ The skew bench gives no figure at ss at -40 C and 27 C, where the receiver latch
 
 ### 2.1 Drawn receiver front end
 
-rx_frontend, with its coupling capacitors, trim DAC and bias, is drawn by layout/rx_frontend.py from the kit's PCells and stands in a strip 45 um wide beside its spiral. The two 3 pF capacitors stand side by side at the top with their bottom plates on the winding, and the circuit sits below them, mirrored about the strip's axis: the input pair in A B B A order and the sense loads interleaved, each with dummies, and the sense sources, bias mirror and 31 DAC units as 104 equal PMOS units in one array. The figures of the drawn block are listed below, from the analog configuration's run in the same CI run (Magic's netlist).
+rx_frontend, with its coupling capacitors, trim DAC and bias, is drawn by layout/rx_frontend.py from the kit's PCells and stands in a strip 45 um wide beside its spiral. The two 3 pF capacitors stand side by side at the top with their bottom plates on the winding, and the circuit sits below them, mirrored about the strip's axis: the input pair in A B B A order and the sense loads interleaved, each with dummies, and the sense sources, bias mirror and 31 DAC units as 104 equal PMOS units in one array. The figures of the drawn block are listed below. Size, area, DRC, LVS, the whole block's wiring and the trim step come from the analog configuration's run in the same CI run, on Magic's netlist. The wiring of sp and sn is the sum of the wiring capacitors on each in Magic's netlist of `make extract` (run record 2026-12-20-rx-frontend-layout, section 10).
 
 | Figure | Value |
 |---|---|
