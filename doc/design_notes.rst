@@ -927,5 +927,12 @@ The drawn front end lost its estimated wire loads, and with them cwo, the
 lies outside the drawn block, so the extraction does not hold it, and every
 bench ran the route with no load from the first drawn runs on. The estimate
 now sits on rx_restore's input (cwi), which every bench that joins the two
-blocks instantiates.
+blocks instantiates. With it the whole CI run at 8b08f2b gave the half-drive
+lane 3 errors in 256 bits (27.2 and 13.2 ps of margin, against 0 errors and
+67.3 and 138.7 ps without it) and the ss lane 101.3 ps of hold margin
+(112.1 ps without it), and both ss mismatch samples stopped in the model
+bench. The earlier figures of notes 8.6 and 8.7 were made without the load.
+The amplifier's output is a high-impedance node, and 10 fF there costs the
+chain pulse height it has no margin for, which is the receiver's own fault
+(design review, R23) and not mended here.
 

@@ -308,8 +308,8 @@ signoff/pending with their figures.
      - The whole run must stay within 45 minutes on 8 cores; the 180 CPU-min
        and 30-minute aims stay open with their figures.
      - the CPU and wall time of each whole CI run, recorded with each landing
-     - open (pending rows ci_cpu and ci_wall: 220.5 CPU-min and 35.6
-       minutes in the whole CI run at 6c39c65)
+     - open (pending rows ci_cpu and ci_wall: 201.6 CPU-min and 32.7
+       minutes in the whole CI run at 8b08f2b, 220.5 and 35.6 at 6c39c65)
    * - R23
      - The trimmed receiver has no sensitivity margin under mismatch. On the
        offset bench no rising pulse flips the latch on 6 of 30 samples at tt

@@ -22,33 +22,33 @@ The logic is split by die. myscoil_tx (TX die) runs the open-loop training sched
 
 ## 2. Results
 
-The figures below come from the whole CI runs of 2026-12-20 at commits 033a30b and 6c39c65 (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores), which printed the same figures, except where a row names another run, with the run records in runs/. The receiver front end is drawn, and every bench of the slice simulates its extracted netlist, while the other blocks are simulated from their schematics. The column Source says whether a figure comes from the model, from the schematic alone, or from transistors with the extracted front end (marked extracted). The limits are the specification's.
+The figures below come from the whole CI run of 2026-12-20 at commit 8b08f2b (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores), except where a row names another run, with the run records in runs/. The receiver front end is drawn, and every bench of the slice simulates its extracted netlist, while the other blocks are simulated from their schematics. The column Source says whether a figure comes from the model, from the schematic alone, or from transistors with the extracted front end (marked extracted). The limits are the specification's.
 
 | Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
 | PRBS7 errors at 2 Gb/s, after trim | 0 | 0 of 256 | 0 of 256 | 0 of 256 | extracted, lane |
-| PRBS7 errors, two mismatch samples | 0 | | no run (sample 1), 29 of 256 (sample 2) | 0 and 0 of 256 | extracted, lane |
-| sampling margins on the mismatch samples, before and after the edge (ps, stretch) | at least 100 | | none, and -27.7, -44.3 | 197.4, 175.0 and 197.1, 170.9 | extracted, lane |
-| sampling margin before the retiming edge (ps) | at least 100 | 179.3 | 112.4 | 193.6 | extracted, lane |
-| sampling margin after the retiming edge (ps) | at least 100 | 164.1 | 112.1 | 173.6 | extracted, lane |
+| PRBS7 errors, two mismatch samples | 0 | | no run at either sample | 0 and 0 of 256 | extracted, lane |
+| sampling margins on the mismatch samples, before and after the edge (ps, stretch) | at least 100 | | none | 195.3, 176.0 and 195.5, 170.3 | extracted, lane |
+| sampling margin before the retiming edge (ps) | at least 100 | 185.7 | 117.3 | 195.3 | extracted, lane |
+| sampling margin after the retiming edge (ps) | at least 100 | 166.9 | 101.3 | 170.3 | extracted, lane |
 | energy a bit, data lane and a sixteenth of the clock path (pJ) | at most 10 (tt) | 5.28 | 4.36 | 6.72 | extracted, lane |
-| half-drive PRBS7 errors (stretch), with its margins (ps) | 0 | 0 of 256, 67.3 and 138.7 | | | extracted, lane_half |
-| model against transistors on sampling margin (%) | at most 20 | 3.7 | 8.6 | 1.3 | model and extracted, lane |
+| half-drive PRBS7 errors (stretch), with its margins (ps) | 0 | 3 of 256, 27.2 and 13.2 | | | extracted, lane_half |
+| model against transistors on sampling margin (%) | at most 20 | 6.1 | 18.5 | 0.6 | model and extracted, lane |
 | trim codes found by the logic on the model (data, clock) | | 0, 0 | 1, 1 | 0, 0 | model, lane |
 | training time of all 17 receivers (us) | at most 50 | 33.11 | 33.11 | 33.11 | model, model |
-| timing margin at an estimated 1e-12 error rate (UI, stretch) | at least 0.25 | 0.628 | 0.372 | 0.676 | model, model |
+| timing margin at an estimated 1e-12 error rate (UI, stretch) | at least 0.25 | 0.630 | 0.368 | 0.669 | model, model |
 | residual offset after trim, worst of 30 samples, code held from -40 to 125 C (mV) | at most 10 | 4.10 | 8.38 | 6.93 | extracted, offset |
 | raw offset, worst of 30 samples (mV, stretch) | at most 45 | 14.43 | 15.93 | 14.34 | extracted, offset |
 | trim range, smaller side (mV) | at least 45 | 75.8 | 88.1 | 71.2 | extracted, trim |
 | largest trim step over 63 codes (mV) | at most 6 | 3.16 | 3.70 | 2.97 | extracted, trim |
-| clock-to-data delay at -40, 27, 125 C (ps) | change at most 40 | 281.9, 278.1, 276.5 | none, none, 289.2 | 268.9, 270.0, none | extracted, skew |
+| clock-to-data delay at -40, 27, 125 C (ps) | change at most 40 | 283.1, 278.9, 276.8 | none, none, 290.0 | 269.1, 270.4, none | extracted, skew |
 | rflop setup and hold at its pins, both flops (ps) | | 38.1, 33.9 | 53.1, 54.3 | 32.9, 36.0 | schematic, rflop window of the lane |
 | coupler S21 at 1 GHz, 50 ohm ports (dB) | | -18.79 | | | channel model, coupler |
 | aggressor coupling coefficient to the secondary | | -0.0084 | | | channel model, coupler |
 
-The row prbs_mismatch is not met on the extracted front end. The merged netlist gives the front end's devices other mismatch draws than the schematic, whose two ss samples gave 0 errors. At the new ss sample 1 the model bench stops before the transistor run, because the untrimmed clock receiver of its paths deck follows no pulse (design note 7.21), and at ss sample 2 training on the model does not finish and the lane counts 29 errors. The causes are the receiver's lack of sensitivity margin under mismatch and the model's untrimmed receivers at a sample (design review, R23 and R26), which the repair of the receiver chain takes (design note 8.7, run record 2026-12-20-rx-frontend-layout, section 11). The row stands in signoff/pending with these figures.
+The row prbs_mismatch is not met on the extracted front end. The merged netlist gives the front end's devices other mismatch draws than the schematic, whose two ss samples gave 0 errors. At both new ss samples the model bench stops before the transistor run, because the untrimmed clock receiver of its paths deck follows no pulse (design note 7.21); in the run at 033a30b, before the route to rx_restore got its load back (design note 8.9), sample 2 ran and counted 29 errors. The causes are the receiver's lack of sensitivity margin under mismatch and the model's untrimmed receivers at a sample (design review, R23 and R26), which the repair of the receiver chain takes (design note 8.7, run record 2026-12-20-rx-frontend-layout, section 11). The row stands in signoff/pending with these figures. The same lack of margin shows at the nominal corners: the half-drive lane counts 3 errors, and the ss lane keeps 1.3 ps over the specification's 100 ps after the edge.
 
-The lane at ss samples near the middle of its eyes: each clktree half carries a 19 fF MIM capacitor on its gate output that the replica does not copy, which delays ck and ckb by 46 ps at ss, 29 ps at tt and 19 ps at ff (run record 2026-12-20-clock-delay). The link model times the data's launch on a run of ser8, takes ck and ckb from the clock path on the 1 GHz pattern, fits the latch's faster flip soon after a previous flip, and runs its paths at the code that the SAR settles on (run record 2026-12-20-model-agreement). At a mismatch sample its paths decks run untrimmed, and in half drive it gives 198 ps of setup margin against 67.3 ps on transistors, so the rows model_agreement_mismatch and model_agreement_half stand in signoff/pending (design review, R26).
+The lane at ss samples near the middle of its eyes: each clktree half carries a 19 fF MIM capacitor on its gate output that the replica does not copy, which delays ck and ckb by 46 ps at ss, 29 ps at tt and 19 ps at ff (run record 2026-12-20-clock-delay). The link model times the data's launch on a run of ser8, takes ck and ckb from the clock path on the 1 GHz pattern, fits the latch's faster flip soon after a previous flip, and runs its paths at the code that the SAR settles on (run record 2026-12-20-model-agreement). At a mismatch sample its paths decks run untrimmed, and in half drive it misses the transistors' margins by 1087 %, so the rows model_agreement_mismatch and model_agreement_half stand in signoff/pending (design review, R26).
 
 The logic bench (`logic`, RTL in Icarus against the link model's tt record) gives 0 failed checks, 4 over-range receivers flagged (the 2x and 1.05x cases of both signs, with the 0.9x cases not flagged) and 0 unknown outputs after reset.
 
@@ -70,19 +70,19 @@ rx_frontend, with its coupling capacitors, trim DAC and bias, is drawn by layout
 | wiring on sp, on sn, and between them (fF) | 58.4, 57.2, 11.9 |
 | largest trim step of the front end alone at tt, ss, ff (mV) | 3.16, 3.70, 2.97 |
 
-Magic gives each finger of the drawn block its own instance (375 transistors against 58 in the schematic), so the slice's benches simulate a netlist in which each group of equal fingers is one instance with m set to its count (layout/parallel.py, design note 8.5), which signoff matches against the schematic and whose capacitance it compares with its own extraction. The figures that moved between the schematic front end (whole CI run at 35a33e4) and the extracted one (033a30b) are listed below.
+Magic gives each finger of the drawn block its own instance (375 transistors against 58 in the schematic), so the slice's benches simulate a netlist in which each group of equal fingers is one instance with m set to its count (layout/parallel.py, design note 8.5), which signoff matches against the schematic and whose capacitance it compares with its own extraction. The figures that moved between the schematic front end (whole CI run at 35a33e4) and the extracted one (8b08f2b) are listed below.
 
 | Figure | Schematic | Extracted |
 |---|---|---|
-| setup margin at tt, ss, ff (ps) | 176.6, 122.9, 195.6 | 179.3, 112.4, 193.6 |
-| hold margin at tt, ss, ff (ps) | 165.0, 127.0, 168.3 | 164.1, 112.1, 173.6 |
-| model against transistors at tt, ss, ff (%) | 4.0, 5.2, 1.9 | 3.7, 8.6, 1.3 |
-| timing margin at 1e-12 at tt, ss, ff (UI) | 0.632, 0.380, 0.692 | 0.628, 0.372, 0.676 |
-| half-drive lane at tt | 0 errors | 0 errors, 67.3 and 138.7 ps |
-| ss mismatch samples | 0 and 0 errors | no run and 29 errors (new draws) |
+| setup margin at tt, ss, ff (ps) | 176.6, 122.9, 195.6 | 185.7, 117.3, 195.3 |
+| hold margin at tt, ss, ff (ps) | 165.0, 127.0, 168.3 | 166.9, 101.3, 170.3 |
+| model against transistors at tt, ss, ff (%) | 4.0, 5.2, 1.9 | 6.1, 18.5, 0.6 |
+| timing margin at 1e-12 at tt, ss, ff (UI) | 0.632, 0.380, 0.692 | 0.630, 0.368, 0.669 |
+| half-drive lane at tt | 0 errors | 3 errors, 27.2 and 13.2 ps |
+| ss mismatch samples | 0 and 0 errors | no run at either (new draws) |
 | residual offset, worst at tt, ss, ff (mV) | 5.37, 9.87, 6.72 | 4.10, 8.38, 6.93 (new draws) |
 
-The ss lane lost 10.5 ps of setup margin to the wiring of the sense nodes and the amplifier's own nodes, after the capacitors were turned round to take their bottom plates off sp and sn (design note 8.6).
+The ss lane lost 5.6 ps of setup margin and 25.7 ps of hold margin against the schematic, to the wiring of the sense nodes, the amplifier's own nodes and the route to rx_restore, after the capacitors were turned round to take their bottom plates off sp and sn (design notes 8.6 and 8.9).
 
 ![Layout of the receiver front end](doc/rx_frontend_layout.png)
 
@@ -137,7 +137,7 @@ The tests, the whole sign-off run of both configurations (signoff/myscoil.toml a
 make check
 ```
 
-A whole CI run prints its wall time and the CPU time of every process it waited for on its last lines (`ci wall time`, `ci cpu time`). The tests and the front end's sign-off run beside the slice's sign-off. Every bench makes its own block runs and training in its own run folder, and nothing is kept between benches or runs. The last run, at commit 6c39c65 (`bash .ci/run` in a fresh clone, empty HOME, 8 cores), passed 420 tests, caught all four planted faults and ended SIGNOFF OPEN on the slice's configuration and SIGNOFF PASS on the front end's, with the figures of section 2 to the last digit. It took 35.6 minutes of wall time and 220.5 CPU-minutes, against the 30 minutes and 180 CPU-minutes aimed at and within the 45 minutes allowed (pending rows ci_wall and ci_cpu). The run at 033a30b took 33.8 minutes and 200.2 CPU-minutes, because the build of one planted fault failed early there (design note 8.8). The eight transistor lane runs take about 140 CPU-minutes, of which the three at ff, now the longest, about 74; a lane run at tt that makes its own block runs took 17.1 and 17.8 CPU-minutes in the two runs (run record 2026-12-20-bench-cpu).
+A whole CI run prints its wall time and the CPU time of every process it waited for on its last lines (`ci wall time`, `ci cpu time`). The tests and the front end's sign-off run beside the slice's sign-off. Every bench makes its own block runs and training in its own run folder, and nothing is kept between benches or runs. The last run, at commit 8b08f2b (`bash .ci/run` in a fresh clone beside the project, empty HOME, 8 cores), passed 421 tests, caught all four planted faults and ended SIGNOFF OPEN on the slice's configuration and SIGNOFF PASS on the front end's. It took 32.7 minutes of wall time and 201.6 CPU-minutes, against the 30 minutes and 180 CPU-minutes aimed at and within the 45 minutes allowed (pending rows ci_wall and ci_cpu). The two ss mismatch lanes stopped in their block runs, after about 3.7 minutes each; a whole run in which they reach their transients, such as the one at 6c39c65, took 35.6 minutes and 220.5 CPU-minutes. The six lane runs that reached their transients took 120 CPU-minutes, of which the three at ff, now the longest, about 71; a lane run at tt that makes its own block runs took 17.4 CPU-minutes (run record 2026-12-20-bench-cpu).
 
 Single benches run at one corner with `make lane`, `make lane-half`, `make model CORNER=ss`, `make trim`, `make offset`, `make skew`, `make rflop`, `make logic`, `make coupler` and `make frontend-trim`. The receiver pulse, clock-pattern and deserialiser benches, and the crossed corners, run outside CI through benches/crossed.toml (`make pulse`, `make clock`, `make des8`, `make crossed`). `make plots` redraws the committed figures from the last runs.
 

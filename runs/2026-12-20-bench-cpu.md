@@ -100,3 +100,29 @@ The 20.3 CPU-min over the run at 033a30b are the DAC sign fault's model runs
 at three corners, which did not run there, and the load that they added to
 the lanes beside them.
 
+## 6. Whole CI run at commit 8b08f2b
+
+Run: `git clone -q . ../ci-clone && (cd ../ci-clone && HOME=$(mktemp -d) bash
+.ci/run)` at commit 8b08f2b, which puts the 10 fF estimate of the route from
+the front end's out pin on rx_restore's input (design note 8.9) and changes
+code and documents otherwise without touching a simulated netlist. It passed
+421 tests, caught all four planted faults, and ended SIGNOFF OPEN on
+signoff/myscoil.toml and SIGNOFF PASS on signoff/rx_frontend.toml. Wall time
+1962 s (32.7 min), CPU 199.0 min user plus 2.6 system (201.6 CPU-min). The
+spec check took 1596 s of wall time and the faults 302 s. Both ss mismatch
+lanes stopped in their block runs, after 218 and 221 s, so the run is that
+much shorter than one in which they reach their transients (section 5).
+
+| Run | block runs and training (CPU-s) | lane transient (CPU-s) |
+|---|---|---|
+| lane tt | 258.5 | 783.8 |
+| lane_half tt | 255.6 | 756.5 |
+| lane ss | 241.7 | 605.8 |
+| lane ss, samples 1 and 2 | stopped in the block runs | |
+| lane ff | 273.6 | 1064.4 |
+| lane ff, sample 1 | 445.1 | 1067.4 |
+| lane ff, sample 2 | 378.6 | 1053.1 |
+
+The six lane runs that reached their transients took 119.7 CPU-min, the
+three at ff 71.4 of them.
+
