@@ -11,6 +11,7 @@ SWEEPS   := build/sweeps
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORNER   ?= tt
 JOBS     ?= 3
+RUNS     ?= $(shell echo $$(( 2 * $$(nproc) )))
 
 # A recipe that fails leaves no half-made GDS or netlist behind.
 .DELETE_ON_ERROR:
@@ -35,11 +36,15 @@ test: venv
 
 # Both configurations always run, side by side, and the worse status is returned.
 # The front end's run is short, so its log is printed after the slice's.
+# signoff starts the slice's benches in the order of the specification's rows,
+# which puts the flow last. With two runs a core the short benches are through
+# early, so the flow bench starts long before the lanes end, and it runs under
+# nice on the cores that they leave.
 signoff: venv extract
 	@mkdir -p build
 	status=0; \
 	signoff run $(FRONTEND) > build/signoff_frontend.log 2>&1 & frontend=$$!; \
-	signoff run $(CONFIG) || status=$$?; \
+	signoff run -j $(RUNS) $(CONFIG) || status=$$?; \
 	wait $$frontend || status=$$?; \
 	cat build/signoff_frontend.log; \
 	exit $$status

@@ -250,12 +250,12 @@ with rsil alone), but it also moved the sense bias with temperature and cost
 kept. The step is 2.80, 3.16 and 3.99 mV at -40, 27 and 125 C at tt.
 
 3.15 Receiver chain starved at slow-cold (open)
-----------------------------------------------
+-----------------------------------------------
 
 At ss, 1.14 V and -40 C, and at ss and 27 C, neither receiver follows its
 pulses. Every analog stage of the chain is biased by the supply against two
 thresholds (the amplifier's self-biased tail, the restore inverters held at
-their trip, the latch input at vm), and at slow-cold Vtn + |Vtp| comes within
+their trip, the latch input at vm), and at slow-cold Vtn + \|Vtp\| comes within
 about 0.1 V of the supply, so the bias currents fall 5 to 6 times from tt. The
 restore's always-on transmission gates rise from 9.9 to 108 kohm, the gain
 from the sense nodes to the latch node falls from 19.0 to -1.2 dB at 3 GHz,
@@ -967,9 +967,9 @@ logic, and its budget is now 1 ns.
 At 45 % utilisation with a 0.3 capacity cut on every layer, pin access ran in
 global routing and again in detailed routing (15.5 and 16.6 CPU-min), and the
 first detailed pass took 32.8 CPU-min with 7,781 violations, most on Metal2.
-At 60 % it took 45.8 CPU-min with 8,468. The detailed router now reuses the
-access points of global routing, and global routing cuts Metal2 by 0.8 and
-Metal3 by 0.5, which moves vertical runs to Metal4. On trials with the TX
+At 60 % it took 45.8 CPU-min with 8,468. The detailed router then reused the
+access points of global routing (until note 9.7), and global routing cuts
+Metal2 by 0.8 and Metal3 by 0.5, which moves vertical runs to Metal4. On trials with the TX
 half this took the first pass from 805 violations in 232 CPU-s to 471 in
 151 CPU-s. The RX half's first pass then had 4,576 violations in 19.4 CPU-min
 and was clean after five passes. The half still takes 96.6 CPU-min in all,
@@ -991,17 +991,40 @@ through their tree, and the clk_byte_i and clk_i trees differ by about 0.5 ns.
 The budget on rx_byte_i (0.1 to 0.7 ns after the ck250_rx edge at the port)
 assumes that des8's word register and ck250_rx leave rx_div on one edge.
 
-9.6 Flow bench started last in the whole run (open)
----------------------------------------------------
+9.6 Flow bench started last in the whole run
+--------------------------------------------
 
 The whole CI run at 87b490a took 63.0 minutes, over the 45 that a run may
 take. signoff starts the benches in the order of the specification's rows,
 and the flow's rows come last, so the flow bench started 23 minutes into the
 run, once the transistor lanes and the short benches had left a slot, and its
 RX half then routed for 35 minutes with six threads (run record 2026-12-21-flow,
-section 5). The fix is a flow that routes in far less time (the RX half's
-pin access and detailed routing, note 9.3, and its 2,999 synthesis buffers,
-not yet looked into) or fewer lane CPU-minutes; it is not built.
+section 5). The RX half cannot route in much less than 20 minutes on eight
+threads (note 9.7), so the fix is in when it starts. The sign-off now runs with
+two bench runs a core (signoff -j), which takes the short benches through
+beside the lanes and starts the flow about ten minutes in, and the flow bench
+runs under nice, so that it takes only the cores that the lanes leave idle.
+The whole run's figures are in the README.
+
+9.7 Pin access and antenna diodes in the RX half
+------------------------------------------------
+
+The router's pin access searched the access patterns of every row of abutting
+cells, 13,331 groups in the RX half, and took 15 CPU-min. A free site either
+side of each cell (CELL_PAD_IN_SITES_GLOBAL_PLACEMENT and
+CELL_PAD_IN_SITES_DETAIL_PLACEMENT of 1) makes every cell its own group, and
+the search takes under a CPU-minute. With the padding, a run in which the
+antenna repair after routing placed a diode stopped with an assertion in the
+detailed router, because -no_pin_access left the new diode without access
+points, so the router now finds its own. The same repair sends the router
+over the nets near its diodes again, 16 CPU-min for four diodes. A second
+antenna repair after global routing, against ratios 30 % below the kit's,
+found no net to mend, because the four come from the detailed router's own
+wiring, so it was not kept.
+The detailed router's two first passes take about 16 CPU-min each whatever
+the placement: padding, a lower placement density (0.48) and the synthesis
+area script each left 4,000 to 4,500 violations after the first pass, most
+of them Metal2 spacing (run record 2026-12-21-flow, section 6).
 
 10. Long sweeps
 ===============

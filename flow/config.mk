@@ -35,6 +35,13 @@ else
 endif
 export TNS_END_PERCENT = 100
 
+# A free site either side of every cell lets the router reach each pin from
+# its own cell alone. Without it, pin access took 15 CPU-min on the RX half,
+# searching the access patterns of every row of abutting cells, against under
+# one with it (run record 2026-12-21-flow, section 6).
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # ---- clock tree and timing repair --------------------------------------------
 # The kit's fanout limit of 8 binds the tree's leaves and root as well.
 export CTS_CLUSTER_SIZE       = 8
@@ -49,16 +56,17 @@ export POST_FINAL_REPORT_TCL  = $(FLOW_DIR)/corners.tcl
 export MAKE_TRACKS   = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
-# Global routing has already found every pin's access points and kept them in
-# the database, so the detailed router reuses them instead of searching again.
-export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -no_pin_access
+# The detailed router finds its own access points. With -no_pin_access it
+# reused those of global routing and crashed on the first antenna diode that
+# the repair after routing placed, which has none.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1
 
 # The fill goes in after routing, where the kit's decap cells break its rules.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # The RX half's routing sets the bench's length, so it takes the threads.
 ifeq ($(DESIGN_NAME),myscoil_rx)
-  export NUM_CORES ?= 6
+  export NUM_CORES ?= 8
 else
   export NUM_CORES ?= 2
 endif

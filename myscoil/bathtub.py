@@ -22,7 +22,7 @@ from dataclasses import dataclass
 
 import numpy as np
 from scipy.optimize import brentq
-from scipy.special import erfc, erfcinv
+from scipy.special import erfc, erfcinv, log_ndtr, logsumexp
 
 RANDOM_JITTER_PS = 3.0       # rms, data and clock paths together, not simulated
 TARGET_BER = 1e-12
@@ -62,6 +62,15 @@ def ber(setup, hold, offset_ps, sigma_ps, density):
     """Error rate with the sampling edge moved later by offset_ps."""
     return side_ber(setup, offset_ps, sigma_ps, density) + \
         side_ber(hold, -np.asarray(offset_ps, dtype=float), sigma_ps, density)
+
+
+def log_ber(setup, hold, offset_ps, sigma_ps, density):
+    """Natural log of ber() at one offset, summed in the log domain so that a
+    rate far below the smallest float still has a figure."""
+    terms = [log_ndtr(-(margin + shift) / sigma_ps)
+             for margins, shift in ((setup, offset_ps), (hold, -offset_ps))
+             for margin in (margins.low_ps, margins.high_ps)]
+    return math.log(density * 0.5) + float(logsumexp(terms))
 
 
 def _check(sigma_ps, density, target):

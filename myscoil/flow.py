@@ -209,10 +209,21 @@ def stop(signal_number, frame):
     raise SystemExit(128 + signal_number)
 
 
+def report(work_home: Path, keep: Path | None = None) -> int:
+    """Print the figures of the flow run in work_home; 1 if a report is missing or unread."""
+    try:
+        halves = {tag: half_figures(work_home, design, keep) for tag, design in HALVES.items()}
+        figures = link_figures(halves)
+    except (OSError, ValueError) as error:
+        print(f"flow: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {format_figure(name, value)}")
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description="Stock OpenROAD flow on both logic halves.")
-    parser.add_argument("--reports", type=Path,
-                        help="read an earlier run's WORK_HOME instead of running the flow")
     parser.add_argument("--keep", action="store_true",
                         help="keep the work folder that this run makes")
     args = parser.parse_args(argv)
@@ -220,29 +231,19 @@ def main(argv=None) -> int:
     # Every run starts in a fresh folder, because the flow's make would take
     # any step that an earlier run left there as done. A time-out still
     # removes the folder.
-    made = not args.reports
-    if made:
-        signal.signal(signal.SIGTERM, stop)
-        work_home = Path(tempfile.mkdtemp(prefix="myscoil-flow-"))
-    else:
-        work_home = args.reports.resolve()
-
+    signal.signal(signal.SIGTERM, stop)
+    work_home = Path(tempfile.mkdtemp(prefix="myscoil-flow-"))
     keep = Path(os.environ["SIGNOFF_DIR"]) / "flow" if os.environ.get("SIGNOFF_DIR") else None
     try:
-        if not args.reports:
+        try:
             run_flow(work_home)
-        halves = {tag: half_figures(work_home, design, keep) for tag, design in HALVES.items()}
-        figures = link_figures(halves)
-    except (OSError, ValueError, RuntimeError) as error:
-        print(f"flow: {error}", file=sys.stderr)
-        return 1
+        except (OSError, RuntimeError) as error:
+            print(f"flow: {error}", file=sys.stderr)
+            return 1
+        return report(work_home, keep)
     finally:
-        if made and not args.keep:
+        if not args.keep:
             shutil.rmtree(work_home, ignore_errors=True)
-
-    for name, value in figures.items():
-        print(f"{name} = {format_figure(name, value)}")
-    return 0
 
 
 if __name__ == "__main__":

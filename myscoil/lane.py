@@ -190,8 +190,8 @@ def main(argv=None):
                            "long_bits": result.long.received.size,
                            "long_ber": model.observed_rate(result.long.errors,
                                                            result.long.received.size),
-                           "bathtub_ber": model.rate_at_edge(result.long, result.sigma_ps,
-                                                             result.transition_density)})
+                           "bathtub_log10_ber": model.log10_rate_at_edge(
+                               result.long, result.sigma_ps, result.transition_density)})
         model.draw_bathtub(result, corner.workdir / "bathtub.png")
         return 0
     if not math.isfinite(result.setup_margin_ps) or not math.isfinite(result.hold_margin_ps):

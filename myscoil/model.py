@@ -14,6 +14,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy.special import logsumexp
 
 from myscoil import bathtub, blocks, link, logic_bench, plan
 
@@ -130,18 +131,20 @@ def bathtub_of(parameters, long, drive=1.0):
     return slope, sigma, density, margin, setup_ber, hold_ber, notes
 
 
-def rate_at_edge(long, sigma_ps, density):
-    """The bathtub's error rate at the present sampling edges, over the whole stream.
+def log10_rate_at_edge(long, sigma_ps, density):
+    """log10 of the bathtub's error rate at the present sampling edges, over the whole stream.
 
     Each flop's rate is taken at its own edge and weighted by the share of
-    the bits that it samples. NaN where there is no random spread to use.
+    the bits that it samples. The sum is taken in the log domain, so a rate
+    below the smallest float still prints its exponent. NaN where there is
+    no random spread to use.
     """
     if not (math.isfinite(sigma_ps) and math.isfinite(density)):
         return math.nan
     if sigma_ps <= 0 or not 0 < density <= 1:
         raise ValueError(f"sigma_ps {sigma_ps!r} and density {density!r} are out of range")
     on_ck = np.asarray(long.sampled_by_ck, dtype=bool)
-    rate = 0.0
+    terms = []
     for flop in (True, False):
         chosen = on_ck == flop
         if not chosen.any():
@@ -149,8 +152,8 @@ def rate_at_edge(long, sigma_ps, density):
         setup = bathtub.Side.from_margins(long.setup_side_ps[chosen])
         hold = bathtub.Side.from_margins(long.hold_side_ps[chosen])
         share = np.count_nonzero(chosen) / on_ck.size
-        rate += share * float(bathtub.ber(setup, hold, 0.0, sigma_ps, density))
-    return rate
+        terms.append(math.log(share) + bathtub.log_ber(setup, hold, 0.0, sigma_ps, density))
+    return float(logsumexp(terms)) / math.log(10)
 
 
 def observed_rate(errors, bits):

@@ -165,10 +165,10 @@ def test_link_keeps_negative_slack():
     assert figures["slack_fast_ns"] == -0.01
 
 
-def test_command_prints_figures_of_an_earlier_run(tmp_path, capsys):
+def test_report_prints_figures_of_both_halves(tmp_path, capsys):
     for design in flow.HALVES.values():
         make_half(tmp_path, design)
-    assert flow.main(["--reports", str(tmp_path)]) == 0
+    assert flow.report(tmp_path) == 0
     printed = capsys.readouterr().out.splitlines()
     assert "slack_slow_ns = 0.1618" in printed
     assert "slack_fast_ns = 0.0309" in printed
@@ -176,9 +176,9 @@ def test_command_prints_figures_of_an_earlier_run(tmp_path, capsys):
     assert "rx_cells = 3355" in printed
 
 
-def test_command_fails_on_a_missing_half(tmp_path, capsys):
+def test_report_fails_on_a_missing_half(tmp_path, capsys):
     make_half(tmp_path, "myscoil_tx")
-    assert flow.main(["--reports", str(tmp_path)]) == 1
+    assert flow.report(tmp_path) == 1
     assert "myscoil_rx" in capsys.readouterr().err
 
 

@@ -54,42 +54,58 @@ def test_observed_rate_rejects_garbled_counts(errors, bits):
 # Bathtub rate at the sampling edges
 # ------------------------------------------------------------------------------
 
+def rate(*args):
+    return 10 ** model.log10_rate_at_edge(*args)
+
+
 def test_rate_at_edge_known_answer():
     # each side of each flop is one Dirac pair at the margin; both sides add
-    rate = model.rate_at_edge(stream(30.0, 50.0), 10.0, 0.5)
+    found = rate(stream(30.0, 50.0), 10.0, 0.5)
     expected = 0.5 * (2 * 0.5 * tail(3.0)) + 0.5 * (2 * 0.5 * tail(5.0))
-    assert rate == pytest.approx(expected, rel=1e-9)
-    assert rate == pytest.approx(6.75e-4, rel=0.01)
+    assert found == pytest.approx(expected, rel=1e-9)
+    assert found == pytest.approx(6.75e-4, rel=0.01)
 
 
 @pytest.mark.parametrize("ck, ckb", [(30.0, 50.0), (50.0, 30.0)])
 def test_rate_at_edge_in_both_orders(ck, ckb):
-    assert model.rate_at_edge(stream(ck, ckb), 10.0, 0.5) == \
+    assert rate(stream(ck, ckb), 10.0, 0.5) == \
         pytest.approx(0.5 * tail(3.0) + 0.5 * tail(5.0), rel=1e-9)
 
 
 def test_rate_at_edge_weights_each_flop_by_its_bits():
-    rate = model.rate_at_edge(stream(30.0, 50.0, ck_share=0.75), 10.0, 1.0)
-    assert rate == pytest.approx(0.75 * 2 * tail(3.0) + 0.25 * 2 * tail(5.0), rel=1e-9)
+    found = rate(stream(30.0, 50.0, ck_share=0.75), 10.0, 1.0)
+    assert found == pytest.approx(0.75 * 2 * tail(3.0) + 0.25 * 2 * tail(5.0), rel=1e-9)
 
 
 def test_rate_at_edge_grows_when_a_margin_turns_negative():
-    assert model.rate_at_edge(stream(-30.0, 50.0), 10.0, 1.0) > 0.49
-    assert model.rate_at_edge(stream(30.0, 50.0), 20.0, 1.0) > \
-        10 * model.rate_at_edge(stream(30.0, 50.0), 10.0, 1.0)
+    assert rate(stream(-30.0, 50.0), 10.0, 1.0) > 0.49
+    assert rate(stream(30.0, 50.0), 20.0, 1.0) > 10 * rate(stream(30.0, 50.0), 10.0, 1.0)
+
+
+def test_rate_at_edge_below_the_smallest_float_keeps_its_exponent():
+    # 300 ps against 3 ps rms is z = 100, where Q(z) underflows to 0 and its
+    # log10 is -(z^2/2 + ln(z sqrt(2 pi))) / ln 10 to within 1e-4; the rate is
+    # 2 Q(z): two Diracs a side, each weighted by half, on both sides
+    z = 100.0
+    expected = math.log10(2) - (z * z / 2 + math.log(z * math.sqrt(2 * math.pi))) / math.log(10)
+    assert tail(z) == 0.0
+    found = model.log10_rate_at_edge(stream(300.0, 300.0), 3.0, 1.0)
+    assert found == pytest.approx(expected, abs=1e-3)
+    # the smaller margin sets the figure: 240 ps moves it by orders of magnitude
+    assert model.log10_rate_at_edge(stream(240.0, 300.0), 3.0, 1.0) > found + 500
 
 
 def test_rate_at_edge_without_a_spread_is_nan():
-    assert math.isnan(model.rate_at_edge(stream(30.0, 50.0), math.nan, 0.5))
-    assert math.isnan(model.rate_at_edge(stream(30.0, 50.0), 10.0, math.nan))
+    assert math.isnan(model.log10_rate_at_edge(stream(30.0, 50.0), math.nan, 0.5))
+    assert math.isnan(model.log10_rate_at_edge(stream(30.0, 50.0), 10.0, math.nan))
 
 
 def test_rate_at_edge_rejects_a_flop_without_margins():
     long = stream(30.0, math.nan)
     with pytest.raises(ValueError):
-        model.rate_at_edge(long, 10.0, 0.5)
+        model.log10_rate_at_edge(long, 10.0, 0.5)
     with pytest.raises(ValueError):
-        model.rate_at_edge(stream(30.0, 50.0), -1.0, 0.5)
+        model.log10_rate_at_edge(stream(30.0, 50.0), -1.0, 0.5)
 
 
 # ------------------------------------------------------------------------------
@@ -138,4 +154,4 @@ def test_model_command_prints_the_long_run(monkeypatch, tmp_path, capsys):
     assert int(figures["long_bits"]) == 2540
     assert int(figures["long_errors"]) == 0
     assert float(figures["long_ber"]) == pytest.approx(3 / 2540, rel=1e-5)
-    assert 0 <= float(figures["bathtub_ber"]) < 1e-3
+    assert float(figures["bathtub_log10_ber"]) < -3

@@ -11,6 +11,8 @@ from pathlib import Path
 
 import pytest
 
+from myscoil.logic_bench import rtl_sources
+
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 BENCH = RTL / "tb"
@@ -22,14 +24,8 @@ CASES = Path(__file__).resolve().parent / "cases"
 # ------------------------------------------------------------------------------
 
 def design_sources() -> list[Path]:
-    """Packages first, then every design file of rtl/ (benches left out)."""
-    files = sorted(RTL.glob("*.sv"))
-    packages = [path for path in files if path.stem.endswith("_pkg")]
-    design = [path for path in files
-              if not path.stem.endswith("_pkg") and not path.stem.endswith("_tb")]
-    if not packages or not design:
-        raise FileNotFoundError(f"no design files in {RTL}")
-    return packages + design
+    """The design files of rtl/sources.f in its order, as the logic bench and the flow read them."""
+    return [path for path in rtl_sources() if path.parent == RTL]
 
 
 def reset_sources() -> list[Path]:

@@ -93,3 +93,11 @@ system) from `/usr/bin/time -v`, with a peak of 4.14 GB.
 The long run was not made on mismatch samples, in half-drive mode, or at the
 crossed corners. No stream longer than the joint period of its sources, or
 with noise in the bit-by-bit run, was tried.
+
+## 6. Later change to the printed figure
+
+After this run, the model command prints `bathtub_log10_ber`, the log10 of
+the same rate summed in the log domain, in place of `bathtub_ber`, so that
+a rate below the smallest float prints its exponent instead of 0. The long
+run has not been repeated with it, so the table above keeps the figures as
+they were printed.
