@@ -38,6 +38,11 @@ echo "flow work folder: $WORK_HOME"
 
 # ---- both halves side by side ------------------------------------------------
 : "${FLOW_HOME:?run.sh: FLOW_HOME is not set}"
+
+# OpenROAD's idle OpenMP threads otherwise spin, which took the RX half's global
+# placement on eight threads from 220 to 514 CPU-s, taken from the benches
+# beside it.
+export OMP_WAIT_POLICY=PASSIVE
 declare -A jobs
 for half in "${halves[@]}"; do
   case $half in myscoil_tx | myscoil_rx) ;; *) echo "run.sh: no half $half" >&2; exit 1 ;; esac

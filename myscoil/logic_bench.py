@@ -330,7 +330,8 @@ def reset_unknowns() -> int:
     script = ROOT / "tests" / "test_reset.py"
     if not script.is_file():
         raise FileNotFoundError(f"missing reset test {script}")
-    done = subprocess.run([sys.executable, str(script)], cwd=ROOT,
+    # Run as a module from the root, so that the test imports this package.
+    done = subprocess.run([sys.executable, "-m", "tests.test_reset"], cwd=ROOT,
                           capture_output=True, text=True)
     if done.returncode != 0 and "reset_unknowns" not in done.stdout:
         raise RuntimeError(f"reset test failed:\n{done.stdout}\n{done.stderr}")

@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from myscoil.logic_bench import (LANES, RECEIVERS, Channel, case_offsets, count_failures,
-                                 decode_codes, pack_lanes, parse_figure, unpack_lanes)
+                                 decode_codes, pack_lanes, parse_figure, reset_unknowns,
+                                 unpack_lanes)
 
 
 class WireSide:
@@ -165,6 +166,11 @@ def test_a_case_without_a_finished_record_fails():
 
 def test_figure_is_read_from_its_own_line():
     assert parse_figure("x = 1\nreset_unknowns = 12\n", "reset_unknowns") == 12
+
+
+def test_bench_runs_the_reset_test_as_it_does_in_the_sign_off():
+    # the bench starts the reset test in a child Python of its own
+    assert reset_unknowns() == 0
 
 
 @pytest.mark.parametrize("text", ["", "reset_unknowns = x\n", "reset_unknowns = -1\n",

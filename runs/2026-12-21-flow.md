@@ -107,3 +107,43 @@ bench had left a slot. It ended 35 minutes later. The whole run took 3,782 s
 CPU-min at 8b08f2b before the flow. It passed 473 tests, caught all four
 planted faults, and ended SIGNOFF OPEN on the slice and SIGNOFF PASS on the
 front end. It is over the 45 minutes that a whole run may take.
+
+## 6. Routing time of the RX half, second round
+
+Runs: `flow/run.sh` and the flow's own make targets on 2026-12-21, each in its
+own WORK_HOME under /tmp, on this 8-core machine. The base run had the
+machine to itself with eight threads. The trials ran two or three at a time
+with four threads each, so their CPU times compare and their wall times do
+not. Every trial started from the base run's synthesis or placement, which is
+deterministic, and the two full runs at the end are both halves together.
+
+| Run | change from the one above it | pin access (CPU-min) | first detailed pass: violations, CPU-min | detailed routing (CPU-min) | outcome |
+|---|---|---|---|---|---|
+| base | configuration at 87b490a, RX alone | 15.3 | 4,576, 17.5 | 51.4 | routed clean; RX 90.6 CPU-min, 22:44 wall |
+| padding | one free site either side of each cell | 0.7 | 4,077, 16.2 | 43.3 | stopped after routing (below) |
+| area script | padding and ABC_AREA = 1 | under 1 (12 s of wall) | 4,491, 19.0 | stopped | 28,075 cells after the tree against 23,734; synthesis 39 s against 91 s |
+| density | padding and PLACE_DENSITY = 0.48 | under 1 (13 s of wall) | 4,365, 16.2 | stopped | no gain |
+| new1 | padding, the router's own pin access, RX with 8 threads | 0.9 | 4,404, 16.6 | 42.4 and 16.0 after 4 diodes | routed clean; both halves 24:30 wall, RX 91.2 CPU-min |
+| new2 | new1 and a second antenna repair with a 30 % margin after global routing | 0.6 | 4,404, 16.6 | as new1 | the repair found nothing, so it was not kept |
+| timing | new2 and GPL_TIMING_DRIVEN = 0 | | | stopped | global placement 61 CPU-s against 495, but -4.66 ns of setup slack after placement against +0.33 |
+
+The padded run stopped in the detailed router with an assertion in its guide
+processing, after the antenna repair had placed a diode: -no_pin_access had
+left the new diode without access points. The router now finds its own,
+which with padding costs 51 CPU-s. The repair placed four diodes in new1 and
+new2, and the router then went over the nets near them again for 16 CPU-min.
+
+After the second pass of the base run, 530 of the 550 violations were on
+Metal2, 457 of them spacing and 93 shorts. The Metal2 rules ask for 0.144
+um^2 of area, so every via from a pin to Metal3 needs a stub of 0.72 um, and
+those stubs crowd each other whatever the placement.
+
+New2 is the configuration of commit 61df9c5 (padding, the router's own pin
+access, eight threads for the RX half). It gave slack_slow_ns = 0.1524,
+slack_fast_ns = 0.0262 and violations = 0, with 3,385 and 24,484 cells, in
+23:47 of wall time and 96.2 CPU-min for both halves (TX 9.2, RX 84.9). The
+worst slow setup path of the RX half now ends at a reset pin of the
+gearbox's byte register (0.614 ns).
+
+The TX half with padding took 9.2 CPU-min against 14.0 in the whole CI run
+at 87b490a.
