@@ -11,7 +11,7 @@ SWEEPS   := build/sweeps
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORNER   ?= tt
 JOBS     ?= 3
-RUNS     ?= $(shell echo $$(( 3 * $$(nproc) )))
+RUNS     ?= $(shell echo $$(( 2 * $$(nproc) )))
 
 # A recipe that fails leaves no half-made GDS or netlist behind.
 .DELETE_ON_ERROR:
@@ -37,9 +37,9 @@ test: venv
 # Both configurations always run, side by side, and the worse status is returned.
 # The front end's run is short, so its log is printed after the slice's.
 # signoff starts the slice's benches in the order of the specification's rows,
-# which puts the flow last. With three runs a core the short benches are
-# through early, so the flow bench starts beside the transistor lanes instead
-# of after them.
+# which puts the flow last. With two runs a core the short benches are through
+# early, so the flow bench starts beside the transistor lanes instead of after
+# them, under nice so that it slows them less.
 signoff: venv extract
 	@mkdir -p build
 	status=0; \

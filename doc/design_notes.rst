@@ -1000,11 +1000,16 @@ and the flow's rows come last, so the flow bench started 23 minutes into the
 run, once the transistor lanes and the short benches had left a slot, and its
 RX half then routed for 35 minutes with six threads (run record 2026-12-21-flow,
 section 5). The RX half cannot route in much less than 20 minutes on eight
-threads (note 9.7), so the fix is in when it starts. The sign-off now runs with
-two bench runs a core (signoff -j), which takes the short benches through
-beside the lanes and starts the flow about ten minutes in, and the flow bench
-runs under nice, so that it takes only the cores that the lanes leave idle.
-The whole run's figures are in the README.
+threads (note 9.7), so the fix is in when it starts. The sign-off now runs
+with three bench runs a core (signoff -j), which takes the short benches
+through beside the lanes and starts the flow about seven minutes in, where it
+shares the machine with the lanes. A first try with two runs a core and the
+flow under nice 10 started it 9.5 minutes in, but its single-threaded steps
+then got little of a loaded machine, and the RX half's steps up to detailed
+routing took 13.6 minutes against 10.5 on an idle one. OpenROAD's idle OpenMP threads spun
+while they waited, which more than doubled the CPU time of global placement
+on eight threads; the flow now sets OMP_WAIT_POLICY to PASSIVE. The whole
+run's figures are in the README.
 
 9.7 Pin access and antenna diodes in the RX half
 ------------------------------------------------

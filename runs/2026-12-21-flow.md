@@ -147,3 +147,23 @@ gearbox's byte register (0.614 ns).
 
 The TX half with padding took 9.2 CPU-min against 14.0 in the whole CI run
 at 87b490a.
+
+## 7. Whole CI runs with the flow started early
+
+Run 1: `bash .ci/run` in a fresh clone at commit 61df9c5 with an empty HOME,
+on 8 cores, on 2026-12-21, with `signoff run -j 16` and the flow bench under
+nice 10. It took 2683 s (44.7 minutes) and 307.2 CPU-min (301.9 user, 5.3
+system), and ended SIGNOFF FAIL: the logic bench stopped at its reset test,
+which it starts as a script, where the package that the test now imports
+for rtl/sources.f was not on the path. The bench now runs the test as a
+module, and a test runs it as the bench does. Every other figure equalled
+the run at 87b490a (lanes, margins, energy, model error, training time,
+residual and trim step), and the flow bench gave slack_slow_ns = 0.1524,
+slack_fast_ns = 0.0262 and violations = 0, as new2 in section 6.
+
+The flow bench started 9.5 minutes into the sign-off. Its RX half took 1718 s
+of wall time and 88.6 CPU-min: 13.6 minutes up to detailed routing (10.5 on
+an idle machine), of which global placement took 4:15 and 515 CPU-s, then
+12:44 of detailed routing with the four diodes' second pass, and 2:01 of
+final report. The three ff lanes took 32 to 35 minutes. The spec check took
+2387 s and the faults 241 s.
