@@ -628,23 +628,24 @@ every delay. The constraints give each half its 125 MHz word clock and 250 MHz
 byte clock, and the RX half the forwarded ck250_rx into its FIFO. The FIFO's
 gray pointers, its memory read and the q synchronisers are bounded as
 crossings, and every analog pin has its budget beside it in the constraints.
-The figures of each half are listed below, from the flow run of run record
-"Both logic halves through the stock OpenROAD flow" (routed layout, the flow's
-own extraction).
+The figures of each half are listed below, from the flow bench of the whole
+CI run at 4a54955 (routed layout, the flow's own extraction). The flip-flop
+counts are from the synthesis report of run record "Both logic halves
+through the stock OpenROAD flow", whose synthesis settings are unchanged.
 
 ==========================================  ===========  ===========
 Figure                                      myscoil_tx   myscoil_rx
 ==========================================  ===========  ===========
-standard cells, without fill                3,358        24,466
+standard cells, without fill                3,385        24,484
 flip-flops                                  681          4,275
 core area (um^2)                            106,262      917,627
-utilisation after repair                    0.638        0.518
-setup and hold slack, slow corner (ns)      0.92, 0.16   0.44, 0.21
-setup and hold slack, fast corner (ns)      2.18, 0.03   0.88, 0.08
+utilisation after repair                    0.647        0.517
+setup and hold slack, slow corner (ns)      1.03, 0.15   0.61, 0.19
+setup and hold slack, fast corner (ns)      2.22, 0.03   0.88, 0.07
 routing DRC and antenna violations          0, 0         0, 0
 ==========================================  ===========  ===========
 
-The worst slack over both halves is 0.164 ns at the slow corner and 0.032 ns
+The worst slack over both halves is 0.152 ns at the slow corner and 0.026 ns
 at the fast corner, both hold. The kit's KLayout DRC deck and LVS were not run
 on the flow's layout, and the logic is not signed off as a drawn block. The
 register outputs to the slice (codes, rel, clken, the divider reset) assume

@@ -991,8 +991,8 @@ through their tree, and the clk_byte_i and clk_i trees differ by about 0.5 ns.
 The budget on rx_byte_i (0.1 to 0.7 ns after the ck250_rx edge at the port)
 assumes that des8's word register and ck250_rx leave rx_div on one edge.
 
-9.6 Flow bench started last in the whole run
---------------------------------------------
+9.6 Flow bench started last in the whole run (open)
+---------------------------------------------------
 
 The whole CI run at 87b490a took 63.0 minutes, over the 45 that a run may
 take. signoff starts the benches in the order of the specification's rows,
@@ -1001,15 +1001,21 @@ run, once the transistor lanes and the short benches had left a slot, and its
 RX half then routed for 35 minutes with six threads (run record 2026-12-21-flow,
 section 5). The RX half cannot route in much less than 20 minutes on eight
 threads (note 9.7), so the fix is in when it starts. The sign-off now runs
-with three bench runs a core (signoff -j), which takes the short benches
-through beside the lanes and starts the flow about seven minutes in, where it
-shares the machine with the lanes. A first try with two runs a core and the
-flow under nice 10 started it 9.5 minutes in, but its single-threaded steps
-then got little of a loaded machine, and the RX half's steps up to detailed
-routing took 13.6 minutes against 10.5 on an idle one. OpenROAD's idle OpenMP threads spun
-while they waited, which more than doubled the CPU time of global placement
-on eight threads; the flow now sets OMP_WAIT_POLICY to PASSIVE. The whole
-run's figures are in the README.
+with two bench runs a core (signoff -j), which takes the short benches
+through beside the lanes and starts the flow about ten minutes in, where it
+shares the machine with them under nice 5. The first whole run so, with the
+flow under nice 10, took 44.7 minutes: the flow's steps up to detailed
+routing took 13.6 minutes against 10.5 on an idle machine, and it ended about
+five minutes after the last lane. With three runs a core and no nice, the
+lanes' block runs took up to 19 minutes under a load of 30, and that run was
+stopped at 35 minutes with five lanes still in their transients. OpenROAD's
+idle OpenMP threads spun while they waited, which more than doubled the CPU
+time of global placement on eight threads, so the flow sets OMP_WAIT_POLICY
+to PASSIVE. With the flow under nice 5 the whole run took 47.5 minutes,
+still over the 45 allowed: it is bound by its CPU time (about 300 CPU-min on
+8 cores) and by the faults, which run after every other check (run record
+2026-12-21-flow, section 7). The flow's second routing pass after four
+antenna diodes (note 9.7) is the largest item left to cut.
 
 9.7 Pin access and antenna diodes in the RX half
 ------------------------------------------------

@@ -22,7 +22,7 @@ The logic is split by die. myscoil_tx (TX die) runs the open-loop training sched
 
 ## 2. Results
 
-The figures below come from the whole CI run of 2026-12-20 at commit 8b08f2b (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores), which the run of 2026-12-21 at 87b490a repeated figure for figure, except where a row names another run, with the run records in runs/. The receiver front end is drawn, and every bench of the slice simulates its extracted netlist, while the other blocks are simulated from their schematics. The column Source says whether a figure comes from the model, from the schematic alone, or from transistors with the extracted front end (marked extracted). The limits are the specification's.
+The figures below come from the whole CI run of 2026-12-20 at commit 8b08f2b (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores), which the runs of 2026-12-21 at 87b490a and 4a54955 repeated figure for figure, except where a row names another run, with the run records in runs/. The receiver front end is drawn, and every bench of the slice simulates its extracted netlist, while the other blocks are simulated from their schematics. The column Source says whether a figure comes from the model, from the schematic alone, or from transistors with the extracted front end (marked extracted). The limits are the specification's.
 
 | Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
@@ -90,18 +90,18 @@ The ss lane lost 5.6 ps of setup margin and 25.7 ps of hold margin against the s
 
 ### 2.2 Logic through the stock flow
 
-Both halves of the logic go through the kit's stock OpenROAD flow (`flow` bench, flow/run.sh) at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate. The figures of each half are listed below, from run record 2026-12-21-flow (routed layout, two threads a half on a shared machine).
+Both halves of the logic go through the kit's stock OpenROAD flow (`flow` bench, flow/run.sh) at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate. The figures of each half are listed below, from the flow bench of the whole CI run at 4a54955 (routed layout, eight threads for the RX half and two for the TX half, beside the transistor lanes).
 
 | Figure | myscoil_tx | myscoil_rx |
 |---|---|---|
-| standard cells, without fill | 3,358 | 24,466 |
+| standard cells, without fill | 3,385 | 24,484 |
 | core area (um^2) | 106,262 | 917,627 |
-| worst setup and hold slack, slow corner (ns) | 0.92, 0.16 | 0.44, 0.21 |
-| worst setup and hold slack, fast corner (ns) | 2.18, 0.03 | 0.88, 0.08 |
+| worst setup and hold slack, slow corner (ns) | 1.03, 0.15 | 0.61, 0.19 |
+| worst setup and hold slack, fast corner (ns) | 2.22, 0.03 | 0.88, 0.07 |
 | routing DRC and antenna violations | 0, 0 | 0, 0 |
-| CPU time of the flow (CPU-min) | 12.1 | 96.6 |
+| CPU time of the flow (CPU-min) | 8.9 | 88.0 |
 
-The bench prints slack_slow_ns = 0.1644, slack_fast_ns = 0.0323 and violations = 0, which meet flow_slack_slow, flow_slack_fast and flow_violations. The RX half's routing sets the bench's length (pending row flow_cpu, design note 9.3).
+The bench prints slack_slow_ns = 0.1524, slack_fast_ns = 0.0262 and violations = 0, which meet flow_slack_slow, flow_slack_fast and flow_violations. The RX half's routing sets the bench's length (pending row flow_cpu, design notes 9.3 and 9.7).
 
 ### 2.3 Longer sweeps outside CI
 
@@ -164,7 +164,7 @@ The tests, the whole sign-off run of both configurations (signoff/myscoil.toml a
 make check
 ```
 
-A whole CI run prints its wall time and the CPU time of every process it waited for on its last lines (`ci wall time`, `ci cpu time`). The tests and the front end's sign-off run beside the slice's sign-off. Every bench makes its own block runs and training in its own run folder, and nothing is kept between benches or runs. The last run, at commit 87b490a (`bash .ci/run` in a fresh clone beside the project, empty HOME, 8 cores), passed 473 tests, caught all four planted faults and ended SIGNOFF OPEN on the slice's configuration and SIGNOFF PASS on the front end's, with every transistor and model figure equal to those of the run at 8b08f2b. It took 63.0 minutes of wall time and 325.5 CPU-minutes, over the 45 minutes allowed as well as the 30 minutes and 180 CPU-minutes aimed at (pending rows ci_wall and ci_cpu). The flow bench sets it: signoff starts it after the benches of the rows before it, 23 minutes into the run, and its RX half then routes for 35 minutes (115.8 CPU-minutes for both halves, run record 2026-12-21-flow, section 5). The run before the flow, at 8b08f2b, took 32.7 minutes and 201.6 CPU-minutes; a lane run at tt that makes its own block runs took 17.4 CPU-minutes (run record 2026-12-20-bench-cpu).
+A whole CI run prints its wall time and the CPU time of every process it waited for on its last lines (`ci wall time`, `ci cpu time`). The tests and the front end's sign-off run beside the slice's sign-off. Every bench makes its own block runs and training in its own run folder, and nothing is kept between benches or runs. The last run, at commit 4a54955 (`bash .ci/run` in a fresh clone beside the project, empty HOME, 8 cores), passed 475 tests, caught all four planted faults and ended SIGNOFF OPEN on the slice's configuration and SIGNOFF PASS on the front end's, with every transistor and model figure equal to those of the run at 8b08f2b. It took 47.5 minutes of wall time and 315.9 CPU-minutes, over the 45 minutes allowed as well as the 30 minutes and 180 CPU-minutes aimed at (pending rows ci_wall and ci_cpu). signoff starts the benches in the order of the specification's rows, which puts the flow last, so the slice's sign-off runs with two bench runs a core (`signoff run -j`, set by the Makefile from nproc), which starts the flow bench about ten minutes in, beside the transistor lanes, under nice 5. The run is then bound by its CPU time: the eight lanes take about 120 CPU-minutes, the flow 97 (88 for the RX half, whose routing makes a second pass after four antenna diodes), and the faults run after every other check (run record 2026-12-21-flow, section 7, and design note 9.6). The run at 87b490a, with the flow started 23 minutes in, took 63.0 minutes; the one before the flow, at 8b08f2b, took 32.7 minutes and 201.6 CPU-minutes.
 
 Single benches run at one corner with `make lane`, `make lane-half`, `make model CORNER=ss`, `make trim`, `make offset`, `make skew`, `make rflop`, `make logic`, `make coupler` and `make frontend-trim`. `make flow` takes both halves of the logic through the stock OpenROAD flow in a work folder outside the repository. The receiver pulse, clock-pattern and deserialiser benches, and the crossed corners, run outside CI through benches/crossed.toml (`make pulse`, `make clock`, `make des8`, `make crossed`). The longer sweeps also run outside CI, each recorded in runs/: `make offset-300` (the offset bench at 300 samples a corner), `make model-long` (the link model over 1,000,000 bits a corner) and `make lane-crossed` (the transistor lane at the crossed corners), the last two through benches/long.toml. `make plots` redraws the committed figures from the last runs.
 

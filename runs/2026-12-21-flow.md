@@ -167,3 +167,34 @@ an idle machine), of which global placement took 4:15 and 515 CPU-s, then
 12:44 of detailed routing with the four diodes' second pass, and 2:01 of
 final report. The three ff lanes took 32 to 35 minutes. The spec check took
 2387 s and the faults 241 s.
+
+Run 2: the same command at commit a7e3b3a, which runs the reset test as a
+module, lets OpenROAD's idle threads sleep (OMP_WAIT_POLICY = PASSIVE, which
+took the RX half's global placement from 514 to 220 CPU-s with the same
+result), and ran the sign-off with `-j 24` and the flow bench without nice.
+The load stood near 30 for the first ten minutes, the flow bench started
+8.8 minutes into the sign-off and reached detailed routing 15.4 minutes
+later, and the lanes' block runs took up to 19 minutes (ff, sample 1). At 35
+minutes five lanes were still in their transients at 60 to 70 % of a core
+each, so the run was stopped there, with no verdict, and run 3 went back to
+two runs a core with the flow under nice 5.
+
+Run 3: the same command at commit 4a54955, with `-j 16` and the flow bench
+under nice 5. It passed 475 tests, caught all four planted faults, and ended
+SIGNOFF OPEN on the slice, where every failing item is on the pending list,
+and SIGNOFF PASS on the front end, with exit 0. It took 2849 s (47.5
+minutes) and 315.9 CPU-min (310.5 user, 5.4 system), over the 45 minutes
+allowed. Every transistor and model figure equalled those of run 1, and the
+flow bench gave the figures of new2 in section 6 (TX 533 CPU-s, RX 5282
+CPU-s). The flow bench started 10.2 minutes into the sign-off and its RX half
+reached detailed routing 12.6 minutes later. Detailed routing took 10:40 for
+its main passes (46.3 CPU-min on a loaded machine), and the second pass after
+four antenna diodes about 3 minutes more. The last lane (ff, sample 1) ended
+36.4 minutes into the sign-off and the flow 40.8 minutes in. The spec check
+took 2467 s and the faults 309 s.
+
+The whole run is bound by CPU time: about 300 CPU-min on 8 cores is 37.5
+minutes with every core busy, before the faults, which run after every
+other check. The flow's second routing pass after the antenna diodes (16
+CPU-min and 3 minutes at the end of the flow) is the largest single item
+that does no judged work, and it is not mended.
