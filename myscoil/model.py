@@ -144,6 +144,8 @@ def log10_rate_at_edge(long, sigma_ps, density):
     if sigma_ps <= 0 or not 0 < density <= 1:
         raise ValueError(f"sigma_ps {sigma_ps!r} and density {density!r} are out of range")
     on_ck = np.asarray(long.sampled_by_ck, dtype=bool)
+    if on_ck.size == 0:
+        raise ValueError("the long run holds no bits")
     terms = []
     for flop in (True, False):
         chosen = on_ck == flop

@@ -100,6 +100,11 @@ def test_rate_at_edge_without_a_spread_is_nan():
     assert math.isnan(model.log10_rate_at_edge(stream(30.0, 50.0), 10.0, math.nan))
 
 
+def test_rate_at_edge_rejects_a_run_without_bits():
+    with pytest.raises(ValueError, match="no bits"):
+        model.log10_rate_at_edge(stream(30.0, 50.0, count=0), 10.0, 0.5)
+
+
 def test_rate_at_edge_rejects_a_flop_without_margins():
     long = stream(30.0, math.nan)
     with pytest.raises(ValueError):
