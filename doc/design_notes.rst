@@ -269,6 +269,68 @@ corners, but no latch tried passed slow-cold without letting the tails
 through at tt or at fast-hot low supply. Not mended; the variants and their
 results are in run record 2026-12-20-slow-cold-receiver.
 
+3.16 Headroom of the chain at slow-cold
+---------------------------------------
+
+The sums below are for ss, 1.14 V and -40 C, with the node voltages of the
+landed chain at code 0 from run record 2026-12-21-receiver-chain (section 3).
+The clock lane carries the same subcircuits, so its sums are the same.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Stage
+     - Sum against 1.14 V
+     - Current (tt)
+   * - sense
+     - diode Vgs 0.644 V, bias source Vsd 0.496 V (about 0.1 V needed)
+     - 138 uA a side (204)
+   * - amplifier
+     - tail 0.089 V, pair Vds 0.474 V, load Vsd 0.577 V; the pair's Vgs is
+       0.555 V, near its threshold
+     - 138 uA a side (677)
+   * - restore stage 1
+     - NMOS Vgs 0.563 V, PMOS Vsg 0.577 V, against Vtn + \|Vtp\| of about
+       1.04 V; its feedback gate passes 0.650 V with 0.49 V on the NMOS gate
+     - 22 uA (133)
+   * - restore stage 2
+     - NMOS Vgs 0.583 V, PMOS Vsg 0.557 V
+     - 18 uA (99)
+   * - latch input and vm replica
+     - NMOS Vgs 0.574 V, PMOS Vsg 0.566 V
+     - 17 uA (81)
+
+Each inverter held at its trip has about 0.1 V for both overdrives, so its
+current falls five to six times from tt, and the self-biased amplifier tail
+takes 89 mV from a pair that has none to spare. An amplifier pair mirrored
+from the sense diodes through a tail switch keeps its Vgs within the switch's
+drop (7 mV with a 96 um switch) and its current at 0.64 times tt, and
+0.25 um NMOS in the restore inverters raises their slow-cold current about
+twice against minimum length (run record 2026-12-21-receiver-chain, section 4).
+
+3.17 Fast latch on a two-lobed pulse (open)
+-------------------------------------------
+
+Four chains were tried on the pulse bench at the ten points, with the
+amplifier mirrored from the sense diodes, 0.25 um restore inverters beside
+rppd feedback resistors, a high-pass second restore stage, and a latch input
+biased from its own rppd reference with hysteresis from a kick capacitor.
+The bias currents stayed within 0.6 to 1.8 times tt and the gain to the latch
+input at 2 GHz within 7 dB over the points, but none of the latches followed
+its pulses. The first input stage was a mirror-loaded pair, whose output
+rose only by the mirror's current. A split-gate push-pull input then lost
+to a 50 mV drop in its PMOS source switch and to unequal mirror ratios, and
+with both mended its gates' overlap capacitance fed the output swing back
+against the kick. The fastest variant decided in 132 ps at tt and then
+flipped back on the pulse's opposite lobe, which follows the main lobe by 50
+to 100 ps at 0 to 0.45 of its height. At ff that lobe is as large as the
+whole pulse at ss, so no fixed threshold separates the two lobes at every
+point. The landed latch decides in about 400 ps and integrates both lobes.
+A new latch must see a chain whose bandwidth merges the lobes, or hold more
+hysteresis for the first 100 ps after a flip than later in the bit. The
+landed chain is unchanged (run record 2026-12-21-receiver-chain).
+
 4. Clock path and deserialiser
 ==============================
 

@@ -1,0 +1,138 @@
+# Receiver chain at ten points: baseline and four attempts
+
+The pulse bench (rx_pulse, 175 bits through driver, coupler and chain after a
+SAR trim) was run at the ten points of the architecture's section 4.1 on the
+landed chain, and four new chains were tried on the schematic with ngspice
+probe decks built from the same bench body under each point's model header.
+None of the new chains follows its pulses at every point, so the landed chain
+is unchanged. The bench commit is 2d312ac.
+
+## 1. Baseline on the extracted front end
+
+`signoff sim signoff/myscoil.toml rx_pulse -j 4` with the bench added to the
+configuration ran the rows receiver_temperature and receiver_fast_hot_low on
+the drawn front end (7.4 CPU-min, 2.3 minutes). The results are given below.
+
+| Point | Code | Errors of 175 | Delay (ps) | Rise - fall (ps) | Delay spread (ps) | Pulse (mV) | Chain (uA) |
+|---|---|---|---|---|---|---|---|
+| tt, 1.2 V, -40 C | 0 | 0 | 469.6 | -24.8 | 79.1 | 66.1 | 1941 |
+| tt, 1.2 V, 27 C | 0 | 0 | 431.8 | -7.0 | 39.5 | 73.6 | 2466 |
+| tt, 1.2 V, 125 C | 0 | 0 | 417.9 | 3.7 | 32.1 | 79.4 | 3456 |
+| ss, 1.14 V, -40 C | 0 | no edge timed | | | | | |
+| ss, 1.14 V, 27 C | 0 | no edge timed | | | | | |
+| ss, 1.14 V, 125 C | 1 | 0 | 626.7 | 0.9 | 58.1 | 48.8 | 2043 |
+| ff, 1.26 V, -40 C | 0 | 0 | 317.7 | 9.9 | 30.5 | 105.2 | 3232 |
+| ff, 1.26 V, 27 C | 0 | 7 | 313.7 | 11.1 | 34.5 | 112.9 | 3914 |
+| ff, 1.26 V, 125 C | 0 | 4 | 317.4 | 16.9 | 52.6 | 118.6 | 5160 |
+| ff, 1.14 V, 125 C, bcs passives | 0 | 0 | 366.6 | 18.7 | 186.0 | 92.7 | 4148 |
+
+receiver_fast_hot_low is met on the drawn front end (4 errors on the
+schematic in run record 2026-12-20-crossed-corners). receiver_temperature
+misses at ss -40 C and 27 C, where neither figure exists, and at ff 27 C and
+125 C.
+
+ss at 125 C with bcs passives (`signoff sim benches/crossed.toml rx_pulse
+--corner ss_fast_passives`, schematic front end) is given in section 6.
+
+## 2. Operating points of the landed chain
+
+The currents and gains below come from an operating point and an .ac run of
+the schematic chain at code 0 with the latch in run mode, the coupler
+replaced by a differential source through 10 ohm into the coupling
+capacitors. rs is the restore output and g the latch's coupled input.
+
+| Point | amplifier (uA a side) | restore 1 (uA) | restore 2 (uA) | latch input (uA) | gain to rs, 1 / 2 / 3 GHz (dB) | gain to g, 2 GHz (dB) |
+|---|---|---|---|---|---|---|
+| tt -40 C | 503 | 94 | 71 | 59 | 32.5 / 26.5 / 18.9 | 25.0 |
+| tt 27 C | 677 | 133 | 99 | 81 | 31.4 / 27.3 / 20.9 | 25.8 |
+| tt 125 C | 1005 | 204 | 149 | 120 | 28.4 / 26.2 / 21.6 | 24.7 |
+| ss -40 C | 138 | 22 | 18 | 17 | 26.7 / 11.1 / 0.2 | 9.9 |
+| ss 27 C | 252 | 41 | 33 | 30 | 29.3 / 17.8 / 7.9 | 16.6 |
+| ss 125 C | 501 | 81 | 66 | 55 | 28.7 / 22.3 / 14.5 | 21.0 |
+| ff -40 C | 917 | 262 | 166 | 138 | 29.3 / 27.9 / 24.7 | 26.2 |
+| ff 27 C | 1139 | 324 | 205 | 170 | 27.9 / 26.8 / 24.3 | 25.1 |
+| ff 125 C | 1550 | 418 | 270 | 218 | 25.4 / 24.5 / 22.7 | 22.8 |
+| ff 1.14 V 125 C | 1237 | 266 | 189 | 150 | 26.5 / 25.2 / 22.1 | 23.5 |
+
+Against tt, the amplifier runs at 0.20 times at ss -40 C and 2.29 times at
+ff 125 C, and the latch input at 0.21 and 2.68 times, outside the 0.6 to 1.8
+of the budget. The gain at 2 GHz falls by 16 dB from tt to ss -40 C. The
+transmission-gate resistances, the latch's pulse thresholds and the pulse's
+tail at the next three UI were not measured at the ten points in this run;
+run record 2026-12-20-slow-cold-receiver has the gate resistances and
+thresholds at five of them.
+
+## 3. Node voltages at ss, 1.14 V, -40 C
+
+The node voltages of the landed chain at code 0 are given below; they are
+the measured side of the headroom sums in the design notes (section 3.16).
+
+| Node | Voltage (V) |
+|---|---|
+| sense nodes sp, sn | 0.644 |
+| amplifier mirror node a | 0.556 |
+| amplifier tail | 0.089 |
+| amplifier output, restore input | 0.563 |
+| restore stage 1 output | 0.650 |
+| restore stage 2 input | 0.583 |
+| restore output rs | 0.453 |
+| latch trip replica vm | 0.574 |
+
+## 4. Attempts
+
+Every attempt was run on the pulse bench at the ten points (about 1 CPU-min
+a point, eight at a time). Widths are total widths at 0.13 um unless a length
+is given. The results are listed below, each with the cause found.
+
+| Attempt | Chain | Result | Cause |
+|---|---|---|---|
+| 1 | Amplifier pair 20 um as a 2:1 mirror of the sense diodes with a 64 um tail switch and 24 um PMOS mirror load; restore inverters 16 um PMOS and 8 um NMOS at 0.25 um, first feedback gate beside 1.9 kohm rppd, second stage with 6 kohm rppd and 100 fF in series and 3 kohm rppd feedback; latch input a 4 um NMOS pair on a rppd-biased 1 um diode with a PMOS mirror load, 15 fF kick and 160 kohm rhigh from the kick node against 15 kohm to the reference | q follows no pulse at tt, ss -40 C, ss and ff 125 C | gain from the sense nodes to g only 11 to 13.5 dB at 1 to 2 GHz at tt; the pair's output rises only by its mirror's 80 uA into about 25 fF, too slow for a 100 ps pulse |
+| 2 | Amplifier pair 30 um (3:1) with a 36 um load, first feedback 2.9 kohm; latch input split into an NMOS and a PMOS gate, each coupled through 75 fF and held by 15 kohm rhigh at its own reference diode, off by source switches while released, 2 fF kick, resistive hysteresis from the output | q follows at no point (155, 131 and 150 errors where it moved at all) | the PMOS source switch dropped 50 mV and the two mirror ratios differed (5 and 4), so one state always won; the input devices in strong inversion gave too little current change for the kick to complete |
+| 3 | As 2 with switch replicas in series with both reference diodes, ratio 10 on both sides, no resistive hysteresis, a weak keeper (0.3 um at 0.4 um and 0.8 um) opened while released | 72 to 211 errors at every point (91 at tt), fall delay 220 ps longer than rise at tt | the gates' overlap capacitance feeds the output swing back against the kick |
+| 4 | As 3 with the amplifier pair at 40 um (4:1), first feedback 3.9 kohm, input ratio 5 | 94 to 157 errors at every point; at tt 135 errors with a mean delay of 132 ps and a spread of 61 ps | the latch decides within one lobe of the pulse and flips back on the opposite lobe that follows the main one by 50 to 80 ps (section 5) |
+| 4b | As 4 with 25 fF and then 55 fF of MIM at the restore output | no fewer errors | the opposite lobe is in the received pulse itself, not made by the restore |
+
+Attempts 3 and 4 meet the budget's bias line: the amplifier runs at 0.64
+times its tt current at ss -40 C and 1.68 times at ff 125 C, and the latch
+input at 0.69 and 1.56 times. Their gain from the sense nodes to the latch
+input at 2 GHz lies between 14.5 dB (ss -40 C) and 21.5 dB (ff -40 C), within
+7 dB over the ten points against 16 dB for the landed chain.
+
+## 5. The received pulse
+
+The differential pulse at the sense nodes after a rising data edge, from the
+attempt-4 runs, is given below (the front end is the same in every attempt).
+
+| Point | Main lobe (mV) | Opposite lobe (mV) | Delay after the main peak (ps) | Ratio |
+|---|---|---|---|---|
+| tt 27 C | 36.2 | -16.2 | about 100 | 0.45 |
+| ss -40 C | 32.9 | -8.6 | 50 | 0.26 |
+| ss 125 C | 51.4 | none below zero | 70 | 0.00 |
+| ff -40 C | 90.9 | -39.6 | 70 | 0.44 |
+| ff 1.14 V 125 C | 84.5 | -12.5 | 80 | 0.15 |
+
+The opposite lobe at ff (-39.6 mV) is as large as the whole main lobe at ss
+(51.4 mV), so no threshold fixed in volts separates the two lobes at every
+point. The landed latch decides in about 400 ps, which integrates both lobes,
+and its thresholds (+259/-209 mV at tt) were tuned against their net height.
+A latch fast enough to decide within one lobe must either see a chain whose
+bandwidth merges the two lobes before it, or hold a larger hysteresis for the
+first 100 ps after each flip than later in the bit. Neither was tried here.
+
+## 6. ss at 125 C with bcs passives
+
+The schematic chain at ss, 1.14 V, 125 C with bcs passives gave the figures
+below.
+
+| Point | Code | Errors of 175 | Delay (ps) | Rise - fall (ps) | Delay spread (ps) | Pulse (mV) | Chain (uA) |
+|---|---|---|---|---|---|---|---|
+| ss, 1.14 V, 125 C, bcs passives (schematic) | 1 | 0 | 588.8 | -3.2 | 69.9 | 49.4 | 2264 |
+
+The run took about 1 CPU-min.
+
+## 7. Not run
+
+rx_clock, skew, trim, offset and the lane were not run on any attempt,
+because no attempt passed the pulse bench. The crossed lanes (make
+lane-crossed) were not run again, because the chain is unchanged since run
+record 2026-12-21-lane-crossed.
