@@ -327,9 +327,15 @@ flipped back on the pulse's opposite lobe, which follows the main lobe by 50
 to 100 ps at 0 to 0.45 of its height. At ff that lobe is as large as the
 whole pulse at ss, so no fixed threshold separates the two lobes at every
 point. The landed latch decides in about 400 ps and integrates both lobes.
-A new latch must see a chain whose bandwidth merges the lobes, or hold more
-hysteresis for the first 100 ps after a flip than later in the bit. The
-landed chain is unchanged (run record 2026-12-21-receiver-chain).
+A pole near 1 GHz in the first restore stage merges the lobes, and a
+keeper fed from the latch's reference then gave no error at ff and at ff,
+1.14 V and 125 C. The ss points then failed, because the coupling
+capacitors' 1.5 ns tail is about a quarter of a lobe after that pole and the
+pulse at ff is about 3.4 times the pulse at ss, so no fixed hysteresis lies
+above the ff tail and well under the ss lobe. A chain that cancels most of
+that tail (a zero at 1.5 ns in the first stage's feedback) or whose gain
+falls from ss to ff is the next step. The landed chain is unchanged (run
+record 2026-12-21-receiver-chain, ten attempts).
 
 4. Clock path and deserialiser
 ==============================

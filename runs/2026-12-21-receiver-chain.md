@@ -92,6 +92,29 @@ is given. The results are listed below, each with the cause found.
 | 4 | As 3 with the amplifier pair at 40 um (4:1), first feedback 3.9 kohm, input ratio 5 | 94 to 157 errors at every point; at tt 135 errors with a mean delay of 132 ps and a spread of 61 ps | the latch decides within one lobe of the pulse and flips back on the opposite lobe that follows the main one by 50 to 80 ps (section 5) |
 | 4b | As 4 with 25 fF and then 55 fF of MIM at the restore output | no fewer errors | the opposite lobe is in the received pulse itself, not made by the restore |
 
+Six more chains followed the finding of section 5, each on the pulse bench at
+the ten points. Errors of 175 at each point are listed below in the order tt
+-40 C, tt, tt 125 C, ss -40 C, ss 27 C, ss, ff, ff 27 C, ff 125 C and ff 1.14 V
+125 C; a dash is a point where q followed no pulse.
+
+| Attempt | Change against the one before | Errors of 175 |
+|---|---|---|
+| 5 | 55 fF across the first restore stage's feedback, a pole near 1 GHz that merges the two lobes | 29, 51, 86, -, -, 32, 133, 135, 135, 117 |
+| 6 | second restore stage with 60 fF across its feedback, so that its gain above the pole is a capacitor ratio | 16 to 50 at tt, - or 149 at ss, 23 to 116 at ff |
+| 7 | amplifier pair back to 3:1, the first stage's feedback 3.3 kohm with 49 fF, the second stage with its shelf's pole at 3 ns (rhigh 50 kohm with 60 fF, 330 kohm with 90 fF in series) | 14, 29, 55, 163, 93, 19, 113, 133, 128, 112 |
+| 8 | latch keeper from the reference: a 1.2 um NMOS on vn and a 2.4 um PMOS on vp, switched by the kick node, with a 9 fF kick | 97, 13, 9, -, -, 163, 0, 0, 8, 0 |
+| 9 | 3.3 kohm in the first stage's feedback in series with 6.6 kohm parallel to 380 fF, which cancels about two thirds of the coupling capacitors' 1.5 ns tail | 80, 14, 8, -, -, 166, 0, 0, 3, 0 |
+| 10 | second stage as a limiter with a gain of 5 above its pole, 9 fF and then 14 fF kick | 26, 55, 71, 143, 75, 10, 135, 135, 135, 127 with 9 fF; 12, 15, 14, -, 134, 61, 115, 132, 117, 59 with 14 fF |
+
+Attempts 8 and 9 follow every pulse at ff and at ff 1.14 V 125 C, but at ss
+the latch input's pulse (about 70 mV at 125 C) is too small against a 45 mV
+kick, and no variant held both ends. The reason is arithmetic on the pulse. A
+lobe's tail after the coupling capacitors is about a quarter of the lobe at
+the latch input once the chain low-passes the pulse, and the pulse at ff is
+about 3.4 times the pulse at ss. A fixed hysteresis must exceed the ff tail and
+stay under the ss lobe with margin, which needs the tail under about 13 % of
+its lobe or a chain whose gain falls from ss to ff.
+
 Attempts 3 and 4 meet the budget's bias line: the amplifier runs at 0.64
 times its tt current at ss -40 C and 1.68 times at ff 125 C, and the latch
 input at 0.69 and 1.56 times. Their gain from the sense nodes to the latch
