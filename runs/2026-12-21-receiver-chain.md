@@ -106,9 +106,16 @@ the ten points. Errors of 175 at each point are listed below in the order tt
 | 9 | 3.3 kohm in the first stage's feedback in series with 6.6 kohm parallel to 380 fF, which cancels about two thirds of the coupling capacitors' 1.5 ns tail | 80, 14, 8, -, -, 166, 0, 0, 3, 0 |
 | 10 | second stage as a limiter with a gain of 5 above its pole, 9 fF and then 14 fF kick | 26, 55, 71, 143, 75, 10, 135, 135, 135, 127 with 9 fF; 12, 15, 14, -, 134, 61, 115, 132, 117, 59 with 14 fF |
 
-Attempts 8 and 9 follow every pulse at ff and at ff 1.14 V 125 C, but at ss
+| 11 | attempt 9 with restore inverters 1.5 times wider (24 um PMOS, 12 um NMOS), 9 fF and then 7 fF kick | 73, 9, 3, -, -, -, 0, 0, 12, 5 with 9 fF; 9, 0, 0, -, 158, 95, 0, 4, 8, 0 with 7 fF |
+| 12 | attempt 11 with the latch input at ratio 10 (8 um NMOS, 16 um PMOS) or 7.5, keeper at ratio 1.5 or 2.5 | 9 to 48 at tt, - or 112 to 172 at ss, 0 to 64 at ff; falling delay 50 to 170 ps longer than rising |
+
+Attempts 8, 9 and 11 follow every pulse at ff and at ff 1.14 V 125 C, but at ss
 the latch input's pulse (about 70 mV at 125 C) is too small against a 45 mV
-kick, and no variant held both ends. The reason is arithmetic on the pulse. A
+kick, and no variant held both ends. In attempt 11 with the 7 fF kick the
+ss latch input swings by about 80 mV, and the latch's output node then takes
+500 ps to cross, because the input stage's current over the keeper's is small
+at 125 C on slow devices; a wider input stage made the falling delay longer
+at every point. The reason is arithmetic on the pulse. A
 lobe's tail after the coupling capacitors is about a quarter of the lobe at
 the latch input once the chain low-passes the pulse, and the pulse at ff is
 about 3.4 times the pulse at ss. A fixed hysteresis must exceed the ff tail and
