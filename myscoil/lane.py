@@ -109,6 +109,11 @@ def lane_figures(table, sent_bits, setup, hold, vdd):
         setup_margin = one_setup if setup_margin is None else min(setup_margin, one_setup)
         hold_margin = one_hold if hold_margin is None else min(hold_margin, one_hold)
 
+    # differential crossings at the flop pins against the next clock edge
+    spread = measure.crossing_spread(time, table["v(xlane.dq)"], table["v(xlane.dqb)"],
+                                     table["v(xlane.ck)"], table["v(xlane.ckb)"], level,
+                                     margin_from, word_edges[-1])
+
     # energy a bit over whole words, data lane plus a sixteenth of the clock path
     start, stop = word_edges[0], word_edges[-1]
     data = sum(measure.energy_from_ngspice_source(time, table[f"i(v{name})"], vdd, start, stop)
@@ -120,6 +125,7 @@ def lane_figures(table, sent_bits, setup, hold, vdd):
     return {"errors": errors, "bits": compared, "latency_offset_bits": offset,
             "cal_ck_edges": cal_edges,
             "setup_margin_ps": setup_margin * 1e12, "hold_margin_ps": hold_margin * 1e12,
+            "crossing_spread_ps": spread * 1e12,
             "energy_pj": (data + clock / 16) / bits_in_window * 1e12}
 
 

@@ -251,6 +251,39 @@ def sampling_margins(clock_edges, data_transitions, setup, hold, window=None):
             float(clock_edges[worst_setup]), float(clock_edges[worst_hold]))
 
 
+def crossing_spread(t, d, db, ck, ckb, level, start, stop):
+    """Peak-to-peak time from the crossings of d - db to the next clock edge.
+
+    Every zero crossing of the difference d - db between start and stop is
+    taken, and for each the time to the first rising edge of ck or ckb after
+    it. Returns the largest of those times less the smallest, in seconds.
+    A window without a crossing, or a crossing with no rising edge after it,
+    raises ValueError.
+    """
+    t, d = _waveform(t, d)
+    for name, values in (("db", db), ("ck", ck), ("ckb", ckb)):
+        if _vector(name, values, minimum=2).size != t.size:
+            raise ValueError(f"{name} and t differ in length")
+    start = _scalar("start", start)
+    stop = _scalar("stop", stop)
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"need {t[0]:.6g} <= start < stop <= {t[-1]:.6g}, "
+                         f"got {start:.6g} and {stop:.6g}")
+
+    times, _ = crossings(t, d - np.asarray(db, dtype=float), 0.0)
+    times = times[(times >= start) & (times <= stop)]
+    if times.size == 0:
+        raise ValueError("d - db does not cross zero between start and stop")
+
+    rising = np.sort(np.concatenate([edges(t, ck, level, +1), edges(t, ckb, level, +1)]))
+    following = np.searchsorted(rising, times, side="right")
+    if following.max() >= rising.size:
+        late = times[following >= rising.size][0]
+        raise ValueError(f"no rising edge of ck or ckb follows the crossing at {late:.6g}")
+    to_edge = rising[following] - times
+    return float(to_edge.max() - to_edge.min())
+
+
 # ------------------------------------------------------------------------------
 # Supply energy
 # ------------------------------------------------------------------------------

@@ -198,6 +198,28 @@ def test_worst_margin_comes_from_either_flop(sent, ckb_shift, setup, hold):
     assert figures["hold_margin_ps"] == pytest.approx(hold, abs=2)
 
 
+@pytest.mark.parametrize("ckb_shift", [+80e-12, -80e-12])
+def test_crossing_spread_between_the_two_flops(sent, ckb_shift):
+    # the even bits see ck 240 ps after their crossing, the odd ones ckb 80 ps
+    # later or earlier
+    figures = figures_of(table_for(sent, ckb_shift=ckb_shift), sent)
+    assert figures["crossing_spread_ps"] == pytest.approx(80, abs=1)
+
+
+def test_crossing_spread_of_one_late_bit_at_both_pins(sent):
+    table = table_for(sent)
+    time = table["time"]
+    transitions = 0.25 * NS + 0.5 * NS * np.arange(int(plan.run_stop() / (0.5 * NS)) - 1)
+    toggles = np.arange(len(transitions) + 1) % 2
+    late = int(np.searchsorted(transitions, 60 * NS))
+    transitions[late] += 45e-12
+    table["v(xlane.dq)"] = steps(time, transitions, toggles)
+    table["v(xlane.dqb)"] = steps(time, transitions, 1 - toggles)
+    figures = figures_of(table, sent)
+    assert figures["crossing_spread_ps"] == pytest.approx(45, abs=1)
+    assert figures_of(table_for(sent), sent)["crossing_spread_ps"] == pytest.approx(0, abs=1)
+
+
 def test_clock_edge_while_released_is_counted(sent):
     table = table_for(sent)
     time = table["time"]

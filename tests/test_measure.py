@@ -219,6 +219,118 @@ def test_margins_raise_without_a_value():
 
 
 # ------------------------------------------------------------------------------
+# Crossing spread
+# ------------------------------------------------------------------------------
+
+PS = 1e-12
+SPREAD_STEP = 1 * PS
+CK_FIRST = 0.49 * NS           # rising ramps of 20 ps, mid-level 10 ps later
+CKB_FIRST = 1.07 * NS          # 80 ps after the half period, so the two flops differ
+DATA_FIRST = 0.2 * NS
+DB_LAG = 30 * PS               # db's ramp starts 30 ps after d's
+
+
+def pin_clock(time, first_rise, stop=None, edge=20 * PS):
+    phase = np.mod(time - first_rise, 1 * NS)
+    level = np.where(phase < 0.5 * NS, np.clip(phase / edge, 0, 1),
+                     1 - np.clip((phase - 0.5 * NS) / edge, 0, 1))
+    running = (time >= first_rise) if stop is None else (time >= first_rise) & (time < stop)
+    return np.where(running, level, 0.0)
+
+
+def pin_data(time, starts, edge=100 * PS):
+    """Alternating ramps of 0 to 1 V from each start time, low at first."""
+    wave = np.zeros_like(time)
+    for index, start in enumerate(starts):
+        ramp = np.clip((time - start) / edge, 0, 1)
+        wave += ramp if index % 2 == 0 else -ramp
+    return wave
+
+
+def spread_case(d_late=None, clock_stop=None, count=14):
+    """d and db every 0.5 ns from DATA_FIRST; d_late maps a transition to its extra delay of d.
+
+    With 100 ps ramps the difference d - db crosses zero 65 ps after a start,
+    and 20 ps later when d alone is 40 ps late. The even transitions are
+    followed by ck (235 ps to its mid-level), the odd ones by ckb (315 ps).
+    """
+    time = np.arange(0, 8 * NS, SPREAD_STEP)
+    starts = DATA_FIRST + 0.5 * NS * np.arange(count)
+    late = np.zeros(count)
+    for index, extra in (d_late or {}).items():
+        late[index] = extra
+    d = pin_data(time, starts + late)
+    db = 1 - pin_data(time, starts + DB_LAG)
+    ck = pin_clock(time, CK_FIRST, clock_stop)
+    ckb = pin_clock(time, CKB_FIRST, clock_stop)
+    return time, d, db, ck, ckb
+
+
+def spread_of(case, start=0.1 * NS, stop=7.5 * NS):
+    return measure.crossing_spread(*case, 0.5, start, stop)
+
+
+def test_spread_of_even_and_odd_bits_against_the_next_rising_edge():
+    assert spread_of(spread_case()) == pytest.approx(315 * PS - 235 * PS, abs=1 * PS)
+
+
+def test_spread_follows_the_difference_not_one_pin():
+    # 315 - (235 - 20) ps; the crossings of d alone would give 120 ps, and
+    # the previous rising edges or the next falling ones 80 ps
+    case = spread_case({6: 40 * PS})
+    assert spread_of(case) == pytest.approx(100 * PS, abs=1 * PS)
+
+
+@pytest.mark.parametrize("even, odd", [(2, 11), (12, 1)])
+def test_spread_takes_the_widest_pair_in_either_order(even, odd):
+    # an even bit 20 ps late at the difference and an odd bit 30 ps early:
+    # (315 + 30) - (235 - 20) ps, whichever of the two comes first
+    case = spread_case({even: 40 * PS, odd: -60 * PS})
+    assert spread_of(case) == pytest.approx(130 * PS, abs=1 * PS)
+
+
+def test_spread_leaves_out_crossings_outside_the_window():
+    case = spread_case({0: 40 * PS, 13: -60 * PS})
+    assert spread_of(case, start=0.6 * NS, stop=6.5 * NS) == pytest.approx(80 * PS, abs=1 * PS)
+
+
+def test_spread_without_a_crossing_raises():
+    time, d, db, ck, ckb = spread_case()
+    with pytest.raises(ValueError, match="does not cross"):
+        measure.crossing_spread(time, d * 0 + 1, db * 0, ck, ckb, 0.5, 0.1 * NS, 7.5 * NS)
+    with pytest.raises(ValueError, match="does not cross"):
+        spread_of((time, d, db, ck, ckb), start=7.2 * NS, stop=7.5 * NS)
+
+
+def test_spread_without_a_clock_edge_after_a_crossing_raises():
+    with pytest.raises(ValueError, match="no rising edge"):
+        spread_of(spread_case(clock_stop=6.0 * NS))
+    time, d, db, ck, ckb = spread_case()
+    with pytest.raises(ValueError, match="no rising edge"):
+        measure.crossing_spread(time, d, db, ck * 0, ckb * 0, 0.5, 0.1 * NS, 7.5 * NS)
+
+
+@pytest.mark.parametrize("which", [1, 2, 3, 4])
+def test_spread_of_garbled_waveforms_raises(which):
+    case = list(spread_case())
+    case[which] = case[which].copy()
+    case[which][3000] = np.nan
+    with pytest.raises(ValueError):
+        spread_of(case)
+    case = list(spread_case())
+    case[which] = case[which][:-1]
+    with pytest.raises(ValueError):
+        spread_of(case)
+
+
+@pytest.mark.parametrize("start, stop", [(2 * NS, 1 * NS), (-1 * NS, 7 * NS), (1 * NS, 9 * NS),
+                                         (np.nan, 7 * NS)])
+def test_spread_rejects_a_bad_window(start, stop):
+    with pytest.raises(ValueError):
+        spread_of(spread_case(), start, stop)
+
+
+# ------------------------------------------------------------------------------
 # Supply energy
 # ------------------------------------------------------------------------------
 
