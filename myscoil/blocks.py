@@ -42,6 +42,7 @@ PATTERN_FROM     = 40            # PRBS7 bit, where runs and single bits mix
 SETTLED          = 4e-9          # transitions before this are left out
 MAX_STEP         = 15e-12        # edges within 5 ps of a 2 ps step; 25 ps moves ck by 14 ps
 SHUNTS           = ((100, False), (30, True), (12, True))   # ohms, half drive
+PATH_DECKS       = (("full", False, True), ("half", True, False))   # half drive, clock lane
 
 # ---- delay law ---------------------------------------------------------------
 OVERDRIVE_START  = 0.5
@@ -193,7 +194,13 @@ PROBES = ["v(txd)", "i(vpd)", "v(xfed.sp)", "v(xfed.sn)", "v(q_d)", "v(dq)"]
 CLOCK_PROBES = ["v(txc)", "v(xfec.sp)", "v(xfec.sn)", "v(q_c)", "v(ck)", "v(ckb)"]
 
 
-def paths_deck(corner, bits, half, with_clock, name, code=0):
+def path_receivers(with_clock):
+    """Receivers of a paths deck, by the suffix of their trim sources and nets."""
+    return ("d", "c") if with_clock else ("d",) + tuple(f"s{index}" for index in
+                                                         range(1, len(SHUNTS) + 1))
+
+
+def paths_deck(corner, bits, half, with_clock, name, code=0, released=False):
     """Data and clock lanes of one slice from the TX mux to the retiming flops.
 
     The last serialiser stage (a mux2 on ck1g) and the clock lane's mux2 on
@@ -201,7 +208,18 @@ def paths_deck(corner, bits, half, with_clock, name, code=0):
     Both drivers, couplers and receiver chains are the lane's cells, and the
     flops load the data as in the lane. Without the clock lane only the
     latches are read, so the deck holds no flop and no clock launch.
+
+    code is one trim code for every receiver, or a map from each receiver of
+    path_receivers to its own code. With a map each receiver has its own trim
+    sources (vk_sgn_d, ...) and the latches release on a net of their own,
+    held high when released is set.
     """
+    own_codes = isinstance(code, dict)
+    if own_codes and set(code) != set(path_receivers(with_clock)):
+        raise ValueError(f"codes are given for {sorted(code)}, the deck has receivers "
+                         f"{list(path_receivers(with_clock))}")
+    if released and not own_codes:
+        raise ValueError("only a deck with a code for each receiver can release its latches")
     vdd = corner.vdd
     stop = FIRST_LAUNCH + (bits.size + 2) * UI
     netlist = corner.netlist.read_text()
@@ -236,11 +254,27 @@ def paths_deck(corner, bits, half, with_clock, name, code=0):
         f"vk_en k_en 0 dc {vdd}",
         f"rk_en k_en en {CONTROL_OHMS}",
         f"vk_low k_low 0 dc 0",
-        f"rk_low k_low low {CONTROL_OHMS}",
-        "* every receiver at the code that the chain's own offset trims to"]
-    for bit, level in zip(plan.CODE_BITS, plan.code_levels(code, vdd)):
-        lines += [f"vk_t{bit} k_t{bit} 0 dc {level:.6g}", f"rk_t{bit} k_t{bit} t{bit} {CONTROL_OHMS}"]
-    trim = " ".join(f"t{bit}" for bit in plan.CODE_BITS)
+        f"rk_low k_low low {CONTROL_OHMS}"]
+    if own_codes:
+        lines += ["* every receiver at its own code",
+                  f"vk_rel k_rel 0 dc {vdd if released else 0}",
+                  f"rk_rel k_rel rel {CONTROL_OHMS}"]
+        for receiver in path_receivers(with_clock):
+            for bit, level in zip(plan.CODE_BITS, plan.code_levels(code[receiver], vdd)):
+                lines += [f"vk_{bit}_{receiver} k_{bit}_{receiver} 0 dc {level:.6g}",
+                          f"rk_{bit}_{receiver} k_{bit}_{receiver} t{bit}_{receiver} "
+                          f"{CONTROL_OHMS}"]
+        trims = {receiver: " ".join(f"t{bit}_{receiver}" for bit in plan.CODE_BITS)
+                 for receiver in path_receivers(with_clock)}
+        release = "rel"
+    else:
+        lines += ["* every receiver at the code that the chain's own offset trims to"]
+        for bit, level in zip(plan.CODE_BITS, plan.code_levels(code, vdd)):
+            lines += [f"vk_t{bit} k_t{bit} 0 dc {level:.6g}",
+                      f"rk_t{bit} k_t{bit} t{bit} {CONTROL_OHMS}"]
+        shared = " ".join(f"t{bit}" for bit in plan.CODE_BITS)
+        trims = dict.fromkeys(path_receivers(with_clock), shared)
+        release = "low"
     lines += [
         "",
         "* ---- data lane, neighbour idle",
@@ -258,9 +292,9 @@ def paths_deck(corner, bits, half, with_clock, name, code=0):
         "xcpd    tp_d tn_d rp_d rn_d ap_d an_d 0 coupler",
         "rnd_p   ap_d vdd 10",
         "rnd_n   an_d vdd 10",
-        f"xfed    rp_d rn_d {trim} fe_d vdd 0 rx_frontend",
+        f"xfed    rp_d rn_d {trims['d']} fe_d vdd 0 rx_frontend",
         "xrsd    fe_d rs_d vdd 0 rx_restore",
-        "xltd    rs_d low q_d qb_d vdd 0 rx_latch",
+        f"xltd    rs_d {release} q_d qb_d vdd 0 rx_latch",
         "xrpq    q_d  dq  vdd 0 replica",
         "xrpb    qb_d dqb vdd 0 replica"]
     if with_clock:
@@ -285,9 +319,9 @@ def paths_deck(corner, bits, half, with_clock, name, code=0):
             "xcpc    tp_c tn_c rp_c rn_c ap_c an_c 0 coupler",
             "rnc_p   ap_c vdd 10",
             "rnc_n   an_c vdd 10",
-            f"xfec    rp_c rn_c {trim} fe_c vdd 0 rx_frontend",
+            f"xfec    rp_c rn_c {trims['c']} fe_c vdd 0 rx_frontend",
             "xrsc    fe_c rs_c vdd 0 rx_restore",
-            "xltc    rs_c low q_c qb_c vdd 0 rx_latch",
+            f"xltc    rs_c {release} q_c qb_c vdd 0 rx_latch",
             tree,
             # 2/1 um, the input inverters of des8 and rx_div on each clock;
             # the kit computes their junction areas, as as and ad are not given
@@ -322,9 +356,9 @@ def paths_deck(corner, bits, half, with_clock, name, code=0):
                 "xcps#   tp_s# tn_s# rp_s# rn_s# ap_s# an_s# 0 coupler",
                 "rns#_p  ap_s# vdd 10",
                 "rns#_n  an_s# vdd 10",
-                f"xfes#   rp_s# rn_s# {trim} fe_s# vdd 0 rx_frontend",
+                f"xfes#   rp_s# rn_s# {trims[f's{index}']} fe_s# vdd 0 rx_frontend",
                 "xrss#   fe_s# rs_s# vdd 0 rx_restore",
-                "xlts#   rs_s# low q_s# qb_s# vdd 0 rx_latch",
+                f"xlts#   rs_s# {release} q_s# qb_s# vdd 0 rx_latch",
                 "xrps#   q_s#  dqs#  vdd 0 replica",
                 "xrpbs#  qb_s# dqbs# vdd 0 replica",
                 "cw_tps# tp_s# 0 8f",
@@ -810,23 +844,113 @@ def measure_launch(corner, bits):
     return tx_launch(table, bits, corner.vdd, plan.SEND_START)
 
 
+def sar_search(read, receivers):
+    """Codes that the logic's SAR settles on, for receivers trimmed side by side.
+
+    read({receiver: code}) returns {receiver: True where q is high}. The reads
+    are those of myscoil_sar: the sign at code 0 (q high asks for a negative
+    code), the five magnitude bits from the top, each kept while q still
+    shows the first sign, and a last read one step further, which is kept on
+    the same terms. Returns ({receiver: code}, {receiver: sgn}).
+    """
+    receivers = list(receivers)
+    highs = read(dict.fromkeys(receivers, 0))
+    sign = {receiver: bool(highs[receiver]) for receiver in receivers}
+    magnitude = dict.fromkeys(receivers, 0)
+
+    def signed():
+        return {receiver: -magnitude[receiver] if sign[receiver] else magnitude[receiver]
+                for receiver in receivers}
+
+    for bit in (16, 8, 4, 2, 1):
+        for receiver in receivers:
+            magnitude[receiver] |= bit
+        highs = read(signed())
+        for receiver in receivers:
+            if bool(highs[receiver]) != sign[receiver]:
+                magnitude[receiver] &= ~bit
+
+    trial = {receiver: magnitude[receiver] != plan.CODE_LIMIT for receiver in receivers}
+    for receiver in receivers:
+        magnitude[receiver] += int(trial[receiver])
+    highs = read(signed())
+    for receiver in receivers:
+        if trial[receiver] and bool(highs[receiver]) != sign[receiver]:
+            magnitude[receiver] -= 1
+    return signed(), sign
+
+
+def sar_residual_mv(sign, step_mv):
+    """Residual offset of a receiver after the SAR, taken half-way through its last step.
+
+    The SAR ends on the last code before q changes sign, so the residual
+    lies between 0 and one step, on the side of the sign read at code 0.
+    """
+    return (-0.5 if sign else 0.5) * step_mv
+
+
+def trimmed_path_codes(corner, bits, half, with_clock, name):
+    """Each receiver's SAR code in a paths deck at a mismatch sample, and sp - sn there (V).
+
+    The operating points are taken in the deck's own netlist with its latches
+    released, so every receiver has the devices of the transient. Only q and
+    the sense nodes are read.
+    """
+    codes = dict.fromkeys(path_receivers(with_clock), 0)
+    deck, _ = paths_deck(corner, bits, half, with_clock, name, codes, released=True)
+    lines = deck.splitlines()
+    body = lines[1:lines.index(".control")]
+    receivers = {f"_{receiver}": [f"q_{receiver}", f"xfe{receiver}.sp", f"xfe{receiver}.sn"]
+                 for receiver in codes}
+    points = ReceiverPoints(corner, body, receivers, f"{name}_dc")
+
+    def read(setting):
+        wanted = {f"_{receiver}": code for receiver, code in setting.items()}
+        points.run([wanted])
+        return {receiver: points.points[(f"_{receiver}", code)][0] > corner.vdd / 2
+                for receiver, code in setting.items()}
+
+    found, sign = sar_search(read, codes)
+    _report(f"{name}_dc", points.seconds)
+    sense = {receiver: points.points[(f"_{receiver}", code)][1] -
+             points.points[(f"_{receiver}", code)][2] for receiver, code in found.items()}
+    return found, sign, sense
+
+
+# sp - sn at time zero of a transient against its operating point with the
+# latches released, where both come from one netlist and seed
+SENSE_AGREEMENT_V = 0.1e-3
+
+
+def check_sense(table, sense):
+    """Raises where a transient's receivers are not the devices that were trimmed."""
+    for receiver, expected in sense.items():
+        start = table[f"v(xfe{receiver}.sp)"][0] - table[f"v(xfe{receiver}.sn)"][0]
+        if abs(start - expected) > SENSE_AGREEMENT_V:
+            raise BlockError(f"receiver {receiver} starts its transient at sp - sn = "
+                             f"{start * 1e3:.3f} mV against {expected * 1e3:.3f} mV where "
+                             "it was trimmed, so its devices are not those trimmed")
+
+
 def measure_paths(corner, bits, code=0, pool=None):
     """Full drive with both lanes, then half drive on the data lane alone.
 
-    With a pool, the two decks run side by side.
+    code is one trim code for both decks, or a map from "full" and "half" to
+    each deck's codes (paths_deck). With a pool, the two decks run side by side.
     """
     def one(level, half, with_clock):
         name = f"paths_{level}"
-        deck, probes = paths_deck(corner, bits, half, with_clock, name, code)
+        deck_code = code[level] if isinstance(code, dict) else code
+        deck, probes = paths_deck(corner, bits, half, with_clock, name, deck_code)
         (corner.workdir / f"{name}.txt").unlink(missing_ok=True)
         _, seconds = spice.run_ngspice(deck, name, corner.workdir)
         _report(name, seconds)
         return waveform.read_ngspice_table(corner.workdir / f"{name}.txt", ["time"] + probes)
 
-    runs = (("full", False, True), ("half", True, False))
     if pool is None:
-        return {level: one(level, half, with_clock) for level, half, with_clock in runs}
-    jobs = {level: pool.submit(one, level, half, with_clock) for level, half, with_clock in runs}
+        return {level: one(level, half, with_clock) for level, half, with_clock in PATH_DECKS}
+    jobs = {level: pool.submit(one, level, half, with_clock)
+            for level, half, with_clock in PATH_DECKS}
     return {level: job.result() for level, job in jobs.items()}
 
 
@@ -1233,17 +1357,37 @@ def measure(corner, rflop=None):
         # in run mode a code moves the two polarities' delays otherwise than the
         # DC residual suggests, and the lane runs at the code it was trained to.
         # At a mismatch sample every receiver of the paths decks has an offset of
-        # its own, which the chain's DC run does not give, so they run at code 0.
+        # its own, so each is trimmed by the SAR's reads in its own deck.
         step, trim_range, offset, _ = trim_and_offset(corner)
-        path_code = 0 if os.environ.get("SIGNOFF_SEED") else sar_code(offset, step)
+        sample = bool(os.environ.get("SIGNOFF_SEED"))
+        if sample:
+            searches = {level: pool.submit(trimmed_path_codes, corner, bits, half, with_clock,
+                                           f"paths_{level}")
+                        for level, half, with_clock in PATH_DECKS}
+            trims = {level: search.result() for level, search in searches.items()}
+            path_code = {level: trim[0] for level, trim in trims.items()}
+        else:
+            path_code = sar_code(offset, step)
         tables = measure_paths(corner, bits, path_code, pool)
         noise = noise_job.result()
         launch = launch_job.result()
         if flop_job is not None:
             rflop, seconds = flop_job.result()
             _report("rflop", seconds)
-    path_residual = link.residual_offset_mv(offset, path_code, step)
-    print(f"path_code = {path_code}")
+    if sample:
+        for level, (codes, signs, sense) in trims.items():
+            check_sense(tables[level], sense)
+            for receiver, code in codes.items():
+                print(f"path_code_{level}_{receiver} = {code}")
+        # The data receivers' residuals are known to within a step only, so
+        # their mean at half a step each stands for the deck's.
+        path_residual = float(np.mean([sar_residual_mv(trims[level][1][receiver], step)
+                                       for level in trims for receiver in trims[level][1]
+                                       if receiver != "c"]))
+    else:
+        path_residual = link.residual_offset_mv(offset, path_code, step)
+        print(f"path_code = {path_code}")
+    print(f"path_residual_mv = {path_residual:.3f}")
     setup, hold, clk_q = rflop
 
     full = tables["full"]
@@ -1256,9 +1400,8 @@ def measure(corner, rflop=None):
     tree_ck, tree_ckb = clock_tree_delays(full, corner.vdd)
     replica_rise, replica_fall = replica_delays(full, corner.vdd)
     skew = launch_skew(data_in, clock_in)
-    # At a mismatch sample the paths decks' clock receiver runs untrimmed with
-    # an offset of its own, so its edges are built after the fit below instead.
-    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    # At a mismatch sample the clock edges are built after the fit below, as
+    # they were while the paths decks' clock receiver ran untrimmed.
     clock_ck, clock_ckb = (0.0, 0.0) if sample else clock_edges(full, corner.vdd)
 
     # front-end gain from the full-drive data pulses

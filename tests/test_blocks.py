@@ -295,6 +295,148 @@ def test_half_drive_paths_hold_no_flop_or_clock_launch(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Trim of the paths decks at a mismatch sample
+# ------------------------------------------------------------------------------
+
+STEP_MV = 2.5
+
+
+def sar_reader(offsets_mv, step_mv=STEP_MV, reads=None):
+    """q of released latches as the link model gives it: high where the residual is negative."""
+    def read(setting):
+        if reads is not None:
+            reads.append(dict(setting))
+        return {receiver: offsets_mv[receiver] - code * step_mv < 0
+                for receiver, code in setting.items()}
+    return read
+
+
+@pytest.mark.parametrize("offset", [-80.0, -77.6, -31.0, -2.6, -2.4, 0.3, 2.4, 2.6, 39.9, 77.6,
+                                    80.0])
+def test_sar_search_ends_where_the_logic_does(offset):
+    codes, signs = blocks.sar_search(sar_reader({"d": offset}), ["d"])
+    assert codes["d"] == blocks.sar_code(offset, STEP_MV)
+    assert signs["d"] == (offset < 0)
+
+
+def test_sar_search_keeps_each_receiver_apart_in_seven_reads():
+    reads = []
+    offsets = {"d": 41.2, "c": -13.1, "s1": 0.7, "s2": -0.7}
+    codes, signs = blocks.sar_search(sar_reader(offsets, reads=reads), list(offsets))
+    assert codes == {"d": 16, "c": -5, "s1": 0, "s2": 0}
+    assert signs == {"d": False, "c": True, "s1": False, "s2": True}
+    assert len(reads) == 7 and reads[0] == dict.fromkeys(offsets, 0)
+    assert reads[1] == {"d": 16, "c": -16, "s1": 16, "s2": -16}
+    swapped = {"d": -13.1, "c": 41.2, "s1": -0.7, "s2": 0.7}
+    codes, _ = blocks.sar_search(sar_reader(swapped), list(swapped))
+    assert codes == {"d": -5, "c": 16, "s1": 0, "s2": 0}
+
+
+def test_sar_search_runs_to_full_code_on_a_reversed_dac():
+    codes, _ = blocks.sar_search(sar_reader({"d": 7.0}, step_mv=-STEP_MV), ["d"])
+    assert codes == {"d": 31}
+
+
+def test_sar_search_fails_on_a_missing_read():
+    with pytest.raises(KeyError):
+        blocks.sar_search(lambda setting: {"d": True}, ["d", "c"])
+
+
+def test_sar_residual_lies_half_a_step_toward_the_first_sign():
+    assert blocks.sar_residual_mv(True, STEP_MV) == pytest.approx(-1.25)
+    assert blocks.sar_residual_mv(False, STEP_MV) == pytest.approx(1.25)
+
+
+def sample_corner(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(".subckt clktree in inb en ck ckb vdd vss\n.ends clktree\n")
+    return plan.Corner(tmp_path / "header.sp", netlist, tmp_path, VDD)
+
+
+def test_paths_deck_with_own_codes_trims_each_receiver(tmp_path):
+    corner = sample_corner(tmp_path)
+    bits = np.asarray([1, 0, 0, 1, 1, 1, 1, 0])
+    shared, _ = blocks.paths_deck(corner, bits, True, False, "paths_half", 5)
+    codes = {"d": 5, "s1": -17, "s2": 0, "s3": 31}
+    own, _ = blocks.paths_deck(corner, bits, True, False, "paths_half", codes)
+    lines = own.splitlines()
+    assert "vk_rel k_rel 0 dc 0" in lines and "vk_rel" not in shared
+    assert "xltd    rs_d low q_d qb_d vdd 0 rx_latch" in shared.splitlines()
+    assert "xlts2   rs_s2 rel q_s2 qb_s2 vdd 0 rx_latch" in lines
+    assert "xfes1   rp_s1 rn_s1 tsgn_s1 tc0_s1 tc1_s1 tc2_s1 tc3_s1 tc4_s1 fe_s1 vdd 0 " \
+        "rx_frontend" in lines
+    for receiver, code in codes.items():
+        for bit, level in zip(plan.CODE_BITS, plan.code_levels(code, VDD)):
+            assert f"vk_{bit}_{receiver} k_{bit}_{receiver} 0 dc {level:.6g}" in lines
+    released, _ = blocks.paths_deck(corner, bits, True, False, "paths_half", codes, released=True)
+    assert f"vk_rel k_rel 0 dc {VDD}" in released.splitlines()
+
+
+@pytest.mark.parametrize("codes, released", [({"d": 0, "c": 0}, False), (0, True)])
+def test_paths_deck_refuses_codes_that_miss_a_receiver(tmp_path, codes, released):
+    with pytest.raises(ValueError):
+        blocks.paths_deck(sample_corner(tmp_path), np.asarray([1, 0, 0, 1]), True, False,
+                          "paths_half", codes, released=released)
+
+
+def fake_operating_points(offsets_mv, step_mv=STEP_MV):
+    """An ngspice stand-in for receiver operating points, set only through the deck's sources."""
+    def run(deck, name, workdir):
+        sources = {line.split()[0] for line in deck.splitlines() if line.startswith("vk_")}
+        assert f"vk_rel k_rel 0 dc {VDD}" in deck.splitlines()
+        levels = {}
+        for line in deck.splitlines():
+            if line.startswith("vk_") and " dc " in line:
+                levels[line.split()[0]] = float(line.split()[-1])
+        output = []
+        for line in deck.splitlines():
+            if line.startswith("alter "):
+                source = line.split()[1]
+                assert source in sources, f"{source} is no source of the deck"
+                levels[source] = float(line.split()[-1])
+            elif line.startswith('echo "point'):
+                suffix = line.split()[2]
+                receiver = suffix.lstrip("_")
+                bits = [levels[f"vk_{bit}{suffix}"] > VDD / 2 for bit in plan.CODE_BITS]
+                code = sum(1 << index for index, bit in enumerate(bits[1:]) if bit)
+                code = -code if bits[0] else code
+                residual = offsets_mv[receiver] - code * step_mv
+                sense = -residual * 1e-3
+                q = VDD if residual < 0 else 0.0
+                output.append(f"point {suffix} {line.split()[3]} {q} {sense / 2} {-sense / 2}")
+        return "\n".join(output) + "\n", 0.5
+    return run
+
+
+@pytest.mark.parametrize("half, with_clock, offsets", [
+    (False, True, {"d": -12.4, "c": 33.3}),
+    (True, False, {"d": 3.1, "s1": -60.3, "s2": 0.2, "s3": 90.0})])
+def test_trimmed_path_codes_reach_each_receivers_own_sources(tmp_path, monkeypatch, half,
+                                                              with_clock, offsets):
+    monkeypatch.setattr(blocks.spice, "run_ngspice", fake_operating_points(offsets))
+    bits = np.asarray([1, 0, 0, 1, 1, 1, 1, 0])
+    codes, signs, sense = blocks.trimmed_path_codes(sample_corner(tmp_path), bits, half,
+                                                    with_clock, "paths")
+    assert codes == {receiver: blocks.sar_code(offset, STEP_MV)
+                     for receiver, offset in offsets.items()}
+    assert signs == {receiver: offset < 0 for receiver, offset in offsets.items()}
+    for receiver, code in codes.items():
+        assert sense[receiver] == pytest.approx((code * STEP_MV - offsets[receiver]) * 1e-3)
+
+
+def test_check_sense_refuses_other_devices():
+    table = {"v(xfed.sp)": np.array([0.6012, 0.61]), "v(xfed.sn)": np.array([0.6, 0.6]),
+             "v(xfec.sp)": np.array([0.5995, 0.6]), "v(xfec.sn)": np.array([0.6, 0.6])}
+    blocks.check_sense(table, {"d": 1.2e-3, "c": -0.5e-3})
+    with pytest.raises(blocks.BlockError, match="receiver c"):
+        blocks.check_sense(table, {"d": 1.2e-3, "c": -0.3e-3})
+    with pytest.raises(blocks.BlockError, match="receiver d"):
+        blocks.check_sense(table, {"d": -1.2e-3, "c": -0.5e-3})
+    with pytest.raises(KeyError):
+        blocks.check_sense(table, {"s1": 0.0})
+
+
+# ------------------------------------------------------------------------------
 # Pulse records of a path run
 # ------------------------------------------------------------------------------
 
