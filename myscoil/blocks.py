@@ -540,28 +540,6 @@ def clock_edges(table, vdd):
     return tuple(found)
 
 
-def composed_clock(parameters):
-    """The parameters with ck and ckb built from the launch, the chain's law and the tree.
-
-    Each edge is the data's mean launch, the clock driver's skew, the latch
-    delay that the 1 GHz pattern's pulse gives at clock_residual_mv and the
-    clock tree's delay.
-    """
-    highs, lows = link.window_extremes(parameters, np.tile([0, 1], 16), 1.0)
-    residual = parameters.clock_residual_mv
-    rise_over = highs[-1] - residual - parameters.threshold_rise_mv
-    fall_over = -lows[-2] + residual - parameters.threshold_fall_mv
-    if rise_over <= 0 or fall_over <= 0:
-        raise BlockError("the clock lane's pulses do not flip its latch at the deck's residual")
-    start = float(np.mean(parameters.tx_launch_ps)) + parameters.launch_skew_ps
-    values = parameters.to_dict()
-    values["clock_ck_ps"] = start + float(link.latch_delay_ps(parameters, rise_over, True)) + \
-        parameters.clktree_ck_ps
-    values["clock_ckb_ps"] = start + float(link.latch_delay_ps(parameters, fall_over, False)) + \
-        parameters.clktree_ckb_ps
-    return link.Parameters.from_dict(values)
-
-
 def launch_skew(data_in, clock_in):
     """Mean time from a data transition at the driver input to the next clock one."""
     delays = _paired_delays(data_in[0][data_in[0] > SETTLED], clock_in[0], UI)
@@ -1400,9 +1378,9 @@ def measure(corner, rflop=None):
     tree_ck, tree_ckb = clock_tree_delays(full, corner.vdd)
     replica_rise, replica_fall = replica_delays(full, corner.vdd)
     skew = launch_skew(data_in, clock_in)
-    # At a mismatch sample the clock edges are built after the fit below, as
-    # they were while the paths decks' clock receiver ran untrimmed.
-    clock_ck, clock_ckb = (0.0, 0.0) if sample else clock_edges(full, corner.vdd)
+    clock_ck, clock_ckb = clock_edges(full, corner.vdd)
+    clock_residual = sar_residual_mv(trims["full"][1]["c"], step) if sample else path_residual
+    print(f"clock_residual_mv = {clock_residual:.3f}")
 
     # front-end gain from the full-drive data pulses
     draft = link.Parameters(
@@ -1417,7 +1395,7 @@ def measure(corner, rflop=None):
         replica_fall_ps=replica_fall,
         clktree_ck_ps=tree_ck, clktree_ckb_ps=tree_ckb, launch_skew_ps=skew,
         tx_launch_ps=launch, clock_ck_ps=clock_ck, clock_ckb_ps=clock_ckb,
-        clock_residual_mv=path_residual, setup_ps=setup,
+        clock_residual_mv=clock_residual, setup_ps=setup,
         hold_ps=hold, clk_q_ps=clk_q, dac_step_mv=step, trim_range_mv=trim_range,
         offset_mv=offset, noise_mv_rms=noise)
     gain = front_end_gain(draft, bits, full, data_in, corner.vdd)
@@ -1458,8 +1436,6 @@ def measure(corner, rflop=None):
            "recovery_rise_ps": rise_recovery,
            "recovery_fall_ps": fall_recovery,
            "recovery_tau_ps": recovery_tau})
-    if sample:
-        parameters = composed_clock(parameters)
     print(f"cpu_s_measure = {time.process_time() + _cpu_of_children() - started:.1f}")
     return parameters
 

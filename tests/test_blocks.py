@@ -619,23 +619,3 @@ def test_fit_recovery_lends_a_saving_to_a_polarity_without_both_kinds():
         assert fall_saving == pytest.approx(30.0, abs=0.5)
     with pytest.raises(blocks.BlockError):
         blocks.fit_recovery((only_soon, only_soon), laws)
-
-
-def test_composed_clock_adds_launch_skew_latch_and_tree():
-    import sys
-    from pathlib import Path
-    sys.path.insert(0, str(Path(__file__).parent))
-    from test_link import parameters
-    from myscoil import link
-    record = parameters(tx_launch_ps=(10.0, 20.0, 30.0, 40.0), launch_skew_ps=250.0,
-                        clktree_ck_ps=100.0, clktree_ckb_ps=130.0, clock_ck_ps=0.0,
-                        clock_ckb_ps=0.0)
-    built = blocks.composed_clock(record)
-    highs, lows = link.window_extremes(record, np.tile([0, 1], 16), 1.0)
-    rise = link.latch_delay_ps(record, highs[-1] - record.threshold_rise_mv, True)
-    fall = link.latch_delay_ps(record, -lows[-2] - record.threshold_fall_mv, False)
-    assert built.clock_ck_ps == pytest.approx(25.0 + 250.0 + rise + 100.0)
-    assert built.clock_ckb_ps == pytest.approx(25.0 + 250.0 + fall + 130.0)
-    with pytest.raises(blocks.BlockError):
-        blocks.composed_clock(parameters(clock_residual_mv=60.0, clock_ck_ps=0.0,
-                                         clock_ckb_ps=0.0))
