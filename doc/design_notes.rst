@@ -811,6 +811,64 @@ one ends on a step of 10 ns or more, and the bench stops only if all three
 end short. On ss sample 5 the first flat transient ended on a 45 ns step,
 and the bench printed its flip figures.
 
+7.31 Paths decks untrimmed at a mismatch sample
+-----------------------------------------------
+
+Since note 7.21 the paths decks ran at code 0 at a mismatch sample, so the
+delay law came from receivers as far from trim as their raw offsets, the
+clock edges were built from the data's law, and on the drawn front end the
+model bench stopped in its block runs at both ss samples. Each receiver of a
+paths deck now runs at the code that the logic's SAR settles on for it. The
+deck's own netlist is solved with its latches released and every receiver
+on trim sources of its own, once for each of the SAR's seven reads, and only
+q and the sense nodes are read, so the search needs no node inside
+rx_restore or rx_latch. The transient must start at the sp - sn of the
+trimmed operating point within 0.1 mV, which holds only while both draw the
+same devices from the seed (they agreed within 1 uV at ff sample 1). A
+receiver's residual is known to within one DAC step, so the model takes half
+a step on the side of the sign read at code 0. The nominal decks are
+unchanged to the byte, and the ff lane gave every figure of the whole CI run
+at 2d312ac again.
+
+With the receivers trimmed but ck and ckb still built from the data's law,
+the model put the worse side on hold at both ss samples (13.5 and 12.7 ps)
+where the lanes put it on setup (64.5 and -51.4 ps), and its error at ss
+sample 1 was 222 %. The clock receiver now follows its pulses at every
+sample, so ck and ckb are measured on the paths deck at a sample as at a
+nominal corner, at that receiver's own residual, and the built edges are
+gone.
+
+The samples are listed below. The ff lanes were run with `signoff sim
+signoff/myscoil.toml lane --corner ff --samples 2` at c3fc557, and the ss
+lanes with the same lane command outside signoff, on the headers that
+signoff writes for those samples. The model with measured clock edges was
+run with the model command outside signoff at the four samples, where it
+gave the lanes' codes again, so the lane figures stand and the model error
+is taken between the two. All are on the extracted front end. The codes are
+those of each paths deck's receivers, errors are of 256 bits, and figures in
+brackets are those of the whole CI run at 2d312ac, whose paths decks ran at
+code 0.
+
+======  =========  ===============  =============  ============  ============  ======  ===========  ========
+Sample  Full deck  Half deck        Threshold      Model setup,  Lane setup,   Errors  Model error  Crossing
+        d, c       d, s1, s2, s3    (mV)           hold (ps)     hold (ps)             (%)          spread
+                                                                                                    (ps)
+======  =========  ===============  =============  ============  ============  ======  ===========  ========
+ff 1    0, 7       0, 2, 4, -2      27.25 (22.04)  199.2, 181.9  196.0, 175.9  0       3.4 (21.6)   62.7
+ff 2    -1, 0      -3, 2, 0, -4     17.97 (36.15)  212.0, 174.8  195.3, 169.2  0       3.3 (4.5)    72.9
+ss 1    0, 5       0, 2, 4, 0       18.15          47.2, 154.5   64.5, 118.2   0       26.8         212.1
+ss 2    0, 2       0, 2, 1, -1      18.79          -17.4, 158.8  -51.4, 3.5    34      340          534.5
+======  =========  ===============  =============  ============  ============  ======  ===========  ========
+
+Both ss samples now reach their lanes, and neither holds the specification
+there. At sample 2 the logic's training on the model does not finish within
+the 60 us simulated, and the lane loses 34 bits with its crossings spread
+over 534.5 ps. At sample 1 the lane reads every bit, but with 64.5 ps of
+setup margin and a spread of 212.1 ps. These are the receiver's lack of
+overdrive margin under mismatch (design review R23 and R29), which its repair
+takes. The seven reads of both decks cost 26 to 76 CPU-s a sample,
+depending on the load beside them.
+
 8. Layout
 =========
 
