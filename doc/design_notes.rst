@@ -833,10 +833,10 @@ at 2d312ac again.
 With the receivers trimmed but ck and ckb still built from the data's law,
 the model put the worse side on hold at both ss samples (13.5 and 12.7 ps)
 where the lanes put it on setup (64.5 and -51.4 ps), and its error at ss
-sample 1 was 222 %. The clock receiver now follows its pulses at every
-sample, so ck and ckb are measured on the paths deck at a sample as at a
-nominal corner, at that receiver's own residual, and the built edges are
-gone.
+sample 1 was 222 %. The trimmed clock receiver follows its pulses at all
+four samples, so ck and ckb are now measured on the paths deck at a sample
+as at a nominal corner, at that receiver's own residual, and the built edges
+are gone.
 
 The samples are listed below. The ff lanes were run with `signoff sim
 signoff/myscoil.toml lane --corner ff --samples 2` at c3fc557, and the ss
