@@ -55,6 +55,11 @@ rc3   c30  c3 1k
 vc4   c40  0  0
 rc4   c40  c4 1k
 
+* ---- offset search ------------------------------------------------------------
+* A differential current into sp and out of sn moves sp - sn with the code
+* held. It is zero except in the offset sweeps.
+iinj  xfe.sn xfe.sp  dc 0
+
 .control
 set num_threads=1
 
@@ -74,19 +79,18 @@ set vsup = $&vsup
 * ==============================================================================
 * The offset is referred to the amplifier input as the differential voltage
 * at the sense nodes (sp - sn) at which the released latch changes its
-* decision, found through the DAC's own steps. Two adjacent codes that read q
-* low and high bracket it, and the point between them is interpolated on the
-* restore output (rs), which stays linear over one step, against the latch's
-* trip replica (vm). The replica's own mismatch can put that point outside
-* its bracket, and it is then held at the nearer end. The raw offset is that
-* point less sp - sn at code 0, and the residual is its distance from sp - sn
-* at the code that trim keeps.
+* decision. The SAR finds the code that trim keeps. Every flip point is then
+* found by a search of its own, with the code held and sp - sn moved by iinj,
+* so that no figure rests on the DAC's steps or on the latch's trip replica.
+* The raw offset is the flip point at code 0 less sp - sn there with no
+* injection, and the residual is the same at the held code, at each
+* temperature.
 
 * ---- SAR at the corner temperature --------------------------------------------
 * Sign read at code 0, magnitude bits 16 to 1, each kept while q still reads
 * the first sign. Every read is a fresh operating point with rel high. The
-* last kept read is the held code and the last refused read is the code one
-* step further out, so both are stored for the walk at this temperature.
+* last kept read and the last refused read are one code apart, so they give
+* the DAC step at the flip point.
 set magnitude = 0
 set first = 0
 set reads = 0
@@ -119,10 +123,8 @@ foreach bit 0 16 8 4 2 1
   op
   let qhigh = v(q) gt 0.5*v(vdd)
   let vin = v(xfe.sp) - v(xfe.sn)
-  let restore = v(rs)
-  let trip = v(xlt.vm)
   set before = $reads
-  let count = $reads + 1 + 0*vin + 0*restore + 0*trip
+  let count = $reads + 1 + 0*vin
   set reads = $&count
   if $reads = $before
     echo "offset: operating point failed at code $now"
@@ -130,22 +132,15 @@ foreach bit 0 16 8 4 2 1
   end
   if $bit = 0
     set first = $&qhigh
-    set vzero = $&vin
   end
   if qhigh = $first
     let kept = abs($now)
     set magnitude = $&kept
     set keptcode = $now
-    set keptq = $&qhigh
     set keptvin = $&vin
-    set keptrestore = $&restore
-    set kepttrip = $&trip
   else
     set refusedcode = $now
-    set refusedq = $&qhigh
     set refusedvin = $&vin
-    set refusedrestore = $&restore
-    set refusedtrip = $&trip
   end
 end
 let held = (1 - 2*$first)*$magnitude
@@ -155,23 +150,49 @@ set held = $&held
 let tcorner = @rrel[temp]
 set tcorner = $&tcorner
 
-* ---- flip point at each temperature, code held --------------------------------
-* The corner's own temperature comes first. From the held code the code is
-* walked one step at a time until q changes, which brackets the flip point.
-* At the corner's temperature a code that the SAR read is taken from its
-* store rather than solved again.
+* ==============================================================================
+* Flip point by injection
+* ==============================================================================
+* The first search takes code 0 at the corner's temperature, and the others
+* the held code at that temperature, then at -40, 27 and 125 C. Each one
+* sweeps iinj over 17 points centred on zero, widening from 8 to 32 to 128 uA
+* either way until q changes exactly once, and then sweeps the interval that
+* brackets the change again, in up to 24 steps, until sp - sn across it is at
+* most 0.05 mV. The flip point is the middle of that bracket, within 0.025 mV.
+* A flip point beyond 128 uA either way (about 130 mV of sp - sn at tt) is not
+* found, and the sample fails without a figure. sp - sn with no injection is
+* the middle point of the window that brackets the flip. Every sweep point
+* is an operating point solved from its neighbour, at about a twentieth of
+* the cost of a fresh one. The raw offset is printed as soon as it is found,
+* so that it stands if a later search fails.
+set resolution = 5e-5
+set sweeps = 0
 set worst = 0
 set pass = 0
-foreach temperature $tcorner -40 27 125
-  let skip = ($pass gt 0)*(abs($temperature - $tcorner) lt 0.5)
+foreach temperature $tcorner $tcorner -40 27 125
+  let skip = ($pass gt 1)*(abs($temperature - $tcorner) lt 0.5)
   if skip = 0
-    option temp=$temperature
-    let code = $held
-    set start = -1
-    set found = 0
-    while $found = 0
-      let mag = abs(code)
-      let level = $vsup*(code lt 0)
+    set reuse = 0
+    if $pass = 0
+      set now = 0
+    else
+      set now = $held
+      if $pass = 1
+        if $refusedcode = 99
+          echo "offset: flip point outside the trim range at $tcorner C"
+          quit 1
+        end
+        if $held = 0
+          set reuse = 1
+        end
+      end
+    end
+  end
+  if skip = 0
+    if $reuse = 0
+      option temp=$temperature
+      let mag = abs($now)
+      let level = $vsup*($now lt 0)
       alter vsgn dc = $&level
       let level = $vsup*(mag % 2)
       alter vc0 dc = $&level
@@ -183,104 +204,148 @@ foreach temperature $tcorner -40 27 125
       alter vc3 dc = $&level
       let level = $vsup*(floor(mag/16) % 2)
       alter vc4 dc = $&level
-      set now = $&code
-      set stored = 0
-      if $pass = 0
-        if $now = $keptcode
-          set stored = 1
-        end
-        if $now = $refusedcode
-          set stored = 2
-        end
-      end
-      if $stored = 0
+
+      * ---- windows around zero injection ------------------------------------
+      set found = 0
+      foreach half 8e-6 32e-6 128e-6
+        let istep = $half/8
+        set istep = $&istep
         destroy all
-        op
-        let qhigh = v(q) gt 0.5*v(vdd)
-        let vin = v(xfe.sp) - v(xfe.sn)
-        let restore = v(rs)
-        let trip = v(xlt.vm)
-        set before = $reads
-        let count = $reads + 1 + 0*vin + 0*restore + 0*trip
-        set reads = $&count
-        if $reads = $before
-          echo "offset: operating point failed at code $now and $temperature C"
+        dc iinj -$half $half $istep
+        let points = 0
+        let points = length(v(q))
+        if points < 17
+          echo "offset: the sweep of iinj to $half A failed at code $now and $temperature C"
           quit 1
         end
-      end
-      if $stored = 1
-        let qhigh = $keptq
-        let vin = $keptvin
-        let restore = $keptrestore
-        let trip = $kepttrip
-      end
-      if $stored = 2
-        let qhigh = $refusedq
-        let vin = $refusedvin
-        let restore = $refusedrestore
-        let trip = $refusedtrip
-      end
-      if $start = -1
-        set start = $&qhigh
-        set vheld = $&vin
-      else
-        if qhigh = 1 - $start
+        let count = $sweeps + 1
+        set sweeps = $&count
+        let vin = v(xfe.sp) - v(xfe.sn)
+        let upper = v(q) gt 0.5*$vsup
+        let change = abs(upper[1,16] - upper[0,15])
+        let changes = floor(mean(change)*16 + 0.5)
+        if changes > 1
+          echo "offset: q changed $&changes times in the sweep to $half A at code $now and $temperature C"
+          quit 1
+        end
+        if changes = 1
+          let position = vector(16)
+          let index = floor(mean(change*position)*16 + 0.5)
+          set index = $&index
+          let ilow = -$half + $index*$istep
+          set ilow = $&ilow
+          let ihigh = $ilow + $istep
+          set ihigh = $&ihigh
+          let vlow = vin[$index]
+          set vlow = $&vlow
+          let vhigh = vin[$index + 1]
+          set vhigh = $&vhigh
+          let vbase = vin[8]
+          set vbase = $&vbase
           set found = 1
+          break
         end
       end
       if $found = 0
-        set vlast = $&vin
-        set rlast = $&restore
-        let code = $now + 1 - 2*$start
-        if abs(code) > 31
-          echo "offset: flip point outside the trim range at $temperature C"
+        echo "offset: no flip point within 128 uA of injection either way at code $now and $temperature C"
+        quit 1
+      end
+
+      * ---- bracket narrowed to the resolution ----------------------------------
+      * Each sweep starts one step before the bracket and ends one after, so
+      * that a flip point that lands on an end of the bracket still falls
+      * between two points of the same sweep. Half a step more at the top
+      * keeps the last point if the step is rounded up in its last digit.
+      set rounds = 0
+      let width = abs($vhigh - $vlow)
+      while width > $resolution
+        if $rounds = 4
+          echo "offset: the bracket at code $now and $temperature C did not close to 0.05 mV"
           quit 1
         end
+        let intervals = ceil(width/(0.9*$resolution))
+        if intervals > 24
+          let intervals = 24
+        end
+        let intervals = intervals + 2
+        set intervals = $&intervals
+        let istep = ($ihigh - $ilow)/($intervals - 2)
+        set istep = $&istep
+        let start = $ilow - $istep
+        set start = $&start
+        let stop = $ihigh + 1.5*$istep
+        set stop = $&stop
+        destroy all
+        dc iinj $start $stop $istep
+        let points = 0
+        let points = length(v(q))
+        if points < $intervals + 1
+          echo "offset: the sweep of iinj from $start A failed at code $now and $temperature C"
+          quit 1
+        end
+        let count = $sweeps + 1
+        set sweeps = $&count
+        let vin = v(xfe.sp) - v(xfe.sn)
+        let upper = v(q) gt 0.5*$vsup
+        let change = abs(upper[1,$intervals] - upper[0,$intervals - 1])
+        let changes = floor(mean(change)*$intervals + 0.5)
+        if changes ne 1
+          echo "offset: q changed $&changes times from $start to $stop A at code $now and $temperature C"
+          quit 1
+        end
+        let position = vector($intervals)
+        let index = floor(mean(change*position)*$intervals + 0.5)
+        set index = $&index
+        let ilow = $start + $index*$istep
+        let ihigh = ilow + $istep
+        set ilow = $&ilow
+        set ihigh = $&ihigh
+        let vlow = vin[$index]
+        set vlow = $&vlow
+        let vhigh = vin[$index + 1]
+        set vhigh = $&vhigh
+        let width = abs($vhigh - $vlow)
+        let count = $rounds + 1
+        set rounds = $&count
       end
+      let vflip = ($vlow + $vhigh)/2
+      set vflip = $&vflip
+      let offset = 1000*abs($vflip - $vbase)
+      set offset = $&offset
+      let bracket = 1000*abs($vhigh - $vlow)
+      echo "flip point at code $now and $temperature C: $offset mV from sp - sn with no injection, bracket $&bracket mV"
     end
 
-    * ---- interpolation between the bracketing codes ----------------------------
-    if $start = 1
-      let vlow = vin
-      let rlow = restore
-      let vhigh = $vlast
-      let rhigh = $rlast
-    else
-      let vlow = $vlast
-      let rlow = $rlast
-      let vhigh = vin
-      let rhigh = restore
-    end
-    let fraction = (trip - rlow)/(rhigh - rlow)
-    if fraction < 0
-      let fraction = 0
-    end
-    if fraction > 1
-      let fraction = 1
-    end
-    let vflip = vlow + fraction*(vhigh - vlow)
-    let residual = 1000*abs($vheld - vflip)
+    * ---- raw offset, then residual and trim range at each temperature ---------
+    * Away from the corner's temperature the flip point is out of the trim
+    * range if it lies past code 31 either way, counted in DAC steps at the
+    * corner's temperature.
     if $pass = 0
-      let raw = 1000*abs($vzero - vflip)
-      set raw = $&raw
-      let step = 1000*abs(vhigh - vlow)
-      set step = $&step
+      echo "raw_mv = $offset"
+    else
+      let reach = abs($held + ($vflip - $vbase)/(($refusedvin - $keptvin)/($refusedcode - $keptcode)))
+      if reach > 31
+        echo "offset: flip point outside the trim range at $temperature C, about code $&reach"
+        quit 1
+      end
+      if $offset > $worst
+        set worst = $offset
+      end
+      echo "residual at $temperature C: $offset mV"
     end
-    if residual > $worst
-      set worst = $&residual
-    end
-    echo "residual at $temperature C: $&residual mV"
     let next = $pass + 1
     set pass = $&next
   end
 end
+alter iinj dc = 0
 option temp=$tcorner
 
 * ---- trim figures -------------------------------------------------------------
+let step = 1000*abs($refusedvin - $keptvin)
 echo "code = $held"
 echo "reads = $reads"
-echo "step_mv = $step"
-echo "raw_mv = $raw"
+echo "sweeps = $sweeps"
+echo "step_mv = $&step"
 echo "residual_mv = $worst"
 
 * ==============================================================================
@@ -294,8 +359,20 @@ echo "residual_mv = $worst"
 * steps make pulses of any size. The first forcing step comes 3 ns into the
 * transient, at the end of its ramp. The latch is read 0.9 ns after each
 * pulse, and after the last read the generator holds its level to the end
-* of the transient. The held code is set again first, because the walks
+* of the transient. The held code is set again first, because the searches
 * leave the last code read.
+*
+* The forcing steps of 2.4 V at the generator (about 100 mV at sp - sn) are
+* the largest the bench makes, and trial 1 uses them as its trial at the
+* largest step. It starts with an extra forcing step up at 1.5 ns, so that
+* its step down at 3 ns meets a latch read high, and its step up at 8.8 ns
+* meets one still low wherever the rising pulse failed. A latch that either
+* step leaves unflipped never flips, and then no flip figure is printed. The
+* test pulses start at a quarter of the largest step and are bisected in
+* trials 2 to 4, so the search resolves 0.075 V at the generator (about
+* 3.2 mV at tt) below 0.6 V and 0.225 V above. flip_resolution_mv is the
+* height of the smallest pulse seen to flip less that of the largest seen
+* not to, the wider of the two directions.
 let mag = abs($held)
 let level = $vsup*($held lt 0)
 alter vsgn dc = $&level
@@ -310,18 +387,26 @@ alter vc3 dc = $&level
 let level = $vsup*(floor(mag/16) % 2)
 alter vc4 dc = $&level
 alter vrel dc = 0
+set largest = 2.4
 set uplow = 0
-set uphigh = 1.2
+set uphigh = $largest
 set downlow = 0
-set downhigh = 1.2
+set downhigh = $largest
 set upflip = 0
 set downflip = 0
+set upmiss = 0
+set downmiss = 0
 set forced = 1
+set never = 0
 foreach trial 1 2 3 4
-  let up = ($uplow + $uphigh)/2
-  let down = ($downlow + $downhigh)/2
+  set share = 0.5
+  if $trial = 1
+    set share = 0.25
+  end
+  let up = $uplow + $share*($uphigh - $uplow)
+  let down = $downlow + $share*($downhigh - $downlow)
   let mid = $vsup/2
-  let force = 2.4
+  let force = $largest
   let pa = mid + force/2
   let pb = mid + up/2
   let pc = mid - force/2
@@ -334,8 +419,13 @@ foreach trial 1 2 3 4
   * Every corner of the generator is a breakpoint, after which the step
   * restarts at a tenth of the one before, so the ramps run straight into
   * the forcing edges with no hold.
-  alter @vgp[pwl] = [ 0 $&mid 3n $&pa 3.06n $&mid 6n $&mid 6.06n $&pb 7n $&pb 8.8n $&pc 8.86n $&mid 11.8n $&mid 11.86n $&pd 900n $&pd ]
-  alter @vgn[pwl] = [ 0 $&mid 3n $&na 3.06n $&mid 6n $&mid 6.06n $&nb 7n $&nb 8.8n $&nc 8.86n $&mid 11.8n $&mid 11.86n $&nd 900n $&nd ]
+  if $trial = 1
+    alter @vgp[pwl] = [ 0 $&mid 1.5n $&pc 1.56n $&mid 3n $&pa 3.06n $&mid 6n $&mid 6.06n $&pb 7n $&pb 8.8n $&pc 8.86n $&mid 11.8n $&mid 11.86n $&pd 900n $&pd ]
+    alter @vgn[pwl] = [ 0 $&mid 1.5n $&nc 1.56n $&mid 3n $&na 3.06n $&mid 6n $&mid 6.06n $&nb 7n $&nb 8.8n $&nc 8.86n $&mid 11.8n $&mid 11.86n $&nd 900n $&nd ]
+  else
+    alter @vgp[pwl] = [ 0 $&mid 3n $&pa 3.06n $&mid 6n $&mid 6.06n $&pb 7n $&pb 8.8n $&pc 8.86n $&mid 11.8n $&mid 11.86n $&pd 900n $&pd ]
+    alter @vgn[pwl] = [ 0 $&mid 3n $&na 3.06n $&mid 6n $&mid 6.06n $&nb 7n $&nb 8.8n $&nc 8.86n $&mid 11.8n $&mid 11.86n $&nd 900n $&nd ]
+  end
   set uptry = $&up
   set downtry = $&down
   set heldp = $&pd
@@ -359,10 +449,12 @@ foreach trial 1 2 3 4
   let laststep = time[points - 1] - time[points - 2]
   let vin = v(xfe.sp) - v(xfe.sn)
   let half = 0.5*$vsup
+  let qset = -1
   let qforced = -1
   let qup = -1
   let qhold = -1
   let qdown = -1
+  meas tran qset find v(q) at=2.9n > /dev/null
   meas tran qforced find v(q) at=5.9n > /dev/null
   meas tran qup find v(q) at=6.95n > /dev/null
   meas tran qhold find v(q) at=11.7n > /dev/null
@@ -371,23 +463,64 @@ foreach trial 1 2 3 4
   meas tran peakup max vin from=6n to=6.5n > /dev/null
   meas tran basedown find vin at=11.75n > /dev/null
   meas tran peakdown min vin from=11.8n to=12.3n > /dev/null
-  if qforced > half | qhold < half | qforced < -0.5 | qhold < -0.5
+  meas tran baseforceup find vin at=8.75n > /dev/null
+  meas tran peakforceup max vin from=8.8n to=9.3n > /dev/null
+  meas tran baseforcedown find vin at=2.95n > /dev/null
+  meas tran peakforcedown min vin from=3n to=3.5n > /dev/null
+  let stepup = 1000*(peakforceup - baseforceup)
+  let stepdown = 1000*(baseforcedown - peakforcedown)
+  if qset < -0.5 | qforced < -0.5 | qup < -0.5 | qhold < -0.5 | qdown < -0.5
+    echo "offset: trial $trial gave no reading of q"
+    set forced = 0
+    break
+  end
+
+  * ---- largest steps, trial 1 ------------------------------------------------
+  if $trial = 1
+    if qset < half
+      echo "offset: no rising step of $largest V at the generator flipped the latch from its operating point"
+      set never = 1
+    else
+      if qforced > half
+        echo "offset: no falling pulse up to $largest V at the generator ($&stepdown mV at the sense nodes) flipped the latch"
+        set never = 1
+      else
+        set downflip = $&stepdown
+        if qup < half
+          if qhold < half
+            echo "offset: no rising pulse up to $largest V at the generator ($&stepup mV at the sense nodes) flipped the latch"
+            set never = 1
+          else
+            set upflip = $&stepup
+          end
+        end
+      end
+    end
+  end
+  if $never = 1
+    break
+  end
+
+  * ---- test pulses -----------------------------------------------------------
+  if qforced > half | qhold < half
     echo "offset: the forcing pulses did not set the latch in trial $trial"
     set forced = 0
   end
+  let height = 1000*(peakup - baseup)
   if qup > half
     set uphigh = $uptry
-    let height = 1000*(peakup - baseup)
     set upflip = $&height
   else
     set uplow = $uptry
+    set upmiss = $&height
   end
+  let height = 1000*(basedown - peakdown)
   if qdown < half
     set downhigh = $downtry
-    let height = 1000*(basedown - peakdown)
     set downflip = $&height
   else
     set downlow = $downtry
+    set downmiss = $&height
   end
 
   * ---- hand a clean start to the next trial ----------------------------------
@@ -417,18 +550,19 @@ foreach trial 1 2 3 4
 end
 
 * ---- flip figures -------------------------------------------------------------
-* A trial whose forcing pulse failed leaves both searches unsound, so no flip
-* figure is printed then. The trim figures above stand either way.
-if $forced = 1
-  if $upflip = 0
-    echo "offset: no rising pulse up to 1.2 V at the generator flipped the latch"
-  else
+* A trial whose forcing pulse failed leaves both searches unsound, and a
+* latch that never flips one way cannot be set for the other search, so no
+* flip figure is printed then. The trim figures above stand either way.
+if $never = 0
+  if $forced = 1
     echo "flip_up_mv = $upflip"
-  end
-  if $downflip = 0
-    echo "offset: no falling pulse up to 1.2 V at the generator flipped the latch"
-  else
     echo "flip_down_mv = $downflip"
+    let spread = $upflip - $upmiss
+    let other = $downflip - $downmiss
+    if other > spread
+      let spread = other
+    end
+    echo "flip_resolution_mv = $&spread"
   end
 end
 .endc

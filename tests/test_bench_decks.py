@@ -42,21 +42,23 @@ def run_deck(tmp_path, title, circuit, control):
 # Offset
 # ==============================================================================
 
-def offset_run(tmp_path, vflip_mv, drift_mv, tup_mv=20.0, tdown_mv=10.0, control=None):
-    parameters = (f".param step=3m vzero=0.5m vflip={vflip_mv}m drift={drift_mv}m "
+def offset_run(tmp_path, vflip_mv, drift_mv, tup_mv=20.0, tdown_mv=10.0, trip_v=0.0, control=None):
+    parameters = (f".param step=3m vzero=0.5m vflip={vflip_mv}m drift={drift_mv}m trip={trip_v} "
                   f"tup={tup_mv}m tdown={tdown_mv}m")
     circuit = parameters + "\n" + (CASES / "offset_chain.sp").read_text()
     control = control or control_block("offset.sp")
     return run_deck(tmp_path, "offset deck on a stand-in chain", circuit, control)
 
 
+# ---- trim and offset figures --------------------------------------------------
+
 def test_offset_raw_and_residual_known(tmp_path):
     # vflip 11 mV: the SAR keeps code 3 (9.5 mV), so the residual is 1.5 mV
     status, figures, log = offset_run(tmp_path, 11, 0)
     assert status == 0, log
     assert figures["code"] == 3
-    assert figures["raw_mv"] == pytest.approx(10.5, abs=0.05)
-    assert figures["residual_mv"] == pytest.approx(1.5, abs=0.05)
+    assert figures["raw_mv"] == pytest.approx(10.5, abs=0.03)
+    assert figures["residual_mv"] == pytest.approx(1.5, abs=0.03)
     assert figures["step_mv"] == pytest.approx(3.0, abs=0.01)
 
 
@@ -66,36 +68,87 @@ def test_offset_negative_side(tmp_path):
     status, figures, log = offset_run(tmp_path, -11, 0)
     assert status == 0, log
     assert figures["code"] == -3
-    assert figures["raw_mv"] == pytest.approx(11.5, abs=0.05)
-    assert figures["residual_mv"] == pytest.approx(2.5, abs=0.05)
+    assert figures["raw_mv"] == pytest.approx(11.5, abs=0.03)
+    assert figures["residual_mv"] == pytest.approx(2.5, abs=0.03)
+
+
+def test_offset_raw_near_zero_with_mismatched_replica(tmp_path):
+    # vflip 1.2 mV lies between code 0 (0.5 mV) and code 1 (3.5 mV), and the
+    # trip replica 50 mV low puts an interpolation on rs outside that
+    # bracket, where it would be held at code 0 and read 0
+    status, figures, log = offset_run(tmp_path, 1.2, 0, trip_v=-0.05)
+    assert status == 0, log
+    assert figures["code"] == 0
+    assert figures["raw_mv"] == pytest.approx(0.7, abs=0.03)
+    assert figures["residual_mv"] == pytest.approx(0.7, abs=0.03)
+
+
+def test_offset_raw_negative_with_mismatched_replica(tmp_path):
+    # vflip -6.2 mV, held code -2 (-5.5 mV), replica 80 mV high
+    status, figures, log = offset_run(tmp_path, -6.2, 0, trip_v=0.08)
+    assert status == 0, log
+    assert figures["code"] == -2
+    assert figures["raw_mv"] == pytest.approx(6.7, abs=0.03)
+    assert figures["residual_mv"] == pytest.approx(0.7, abs=0.03)
 
 
 def test_offset_worst_temperature_hot(tmp_path):
     # +20 uV/C: the flip point is 12.96 mV at 125 C and 9.66 mV at -40 C
     status, figures, log = offset_run(tmp_path, 11, 0.02)
     assert status == 0, log
-    assert figures["residual_mv"] == pytest.approx(3.46, abs=0.05)
+    assert figures["residual_mv"] == pytest.approx(3.46, abs=0.03)
 
 
 def test_offset_worst_temperature_cold(tmp_path):
     # -20 uV/C: 12.34 mV at -40 C against 9.04 mV at 125 C
     status, figures, log = offset_run(tmp_path, 11, -0.02)
     assert status == 0, log
-    assert figures["residual_mv"] == pytest.approx(2.84, abs=0.05)
+    assert figures["residual_mv"] == pytest.approx(2.84, abs=0.03)
 
 
-def test_offset_reads_each_code_once(tmp_path):
-    # six SAR reads, then two a temperature away from the corner's own, whose
-    # held code and the code one step out come from the SAR
+def test_offset_reads_and_sweeps(tmp_path):
+    # six SAR reads; the raw search needs the 32 uA window and two narrowing
+    # sweeps, and each residual search one window and one narrowing sweep
     status, figures, log = offset_run(tmp_path, 11, 0)
     assert status == 0, log
-    assert figures["reads"] == 10
+    assert figures["reads"] == 6
+    assert figures["sweeps"] == 10
 
+
+def test_offset_beyond_range_fails(tmp_path):
+    # 31 steps reach 93.5 mV, so a flip point at 120 mV is never bracketed by
+    # the SAR, while the injection still finds the raw offset
+    status, figures, log = offset_run(tmp_path, 120, 0)
+    assert status != 0
+    assert figures["raw_mv"] == pytest.approx(119.5, abs=0.03)
+    assert "residual_mv" not in figures
+    assert "outside the trim range" in log
+
+
+def test_offset_beyond_injection_fails(tmp_path):
+    status, figures, log = offset_run(tmp_path, 200, 0)
+    assert status != 0
+    assert "raw_mv" not in figures
+    assert "no flip point within 128 uA" in log
+
+
+def test_offset_out_of_trim_range_when_hot_fails(tmp_path):
+    # code 29 holds 87.5 mV at 27 C, and +0.1 mV/C moves the flip point to
+    # 99.8 mV at 125 C, past code 31
+    status, figures, log = offset_run(tmp_path, 90, 0.1)
+    assert status != 0
+    assert "residual_mv" not in figures
+    assert "outside the trim range at 125 C" in log
+
+
+# ---- flip thresholds ----------------------------------------------------------
 
 def assert_flips(figures, up_mv, down_mv):
-    # Bisection in steps of 0.075 V at the generator, 3.2 mV at sp - sn
+    # bisection in steps of 0.075 V at the generator below 0.6 V, 3.2 mV at
+    # sp - sn
     assert up_mv <= figures["flip_up_mv"] <= up_mv + 3.3
     assert down_mv <= figures["flip_down_mv"] <= down_mv + 3.3
+    assert figures["flip_resolution_mv"] == pytest.approx(3.23, abs=0.02)
 
 
 @pytest.mark.parametrize("up_mv, down_mv", [(20, 10), (10, 20)])
@@ -103,6 +156,35 @@ def test_offset_flip_thresholds(tmp_path, up_mv, down_mv):
     status, figures, log = offset_run(tmp_path, 11, 0, tup_mv=up_mv, tdown_mv=down_mv)
     assert status == 0, log
     assert_flips(figures, up_mv, down_mv)
+
+
+@pytest.mark.parametrize("up_mv, down_mv", [(60, 10), (10, 60)])
+def test_offset_flip_threshold_above_a_quarter(tmp_path, up_mv, down_mv):
+    # above 0.6 V the bisection steps are 0.225 V, 9.7 mV at sp - sn
+    status, figures, log = offset_run(tmp_path, 11, 0, tup_mv=up_mv, tdown_mv=down_mv)
+    assert status == 0, log
+    assert up_mv <= figures["flip_up_mv"] <= up_mv + 9.8
+    assert down_mv <= figures["flip_down_mv"] <= down_mv + 9.8
+    assert figures["flip_resolution_mv"] == pytest.approx(9.68, abs=0.05)
+
+
+def test_offset_flip_threshold_near_the_largest_step(tmp_path):
+    # 100 mV: no test pulse flips, and trial 1's forcing step up is the
+    # smallest pulse seen to flip, 103.2 mV for 2.4 V above the -4.3 mV that
+    # the ramp before it holds (3 V in 1.8 ns)
+    status, figures, log = offset_run(tmp_path, 11, 0, tup_mv=100)
+    assert status == 0, log
+    assert figures["flip_up_mv"] == pytest.approx(107.5, abs=0.2)
+
+
+@pytest.mark.parametrize("up_mv, down_mv, direction", [(110, 10, "rising"), (10, 110, "falling")])
+def test_offset_never_flips(tmp_path, up_mv, down_mv, direction):
+    status, figures, log = offset_run(tmp_path, 11, 0, tup_mv=up_mv, tdown_mv=down_mv)
+    assert status == 0, log
+    assert "residual_mv" in figures
+    assert "flip_up_mv" not in figures
+    assert "flip_down_mv" not in figures
+    assert f"no {direction} " in log
 
 
 def test_offset_short_last_step_is_settled_before_the_next_trial(tmp_path):
@@ -127,14 +209,6 @@ def test_offset_short_flat_transients_fail(tmp_path):
     assert status != 0
     assert "flip_up_mv" not in figures
     assert "no flat transient ended on a step of 10 ns or more" in log
-
-
-def test_offset_beyond_range_fails(tmp_path):
-    # 31 steps reach 93.5 mV, so a flip point at 120 mV is never bracketed
-    status, figures, log = offset_run(tmp_path, 120, 0)
-    assert status != 0
-    assert "residual_mv" not in figures
-    assert "outside the trim range" in log
 
 
 # ==============================================================================
