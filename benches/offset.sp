@@ -353,7 +353,7 @@ echo "residual_mv = $worst"
 * ==============================================================================
 * With rel low, each transient forces the latch low, tries one rising pulse,
 * forces it high and tries one falling pulse. The pulse height is set by a
-* current step in the primary and bisected for each direction, and the
+* current step in the primary and searched for each direction, and the
 * figure is the smallest pulse seen to flip the latch (sp - sn, peak less the
 * level just before). Slow ramps set up each forcing step, so that only fast
 * steps make pulses of any size. The first forcing step comes 3 ns into the
@@ -362,17 +362,20 @@ echo "residual_mv = $worst"
 * of the transient. The held code is set again first, because the searches
 * leave the last code read.
 *
-* The forcing steps of 2.4 V at the generator (about 100 mV at sp - sn) are
-* the largest the bench makes, and trial 1 uses them as its trial at the
-* largest step. It starts with an extra forcing step up at 1.5 ns, so that
-* its step down at 3 ns meets a latch read high, and its step up at 8.8 ns
-* meets one still low wherever the rising pulse failed. A latch that either
-* step leaves unflipped never flips, and then no flip figure is printed. The
-* test pulses start at a quarter of the largest step and are bisected in
-* trials 2 to 4, so the search resolves 0.075 V at the generator (about
-* 3.2 mV at tt) below 0.6 V and 0.225 V above. flip_resolution_mv is the
-* height of the smallest pulse seen to flip less that of the largest seen
-* not to, the wider of the two directions.
+* Trial 1 tries the largest step, 1.8 V at the generator (about 77 mV at
+* sp - sn at tt), trial 2 a third of it, and trials 3 to 5 bisect the
+* bracket left, so the search resolves 0.075 V (about 3.2 mV) below 0.6 V and
+* 0.15 V above. The forcing steps stay at 2.4 V, above every trial, so that
+* a latch that never flips is told from one whose forcing failed. A
+* direction that does not flip at 1.8 V prints no figure and says so, and
+* the trials stop after the first if neither direction flips.
+* flip_resolution_mv is the height of the smallest pulse seen to flip less
+* that of the largest seen not to, the wider of the two directions.
+*
+* The trials keep one waveform, because the latch remembers its flips for
+* longer than a trial's first 10 ns. On tt sample 25 a falling pulse of 0.6 V
+* at 11.8 ns flipped it after a transient that started with the step at
+* 3 ns and not after one with an extra forcing step up at 1.5 ns.
 let mag = abs($held)
 let level = $vsup*($held lt 0)
 alter vsgn dc = $&level
@@ -387,7 +390,7 @@ alter vc3 dc = $&level
 let level = $vsup*(floor(mag/16) % 2)
 alter vc4 dc = $&level
 alter vrel dc = 0
-set largest = 2.4
+set largest = 1.8
 set uplow = 0
 set uphigh = $largest
 set downlow = 0
@@ -397,16 +400,18 @@ set downflip = 0
 set upmiss = 0
 set downmiss = 0
 set forced = 1
-set never = 0
-foreach trial 1 2 3 4
+foreach trial 1 2 3 4 5
   set share = 0.5
   if $trial = 1
-    set share = 0.25
+    set share = 1
+  end
+  if $trial = 2
+    set share = 0.333333333333
   end
   let up = $uplow + $share*($uphigh - $uplow)
   let down = $downlow + $share*($downhigh - $downlow)
   let mid = $vsup/2
-  let force = $largest
+  let force = 2.4
   let pa = mid + force/2
   let pb = mid + up/2
   let pc = mid - force/2
@@ -419,13 +424,8 @@ foreach trial 1 2 3 4
   * Every corner of the generator is a breakpoint, after which the step
   * restarts at a tenth of the one before, so the ramps run straight into
   * the forcing edges with no hold.
-  if $trial = 1
-    alter @vgp[pwl] = [ 0 $&mid 1.5n $&pc 1.56n $&mid 3n $&pa 3.06n $&mid 6n $&mid 6.06n $&pb 7n $&pb 8.8n $&pc 8.86n $&mid 11.8n $&mid 11.86n $&pd 900n $&pd ]
-    alter @vgn[pwl] = [ 0 $&mid 1.5n $&nc 1.56n $&mid 3n $&na 3.06n $&mid 6n $&mid 6.06n $&nb 7n $&nb 8.8n $&nc 8.86n $&mid 11.8n $&mid 11.86n $&nd 900n $&nd ]
-  else
-    alter @vgp[pwl] = [ 0 $&mid 3n $&pa 3.06n $&mid 6n $&mid 6.06n $&pb 7n $&pb 8.8n $&pc 8.86n $&mid 11.8n $&mid 11.86n $&pd 900n $&pd ]
-    alter @vgn[pwl] = [ 0 $&mid 3n $&na 3.06n $&mid 6n $&mid 6.06n $&nb 7n $&nb 8.8n $&nc 8.86n $&mid 11.8n $&mid 11.86n $&nd 900n $&nd ]
-  end
+  alter @vgp[pwl] = [ 0 $&mid 3n $&pa 3.06n $&mid 6n $&mid 6.06n $&pb 7n $&pb 8.8n $&pc 8.86n $&mid 11.8n $&mid 11.86n $&pd 900n $&pd ]
+  alter @vgn[pwl] = [ 0 $&mid 3n $&na 3.06n $&mid 6n $&mid 6.06n $&nb 7n $&nb 8.8n $&nc 8.86n $&mid 11.8n $&mid 11.86n $&nd 900n $&nd ]
   set uptry = $&up
   set downtry = $&down
   set heldp = $&pd
@@ -449,12 +449,10 @@ foreach trial 1 2 3 4
   let laststep = time[points - 1] - time[points - 2]
   let vin = v(xfe.sp) - v(xfe.sn)
   let half = 0.5*$vsup
-  let qset = -1
   let qforced = -1
   let qup = -1
   let qhold = -1
   let qdown = -1
-  meas tran qset find v(q) at=2.9n > /dev/null
   meas tran qforced find v(q) at=5.9n > /dev/null
   meas tran qup find v(q) at=6.95n > /dev/null
   meas tran qhold find v(q) at=11.7n > /dev/null
@@ -463,45 +461,11 @@ foreach trial 1 2 3 4
   meas tran peakup max vin from=6n to=6.5n > /dev/null
   meas tran basedown find vin at=11.75n > /dev/null
   meas tran peakdown min vin from=11.8n to=12.3n > /dev/null
-  meas tran baseforceup find vin at=8.75n > /dev/null
-  meas tran peakforceup max vin from=8.8n to=9.3n > /dev/null
-  meas tran baseforcedown find vin at=2.95n > /dev/null
-  meas tran peakforcedown min vin from=3n to=3.5n > /dev/null
-  let stepup = 1000*(peakforceup - baseforceup)
-  let stepdown = 1000*(baseforcedown - peakforcedown)
-  if qset < -0.5 | qforced < -0.5 | qup < -0.5 | qhold < -0.5 | qdown < -0.5
+  if qforced < -0.5 | qup < -0.5 | qhold < -0.5 | qdown < -0.5
     echo "offset: trial $trial gave no reading of q"
     set forced = 0
     break
   end
-
-  * ---- largest steps, trial 1 ------------------------------------------------
-  if $trial = 1
-    if qset < half
-      echo "offset: no rising step of $largest V at the generator flipped the latch from its operating point"
-      set never = 1
-    else
-      if qforced > half
-        echo "offset: no falling pulse up to $largest V at the generator ($&stepdown mV at the sense nodes) flipped the latch"
-        set never = 1
-      else
-        set downflip = $&stepdown
-        if qup < half
-          if qhold < half
-            echo "offset: no rising pulse up to $largest V at the generator ($&stepup mV at the sense nodes) flipped the latch"
-            set never = 1
-          else
-            set upflip = $&stepup
-          end
-        end
-      end
-    end
-  end
-  if $never = 1
-    break
-  end
-
-  * ---- test pulses -----------------------------------------------------------
   if qforced > half | qhold < half
     echo "offset: the forcing pulses did not set the latch in trial $trial"
     set forced = 0
@@ -521,6 +485,13 @@ foreach trial 1 2 3 4
   else
     set downlow = $downtry
     set downmiss = $&height
+  end
+  if $trial = 1
+    if $upflip = 0
+      if $downflip = 0
+        break
+      end
+    end
   end
 
   * ---- hand a clean start to the next trial ----------------------------------
@@ -550,19 +521,28 @@ foreach trial 1 2 3 4
 end
 
 * ---- flip figures -------------------------------------------------------------
-* A trial whose forcing pulse failed leaves both searches unsound, and a
-* latch that never flips one way cannot be set for the other search, so no
-* flip figure is printed then. The trim figures above stand either way.
-if $never = 0
-  if $forced = 1
+* A trial whose forcing pulse failed leaves both searches unsound, so no flip
+* figure is printed then. The trim figures above stand either way.
+if $forced = 1
+  set spread = 0
+  if $upflip = 0
+    echo "offset: no rising pulse up to $largest V at the generator ($upmiss mV at the sense nodes) flipped the latch"
+  else
     echo "flip_up_mv = $upflip"
-    echo "flip_down_mv = $downflip"
     let spread = $upflip - $upmiss
-    let other = $downflip - $downmiss
-    if other > spread
-      let spread = other
+    set spread = $&spread
+  end
+  if $downflip = 0
+    echo "offset: no falling pulse up to $largest V at the generator ($downmiss mV at the sense nodes) flipped the latch"
+  else
+    echo "flip_down_mv = $downflip"
+    let spread = $downflip - $downmiss
+    if spread > $spread
+      set spread = $&spread
     end
-    echo "flip_resolution_mv = $&spread"
+  end
+  if $spread > 0
+    echo "flip_resolution_mv = $spread"
   end
 end
 .endc

@@ -159,32 +159,44 @@ def test_offset_flip_thresholds(tmp_path, up_mv, down_mv):
 
 
 @pytest.mark.parametrize("up_mv, down_mv", [(60, 10), (10, 60)])
-def test_offset_flip_threshold_above_a_quarter(tmp_path, up_mv, down_mv):
-    # above 0.6 V the bisection steps are 0.225 V, 9.7 mV at sp - sn
+def test_offset_flip_threshold_above_a_third(tmp_path, up_mv, down_mv):
+    # above 0.6 V the bisection steps are 0.15 V, 6.45 mV at sp - sn
     status, figures, log = offset_run(tmp_path, 11, 0, tup_mv=up_mv, tdown_mv=down_mv)
     assert status == 0, log
-    assert up_mv <= figures["flip_up_mv"] <= up_mv + 9.8
-    assert down_mv <= figures["flip_down_mv"] <= down_mv + 9.8
-    assert figures["flip_resolution_mv"] == pytest.approx(9.68, abs=0.05)
+    assert up_mv <= figures["flip_up_mv"] <= up_mv + 6.5
+    assert down_mv <= figures["flip_down_mv"] <= down_mv + 6.5
+    assert figures["flip_resolution_mv"] == pytest.approx(6.45, abs=0.03)
 
 
 def test_offset_flip_threshold_near_the_largest_step(tmp_path):
-    # 100 mV: no test pulse flips, and trial 1's forcing step up is the
-    # smallest pulse seen to flip, 103.2 mV for 2.4 V above the -4.3 mV that
-    # the ramp before it holds (3 V in 1.8 ns)
-    status, figures, log = offset_run(tmp_path, 11, 0, tup_mv=100)
+    # 75 mV: only trial 1's step of 1.8 V (77.4 mV) flips the latch
+    status, figures, log = offset_run(tmp_path, 11, 0, tup_mv=75)
     assert status == 0, log
-    assert figures["flip_up_mv"] == pytest.approx(107.5, abs=0.2)
+    assert figures["flip_up_mv"] == pytest.approx(77.4, abs=0.1)
 
 
-@pytest.mark.parametrize("up_mv, down_mv, direction", [(110, 10, "rising"), (10, 110, "falling")])
-def test_offset_never_flips(tmp_path, up_mv, down_mv, direction):
+@pytest.mark.parametrize("up_mv, down_mv, direction", [(90, 10, "up"), (10, 90, "down")])
+def test_offset_never_flips_one_way(tmp_path, up_mv, down_mv, direction):
+    # 90 mV is above the largest trial step (77.4 mV) and below the forcing
+    # steps (103 mV), so the other direction still gets its figure
     status, figures, log = offset_run(tmp_path, 11, 0, tup_mv=up_mv, tdown_mv=down_mv)
+    assert status == 0, log
+    other = "down" if direction == "up" else "up"
+    assert f"flip_{direction}_mv" not in figures
+    assert figures[f"flip_{other}_mv"] == pytest.approx(12.9, abs=0.05)
+    assert figures["flip_resolution_mv"] == pytest.approx(3.23, abs=0.02)
+    word = "rising" if direction == "up" else "falling"
+    assert f"no {word} pulse up to 1.8 V" in log
+
+
+def test_offset_forcing_failure_prints_no_flip_figure(tmp_path):
+    # 110 mV is above the forcing steps of 2.4 V (103 mV)
+    status, figures, log = offset_run(tmp_path, 11, 0, tup_mv=110)
     assert status == 0, log
     assert "residual_mv" in figures
     assert "flip_up_mv" not in figures
     assert "flip_down_mv" not in figures
-    assert f"no {direction} " in log
+    assert "the forcing pulses did not set the latch" in log
 
 
 def test_offset_short_last_step_is_settled_before_the_next_trial(tmp_path):
@@ -196,7 +208,7 @@ def test_offset_short_last_step_is_settled_before_the_next_trial(tmp_path):
     control = control.replace("tran 50p 1u 0 1u", "tran 50p 12.8n 0 500p")
     status, figures, log = offset_run(tmp_path, 11, 0, tup_mv=10, tdown_mv=20, control=control)
     assert status == 0, log
-    assert log.count("so the generator is held flat") == 4
+    assert log.count("so the generator is held flat") == 5
     assert_flips(figures, 10, 20)
 
 
