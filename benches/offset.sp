@@ -362,15 +362,18 @@ echo "residual_mv = $worst"
 * of the transient. The held code is set again first, because the searches
 * leave the last code read.
 *
-* Trial 1 tries the largest step, 1.8 V at the generator (about 77 mV at
-* sp - sn at tt), trial 2 a third of it, and trials 3 to 5 bisect the
+* The search covers steps up to 1.8 V at the generator (about 77 mV at
+* sp - sn at tt). Trial 1 tries a third of that and trials 2 to 4 bisect the
 * bracket left, so the search resolves 0.075 V (about 3.2 mV) below 0.6 V and
-* 0.15 V above. The forcing steps stay at 2.4 V, above every trial, so that
-* a latch that never flips is told from one whose forcing failed. A
-* direction that does not flip at 1.8 V prints no figure and says so, and
-* the trials stop after the first if neither direction flips.
-* flip_resolution_mv is the height of the smallest pulse seen to flip less
-* that of the largest seen not to, the wider of the two directions.
+* 0.15 V above. Trial 5 runs only where a direction has not flipped yet, and
+* tries 1.8 V there, so that a latch that never flips is told from one that
+* needs a large pulse. It comes last rather than first because a trial costs
+* about an eighth of a sample's CPU time and is wasted on every latch that
+* flips below 1.65 V. A direction that does not flip at 1.8 V prints no
+* figure and says so. The forcing steps stay at 2.4 V, above every trial,
+* so that a failed forcing is told apart from both. flip_resolution_mv is the
+* height of the smallest pulse seen to flip less that of the largest seen
+* not to, the wider of the two directions.
 *
 * The trials keep one waveform, because the latch remembers its flips for
 * longer than a trial's first 10 ns. On tt sample 25 a falling pulse of 0.6 V
@@ -401,15 +404,27 @@ set upmiss = 0
 set downmiss = 0
 set forced = 1
 foreach trial 1 2 3 4 5
-  set share = 0.5
+  set upshare = 0.5
+  set downshare = 0.5
   if $trial = 1
-    set share = 1
+    set upshare = 0.333333333333
+    set downshare = 0.333333333333
   end
-  if $trial = 2
-    set share = 0.333333333333
+  if $trial = 5
+    if $upflip = 0
+      set upshare = 1
+    end
+    if $downflip = 0
+      set downshare = 1
+    end
+    if $upshare = 0.5
+      if $downshare = 0.5
+        break
+      end
+    end
   end
-  let up = $uplow + $share*($uphigh - $uplow)
-  let down = $downlow + $share*($downhigh - $downlow)
+  let up = $uplow + $upshare*($uphigh - $uplow)
+  let down = $downlow + $downshare*($downhigh - $downlow)
   let mid = $vsup/2
   let force = 2.4
   let pa = mid + force/2
@@ -485,13 +500,6 @@ foreach trial 1 2 3 4 5
   else
     set downlow = $downtry
     set downmiss = $&height
-  end
-  if $trial = 1
-    if $upflip = 0
-      if $downflip = 0
-        break
-      end
-    end
   end
 
   * ---- hand a clean start to the next trial ----------------------------------

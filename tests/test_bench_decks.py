@@ -178,13 +178,14 @@ def test_offset_flip_threshold_near_the_largest_step(tmp_path):
 @pytest.mark.parametrize("up_mv, down_mv, direction", [(90, 10, "up"), (10, 90, "down")])
 def test_offset_never_flips_one_way(tmp_path, up_mv, down_mv, direction):
     # 90 mV is above the largest trial step (77.4 mV) and below the forcing
-    # steps (103 mV), so the other direction still gets its figure
+    # steps (103 mV); trial 5 tries 1.8 V that way and takes the other
+    # direction's bisection one step further, to 0.2625 V (11.29 mV)
     status, figures, log = offset_run(tmp_path, 11, 0, tup_mv=up_mv, tdown_mv=down_mv)
     assert status == 0, log
     other = "down" if direction == "up" else "up"
     assert f"flip_{direction}_mv" not in figures
-    assert figures[f"flip_{other}_mv"] == pytest.approx(12.9, abs=0.05)
-    assert figures["flip_resolution_mv"] == pytest.approx(3.23, abs=0.02)
+    assert figures[f"flip_{other}_mv"] == pytest.approx(11.29, abs=0.05)
+    assert figures["flip_resolution_mv"] == pytest.approx(1.61, abs=0.02)
     word = "rising" if direction == "up" else "falling"
     assert f"no {word} pulse up to 1.8 V" in log
 
@@ -202,13 +203,14 @@ def test_offset_forcing_failure_prints_no_flip_figure(tmp_path):
 def test_offset_short_last_step_is_settled_before_the_next_trial(tmp_path):
     # a transient cut off at 12.8 ns ends on a step of 500 ps at most, which
     # would reach the next trial's operating point, so a flat transient must
-    # follow it, and the figures stay those of the clean run above
+    # follow it, and the figures stay those of the clean run above; both
+    # directions flip by trial 4, so trial 5 is not run
     control = control_block("offset.sp")
     assert "tran 50p 1u 0 1u" in control
     control = control.replace("tran 50p 1u 0 1u", "tran 50p 12.8n 0 500p")
     status, figures, log = offset_run(tmp_path, 11, 0, tup_mv=10, tdown_mv=20, control=control)
     assert status == 0, log
-    assert log.count("so the generator is held flat") == 5
+    assert log.count("so the generator is held flat") == 4
     assert_flips(figures, 10, 20)
 
 
