@@ -811,6 +811,76 @@ one ends on a step of 10 ns or more, and the bench stops only if all three
 end short. On ss sample 5 the first flat transient ended on a 45 ns step,
 and the bench printed its flip figures.
 
+7.32 Raw offset of zero where none was measured
+-----------------------------------------------
+
+The offset bench interpolated each flip point between the two codes that
+bracket it, on the restore output against the latch's trip replica (vm), and
+held the point at the nearer end of the bracket where the replica's own
+mismatch put it outside. On tt sample 1 the latch changes its decision with
+the restore output about 60 mV above vm, so the point was held at the held
+code and the residual read 0 at all three temperatures. Where the held code
+was 0 the raw offset read 0 as well (5 of 90 samples in the whole CI run and
+28 of 900 at 300 samples a corner), and signoff took those zeros as figures.
+
+Each flip point is now found by a search of its own with the code held. A
+bench current source drives a differential current into sp and out of sn,
+and DC sweeps of it read q at every point. The first sweep takes 17 points
+centred on zero over 8, 32 and then 128 uA either way until q changes once,
+and the next ones sweep the bracketing interval in up to 24 steps until sp -
+sn across it is at most 0.05 mV. The raw offset is taken at code 0 and the
+residual at the held code at -40, 27 and 125 C, each against sp - sn with no
+injection. A flip point beyond 128 uA (about 130 mV at tt), a sweep that
+fails and a sweep in which q changes more than once each fail the sample
+without a figure. The bench now reads only sp, sn and q of the receiver. The
+walks over codes at -40 and 125 C are gone, and the trim range there is
+checked in DAC steps from the held code.
+
+The flip search tried steps up to 1.2 V at the generator (about 51 mV at the
+sense nodes) and printed nothing, without a range, where none flipped the
+latch. It now covers steps up to 1.8 V (about 77 mV at tt), below the 2.4 V
+forcing steps. Trial 1 tries 0.6 V and trials 2 to 4 bisect, which resolves
+0.075 V (about 3.2 mV) below 0.6 V and 0.15 V above, and flip_resolution_mv
+gives the bracket measured. A fifth trial at 1.8 V runs only in a direction
+that has not flipped by then, so that a latch that never flips is told from
+one that needs a large pulse, at no cost to a latch that flips. A first
+version turned trial 1's forcing steps into its largest step by adding a
+forcing step up at 1.5 ns. A falling pulse of 0.6 V then no longer flipped
+several tt samples, whose falling figures rose from about 27 to about 37 mV,
+because the latch remembers its flips for more than 10 ns. Every trial
+therefore keeps the one waveform.
+
+The figures of 30 samples a corner before and after the change are given
+below. Both decks were run on 2026-12-21 with `signoff sim
+signoff/myscoil.toml offset --corner C -j 1`, at 2d312ac and at 0075e6b, side
+by side on a shared machine, on transistors with the front end from Magic's
+netlist and every other block from its schematic.
+
+==========================================  =======  =======  =======  =======
+Figure                                      tt       tt       ss       ss
+                                            before   after    before   after
+==========================================  =======  =======  =======  =======
+raw offset, worst (mV)                      14.43    14.01    15.93    15.18
+raw offset of exactly 0                     1        0        1        0
+residual, worst (mV)                        4.10     4.57     8.38     8.80
+residual of exactly 0                       1        0        0        0
+samples with a rising flip figure           28       30       20       29
+samples with a falling flip figure          30       30       22       30
+flip_up_mv, worst (mV)                      50.92    60.53    58.92    94.89
+flip_down_mv, worst (mV)                    43.74    47.11    57.82    95.01
+flip_resolution_mv, worst (mV)              --       7.34     --       10.17
+CPU time of 30 samples (CPU-s)              260.4    329.7    203.9    275.6
+==========================================  =======  =======  =======  =======
+
+At tt the raw offset moved by up to 1.42 mV and the residual by up to
+1.14 mV on a sample, which is the error that the replica gave the
+interpolation. The ss sample without a rising figure does not flip on a step
+of 1.8 V (94.6 mV at the sense nodes). The CPU time, from /usr/bin/time
+around each run, rose by 27 % at tt and 35 % at ss. A sample needs 6 to 10
+sweeps, each about 0.25 s for its first point and 6 ms for every point after
+it, in place of the 4 operating points of the two walks, and trial 5 ran on
+4 samples at ss and on none at tt.
+
 8. Layout
 =========
 
