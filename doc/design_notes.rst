@@ -856,30 +856,30 @@ signoff/myscoil.toml offset --corner C -j 1`, at 2d312ac and at 0075e6b, side
 by side on a shared machine, on transistors with the front end from Magic's
 netlist and every other block from its schematic.
 
-==========================================  =======  =======  =======  =======
-Figure                                      tt       tt       ss       ss
-                                            before   after    before   after
-==========================================  =======  =======  =======  =======
-raw offset, worst (mV)                      14.43    14.01    15.93    15.18
-raw offset of exactly 0                     1        0        1        0
-residual, worst (mV)                        4.10     4.57     8.38     8.80
-residual of exactly 0                       1        0        0        0
-samples with a rising flip figure           28       30       20       29
-samples with a falling flip figure          30       30       22       30
-flip_up_mv, worst (mV)                      50.92    60.53    58.92    94.89
-flip_down_mv, worst (mV)                    43.74    47.11    57.82    95.01
-flip_resolution_mv, worst (mV)              --       7.34     --       10.17
-CPU time of 30 samples (CPU-s)              260.4    329.7    203.9    275.6
-==========================================  =======  =======  =======  =======
+=====================================  ======  ======  ======  ======  ======  ======
+Figure                                 tt      tt      ss      ss      ff      ff
+                                       before  after   before  after   before  after
+=====================================  ======  ======  ======  ======  ======  ======
+raw offset, worst (mV)                 14.43   14.01   15.93   15.18   14.34   14.85
+raw offset of exactly 0                1       0       1       0       3       0
+residual, worst (mV)                   4.10    4.57    8.38    8.80    6.93    7.08
+residual of exactly 0                  1       0       0       0       1       0
+samples with a rising flip figure      28      30      20      29      29      30
+samples with a falling flip figure     30      30      22      30      30      30
+flip_up_mv, worst (mV)                 50.92   60.53   58.92   94.89   39.22   49.76
+flip_down_mv, worst (mV)               43.74   47.11   57.82   95.01   25.64   28.50
+flip_resolution_mv, worst (mV)         --      7.34    --      10.17   --      5.97
+CPU time of 30 samples (CPU-s)         260.4   329.7   203.9   275.6   265.6   352.8
+=====================================  ======  ======  ======  ======  ======  ======
 
-At tt the raw offset moved by up to 1.42 mV and the residual by up to
-1.14 mV on a sample, which is the error that the replica gave the
-interpolation. The ss sample without a rising figure does not flip on a step
-of 1.8 V (94.6 mV at the sense nodes). The CPU time, from /usr/bin/time
-around each run, rose by 27 % at tt and 35 % at ss. A sample needs 6 to 10
-sweeps, each about 0.25 s for its first point and 6 ms for every point after
-it, in place of the 4 operating points of the two walks, and trial 5 ran on
-4 samples at ss and on none at tt.
+On one sample the raw offset moved by up to 1.42, 1.28 and 1.78 mV at tt, ss
+and ff, and the residual by up to 1.14, 1.12 and 2.89 mV, which is the error
+that the replica gave the interpolation. The ss sample without a rising
+figure does not flip on a step of 1.8 V (94.6 mV at the sense nodes). The
+CPU time, from /usr/bin/time around each run, rose by 27 %, 35 % and 33 %. A
+sample needs 6 to 12 sweeps, each about 0.25 s for its first point and 6 ms
+for every point after it, in place of the 4 operating points of the two
+walks, and trial 5 ran on 4 samples at ss and on none at tt or ff.
 
 8. Layout
 =========
