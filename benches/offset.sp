@@ -368,7 +368,7 @@ echo "residual_mv = $worst"
 * 0.15 V above. Trial 5 runs only where a direction has not flipped yet, and
 * tries 1.8 V there, so that a latch that never flips is told from one that
 * needs a large pulse. It comes last rather than first because a trial costs
-* about an eighth of a sample's CPU time and is wasted on every latch that
+* about a seventh of a sample's CPU time and is wasted on every latch that
 * flips below 1.65 V. A direction that does not flip at 1.8 V prints no
 * figure and says so. The forcing steps stay at 2.4 V, above every trial,
 * so that a failed forcing is told apart from both. flip_resolution_mv is the
