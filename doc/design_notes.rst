@@ -936,6 +936,7 @@ setup margin and a spread of 212.1 ps. These are the receiver's lack of
 overdrive margin under mismatch (design review R23 and R29), which its repair
 takes. The seven reads of both decks cost 26 to 76 CPU-s a sample,
 depending on the load beside them.
+
 7.32 Raw offset of zero where none was measured
 -----------------------------------------------
 

@@ -286,9 +286,11 @@ signoff/pending with their figures.
      - breaks the clock-to-data goal and prbs at ss below 125 C
      - Currents from the reference, a kit resistor beside each feedback gate,
        hysteresis from a capacitor ratio, a budget at ten points.
-     - the rows receiver_temperature and receiver_fast_hot_low (the rx_pulse
-       bench is not in the configuration yet)
-     - not built yet
+     - the rows receiver_temperature and receiver_fast_hot_low on the rx_pulse
+       bench, which runs in CI at the ten points; ss at 125 C with bcs
+       passives outside CI (run record 2026-12-21-receiver-chain)
+     - open (receiver_fast_hot_low met on the drawn front end; ss at -40 C
+       and 27 C and ff at 27 C and 125 C miss; ten new chains tried)
    * - R21
      - The package imported in a circle (blocks from lane, lane from model,
        model from lane), so the model could not be imported without the
@@ -320,8 +322,10 @@ signoff/pending with their figures.
        bounded, and the smallest pulse that flips the trimmed latch is held
        to 20 mV each way.
      - the rows sensitivity_rising and sensitivity_falling on the offset
-       bench
-     - not built yet
+       bench, whose flip search reaches 1.8 V at the generator and prints its
+       resolution (design note 7.32)
+     - open (every sample now prints a figure but one at ss; worst 60.5,
+       94.9 and 49.8 mV rising at tt, ss and ff)
    * - R24
      - An absolute receiver delay budget fails at ss with a perfect bias and
        misses the real risk, the data receiver against the clock receiver.
@@ -338,8 +342,9 @@ signoff/pending with their figures.
      - The restore stages stay inverters held by transmission-gate feedback,
        the amplifier takes its current without a stacked tail, and each
        stage's headroom sum is written before its netlist.
-     - the rows of R20 and R23; the headroom sums in the design notes
-     - not built yet
+     - the rows of R20 and R23; the headroom sums and the tried chains in
+       the design notes (sections 3.16 and 3.17)
+     - open (sums written; no tried chain holds every point)
    * - R26
      - The model agrees with the transistors only at nominal full drive:
        39 to 300 % off on the mismatch samples and 69 % in half drive, and
@@ -355,9 +360,9 @@ signoff/pending with their figures.
 
 A reading of the drawn front end, the flow and the datasheet, with a whole CI
 run on a fresh clone at eba04ed, found five more cases. The following table
-gives the one that the sizing of the logic takes. R28 to R31 belong to the
-receiver chain's repair and to the model on every sample, which are not built
-yet, and their rows stand in signoff/pending with their figures.
+gives the four that the sizing of the logic, the lane's measurements and the
+offset bench take. R31 belongs to the model on every sample, which is not
+built yet, and its row stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -385,4 +390,35 @@ yet, and their rows stand in signoff/pending with their figures.
        row flow_goals); the logic bench's cases
        ck250_early_drift and ck250_late_jitter; the CPU of every bench in
        the whole run's record (run record 2026-12-21-whole-run)
+     - built
+   * - R28
+     - prbs_mismatch, met on the schematic, failed at both ss samples of the
+       drawn front end, where the model bench's untrimmed paths decks
+       stopped before the lane; the ss hold margin was 101.3 ps and the
+       half-drive lane erred.
+     - breaks prbs at ss on a mismatch sample
+     - The paths decks run each receiver at the code its SAR settles on at
+       the sample; every margin at least 120 ps.
+     - prbs_mismatch at both ss and ff samples; the project's goals of
+       120 ps on the four margin rows
+     - open (both ss samples reach their lanes; sample 2 loses 34 bits,
+       design note 7.31)
+   * - R29
+     - The data crossings at the retiming flops spread over 73, 158 and
+       437 ps at tt, ss and in half drive against 100 ps budgeted.
+     - breaks margin at ss and in half drive
+     - The lane prints the spread; the receiver's repair holds it within
+       100 ps at full drive.
+     - crossing_spread_ps from every lane run, with tests on known spreads;
+       the project's rows crossing_spread and crossing_spread_mismatch
+     - open (155.0 ps at ss, 212.1 and 534.5 ps at the ss samples)
+   * - R30
+     - The offset bench printed a raw offset of exactly 0 on 5 of 90
+       samples, where its interpolation was held at a bracket's end.
+     - hides the raw offset beside the residual
+     - The raw offset and each residual are found by a search of their own,
+       a bisection of a current injected at the sense nodes.
+     - test cases whose flip point lies outside its code's bracket, which
+       must not print 0, and one with a known offset (tests of the offset
+       bench); the offset rows at 30 samples a corner
      - built
