@@ -389,7 +389,7 @@ on the logic bench.
 A sampling margin is how far the retiming edge can move toward one side before
 rflop captures a wrong bit. It includes rflop's setup or hold time. The worst
 margins over both flops and all 256 compared bits are listed below, from the
-lane bench of the whole CI run at 83f2d4d (transistors with the extracted
+lane bench of the whole CI run at 6c42f76 (transistors with the extracted
 front end), against the specification's 100 ps on each side. The lane
 transient runs at a 20 ps step limit with trtol 14, which reads both margins
 within 3 ps of a 5 ps step at tt and ss (run record "CPU time of the
@@ -400,6 +400,7 @@ Figure                                 tt     ss     ff
 =====================================  =====  =====  =====
 setup margin, before the edge (ps)     182.8  113.0  193.1
 hold margin, after the edge (ps)       170.9  105.2  170.9
+crossing spread at the flops (ps)      73.3   155.0  76.5
 model against transistors (%)          8.5    14.2   1.0
 rflop setup at its pins (ps)           38.1   53.1   32.9
 rflop hold at its pins (ps)            33.9   54.3   36.0
@@ -407,10 +408,12 @@ rflop hold at its pins (ps)            33.9   54.3   36.0
 
 The rflop window is from the schematic, measured by the lane bench's own rflop
 run at the same corner. The model's agreement is on the worse side, and the
-specification allows 20 %. On the two ff mismatch samples the lane gave 196.0
-and 175.9 ps, and 195.3 and 169.2 ps, with 0 errors. At both ss mismatch
-samples the model bench stopped before the transistor run and gave no figure
-(section 10).
+specification allows 20 %. The crossing spread is the peak-to-peak spread of
+the data crossings at the flop pins against the next clock edge, over the
+compared bits, which the timing budget holds to 100 ps at full drive. On the
+two ff mismatch samples the lane gave 196.0 and 175.9 ps, and 195.3 and
+169.2 ps, with 0 errors. On the two ss samples it gave 64.5 and 118.2 ps with
+0 errors, and -51.4 and 3.5 ps with 34 errors of 256 (section 10).
 
 The hold side at ss keeps 5.2 ps over the specification's 100 ps. Each clktree
 half carries a 19 fF MIM capacitor on its gate output that replica does not
@@ -519,23 +522,24 @@ The energy a bit of each mode is listed in section 3.1. The trim and offset
 figures, referred to the amplifier input, are listed below. The trim figures
 are from the trim bench over all 63 codes. The offset figures are from the
 offset bench, with 30 mismatch samples a corner, each trimmed at its corner's
-temperature and held from -40 to 125 C. Both benches ran in the whole CI run
-at 83f2d4d on transistors with the extracted front end, with the figures of the
-run at 8b08f2b.
+temperature and held from -40 to 125 C. The raw offset and each residual are
+found by a bisection of a current injected at the sense nodes, to 0.05 mV of
+sp - sn. Both benches ran in the whole CI run at 6c42f76 on transistors with
+the extracted front end.
 
 ===========================================  ======  ======  ======  ======================
 Figure                                       tt      ss      ff      Limit
 ===========================================  ======  ======  ======  ======================
 trim range, smaller side of zero (mV)        75.8    88.1    71.2    at least 45
 largest step between adjacent codes (mV)     3.16    3.70    2.97    at most 6
-residual offset after trim, worst (mV)       4.10    8.38    6.93    at most 10
-raw offset before trim, worst (mV)           14.43   15.93   14.34   at most 45 (stretch)
+residual offset after trim, worst (mV)       4.57    8.80    7.08    at most 10
+raw offset before trim, worst (mV)           14.01   15.18   14.85   at most 45 (stretch)
 ===========================================  ======  ======  ======  ======================
 
 Outside CI the offset bench was run at 300 samples a corner (make
 offset-300, run record "Receiver offset and flip thresholds over 300 mismatch
-samples", extracted front end). The worst residual was 6.19 mV at tt, 9.78 mV
-at ss and 11.86 mV at ff, where one sample of 300, trimmed at -40 C, drifts by
+samples", extracted front end, before the bench's own searches). The worst
+residual was 6.19 mV at tt, 9.78 mV at ss and 11.86 mV at ff, where one sample of 300, trimmed at -40 C, drifts by
 about 12 mV to 125 C with its code held and exceeds the 10 mV limit. The worst
 raw offset was 20.5, 20.2 and 21.4 mV.
 
@@ -711,56 +715,55 @@ Stretch rows are marked as such.
      - Status and best figure
      - Run
    * - PRBS7 on the mismatch samples
-     - Both ss samples fail, because the model bench stops before the
-       transistor run. Both ff samples give 0 errors of 256.
-     - whole CI run at 83f2d4d
-   * -
-     - Before the route to rx_restore got its load back, ss sample 2 ran and
-       counted 29 errors of 256.
-     - run record "Receiver front end layout", section 11
+     - ss sample 2 loses 34 of 256 bits and sample 1 reads every bit. Both
+       ff samples give 0 errors of 256.
+     - whole CI run at 6c42f76
    * - margins on the mismatch samples (stretch)
-     - No figure at ss. 196.0 and 175.9 ps, and 195.3 and 169.2 ps, at ff.
-     - whole CI run at 83f2d4d
+     - 64.5 and 118.2 ps, and -51.4 and 3.5 ps, at ss. 196.0 and 175.9 ps,
+       and 195.3 and 169.2 ps, at ff.
+     - whole CI run at 6c42f76
+   * - crossing spread at full drive (project row)
+     - 155.0 ps at ss, 212.1 and 534.5 ps at the ss samples, against 100 ps.
+       73.3 and 76.5 ps at tt and ff, 62.7 and 72.9 ps at the ff samples.
+     - whole CI run at 6c42f76
+   * - margins of at least 120 ps (project goals)
+     - 113.0 ps setup and 105.2 ps hold at ss; the ss samples as above.
+     - whole CI run at 6c42f76
    * - clock-to-data delay change
      - No figure at ss -40 C, ss 27 C and ff 125 C. The six other points lie
        within 269.1 to 290.0 ps.
-     - whole CI run at 8b08f2b
+     - whole CI run at 6c42f76
    * - receiver over temperature
-     - The rx_pulse bench is not in the sign-off yet. It gave 0 errors of 175
-       at tt 27 C, ss 125 C and ff -40 C, and at ss and 1.14 V the latch
-       never follows its pulses at -40 C and at 27 C. The other points were
-       not run.
-     - run records "Crossed corners of the short benches" and "Receivers at
-       slow-cold and at ss room temperature", schematic
-   * - receiver at ff, 1.14 V, 125 C
-     - 4 errors of 175 on the pulse bench.
-     - run record "Crossed corners of the short benches", schematic
+     - 0 errors of 175 at tt -40, 27 and 125 C, ss 125 C and ff -40 C. 7 and
+       4 errors at ff 27 C and 125 C. At ss -40 C and 27 C the latch never
+       follows its pulses. At ff, 1.14 V, 125 C the pulse bench counts no
+       error (a met row).
+     - rx_pulse bench, whole CI run at 6c42f76, extracted
    * - rflop at ss, 1.14 V, -40 C
      - Hold of 87.8 ps against the 60 ps of the timing budget.
      - run record "Crossed corners of the short benches", schematic
    * - sensitivity to rising pulses
-     - No rising pulse flips the trimmed latch on 2 of 30 samples at tt, 10
-       of 30 at ss and 1 of 30 at ff. Where a figure is printed the worst is
-       50.9, 58.9 and 39.2 mV, against 20 mV. Over 300 samples no sample
-       flips within 20 mV at any corner.
-     - offset bench, whole CI run at 8b08f2b, and run record "Receiver offset
-       and flip thresholds over 300 mismatch samples", extracted
+     - The worst of 30 trimmed samples is 60.5, 94.9 and 49.8 mV at tt, ss
+       and ff, against 20 mV. One ss sample flips on no rising pulse up to
+       94.6 mV, the search's reach.
+     - offset bench, whole CI run at 6c42f76, extracted
    * - sensitivity to falling pulses
-     - No falling pulse flips the trimmed latch on 8 of 30 samples at ss.
-       Where a figure is printed the worst is 43.7, 57.8 and 25.6 mV,
-       against 20 mV.
-     - offset bench, whole CI run at 8b08f2b, extracted
+     - The worst of 30 trimmed samples is 47.1, 95.0 and 28.5 mV, against
+       20 mV.
+     - offset bench, whole CI run at 6c42f76, extracted
    * - half drive (stretch)
-     - 3 errors of 256 at tt, with 46.1 and 33.2 ps of margin. With a 5 ps
-       step limit the same deck lost no bit.
-     - whole CI run at 83f2d4d, and run record "CPU time of the transistor
+     - 3 errors of 256 at tt, with 46.1 and 33.2 ps of margin and crossings
+       spread over 484.7 ps. With a 5 ps step limit the same deck lost no
+       bit.
+     - whole CI run at 6c42f76, and run record "CPU time of the transistor
        lane", section 6
    * - model agreement, half drive
      - 372 % against 20 %.
-     - whole CI run at 83f2d4d
+     - whole CI run at 6c42f76
    * - model agreement, mismatch samples
-     - 21.6 and 4.5 % on the ff samples, no figure at ss, against 20 %.
-     - whole CI run at 83f2d4d
+     - 3.4 and 3.3 % on the ff samples, 26.8 and 340 % on the ss samples,
+       against 20 %.
+     - whole CI run at 6c42f76
    * - residual offset over 300 samples
      - 11.86 mV at ff on one sample of 300, against 10 mV, from its drift over
        temperature with the code held. 9.78 mV worst at ss.
@@ -776,12 +779,15 @@ Stretch rows are marked as such.
      - run record "Transistor lane at the crossed corners", extracted
    * - residual of half a step
      - Bounded by one DAC step rather than half a step, with the worst residual
-       8.38 mV at ss.
-     - whole CI run at 8b08f2b
+       8.80 mV at ss.
+     - whole CI run at 6c42f76
 
 The receiver chain biases each stage by the supply against two thresholds, so
 at slow-cold its currents fall 5 to 6 times and neither receiver follows its
-pulses (design notes, note 3.15). The sensitivity rows, the ss mismatch
+pulses (design notes, notes 3.15 to 3.17). Ten chains with their currents
+taken from a reference were tried on the pulse bench at the ten points of the
+chain's budget, and none follows its pulses at every point (run record
+"Receiver chain at ten points"). The sensitivity rows, the ss mismatch
 samples and half drive share one cause, the receiver's lack of sensitivity
 margin under mismatch (design review, R23). The mending of the receiver chain
 over supply and temperature is not built, so the slice is claimed only at the

@@ -1293,8 +1293,10 @@ extracted front end) found ff sample 222, trimmed at -40 C to code 5, at
 12 mV over temperature, which is the chain's own drift at a held code (the
 plan's R23). The same run stopped two flip transients with 'Timestep too
 small' on the slow ramp after the rising pulse, and read a raw offset of 0 on
-28 samples, where the deck holds the interpolated flip point at its bracket's
-end. Neither is mended; both go with the receiver chain's repair.
+28 samples, where the deck held the interpolated flip point at its bracket's
+end. The bench now finds the raw offset and each residual by a search of its
+own (note 7.32); the 300-sample sweep has not been run again, and the drift
+goes with the receiver chain's repair.
 
 10.2 Training on the model at ss with fast passives (open)
 ----------------------------------------------------------

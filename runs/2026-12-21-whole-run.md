@@ -88,3 +88,52 @@ configuration ran beside it (DRC 41 s, its trim row 48 s, its layout fault
 No whole run was made on a machine with 2 cores. At about 127 CPU-min such a
 run would take over an hour; the CPU time of each process rises with the
 load, so that figure is a lower bound.
+
+## 3. Whole CI run at 6c42f76
+
+The run at 6c42f76 added the rx_pulse bench at the ten points of the chain's
+budget, the lane's crossing spread with the project's rows and margin goals,
+the paths decks at each mismatch sample's trimmed codes (so that both ss
+samples now run their lanes), and the offset bench's own searches for the raw
+offset and each residual. It was made as above, on the same machine with
+nothing else running beside it.
+
+| Commit | Exit | Slice | Front end | Tests | Faults caught | Wall | CPU (user + system) |
+|---|---|---|---|---|---|---|---|
+| 6c42f76 | 0 | SIGNOFF OPEN (18 of 26 spec items, 0 of 5 goals, every failure on the pending list) | SIGNOFF PASS | 574 passed | 4 of 4 | 1739 s (29.0 min) | 196.8 + 2.7 = 199.5 CPU-min |
+
+The run stays within the 45 minutes allowed and the aims of 30 minutes and
+240 CPU-min, with 1 minute of wall time to spare against the aim. The
+benches' times are listed below, measured as in section 2.
+
+| Run | block runs and training (CPU-s) | lane transient (CPU-s) | wall (s) |
+|---|---|---|---|
+| lane tt | 174.5 | 507.6 | 1329 |
+| lane_half tt | 173.7 | 505.4 | 1315 |
+| lane ss | 163.8 | 453.9 | 1220 |
+| lane ss, sample 1 | 301.7 | 446.9 | 1375 |
+| lane ss, sample 2 | 278.6 | 439.5 | 1350 |
+| lane ff | 189.7 | 561.0 | 1391 |
+| lane ff, sample 1 | 355.7 | 556.0 | 1524 |
+| lane ff, sample 2 | 352.8 | 535.1 | 1484 |
+| model tt, ss, ff | 136.3, 127.5, 147.4 | | 178, 176, 206 |
+
+| Bench | runs | CPU-s |
+|---|---|---|
+| flow, myscoil_tx | 1 | 387.2 |
+| flow, myscoil_rx (eight threads) | 1 | 1856.9 |
+| offset | 90 | 3440 |
+| skew | 9 | 977 |
+| rx_pulse | 10 | 954 |
+| trim | 3 | 119 |
+
+Against the run at 83f2d4d the whole run took 72 CPU-min more. The two ss
+samples now run their lane transients (about 25 CPU-min with their block
+runs), the paths decks' trim reads add 2 to 4 CPU-min at each sample, the
+rx_pulse bench adds 16 CPU-min, and the offset bench's searches 20 CPU-min.
+The rest is the load: every process runs slower with eight lanes, the flow's
+eight routing threads and the deck benches side by side (the lane at tt
+took 507.6 CPU-s for its transient against 378.8 at 83f2d4d, with the same
+deck). The lane at tt took 682.1 CPU-s (11.4 CPU-min) of simulation, within
+the 15 CPU-min of its former row lane_cpu. The flow took 37.4 CPU-min with
+one routing pass a half.
