@@ -56,11 +56,32 @@ capacitors. rs is the restore output and g the latch's coupled input.
 
 Against tt, the amplifier runs at 0.20 times at ss -40 C and 2.29 times at
 ff 125 C, and the latch input at 0.21 and 2.68 times, outside the 0.6 to 1.8
-of the budget. The gain at 2 GHz falls by 16 dB from tt to ss -40 C. The
-transmission-gate resistances, the latch's pulse thresholds and the pulse's
-tail at the next three UI were not measured at the ten points in this run;
-run record 2026-12-20-slow-cold-receiver has the gate resistances and
-thresholds at five of them.
+of the budget. The gain at 2 GHz falls by 16 dB from tt to ss -40 C.
+
+The resistance of a restore feedback gate (1.5 um PMOS, 0.75 um NMOS, both
+at 0.13 um) passing 0.6 V, from an operating point with 10 mV across it, and
+the differential pulse at the sense nodes after an isolated data edge (at
+least four bits to the next edge, ten edges a point, from the pulse bench
+with the chain of attempt 6) are given below. The tail is the sense-node
+voltage 1, 2 and 3 UI after the pulse's peak, as a share of the peak; it is
+the coupling capacitors' 1.5 ns tail and the same for every chain tried.
+
+| Point | feedback gate (kohm) | pulse peak (mV) | tail at 1 / 2 / 3 UI (%) |
+|---|---|---|---|
+| tt -40 C | 10.5 | 59.3 | -2.5 / -2.2 / -1.9 |
+| tt 27 C | 7.0 | 66.0 | -3.1 / -2.6 / -2.3 |
+| tt 125 C | 4.6 | 71.3 | -4.0 / -3.4 / -2.9 |
+| ss -40 C | 46.5 | 35.1 | -2.4 / -2.0 / -1.8 |
+| ss 27 C | 21.7 | 40.9 | -2.4 / -2.0 / -1.7 |
+| ss 125 C | 10.3 | 45.1 | -3.6 / -3.1 / -2.7 |
+| ff -40 C | 3.8 | 96.9 | -2.7 / -2.2 / -1.8 |
+| ff 27 C | 3.1 | 103.3 | -3.2 / -2.6 / -2.2 |
+| ff 125 C | 2.6 | 108.4 | -4.0 / -3.2 / -2.7 |
+| ff 1.14 V 125 C | 3.4 | 84.2 | -4.4 / -3.5 / -3.0 |
+
+The gate's resistance rises 6.6 times from tt to ss -40 C, against the
+budget's two. The latch's pulse thresholds were not measured at the ten
+points; run record 2026-12-20-slow-cold-receiver has them at five.
 
 ## 3. Node voltages at ss, 1.14 V, -40 C
 
