@@ -415,6 +415,28 @@ two ff mismatch samples the lane gave 196.0 and 175.9 ps, and 195.3 and
 169.2 ps, with 0 errors. On the two ss samples it gave 64.5 and 118.2 ps with
 0 errors, and -51.4 and 3.5 ps with 34 errors of 256 (section 10).
 
+The timing budget for each side of the retiming edge at the slow corner is
+listed below, with the lines that a measurement replaces. The crossing spread
+stands for the receiver's rise and fall difference, ISI and crosstalk, half of
+it on each side. rflop's hold at ss, 1.14 V and -40 C (87.8 ps, schematic, run
+record "Crossed corners of the short benches") lies outside the sign-off
+corners, and the last column shows what it leaves there with the budget's
+other lines.
+
+==============================================  ======  ======  ==========  ================
+Line (ps)                                       budget  budget  ss, with    ss -40 C, hold,
+                                                setup   hold    measured    measured rflop
+                                                                lines
+==============================================  ======  ======  ==========  ================
+half UI                                         250     250     250, 250    250
+receiver rise and fall difference, ISI and      50      50      77.5, 77.5  50
+crosstalk
+static skew                                     20      20      20, 20      20
+random jitter over the run                      10      10      10, 10      10
+rflop setup or hold at its pins                 60      60      53.1, 54.3  87.8
+margin left                                     110     110     89.4, 88.2  82.2
+==============================================  ======  ======  ==========  ================
+
 The hold side at ss keeps 5.2 ps over the specification's 100 ps. Each clktree
 half carries a 19 fF MIM capacitor on its gate output that replica does not
 copy, which delays ck and ckb by 46 ps at ss, 29 ps at tt and 19 ps at ff and
