@@ -429,8 +429,7 @@ Line (ps)                                       budget  budget  ss, with    ss -
                                                                 lines
 ==============================================  ======  ======  ==========  ================
 half UI                                         250     250     250, 250    250
-receiver rise and fall difference, ISI and      50      50      77.5, 77.5  50
-crosstalk
+receiver rise and fall, ISI and crosstalk       50      50      77.5, 77.5  50
 static skew                                     20      20      20, 20      20
 random jitter over the run                      10      10      10, 10      10
 rflop setup or hold at its pins                 60      60      53.1, 54.3  87.8
