@@ -130,13 +130,26 @@ the ten points. Errors of 175 at each point are listed below in the order tt
 | 11 | attempt 9 with restore inverters 1.5 times wider (24 um PMOS, 12 um NMOS), 9 fF and then 7 fF kick | 73, 9, 3, -, -, -, 0, 0, 12, 5 with 9 fF; 9, 0, 0, -, 158, 95, 0, 4, 8, 0 with 7 fF |
 | 12 | attempt 11 with the latch input at ratio 10 (8 um NMOS, 16 um PMOS) or 7.5, keeper at ratio 1.5 or 2.5 | 9 to 48 at tt, - or 112 to 172 at ss, 0 to 64 at ff; falling delay 50 to 170 ps longer than rising |
 
+| 13 | attempt 11 with the cancellation's pole at 9 ns (3.3 kohm with 28 kohm parallel to 270 fF), kick node inverter 6 um / 3 um | 9, 5, 0, -, 141, 65, 0, 1, 4, 5 |
+| 14 | attempt 13 with the first stage's pole near 1.5 GHz (20 fF), 7 fF and then 9 fF kick | 1, 5, 0, 172, 103, 19, 0, 13, 19, 6 with 7 fF; 9, 1, 0, -, 146, 70, 0, 0, 8, 0 with 9 fF |
+
 Attempts 8, 9 and 11 follow every pulse at ff and at ff 1.14 V 125 C, but at ss
 the latch input's pulse (about 70 mV at 125 C) is too small against a 45 mV
 kick, and no variant held both ends. In attempt 11 with the 7 fF kick the
 ss latch input swings by about 80 mV, and the latch's output node then takes
 500 ps to cross, because the input stage's current over the keeper's is small
 at 125 C on slow devices; a wider input stage made the falling delay longer
-at every point. The reason is arithmetic on the pulse. A
+at every point. In attempt 13 the kick node's inverter was found to take
+about 300 ps at ss to follow the output node (a 1 um NMOS driving about 30 fF),
+and a 3 um one cut the ss errors from 85 to 65. The rest at ss is
+intersymbol interference: a one-bit pulse's lobe at the latch input lasts
+about 400 ps, so the next pulse reaches only 57 mV from where the first one
+left it. A pole at 1.5 GHz in attempt 14 brought ss at 125 C to 19 errors
+and let 13 to 19 through at ff. The pulse at ss has no opposite lobe and the
+pulse at ff has one of 0.44, because the driver's current edge is faster at
+ff, so a transmit edge whose rate does not follow the process, or a hysteresis
+that follows the pulse's height, would let one chain serve both ends; neither
+was tried. The reason is arithmetic on the pulse. A
 lobe's tail after the coupling capacitors is about a quarter of the lobe at
 the latch input once the chain low-passes the pulse, and the pulse at ff is
 about 3.4 times the pulse at ss. A fixed hysteresis must exceed the ff tail and
