@@ -332,10 +332,15 @@ keeper fed from the latch's reference then gave no error at ff and at ff,
 1.14 V and 125 C. The ss points then failed, because the coupling
 capacitors' 1.5 ns tail is about a quarter of a lobe after that pole and the
 pulse at ff is about 3.4 times the pulse at ss, so no fixed hysteresis lies
-above the ff tail and well under the ss lobe. A chain that cancels most of
-that tail (a zero at 1.5 ns in the first stage's feedback) or whose gain
-falls from ss to ff is the next step. The landed chain is unchanged (run
-record 2026-12-21-receiver-chain, ten attempts).
+above the ff tail and well under the ss lobe. A zero at 1.5 ns in the first
+stage's feedback cancels most of that tail, and with it tt and ff lose 0 to
+8 bits of 175, but at ss a one-bit lobe then lasts about 400 ps and the next
+pulse cannot undo it, and raising the pole towards 1.5 GHz lets the ff lobes
+through again. The pulse at ss has no opposite lobe because the driver's
+current edge is slower there, so a transmit edge whose rate does not follow
+the process, or a hysteresis that follows the pulse's height, is the next
+step. The landed chain is unchanged (run record
+2026-12-21-receiver-chain, fourteen attempts).
 
 4. Clock path and deserialiser
 ==============================

@@ -2,7 +2,7 @@
 
 The pulse bench (rx_pulse, 175 bits through driver, coupler and chain after a
 SAR trim) was run at the ten points of the architecture's section 4.1 on the
-landed chain, and four new chains were tried on the schematic with ngspice
+landed chain, and fourteen new chains were tried on the schematic with ngspice
 probe decks built from the same bench body under each point's model header.
 None of the new chains follows its pulses at every point, so the landed chain
 is unchanged. The bench commit is 2d312ac.
