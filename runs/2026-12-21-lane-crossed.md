@@ -121,3 +121,29 @@ corners within 10 % (ss 606 to 637 CPU-s, ff 1053 to 1109, run record
 
 The lane was not run on mismatch samples or in half-drive mode at the
 crossed corners, and not at slow_cold with any change to the receiver.
+
+## 6. Run at 6c42f76
+
+The target was run again with the lane's crossing spread and the paths
+decks of design note 7.31 (`make lane-crossed JOBS=4` at commit 6c42f76, the
+receiver circuits unchanged, the lane transient at the 20 ps step limit of
+run record 2026-12-21-lane-cpu). Its figures are given below, from
+transistors with the extracted front end.
+
+| Figure | slow_cold | fast_hot_low | ss_fast_passives | ff_slow_passives |
+|---|---|---|---|---|
+| errors of bits compared | stopped in the block runs | 0 of 256 | 0 of 256 | 0 of 256 |
+| setup margin (ps) | | 167.0 | 109.4 | 196.5 |
+| hold margin (ps) | | 142.1 | 122.5 | 173.5 |
+| crossing spread at the flops (ps) | | 117.0 | 162.4 | 70.2 |
+| model against transistors (%) | | 5.8 | 3.1 | 5.0 |
+| energy a bit (pJ) | | 7.15 | 4.76 | 5.92 |
+| trained codes, data and clock | | 1, 1 | 1, 1 | 0, 0 |
+| training time on the model (us) | | 33.09 | did not complete (60) | 33.09 |
+
+slow_cold stopped again with `the clock tree gave no ck or ckb edge after the
+clock latch`, because neither latch follows its pulses there (run record
+2026-12-21-receiver-chain). At ss_fast_passives the logic's training on the
+model again did not complete within the 60 us simulated, and the lane read
+every bit with the codes it left. The crossing spread is over the 100 ps of
+the timing budget at fast_hot_low and ss_fast_passives, as at ss.
