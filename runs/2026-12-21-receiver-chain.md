@@ -149,7 +149,12 @@ and let 13 to 19 through at ff. The pulse at ss has no opposite lobe and the
 pulse at ff has one of 0.44, because the driver's current edge is faster at
 ff, so a transmit edge whose rate does not follow the process, or a hysteresis
 that follows the pulse's height, would let one chain serve both ends; neither
-was tried. The reason is arithmetic on the pulse. A
+was tried on the receiver. One transmit change was tried with the chain of
+attempt 14 (7 fF kick): a rppd of 0.2, 0.6 or 1.1 kohm in series with each
+top gate of the bridge, with the top gate drivers at 2.4 or 6 um. It moved
+the pulse heights by under a quarter and the errors by a few bits at every
+point (ss at 125 C 19 to 21, ff at 125 C 17 to 18), so the current edge is not
+set by the top gate's RC alone. The reason is arithmetic on the pulse. A
 lobe's tail after the coupling capacitors is about a quarter of the lobe at
 the latch input once the chain low-passes the pulse, and the pulse at ff is
 about 3.4 times the pulse at ss. A fixed hysteresis must exceed the ff tail and
