@@ -805,7 +805,7 @@ Stretch rows are marked as such.
 
 The receiver chain biases each stage by the supply against two thresholds, so
 at slow-cold its currents fall 5 to 6 times and neither receiver follows its
-pulses (design notes, notes 3.15 to 3.17). Fourteen chains with their currents
+pulses (design notes, notes 3.15 to 3.17). Fifteen chains with their currents
 taken from a reference were tried on the pulse bench at the ten points of the
 chain's budget, and none follows its pulses at every point (run record
 "Receiver chain at ten points"). The sensitivity rows, the ss mismatch

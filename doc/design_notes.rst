@@ -340,7 +340,7 @@ through again. The pulse at ss has no opposite lobe because the driver's
 current edge is slower there, so a transmit edge whose rate does not follow
 the process, or a hysteresis that follows the pulse's height, is the next
 step. The landed chain is unchanged (run record
-2026-12-21-receiver-chain, fourteen attempts).
+2026-12-21-receiver-chain, fifteen attempts).
 
 4. Clock path and deserialiser
 ==============================

@@ -290,7 +290,7 @@ signoff/pending with their figures.
        bench, which runs in CI at the ten points; ss at 125 C with bcs
        passives outside CI (run record 2026-12-21-receiver-chain)
      - open (receiver_fast_hot_low met on the drawn front end; ss at -40 C
-       and 27 C and ff at 27 C and 125 C miss; fourteen new chains tried)
+       and 27 C and ff at 27 C and 125 C miss; fifteen new chains tried)
    * - R21
      - The package imported in a circle (blocks from lane, lane from model,
        model from lane), so the model could not be imported without the

@@ -2,7 +2,7 @@
 
 The pulse bench (rx_pulse, 175 bits through driver, coupler and chain after a
 SAR trim) was run at the ten points of the architecture's section 4.1 on the
-landed chain, and fourteen new chains were tried on the schematic with ngspice
+landed chain, and fifteen new chains were tried on the schematic with ngspice
 probe decks built from the same bench body under each point's model header.
 None of the new chains follows its pulses at every point, so the landed chain
 is unchanged. The bench commit is 2d312ac.
@@ -132,6 +132,7 @@ the ten points. Errors of 175 at each point are listed below in the order tt
 
 | 13 | attempt 11 with the cancellation's pole at 9 ns (3.3 kohm with 28 kohm parallel to 270 fF), kick node inverter 6 um / 3 um | 9, 5, 0, -, 141, 65, 0, 1, 4, 5 |
 | 14 | attempt 13 with the first stage's pole near 1.5 GHz (20 fF), 7 fF and then 9 fF kick | 1, 5, 0, 172, 103, 19, 0, 13, 19, 6 with 7 fF; 9, 1, 0, -, 146, 70, 0, 0, 8, 0 with 9 fF |
+| 15 | the chain of attempt 14 with the landed latch, its NMOS at 0.25 um and its devices once and twice as wide, the second stage's gain above its pole 2.4 and 1.7 | q follows its pulses at tt -40 C (0 and 50 errors), tt (15), ss 125 C (69) and ff -40 C (87) and nowhere else; the landed latch's thresholds want the landed chain's larger swing |
 
 Attempts 8, 9 and 11 follow every pulse at ff and at ff 1.14 V 125 C, but at ss
 the latch input's pulse (about 70 mV at 125 C) is too small against a 45 mV
