@@ -46,6 +46,16 @@ def _waveform(t, v):
     return t, v
 
 
+def _window(t, start, stop):
+    """start and stop as numbers, checked to lie in order within t."""
+    start = _scalar("start", start)
+    stop = _scalar("stop", stop)
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"need {t[0]:.6g} <= start < stop <= {t[-1]:.6g}, "
+                         f"got {start:.6g} and {stop:.6g}")
+    return start, stop
+
+
 def _bits(name, values, ndim=1):
     array = np.asarray(values)
     if array.ndim != ndim or array.size == 0:
@@ -264,11 +274,7 @@ def crossing_spread(t, d, db, ck, ckb, level, start, stop):
     for name, values in (("db", db), ("ck", ck), ("ckb", ckb)):
         if _vector(name, values, minimum=2).size != t.size:
             raise ValueError(f"{name} and t differ in length")
-    start = _scalar("start", start)
-    stop = _scalar("stop", stop)
-    if not t[0] <= start < stop <= t[-1]:
-        raise ValueError(f"need {t[0]:.6g} <= start < stop <= {t[-1]:.6g}, "
-                         f"got {start:.6g} and {stop:.6g}")
+    start, stop = _window(t, start, stop)
 
     times, _ = crossings(t, d - np.asarray(db, dtype=float), 0.0)
     times = times[(times >= start) & (times <= stop)]
@@ -301,11 +307,7 @@ def supply_energy(t, current, voltage, start, stop):
         voltage = _vector("voltage", voltage)
         if voltage.size != t.size:
             raise ValueError(f"voltage and t differ in length ({voltage.size} and {t.size})")
-    start = _scalar("start", start)
-    stop = _scalar("stop", stop)
-    if not t[0] <= start < stop <= t[-1]:
-        raise ValueError(f"need {t[0]:.6g} <= start < stop <= {t[-1]:.6g}, "
-                         f"got {start:.6g} and {stop:.6g}")
+    start, stop = _window(t, start, stop)
 
     power = voltage * current
     inside = (t > start) & (t < stop)
