@@ -468,6 +468,10 @@ foreach trial 1 2 3 4 5
   let qup = -1
   let qhold = -1
   let qdown = -1
+  let baseup = 99
+  let peakup = 99
+  let basedown = 99
+  let peakdown = 99
   meas tran qforced find v(q) at=5.9n > /dev/null
   meas tran qup find v(q) at=6.95n > /dev/null
   meas tran qhold find v(q) at=11.7n > /dev/null
@@ -478,6 +482,11 @@ foreach trial 1 2 3 4 5
   meas tran peakdown min vin from=11.8n to=12.3n > /dev/null
   if qforced < -0.5 | qup < -0.5 | qhold < -0.5 | qdown < -0.5
     echo "offset: trial $trial gave no reading of q"
+    set forced = 0
+    break
+  end
+  if baseup > 9 | peakup > 9 | basedown > 9 | peakdown > 9
+    echo "offset: trial $trial gave no reading of the pulse at the sense nodes"
     set forced = 0
     break
   end
