@@ -137,3 +137,23 @@ took 507.6 CPU-s for its transient against 378.8 at 83f2d4d, with the same
 deck). The lane at tt took 682.1 CPU-s (11.4 CPU-min) of simulation, within
 the 15 CPU-min of its former row lane_cpu. The flow took 37.4 CPU-min with
 one routing pass a half.
+
+## 4. Whole CI run at 1c2697d
+
+After the run at 6c42f76 a reading of the change added a check that fails an
+offset flip trial whose pulse at the sense nodes was not read, moved the
+measurement window's check into one function of myscoil/measure.py, and
+changed documents. The whole run was made again, as above, at 1c2697d.
+
+| Commit | Exit | Slice | Front end | Tests | Faults caught | Wall | CPU (user + system) |
+|---|---|---|---|---|---|---|---|
+| 1c2697d | 0 | SIGNOFF OPEN (18 of 26 spec items, 0 of 5 goals, every failure on the pending list) | SIGNOFF PASS | 574 passed | 4 of 4 | 1068 s (17.8 min) | 124.7 + 1.9 = 126.6 CPU-min |
+
+Every figure of the spec rows, the goals, the lanes and the offset bench was
+the same as at 6c42f76, to the last digit printed. The run took 40 % less
+wall and CPU time with the same benches and figures. The lane transients took
+281 to 355 CPU-s against 440 to 561, the flow 21.7 CPU-min against 37.4, the
+offset bench 2125 CPU-s against 3440, the skew bench 617 against 977, the
+rx_pulse bench 738 against 954 and the trim bench 82 against 119. Nothing
+else ran on the machine during either run, so the difference lies in the
+machine's own speed at the time, which this record cannot separate further.
