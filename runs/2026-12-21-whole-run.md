@@ -155,5 +155,5 @@ wall and CPU time with the same benches and figures. The lane transients took
 281 to 355 CPU-s against 440 to 561, the flow 21.7 CPU-min against 37.4, the
 offset bench 2125 CPU-s against 3440, the skew bench 617 against 977, the
 rx_pulse bench 738 against 954 and the trim bench 82 against 119. Nothing
-else ran on the machine during either run, so the difference lies in the
+else was started on the machine during either run, so the difference lies in the
 machine's own speed at the time, which this record cannot separate further.
