@@ -1022,8 +1022,13 @@ def dc_deck(corner, body, receivers, codes, vdd):
     An entry is either one code for every receiver or a {suffix: code} map,
     and a receiver that a map leaves out keeps its code from the entry before.
     """
+    # The secondary spiral sits between two coupling capacitors with no DC path
+    # of its own, and with several paths in one deck the operating point then
+    # failed at mismatch samples on a singular matrix. 1 Tohm from every node
+    # gives it one without moving any node by a microvolt.
     lines = ["myscoil link model: receiver operating points"] + body + [".control",
-                                                                       "set num_threads=1"]
+                                                                       "set num_threads=1",
+                                                                       "option rshunt=1e12"]
     for entry in codes:
         setting = entry if isinstance(entry, dict) else {suffix: entry for suffix in receivers}
         for suffix, code in setting.items():
