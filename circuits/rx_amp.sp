@@ -12,10 +12,9 @@ xn2  out   inn   tail  vss   sg13_lv_nmos w=64u l=0.13u ng=32 as=12.8p ad=12.2p 
 xp1  a     a     vdd   vdd   sg13_lv_pmos w=48u l=0.13u ng=24 as=9.72p ad=9.12p ps=61.7u pd=57.1u $ sized so that a sits at the restore stage's trip
 xp2  out   a     vdd   vdd   sg13_lv_pmos w=48u l=0.13u ng=24 as=9.72p ad=9.12p ps=61.7u pd=57.1u $ matches xp1
 
-* ---- tail switch --------------------------------------------------------------
-* The tail gate sits at vdd, so the tail drops a few millivolts and the pair
-* mirrors the sense loads at every corner. On the mirror node it took 89 mV at
-* ss, 1.14 V and -40 C from a pair that had none to spare.
-xn0  tail  vdd   vss   vss   sg13_lv_nmos w=192u l=0.13u ng=96 as=37.1p ad=36.5p ps=233u pd=228u $ wide, a switch of a few millivolts at 1.4 mA
+* ---- self-biased tail ---------------------------------------------------------
+* The tail gate is the mirror node, so a rise of the input common mode lowers
+* a and pulls the tail back. The tail runs at about 45 mV, near triode.
+xn0  tail  a     vss   vss   sg13_lv_nmos w=192u l=0.13u ng=96 as=37.1p ad=36.5p ps=233u pd=228u $ wide, so 45 mV carries the pair current
 
 .ends rx_amp

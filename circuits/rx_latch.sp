@@ -19,7 +19,6 @@ xnm  vm    vm    vss   vss   sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.25
 xcm vm vss cap_cmim w=8.2u l=8.2u                                                                $ 100 fF, keeps vm still under the pulse at g
 xpf  g     vss   vm    vdd   sg13_lv_pmos w=0.3u l=1.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ always on and weak, so the pulse and kick stay on g
 xnf  g     vdd   vm    vss   sg13_lv_nmos w=0.3u l=1.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ always on
-xrg  g     vm    vss   rppd w=0.5u l=65u                                                            $ 34 kohm, 5 ns with xcc, so the pulse tails at rs leak off g
 
 * ---- calibration inverter, on while rel is high -------------------------------
 xpk  kp    in    vdd   vdd   sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u  $ half the input inverter, same ratio

@@ -6,10 +6,9 @@
 
 * ---- first stage, transimpedance ----------------------------------------------
 xp1  mid   in    vdd   vdd   sg13_lv_pmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.9u pd=14.3u $ takes the amplifier's output current
-xn1  mid   in    vss   vss   sg13_lv_nmos w=10u l=0.25u ng=3 as=2.4p ad=2.4p ps=14.76u pd=14.76u $ 0.25 um draws twice the current of 0.13 um at ss, -40 C
+xn1  mid   in    vss   vss   sg13_lv_nmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u  $ 2:1 puts the trip near mid-supply
 xpf1 in    vss   mid   vdd   sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ feedback gate, about 3 kohm
 xnf1 in    vdd   mid   vss   sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ feedback gate
-xrf1 in    mid   vss   rppd w=0.5u l=40u                                                            $ 21 kohm, bounds the gain where the gate reaches 47 kohm at ss, -40 C
 
 * ---- second stage, gain of two ------------------------------------------------
 * The series gate pair is twice the feedback pair. The capacitor across it
@@ -19,7 +18,7 @@ xps  mid   vss   n2    vdd   sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps
 xns  mid   vdd   n2    vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ twice the feedback gate below
 xcs mid n2 cap_cmim w=4.4u l=4.4u                                                                $ 30 fF, zero at the first stage's pole
 xp2  out   n2    vdd   vdd   sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u  $ drives the latch input and its coupling capacitor
-xn2  out   n2    vss   vss   sg13_lv_nmos w=7u l=0.25u ng=2 as=2.52p ad=1.26p ps=15.44u pd=7.72u $ 0.25 um as in the first stage
+xn2  out   n2    vss   vss   sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  $ same ratio as the first stage
 xpf2 n2    vss   out   vdd   sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ feedback gate
 xnf2 n2    vdd   out   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ feedback gate
 

@@ -201,8 +201,7 @@ CAP_Y       = TIE0 + 0.34 + 1.2
 TRUNK       = {"sp": XC - 1.2, "vbp": XC, "sn": XC + 1.2}
 EDGE_TRACK  = {"sn": 0.25, "sp": 1.75}         # sp and sn over array rows 0 and 3, from the row's bottom
 RISER       = {"sp": 7.0, "sn": 11.8}          # DAC's sp and sn tracks up to row 0
-LINES       = {"tail": (XC - 9, XC + 9), "vdd": (XC - 7.5, XC + 7.5), "a": (XC - 6, XC + 6),
-               "out": (XC - 4, XC + 4)}
+LINES       = {"tail": (XC - 9, XC + 9), "a": (XC - 6, XC + 6), "out": (XC - 4, XC + 4)}
 ST          = 12.72                            # start-up node, from xs1 up to xs2 and xs3
 
 # DAC: a logic slice and a switch pair for each bit, and the Metal4 buses that
@@ -306,11 +305,11 @@ def amplifier():
         bars[side(i)] = pair.head(i, side(i) == "A")
     pair.bar(2, 65, bars["A"])
     pair.bar(4, 63, bars["B"])
-    ends = {}
     for i in (1, 66):
-        ends[i] = pair.head(i, True)
-        lift(pair.gate(i), ends[i])
-    horizontal(2, pair.strip(3), pair.strip(65), track["a"])
+        y = pair.head(i, True)
+        lift(pair.gate(i), y)
+        vertical(2, pair.gate(i), y, track["a"], 0.29)
+    horizontal(2, pair.gate(1), pair.gate(66), track["a"])
     for net in ("out", "tail"):
         horizontal(2, pair.strip(2), pair.strip(66), track[net])
     stack(TRUNK["sp"], bars["A"], 1, 3)
@@ -318,9 +317,9 @@ def amplifier():
 
     # tail: two blocks beside the sense loads, one centred block below
     n2_tail, n3_tail = N2 + 1.0, N3 + 1.05
-    tail_bars = {"left": tail_block(XC - 16.86, N2, 26, TIE2 + 0.17, n2_tail),
-                 "right": tail_block(XC + 3.3, N2, 26, TIE2 + 0.17, n2_tail),
-                 "lower": tail_block(XC - 12.39, N3, 48, TIE3 + 0.17, n3_tail)}
+    a_bars = {"left": tail_block(XC - 16.86, N2, 26, TIE2 + 0.17, n2_tail),
+              "right": tail_block(XC + 3.3, N2, 26, TIE2 + 0.17, n2_tail),
+              "lower": tail_block(XC - 12.39, N3, 48, TIE3 + 0.17, n3_tail)}
 
     # PMOS load: finger pairs in 1 2 2 1 order between dummies, every gate on a
     load = fingers("p", XC - 12.9, LOAD, 0.13, 50)
@@ -347,25 +346,8 @@ def amplifier():
         vertical(3, x, load_track["a"], track["a"])
         for y in (load_track["a"], track["a"]):
             cut(2, x, y)
-        stack(x, load_bar, 1, 3)
-    # The tail gates take vdd from the well tie under the PMOS load, the nearest
-    # vdd, on lines that cross the load and the lower tail block on Metal3.
-    for x in LINES["vdd"]:
-        bar = tail_bars["left" if x < XC else "right"]
-        vertical(3, x, T2 + 0.17, bar)
-        for y in (T2 + 0.17, tail_bars["lower"], bar):
+        for y in (load_bar, a_bars["lower"], a_bars["left" if x < XC else "right"]):
             stack(x, y, 1, 3)
-
-    # The pair row's two tail fingers reach the bars beside the sense loads.
-    # Their lines run 0.63 um inward, over the bars' end gates, since the
-    # dummies' vss pads lie straight below the fingers.
-    for i, side in ((1, "left"), (66, "right")):
-        x = pair.gate(i)
-        line = x + 0.63 if x < XC else x - 0.63
-        horizontal(2, x, line, ends[i])
-        cut(2, line, ends[i])
-        vertical(3, line, ends[i], tail_bars[side])
-        stack(line, tail_bars[side], 1, 3)
     for x in LINES["out"]:
         vertical(3, x, load_track["out"], track["out"])
         for y in (load_track["out"], track["out"]):
