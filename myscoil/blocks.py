@@ -369,7 +369,8 @@ def paths_deck(corner, bits, half, with_clock, name, code=0, released=False):
                 "cw_dqs# dqs#  0 9f",
                 "cw_dqbs# dqbs# 0 9f")]
             probes += [f"v(xfes{index}.sp)", f"v(xfes{index}.sn)", f"v(q_s{index})"]
-    lines += ["", ".control", "set num_threads=1",
+    # 1 Tohm from every node gives the secondary spirals a DC path, as in dc_deck
+    lines += ["", ".control", "set num_threads=1", "option rshunt=1e12",
               f"tran 2p {stop:.4g} 0 {MAX_STEP:.3g}",
               f"wrdata {name}.txt {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n", probes

@@ -140,7 +140,9 @@ TRTOL            = 14
 
 
 def control_script():
-    lines = [".control", "set num_threads=1", f"option trtol={TRTOL}",
+    # 1 Tohm from every node gives the secondary spirals a DC path for the
+    # operating point, as in the receiver decks of the link model.
+    lines = [".control", "set num_threads=1", f"option trtol={TRTOL}", "option rshunt=1e12",
              f"tran 2p {plan.run_stop():.4g} 0 {MAX_STEP:.3g}",
              "wrdata lane.dat " + " ".join(PROBES), "rusage all", ".endc"]
     return "\n".join(lines) + "\n"
