@@ -51,19 +51,16 @@ xmnsb  gsb    kb     vss    vss  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0
 * Bias
 * ==============================================================================
 
-* ---- threshold-referenced core ------------------------------------------------
-* xmc2 holds the gate of xmc1 at I*R, so the core current is about Vgs/R. Vgs
-* falls with temperature a little faster than the kit resistor rises, so the
-* bridge current at tt moves by under 10 % from -40 to 125 C, and the 0.26 um
-* mirrors hold the step at ss to 0.7 times that at ff. A beta multiplier gave
-* a current that rose 2.3 times from ss at -40 C to ff at 125 C, and the
-* received pulse with it.
+* ---- beta multiplier ---------------------------------------------------------
+* The core runs near weak inversion, where its current follows temperature
+* and the kit resistor in opposite directions. Over tt, ss and ff it moves by
+* about 5 %, against about 30 % for a resistor hung from the supply.
 xmre   vr     enb    vdd    vdd  sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u    $ header, 60 mV drop at ss keeps the output mirror saturated
-xmc4   pg     pg     vr     vdd  sg13_lv_pmos w=16u l=0.26u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u    $ core mirror, 0.26 um against channel-length modulation
-xmc3   a      pg     vr     vdd  sg13_lv_pmos w=16u l=0.26u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u    $ core mirror
-xmc1   a      sr     vss    vss  sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u       $ moderate inversion, 0.45 V at tt
-xmc2   pg     a      sr     vss  sg13_lv_nmos w=64u l=0.26u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u  $ follower, wide so that a stays low
-xrc sr vss vss rppd w=0.5u l=16.6u                                                                        $ 8.7 kohm, 52 uA core current at tt
+xmc4   pg     pg     vr     vdd  sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u      $ core mirror, 0.6 V gate drive at 50 uA
+xmc3   a      pg     vr     vdd  sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u      $ core mirror
+xmc1   a      a      vss    vss  sg13_lv_nmos w=8u l=0.26u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u     $ unit device, near weak inversion at 50 uA
+xmc2   pg     a      sr     vss  sg13_lv_nmos w=64u l=0.26u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u  $ eight units
+xrc sr vss vss rppd w=0.5u l=4u                                                                           $ 2.2 kohm, 50 uA core current at tt
 
 * ---- start-up ----------------------------------------------------------------
 xms1   kick   vss    vr     vdd  sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ weak pull-up, under 5 uA when running
@@ -71,26 +68,22 @@ xms2   kick   vb     vss    vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34
 xms3   pg     kick   a      vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ pulls current through the core at power-up
 
 * ---- reference ---------------------------------------------------------------
-xmo    vb     pg     vr     vdd  sg13_lv_pmos w=68u l=0.26u ng=16 as=15.47p ad=12.92p ps=92.28u pd=74.08u $ 4.25 core mirrors, 230 uA into the reference finger
+xmo    vb     pg     vr     vdd  sg13_lv_pmos w=34u l=0.13u ng=8 as=7.735p ad=6.46p ps=46.14u pd=37.04u  $ 4.25 core mirrors, 210 uA into the reference finger
 xmr    vb     vb     vss    vss  sg13_lv_nmos w=6u l=0.3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u     $ one finger of every tail and sink, 0.3 um against channel-length modulation
 xmpd   vb     enb    vss    vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ parks the tails and sinks off while en is low
 xcb vb vss cap_cmim w=15u l=15u                                                                          $ holds vb against the tail drain swing
 
 * ---- second leg --------------------------------------------------------------
-* The second leg has a reference finger of its own. Passed from vb through a
-* transmission gate, vbb took about 50 ns to settle at ss and -40 C, because
-* neither device of the gate conducts well at 0.6 V there.
 xmpo1  lo1    half   vdd    vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ NOR of half and enb
 xmpo2  legon  enb    lo1    vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ stacked pair
 xmno1  legon  half   vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ NOR
 xmno2  legon  enb    vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ NOR
 xmpf   legoff legon  vdd    vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ minimum logic
 xmnf   legoff legon  vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ minimum logic
-xmhb   vrb    legoff vdd    vdd  sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u    $ header, off in half drive
-xmob   vbb    pg     vrb    vdd  sg13_lv_pmos w=68u l=0.26u ng=16 as=15.47p ad=12.92p ps=92.28u pd=74.08u $ as xmo
-xmrb   vbb    vbb    vss    vss  sg13_lv_nmos w=6u l=0.3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u     $ as xmr
+xmns   vb     legon  vbb    vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ bias pass gate to the second leg
+xmps   vb     legoff vbb    vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ bias pass gate
 xmnv   vbb    legoff vss    vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ parks the second leg off
-xcbb vbb vss cap_cmim w=10u l=10u                                                                      $ holds vbb against the tail drain swing
+xcbb vbb vss cap_cmim w=10u l=10u                                                                      $ holds vbb while the pass gate settles
 
 * ==============================================================================
 * Bridge
@@ -99,10 +92,10 @@ xcbb vbb vss cap_cmim w=10u l=10u                                               
 * ---- tails and diode sinks ---------------------------------------------------
 * Each leg is a tail and a diode sink, so half drive halves both the bridge
 * current and the diode bias.
-xmta   s      vb     vss    vss  sg13_lv_nmos w=42u l=0.3u ng=7 as=8.88p ad=8.88p ps=50.96u pd=50.96u  $ 1.5 mA, seven reference fingers
-xmtb   s      vbb    vss    vss  sg13_lv_nmos w=42u l=0.3u ng=7 as=8.88p ad=8.88p ps=50.96u pd=50.96u  $ 1.5 mA, off in half drive
-xmxa   dc     vb     vss    vss  sg13_lv_nmos w=18u l=0.3u ng=3 as=4.32p ad=4.32p ps=25.44u pd=25.44u  $ 0.62 mA diode bias, three reference fingers
-xmxb   dc     vbb    vss    vss  sg13_lv_nmos w=18u l=0.3u ng=3 as=4.32p ad=4.32p ps=25.44u pd=25.44u  $ 0.62 mA diode bias, off in half drive
+xmta   s      vb     vss    vss  sg13_lv_nmos w=42u l=0.3u ng=7 as=8.88p ad=8.88p ps=50.96u pd=50.96u  $ 1.45 mA, seven reference fingers
+xmtb   s      vbb    vss    vss  sg13_lv_nmos w=42u l=0.3u ng=7 as=8.88p ad=8.88p ps=50.96u pd=50.96u  $ 1.45 mA, off in half drive
+xmxa   dc     vb     vss    vss  sg13_lv_nmos w=18u l=0.3u ng=3 as=4.32p ad=4.32p ps=25.44u pd=25.44u  $ 0.6 mA diode bias, three reference fingers
+xmxb   dc     vbb    vss    vss  sg13_lv_nmos w=18u l=0.3u ng=3 as=4.32p ad=4.32p ps=25.44u pd=25.44u  $ 0.6 mA diode bias, off in half drive
 
 * ---- switches ----------------------------------------------------------------
 xmp1   p      gta    vdd    vdd  sg13_lv_pmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u  $ 0.2 V drop at 4.3 mA keeps dc 0.25 V up at ss

@@ -267,8 +267,8 @@ narrows its corner spread from 12 to 4 times. A restore with 0.25 um NMOS and
 resistor-paralleled gates held its 2 GHz gain within 12.5 to 16.7 dB over the
 corners, but no latch tried passed slow-cold without letting the tails
 through at tt or at fast-hot low supply. The variants and their results are
-in run record 2026-12-20-slow-cold-receiver, and a chain built on the
-transmitter's repaired current in section 3.18.
+in run record 2026-12-20-slow-cold-receiver, and the transmitter's part in
+section 3.18.
 
 3.16 Headroom of the chain at slow-cold
 ---------------------------------------
@@ -343,47 +343,53 @@ the process, or a hysteresis that follows the pulse's height, is the next
 step. The landed chain is unchanged (run record
 2026-12-21-receiver-chain, fifteen attempts).
 
-3.18 Transmitter current that followed temperature
----------------------------------------------------
+3.18 Transmitter current that follows temperature (open)
+---------------------------------------------------------
 
 The received pulse is the primary's current step through the coupler, and
-that step ran from 3.2 mA at ss and -40 C to 11.7 mA at ff and 125 C, 3.7
+that step runs from 3.2 mA at ss and -40 C to 11.7 mA at ff and 125 C, 3.7
 times over the ten points of the receiver's budget. The transmitter's beta
-multiplier ran near weak inversion, where its current rose with temperature,
-its 0.13 um PMOS mirrors copied it at unequal drain voltages (4.05 core
-currents at ss, 5.1 at ff), and the second leg's bias, passed from vb through
-a transmission gate, took about 50 ns to settle at ss and -40 C because
-neither device of the gate conducts well at 0.6 V there. The receivers at ff,
-27 C and 125 C lost bits to pulses of over 100 mV at the sense nodes, and at
-slow-cold the pulse was half its tt height just where the chain's gain was
-lowest.
+multiplier runs near weak inversion, where its current rises with
+temperature, and its 0.13 um PMOS mirrors copy it at unequal drain voltages
+(4.05 core currents at ss, 5.1 at ff). The second leg's bias, passed from vb
+through a transmission gate, takes about 50 ns to settle at ss and -40 C,
+because neither device of the gate conducts well at 0.6 V there. The
+receivers at ff, 27 C and 125 C lose bits to pulses of over 100 mV at the
+sense nodes, and at slow-cold the pulse is half its tt height just where the
+chain's gain is lowest.
 
-The core now holds the gate of its unit device at I times an rppd resistor,
-so its current is about Vgs/R, whose fall with temperature roughly cancels
-the resistor's rise. The mirrors are 0.26 um long, and the second leg has a
-reference finger of its own. The step is now 6.2 to 8.8 mA over the ten
-points (7.57 mA at tt), measured with the front end as the load 20 ns after
-enable, and the pulse bench on the drawn front end reads every bit at ff, 27 C
-and 125 C. At ss, -40 C and 27 C the chain still falls 16 dB in gain at 2 GHz
-(section 3.15), and neither receiver follows its pulses there.
+A core that holds the gate of its unit device at I times an rppd resistor
+(about Vgs/R), 0.26 um mirrors and a reference finger of the second leg's own
+held the step within 6.2 to 8.8 mA over the ten points, and with the landed
+chain the pulse bench then read every bit at ff, 27 C and 125 C. It was not
+kept. Its step at ss and 125 C and at ff and -40 C cannot both be right for
+the landed chain: at 5.7 mA at ss the ss lane kept 80.6 ps of setup margin,
+and with 8 % more current at every point the ss lane kept 111.1 ps but the
+chain at ff lost 5 to 7 of its first bits, where the full pulse arrives
+before the chain has settled from its release. The old beta multiplier gives
+6.1 mA at ss and 125 C and 8.3 mA at ff and -40 C, a ratio the Vgs/R core
+does not reach. Its new devices also shift the mismatch draws of every later
+device in a deck, and on the new draws of the offset bench an ff sample's
+residual with its code held to 125 C read 10.36 mV, as the 300-sample sweep
+outside CI had already shown possible (11.86 mV at ff).
 
 A chain built on the new pulse followed its pulses at all ten points and at
 ss, 125 C with bcs passives on the pulse bench (schematic), with the
 amplifier's tail gate on vdd, 0.25 um NMOS in the restore inverters, a
 31 kohm rppd beside the first restore gate, a 34 kohm rppd from the latch
-input g to vm and a 9 fF kick. Its gain from the sense nodes to g at 2 GHz lay
-within 22.0 and 29.5 dB over the points, against 9.9 to 26.2 dB for the
-landed chain.
-It was not kept, because the amplifier's pair, now at the sense loads'
-mirror ratio, carried a systematic current into the restore stage that moved
-the stage's output 0.2 V off its trip at ss, so the chain's threshold at ss
-and 125 C rose from 21 to 33-36 mV against pulses of about 50 mV above their
-baseline, and the link model could not train the ss lane. Its 34 kohm leak is
-the cure found for a second fault: the restore stage amplifies the coupling
-capacitors' tail after a pulse (2 to 3 % of its height at the sense nodes)
-about 40 times, and without the leak the latch input held 40 to 200 mV
-towards the other state for a nanosecond after a pulse. The attempts and
-their figures are in run record 2026-12-21-chain-repair.
+input g to vm and a 9 fF kick. Its gain from the sense nodes to g at 2 GHz
+(with 21 kohm beside the restore gate) lay within 22.0 and 29.5 dB over the
+points, against 9.9 to 26.2 dB for the landed chain. It was not kept either,
+because the amplifier's pair, at the sense loads' mirror ratio, carried a
+systematic current into the restore stage that moved the stage's output 0.2 V
+off its trip at ss, so the chain's threshold at ss and 125 C rose from 21 to
+33-36 mV against pulses of about 50 mV above their baseline, and the link
+model could not train the ss lane. Its 34 kohm leak is the cure found for a
+second fault: the restore stage amplifies the coupling capacitors' tail after
+a pulse (2 to 3 % of its height at the sense nodes) about 40 times, and
+without the leak the latch input held 40 to 200 mV towards the other state
+for a nanosecond after a pulse. The attempts and their figures are in run
+record 2026-12-21-chain-repair.
 
 4. Clock path and deserialiser
 ==============================

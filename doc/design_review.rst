@@ -289,12 +289,10 @@ signoff/pending with their figures.
      - the rows receiver_temperature and receiver_fast_hot_low on the rx_pulse
        bench, which runs in CI at the ten points; ss at 125 C with bcs
        passives outside CI (run record 2026-12-21-receiver-chain)
-     - open (receiver_fast_hot_low met on the drawn front end; ff at 27 C
-       and 125 C read every bit since the transmitter's current was held
-       within 6.2 to 8.8 mA, design note 3.18; ss at -40 C and 27 C miss; a
-       chain that followed its pulses at all ten points on the pulse bench
-       failed the ss lane and was not kept, run record
-       2026-12-21-chain-repair)
+     - open (receiver_fast_hot_low met on the drawn front end; ss at -40 C
+       and 27 C and ff at 27 C and 125 C miss; a transmitter current held
+       within 6.2 to 8.8 mA and a chain with the amplifier's tail on vdd were
+       tried and not kept, design note 3.18)
    * - R21
      - The package imported in a circle (blocks from lane, lane from model,
        model from lane), so the model could not be imported without the
@@ -350,7 +348,8 @@ signoff/pending with their figures.
        the design notes (sections 3.16 and 3.17)
      - open (sums written; the chain with the amplifier's tail on vdd holds
        every point on the pulse bench but moves the restore stage 0.2 V off
-       its trip at ss, run record 2026-12-21-chain-repair, section 4)
+       its trip at ss, run record 2026-12-21-chain-repair, section 4; not
+       kept)
    * - R26
      - The model agrees with the transistors only at nominal full drive:
        39 to 300 % off on the mismatch samples and 69 % in half drive, and

@@ -1,9 +1,10 @@
-# Transmitter current repaired, receiver chains tried on it
+# Transmitter current and receiver chains tried on it
 
 The transmitter's bridge current was found to follow temperature and process
-by 3.7 times over the ten points of the receiver's budget. It was repaired,
-and receiver chains were tried on the new pulse; the one that followed its
-pulses at every point on the pulse bench was not kept (section 5). All runs below are ngspice 45 with one thread a run.
+by 3.7 times over the ten points of the receiver's budget. A driver that
+holds it within 6.2 to 8.8 mA was built, and receiver chains were tried on
+its pulse. Neither the driver nor the chain that followed its pulses at every
+point on the pulse bench was kept (section 5). All runs below are ngspice 45 with one thread a run.
 Probe decks were built from the benches' own bodies under each point's model
 header; the bench runs name their command.
 
@@ -29,8 +30,8 @@ main one for the falling edge.
 | ff, 1.26 V, 125 C | 11.65 | 105.5 | 7.50 | 66.9 | 0.26 |
 | ff, 1.14 V, 125 C | 9.84 | 81.9 | 7.00 | 58.4 | 0.23 |
 
-The driver after is the one kept (attempt 14, section 5): 8.7 kohm core
-resistor, 0.26 um mirrors, the second leg's own reference finger.
+The driver after is that of attempt 14 (section 5): 8.7 kohm core resistor,
+0.26 um mirrors, the second leg's own reference finger. It was not kept.
 
 At 5 ns after enable, where the pulse bench starts its data, the old driver's
 step at ss and -40 C was 1.84 mA, because the second leg's bias, passed from
@@ -85,8 +86,8 @@ figures below.
 
 ## 3. Pulse bench on the drawn front end, landed chain
 
-`signoff sim signoff/myscoil.toml rx_pulse -j 4` with the driver kept
-(attempt 14) and the landed chain took 1.8 minutes and 6.1 CPU-min. Pulse is
+`signoff sim signoff/myscoil.toml rx_pulse -j 4` with the driver of attempt
+14 and the landed chain took 1.8 minutes and 6.1 CPU-min. Pulse is
 the peak of sp - sn.
 
 | Point | Code | Errors of 175 | Delay (ps) | Rise - fall (ps) | Delay spread (ps) | Pulse (mV) |
@@ -160,13 +161,30 @@ The driver's core resistor was then cut from 9.5 to 8.7 kohm (attempt 14),
 which raises the step by 8 % at every point, and the ss lane (`signoff sim
 signoff/myscoil.toml lane --corner ss --samples 0 -j 4`) gave 0 errors,
 111.1 and 106.2 ps of setup and hold margin, a model error of 13.7 % and a
-crossing spread of 156.8 ps. The pulse bench with the landed chain read every
-bit at ff, 27 C, 125 C and ff, 1.14 V, 125 C with that driver (schematic). The receiver decks
-of the link model and the lane deck give every node 1 Tohm to ground. The
-mismatch samples of the lane and the model draw their devices in netlist
-order, so three new transistors in the driver change every later device's
-draw, and the samples' figures are not comparable one for one with earlier
-runs.
+crossing spread of 156.8 ps; the tt and ff lanes gave 0 errors with 183.1 and
+170.4 ps and 191.8 and 172.4 ps. The whole CI run at dcb65ee with that driver
+then failed on offset_residual: 10.36 mV at ff sample 26 against 10 mV. The
+driver's three new transistors change the mismatch draw of every later device
+in the offset deck, so its 30 samples a corner are new ones, and on them one
+ff sample's residual, trimmed at -40 C and held to 125 C, exceeds the limit,
+as the 300-sample sweep had shown possible. The same run gave 0 errors of 256
+in half drive at tt (the stretch row, 3 errors with the old driver), a model
+error of 107.0 % in half drive, 156.8 ps of crossing spread at ss, and at ss
+sample 1 a link model that found no sampling margin.
+
+A driver with the old transistor list (Vgs/R core, 0.26 um mirrors, the
+second leg's transmission gate widened to 8 um) gave a step of 5.92 mA at ss
+and 125 C with an 8.7 kohm core resistor, and with 8.4 kohm the pulse bench
+lost 7 bits at ff and at ff 27 C (schematic), in the first bits after release.
+A beta multiplier with 0.26 um mirrors kept 10.7 mA at ff and 125 C. The old
+driver was kept, because it gives 6.13 mA at ss and 125 C and 8.34 mA at ff
+and -40 C, the pair the lanes at the sign-off corners need, and the chain's
+window in pulse height is narrower than the ratio between those two points
+that any of the tried drivers held while correcting ff at 27 and 125 C.
+
+The receiver decks of the link model and the lane deck give every node 1 Tohm
+to ground; with the old driver the operating points of the half-drive paths
+deck at ss sample 1 read the same to 1 uV with and without it.
 
 ## 6. Not run
 
