@@ -389,7 +389,7 @@ on the logic bench.
 A sampling margin is how far the retiming edge can move toward one side before
 rflop captures a wrong bit. It includes rflop's setup or hold time. The worst
 margins over both flops and all 256 compared bits are listed below, from the
-lane bench of the whole CI run at 6c42f76 (transistors with the extracted
+lane bench of the whole CI run at cb7ed41 (transistors with the extracted
 front end), against the specification's 100 ps on each side. The lane
 transient runs at a 20 ps step limit with trtol 14, which reads both margins
 within 3 ps of a 5 ps step at tt and ss (run record "CPU time of the
@@ -398,10 +398,10 @@ transistor lane", section 3).
 =====================================  =====  =====  =====
 Figure                                 tt     ss     ff
 =====================================  =====  =====  =====
-setup margin, before the edge (ps)     182.8  113.0  193.1
-hold margin, after the edge (ps)       170.9  105.2  170.9
-crossing spread at the flops (ps)      73.3   155.0  76.5
-model against transistors (%)          8.5    14.2   1.0
+setup margin, before the edge (ps)     182.8  113.0  192.7
+hold margin, after the edge (ps)       170.9  105.2  171.4
+crossing spread at the flops (ps)      73.3   155.0  77.0
+model against transistors (%)          8.5    14.2   2.1
 rflop setup at its pins (ps)           38.1   53.1   32.9
 rflop hold at its pins (ps)            33.9   54.3   36.0
 =====================================  =====  =====  =====
@@ -411,8 +411,8 @@ run at the same corner. The model's agreement is on the worse side, and the
 specification allows 20 %. The crossing spread is the peak-to-peak spread of
 the data crossings at the flop pins against the next clock edge, over the
 compared bits, which the timing budget holds to 100 ps at full drive. On the
-two ff mismatch samples the lane gave 196.0 and 175.9 ps, and 195.3 and
-169.2 ps, with 0 errors. On the two ss samples it gave 64.5 and 118.2 ps with
+two ff mismatch samples the lane gave 195.9 and 175.2 ps, and 196.4 and
+170.8 ps, with 0 errors. On the two ss samples it gave 64.5 and 118.2 ps with
 0 errors, and -51.4 and 3.5 ps with 34 errors of 256 (section 10).
 
 The timing budget for each side of the retiming edge at the slow corner is
@@ -545,7 +545,7 @@ are from the trim bench over all 63 codes. The offset figures are from the
 offset bench, with 30 mismatch samples a corner, each trimmed at its corner's
 temperature and held from -40 to 125 C. The raw offset and each residual are
 found by a bisection of a current injected at the sense nodes, to 0.05 mV of
-sp - sn. Both benches ran in the whole CI run at 6c42f76 on transistors with
+sp - sn. Both benches ran in the whole CI run at cb7ed41 on transistors with
 the extracted front end.
 
 ===========================================  ======  ======  ======  ======================
@@ -738,28 +738,28 @@ Stretch rows are marked as such.
    * - PRBS7 on the mismatch samples
      - ss sample 2 loses 34 of 256 bits and sample 1 reads every bit. Both
        ff samples give 0 errors of 256.
-     - whole CI run at 6c42f76
+     - whole CI run at cb7ed41
    * - margins on the mismatch samples (stretch)
-     - 64.5 and 118.2 ps, and -51.4 and 3.5 ps, at ss. 196.0 and 175.9 ps,
-       and 195.3 and 169.2 ps, at ff.
-     - whole CI run at 6c42f76
+     - 64.5 and 118.2 ps, and -51.4 and 3.5 ps, at ss. 195.9 and 175.2 ps,
+       and 196.4 and 170.8 ps, at ff.
+     - whole CI run at cb7ed41
    * - crossing spread at full drive (project row)
-     - 155.0 ps at ss, 212.1 and 534.5 ps at the ss samples, against 100 ps.
-       73.3 and 76.5 ps at tt and ff, 62.7 and 72.9 ps at the ff samples.
-     - whole CI run at 6c42f76
+     - 155.0 ps at ss, 212.1 and 534.6 ps at the ss samples, against 100 ps.
+       73.3 and 77.0 ps at tt and ff, 64.2 and 71.8 ps at the ff samples.
+     - whole CI run at cb7ed41
    * - margins of at least 120 ps (project goals)
      - 113.0 ps setup and 105.2 ps hold at ss; the ss samples as above.
-     - whole CI run at 6c42f76
+     - whole CI run at cb7ed41
    * - clock-to-data delay change
      - No figure at ss -40 C, ss 27 C and ff 125 C. The six other points lie
        within 269.1 to 290.0 ps.
-     - whole CI run at 6c42f76
+     - whole CI run at cb7ed41
    * - receiver over temperature
      - 0 errors of 175 at tt -40, 27 and 125 C, ss 125 C and ff -40 C. 7 and
        4 errors at ff 27 C and 125 C. At ss -40 C and 27 C the latch never
        follows its pulses. At ff, 1.14 V, 125 C the pulse bench counts no
        error (a met row).
-     - rx_pulse bench, whole CI run at 6c42f76, extracted
+     - rx_pulse bench, whole CI run at cb7ed41, extracted
    * - rflop at ss, 1.14 V, -40 C
      - Hold of 87.8 ps against the 60 ps of the timing budget.
      - run record "Crossed corners of the short benches", schematic
@@ -767,24 +767,24 @@ Stretch rows are marked as such.
      - The worst of 30 trimmed samples is 60.5, 94.9 and 49.8 mV at tt, ss
        and ff, against 20 mV. One ss sample flips on no rising pulse up to
        94.6 mV, the search's reach.
-     - offset bench, whole CI run at 6c42f76, extracted
+     - offset bench, whole CI run at cb7ed41, extracted
    * - sensitivity to falling pulses
      - The worst of 30 trimmed samples is 47.1, 95.0 and 28.5 mV, against
        20 mV.
-     - offset bench, whole CI run at 6c42f76, extracted
+     - offset bench, whole CI run at cb7ed41, extracted
    * - half drive (stretch)
-     - 3 errors of 256 at tt, with 46.1 and 33.2 ps of margin and crossings
-       spread over 484.7 ps. With a 5 ps step limit the same deck lost no
+     - 3 errors of 256 at tt, with 46.6 and 34.1 ps of margin and crossings
+       spread over 485.3 ps. With a 5 ps step limit the same deck lost no
        bit.
-     - whole CI run at 6c42f76, and run record "CPU time of the transistor
+     - whole CI run at cb7ed41, and run record "CPU time of the transistor
        lane", section 6
    * - model agreement, half drive
-     - 372 % against 20 %.
-     - whole CI run at 6c42f76
+     - 358.8 % against 20 %.
+     - whole CI run at cb7ed41
    * - model agreement, mismatch samples
-     - 3.4 and 3.3 % on the ff samples, 26.8 and 340 % on the ss samples,
+     - 3.6 and 2.1 % on the ff samples, 26.8 and 339.8 % on the ss samples,
        against 20 %.
-     - whole CI run at 6c42f76
+     - whole CI run at cb7ed41
    * - residual offset over 300 samples
      - 11.86 mV at ff on one sample of 300, against 10 mV, from its drift over
        temperature with the code held. 9.78 mV worst at ss.
@@ -801,14 +801,18 @@ Stretch rows are marked as such.
    * - residual of half a step
      - Bounded by one DAC step rather than half a step, with the worst residual
        8.80 mV at ss.
-     - whole CI run at 6c42f76
+     - whole CI run at cb7ed41
 
 The receiver chain biases each stage by the supply against two thresholds, so
 at slow-cold its currents fall 5 to 6 times and neither receiver follows its
 pulses (design notes, notes 3.15 to 3.17). Fifteen chains with their currents
 taken from a reference were tried on the pulse bench at the ten points of the
 chain's budget, and none follows its pulses at every point (run record
-"Receiver chain at ten points"). The sensitivity rows, the ss mismatch
+"Receiver chain at ten points"). The transmitter's current step follows
+temperature and process by 3.7 times over those points. A driver that held it
+within 6.2 to 8.8 mA, and a chain that then followed its pulses at every
+point on the pulse bench, were tried and not kept (design notes, note 3.18,
+and run record "Transmitter current and receiver chains tried on it"). The sensitivity rows, the ss mismatch
 samples and half drive share one cause, the receiver's lack of sensitivity
 margin under mismatch (design review, R23). The mending of the receiver chain
 over supply and temperature is not built, so the slice is claimed only at the

@@ -22,24 +22,24 @@ The logic is split by die. myscoil_tx (TX die) runs the open-loop training sched
 
 ## 2. Results
 
-The figures below come from the whole CI run of 2026-12-21 at commit 6c42f76 (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores), with the run records in runs/. The last run, at 1c2697d, printed the same figures. The receiver front end is drawn, and every bench of the slice simulates its extracted netlist, while the other blocks are simulated from their schematics. The column Source says whether a figure comes from the model, from the schematic alone, or from transistors with the extracted front end (marked extracted). The limits are the specification's, except the crossing spread's, which is the timing budget's (a project row).
+The figures below come from the whole CI run of 2026-12-21 at commit cb7ed41 (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores), which took 23.0 minutes and 160.6 CPU-min, with the run records in runs/ (runs/2026-12-21-whole-run.md, section 5). The receiver front end is drawn, and every bench of the slice simulates its extracted netlist, while the other blocks are simulated from their schematics. The column Source says whether a figure comes from the model, from the schematic alone, or from transistors with the extracted front end (marked extracted). The limits are the specification's, except the crossing spread's, which is the timing budget's (a project row).
 
 | Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
 | PRBS7 errors at 2 Gb/s, after trim | 0 | 0 of 256 | 0 of 256 | 0 of 256 | extracted, lane |
 | PRBS7 errors, two mismatch samples | 0 | | 0 and 34 of 256 | 0 and 0 of 256 | extracted, lane |
-| sampling margins on the mismatch samples, before and after the edge (ps, stretch) | at least 100 | | 64.5, 118.2 and -51.4, 3.5 | 196.0, 175.9 and 195.3, 169.2 | extracted, lane |
-| sampling margin before the retiming edge (ps) | at least 100 | 182.8 | 113.0 | 193.1 | extracted, lane |
-| sampling margin after the retiming edge (ps) | at least 100 | 170.9 | 105.2 | 170.9 | extracted, lane |
-| spread of the data crossings at the retiming flops against the next clock edge (ps) | at most 100 | 73.3 | 155.0 | 76.5 | extracted, lane |
-| the same on the mismatch samples (ps) | at most 100 | | 212.1 and 534.5 | 62.7 and 72.9 | extracted, lane |
+| sampling margins on the mismatch samples, before and after the edge (ps, stretch) | at least 100 | | 64.5, 118.2 and -51.4, 3.5 | 195.9, 175.2 and 196.4, 170.8 | extracted, lane |
+| sampling margin before the retiming edge (ps) | at least 100 | 182.8 | 113.0 | 192.7 | extracted, lane |
+| sampling margin after the retiming edge (ps) | at least 100 | 170.9 | 105.2 | 171.4 | extracted, lane |
+| spread of the data crossings at the retiming flops against the next clock edge (ps) | at most 100 | 73.3 | 155.0 | 77.0 | extracted, lane |
+| the same on the mismatch samples (ps) | at most 100 | | 212.1 and 534.6 | 64.2 and 71.8 | extracted, lane |
 | energy a bit, data lane and a sixteenth of the clock path (pJ) | at most 10 (tt) | 5.28 | 4.36 | 6.72 | extracted, lane |
-| half-drive PRBS7 errors (stretch), with its margins and crossing spread (ps) | 0 | 3 of 256, 46.1, 33.2 and 484.7 | | | extracted, lane_half |
-| model against transistors on sampling margin (%) | at most 20 | 8.5 | 14.2 | 1.0 | model and extracted, lane |
-| the same on the mismatch samples (%) | at most 20 | | 26.8 and 340.0 | 3.4 and 3.3 | model and extracted, lane |
+| half-drive PRBS7 errors (stretch), with its margins and crossing spread (ps) | 0 | 3 of 256, 46.6, 34.1 and 485.3 | | | extracted, lane_half |
+| model against transistors on sampling margin (%) | at most 20 | 8.5 | 14.2 | 2.1 | model and extracted, lane |
+| the same on the mismatch samples (%) | at most 20 | | 26.8 and 339.8 | 3.6 and 2.1 | model and extracted, lane |
 | trim codes found by the logic on the model (data, clock) | | 0, 0 | 1, 1 | 0, 0 | model, lane |
 | training time of all 17 receivers (us) | at most 50 | 33.09 | 33.09 | 33.09 | model, model |
-| timing margin at an estimated 1e-12 error rate (UI, stretch) | at least 0.25 | 0.629 | 0.368 | 0.669 | model, model |
+| timing margin at an estimated 1e-12 error rate (UI, stretch) | at least 0.25 | 0.629 | 0.368 | 0.668 | model, model |
 | residual offset after trim, worst of 30 samples, code held from -40 to 125 C (mV) | at most 10 | 4.57 | 8.80 | 7.08 | extracted, offset |
 | raw offset, worst of 30 samples (mV, stretch) | at most 45 | 14.01 | 15.18 | 14.85 | extracted, offset |
 | smallest rising and falling pulse at the sense nodes that flips the trimmed latch, worst of 30 samples (mV) | at most 20 | 60.5, 47.1 | 94.9 (one sample none up to 94.6), 95.0 | 49.8, 28.5 | extracted, offset |
@@ -54,9 +54,9 @@ The figures below come from the whole CI run of 2026-12-21 at commit 6c42f76 (`b
 
 The row prbs_mismatch is not met on the extracted front end. The paths decks of the model bench now trim each receiver to its own SAR code at a mismatch sample (design note 7.31), so both ss samples reach their lanes: sample 1 reads every bit with 64.5 ps of setup margin and its crossings spread over 212.1 ps, and sample 2 loses 34 bits, and there the logic's training on the model does not finish within the 60 us simulated. Both ff samples read every bit. The cause is the receiver's lack of overdrive margin under mismatch, which also shows in the offset bench's flip figures, in half drive and in the ss crossing spread (design review, R23 and R29). In half drive the data latch flips on pulses close to its threshold, so the step limit decides which bits are lost: a 5 ps step lost none, with 32.2 and 73.7 ps of margin (design note 12.2).
 
-The receiver chain follows its pulses at tt at -40, 27 and 125 C, at ss and 125 C, at ff and -40 C, and at ff, 1.14 V and 125 C (row receiver_fast_hot_low, met), but not at ss and -40 C or 27 C, and it counts 7 and 4 errors at ff and 27 C and 125 C (row receiver_temperature). The headroom of each stage at slow-cold and the fifteen chains tried on the pulse bench are in design notes 3.16 and 3.17 and run record 2026-12-21-receiver-chain. None of them follows its pulses at every point, so the landed chain is unchanged.
+The receiver chain follows its pulses at tt at -40, 27 and 125 C, at ss and 125 C, at ff and -40 C, and at ff, 1.14 V and 125 C (row receiver_fast_hot_low, met), but not at ss and -40 C or 27 C, and it counts 7 and 4 errors at ff and 27 C and 125 C (row receiver_temperature). The headroom of each stage at slow-cold and the fifteen chains tried on the pulse bench are in design notes 3.16 and 3.17 and run record 2026-12-21-receiver-chain. None of them follows its pulses at every point, so the landed chain is unchanged. The transmitter's bridge current follows temperature and process by 3.7 times over the ten points (3.2 mA at ss and -40 C to 11.7 mA at ff and 125 C). A driver that held it within 6.2 to 8.8 mA took the errors at ff, 27 C and 125 C, and a chain with the amplifier's tail on vdd followed its pulses at all ten points on the pulse bench; neither was kept, because the lanes at the sign-off corners need the landed driver's current at ss, 125 C against ff, -40 C, and the new chain's amplifier offset raised its threshold at ss and 125 C from 21 to 36 mV (design note 3.18, run record 2026-12-21-chain-repair).
 
-The lane at ss samples near the middle of its eyes: each clktree half carries a 19 fF MIM capacitor on its gate output that the replica does not copy, which delays ck and ckb by 46 ps at ss, 29 ps at tt and 19 ps at ff (run record 2026-12-20-clock-delay). The link model times the data's launch on a run of ser8, takes ck and ckb from the clock path on the 1 GHz pattern, fits the latch's faster flip soon after a previous flip, and runs its paths at the code that the SAR settles on (run record 2026-12-20-model-agreement). At a mismatch sample its paths decks run at each receiver's own trimmed code and its clock edges come from the trimmed clock receiver; it agrees within 3.4 % at the ff samples and misses by 26.8 and 340 % at the ss samples, and in half drive by 372 %, so the rows model_agreement_mismatch and model_agreement_half stand in signoff/pending (design review, R26).
+The lane at ss samples near the middle of its eyes: each clktree half carries a 19 fF MIM capacitor on its gate output that the replica does not copy, which delays ck and ckb by 46 ps at ss, 29 ps at tt and 19 ps at ff (run record 2026-12-20-clock-delay). The link model times the data's launch on a run of ser8, takes ck and ckb from the clock path on the 1 GHz pattern, fits the latch's faster flip soon after a previous flip, and runs its paths at the code that the SAR settles on (run record 2026-12-20-model-agreement). At a mismatch sample its paths decks run at each receiver's own trimmed code and its clock edges come from the trimmed clock receiver; it agrees within 3.6 % at the ff samples and misses by 26.8 and 339.8 % at the ss samples, and in half drive by 358.8 %, so the rows model_agreement_mismatch and model_agreement_half stand in signoff/pending (design review, R26).
 
 The logic bench (`logic`, RTL in Icarus against the link model's tt record) gives 0 failed checks, 4 over-range receivers flagged (the 2x and 1.05x cases of both signs, with the 0.9x cases not flagged) and 0 unknown outputs after reset. Two of its cases put the forwarded word clock's edge next to the RX byte clock's edge, where the FIFO's read side may see each write pointer one byte clock earlier or later. ck250_early_drift trains with ck250_rx 20 ps before clk_byte_i and, once in RUN, drifts it to 20 ps after over 2,000 edges. ck250_late_jitter trains 20 ps after and then moves each of 2,000 edges by a seeded draw within 30 ps either side. Each compares 2,000 words on every lane, and requires valid on all lanes at every word and RUN at every poll of the state register. The bench times every ck250_rx edge against clk_byte_i and checks that the logic saw the edges that were applied. The word latency from data_i to data_o is 10 clk_i cycles in its normal training case, with the bench's channel holding each lane's bits for 40 to 55 bit times.
 
@@ -186,7 +186,7 @@ The tests, the whole sign-off run of both configurations (signoff/myscoil.toml a
 make check
 ```
 
-A whole CI run prints its wall time and the CPU time of every process it waited for on its last lines (`ci wall time`, `ci cpu time`). The tests and the front end's sign-off run beside the slice's sign-off. Every bench makes its own block runs and training in its own run folder, and nothing is kept between benches or runs. The last run, at commit 1c2697d (`bash .ci/run` in a fresh clone beside the project, empty HOME, 8 cores), passed 574 tests, caught all four planted faults and ended SIGNOFF OPEN on the slice's configuration and SIGNOFF PASS on the front end's. It took 17.8 minutes of wall time and 126.6 CPU-minutes, within the 45 minutes allowed and the specification's 30 minutes and 240 CPU-minutes aimed at. The run at 6c42f76, with the same benches and figures, took 29.0 minutes and 199.5 CPU-minutes on a slower machine; against the run at 83f2d4d (19.1 minutes, 127.4 CPU-minutes) both add the rx_pulse bench at ten points, the two ss samples' lanes and the offset bench's searches. The CPU time of every bench is in run record 2026-12-21-whole-run. The sized RX logic took the flow bench from 97 to 28.5 CPU-minutes in one routing pass a half. The run at 4a54955, before the sizing, took 47.5 minutes and 315.9 CPU-minutes. signoff starts the benches in the order of the specification's rows, which puts the flow last, so the slice's sign-off still runs with two bench runs a core (`signoff run -j`, set by the Makefile from nproc), which starts the flow bench early, beside the transistor lanes, under nice 5.
+A whole CI run prints its wall time and the CPU time of every process it waited for on its last lines (`ci wall time`, `ci cpu time`). The tests and the front end's sign-off run beside the slice's sign-off. Every bench makes its own block runs and training in its own run folder, and nothing is kept between benches or runs. The last run, at commit cb7ed41 (`bash .ci/run` in a fresh clone beside the project, empty HOME, 8 cores), passed 574 tests, caught all four planted faults and ended SIGNOFF OPEN on the slice's configuration and SIGNOFF PASS on the front end's. It took 23.0 minutes of wall time and 160.6 CPU-minutes, within the 45 minutes allowed and the specification's 30 minutes and 240 CPU-minutes aimed at. The run before it, at dcb65ee, failed on offset_residual with a transmitter that was then taken out (runs/2026-12-21-whole-run.md, section 5). The run at 6c42f76, with the same benches and figures, took 29.0 minutes and 199.5 CPU-minutes on a slower machine; against the run at 83f2d4d (19.1 minutes, 127.4 CPU-minutes) both add the rx_pulse bench at ten points, the two ss samples' lanes and the offset bench's searches. The CPU time of every bench is in run record 2026-12-21-whole-run. The sized RX logic took the flow bench from 97 to 28.5 CPU-minutes in one routing pass a half. The run at 4a54955, before the sizing, took 47.5 minutes and 315.9 CPU-minutes. signoff starts the benches in the order of the specification's rows, which puts the flow last, so the slice's sign-off still runs with two bench runs a core (`signoff run -j`, set by the Makefile from nproc), which starts the flow bench early, beside the transistor lanes, under nice 5.
 
 Single benches run at one corner with `make lane`, `make lane-half`, `make model CORNER=ss`, `make trim`, `make offset`, `make skew`, `make rflop`, `make logic`, `make coupler` and `make frontend-trim`. `make flow` takes both halves of the logic through the stock OpenROAD flow in a work folder outside the repository. The pulse bench also runs in CI at the ten points of the receiver chain's budget (rows receiver_temperature and receiver_fast_hot_low). The clock-pattern and deserialiser benches, the pulse bench on the schematic and the crossed corners run outside CI through benches/crossed.toml (`make pulse`, `make clock`, `make des8`, `make crossed`). The longer sweeps also run outside CI, each recorded in runs/: `make offset-300` (the offset bench at 300 samples a corner), `make model-long` (the link model over 1,000,000 bits a corner) and `make lane-crossed` (the transistor lane at the crossed corners), the last two through benches/long.toml. `make plots` redraws the committed figures from the last runs.
 

@@ -157,3 +157,26 @@ offset bench 2125 CPU-s against 3440, the skew bench 617 against 977, the
 rx_pulse bench 738 against 954 and the trim bench 82 against 119. Nothing
 else was started on the machine during either run, so the difference lies in the
 machine's own speed at the time, which this record cannot separate further.
+
+## 5. Whole CI runs at dcb65ee and cb7ed41
+
+Two more whole runs were made in a fresh clone beside the project (empty
+HOME, CI=true, 8 cores, `bash .ci/run`).
+
+| Commit | Exit | Slice | Front end | Tests | Faults caught | Wall | CPU (user + system) |
+|---|---|---|---|---|---|---|---|
+| dcb65ee | 2 | SIGNOFF FAIL (offset_residual 10.36 mV at ff sample 26) | SIGNOFF PASS | 574 passed | 4 of 4 | about 18 min | not recorded |
+| cb7ed41 | 0 | SIGNOFF OPEN (18 of 26 spec items, 0 of 5 goals, every failure on the pending list) | SIGNOFF PASS | 574 passed | 4 of 4 | 1377 s (23.0 min) | 158.2 + 2.4 = 160.6 CPU-min |
+
+The run at dcb65ee carried a transmitter held within 6.2 to 8.8 mA; its new
+transistors drew new mismatch samples, and one ff sample's residual read
+10.36 mV against 10 mV (run record 2026-12-21-chain-repair, section 5). That
+transmitter was taken out again at cb7ed41, whose circuits are those of
+6c42f76. Its spec figures at tt and ss, the offset bench's and the ss
+samples' are those of 6c42f76 to the digit. The decks of the lane and the
+link model now give every node 1 Tohm to ground, and with it the ff lane and
+the ff samples moved by under 1.2 ps of margin (ff setup and hold 192.7 and
+171.4 ps against 193.1 and 170.9), the model's error at ff from 1.0 to 2.1 %,
+and the half-drive lane to 46.6 and 34.1 ps of margin with 3 errors and a
+model error of 358.8 % (46.1, 33.2 and 372 % before). The lane transients
+took 375 to 466 CPU-s at the three corners.
