@@ -186,7 +186,20 @@ The receiver decks of the link model and the lane deck give every node 1 Tohm
 to ground; with the old driver the operating points of the half-drive paths
 deck at ss sample 1 read the same to 1 uV with and without it.
 
-## 6. Not run
+## 6. Pair ratio of the new chain
+
+After the whole run, the new chain of attempt 13 was run once more on the
+schematic with its input pair halved (32 um, 3.2 times the sense loads) to
+see whether the restore stage's operating point follows the pair ratio. At
+code 0 the first restore stage's output moved to 0.504 V at ss and 125 C
+(0.735 V with 64 um) but to 0.435 and 0.417 V at tt and ff (0.572 and 0.460 V
+with 64 um), so the pair's systematic current changes sign between the
+corners. The gain to g at 1 GHz fell to 20.3 dB at ff and 24.3 dB at tt, and
+the pulse bench lost 0 to 62 bits at nine of the eleven points. A pair with
+its tail on vdd needs the restore stage's trip to set its mirror node, which
+was not tried.
+
+## 7. Not run
 
 The skew, trim and rx_clock benches were not run on the new chain outside the
 clock receiver's ten points (every edge followed, duty error -48 to +1 ps),
