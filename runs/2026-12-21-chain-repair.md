@@ -176,7 +176,10 @@ A driver with the old transistor list (Vgs/R core, 0.26 um mirrors, the
 second leg's transmission gate widened to 8 um) gave a step of 5.92 mA at ss
 and 125 C with an 8.7 kohm core resistor, and with 8.4 kohm the pulse bench
 lost 7 bits at ff and at ff 27 C (schematic), in the first bits after release.
-A beta multiplier with 0.26 um mirrors kept 10.7 mA at ff and 125 C. The old
+A beta multiplier with 0.26 um mirrors kept 10.7 mA at ff and 125 C. After the
+whole run, a Vgs/R core with a 2.5 um unit device (flatter over temperature,
+old transistor list, 8.5 kohm) gave 6.25 mA at ss and 125 C and 8.81 mA at ff
+and -40 C, the same ratio of 0.71 (probe deck, schematic). The old
 driver was kept, because it gives 6.13 mA at ss and 125 C and 8.34 mA at ff
 and -40 C, the pair the lanes at the sign-off corners need, and the chain's
 window in pulse height is narrower than the ratio between those two points
