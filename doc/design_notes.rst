@@ -361,17 +361,20 @@ chain's gain is lowest.
 A core that holds the gate of its unit device at I times an rppd resistor
 (about Vgs/R), 0.26 um mirrors and a reference finger of the second leg's own
 held the step within 6.2 to 8.8 mA over the ten points, and with the landed
-chain the pulse bench then read every bit at ff, 27 C and 125 C. It was not
-kept. Its step at ss and 125 C and at ff and -40 C cannot both be right for
-the landed chain: at 5.7 mA at ss the ss lane kept 80.6 ps of setup margin,
-and with 8 % more current at every point the ss lane kept 111.1 ps but the
-chain at ff lost 5 to 7 of its first bits, where the full pulse arrives
-before the chain has settled from its release. The old beta multiplier gives
-6.1 mA at ss and 125 C and 8.3 mA at ff and -40 C, a ratio the Vgs/R core
-does not reach. Its new devices also shift the mismatch draws of every later
-device in a deck, and on the new draws of the offset bench an ff sample's
-residual with its code held to 125 C read 10.36 mV, as the 300-sample sweep
-outside CI had already shown possible (11.86 mV at ff).
+chain the pulse bench then read every bit at ff, 27 C and 125 C. At 5.7 mA
+at ss and 125 C the ss lane kept only 80.6 ps of setup margin; with 8 % more
+current at every point (8.8 mA at ff and -40 C) the lanes at tt, ss and ff
+read every bit with at least 106.2 ps on each side. It was not kept, because
+its three new transistors shift the mismatch draws of every later device in a
+deck, and on the new draws of the offset bench an ff sample's residual with
+its code held to 125 C read 10.36 mV, as the 300-sample sweep outside CI had
+already shown possible (11.86 mV at ff). With the old transistor list, which
+keeps the draws, the transmission gate widened instead and the core at
+8.4 kohm, the chain at ff lost 7 of its first bits, where the full pulse
+arrives before the chain has settled from its release, and at 8.7 kohm the
+step at ss and 125 C was 5.92 mA, under the 6.13 mA of the old driver. The
+old beta multiplier gives 6.1 mA at ss and 125 C and 8.3 mA at ff and -40 C,
+a ratio the Vgs/R cores tried do not reach (0.71 against 0.74).
 
 A chain built on the new pulse followed its pulses at all ten points and at
 ss, 125 C with bcs passives on the pulse bench (schematic), with the

@@ -54,7 +54,7 @@ The figures below come from the whole CI run of 2026-12-21 at commit cb7ed41 (`b
 
 The row prbs_mismatch is not met on the extracted front end. The paths decks of the model bench now trim each receiver to its own SAR code at a mismatch sample (design note 7.31), so both ss samples reach their lanes: sample 1 reads every bit with 64.5 ps of setup margin and its crossings spread over 212.1 ps, and sample 2 loses 34 bits, and there the logic's training on the model does not finish within the 60 us simulated. Both ff samples read every bit. The cause is the receiver's lack of overdrive margin under mismatch, which also shows in the offset bench's flip figures, in half drive and in the ss crossing spread (design review, R23 and R29). In half drive the data latch flips on pulses close to its threshold, so the step limit decides which bits are lost: a 5 ps step lost none, with 32.2 and 73.7 ps of margin (design note 12.2).
 
-The receiver chain follows its pulses at tt at -40, 27 and 125 C, at ss and 125 C, at ff and -40 C, and at ff, 1.14 V and 125 C (row receiver_fast_hot_low, met), but not at ss and -40 C or 27 C, and it counts 7 and 4 errors at ff and 27 C and 125 C (row receiver_temperature). The headroom of each stage at slow-cold and the fifteen chains tried on the pulse bench are in design notes 3.16 and 3.17 and run record 2026-12-21-receiver-chain. None of them follows its pulses at every point, so the landed chain is unchanged. The transmitter's bridge current follows temperature and process by 3.7 times over the ten points (3.2 mA at ss and -40 C to 11.7 mA at ff and 125 C). A driver that held it within 6.2 to 8.8 mA took the errors at ff, 27 C and 125 C, and a chain with the amplifier's tail on vdd followed its pulses at all ten points on the pulse bench; neither was kept, because the lanes at the sign-off corners need the landed driver's current at ss, 125 C against ff, -40 C, and the new chain's amplifier offset raised its threshold at ss and 125 C from 21 to 36 mV (design note 3.18, run record 2026-12-21-chain-repair).
+The receiver chain follows its pulses at tt at -40, 27 and 125 C, at ss and 125 C, at ff and -40 C, and at ff, 1.14 V and 125 C (row receiver_fast_hot_low, met), but not at ss and -40 C or 27 C, and it counts 7 and 4 errors at ff and 27 C and 125 C (row receiver_temperature). The headroom of each stage at slow-cold and the fifteen chains tried on the pulse bench are in design notes 3.16 and 3.17 and run record 2026-12-21-receiver-chain. None of them follows its pulses at every point, so the landed chain is unchanged. The transmitter's bridge current follows temperature and process by 3.7 times over the ten points (3.2 mA at ss and -40 C to 11.7 mA at ff and 125 C). A driver that held it within 6.2 to 8.8 mA took the errors at ff, 27 C and 125 C, and a chain with the amplifier's tail on vdd followed its pulses at all ten points on the pulse bench; neither was kept, because the driver's new transistors drew new mismatch samples on which the offset bench's residual read 10.36 mV at one ff sample (with the old transistor list the ff receivers lost their first bits or the ss step fell short), and the new chain's amplifier offset raised its threshold at ss and 125 C from 21 to 36 mV (design note 3.18, run record 2026-12-21-chain-repair).
 
 The lane at ss samples near the middle of its eyes: each clktree half carries a 19 fF MIM capacitor on its gate output that the replica does not copy, which delays ck and ckb by 46 ps at ss, 29 ps at tt and 19 ps at ff (run record 2026-12-20-clock-delay). The link model times the data's launch on a run of ser8, takes ck and ckb from the clock path on the 1 GHz pattern, fits the latch's faster flip soon after a previous flip, and runs its paths at the code that the SAR settles on (run record 2026-12-20-model-agreement). At a mismatch sample its paths decks run at each receiver's own trimmed code and its clock edges come from the trimmed clock receiver; it agrees within 3.6 % at the ff samples and misses by 26.8 and 339.8 % at the ss samples, and in half drive by 358.8 %, so the rows model_agreement_mismatch and model_agreement_half stand in signoff/pending (design review, R26).
 

@@ -180,10 +180,11 @@ A beta multiplier with 0.26 um mirrors kept 10.7 mA at ff and 125 C. After the
 whole run, a Vgs/R core with a 2.5 um unit device (flatter over temperature,
 old transistor list, 8.5 kohm) gave 6.25 mA at ss and 125 C and 8.81 mA at ff
 and -40 C, the same ratio of 0.71 (probe deck, schematic). The old
-driver was kept, because it gives 6.13 mA at ss and 125 C and 8.34 mA at ff
-and -40 C, the pair the lanes at the sign-off corners need, and the chain's
-window in pulse height is narrower than the ratio between those two points
-that any of the tried drivers held while correcting ff at 27 and 125 C.
+driver was kept. The driver of attempt 14 passed every lane and pulse point it
+was run at, but failed the offset bench on the samples that its new
+transistors draw; the drivers that keep the old transistor list either lost
+the first bits at ff or gave under 6.13 mA at ss and 125 C, the old driver's
+step there (8.34 mA at ff and -40 C).
 
 The receiver decks of the link model and the lane deck give every node 1 Tohm
 to ground; with the old driver the operating points of the half-drive paths
