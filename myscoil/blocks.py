@@ -24,6 +24,7 @@ from scipy.optimize import curve_fit
 
 from myscoil import coupler, link, netlist, plan, spice, stimulus
 from myscoil import measure as waveform
+from myscoil.netlist import SHUNT_OPTION
 from myscoil.plan import CLOCK_EDGE, CONTROL_OHMS, DATA_EDGE, SOURCE_OHMS, UI
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -369,8 +370,7 @@ def paths_deck(corner, bits, half, with_clock, name, code=0, released=False):
                 "cw_dqs# dqs#  0 9f",
                 "cw_dqbs# dqbs# 0 9f")]
             probes += [f"v(xfes{index}.sp)", f"v(xfes{index}.sn)", f"v(q_s{index})"]
-    # 1 Tohm from every node gives the secondary spirals a DC path, as in dc_deck
-    lines += ["", ".control", "set num_threads=1", "option rshunt=1e12",
+    lines += ["", ".control", "set num_threads=1", SHUNT_OPTION,
               f"tran 2p {stop:.4g} 0 {MAX_STEP:.3g}",
               f"wrdata {name}.txt {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n", probes
@@ -1023,13 +1023,9 @@ def dc_deck(corner, body, receivers, codes, vdd):
     An entry is either one code for every receiver or a {suffix: code} map,
     and a receiver that a map leaves out keeps its code from the entry before.
     """
-    # The secondary spiral sits between two coupling capacitors with no DC path
-    # of its own, and with several paths in one deck the operating point then
-    # failed at mismatch samples on a singular matrix. 1 Tohm from every node
-    # gives it one without moving any node by a microvolt.
     lines = ["myscoil link model: receiver operating points"] + body + [".control",
                                                                        "set num_threads=1",
-                                                                       "option rshunt=1e12"]
+                                                                       SHUNT_OPTION]
     for entry in codes:
         setting = entry if isinstance(entry, dict) else {suffix: entry for suffix in receivers}
         for suffix, code in setting.items():

@@ -139,10 +139,14 @@ MAX_STEP         = 20e-12
 TRTOL            = 14
 
 
+# The secondary spiral sits between two coupling capacitors with no DC path
+# of its own, so a deck with several of them can fail its operating point on a
+# singular matrix. 1 Tohm from every node gives each spiral one.
+SHUNT_OPTION     = "option rshunt=1e12"
+
+
 def control_script():
-    # 1 Tohm from every node gives the secondary spirals a DC path for the
-    # operating point, as in the receiver decks of the link model.
-    lines = [".control", "set num_threads=1", f"option trtol={TRTOL}", "option rshunt=1e12",
+    lines = [".control", "set num_threads=1", f"option trtol={TRTOL}", SHUNT_OPTION,
              f"tran 2p {plan.run_stop():.4g} 0 {MAX_STEP:.3g}",
              "wrdata lane.dat " + " ".join(PROBES), "rusage all", ".endc"]
     return "\n".join(lines) + "\n"

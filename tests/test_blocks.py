@@ -7,7 +7,7 @@ import argparse
 import numpy as np
 import pytest
 
-from myscoil import blocks, plan
+from myscoil import blocks, netlist, plan
 
 VDD = 1.2
 
@@ -171,6 +171,15 @@ def test_dc_deck_sets_and_prints_only_the_receivers_of_a_map():
                       'echo "point _c -5 $&value_0"']
     second = deck.split("\nop\n")[1]
     assert f"alter vk_sgn_c dc = {VDD:g}" in second and "vk_sgn_d" not in second
+
+
+def test_receiver_decks_give_the_spirals_a_dc_path_before_their_analyses():
+    class Corner:
+        vdd = VDD
+    deck = blocks.dc_deck(Corner(), [], {"_d": ["qd"]}, [0], VDD)
+    assert deck.index(netlist.SHUNT_OPTION) < deck.index("\nop\n")
+    control = netlist.control_script()
+    assert control.index(netlist.SHUNT_OPTION) < control.index("\ntran ")
 
 
 def test_bisect_flips_finds_each_receivers_own_pair():
