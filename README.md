@@ -22,7 +22,7 @@ The logic is split by die. myscoil_tx (TX die) runs the open-loop training sched
 
 ## 2. Results
 
-The figures below come from the whole CI run of 2026-12-21 at commit cb7ed41 (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores), which took 23.0 minutes and 160.6 CPU-min, with the run records in runs/ (runs/2026-12-21-whole-run.md, section 5). The receiver front end is drawn, and every bench of the slice simulates its extracted netlist, while the other blocks are simulated from their schematics. The column Source says whether a figure comes from the model, from the schematic alone, or from transistors with the extracted front end (marked extracted). The limits are the specification's, except the crossing spread's, which is the timing budget's (a project row).
+The figures below come from the whole CI run of 2026-12-21 at commit cb7ed41 (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores), which took 23.0 minutes and 160.6 CPU-min, with the run records in runs/ (runs/2026-12-21-whole-run.md, section 5). The last run, at 7b90bb8, printed the same figures. The receiver front end is drawn, and every bench of the slice simulates its extracted netlist, while the other blocks are simulated from their schematics. The column Source says whether a figure comes from the model, from the schematic alone, or from transistors with the extracted front end (marked extracted). The limits are the specification's, except the crossing spread's, which is the timing budget's (a project row).
 
 | Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
@@ -186,7 +186,7 @@ The tests, the whole sign-off run of both configurations (signoff/myscoil.toml a
 make check
 ```
 
-A whole CI run prints its wall time and the CPU time of every process it waited for on its last lines (`ci wall time`, `ci cpu time`). The tests and the front end's sign-off run beside the slice's sign-off. Every bench makes its own block runs and training in its own run folder, and nothing is kept between benches or runs. The last run, at commit cb7ed41 (`bash .ci/run` in a fresh clone beside the project, empty HOME, 8 cores), passed 574 tests, caught all four planted faults and ended SIGNOFF OPEN on the slice's configuration and SIGNOFF PASS on the front end's. It took 23.0 minutes of wall time and 160.6 CPU-minutes, within the 45 minutes allowed and the specification's 30 minutes and 240 CPU-minutes aimed at. The run before it, at dcb65ee, failed on offset_residual with a transmitter that was then taken out (runs/2026-12-21-whole-run.md, section 5). The run at 6c42f76, with the same benches and figures, took 29.0 minutes and 199.5 CPU-minutes on a slower machine; against the run at 83f2d4d (19.1 minutes, 127.4 CPU-minutes) both add the rx_pulse bench at ten points, the two ss samples' lanes and the offset bench's searches. The CPU time of every bench is in run record 2026-12-21-whole-run. The sized RX logic took the flow bench from 97 to 28.5 CPU-minutes in one routing pass a half. The run at 4a54955, before the sizing, took 47.5 minutes and 315.9 CPU-minutes. signoff starts the benches in the order of the specification's rows, which puts the flow last, so the slice's sign-off still runs with two bench runs a core (`signoff run -j`, set by the Makefile from nproc), which starts the flow bench early, beside the transistor lanes, under nice 5.
+A whole CI run prints its wall time and the CPU time of every process it waited for on its last lines (`ci wall time`, `ci cpu time`). The tests and the front end's sign-off run beside the slice's sign-off. Every bench makes its own block runs and training in its own run folder, and nothing is kept between benches or runs. The last run, at commit 7b90bb8 (`bash .ci/run` in a fresh clone beside the project, empty HOME, 8 cores), passed 575 tests, caught all four planted faults and ended SIGNOFF OPEN on the slice's configuration and SIGNOFF PASS on the front end's, with the figures of the run at cb7ed41. It took 27.6 minutes of wall time and 185.2 CPU-minutes (23.0 and 160.6 at cb7ed41), within the 45 minutes allowed and the specification's 30 minutes and 240 CPU-minutes aimed at. The run before it, at dcb65ee, failed on offset_residual with a transmitter that was then taken out (runs/2026-12-21-whole-run.md, section 5). The run at 6c42f76, with the same benches and figures, took 29.0 minutes and 199.5 CPU-minutes on a slower machine; against the run at 83f2d4d (19.1 minutes, 127.4 CPU-minutes) both add the rx_pulse bench at ten points, the two ss samples' lanes and the offset bench's searches. The CPU time of every bench is in run record 2026-12-21-whole-run. The sized RX logic took the flow bench from 97 to 28.5 CPU-minutes in one routing pass a half. The run at 4a54955, before the sizing, took 47.5 minutes and 315.9 CPU-minutes. signoff starts the benches in the order of the specification's rows, which puts the flow last, so the slice's sign-off still runs with two bench runs a core (`signoff run -j`, set by the Makefile from nproc), which starts the flow bench early, beside the transistor lanes, under nice 5.
 
 Single benches run at one corner with `make lane`, `make lane-half`, `make model CORNER=ss`, `make trim`, `make offset`, `make skew`, `make rflop`, `make logic`, `make coupler` and `make frontend-trim`. `make flow` takes both halves of the logic through the stock OpenROAD flow in a work folder outside the repository. The pulse bench also runs in CI at the ten points of the receiver chain's budget (rows receiver_temperature and receiver_fast_hot_low). The clock-pattern and deserialiser benches, the pulse bench on the schematic and the crossed corners run outside CI through benches/crossed.toml (`make pulse`, `make clock`, `make des8`, `make crossed`). The longer sweeps also run outside CI, each recorded in runs/: `make offset-300` (the offset bench at 300 samples a corner), `make model-long` (the link model over 1,000,000 bits a corner) and `make lane-crossed` (the transistor lane at the crossed corners), the last two through benches/long.toml. `make plots` redraws the committed figures from the last runs.
 

@@ -180,3 +180,19 @@ the ff samples moved by under 1.2 ps of margin (ff setup and hold 192.7 and
 and the half-drive lane to 46.6 and 34.1 ps of margin with 3 errors and a
 model error of 358.8 % (46.1, 33.2 and 372 % before). The lane transients
 took 375 to 466 CPU-s at the three corners.
+
+## 6. Whole CI run at 7b90bb8
+
+A reading of the change moved the decks' 1 Tohm option into one constant of
+myscoil/netlist.py, with a test that the receiver and lane decks carry it,
+and corrected the documents' reason for not keeping the held transmitter
+current. The whole run was made again in a fresh clone beside the project
+(empty HOME, 8 cores, `bash .ci/run`).
+
+| Commit | Exit | Slice | Front end | Tests | Faults caught | Wall | CPU (user + system) |
+|---|---|---|---|---|---|---|---|
+| 7b90bb8 | 0 | SIGNOFF OPEN (18 of 26 spec items, 0 of 5 goals, every failure on the pending list) | SIGNOFF PASS | 575 passed | 4 of 4 | 1654 s (27.6 min) | 182.5 + 2.8 = 185.2 CPU-min |
+
+Every lane, lane_half and offset figure read was the same as at cb7ed41, as
+the decks are the same text. The run took 20 % more wall time with the same
+benches; nothing else ran on the machine beside it.
