@@ -24,10 +24,11 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # ---- floorplan and placement -------------------------------------------------
-# The RX half starts at 50 %, for a core of 519,172 um^2 against the project's
-# goal of 550,000. At 55 % its detailed router broke the antenna rule on a
-# net that global routing had left at 3 % of it, and the repair cost a second
-# routing pass. The TX half starts at 52 %, for 101,810 um^2 against 106,262.
+# The RX half starts at 50 %, for a core of 519,172 um^2 against the row
+# flow_rx_area's 550,000. At 55 % its detailed router broke the antenna rule
+# on a net that global routing had left at 3 % of it, and the repair cost a
+# second routing pass. The TX half starts at 52 %, for 101,810 um^2 against
+# 106,262.
 ifeq ($(DESIGN_NAME),myscoil_rx)
   export CORE_UTILIZATION ?= 50
   export PLACE_DENSITY    ?= 0.62

@@ -24,12 +24,6 @@ HALVES = {"tx": "myscoil_tx", "rx": "myscoil_rx"}
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
 
-# signoff bounds only the figures of specification rows in this configuration,
-# so the bench holds each half's core area and its single routing pass itself
-# (pending row flow_goals).
-CORE_BUDGET_UM2 = {"tx": 106262.0, "rx": 550000.0}
-ROUTE_PASSES = 1
-
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 
 
@@ -212,19 +206,6 @@ def link_figures(halves: dict[str, dict]) -> dict[str, float]:
     return figures
 
 
-def budget_misses(figures: dict[str, float]) -> list[str]:
-    """Each half's core area over its budget, or a second routing pass."""
-    misses = []
-    for tag, budget in CORE_BUDGET_UM2.items():
-        area = figures[f"{tag}_area_um2"]
-        if area > budget:
-            misses.append(f"{tag}_area_um2 = {area:.0f} is over its budget of {budget:.0f} um^2")
-        passes = figures[f"{tag}_route_passes"]
-        if passes > ROUTE_PASSES:
-            misses.append(f"{tag}_route_passes = {passes:.0f}, more than {ROUTE_PASSES}")
-    return misses
-
-
 def format_figure(name: str, value: float) -> str:
     if name.endswith(("cells", "drc", "antenna", "violations", "passes", "diodes")):
         return str(int(value))
@@ -259,8 +240,8 @@ def stop(signal_number, frame):
 def report(work_home: Path, keep: Path | None = None) -> int:
     """Print the figures of the flow run in work_home.
 
-    Returns 1 if a report is missing or unread, or if a half misses its core
-    budget or routed twice.
+    Returns 1 if a report is missing or unread. The figures are judged by
+    the rows of the configuration, never here.
     """
     try:
         halves = {tag: half_figures(work_home, design, keep) for tag, design in HALVES.items()}
@@ -270,10 +251,7 @@ def report(work_home: Path, keep: Path | None = None) -> int:
         return 1
     for name, value in figures.items():
         print(f"{name} = {format_figure(name, value)}")
-    misses = budget_misses(figures)
-    for miss in misses:
-        print(f"flow: {miss}", file=sys.stderr)
-    return 1 if misses else 0
+    return 0
 
 
 def main(argv=None) -> int:

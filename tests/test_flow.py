@@ -238,46 +238,29 @@ def test_report_prints_figures_of_both_halves(tmp_path, capsys):
     assert "rx_diodes = 11" in printed
 
 
-def test_report_fails_on_a_core_over_its_budget(tmp_path, capsys):
-    # report_tx.json's 117,247 um^2 is over the TX budget and under the RX one.
-    for design in flow.HALVES.values():
-        make_half(tmp_path, design)
-    assert flow.report(tmp_path) == 1
-    captured = capsys.readouterr()
-    assert "tx_area_um2 = 117247.0" in captured.out.splitlines()
-    assert "tx_area_um2 = 117247 is over its budget of 106262 um^2" in captured.err
-    assert "rx_area_um2" not in captured.err
-
-
-def test_report_fails_on_a_second_routing_pass(tmp_path, capsys):
-    make_half(tmp_path, "myscoil_tx", metrics="report_small.json")
+def test_report_prints_areas_and_passes_without_judging_them(tmp_path, capsys):
+    # report_tx.json's 117,247 um^2 is over the TX row's 106,262, and the RX
+    # half routes twice; the rows of the configuration judge both.
+    make_half(tmp_path, "myscoil_tx")
     make_half(tmp_path, "myscoil_rx", metrics="report_small.json", route="route_two_passes.log")
-    assert flow.report(tmp_path) == 1
-    assert "rx_route_passes = 2, more than 1" in capsys.readouterr().err
+    assert flow.report(tmp_path) == 0
+    captured = capsys.readouterr()
+    printed = captured.out.splitlines()
+    assert "tx_area_um2 = 117247.0" in printed
+    assert "tx_route_passes = 1" in printed
+    assert "rx_route_passes = 2" in printed
+    assert captured.err == ""
 
 
-def budget_figures(tx_area, rx_area, tx_passes=1, rx_passes=1):
-    return {"tx_area_um2": tx_area, "rx_area_um2": rx_area,
-            "tx_route_passes": tx_passes, "rx_route_passes": rx_passes}
-
-
-def test_budget_known_answers():
-    assert flow.budget_misses(budget_figures(106262, 550000)) == []
-    assert flow.budget_misses(budget_figures(106263, 500000)) == [
-        "tx_area_um2 = 106263 is over its budget of 106262 um^2"]
-    assert flow.budget_misses(budget_figures(100000, 550001)) == [
-        "rx_area_um2 = 550001 is over its budget of 550000 um^2"]
-    assert flow.budget_misses(budget_figures(100000, 500000, tx_passes=2)) == [
-        "tx_route_passes = 2, more than 1"]
-    # the halves' budgets are not swapped
-    assert len(flow.budget_misses(budget_figures(500000, 100000))) == 1
-
-
-def test_budget_missing_figure_fails():
-    figures = budget_figures(100000, 500000)
-    del figures["rx_route_passes"]
-    with pytest.raises(KeyError):
-        flow.budget_misses(figures)
+def test_report_names_each_half_figure_once(tmp_path, capsys):
+    for design in flow.HALVES.values():
+        make_half(tmp_path, design, metrics="report_small.json")
+    assert flow.report(tmp_path) == 0
+    names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
+    assert len(names) == len(set(names))
+    for tag in flow.HALVES:
+        for name in ("area_um2", "route_passes", "cells", "utilisation", "cpu_s"):
+            assert f"{tag}_{name}" in names
 
 
 def test_report_fails_on_a_missing_half(tmp_path, capsys):
