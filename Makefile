@@ -17,7 +17,7 @@ RUNS     ?= $(shell echo $$(( 2 * $$(nproc) )))
 .DELETE_ON_ERROR:
 
 .PHONY: all venv test signoff pending check lane lane-half model logic trim offset skew \
-        rflop coupler frontend-trim flow pulse clock des8 crossed offset-300 model-long lane-crossed \
+        rflop coupler frontend-trim flow pulse clock des8 crossed offset-300 model-long lane-crossed record \
         plots layout layout-png extract clean
 
 all: check
@@ -127,6 +127,11 @@ lane-crossed: venv extract
 	signoff sim $(LONG) lane -j $(JOBS) --out $(SWEEPS)/lane_crossed \
 	  --corner slow_cold,fast_hot_low,ss_fast_passives,ff_slow_passives
 
+# The logic bench's tt parameter record, tests/cases/link_parameters_tt.json,
+# is written again from the block runs at tt.
+record: venv extract
+	signoff sim $(LONG) record --corner tt --out $(SWEEPS)/record
+
 # ---- layout ----------------------------------------------------------------------
 # The GDS is built, never committed; the picture in doc/ is.
 GDS       := build/gds/rx_frontend.gds
@@ -151,7 +156,7 @@ layout-png: $(GDS)
 extract: $(EXTRACTED)
 
 $(EXTRACTED): $(GDS) layout/parallel.py circuits/rx_frontend.sp circuits/rx_sense.sp \
-              circuits/rx_amp.sp circuits/rx_dac.sp circuits/rx_bias.sp
+              circuits/rx_amp.sp circuits/rx_dac.sp circuits/rx_bias.sp circuits/rx_dacref.sp
 	signoff extract $(FRONTEND) rx_frontend --out build/extract --to build/extracted
 	python3 layout/parallel.py build/extracted/rx_frontend.spice $@
 

@@ -1,6 +1,6 @@
-Myscoil receiver front end alone, trim step over all 63 codes
+Myscoil receiver front end alone, trim step over all 127 codes
 * ==============================================================================
-* frontend_trim.sp                       trim step of rx_frontend, 63 codes
+* frontend_trim.sp                           trim step of rx_frontend, 127 codes
 * ==============================================================================
 
 .lib cornerMOSlv.lib mos_tt
@@ -17,94 +17,102 @@ rwd   inp  inn 9.4                                       $ winding and skin ladd
 rws   inn  vss 14.4k                                     $ substrate shunt of the RX die
 
 * ---- front end and its load ---------------------------------------------------
-xfe   inp inn sgn c0 c1 c2 c3 c4 fe vdd vss rx_frontend
+xfe   inp inn sgn c0 c1 c2 c3 c4 c5 fe vdd vss rx_frontend
 cfe   fe  vss 25f                                        $ rx_restore input gates and its feedback gate
 
 * ---- code bits, logic levels through 1 kohm -----------------------------------
-vsgn  sgn0 0  0
-rsgn  sgn0 sgn 1k
-vc0   c00  0  0
-rc0   c00  c0 1k
-vc1   c10  0  0
-rc1   c10  c1 1k
-vc2   c20  0  0
-rc2   c20  c2 1k
-vc3   c30  0  0
-rc3   c30  c3 1k
-vc4   c40  0  0
-rc4   c40  c4 1k
+* The code is a swept voltage, with bits as in the trim bench: each holds its
+* level within 0.3 of every whole code and ramps between them, so that a
+* sweep in quarter codes is solved from its neighbour at every point.
+vcode code  0  0
+bmag  mag   0  v = abs(v(code))
+bfl   whole 0  v = floor(v(mag) + 0.3)
+bramp ramp  0  v = min(max((v(mag) - v(whole) - 0.3)/0.4, 0), 1)
+bsgn  sgn0  0  v = {vdd}*min(max((-v(code) - 0.3)/0.4, 0), 1)
+rsgn  sgn0  sgn 1k
+bc0   c00   0  v = {vdd}*((1 - v(ramp))*(floor(v(whole) + 0.5) - 2*floor((v(whole) + 0.5)/2)) + v(ramp)*(floor(v(whole) + 1.5) - 2*floor((v(whole) + 1.5)/2)))
+rc0   c00   c0 1k
+bc1   c10   0  v = {vdd}*((1 - v(ramp))*(floor((v(whole) + 0.5)/2) - 2*floor((v(whole) + 0.5)/4)) + v(ramp)*(floor((v(whole) + 1.5)/2) - 2*floor((v(whole) + 1.5)/4)))
+rc1   c10   c1 1k
+bc2   c20   0  v = {vdd}*((1 - v(ramp))*(floor((v(whole) + 0.5)/4) - 2*floor((v(whole) + 0.5)/8)) + v(ramp)*(floor((v(whole) + 1.5)/4) - 2*floor((v(whole) + 1.5)/8)))
+rc2   c20   c2 1k
+bc3   c30   0  v = {vdd}*((1 - v(ramp))*(floor((v(whole) + 0.5)/8) - 2*floor((v(whole) + 0.5)/16)) + v(ramp)*(floor((v(whole) + 1.5)/8) - 2*floor((v(whole) + 1.5)/16)))
+rc3   c30   c3 1k
+bc4   c40   0  v = {vdd}*((1 - v(ramp))*(floor((v(whole) + 0.5)/16) - 2*floor((v(whole) + 0.5)/32)) + v(ramp)*(floor((v(whole) + 1.5)/16) - 2*floor((v(whole) + 1.5)/32)))
+rc4   c40   c4 1k
+bc5   c50   0  v = {vdd}*((1 - v(ramp))*(floor((v(whole) + 0.5)/32) - 2*floor((v(whole) + 0.5)/64)) + v(ramp)*(floor((v(whole) + 1.5)/32) - 2*floor((v(whole) + 1.5)/64)))
+rc5   c50   c5 1k
 
 * ==============================================================================
 * Sweep
 * ==============================================================================
 * The step is referred to the amplifier input as the change of sp - sn from
-* one code to the next. Every plot is destroyed before the next operating
-* point, so a failed point leaves no value behind and stops the count short
-* of 63, and then no figure is printed.
+* one code to the next. Two sweeps run out from code 0, whose first points
+* are fresh operating points and must agree. A sweep that stops short leaves
+* fewer points than codes, and then no figure is printed.
 
 .control
 set num_threads=1
-set count = 0
-foreach code -31 -30 -29 -28 -27 -26 -25 -24 -23 -22 -21 -20 -19 -18 -17 -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+setplot const
+let vdown = vector(64)
+let vup = vector(64)
+set swept = 1
+foreach side -1 1
+  let stop = 63*$side
+  let increment = 0.25*$side
   destroy all
-  setplot const
-  let vsup = @vdd[dc]
-  let mag = abs($code)
-  let level = vsup*($code lt 0)
-  alter vsgn dc = $&level
-  let level = vsup*(mag % 2)
-  alter vc0 dc = $&level
-  let level = vsup*(floor(mag/2) % 2)
-  alter vc1 dc = $&level
-  let level = vsup*(floor(mag/4) % 2)
-  alter vc2 dc = $&level
-  let level = vsup*(floor(mag/8) % 2)
-  alter vc3 dc = $&level
-  let level = vsup*(floor(mag/16) % 2)
-  alter vc4 dc = $&level
-  op
-
-  let vin = v(xfe.sp) - v(xfe.sn)
-  let point = $count + 1 + 0*vin
-  set count = $&point
-  if $code = -31
-    set vlow = $&vin
-    set stepmax = 0
-    set stepmin = 1
+  dc vcode 0 $&stop $&increment
+  set sweep = $curplot
+  let points = 0
+  let points = length(v(xfe.sp))
+  if points = 253
+    let vin = v(xfe.sp) - v(xfe.sn)
+    setplot const
+    let index = 0
+    while index le 63
+      if $side = -1
+        let vdown[index] = {$sweep}.vin[4*index]
+      else
+        let vup[index] = {$sweep}.vin[4*index]
+      end
+      let index = index + 1
+    end
   else
-    let step = vin - $prev
-    if step > $stepmax
-      set stepmax = $&step
-    end
-    if step < $stepmin
-      set stepmin = $&step
-    end
+    echo "frontend trim sweep incomplete: $&points of 253 points computed"
+    set swept = 0
+    break
   end
-  if $code = 0
-    set vzero = $&vin
-  end
-  set prev = $&vin
 end
 
 * ---- figures ------------------------------------------------------------------
-if $count = 63
-  let up = $prev - $vzero
-  let down = $vzero - $vlow
+if $swept = 1
+  setplot const
+  let risesup = vup[1,63] - vup[0,62]
+  let risesdown = vdown[0,62] - vdown[1,63]
+  let smallest = vecmin(risesup)
+  if vecmin(risesdown) < smallest
+    let smallest = vecmin(risesdown)
+  end
+  let largest = vecmax(risesup)
+  if vecmax(risesdown) > largest
+    let largest = vecmax(risesdown)
+  end
+  let split = abs(vup[0] - vdown[0])
+  let up = vup[63] - vup[0]
+  let down = vdown[0] - vdown[63]
   let range_mv = 1000*up
   if down < up
     let range_mv = 1000*down
   end
-  let step_mv = 1000*$stepmax
-  let smallest_mv = 1000*$stepmin
-  if $stepmin > 0
+  let step_mv = 1000*largest
+  let smallest_mv = 1000*smallest
+  if smallest > 0 & split < 1e-5
     echo "range_mv = $&range_mv"
     echo "step_mv = $&step_mv"
     echo "smallest_step_mv = $&smallest_mv"
   else
-    echo "frontend trim sweep rejected: not monotonic, smallest step $stepmin V"
+    echo "frontend trim sweep rejected: smallest step $&smallest V, code 0 apart by $&split V"
   end
-else
-  echo "frontend trim sweep incomplete: $count of 63 points computed"
 end
 .endc
 

@@ -32,7 +32,7 @@ rap   ap vss 50
 ran   an vss 50
 
 * ---- receiver chain -----------------------------------------------------------
-xfe   rp rn sgn c0 c1 c2 c3 c4 fe vdd vss rx_frontend
+xfe   rp rn sgn c0 c1 c2 c3 c4 c5 fe vdd vss rx_frontend
 xrs   fe rs vdd vss rx_restore
 xlt   rs rel q qb vdd vss rx_latch
 xrq   q  qr  vdd vss replica
@@ -54,6 +54,8 @@ vc3   c30  0  0
 rc3   c30  c3 1k
 vc4   c40  0  0
 rc4   c40  c4 1k
+vc5   c50  0  0
+rc5   c50  c5 1k
 
 * ---- offset search ------------------------------------------------------------
 * A differential current into sp and out of sn moves sp - sn with the code
@@ -87,7 +89,7 @@ set vsup = $&vsup
 * temperature.
 
 * ---- SAR at the corner temperature --------------------------------------------
-* Sign read at code 0, magnitude bits 16 to 1, each kept while q still reads
+* Sign read at code 0, magnitude bits 32 to 1, each kept while q still reads
 * the first sign. Every read is a fresh operating point with rel high. The
 * last kept read and the last refused read are one code apart, so they give
 * the DAC step at the flip point.
@@ -96,13 +98,13 @@ set first = 0
 set reads = 0
 set keptcode = 0
 set refusedcode = 99
-foreach bit 0 16 8 4 2 1
+foreach bit 0 32 16 8 4 2 1
   if $bit = 0
     let code = 0
   else
     let code = (1 - 2*$first)*($magnitude + $bit)
   end
-  if abs(code) > 31
+  if abs(code) > 63
     let code = (1 - 2*$first)*$magnitude
   end
   let mag = abs(code)
@@ -118,6 +120,8 @@ foreach bit 0 16 8 4 2 1
   alter vc3 dc = $&level
   let level = $vsup*(floor(mag/16) % 2)
   alter vc4 dc = $&level
+  let level = $vsup*(floor(mag/32) % 2)
+  alter vc5 dc = $&level
   set now = $&code
   destroy all
   op
@@ -154,7 +158,8 @@ set tcorner = $&tcorner
 * Flip point by injection
 * ==============================================================================
 * The first search takes code 0 at the corner's temperature, and the others
-* the held code at that temperature, then at -40, 27 and 125 C. Each one
+* the held code at that temperature, then at -40, 27 and 125 C, and last
+* code 0 again at -40 and 125 C for the chain's own drift. Each one
 * sweeps iinj over 17 points centred on zero, widening from 8 to 32 to 128 uA
 * either way until q changes exactly once, and then sweeps the interval that
 * brackets the change again, in up to 24 steps, until sp - sn across it is at
@@ -164,31 +169,56 @@ set tcorner = $&tcorner
 * the middle point of the window that brackets the flip. Every sweep point
 * is an operating point solved from its neighbour, at about a twentieth of
 * the cost of a fresh one. The raw offset is printed as soon as it is found,
-* so that it stands if a later search fails.
+* so that it stands if a later search fails. A search that another one has
+* already made (code 0 held, or a temperature equal to the corner's) is
+* taken from it.
 set resolution = 5e-5
 set sweeps = 0
 set worst = 0
-set pass = 0
-foreach temperature $tcorner $tcorner -40 27 125
-  let skip = ($pass gt 1)*(abs($temperature - $tcorner) lt 0.5)
-  if skip = 0
-    set reuse = 0
-    if $pass = 0
-      set now = 0
+set round = 0
+foreach temperature $tcorner $tcorner -40 27 125 -40 125
+  let near = abs($temperature - $tcorner) lt 0.5
+  set atcorner = $&near
+  set skip = 0
+  set reuse = 0
+  set stored = 9999
+  set now = $held
+  if $round = 0
+    set now = 0
+  end
+  if $round = 1
+    if $refusedcode = 99
+      echo "offset: flip point outside the trim range at $tcorner C"
+      quit 1
+    end
+    if $held = 0
+      set reuse = 1
+    end
+  end
+  if $round > 1
+    if $atcorner = 1
+      set skip = 1
+    end
+  end
+  if $round > 4
+    set now = 0
+    set skip = 0
+    set reuse = 1
+    if $atcorner = 1
+      set stored = $zerocorner
     else
-      set now = $held
-      if $pass = 1
-        if $refusedcode = 99
-          echo "offset: flip point outside the trim range at $tcorner C"
-          quit 1
+      if $held = 0
+        if $temperature = -40
+          set stored = $heldcold
+        else
+          set stored = $heldhot
         end
-        if $held = 0
-          set reuse = 1
-        end
+      else
+        set reuse = 0
       end
     end
   end
-  if skip = 0
+  if $skip = 0
     if $reuse = 0
       option temp=$temperature
       let mag = abs($now)
@@ -204,6 +234,8 @@ foreach temperature $tcorner $tcorner -40 27 125
       alter vc3 dc = $&level
       let level = $vsup*(floor(mag/16) % 2)
       alter vc4 dc = $&level
+      let level = $vsup*(floor(mag/32) % 2)
+      alter vc5 dc = $&level
 
       * ---- windows around zero injection ------------------------------------
       set found = 0
@@ -316,26 +348,51 @@ foreach temperature $tcorner $tcorner -40 27 125
       echo "flip point at code $now and $temperature C: $offset mV from sp - sn with no injection, bracket $&bracket mV"
     end
 
-    * ---- raw offset, then residual and trim range at each temperature ---------
+    * ---- raw offset, residual and trim range, drift at code 0 ------------------
     * Away from the corner's temperature the flip point is out of the trim
-    * range if it lies past code 31 either way, counted in DAC steps at the
-    * corner's temperature.
-    if $pass = 0
-      echo "raw_mv = $offset"
+    * range if it lies past code 63 either way, counted in DAC steps at the
+    * corner's temperature. The drift is signed: the flip point at code 0 at
+    * 125 C less that at -40 C, each against sp - sn with no injection.
+    if $stored = 9999
+      let signed = 1000*($vflip - $vbase)
+      set signed = $&signed
     else
-      let reach = abs($held + ($vflip - $vbase)/(($refusedvin - $keptvin)/($refusedcode - $keptcode)))
-      if reach > 31
-        echo "offset: flip point outside the trim range at $temperature C, about code $&reach"
-        quit 1
-      end
-      if $offset > $worst
-        set worst = $offset
-      end
-      echo "residual at $temperature C: $offset mV"
+      set signed = $stored
     end
-    let next = $pass + 1
-    set pass = $&next
+    if $round = 0
+      echo "raw_mv = $offset"
+      set zerocorner = $signed
+    end
+    if $round > 0
+      if $round < 5
+        let reach = abs($held + ($vflip - $vbase)/(($refusedvin - $keptvin)/($refusedcode - $keptcode)))
+        if reach > 63
+          echo "offset: flip point outside the trim range at $temperature C, about code $&reach"
+          quit 1
+        end
+        if $offset > $worst
+          set worst = $offset
+        end
+        echo "residual at $temperature C: $offset mV"
+        if $temperature = -40
+          set heldcold = $signed
+        end
+        if $temperature = 125
+          set heldhot = $signed
+        end
+      end
+    end
+    if $round > 4
+      echo "code 0 at $temperature C, signed: $signed mV"
+      if $temperature = -40
+        set zerocold = $signed
+      else
+        set zerohot = $signed
+      end
+    end
   end
+  let next = $round + 1
+  set round = $&next
 end
 alter iinj dc = 0
 option temp=$tcorner
@@ -347,6 +404,8 @@ echo "reads = $reads"
 echo "sweeps = $sweeps"
 echo "step_mv = $&step"
 echo "residual_mv = $worst"
+let drift = $zerohot - $zerocold
+echo "drift_mv = $&drift"
 
 * ==============================================================================
 * Flip thresholds in run mode
@@ -392,6 +451,8 @@ let level = $vsup*(floor(mag/8) % 2)
 alter vc3 dc = $&level
 let level = $vsup*(floor(mag/16) % 2)
 alter vc4 dc = $&level
+let level = $vsup*(floor(mag/32) % 2)
+alter vc5 dc = $&level
 alter vrel dc = 0
 set largest = 1.8
 set uplow = 0

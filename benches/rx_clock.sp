@@ -38,7 +38,7 @@ ran   an vss 50
 * ---- clock receiver -----------------------------------------------------------
 * Each latch output drives a replica, which carries the input load of one half
 * of clktree.
-xfe   rp rn sgn c0 c1 c2 c3 c4 fe vddfe vss rx_frontend
+xfe   rp rn sgn c0 c1 c2 c3 c4 c5 fe vddfe vss rx_frontend
 xrs   fe rs vddrx vss rx_restore
 xlt   rs rel q qb vddrx vss rx_latch
 xrq   q  qr  vddrx vss replica
@@ -58,6 +58,8 @@ vc3   c30  0  0
 rc3   c30  c3 1k
 vc4   c40  0  0
 rc4   c40  c4 1k
+vc5   c50  0  0
+rc5   c50  c5 1k
 
 * ==============================================================================
 * Trim
@@ -65,6 +67,12 @@ rc4   c40  c4 1k
 
 .control
 set num_threads=1
+
+* The secondary spiral has no DC path of its own between its coupling
+* capacitors, so its level at the transient's operating point would follow
+* the trim reads before it. 1 Tohm from every node gives it one.
+option rshunt=1e12
+
 setplot const
 let vsup = @vdd[dc]
 set vsup = $&vsup
@@ -78,7 +86,7 @@ if $first = 1
 end
 
 set magnitude = 0
-foreach bit 4 3 2 1 0
+foreach bit 5 4 3 2 1 0
   alter vc$bit dc = $vsup
   destroy all
   op

@@ -65,7 +65,7 @@ rap   ap vss 50
 ran   an vss 50
 
 * ---- receiver chain -----------------------------------------------------------
-xfe   rp rn sgn c0 c1 c2 c3 c4 fe vddfe vss rx_frontend
+xfe   rp rn sgn c0 c1 c2 c3 c4 c5 fe vddfe vss rx_frontend
 xrs   fe rs vddrx vss rx_restore
 xlt   rs rel q qb vddrx vss rx_latch
 xrq   q  qr  vddrx vss replica
@@ -85,16 +85,24 @@ vc3   c30  0  0
 rc3   c30  c3 1k
 vc4   c40  0  0
 rc4   c40  c4 1k
+vc5   c50  0  0
+rc5   c50  c5 1k
 
 * ==============================================================================
 * Trim
 * ==============================================================================
-* The sign is read at code 0, and c4..c0 are then tried in turn, each kept
-* while q still reads the first sign. A failed operating point leaves no q
-* vector, so the run stops with an error.
+* The sign is read at code 0, and c5..c0 (magnitudes 32 to 1, up to 63) are
+* then tried in turn, each kept while q still reads the first sign. A failed
+* operating point leaves no q vector, so the run stops with an error.
 
 .control
 set num_threads=1
+
+* The secondary spiral has no DC path of its own between its coupling
+* capacitors, so its level at the transient's operating point would follow
+* the trim reads before it. 1 Tohm from every node gives it one.
+option rshunt=1e12
+
 setplot const
 let vsup = @vdd[dc]
 set vsup = $&vsup
@@ -108,7 +116,7 @@ if $first = 1
 end
 
 set magnitude = 0
-foreach bit 4 3 2 1 0
+foreach bit 5 4 3 2 1 0
   alter vc$bit dc = $vsup
   destroy all
   op

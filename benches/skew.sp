@@ -50,7 +50,7 @@ rapc  apc vss 50
 ranc  anc vss 50
 
 * ---- RX die, data lane --------------------------------------------------------
-xfed  rpd rnd sgnd c0d c1d c2d c3d c4d fed vdd vss rx_frontend
+xfed  rpd rnd sgnd c0d c1d c2d c3d c4d c5d fed vdd vss rx_frontend
 xrsd  fed rsd vdd vss rx_restore
 xltd  rsd rel qd qbd vdd vss rx_latch
 xrpq  qd  dq  vdd vss replica
@@ -59,7 +59,7 @@ xfle  dq dqb ck  de vdd vss rflop
 xflo  dq dqb ckb do vdd vss rflop
 
 * ---- RX die, clock lane -------------------------------------------------------
-xfec  rpc rnc sgnc c0c c1c c2c c3c c4c fec vdd vss rx_frontend
+xfec  rpc rnc sgnc c0c c1c c2c c3c c4c c5c fec vdd vss rx_frontend
 xrsc  fec rsc vdd vss rx_restore
 xltc  rsc rel qc qbc vdd vss rx_latch
 xtree qc qbc clken ck ckb vdd vss clktree
@@ -112,6 +112,8 @@ vdc3  dc30 0  0
 rdc3  dc30 c3d 1k
 vdc4  dc40 0  0
 rdc4  dc40 c4d 1k
+vdc5  dc50 0  0
+rdc5  dc50 c5d 1k
 vcsgn csgn0 0 0
 rcsgn csgn0 sgnc 1k
 vcc0  cc00 0  0
@@ -124,9 +126,16 @@ vcc3  cc30 0  0
 rcc3  cc30 c3c 1k
 vcc4  cc40 0  0
 rcc4  cc40 c4c 1k
+vcc5  cc50 0  0
+rcc5  cc50 c5c 1k
 
 .control
 set num_threads=1
+
+* The secondary spirals have no DC path of their own between their coupling
+* capacitors, so their level at the transient's operating point would follow
+* the trim reads before it. 1 Tohm from every node gives them one.
+option rshunt=1e12
 
 * The first Newton attempt is skipped, and the pseudo-transient that follows
 * a failed gmin and source stepping is cut to 20 ns, so that an operating
@@ -140,13 +149,13 @@ set vsup = $&vsup
 * Trim
 * ==============================================================================
 * Both receivers are trimmed together with rel high while both drivers hold
-* their first level: sign at code 0, then bits 16 to 1, each kept while q
-* still reads the first sign. The kept codes are set again at the end.
+* their first level: sign at code 0, then magnitude bits 32 to 1, each kept
+* while q still reads the first sign. The kept codes are set again at the end.
 set magd = 0
 set magc = 0
 set firstd = 0
 set firstc = 0
-foreach bit 0 16 8 4 2 1 -1
+foreach bit 0 32 16 8 4 2 1 -1
   if $bit = 0
     let coded = 0
     let codec = 0
@@ -165,14 +174,14 @@ foreach bit 0 16 8 4 2 1 -1
   let mag = abs(coded)
   let level = $vsup*(coded lt 0)
   alter vdsgn dc = $&level
-  foreach position 0 1 2 3 4
+  foreach position 0 1 2 3 4 5
     let level = $vsup*(floor(mag/2^$position) % 2)
     alter vdc$position dc = $&level
   end
   let mag = abs(codec)
   let level = $vsup*(codec lt 0)
   alter vcsgn dc = $&level
-  foreach position 0 1 2 3 4
+  foreach position 0 1 2 3 4 5
     let level = $vsup*(floor(mag/2^$position) % 2)
     alter vcc$position dc = $&level
   end

@@ -1,6 +1,6 @@
-Myscoil trim sweep over all 63 codes, latch released
+Myscoil trim sweep over all 127 codes, latch released
 * ==============================================================================
-* trim.sp                                   trim range and step, 63 codes
+* trim.sp                       trim range and step, 127 codes, over temperature
 * ==============================================================================
 
 .lib cornerMOSlv.lib mos_tt
@@ -25,107 +25,194 @@ rap   ap vss 50
 ran   an vss 50
 
 * ---- receiver chain -----------------------------------------------------------
-xfe   rp rn sgn c0 c1 c2 c3 c4 fe vdd vss rx_frontend
+xfe   rp rn sgn c0 c1 c2 c3 c4 c5 fe vdd vss rx_frontend
 xrs   fe rs vdd vss rx_restore
 xlt   rs rel q qb vdd vss rx_latch
 xrq   q  qr  vdd vss replica
 xrqb  qb qbr vdd vss replica
 csq   q  vss 3f                                          $ synchroniser flop input and 20 um of wire
 
-* ---- latch release and code bits, logic levels through 1 kohm -----------------
+* ---- latch release --------------------------------------------------------------
 vrel  rel0 0  {vdd}
 rrel  rel0 rel 1k
-vsgn  sgn0 0  0
-rsgn  sgn0 sgn 1k
-vc0   c00  0  0
-rc0   c00  c0 1k
-vc1   c10  0  0
-rc1   c10  c1 1k
-vc2   c20  0  0
-rc2   c20  c2 1k
-vc3   c30  0  0
-rc3   c30  c3 1k
-vc4   c40  0  0
-rc4   c40  c4 1k
+
+* ---- code bits, logic levels through 1 kohm -----------------------------------
+* The code is a swept voltage. sgn is high for a negative code, and c0 to c5
+* are bits 0 to 5 of the magnitude. Each bit holds its level within 0.3 of
+* every whole code and ramps between them, so that a sweep in quarter codes
+* is solved from its neighbour at every point. Steps of a whole code took a
+* fresh operating point at some codes, and some of those failed (at -40 C)
+* or came from the simulator's pseudo-transient, off by up to 2.3 mV. Every
+* floor() has a margin, because a node at a whole code can sit just under it.
+vcode code  0  0
+bmag  mag   0  v = abs(v(code))
+bfl   whole 0  v = floor(v(mag) + 0.3)
+bramp ramp  0  v = min(max((v(mag) - v(whole) - 0.3)/0.4, 0), 1)
+bsgn  sgn0  0  v = {vdd}*min(max((-v(code) - 0.3)/0.4, 0), 1)
+rsgn  sgn0  sgn 1k
+bc0   c00   0  v = {vdd}*((1 - v(ramp))*(floor(v(whole) + 0.5) - 2*floor((v(whole) + 0.5)/2)) + v(ramp)*(floor(v(whole) + 1.5) - 2*floor((v(whole) + 1.5)/2)))
+rc0   c00   c0 1k
+bc1   c10   0  v = {vdd}*((1 - v(ramp))*(floor((v(whole) + 0.5)/2) - 2*floor((v(whole) + 0.5)/4)) + v(ramp)*(floor((v(whole) + 1.5)/2) - 2*floor((v(whole) + 1.5)/4)))
+rc1   c10   c1 1k
+bc2   c20   0  v = {vdd}*((1 - v(ramp))*(floor((v(whole) + 0.5)/4) - 2*floor((v(whole) + 0.5)/8)) + v(ramp)*(floor((v(whole) + 1.5)/4) - 2*floor((v(whole) + 1.5)/8)))
+rc2   c20   c2 1k
+bc3   c30   0  v = {vdd}*((1 - v(ramp))*(floor((v(whole) + 0.5)/8) - 2*floor((v(whole) + 0.5)/16)) + v(ramp)*(floor((v(whole) + 1.5)/8) - 2*floor((v(whole) + 1.5)/16)))
+rc3   c30   c3 1k
+bc4   c40   0  v = {vdd}*((1 - v(ramp))*(floor((v(whole) + 0.5)/16) - 2*floor((v(whole) + 0.5)/32)) + v(ramp)*(floor((v(whole) + 1.5)/16) - 2*floor((v(whole) + 1.5)/32)))
+rc4   c40   c4 1k
+bc5   c50   0  v = {vdd}*((1 - v(ramp))*(floor((v(whole) + 0.5)/32) - 2*floor((v(whole) + 0.5)/64)) + v(ramp)*(floor((v(whole) + 1.5)/32) - 2*floor((v(whole) + 1.5)/64)))
+rc5   c50   c5 1k
 
 * ==============================================================================
 * Sweep
 * ==============================================================================
-* Each code gets its own operating point, and every plot is destroyed first so
-* that a failed point leaves no value behind. The point count only advances
-* through a vector of the new operating point, so a failed point stops the
-* count short of 63 and no figure is printed.
+* All 127 codes at the corner's temperature give the range and the largest
+* step, and q must change exactly once over them. The codes that a trim
+* holds (magnitude up to 24) are then swept again at -40 and 125 C, and the
+* mean step over them is printed at each temperature. Each temperature takes
+* two sweeps out from code 0, whose first points are fresh operating points
+* and must agree. A sweep that stops short leaves fewer points than codes,
+* and then no figure of that temperature is printed. A far temperature equal
+* to the corner's takes the corner's sweeps.
 
 .control
 set num_threads=1
-set count = 0
-foreach code -31 -30 -29 -28 -27 -26 -25 -24 -23 -22 -21 -20 -19 -18 -17 -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  destroy all
-  setplot const
-  let vsup = @vdd[dc]
-  let mag = abs($code)
-  let bit0 = vsup*(mag % 2)
-  let bit1 = vsup*(floor(mag/2) % 2)
-  let bit2 = vsup*(floor(mag/4) % 2)
-  let bit3 = vsup*(floor(mag/8) % 2)
-  let bit4 = vsup*(floor(mag/16) % 2)
-  if $code < 0
-    alter vsgn dc = $&vsup
-  else
-    alter vsgn dc = 0
-  end
-  alter vc0 dc = $&bit0
-  alter vc1 dc = $&bit1
-  alter vc2 dc = $&bit2
-  alter vc3 dc = $&bit3
-  alter vc4 dc = $&bit4
-  op
+setplot const
+let vsup = @vdd[dc]
+set vsup = $&vsup
+let vdown = vector(64)
+let vup = vector(64)
+let qdown = vector(64)
+let qup = vector(64)
+set tcorner = 999
+set corner = 0
+set cold = 0
+set hot = 0
 
-  let vin = v(xfe.sp) - v(xfe.sn)
-  let qhigh = v(q) gt 0.5*v(vdd)
-  let point = $count + 1 + 0*vin
-  set count = $&point
-  if $code = -31
-    set vlow = $&vin
-    set qlow = $&qhigh
-    set flips = 0
-    set stepmax = 0
-    set stepmin = 1
+* 999 stands for the corner's own temperature, read after its first sweep.
+foreach temperature 999 -40 125
+  set limit = 24
+  set same = 0
+  if $temperature = 999
+    set limit = 63
   else
-    let step = vin - $prev
-    let flip = $flips + abs(qhigh - $qprev)
-    set flips = $&flip
-    if step > $stepmax
-      set stepmax = $&step
-    end
-    if step < $stepmin
-      set stepmin = $&step
+    let near = abs($temperature - $tcorner) lt 0.5
+    set same = $&near
+    if $same = 1
+      if $temperature = -40
+        set cold = $corner
+      else
+        set hot = $corner
+      end
     end
   end
-  if $code = 0
-    set vzero = $&vin
+
+  * ---- two sweeps out from code 0, whole codes kept ----------------------------
+  set swept = 0
+  if $temperature = 999
+    set swept = 1
+  else
+    if $corner ne 0
+      if $same = 0
+        set swept = 1
+        option temp=$temperature
+      end
+    end
   end
-  set prev = $&vin
-  set qprev = $&qhigh
+  if $swept = 1
+    foreach side -1 1
+      let stop = $side*$limit
+      let increment = $side*0.25
+      let expected = 4*$limit + 1
+      destroy all
+      dc vcode 0 $&stop $&increment
+      set sweep = $curplot
+      let points = 0
+      let points = length(v(q))
+      if points = expected
+        let vin = v(xfe.sp) - v(xfe.sn)
+        let upper = v(q) gt 0.5*$vsup
+        setplot const
+        let index = 0
+        while index le $limit
+          if $side = -1
+            let vdown[index] = {$sweep}.vin[4*index]
+            let qdown[index] = {$sweep}.upper[4*index]
+          else
+            let vup[index] = {$sweep}.vin[4*index]
+            let qup[index] = {$sweep}.upper[4*index]
+          end
+          let index = index + 1
+        end
+      else
+        echo "trim sweep at $temperature C incomplete: $&points of $&expected points computed"
+        set swept = 0
+        break
+      end
+    end
+  end
+
+  * ---- figures of the temperature --------------------------------------------
+  if $swept = 1
+    setplot const
+    let last = $limit
+    let risesup = vup[1,last] - vup[0,last - 1]
+    let risesdown = vdown[0,last - 1] - vdown[1,last]
+    let smallest = vecmin(risesup)
+    if vecmin(risesdown) < smallest
+      let smallest = vecmin(risesdown)
+    end
+    let largest = vecmax(risesup)
+    if vecmax(risesdown) > largest
+      let largest = vecmax(risesdown)
+    end
+    let split = abs(vup[0] - vdown[0])
+    let mean_mv = 1000*(vup[24] - vdown[24])/48
+    if $temperature = 999
+      let flips = floor(mean(abs(qup[1,last] - qup[0,last - 1]))*last + 0.5)
+      let flips = flips + floor(mean(abs(qdown[1,last] - qdown[0,last - 1]))*last + 0.5)
+      let up = vup[last] - vup[0]
+      let down = vdown[0] - vdown[last]
+      let range_mv = 1000*up
+      if down < up
+        let range_mv = 1000*down
+      end
+      let step_mv = 1000*largest
+      let qlow = qdown[last]
+      let qhigh = qup[last]
+      if flips = 1 & qhigh = 1 & qlow = 0 & smallest > 0 & split < 1e-5
+        echo "range_mv = $&range_mv"
+        echo "step_mv = $&step_mv"
+        echo "step_mean_mv = $&mean_mv"
+        set corner = $&mean_mv
+      else
+        echo "trim sweep rejected: q changed $&flips times, smallest step $&smallest V, code 0 apart by $&split V"
+      end
+      let tnow = @rrel[temp]
+      set tcorner = $&tnow
+    else
+      if smallest > 0 & split < 1e-5
+        if $temperature = -40
+          set cold = $&mean_mv
+        else
+          set hot = $&mean_mv
+        end
+      else
+        echo "trim sweep at $temperature C rejected: smallest step $&smallest V, code 0 apart by $&split V"
+      end
+    end
+  end
 end
 
-* ---- figures ------------------------------------------------------------------
-if $count = 63
-  let up = $prev - $vzero
-  let down = $vzero - $vlow
-  let range_mv = 1000*up
-  if down < up
-    let range_mv = 1000*down
+* ---- step over temperature ------------------------------------------------------
+option temp=$tcorner
+if $cold ne 0
+  if $hot ne 0
+    let change = 100*abs($hot/$cold - 1)
+    echo "step_cold_mv = $cold"
+    echo "step_hot_mv = $hot"
+    echo "step_change_pct = $&change"
   end
-  let step_mv = 1000*$stepmax
-  if $flips = 1 & $qprev = 1 & $qlow = 0 & $stepmin > 0
-    echo "range_mv = $&range_mv"
-    echo "step_mv = $&step_mv"
-  else
-    echo "trim sweep rejected: q changed $flips times, smallest step $stepmin V"
-  end
-else
-  echo "trim sweep incomplete: $count of 63 points computed"
 end
 .endc
 

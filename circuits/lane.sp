@@ -8,7 +8,8 @@
 * energy of the data lane and of the clock path can be read apart.
 
 .subckt lane d0 d1 d2 d3 d4 d5 d6 d7 ck250_in ck500_in ck1g_in ck1gb_in ck1gq_in
-+ en half rel clken rst sgn_d c0_d c1_d c2_d c3_d c4_d sgn_c c0_c c1_c c2_c c3_c c4_c
++ en half rel clken rst sgn_d c0_d c1_d c2_d c3_d c4_d c5_d
++ sgn_c c0_c c1_c c2_c c3_c c4_c c5_c
 + ap_d an_d ap_c an_c q0 q1 q2 q3 q4 q5 q6 q7 ck250_rx
 + vdd_txd vdd_txc vdd_rxd vdd_rxc vss
 
@@ -32,7 +33,7 @@ xcpd tp_d tn_d rp_d rn_d ap_d an_d vss coupler
 xcpc tp_c tn_c rp_c rn_c ap_c an_c vss coupler
 
 * ---- RX die: data lane -------------------------------------------------------
-xfed rp_d rn_d sgn_d c0_d c1_d c2_d c3_d c4_d fe_d vdd_rxd vss rx_frontend
+xfed rp_d rn_d sgn_d c0_d c1_d c2_d c3_d c4_d c5_d fe_d vdd_rxd vss rx_frontend
 xrsd fe_d rs_d vdd_rxd vss rx_restore
 xltd rs_d rel q_d qb_d vdd_rxd vss rx_latch
 xrpq q_d  dq  vdd_rxd vss replica
@@ -42,7 +43,7 @@ xflo dq dqb ckb do vdd_rxd vss rflop
 xdes de do ck ckb wck q0 q1 q2 q3 q4 q5 q6 q7 vdd_rxd vss des8
 
 * ---- RX die: clock lane ------------------------------------------------------
-xfec rp_c rn_c sgn_c c0_c c1_c c2_c c3_c c4_c fe_c vdd_rxc vss rx_frontend
+xfec rp_c rn_c sgn_c c0_c c1_c c2_c c3_c c4_c c5_c fe_c vdd_rxc vss rx_frontend
 xrsc fe_c rs_c vdd_rxc vss rx_restore
 xltc rs_c rel q_c qb_c vdd_rxc vss rx_latch
 xtree q_c qb_c clken ck ckb vdd_rxc vss clktree

@@ -7,7 +7,7 @@
 * ---- beta multiplier ----------------------------------------------------------
 xm1  n1    n1    vss   vss   sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ unit side, long for a stable Vgs
 xm2  vbp   n1    nr    vss   sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u   $ K = 4 against xm1
-xm3  vbp   vbp   vdd   vdd   sg13_lv_pmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u  $ four DAC units of 6.8 uA at tt
+xm3  vbp   vbp   vdd   vdd   sg13_lv_pmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u  $ four array units of 6.8 uA at tt
 xm4  n1    vbp   vdd   vdd   sg13_lv_pmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u  $ matches xm3
 xr nr vss vss rppd w=1u l=20u                                                                    $ about 5.4 kohm, sets the unit within 12 % over corners
 

@@ -2,7 +2,7 @@
 * rx_frontend.sp                      receiver front end with trim and bias
 * ==============================================================================
 
-.subckt rx_frontend inp inn sgn c0 c1 c2 c3 c4 out vdd vss
+.subckt rx_frontend inp inn sgn c0 c1 c2 c3 c4 c5 out vdd vss
 
 * ---- coupling -----------------------------------------------------------------
 * The winding is a few ohms at DC and would swallow the DAC current, so it is
@@ -30,9 +30,12 @@ xcp sp inp cap_cmim w=20.6u l=98.2u                                             
 xcn sn inn cap_cmim w=20.6u l=98.2u                                                              $ matches xcp, top plate on sn
 
 * ---- sense, amplifier, trim, bias ---------------------------------------------
+* The sense bias and the DAC units have references of their own, so that the
+* trim step stays flat over temperature while the sense bias is unchanged.
 xsense sp sn vbp vdd vss rx_sense
-xdac   sp sn sgn c0 c1 c2 c3 c4 vbp vdd vss rx_dac
+xdac   sp sn sgn c0 c1 c2 c3 c4 c5 vbd vdd vss rx_dac
 xamp   sp sn out vdd vss rx_amp
 xbias  vbp vdd vss rx_bias
+xdref  vbd vbp vdd vss rx_dacref
 
 .ends rx_frontend

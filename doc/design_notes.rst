@@ -394,6 +394,151 @@ without the leak the latch input held 40 to 200 mV towards the other state
 for a nanosecond after a pulse. The attempts and their figures are in run
 record 2026-12-21-chain-repair.
 
+3.19 Receiver offset and its drift by device group
+--------------------------------------------------
+
+The kit draws each MOS instance's threshold and mobility factor with sigmas
+that fall with the square root of its area and multiplier (3.9 mV um and
+0.5 % um for lv NMOS, 2.2 mV um and 0.33 % um for lv PMOS), and its width
+and length with 4 nm and 2 nm, and an instance with mm_ok=0 draws nothing.
+The offset at the amplifier input was split by device group with that
+mismatch switched on for one group at a time (mm_ok=0 on every other
+device), on 60 seeds at tt. Each flip point at code 0 was found by the offset
+bench's own injection search at -40, 27 and 125 C, on the schematic (run
+record 2026-12-22-dac-reference, section 5). With no mismatch the flip point
+is +2.35 mV at 27 C and moves by +1.24 mV from -40 to 125 C. The sigma of
+each group's flip point, and of its change from -40 to 125 C, are given
+below.
+
+=====================================  ======  ======  ======  ==================
+Group                                  -40 C   27 C    125 C   change, -40 to
+                                       (mV)    (mV)    (mV)    125 C (mV)
+=====================================  ======  ======  ======  ==================
+sense loads                            6.30    6.22    5.94    0.59
+sense sources                          0.62    0.62    0.72    0.30
+amplifier pair                         3.98    4.07    3.96    0.12
+amplifier mirror load                  1.87    2.58    3.81    2.14
+amplifier tail                         0.09    0.09    0.08    0.03
+restore stage, latch and replicas      0.52    0.67    0.94    0.46
+every device                           7.46    7.62    7.78    2.15
+=====================================  ======  ======  ======  ==================
+
+The sense loads and the amplifier pair set the offset, and both hold it over
+temperature, because their mismatch shows as a threshold step at the
+amplifier input. The chain's own drift at a held code is almost all the
+amplifier's mirror load. Its mismatch reaches the input through the pair
+and the self-biased tail, whose gain from the load rises with temperature
+(the pair's I/gm alone rises from 68.8 to 103.1 mV at tt), so its part of
+the offset grows from 1.87 to 3.81 mV sigma. This is the drift that the
+offset bench prints as drift_mv and that sets the worst residuals (section
+3.20), and a mirror load of longer or larger devices is where the chain's
+repair can take it. With the units on the sense bias the DAC's mean step
+over codes -24 to 24 grew 41.7, 42.7 and 43.0 % from -40 to 125 C at tt, ss
+and ff, and on rx_dacref it grows 2.7, 5.2 and 2.4 %.
+
+3.20 Trim DAC reference against the loads' gm
+---------------------------------------------
+
+The step is a DAC unit over the sense load's gm. rx_bias's current rises 1.68
+to 1.70 times from -40 to 125 C at every corner, as a constant-gm core gives,
+while the load's gm rises only 1.15 to 1.17 times, so a unit that is a share
+of the sense current grows 1.44 to 1.46 times against the load's 1/gm (run
+record 2026-12-22-dac-reference, section 1). A unit that rises about 1.16
+times holds the step. The sense bias stays on rx_bias, and the DAC units
+mirror a reference of their own, rx_dacref.
+
+Three kinds were weighed. A constant-gm core of its own needs a resistor
+whose value rises with temperature to slow its current down to 1.16 times.
+By a hand estimate from the kit's temperature coefficients that is about
+38 % of the resistor in rsil at 7 ohm a square, a strip 0.5 um wide and 50
+to 150 um long, which the 6 um by 45 um left in the strip does not hold. A
+sum of a PTAT and a CTAT current needs two cores and their start-ups. A
+Vgs/R core on rhigh, whose resistance falls about 2300 ppm/K, needs a 1 um
+by 14 um resistor and four transistors: the Vgs of an NMOS near weak
+inversion falls with temperature about as fast as rhigh, and its density
+sets the balance. That core was kept.
+
+In rx_dacref the follower xn2 holds the Vgs of xn1 (7 um by 1 um) across
+21 kohm of rhigh, and the two-unit master xpd carries that current for the
+DAC's units. xn1 takes one unit of the sense bias, so the reference has no
+zero-current state of its own. Its unit is 6.18, 6.53 and 7.16 uA at -40, 27
+and 125 C at tt (1.16 times), 5.51 to 6.40 uA at ss and 7.35 to 8.57 uA at
+ff, and its unit over the load's gm at code 0 moves by -0.7, +1.3 and -0.5 %.
+The trim bench's mean step over codes -24 to 24 at -40, 27 and 125 C is
+given below, with the range and largest step over all 127 codes at the
+corner's temperature (schematic).
+
+=======  ==========================  ==========  ==========  =============
+Corner   mean step at -40, 27,       change (%)  range (mV)  largest step
+         125 C (mV)                                          (mV)
+=======  ==========================  ==========  ==========  =============
+tt       1.291, 1.281, 1.325         2.7         70.74       1.447
+ss       1.237, 1.244, 1.301         5.2         73.26       1.453
+ff       1.369, 1.353, 1.402         2.4         74.48       1.587
+=======  ==========================  ==========  ==========  =============
+
+The step at the ends of the range is about two thirds of the step near code
+0 (0.91 against 1.45 mV at tt), because the DAC current raises the load's
+gm. The half unit, two unit devices in series, gives 0.494 of bit 1 at tt.
+On 30 samples a corner the residual with the code held from -40 to 125 C is
+at most 4.98, 8.55 and 8.29 mV at tt, ss and ff, and the raw offset at most
+20.0, 21.8 and 17.1 mV. The worst residuals are the chain's own drift at a
+held code (7.17 to 8.67 mV on those samples, section 3.19), while the DAC's
+part is at most 5.2 % of the held correction. Self-biased Vgs/R cores on
+their own mirror, with three kinds of start-up, changed their step by 8.0 to
+8.3 % at ss and were not kept (run record 2026-12-22-dac-reference, section 2).
+
+rx_dacref adds to the source array the master xpd (two unit sites beside
+the DAC units) and xpa (one unit on vbp, which need not match the array),
+and xn1, xn2 and the rhigh to the free band of the strip. With the half
+unit's two sites the array holds 100 active units of its 104 sites, against
+95 today, so four sites remain for dummies where the rows now end in eight,
+unless xpa is drawn outside the array or a fifth row is added.
+
+3.21 Headroom of the DAC reference at slow-cold
+-----------------------------------------------
+
+The sums below are for ss, 1.14 V and -40 C with wcs passives, from the front
+end's operating point at code 0 and code 63 (run record
+2026-12-22-dac-reference, section 6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 50 28
+
+   * - Branch
+     - Sum against 1.14 V
+     - Current
+   * - xpa into xn1
+     - xpa Vsd 0.331 V (Vdsat 0.154 V), xn1 Vds 0.809 V; xn1 Vgs 0.334 V
+       against a threshold of 0.314 V
+     - 4.75 uA
+   * - xpd, xn2, xr
+     - xpd Vsg 0.596 V, xn2 Vds 0.211 V (Vdsat 0.116 V), rhigh 0.334 V
+     - 11.0 uA
+   * - xn2's gate
+     - a sits at xn1's Vgs plus xn2's Vgs (0.475 V), 0.809 V, under
+       1.14 V less xpa's Vdsat by 0.18 V
+     -
+   * - DAC unit of bit 5 at code 63
+     - unit Vsd 0.280 V (Vdsat 0.159 V), switch 0.149 V, sp 0.711 V
+     - 5.16 uA a unit
+
+The narrowest margin is xn2's 0.095 V of Vds over its Vdsat. At full code a
+unit's Vsd is 0.32 V below the master's, and its current is 6 % under the
+master's unit there, which the largest step of section 3.20 already holds.
+
+3.22 Start-up of the DAC reference
+----------------------------------
+
+rx_dacref's only current into its core comes from rx_bias through xpa, so it
+starts when rx_bias starts. The front end alone, at code 24 with its code
+bits following vdd, was run on a 10 ns and a 1 ms supply ramp from 0 V at
+tt, ss and ff at -40, 27 and 125 C. At every point vbd ended within 0.01 mV
+of the operating point's, sp - sn settled within 2 % by 16 to 58 ns after the
+10 ns ramp began, and on the 1 ms ramp it reached 2 % once vdd passed 0.86 to
+1.03 V and stayed there (run record 2026-12-22-dac-reference, section 6).
+
 4. Clock path and deserialiser
 ==============================
 

@@ -4,9 +4,9 @@
 
 """Writes an extracted netlist with its identical parallel MOS fingers merged.
 
-Magic gives every finger its own instance, so the drawn front end has about
-six times the instances of its schematic, and a lane run with it costs half
-as much again. Fingers on the same four nets with the same model and the same
+Magic gives every finger its own instance, so the drawn front end has more
+than five times the instances of its schematic, and a lane run with it costs
+half as much again. Fingers on the same four nets with the same model and the same
 w, l, areas and perimeters are one instance with m set to their count, which
 the kit's model evaluates exactly as the fingers, mismatch included (its
 sigma falls with the square root of m). Source and drain are swapped with

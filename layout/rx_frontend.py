@@ -16,7 +16,7 @@ ACTIV, POLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 VIA   = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 TOPVIA = (125, 0)
-PORTS = ["inp", "inn", "sgn", "c0", "c1", "c2", "c3", "c4", "out", "vdd", "vss", "sp", "sn", "vbp"]
+PORTS = ["inp", "inn", "sgn", "c0", "c1", "c2", "c3", "c4", "c5", "out", "vdd", "vss", "sp", "sn", "vbp"]
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -41,8 +41,10 @@ def horizontal(metal, x1, x2, y, width=0.29):
     box(METAL[metal], x1 - grow, y - width / 2, x2 + grow, y + width / 2)
 
 
-def vertical(metal, x, y1, y2, width=0.2):
+def vertical(metal, x, y1, y2, width=0.2, record=True):
     box(METAL[metal], x - width / 2, min(y1, y2) - 0.145, x + width / 2, max(y1, y2) + 0.145)
+    if metal == 3 and record:
+        wiring.obstacle(x, y1, y2, width)
 
 
 def cut(level, x, y):
@@ -141,13 +143,15 @@ def fingers(kind, x, y, l, gates, wf=2.0):
     return Fet(kind, x, y, wf * gates, l, gates)
 
 
-class Switch:
-    """A PMOS PCell turned by 90 degrees: source strip below, drain strip above."""
+class Turned:
+    """A kit MOS PCell turned by 90 degrees: source strip below, drain strip above."""
 
-    def __init__(self, x, y, w):
-        cell = layout.create_cell("pmos", "SG13_dev", {"w": f"{w:g}u", "l": "0.13u", "ng": 1})
+    def __init__(self, kind, x, y, w, l=0.13):
+        cell = layout.create_cell("nmos" if kind == "n" else "pmos", "SG13_dev",
+                                  {"w": f"{w:g}u", "l": f"{l:g}u", "ng": 1})
         top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(1, False, x + w, y)))
-        self.x, self.right, self.source, self.drain, self.gate = x, x + w, y + 0.15, y + 0.66, y + 0.405
+        self.x, self.right = x, x + w
+        self.source, self.drain, self.gate = y + 0.15, y + l + 0.53, y + 0.34 + l / 2
 
     def head(self, left):
         edge, sign = (self.x, -1) if left else (self.right, 1)
@@ -155,6 +159,90 @@ class Switch:
         box(CONT, edge + sign * 0.25, self.gate - 0.08, edge + sign * 0.41, self.gate + 0.08)
         box(METAL[1], edge + sign * 0.185, self.gate - 0.08, edge + sign * 0.475, self.gate + 0.08)
         return edge + sign * 0.33
+
+
+# ------------------------------------------------------------------------------
+# Metal3 columns and Metal4 buses
+# ------------------------------------------------------------------------------
+# Every Metal3 line is entered here before the DAC's own lines are chosen, so
+# that a line from the logic or a switch pair takes a free column, or a Metal4
+# jog below the buses to one. Lines of one net in one column become one line.
+
+class Wiring:
+    SPACE = 0.21
+
+    def __init__(self):
+        self.lines = []                        # [net, x, low, high, half width, via2 ys, via3 ys]
+        self.jogs = []                         # (y, x1, x2)
+
+    def obstacle(self, x, y1, y2, width):
+        self.lines.append([None, x, min(y1, y2), max(y1, y2), width / 2, set(), set()])
+
+    def add(self, net, x, y1, y2, via2=(), via3=()):
+        low, high = min(y1, y2), max(y1, y2)
+        for line in self.lines:
+            if line[0] == net and abs(line[1] - x) < 1e-6 and low < line[3] + 0.6 and line[2] < high + 0.6:
+                line[2], line[3] = min(line[2], low), max(line[3], high)
+                line[5].update(via2)
+                line[6].update(via3)
+                return
+        self.lines.append([net, x, low, high, 0.1, set(via2), set(via3)])
+
+    def clash(self, net, x, y1, y2):
+        low, high = min(y1, y2), max(y1, y2)
+        for other, ox, olow, ohigh, half, _, _ in self.lines:
+            if other == net and abs(ox - x) < 1e-6:
+                continue
+            if abs(ox - x) < 0.1 + half + self.SPACE - 1e-6 and olow < high + 0.5 and low < ohigh + 0.5:
+                return True
+        return False
+
+    def jog_clash(self, y, x1, x2):
+        x1, x2 = min(x1, x2), max(x1, x2)
+        return any(abs(y - oy) < 0.5 - 1e-6 and ox1 < x2 + 0.5 and x1 < ox2 + 0.5 for oy, ox1, ox2 in self.jogs)
+
+    def route(self, net, starts, top, levels):
+        """Metal3 from the first free start up to top, with a Metal4 jog where no start's column is free."""
+        for x in starts:
+            if not self.clash(net, x, starts[x], top):
+                self.add(net, x, starts[x], top, via3=[top])
+                return x
+        x0 = next(iter(starts))
+        y0 = starts[x0]
+        own = sorted({line[1] for line in self.lines if line[0] == net}, key=lambda x: abs(x - x0))
+        grid = sorted((round(3.8 + 0.02 * n, 3) for n in range(1860)), key=lambda x: abs(x - x0))
+        for level in levels:
+            if self.clash(net, x0, y0, level):
+                continue
+            for x in own + grid:
+                if abs(x - x0) < 1e-6 or self.jog_clash(level, x0, x) or self.clash(net, x, level, top):
+                    continue
+                self.add(net, x0, y0, level, via3=[level])
+                self.add(net, x, level, top, via3=[level, top])
+                self.jogs.append((level, min(x0, x), max(x0, x)))
+                horizontal(4, x0, x, level)
+                return x0
+        raise RuntimeError(f"rx_frontend: no Metal3 column for {net} from {x0:.2f}")
+
+    def draw(self, buses):
+        """Every line and its cuts, and a bus for each net that reaches it from two columns or more."""
+        columns = {net: sorted({line[1] for line in self.lines if line[0] == net and y in line[6]})
+                   for net, y in buses.items()}
+        for net, x, low, high, _, via2, via3 in self.lines:
+            if net is None:
+                continue
+            vertical(3, x, low, high, record=False)
+            for y in via2:
+                cut(2, x, y)
+            for y in via3:
+                if buses.get(net) != y or len(columns[net]) > 1:
+                    cut(3, x, y)
+        for net, y in buses.items():
+            if len(columns[net]) > 1:
+                horizontal(4, columns[net][0], columns[net][-1], y)
+
+
+wiring = Wiring()
 
 
 # ------------------------------------------------------------------------------
@@ -167,7 +255,9 @@ class Switch:
 # NMOS gate is kept 0.3 um from the pSD of its substrate tie (pSD.j). The
 # gate bars of the input pair (sp above, sn below) and of the sense loads
 # keep 0.5 um or more from the ties beside them, since the pulse on sp and
-# sn develops across 500 ohm and their capacitance slows it.
+# sn develops across 500 ohm and their capacitance slows it. xn1 of the DAC
+# reference lies right of the lower tail row, and xn2 and the rhigh stand in
+# the column right of the n-well, opposite the bias rppd.
 
 XC          = 22.3
 X0          = 4.21                             # active area of source unit 0
@@ -205,13 +295,22 @@ LINES       = {"tail": (XC - 9, XC + 9), "a": (XC - 6, XC + 6), "out": (XC - 4, 
 ST          = 12.72                            # start-up node, from xs1 up to xs2 and xs3
 
 # DAC: a logic slice and a switch pair for each bit, and the Metal4 buses that
-# join the array's two halves to them. Drops sit where no array line runs.
-SLICE       = {3: 17.66, 2: 23.26, 1: 27.46, 0: 31.66, 4: 35.86}
+# join the array's two halves to them. A slice whose g line lands on a column
+# of its own bit's units in the array needs no bus on that side.
+SLICE       = {0: 15.90, 3: 20.30, 2: 24.70, 1: 28.90, 4: 33.54, 5: 37.74}
 SIGN        = 14.30
-PAIR        = {4: 4.5, 3: 15.5, 2: 24.4, 1: 28.3, 0: 32.8}
-WIDTH       = {0: 0.5, 1: 0.5, 2: 1.0, 3: 2.0, 4: 4.0}
-DRAIN_DROP  = {4: 9.92, 3: 19.72, 2: 25.32, 1: 29.52, 0: 33.72}
-BUS         = {f"d{k}": 8.75 + 0.5 * (4 - k) for k in range(5)} | {f"g{k}": 11.25 + 0.5 * (4 - k) for k in range(5)}
+PAIR        = {5: 4.5, 0: 16.0, 4: 19.3, 3: 26.0, 1: 30.2, 2: 34.0}
+WIDTH       = {0: 0.5, 1: 0.5, 2: 0.5, 3: 1.0, 4: 2.0, 5: 4.0}
+BUS         = ({f"d{k}": 8.25 + 0.5 * (5 - k) for k in range(6)}
+               | {f"g{k}": 11.25 + 0.5 * (5 - k) for k in range(6)} | {"vbd": 14.25})
+JOGS        = [3.0 + 0.5 * n for n in range(10)]   # Metal4 levels under the buses
+
+# DAC reference
+XN1         = 35.02                            # gate contact over xn2's source
+XN2         = (42.20, 19.30)
+RHIGH       = (42.25, 3.40)
+VBD_X       = 41.30                            # vbd riser from the pass gates' bus to xn2
+A_X, A_Y    = 41.80, 24.60                     # xpa's drain to xn1 and xn2
 
 
 def origin(slot):
@@ -356,21 +455,42 @@ def amplifier():
 
 
 # ------------------------------------------------------------------------------
-# PMOS source array: sense sources, DAC units and bias mirror
+# PMOS source array: sense sources, DAC units and their references
 # ------------------------------------------------------------------------------
-# P: xpp (drain sp)   N: xpn (sn)   M: xm3 (vbp)   Q: xm4 (n1)   0-4: DAC bit
-# D, X: dummies on vdd. Every unit is w=2u l=0.5u on its own active area.
-# Rows 1 and 3 are flipped, so that rows 0 and 1 share the gate channel C1
-# and rows 2 and 3 share C2. In each channel the track of the DAC gates is
-# next to the row that has them. Rows 0 and 3 hold sense sources only, so sp
-# and sn run 1.5 um apart at the row's edges there, each facing one vbp track.
-# sp at the top of row 3 faces the amplifier's out track, as sn's gate bar
-# does in the input pair, so that out couples about equally into both.
+# P: xpp (drain sp)   N: xpn (sn)   M: xm3 (vbp)   Q: xm4 (n1)   R: xpd (vbd)
+# A: xpa (a)   1-5: DAC bit   0, H: xs0 and xh0 in series (bit 0)   D: dummy
+# Every unit is w=2u l=0.5u on its own active area. Rows 1 and 3 are
+# flipped, so that rows 0 and 1 share the gate channel C1 and rows 2 and 3
+# share C2. In each channel the track of the DAC gates is next to the row
+# that has them. Rows 0 and 3 hold sense sources only, so sp and sn run
+# 1.5 um apart at the row's edges there, each facing one vbp track. sp at the
+# top of row 3 faces the amplifier's out track, as sn's gate bar does in the
+# input pair, so that out couples about equally into both.
+#
+# The 100 units take 100 of the 104 sites, which leaves a dummy at each end
+# of rows 0 and 3 only. The sense sources there set the offset, and an end
+# unit without its neighbour's poly would pull sp or sn alone. Rows 1 and 2
+# end in bit 5 units, where such an end moves a 16-unit bit by a small part
+# of a step. xpa need not match the array, and is drawn as a unit beside
+# xm3 because it sits on the vbp track there. xpd's two units stand either
+# side of the axis in row 1, so that their centroid is on the axis with the
+# DAC units'.
 
 ARRAY = ["D" + "PNNP" * 6 + "D",
-         "D44443321MQPNNPQM12334444D",
-         "D44443320MQNPPNQMX2334444D",
+         "5555443" "2R" "MQPNNPQM" "R2" "3445555",
+         "5555443" "0H" "MQNPPNQM" "A1" "3445555",
          "D" + "NPPN" * 6 + "D"]
+
+
+def runs(pattern):
+    """(unit, first, last) of each group of equal units, with the half unit's pair as one group."""
+    slot = 0
+    while slot < len(pattern):
+        unit, last = pattern[slot], slot
+        while last + 1 < len(pattern) and (pattern[last + 1] == unit or unit + pattern[last + 1] == "0H"):
+            last += 1
+        yield unit, slot, last
+        slot = last + 1
 
 
 def source_array():
@@ -378,10 +498,9 @@ def source_array():
     channel = [ROWS[0] + 2, ROWS[2] + 2]
     gate_track = {(0, "vbp"): channel[0] + 0.65, (0, "dac"): channel[0] + 1.15,
                   (1, "dac"): channel[1] + 0.65, (1, "vbp"): channel[1] + 1.15}
-    lines = {}
-
-    def line(x, net, *ys):
-        lines.setdefault(x, [net, set()])[1].update(ys)
+    slice_columns = {f"g{k}": s + 0.66 for k, s in SLICE.items()}
+    vbd_gates = []
+    wiring.add("vbp", XC, gate_track[0, "vbp"], N3 + 1.6)
 
     for r, pattern in enumerate(ARRAY):
         flipped, c, y = r in (1, 3), r // 2, ROWS[r]
@@ -392,13 +511,17 @@ def source_array():
         spans = {}
         for slot, unit in enumerate(pattern):
             fet = Fet("p", origin(slot), y, 2, 0.5)
-            fet.extend(0, rails[r])
-            if unit in "DX":
+            if unit == "D":
+                fet.extend(0, rails[r])
                 fet.tie(0, [1], rails[r], up=not flipped)
                 continue
+            if unit == "H":
+                fet.via(0, track["sp"])             # xh0's source is xs0's drain, m0
+            else:
+                fet.extend(0, rails[r])
             drain = {"P": "sp", "N": "sn"}.get(unit, "dac")
-            gate = "vbp" if unit in "PNMQ" else "dac"
-            fet.via(1, track[drain])
+            fet.via(1, track["sp"] if unit == "0" else track[drain])
+            gate = "vbp" if unit in "PNMQA" else "dac"
             pad = fet.head(0, not flipped)
             vertical(1, fet.gate(0), pad, gate_track[c, gate], 0.16)
             via(1, fet.gate(0), gate_track[c, gate])
@@ -408,49 +531,43 @@ def source_array():
             horizontal(2, min(spans[net] + [TRUNK[net]]), max(spans[net] + [TRUNK[net]]), track[net])
             cut(2, TRUNK[net], track[net])
         horizontal(2, min(spans["gate vbp"] + [XC]), max(spans["gate vbp"] + [XC]), gate_track[c, "vbp"])
-        cut(2, XC, gate_track[c, "vbp"])
+        wiring.add("vbp", XC, gate_track[c, "vbp"], gate_track[c, "vbp"], via2=[gate_track[c, "vbp"]])
 
         # a drain segment over the row and a gate segment in the channel for each group
-        slot = 0
-        while slot < len(pattern):
-            unit, last = pattern[slot], slot
-            while last + 1 < len(pattern) and pattern[last + 1] == unit:
-                last += 1
+        for unit, first, last in runs(pattern):
             d_x = origin(last) + 1.03
-            if unit in "01234":
-                g_x = origin(slot) + 0.59
-                if unit == "0":                     # beside the lines of bit 1 in row 1
-                    g_x, d_x = origin(slot) + 0.15, origin(last) + 1.47
-                horizontal(2, g_x, origin(last) + 0.59, gate_track[c, "dac"])
-                horizontal(2, origin(slot) + 1.03, d_x, track["dac"])
-                line(g_x, "g" + unit, gate_track[c, "dac"], BUS["g" + unit])
-                line(d_x, "d" + unit, track["dac"], BUS["d" + unit])
+            g_track, d_track = gate_track[c, "dac"], track.get("dac")
+            if unit in "012345":
+                gates = [origin(slot) + 0.59 for slot in range(first, last + 1)]
+                g_x = next((x for x in gates if abs(x - slice_columns[f"g{unit}"]) < 1e-6), gates[0])
+                d_first = origin(last if unit == "0" else first) + 1.03     # xs0's drain is m0
+                if unit in "01":                    # clear of the lines of bit 2 in row 1
+                    g_x, d_x = origin(first) + 0.15, origin(last) + 1.47
+                horizontal(2, min(g_x, gates[0]), max(g_x, gates[-1]), g_track)
+                horizontal(2, d_first, d_x, d_track)
+                if unit == "0":                     # m0, xs0's drain to xh0's source
+                    horizontal(2, origin(first) + 1.03, origin(last) + 0.15, track["sp"])
+                wiring.add(f"g{unit}", g_x, g_track, BUS[f"g{unit}"], via2=[g_track], via3=[BUS[f"g{unit}"]])
+                wiring.add(f"d{unit}", d_x, d_track, BUS[f"d{unit}"], via2=[d_track], via3=[BUS[f"d{unit}"]])
+            elif unit == "R":                       # gate and drain on vbd, joined in the channel
+                horizontal(2, d_x, d_x, d_track)
+                vbd_gates += [origin(first) + 0.59, d_x]
+                wiring.add("vbd", d_x, g_track, d_track, via2=[g_track, d_track])
+            elif unit == "A":
+                horizontal(2, d_x, d_x, d_track)
+                wiring.add("a", d_x, d_track, A_Y, via2=[d_track], via3=[A_Y])
             elif unit == "M":
-                horizontal(2, d_x, d_x, track["dac"])
-                line(d_x, "vbp", track["dac"], gate_track[c, "vbp"])
+                horizontal(2, d_x, d_x, d_track)
+                wiring.add("vbp", d_x, d_track, gate_track[c, "vbp"], via2=[d_track, gate_track[c, "vbp"]])
             elif unit == "Q":
-                horizontal(2, d_x, d_x, track["dac"])
-                line(d_x, "n1", track["dac"], T2 + 0.17)
-            slot = last + 1
+                horizontal(2, d_x, d_x, d_track)
+                wiring.add("n1", d_x, d_track, T2 + 0.17, via2=[d_track], via3=[T2 + 0.17])
 
-    # Metal3 lines, and Metal4 buses over rows 0 and 1
-    for x, (net, ys) in lines.items():
-        vertical(3, x, min(ys), max(ys))
-        for y in ys:
-            if y == BUS.get(net) or net == "n1" and y == T2 + 0.17:
-                cut(3, x, y)
-            else:
-                cut(2, x, y)
-    for net, y in BUS.items():
-        xs = [x for x, (name, _) in lines.items() if name == net]
-        xs.append(DRAIN_DROP[int(net[1])] if net[0] == "d" else SLICE[int(net[1])] + 0.66)
-        horizontal(4, min(xs), max(xs), y)
-        cut(3, xs[-1], y)
-    n1 = sorted(x for x, (name, _) in lines.items() if name == "n1")
-    horizontal(4, n1[0], n1[-1], T2 + 0.17)
-    vertical(3, XC, LOGIC_N - 0.8, N3 + 1.6)
+    # vbd across the axis in C1, up to its bus at the right unit of xpd
+    horizontal(2, min(vbd_gates), max(vbd_gates), gate_track[0, "dac"])
+    wiring.add("vbd", max(vbd_gates), gate_track[0, "dac"], BUS["vbd"], via3=[BUS["vbd"]])
     label("vbp", 3, XC, channel[0] + 0.65)
-    return n1[0]
+    return min(line[1] for line in wiring.lines if line[0] == "n1")
 
 
 # ------------------------------------------------------------------------------
@@ -464,9 +581,10 @@ def source_array():
 
 def dac():
     xs = {net: [] for net in TRACK}
+    drops = {}
     for k, x in PAIR.items():
-        a = Switch(x + 0.46, SWITCH, WIDTH[k])
-        b = Switch(a.right + 0.6, SWITCH, WIDTH[k])
+        a = Turned("p", x + 0.46, SWITCH, WIDTH[k])
+        b = Turned("p", a.right + 0.6, SWITCH, WIDTH[k])
         box(METAL[1], a.x, a.source - 0.08, b.right, a.source + 0.08)
         for fet, gate, drain, left in ((a, "sgn", "sp", True), (b, "sgnb", "sn", False)):
             head_x, mid = fet.head(left), (fet.x + fet.right) / 2
@@ -478,8 +596,7 @@ def dac():
             vertical(2, mid, landing, TRACK[drain], 0.29)
             xs[gate].append(head_x)
             xs[drain].append(mid)
-        stack(DRAIN_DROP[k], a.source, 1, 3)
-        vertical(3, DRAIN_DROP[k], a.source, BUS[f"d{k}"])
+        drops[k] = (a, b)
     for net, x in RISER.items():
         vertical(3, x, TRACK[net], ROWS[0] + EDGE_TRACK[net])
         cut(2, x, TRACK[net])
@@ -518,7 +635,7 @@ def dac():
         xj.extend(0, RING_BOTTOM + 0.17)
         xo.extend(1, WELL_TIE + 0.17)
         xi.extend(0, WELL_TIE + 0.17)
-        # vbp
+        # vbd
         xtn.extend(0, bus)
         via(1, xtn.strip(0), bus)
         xtp.via(0, LOGIC_P + 0.25)
@@ -529,7 +646,6 @@ def dac():
         box(METAL[1], xtp.strip(1) - 0.08, LOGIC_P + 0.17, xo.strip(0) + 0.08, LOGIC_P + 0.33)
         vertical(2, s + 0.66, LOGIC_N - 0.25, LOGIC_P + 0.25, 0.29)
         cut(2, s + 0.66, LOGIC_N + 0.7)
-        vertical(3, s + 0.66, LOGIC_N + 0.7, BUS[f"g{k}"])
         # c_k
         bar = xtn.head(0, True)
         xj.head(0, True)
@@ -546,8 +662,20 @@ def dac():
         lift(xtp.gate(0), y)
         vertical(2, s + 3.06, LOGIC_N - 0.15, y, 0.29)
         horizontal(2, xtp.gate(0), s + 3.06, y)
-    horizontal(2, min(SLICE.values()) + 0.15, max(SLICE.values()) + 0.15, bus)
-    cut(2, XC, bus)
+    horizontal(2, min(SLICE.values()) + 0.15, VBD_X, bus)
+
+    # lines to the buses: the slices' gates first, then each pair's drain
+    # drop, which may sit anywhere on the pair's source strip
+    for k, s in SLICE.items():
+        wiring.route(f"g{k}", {s + 0.66: LOGIC_N + 0.7}, BUS[f"g{k}"], JOGS)
+    for k, (a, b) in drops.items():
+        net, middle = f"d{k}", (a.x + b.right) / 2
+        span = [round(a.x + 0.15 + 0.02 * n, 3) for n in range(int((b.right - a.x - 0.3) / 0.02) + 1)]
+        own = [line[1] for line in wiring.lines if line[0] == net and a.x + 0.15 <= line[1] <= b.right - 0.15]
+        starts = {x: a.source for x in own + sorted(span, key=lambda x: abs(x - middle))}
+        x = wiring.route(net, starts, BUS[net], [6.75, 7.25, 7.75])
+        stack(x, a.source, 1, 3)
+    wiring.draw(BUS | {"n1": T2 + 0.17, "a": A_Y})
 
 
 # ------------------------------------------------------------------------------
@@ -611,6 +739,48 @@ def bias(n1_line):
 
 
 # ------------------------------------------------------------------------------
+# DAC reference: Vgs over rhigh, xpd and xpa in the source array
+# ------------------------------------------------------------------------------
+# xn1 and xn2 are drawn as the single fingers of the schematic: xn1's Vgs
+# sets the unit, and four 1.75 um fingers of it raised the step by 7 %. xn1
+# lies turned along row N3 with its gate contact at the right end, over xn2
+# and the rhigh, which stand in the column right of the n-well. vbd rises at
+# VBD_X from the pass gates' bus to xn2's drain, past the Metal4 bus from
+# xpd, and a comes from xpa over the PMOS load on Metal4.
+
+def dac_reference():
+    xn1 = Turned("n", XN1, N3, 7, 1)
+    xn2 = Fet("n", *XN2, 4, 0.5)
+    # The kit's PCell draws the rhigh's EXTBlock and nSD, which a GDS from Magic lacks.
+    resistor = layout.create_cell("rhigh", "SG13_dev", {"w": "1u", "l": "14u"})
+    top.insert(pya.DCellInstArray(resistor.cell_index(), pya.DTrans(*RHIGH)))
+
+    # vss: xn1's source strip onto the tie under it, the rhigh's foot onto the ring
+    box(METAL[1], xn1.x + 0.07, TIE3 + 0.34, xn1.right - 0.07, xn1.source + 0.08)
+    box(METAL[1], xn2.strip(0), RHIGH[1] - 0.41, RING[1], RHIGH[1] - 0.15)
+
+    # b: the rhigh's top, xn2's source, xn1's gate
+    b_x = xn2.strip(0)
+    gate_head = xn1.head(False)
+    xn2.extend(0, RHIGH[1] + 14.15)
+    via(1, b_x, xn2.top - 0.3)
+    lift(gate_head, xn1.gate)
+    vertical(2, b_x, xn2.top - 0.3, xn1.gate, 0.29)
+
+    # a: xpa's drain, xn1's drain, xn2's gate
+    stack(A_X, xn1.drain, 1, 3)
+    bar = xn2.head(0, True)
+    box(METAL[1], A_X - 0.145, bar - 0.145, xn2.gate(0) + 0.08, bar + 0.145)
+    stack(A_X, bar, 1, 3)
+    wiring.add("a", A_X, bar, xn1.drain, via3=[A_Y])
+
+    # vbd: pass gates' bus, xpd's Metal4 bus, xn2's drain
+    xn2.via(1, XN2[1] + 0.4)
+    horizontal(2, VBD_X, xn2.strip(1), XN2[1] + 0.4)
+    wiring.add("vbd", VBD_X, LOGIC_N - 0.8, XN2[1] + 0.4, via2=[LOGIC_N - 0.8, XN2[1] + 0.4], via3=[BUS["vbd"]])
+
+
+# ------------------------------------------------------------------------------
 # Well, ties and rings
 # ------------------------------------------------------------------------------
 
@@ -636,6 +806,7 @@ capacitors()
 sense_loads()
 amplifier()
 bias(source_array())
+dac_reference()
 dac()
 rings()
 

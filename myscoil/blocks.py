@@ -108,7 +108,7 @@ def port_impedances(corner):
         "is n p dc 0 ac 1",
         "vk_low k_low 0 dc 0",
         f"rk_low k_low low {CONTROL_OHMS}",
-        "xfe inp inn low low low low low low fe vdd 0 rx_frontend",
+        f"xfe inp inn {' '.join(['low'] * len(plan.CODE_BITS))} fe vdd 0 rx_frontend",
         "xrs fe rs vdd 0 rx_restore",
         "il inn inp dc 0 ac 1",
         "cw_p inp 0 8f",
@@ -755,14 +755,17 @@ def fit_recovery(polarities, laws):
             float(fall_saving), float(tau)), error
 
 
-def sar_code(offset_mv, step_mv):
-    """The code that the logic's SAR settles on for this offset.
+def sar_code(offset_mv, dac_mv):
+    """The code that the logic's SAR settles on for this offset on this DAC.
 
-    The search keeps each magnitude bit while q still shows its first sign,
-    so it ends on the last code before the residual changes sign.
+    The reads are those of sar_search on the residual that the table leaves,
+    so the search ends where the logic's reads of the link model end: on the
+    last code before the residual changes sign.
     """
-    code = int(np.fix(offset_mv / step_mv))
-    return max(-plan.CODE_LIMIT, min(plan.CODE_LIMIT, code))
+    def read(setting):
+        return {receiver: link.residual_offset_mv(offset_mv, code, dac_mv) < 0
+                for receiver, code in setting.items()}
+    return sar_search(read, ["chain"])[0]["chain"]
 
 
 LAUNCH_WORDS     = 4
@@ -823,12 +826,15 @@ def measure_launch(corner, bits):
     return tx_launch(table, bits, corner.vdd, plan.SEND_START)
 
 
+MAGNITUDE_BITS   = tuple(1 << index for index in reversed(range(len(plan.CODE_BITS) - 1)))
+
+
 def sar_search(read, receivers):
     """Codes that the logic's SAR settles on, for receivers trimmed side by side.
 
     read({receiver: code}) returns {receiver: True where q is high}. The reads
     are those of myscoil_sar: the sign at code 0 (q high asks for a negative
-    code), the five magnitude bits from the top, each kept while q still
+    code), the six magnitude bits from the top, each kept while q still
     shows the first sign, and a last read one step further, which is kept on
     the same terms. Returns ({receiver: code}, {receiver: sgn}).
     """
@@ -841,7 +847,7 @@ def sar_search(read, receivers):
         return {receiver: -magnitude[receiver] if sign[receiver] else magnitude[receiver]
                 for receiver in receivers}
 
-    for bit in (16, 8, 4, 2, 1):
+    for bit in MAGNITUDE_BITS:
         for receiver in receivers:
             magnitude[receiver] |= bit
         highs = read(signed())
@@ -866,6 +872,12 @@ def sar_residual_mv(sign, step_mv):
     lies between 0 and one step, on the side of the sign read at code 0.
     """
     return (-0.5 if sign else 0.5) * step_mv
+
+
+def mean_step_mv(dac_mv):
+    """The DAC's mean step over all codes, signed as its table moves."""
+    down, up = link.full_scale_mv(dac_mv)
+    return (up - down) / (plan.DAC_CODES - 1)
 
 
 def trimmed_path_codes(corner, bits, half, with_clock, name):
@@ -963,9 +975,6 @@ def _code_alters(code, vdd, suffix=""):
     return [f"alter vk_{bit}{suffix} dc = {level:.6g}" for bit, level in zip(plan.CODE_BITS, levels)]
 
 
-COARSE_CODES = [-31, -24, -16, -8, 0, 8, 16, 24, 31]
-
-
 def flip_bracket(read, codes, vdd):
     """The two neighbouring codes of the list between which q changes."""
     highs = [read(code)[0] > vdd / 2 for code in codes]
@@ -997,24 +1006,6 @@ def flip_code(read, low, high):
               "the flip is taken half-way")
         fraction = 0.5
     return low + fraction, vin_low + fraction * (vin_high - vin_low)
-
-
-def search_flips(points, vdd):
-    """Fractional flip code and sp - sn there for every receiver of points."""
-    points.run(COARSE_CODES)
-    brackets = {}
-    for suffix in points.receivers:
-        bracket = flip_bracket(points.reader(suffix), COARSE_CODES, vdd)
-        if bracket is None:
-            raise BlockError(f"receiver {suffix or 'chain'} does not flip within the trim range")
-        brackets[suffix] = bracket
-    points.run([code for low, high in brackets.values() for code in range(low, high + 1)])
-    found = {}
-    for suffix, (low, high) in brackets.items():
-        read = points.reader(suffix)
-        low, high = flip_bracket(read, list(range(low, high + 1)), vdd)
-        found[suffix] = flip_code(read, low, high)
-    return found
 
 
 def dc_deck(corner, body, receivers, codes, vdd):
@@ -1064,131 +1055,17 @@ def read_points(text, receivers, codes):
     return found
 
 
-class ChainPoints:
-    """Operating points of receivers, simulated in batches as a search asks for them."""
-
-    def __init__(self, corner, body, receivers, name):
-        self.corner, self.body, self.receivers, self.name = corner, body, receivers, name
-        self.points = {}
-        self.seconds = 0.0
-
-    def run(self, codes):
-        codes = sorted(set(codes) - {code for (_, code) in self.points})
-        if not codes:
-            return
-        deck = dc_deck(self.corner, self.body, self.receivers, codes, self.corner.vdd)
-        text, seconds = spice.run_ngspice(deck, self.name, self.corner.workdir)
-        self.seconds += seconds
-        self.points.update(read_points(text, self.receivers, codes))
-
-    def reader(self, suffix):
-        def read(code):
-            if (suffix, code) not in self.points:
-                self.run([code])
-            q, plus, minus, g, vm, x = self.points[(suffix, code)]
-            return q, plus - minus, (g - vm, x - self.corner.vdd / 2)
-        return read
-
-
-def latch_nodes(netlist_text):
-    """Latch input, its trip replica and the first stage's output inside rx_latch."""
-    match = re.search(r"^\s*\.subckt\s+rx_latch\b(.*?)^\s*\.ends", netlist_text, re.I | re.M | re.S)
-    if not match:
-        raise BlockError("the netlist holds no rx_latch")
-    body = match[1]
-    for name in LATCH_NODES:
-        if not re.search(rf"\s{name}\s", body):
-            raise BlockError(f"rx_latch has no node {name}, which the offset search reads")
-    return LATCH_NODES
-
-
-LATCH_NODES = ("g", "vm", "x")
-
-
-def trim_and_offset(corner):
-    """DAC step, trim range and the chain's own offset at the amplifier input."""
-    vdd = corner.vdd
-    nodes = latch_nodes(corner.netlist.read_text())
-    body = _chain_lines(corner) + [
-        f"vk_rel k_rel 0 dc {vdd}",
-        f"rk_rel k_rel rel {CONTROL_OHMS}"]
-    for bit in plan.CODE_BITS:
-        body += [f"vk_{bit} k_{bit} 0 dc 0", f"rk_{bit} k_{bit} {bit} {CONTROL_OHMS}"]
-    body += ["xfe rp rn sgn c0 c1 c2 c3 c4 fe vdd 0 rx_frontend",
-             "xrs fe rs vdd 0 rx_restore",
-             "xlt rs rel q qb vdd 0 rx_latch",
-             "xrq q qr vdd 0 replica",
-             "xrqb qb qbr vdd 0 replica",
-             "cw_q q 0 3f"]
-    receivers = {"": ["q", "xfe.sp", "xfe.sn"] + [f"xlt.{node}" for node in nodes]}
-    points = ChainPoints(corner, body, receivers, "chain_dc")
-    code, vin_flip = search_flips(points, vdd)[""]
-    read = points.reader("")
-    vin = {code_: read(code_)[1] * 1e3 for code_ in (-31, 0, 31)}
-    step, trim_range = dac_step_and_range(vin)
-    _report("chain_dc", points.seconds)
-    return step, trim_range, vin_flip * 1e3 - vin[0], code
-
-
-def dac_step_and_range(vin_mv):
-    """Signed DAC step and the trim range either side of code 0, in mV.
-
-    vin_mv maps the codes -31, 0 and 31 to sp - sn. The step is positive
-    where a positive code raises sp - sn, as the logic's SAR expects, and
-    negative where the DAC drives the other side. The range is the smaller
-    reach from code 0 in the step's own direction, so a DAC that can move
-    sp - sn only one way from code 0 is refused.
-    """
-    try:
-        low, middle, high = (float(vin_mv[code]) for code in (-31, 0, 31))
-    except (KeyError, TypeError, ValueError):
-        raise BlockError(f"the DAC needs sp - sn at codes -31, 0 and 31, got {vin_mv!r}") from None
-    if not all(math.isfinite(value) for value in (low, middle, high)):
-        raise BlockError(f"sp - sn is not finite at every end code: {low}, {middle}, {high} mV")
-    step = (high - low) / 62
-    if step == 0:
-        raise BlockError("the DAC does not move sp - sn between codes -31 and 31")
-    direction = math.copysign(1.0, step)
-    trim_range = min(direction * (high - middle), direction * (middle - low))
-    if trim_range <= 0:
-        raise BlockError(f"the DAC does not reach both sides of code 0 (sp - sn {low:.2f}, "
-                         f"{middle:.2f}, {high:.2f} mV at codes -31, 0, 31)")
-    return step, trim_range
-
-
-def lane_offsets(corner):
-    """Raw offsets (mV) of the lane's data and clock receivers at the amplifier input.
-
-    The deck is the lane's own netlist, so a mismatch sample's seed gives the
-    devices of its PRBS run. Its time-zero state has rel high and the drivers
-    idle, which is where the operating points are taken.
-    """
-    vdd = corner.vdd
-    nodes = latch_nodes(corner.netlist.read_text())
-    latch, frontend = _lane_instances()
-    words = np.zeros(plan.words_needed(), dtype=np.int64)
-    aggressor = np.zeros(plan.aggressor_bits_needed(), dtype=np.int64)
-    body = ["* lane netlist", netlist.lane_netlist(corner, words, aggressor, False, (0, 0))]
-    receivers = {}
-    for receiver in ("d", "c"):
-        receivers[f"_{receiver}"] = [f"xlane.q_{receiver}",
-                                     f"xlane.{frontend[receiver]}.sp",
-                                     f"xlane.{frontend[receiver]}.sn"] + \
-            [f"xlane.{latch[receiver]}.{node}" for node in nodes]
-    points = ReceiverPoints(corner, body, receivers, "lane_dc")
-    found = bisect_flips(points, vdd)
-    offsets = [(found[f"_{receiver}"][1] - points.reader(f"_{receiver}")(0)[1]) * 1e3
-               for receiver in ("d", "c")]
-    _report("lane_dc", points.seconds)
-    return tuple(offsets)
-
-
-class ReceiverPoints(ChainPoints):
+class ReceiverPoints:
     """Operating points in which every receiver can sit at its own code.
 
     run() takes the entries of dc_deck, one operating point each, all in one
     ngspice run.
     """
+
+    def __init__(self, corner, body, receivers, name):
+        self.corner, self.body, self.receivers, self.name = corner, body, receivers, name
+        self.points = {}
+        self.seconds = 0.0
 
     def run(self, codes):
         settings = [entry if isinstance(entry, dict) else dict.fromkeys(self.receivers, entry)
@@ -1209,34 +1086,171 @@ class ReceiverPoints(ChainPoints):
         return found
 
 
-def bisect_flips(points, vdd):
-    """Fractional flip code and sp - sn there for every receiver, by bisection.
+def latch_nodes(netlist_text):
+    """Latch input, its trip replica and the first stage's output inside rx_latch."""
+    match = re.search(r"^\s*\.subckt\s+rx_latch\b(.*?)^\s*\.ends", netlist_text, re.I | re.M | re.S)
+    if not match:
+        raise BlockError("the netlist holds no rx_latch")
+    body = match[1]
+    for name in LATCH_NODES:
+        if not re.search(rf"\s{name}\s", body):
+            raise BlockError(f"rx_latch has no node {name}, which the offset search reads")
+    return LATCH_NODES
 
-    The ends of the trim range and code 0 are read first, then each receiver
-    halves its own bracket in every operating point until its two codes are
-    adjacent. For a q that changes once over the range this finds the pair
-    that a scan of every code finds, in 8 operating points rather than 16.
+
+LATCH_NODES = ("g", "vm", "x")
+
+
+# ---- every code in one DC sweep --------------------------------------------------
+SWEEP_SOURCE     = "vsweep_code"
+
+# The magnitude in Gray order, so that each sweep point changes one bit from
+# the one before (two where the sign changes). Each bit that switches costs
+# the sweep point its Newton iterations, and binary order took twice the CPU
+# time.
+GRAY_MAGNITUDES  = tuple(index ^ (index >> 1) for index in range(plan.CODE_LIMIT + 1))
+SWEEP_ORDER      = tuple(-magnitude for magnitude in reversed(GRAY_MAGNITUDES[1:])) + \
+    GRAY_MAGNITUDES
+
+
+def code_sweep_sources(lines, suffixes, vdd):
+    """The deck's lines with the code sources of the receivers in suffixes on one swept code.
+
+    Each DC source vk_<bit><suffix> becomes a behavioural source on the same
+    net whose level follows the voltage of vsweep_code through a table, so a
+    DC sweep of vsweep_code over the integers from 0 to 126 sets every one of
+    these receivers to the codes of SWEEP_ORDER in turn. A source that is
+    missing, repeated or not a DC source to ground raises.
     """
-    points.run([-31, 0, 31])
-    brackets = {}
-    for suffix in points.receivers:
-        read = points.reader(suffix)
-        highs = [read(code)[0] > vdd / 2 for code in (-31, 0, 31)]
-        if highs[0] == highs[2]:
-            raise BlockError(f"receiver {suffix or 'chain'} does not flip within the trim range")
-        brackets[suffix] = (-31, 0) if highs[0] != highs[1] else (0, 31)
+    levels = {bit: [] for bit in plan.CODE_BITS}
+    for index, code in enumerate(SWEEP_ORDER):
+        for bit, level in zip(plan.CODE_BITS, plan.code_levels(code, vdd)):
+            levels[bit].append(f"{index}, {level:g}")
+    wanted = {f"vk_{bit}{suffix}": bit for bit in plan.CODE_BITS for suffix in suffixes}
+    swept, found = [], set()
+    for line in lines:
+        fields = line.split()
+        if not fields or fields[0] not in wanted:
+            swept.append(line)
+            continue
+        if fields[0] in found or len(fields) != 5 or fields[2] != "0" or fields[3].lower() != "dc":
+            raise BlockError(f"the code source line {line!r} is repeated or not a DC source")
+        found.add(fields[0])
+        table = ", ".join(levels[wanted[fields[0]]])
+        swept.append(f"b{fields[0][1:]} {fields[1]} 0 v = pwl(v(sweep_code), {table})")
+    missing = sorted(set(wanted) - found)
+    if missing:
+        raise BlockError(f"the deck has no code source {', '.join(missing)}")
+    return swept + [f"{SWEEP_SOURCE} sweep_code 0 dc 0"]
 
-    while any(high - low > 1 for low, high in brackets.values()):
-        trial = {suffix: (low + high) // 2 for suffix, (low, high) in brackets.items()
-                 if high - low > 1}
-        points.run([trial])
-        for suffix, code in trial.items():
-            read = points.reader(suffix)
-            low, high = brackets[suffix]
-            same_as_low = (read(code)[0] > vdd / 2) == (read(low)[0] > vdd / 2)
-            brackets[suffix] = (code, high) if same_as_low else (low, code)
-    return {suffix: flip_code(points.reader(suffix), low, high)
-            for suffix, (low, high) in brackets.items()}
+
+def code_sweep(corner, body, receivers, name):
+    """Each receiver's nodes at every code from -63 to 63, from one DC sweep (V).
+
+    receivers maps the suffix of each receiver's code sources to the nodes
+    read: q, sp, sn and then the latch's nodes of LATCH_NODES. Returns
+    {suffix: array of codes x nodes}, code -63 first.
+    """
+    probes = {suffix: [f"v({node})" for node in nodes] for suffix, nodes in receivers.items()}
+    written = [probe for suffix in receivers for probe in probes[suffix]]
+    lines = ["myscoil link model: receivers at every trim code"] + \
+        code_sweep_sources(body, receivers, corner.vdd) + [
+            ".control", "set num_threads=1", SHUNT_OPTION,
+            f"dc {SWEEP_SOURCE} 0 {len(SWEEP_ORDER) - 1} 1",
+            f"wrdata {name}.txt {' '.join(written)}", ".endc", ".end"]
+    (corner.workdir / f"{name}.txt").unlink(missing_ok=True)
+    _, seconds = spice.run_ngspice("\n".join(lines) + "\n", name, corner.workdir)
+    _report(name, seconds)
+    table = waveform.read_ngspice_table(corner.workdir / f"{name}.txt", ["time"] + written)
+    points = np.arange(len(SWEEP_ORDER))
+    if table["time"].shape != points.shape or np.abs(table["time"] - points).max() > 1e-6:
+        raise BlockError(f"the code sweep {name} did not give one point at each code")
+    order = np.argsort(SWEEP_ORDER)
+    return {suffix: np.column_stack([table[probe] for probe in probes[suffix]])[order]
+            for suffix in receivers}
+
+
+def sweep_reader(points, vdd):
+    """read(code) for flip_code from one receiver's code sweep."""
+    def read(code):
+        q, plus, minus, g, vm, x = points[code + plan.CODE_LIMIT]
+        return q, plus - minus, (g - vm, x - vdd / 2)
+    return read
+
+
+def flip_of_sweep(points, vdd, label):
+    """Fractional flip code of one receiver's code sweep, and sp - sn there (V)."""
+    highs = points[:, 0] > vdd / 2
+    changes = int(np.count_nonzero(highs[1:] != highs[:-1]))
+    if changes == 0:
+        raise BlockError(f"receiver {label} does not flip within the trim range")
+    if changes > 1:
+        raise BlockError(f"q of receiver {label} changes {changes} times over the trim codes")
+    read = sweep_reader(points, vdd)
+    low, high = flip_bracket(read, list(range(-plan.CODE_LIMIT, plan.CODE_LIMIT + 1)), vdd)
+    return flip_code(read, low, high)
+
+
+def dac_of_sweep(points, label):
+    """sp - sn at every code (mV) of one receiver's code sweep, refused unless a working DAC."""
+    try:
+        return link.dac_table((points[:, 1] - points[:, 2]) * 1e3)
+    except ValueError as error:
+        raise BlockError(f"receiver {label}: {error}") from None
+
+
+def trim_and_offset(corner):
+    """sp - sn at every code (mV) and the chain's own offset at the amplifier input (mV)."""
+    vdd = corner.vdd
+    nodes = latch_nodes(corner.netlist.read_text())
+    body = _chain_lines(corner) + [
+        f"vk_rel k_rel 0 dc {vdd}",
+        f"rk_rel k_rel rel {CONTROL_OHMS}"]
+    for bit in plan.CODE_BITS:
+        body += [f"vk_{bit} k_{bit} 0 dc 0", f"rk_{bit} k_{bit} {bit} {CONTROL_OHMS}"]
+    body += [f"xfe rp rn {' '.join(plan.CODE_BITS)} fe vdd 0 rx_frontend",
+             "xrs fe rs vdd 0 rx_restore",
+             "xlt rs rel q qb vdd 0 rx_latch",
+             "xrq q qr vdd 0 replica",
+             "xrqb qb qbr vdd 0 replica",
+             "cw_q q 0 3f"]
+    receivers = {"": ["q", "xfe.sp", "xfe.sn"] + [f"xlt.{node}" for node in nodes]}
+    points = code_sweep(corner, body, receivers, "chain_dc")[""]
+    dac = dac_of_sweep(points, "chain")
+    _, vin_flip = flip_of_sweep(points, vdd, "chain")
+    return dac, vin_flip * 1e3 - dac[plan.CODE_LIMIT]
+
+
+def lane_trims(corner):
+    """Raw offsets (mV) and DAC tables of the lane's data and clock receivers.
+
+    The deck is the lane's own netlist, so a mismatch sample's seed gives the
+    devices of its PRBS run. Its time-zero state has rel high and the drivers
+    idle, which is where the code sweep is taken. Returns ((data, clock)
+    offsets, (data, clock) tables of sp - sn at codes -63..63 in mV).
+    """
+    vdd = corner.vdd
+    nodes = latch_nodes(corner.netlist.read_text())
+    latch, frontend = _lane_instances()
+    words = np.zeros(plan.words_needed(), dtype=np.int64)
+    aggressor = np.zeros(plan.aggressor_bits_needed(), dtype=np.int64)
+    body = ["* lane netlist"] + \
+        netlist.lane_netlist(corner, words, aggressor, False, (0, 0)).splitlines()
+    receivers = {}
+    for receiver in ("d", "c"):
+        receivers[f"_{receiver}"] = [f"xlane.q_{receiver}",
+                                     f"xlane.{frontend[receiver]}.sp",
+                                     f"xlane.{frontend[receiver]}.sn"] + \
+            [f"xlane.{latch[receiver]}.{node}" for node in nodes]
+    points = code_sweep(corner, body, receivers, "lane_dc")
+    offsets, tables = [], []
+    for receiver in ("d", "c"):
+        found = points[f"_{receiver}"]
+        dac = dac_of_sweep(found, receiver)
+        _, vin_flip = flip_of_sweep(found, vdd, receiver)
+        offsets.append(vin_flip * 1e3 - dac[plan.CODE_LIMIT])
+        tables.append(dac)
+    return tuple(offsets), tuple(tables)
 
 
 def _lane_instances():
@@ -1273,7 +1287,7 @@ def input_noise(corner):
         "vk_low k_low 0 dc 0",
         f"rk_low k_low low {CONTROL_OHMS}",
         "vin rp rpx dc 0 ac 1",
-        "xfe rpx rn low low low low low low fe vdd 0 rx_frontend",
+        f"xfe rpx rn {' '.join(['low'] * len(plan.CODE_BITS))} fe vdd 0 rx_frontend",
         "xrs fe rs vdd 0 rx_restore",
         "xlt rs rel q qb vdd 0 rx_latch",
         "xrq q qr vdd 0 replica",
@@ -1338,7 +1352,8 @@ def measure(corner, rflop=None):
         # DC residual suggests, and the lane runs at the code it was trained to.
         # At a mismatch sample every receiver of the paths decks has an offset of
         # its own, so each is trimmed by the SAR's reads in its own deck.
-        step, trim_range, offset, _ = trim_and_offset(corner)
+        dac, offset = trim_and_offset(corner)
+        step = mean_step_mv(dac)
         sample = bool(os.environ.get("SIGNOFF_SEED"))
         if sample:
             searches = {level: pool.submit(trimmed_path_codes, corner, bits, half, with_clock,
@@ -1347,7 +1362,7 @@ def measure(corner, rflop=None):
             trims = {level: search.result() for level, search in searches.items()}
             path_code = {level: trim[0] for level, trim in trims.items()}
         else:
-            path_code = sar_code(offset, step)
+            path_code = sar_code(offset, dac)
         tables = measure_paths(corner, bits, path_code, pool)
         noise = noise_job.result()
         launch = launch_job.result()
@@ -1360,12 +1375,12 @@ def measure(corner, rflop=None):
             for receiver, code in codes.items():
                 print(f"path_code_{level}_{receiver} = {code}")
         # The data receivers' residuals are known to within a step only, so
-        # their mean at half a step each stands for the deck's.
+        # their mean at half the DAC's mean step each stands for the deck's.
         path_residual = float(np.mean([sar_residual_mv(trims[level][1][receiver], step)
                                        for level in trims for receiver in trims[level][1]
                                        if receiver != "c"]))
     else:
-        path_residual = link.residual_offset_mv(offset, path_code, step)
+        path_residual = link.residual_offset_mv(offset, path_code, dac)
         print(f"path_code = {path_code}")
     print(f"path_residual_mv = {path_residual:.3f}")
     setup, hold, clk_q = rflop
@@ -1398,8 +1413,7 @@ def measure(corner, rflop=None):
         clktree_ck_ps=tree_ck, clktree_ckb_ps=tree_ckb, launch_skew_ps=skew,
         tx_launch_ps=launch, clock_ck_ps=clock_ck, clock_ckb_ps=clock_ckb,
         clock_residual_mv=clock_residual, setup_ps=setup,
-        hold_ps=hold, clk_q_ps=clk_q, dac_step_mv=step, trim_range_mv=trim_range,
-        offset_mv=offset, noise_mv_rms=noise)
+        hold_ps=hold, clk_q_ps=clk_q, dac_mv=tuple(dac), offset_mv=offset, noise_mv_rms=noise)
     gain = front_end_gain(draft, bits, full, data_in, corner.vdd)
 
     records = np.vstack((records_full, records_half))
@@ -1476,16 +1490,32 @@ SCALARS_PRINTED = ("drive_current_ma", "drive_edge_ps", "drive_delay_ps", "aggre
                    "replica_rise_ps", "replica_fall_ps", "clktree_ck_ps", "clktree_ckb_ps",
                    "launch_skew_ps", "clock_ck_ps", "clock_ckb_ps", "clock_residual_mv",
                    "recovery_rise_ps", "recovery_fall_ps", "recovery_tau_ps",
-                   "setup_ps", "hold_ps", "clk_q_ps", "dac_step_mv",
-                   "trim_range_mv", "offset_mv", "noise_mv_rms")
+                   "setup_ps", "hold_ps", "clk_q_ps", "trim_range_mv", "offset_mv",
+                   "noise_mv_rms")
 
 
 def print_parameters(parameters):
     for name in SCALARS_PRINTED:
         print(f"{name} = {getattr(parameters, name):.6g}")
+    down, up = link.full_scale_mv(parameters.dac_mv)
+    steps = np.abs(np.diff(parameters.dac_mv))
+    print(f"dac_down_mv = {down:.6g}")
+    print(f"dac_up_mv = {up:.6g}")
+    print(f"dac_step_largest_mv = {steps.max():.6g}")
+    print(f"dac_step_smallest_mv = {steps.min():.6g}")
     print(f"pulse_peak_mv = {link.edge_response(parameters).max():.6g}")
     print(f"delay_rise_at_50mv_ps = {link.latch_delay_ps(parameters, 50.0, True):.6g}")
     print(f"delay_fall_at_50mv_ps = {link.latch_delay_ps(parameters, 50.0, False):.6g}")
+
+
+def front_end_source(netlist_text):
+    """Whether the cells' netlist holds the drawn front end or its schematic.
+
+    signoff heads a drawn block's netlist with a comment line that names the
+    cell and says who extracted it ("* rx_frontend, extracted by the project").
+    """
+    drawn = re.search(r"^\*\s*rx_frontend,\s*extracted by\b", netlist_text, re.M | re.I)
+    return "extracted front end" if drawn else "schematic"
 
 
 def rflop_argument(text):
@@ -1515,7 +1545,8 @@ def main(argv=None):
     if arguments.write:
         command = " ".join(["python -m myscoil.blocks"] + list(sys.argv[1:] if argv is None else argv))
         note = (f"Generated by '{command}' through signoff at corner "
-                f"{os.environ.get('SIGNOFF_CORNER', 'unknown')} (schematic). Do not edit.")
+                f"{os.environ.get('SIGNOFF_CORNER', 'unknown')} "
+                f"({front_end_source(corner.netlist.read_text())}). Do not edit.")
         link.save_parameters(parameters, ROOT / arguments.write, note)
     return 0
 

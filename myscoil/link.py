@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 from scipy.signal import lfilter
 
-from myscoil.plan import CLOCK_RECEIVER, CODE_LIMIT, LANES, RECEIVERS
+from myscoil.plan import CLOCK_RECEIVER, CODE_LIMIT, DAC_CODES, LANES, RECEIVERS
 
 SOURCE_KEY = "generated_by"
 
@@ -67,14 +67,13 @@ class Parameters:
     clk_q_ps: float
 
     # trim and noise
-    dac_step_mv: float                       # sp - sn per code, signed
-    trim_range_mv: float
+    dac_mv: tuple                            # sp - sn at codes -63..63, index code + 63
     offset_mv: float                         # chain offset without mismatch
     noise_mv_rms: float
 
     def __post_init__(self):
         tables = ("coupler_impulse_ohm_per_ps", "overdrive_mv", "delay_rise_ps", "delay_fall_ps",
-                  "tx_launch_ps")
+                  "tx_launch_ps", "dac_mv")
         for field in fields(self):
             value = getattr(self, field.name)
             if field.name in tables:
@@ -91,8 +90,7 @@ class Parameters:
 
         positive = ("ui_ps", "drive_current_ma", "drive_edge_ps", "response_step_ps",
                     "chain_time_constant_ps",
-                    "sense_gain_v_per_v", "threshold_rise_mv", "threshold_fall_mv",
-                    "trim_range_mv")
+                    "sense_gain_v_per_v", "threshold_rise_mv", "threshold_fall_mv")
         for name in positive:
             if getattr(self, name) <= 0:
                 raise ValueError(f"{name} must be positive, got {getattr(self, name)}")
@@ -100,8 +98,7 @@ class Parameters:
             raise ValueError("the latch recovery must be a saving with a positive time constant")
         if len(self.tx_launch_ps) != 4:
             raise ValueError("tx_launch_ps must hold four delays")
-        if self.dac_step_mv == 0:
-            raise ValueError("dac_step_mv must not be zero")
+        dac_table(self.dac_mv)
         if self.noise_mv_rms < 0:
             raise ValueError("noise_mv_rms must not be negative")
         overdrive = np.asarray(self.overdrive_mv)
@@ -109,6 +106,11 @@ class Parameters:
             raise ValueError("overdrive_mv must be positive and ascending")
         if not len(self.delay_rise_ps) == len(self.delay_fall_ps) == overdrive.size:
             raise ValueError("delay tables and overdrive_mv differ in length")
+
+    @property
+    def trim_range_mv(self):
+        """The DAC's smaller reach from code 0."""
+        return trim_range_mv(self.dac_mv)
 
     def to_dict(self):
         return {field.name: (list(getattr(self, field.name))
@@ -227,9 +229,69 @@ def latch_delay_ps(parameters, overdrive_mv, rising):
     return np.interp(overdrive_mv, parameters.overdrive_mv, table)
 
 
-def residual_offset_mv(offset_mv, code, dac_step_mv):
-    """Offset left at the amplifier input after trim; a positive step and code raise q."""
-    return offset_mv - code * dac_step_mv
+# ==============================================================================
+# Trim DAC
+# ==============================================================================
+
+def dac_table(dac_mv):
+    """sp - sn at codes -63..63 as a read-only array, refused unless it is a working DAC.
+
+    A working DAC moves sp - sn strictly one way over the codes, and so
+    reaches both sides of code 0. Either way is taken: a DAC that lowers sp -
+    sn with the code gives a table that falls.
+    """
+    try:
+        table = np.array(dac_mv, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"dac_mv must be {DAC_CODES} numbers, not a {type(dac_mv).__name__} "
+                         "of other values") from None
+    if table.shape != (DAC_CODES,):
+        raise ValueError(f"dac_mv must hold {DAC_CODES} values (codes -{CODE_LIMIT}..{CODE_LIMIT}), "
+                         f"got shape {table.shape}")
+    if not np.isfinite(table).all():
+        raise ValueError("dac_mv holds a value that is not finite")
+    down, up = table[0] - table[CODE_LIMIT], table[-1] - table[CODE_LIMIT]
+    if not down * up < 0:
+        raise ValueError(f"the DAC does not reach both sides of code 0 ({down:.2f} mV at "
+                         f"-{CODE_LIMIT}, {up:.2f} mV at {CODE_LIMIT})")
+    steps = np.diff(table) * math.copysign(1.0, up)
+    if (steps <= 0).any():
+        worst = int(np.argmin(steps)) - CODE_LIMIT
+        raise ValueError(f"the DAC is not monotonic: sp - sn moves {steps.min():.3f} mV "
+                         f"from code {worst} to {worst + 1}")
+    table.flags.writeable = False
+    return table
+
+
+def full_scale_mv(dac_mv):
+    """Correction at codes -63 and +63 from code 0 (down, up), in mV of sp - sn."""
+    table = dac_table(dac_mv)
+    return (float(table[0] - table[CODE_LIMIT]), float(table[-1] - table[CODE_LIMIT]))
+
+
+def trim_range_mv(dac_mv):
+    """The smaller reach of the DAC either side of code 0 (mV)."""
+    down, up = full_scale_mv(dac_mv)
+    return min(abs(down), abs(up))
+
+
+def _code_index(code):
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) \
+            or abs(code) > CODE_LIMIT:
+        raise ValueError(f"code must be an integer within +-{CODE_LIMIT}, got {code!r}")
+    return int(code) + CODE_LIMIT
+
+
+def residual_offset_mv(offset_mv, code, dac_mv):
+    """Offset left at the amplifier input after trim, from the DAC table.
+
+    The residual is the offset less the table's move from code 0 at this
+    code, so q of a released latch is high where it is negative. On a DAC
+    whose table rises, a positive code raises sp - sn and q, as the logic's
+    SAR expects.
+    """
+    table = dac_table(dac_mv)
+    return float(offset_mv - (table[_code_index(code)] - table[CODE_LIMIT]))
 
 
 def _transition_windows(bits, history, taps):
@@ -492,10 +554,11 @@ class AnalogSide:
     and latch state, so successive calls continue one stream. first_on_ck
     says whether the first bit a lane receives is launched on the edge that
     ck samples; ser8 launches bit 0 of each byte on ck1g's falling edge,
-    which ckb samples.
+    which ckb samples. Every receiver trims on the record's DAC table, or on
+    its own where dac_mv gives one table for each of the 17.
     """
 
-    def __init__(self, parameters, offsets_mv, first_on_ck=False):
+    def __init__(self, parameters, offsets_mv, first_on_ck=False, dac_mv=None):
         if not isinstance(parameters, Parameters):
             raise TypeError("parameters must be a link.Parameters")
         offsets = np.asarray(offsets_mv, dtype=float)
@@ -504,8 +567,15 @@ class AnalogSide:
         self.parameters = parameters
         self.offsets_mv = offsets
         self.first_on_ck = bool(first_on_ck)
-        self.dac_step_mv = parameters.dac_step_mv
+        if dac_mv is None:
+            dac_mv = [parameters.dac_mv] * RECEIVERS
+        if len(dac_mv) != RECEIVERS:
+            raise ValueError(f"dac_mv must hold a table for each of the {RECEIVERS} receivers")
+        self.dac_mv = np.array([dac_table(table) for table in dac_mv])
+        self.dac_mv.flags.writeable = False
+        self.full_scale_mv = full_scale_mv(parameters.dac_mv)
         self.trim_range_mv = parameters.trim_range_mv
+        self._correction = self.dac_mv - self.dac_mv[:, CODE_LIMIT:CODE_LIMIT + 1]
         self._shape = response_by_ui(parameters)
         self._clock = {}
         self.reset()
@@ -520,10 +590,7 @@ class AnalogSide:
 
     def sign(self, receiver, code):
         """q of a released latch (1 high) at this code."""
-        receiver = self._index(receiver, RECEIVERS)
-        residual = residual_offset_mv(self.offsets_mv[receiver], self._code(code),
-                                      self.dac_step_mv)
-        return int(residual < 0)
+        return int(self.residual_mv(receiver, code) < 0)
 
     def receive(self, lane, bits, code, half, aggressor_bits=None, clock_code=0):
         """Bits that one lane's flops capture for the serial bits sent, bit 0 first.
@@ -562,9 +629,7 @@ class AnalogSide:
 
     def _clock_offsets(self, clock_code, half):
         drive = 0.5 if half else 1.0
-        residual = residual_offset_mv(self.offsets_mv[CLOCK_RECEIVER], self._code(clock_code),
-                                      self.dac_step_mv)
-        key = (float(residual), drive)
+        key = (self.residual_mv(CLOCK_RECEIVER, clock_code), drive)
         if key not in self._clock:
             self._clock[key] = clock_offsets_ps(self.parameters, *key)
         return self._clock[key]
@@ -572,9 +637,7 @@ class AnalogSide:
     def _run(self, lanes, bits, aggressor, codes, half, clock_code):
         drive = 0.5 if half else 1.0
         clock = self._clock_offsets(clock_code, half)
-        residual = np.array([residual_offset_mv(self.offsets_mv[lane], self._code(code),
-                                                self.dac_step_mv)
-                             for lane, code in zip(lanes, codes)])
+        residual = np.array([self.residual_mv(lane, code) for lane, code in zip(lanes, codes)])
         highs, lows = _extremes(self._shape, bits, self._bits[lanes], drive,
                                 self.parameters.aggressor_v_per_v, aggressor,
                                 self._aggressor[lanes])
@@ -611,9 +674,7 @@ class AnalogSide:
             raise ValueError(f"index must be 0..{count - 1}, got {index!r}")
         return int(index)
 
-    @staticmethod
-    def _code(code):
-        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) \
-                or abs(code) > CODE_LIMIT:
-            raise ValueError(f"code must be an integer within +-{CODE_LIMIT}, got {code!r}")
-        return int(code)
+    def residual_mv(self, receiver, code):
+        """residual_offset_mv of one receiver, on its table as checked once."""
+        receiver = self._index(receiver, RECEIVERS)
+        return float(self.offsets_mv[receiver] - self._correction[receiver, _code_index(code)])

@@ -19,13 +19,13 @@ from pathlib import Path
 
 import numpy as np
 
-from myscoil.plan import CLOCK_RECEIVER, LANES, RECEIVERS
+from myscoil.plan import CLOCK_RECEIVER, CODE_LIMIT, LANES, RECEIVERS
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 BENCH = RTL / "tb"
 
-CODE_BITS = 6
+CODE_BITS = 7                  # {sgn, c5..c0} of each receiver on code_o
 TRAIN_GIVE_UP_US = 60.0        # normal training's wait, past the 50 us limit
 HISTORY_BITS = 256
 
@@ -61,7 +61,7 @@ def pack_lanes(bits: np.ndarray) -> int:
 
 
 def decode_codes(vector: int) -> np.ndarray:
-    """Signed trim codes of the 17 receivers from code_o ({sgn, c4..c0} each)."""
+    """Signed trim codes of the 17 receivers from code_o ({sgn, c5..c0} each)."""
     fields = unpack_lanes(vector, RECEIVERS, CODE_BITS)
     weights = 1 << np.arange(CODE_BITS - 1)
     magnitude = fields[:, : CODE_BITS - 1].astype(int) @ weights
@@ -349,12 +349,30 @@ def train(analog_side, latency_bits=None, ck250_offset_ps: int = 1300,
 
 # ---- logic command -------------------------------------------------------------
 
-def case_offsets(trim_range_mv: float, seed: int) -> dict:
-    """Receiver offsets of each case, in mV at the amplifier input."""
+# Receivers 1 to 6 of the over-range case, each at a multiple of the full
+# scale of one side: its factor, and the code that side ends at.
+OVERRANGE_CASES = ((1, 2.0, CODE_LIMIT), (2, 2.0, -CODE_LIMIT), (3, 1.05, CODE_LIMIT),
+                   (4, 1.05, -CODE_LIMIT), (5, 0.9, CODE_LIMIT), (6, 0.9, -CODE_LIMIT))
+
+
+def case_offsets(full_scale_mv, seed: int) -> dict:
+    """Receiver offsets of each case, in mV at the amplifier input.
+
+    full_scale_mv is the correction at code -CODE_LIMIT and at +CODE_LIMIT
+    against code 0, so the two have opposite signs. An offset beyond the
+    correction of a side is out of reach of that side's codes.
+    """
+    try:
+        down, up = (float(value) for value in full_scale_mv)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"full scale must be two numbers, not {full_scale_mv!r}") from error
+    if not (math.isfinite(down) and math.isfinite(up)) or down * up >= 0:
+        raise ValueError(f"full scale must be finite and of opposite signs, not {down}, {up}")
     rng = np.random.default_rng(seed)
     normal = rng.normal(0.0, 8.0, RECEIVERS)
     overrange = normal.copy()
-    overrange[1:7] = np.array([2.0, -2.0, 1.05, -1.05, 0.9, -0.9]) * trim_range_mv
+    for receiver, factor, code in OVERRANGE_CASES:
+        overrange[receiver] = factor * (up if code > 0 else down)
     return {"normal": normal, "overrange": overrange}
 
 
@@ -362,8 +380,7 @@ def logic_setups(parameters_path: Path) -> dict:
     from myscoil import link
 
     parameters = link.load_parameters(parameters_path)
-    probe = link.AnalogSide(parameters, np.zeros(RECEIVERS))
-    offsets = case_offsets(probe.trim_range_mv, seed=7)
+    offsets = case_offsets(link.full_scale_mv(parameters.dac_mv), seed=7)
     latency = 40 + (np.arange(LANES) * 7) % 16
 
     def side(name):
@@ -384,8 +401,11 @@ def logic_setups(parameters_path: Path) -> dict:
         "normal_training": {"analog_side": side("normal"), "latency_bits": latency,
                             "ck250_offset_ps": 1300, "extended": True},
         "overrange":       {"analog_side": side("overrange"), "latency_bits": latency[::-1],
-                            "ck250_offset_ps": 700, "overrange_receivers": [1, 2, 3, 4],
-                            "inrange_receivers": [5, 6]},
+                            "ck250_offset_ps": 700,
+                            "overrange_codes": {receiver: code for receiver, factor, code
+                                                in OVERRANGE_CASES if factor > 1},
+                            "inrange_receivers": [receiver for receiver, factor, _
+                                                  in OVERRANGE_CASES if factor < 1]},
         "clock_never":     {"analog_side": side("normal"), "latency_bits": latency,
                             "ck250_offset_ps": 1300, "forward_dead": True},
         "idle_wake":       {"analog_side": side("normal"), "latency_bits": latency,

@@ -89,10 +89,11 @@ def pulse_slope_mv_per_ps(parameters, drive=1.0):
     return float((leading[index] - leading[index - 1]) / parameters.response_step_ps)
 
 
-def trim_code(parameters, offset_mv):
-    """The code a SAR settles on for this offset: the flip code rounded to a step."""
-    code = int(round(offset_mv / parameters.dac_step_mv))
-    return max(-plan.CODE_LIMIT, min(plan.CODE_LIMIT, code))
+def trim_code(dac_mv, offset_mv):
+    """The code whose DAC correction lies nearest this offset, the lower code on a tie."""
+    table = link.dac_table(dac_mv)
+    correction = table - table[plan.CODE_LIMIT]
+    return int(np.argmin(np.abs(offset_mv - correction))) - plan.CODE_LIMIT
 
 
 # ==============================================================================
@@ -172,24 +173,28 @@ def observed_rate(errors, bits):
     return (errors if errors else 3) / bits
 
 
-def receiver_offsets(corner, parameters):
-    """Raw offsets of the 17 receivers: the lane's own at a mismatch sample.
+def receiver_trims(corner, parameters):
+    """Raw offsets and DAC tables of the 17 receivers: the lane's own at a mismatch sample.
 
-    Without a mismatch seed every receiver has the chain's own offset. With
-    one, the lane's data and clock receivers are read from the lane's deck,
-    and the 15 other data lanes take the data receiver's offset.
+    Without a mismatch seed every receiver has the chain's own offset and
+    DAC. With one, the lane's data and clock receivers are read from the
+    lane's deck, and the 15 other data lanes take the data receiver's offset
+    and table. Returns (offsets, tables).
     """
     if not os.environ.get("SIGNOFF_SEED"):
-        return np.full(plan.RECEIVERS, parameters.offset_mv)
-    data, clock = blocks.lane_offsets(corner)
+        return (np.full(plan.RECEIVERS, parameters.offset_mv),
+                np.tile(parameters.dac_mv, (plan.RECEIVERS, 1)))
+    (data, clock), (data_dac, clock_dac) = blocks.lane_trims(corner)
     offsets = np.full(plan.RECEIVERS, data)
     offsets[plan.CLOCK_RECEIVER] = clock
-    return offsets
+    tables = np.tile(data_dac, (plan.RECEIVERS, 1))
+    tables[plan.CLOCK_RECEIVER] = clock_dac
+    return offsets, tables
 
 
-def train(parameters, offsets):
+def train(side):
     """train_us and the 17 codes that the real logic finds on this analog side."""
-    result = logic_bench.train(link.AnalogSide(parameters, offsets))
+    result = logic_bench.train(side)
     print(f"cpu_s_training = {result.simulation_cpu_s:.1f}")
     train_us = result.train_us
     if result.failed_checks:
@@ -206,17 +211,18 @@ def train(parameters, offsets):
 def run(corner, rflop=None, training=True, long_bits=None):
     """Block runs, link, bathtub and training at this corner."""
     parameters = blocks.measure(corner, rflop)
-    offsets = receiver_offsets(corner, parameters)
+    offsets, tables = receiver_trims(corner, parameters)
+    side = link.AnalogSide(parameters, offsets, dac_mv=tables)
 
     train_us = math.nan
     if training:
-        train_us, codes = train(parameters, offsets)
+        train_us, codes = train(side)
     else:
-        codes = tuple(trim_code(parameters, offset) for offset in offsets)
+        codes = tuple(trim_code(table, offset) for table, offset in zip(tables, offsets))
 
     # A clock receiver left outside its pulses gives the flops no clock, so the
     # link has no margin to measure. Its figures are then NaN, which fail.
-    if not link.AnalogSide(parameters, offsets).clock_runs(codes[plan.CLOCK_RECEIVER]):
+    if not side.clock_runs(codes[plan.CLOCK_RECEIVER]):
         print(f"# the clock receiver does not follow its pulses at code "
               f"{codes[plan.CLOCK_RECEIVER]}, so the link model has no sampling clock")
         return ModelResult(parameters=parameters, offsets_mv=offsets, codes=codes,
@@ -226,9 +232,8 @@ def run(corner, rflop=None, training=True, long_bits=None):
                            hold_margin_ber_ps=math.nan, assumptions=[])
 
     started = time.process_time()
-    residual = link.residual_offset_mv(offsets[0], codes[0], parameters.dac_step_mv)
-    residual_clock = link.residual_offset_mv(offsets[plan.CLOCK_RECEIVER],
-                                             codes[plan.CLOCK_RECEIVER], parameters.dac_step_mv)
+    residual = side.residual_mv(0, codes[0])
+    residual_clock = side.residual_mv(plan.CLOCK_RECEIVER, codes[plan.CLOCK_RECEIVER])
     short, long = link_runs(parameters, residual, residual_clock, long_bits=long_bits)
     # A data pulse that stays below the threshold gives no slope to turn the
     # noise into time, so the figures at an error rate are NaN, which fail.

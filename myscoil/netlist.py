@@ -52,7 +52,7 @@ def lane_netlist(corner, data_words, aggressor_bits, half, codes):
     after it. At time 0 the lane is in the calibration state (rel high, en
     low, clken low, rst high, codes applied), so an operating point taken here
     is that state. The code sources are DC sources vk_<bit>_<receiver>
-    (bit sgn, c0..c4, receiver d or c) that a control script can alter.
+    (bit sgn, c0..c5, receiver d or c) that a control script can alter.
     """
     vdd = corner.vdd
     data_words = np.asarray(data_words)

@@ -62,15 +62,21 @@ LATENCY_UI       = 11.0
 RECEIVERS        = 17
 LANES            = 16
 CLOCK_RECEIVER   = 16
-CODE_LIMIT       = 31
-CODE_BITS        = ["sgn", "c0", "c1", "c2", "c3", "c4"]
+CODE_LIMIT       = 63
+DAC_CODES        = 2 * CODE_LIMIT + 1      # codes -63..63, a table's index is code + 63
+CODE_BITS        = ["sgn", "c0", "c1", "c2", "c3", "c4", "c5"]
 
 
 def code_levels(code, vdd):
-    """Levels of sgn, c0..c4 for a signed code (sign and magnitude, sgn = 1 for negative)."""
+    """Levels of sgn, c0..c5 for a signed code.
+
+    The code is sign and magnitude, sgn = 1 for a negative code, and c0 is
+    magnitude bit 0 (the DAC's half unit).
+    """
     if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or abs(code) > CODE_LIMIT:
         raise ValueError(f"a code must be an integer in -{CODE_LIMIT}..{CODE_LIMIT}, got {code!r}")
-    bits = [int(code < 0)] + [(abs(int(code)) >> index) & 1 for index in range(5)]
+    magnitude = abs(int(code))
+    bits = [int(code < 0)] + [(magnitude >> index) & 1 for index in range(len(CODE_BITS) - 1)]
     return [bit * vdd for bit in bits]
 
 

@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from myscoil import logic_bench
+from myscoil.plan import CODE_LIMIT
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAMETERS = ROOT / "tests" / "cases" / "link_parameters_tt.json"
@@ -66,8 +67,8 @@ class Trace:
             raise ValueError(f"codes must be {count} x {RECEIVERS}, got {self.codes.shape}")
         if self.lanes.shape != (count, LANES):
             raise ValueError(f"lanes must be {count} x {LANES}, got {self.lanes.shape}")
-        if np.abs(self.codes).max() > 31:
-            raise ValueError("a trim code is outside -31..31")
+        if np.abs(self.codes).max() > CODE_LIMIT:
+            raise ValueError(f"a trim code is outside -{CODE_LIMIT}..{CODE_LIMIT}")
         if self.lanes.min() < 0 or self.lanes.max() >= len(LANE_STATES):
             raise ValueError("a lane state is out of range")
         for name, states, values in (("rx_state", RX_STATES, self.rx_state),
@@ -239,7 +240,7 @@ def plot(trace: Trace, path: Path, title: str) -> None:
                         linewidth=1.6 if clock else 0.9,
                         label="clock receiver" if clock else None)
     codes_axis.set_ylabel("trim code")
-    codes_axis.set_ylim(-32, 32)
+    codes_axis.set_ylim(-CODE_LIMIT - 1, CODE_LIMIT + 1)
     codes_axis.legend(loc="lower right", fontsize=8)
 
     # lane states
@@ -272,7 +273,7 @@ def plot(trace: Trace, path: Path, title: str) -> None:
             continue
         for axis in (codes_axis, lanes_axis, state_axis):
             axis.axvline(deadline, color="grey", linestyle=":", linewidth=0.8)
-        codes_axis.text(deadline, 31, f" {label}", rotation=90, va="top", fontsize=7)
+        codes_axis.text(deadline, CODE_LIMIT, f" {label}", rotation=90, va="top", fontsize=7)
     if np.isfinite(trace.train_us):
         for axis in (codes_axis, lanes_axis, state_axis):
             axis.axvline(trace.train_us, color="tab:green", linewidth=1.0)

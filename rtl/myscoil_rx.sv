@@ -10,7 +10,7 @@ module myscoil_rx #(
   input  logic         rst_ni,
   input  logic [16:0]  q_i,
   output logic         rel_o,
-  output logic [101:0] code_o,
+  output logic [118:0] code_o,
   output logic         clken_o,
   output logic         div_rst_o,
   input  logic         ck250_rx_i,

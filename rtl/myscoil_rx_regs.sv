@@ -16,7 +16,7 @@
 //                             or not done by the CAL deadline
 // 0x06     TIMER      ro      [12:0] schedule timer, 8 ns cycles
 // 0x08-0B  SLIP       ro      bit slip of lanes 4n to 4n+3, 4 bits each
-// 0x10-20  CODE       ro      [5:0] {sgn, c4..c0} of receiver 0 to 16
+// 0x10-20  CODE       ro      [6:0] {sgn, c5..c0} of receiver 0 to 16
 // 0x30-3F  ERRORS     ro      [3:0] PRBS7 words in error of lane 0 to 15,
 //                             saturating at 15
 //
@@ -50,7 +50,7 @@ module myscoil_rx_regs (
   input  logic [15:0]         fail_i,
   input  logic [16:0]         overrange_i,
   input  logic [63:0]         slip_i,
-  input  logic [101:0]        code_i,
+  input  logic [118:0]        code_i,
   input  logic [63:0]         errors_i
 );
 
@@ -91,7 +91,7 @@ module myscoil_rx_regs (
     if (reg_addr_i >= 6'h30) begin
       rdata = {12'd0, errors_i[4*error_lane +: 4]};
     end else if (reg_addr_i >= 6'h10 && reg_addr_i <= 6'h20) begin
-      rdata = {10'd0, code_i[6*code_receiver +: 6]};
+      rdata = {9'd0, code_i[7*code_receiver +: 7]};
     end else if (reg_addr_i >= 6'h08 && reg_addr_i <= 6'h0b) begin
       rdata = slip_i[16*slip_group +: 16];
     end else begin

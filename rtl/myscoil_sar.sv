@@ -13,7 +13,7 @@ module myscoil_sar #(
   input  logic                   start_i,
   input  logic                   stop_i,
   input  logic [Receivers-1:0]   q_i,
-  output logic [6*Receivers-1:0] code_o,
+  output logic [7*Receivers-1:0] code_o,
   output logic                   done_o,
   output logic [Receivers-1:0]   overrange_o
 );
@@ -40,10 +40,10 @@ module myscoil_sar #(
   logic [ReadWidth-1:0] read_q, read_d;
   logic                 done_q, done_d;
   logic                 step_end;
-  logic [4:0]           bit_mask;
+  logic [5:0]           bit_mask;
 
   assign step_end = (phase_q == SarRead) && (read_q == ReadWidth'(Reads - 1));
-  assign bit_mask = 5'b10000 >> (step_q - 3'd1);
+  assign bit_mask = 6'b100000 >> (step_q - 3'd1);
 
   always_comb begin
     phase_d = phase_q;
@@ -76,7 +76,7 @@ module myscoil_sar #(
             phase_d = SarSettle;
             wait_d  = WaitWidth'(WaitCycles - 1);
             step_d  = step_q + 3'd1;
-            if (step_q == 3'd6) begin
+            if (step_q == 3'd7) begin
               phase_d = SarIdle;
               done_d  = 1'b1;
             end
@@ -110,17 +110,17 @@ module myscoil_sar #(
   // A positive code raises q, so q high at code 0 asks for a negative code
   // (sgn = 1). A magnitude bit is kept while q still shows that first sign.
   // The final read is taken one step beyond the search result and the code
-  // moves there if q still shows the first sign. At 31 the final read is
-  // taken at 31 itself, and the first sign there flags the receiver.
+  // moves there if q still shows the first sign. At 63 the final read is
+  // taken at 63 itself, and the first sign there flags the receiver.
   for (genvar k = 0; k < Receivers; k++) begin : g_receiver
     logic [ReadWidth-1:0] votes_q, votes;
     logic                 sgn_q, sgn_d;
-    logic [4:0]           mag_q, mag_d;
+    logic [5:0]           mag_q, mag_d;
     logic                 trial_q, trial_d;
     logic                 overrange_q, overrange_d;
     logic                 decision;
     logic                 same_sign;
-    logic [4:0]           kept;
+    logic [5:0]           kept;
 
     assign votes     = votes_q + ReadWidth'(q_i[k]);
     assign decision  = (votes >= ReadWidth'(Majority));
@@ -135,25 +135,25 @@ module myscoil_sar #(
 
       if (start_i) begin
         sgn_d       = 1'b0;
-        mag_d       = 5'd0;
+        mag_d       = 6'd0;
         trial_d     = 1'b0;
         overrange_d = 1'b0;
       end else if (!stop_i && step_end) begin
         case (step_q)
           3'd0: begin
             sgn_d = decision;
-            mag_d = 5'b10000;
+            mag_d = 6'b100000;
           end
-          3'd1, 3'd2, 3'd3, 3'd4: begin
+          3'd1, 3'd2, 3'd3, 3'd4, 3'd5: begin
             mag_d = kept | (bit_mask >> 1);
           end
-          3'd5: begin
-            trial_d = (kept != 5'd31);
-            mag_d   = (kept != 5'd31) ? kept + 5'd1 : kept;
+          3'd6: begin
+            trial_d = (kept != 6'd63);
+            mag_d   = (kept != 6'd63) ? kept + 6'd1 : kept;
           end
           default: begin
-            overrange_d = same_sign && (mag_q == 5'd31);
-            if (trial_q && !same_sign) mag_d = mag_q - 5'd1;
+            overrange_d = same_sign && (mag_q == 6'd63);
+            if (trial_q && !same_sign) mag_d = mag_q - 6'd1;
           end
         endcase
       end
@@ -164,7 +164,7 @@ module myscoil_sar #(
       if (!rst_ni) begin
         votes_q     <= '0;
         sgn_q       <= 1'b0;
-        mag_q       <= 5'd0;
+        mag_q       <= 6'd0;
         trial_q     <= 1'b0;
         overrange_q <= 1'b0;
       end else begin
@@ -176,7 +176,7 @@ module myscoil_sar #(
       end
     end
 
-    assign code_o[6*k +: 6] = {sgn_q, mag_q};
+    assign code_o[7*k +: 7] = {sgn_q, mag_q};
     assign overrange_o[k]   = overrange_q;
   end
 

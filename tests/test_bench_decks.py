@@ -42,9 +42,10 @@ def run_deck(tmp_path, title, circuit, control):
 # Offset
 # ==============================================================================
 
-def offset_run(tmp_path, vflip_mv, drift_mv, tup_mv=20.0, tdown_mv=10.0, trip_v=0.0, control=None):
-    parameters = (f".param step=3m vzero=0.5m vflip={vflip_mv}m drift={drift_mv}m trip={trip_v} "
-                  f"tup={tup_mv}m tdown={tdown_mv}m")
+def offset_run(tmp_path, vflip_mv, drift_mv, tup_mv=20.0, tdown_mv=10.0, trip_v=0.0, control=None,
+               step_mv=3.0):
+    parameters = (f".param step={step_mv}m vzero=0.5m vflip={vflip_mv}m drift={drift_mv}m "
+                  f"trip={trip_v} tup={tup_mv}m tdown={tdown_mv}m")
     circuit = parameters + "\n" + (CASES / "offset_chain.sp").read_text()
     control = control or control_block("offset.sp")
     return run_deck(tmp_path, "offset deck on a stand-in chain", circuit, control)
@@ -106,19 +107,38 @@ def test_offset_worst_temperature_cold(tmp_path):
     assert figures["residual_mv"] == pytest.approx(2.84, abs=0.03)
 
 
+def test_offset_above_the_five_bit_range(tmp_path):
+    # 1.5 mV steps: vflip 60 mV keeps code 39 (59 mV), past the old limit of 31
+    status, figures, log = offset_run(tmp_path, 60, 0, step_mv=1.5)
+    assert status == 0, log
+    assert figures["code"] == 39
+    assert figures["raw_mv"] == pytest.approx(59.5, abs=0.03)
+    assert figures["residual_mv"] == pytest.approx(1.0, abs=0.03)
+    assert figures["step_mv"] == pytest.approx(1.5, abs=0.01)
+
+
+@pytest.mark.parametrize("drift", [0.02, -0.03])
+def test_offset_drift_at_code_zero(tmp_path, drift):
+    # the flip point at code 0 moves by 165 degrees of drift from -40 to 125 C
+    status, figures, log = offset_run(tmp_path, 11, drift)
+    assert status == 0, log
+    assert figures["drift_mv"] == pytest.approx(165 * drift, abs=0.05)
+
+
 def test_offset_reads_and_sweeps(tmp_path):
-    # six SAR reads; the raw search needs the 32 uA window and two narrowing
-    # sweeps, and each residual search one window and one narrowing sweep
+    # seven SAR reads; the raw search needs the 32 uA window and two narrowing
+    # sweeps, each residual search one window and one narrowing sweep, and
+    # code 0 at -40 and 125 C what the raw search needs
     status, figures, log = offset_run(tmp_path, 11, 0)
     assert status == 0, log
-    assert figures["reads"] == 6
-    assert figures["sweeps"] == 10
+    assert figures["reads"] == 7
+    assert figures["sweeps"] == 18
 
 
 def test_offset_beyond_range_fails(tmp_path):
-    # 31 steps reach 93.5 mV, so a flip point at 120 mV is never bracketed by
-    # the SAR, while the injection still finds the raw offset
-    status, figures, log = offset_run(tmp_path, 120, 0)
+    # 63 steps of 1.5 mV reach 95 mV, so a flip point at 120 mV is never
+    # bracketed by the SAR, while the injection still finds the raw offset
+    status, figures, log = offset_run(tmp_path, 120, 0, step_mv=1.5)
     assert status != 0
     assert figures["raw_mv"] == pytest.approx(119.5, abs=0.03)
     assert "residual_mv" not in figures
@@ -133,9 +153,9 @@ def test_offset_beyond_injection_fails(tmp_path):
 
 
 def test_offset_out_of_trim_range_when_hot_fails(tmp_path):
-    # code 29 holds 87.5 mV at 27 C, and +0.1 mV/C moves the flip point to
-    # 99.8 mV at 125 C, past code 31
-    status, figures, log = offset_run(tmp_path, 90, 0.1)
+    # code 59 holds 89 mV at 27 C, and +0.1 mV/C moves the flip point to
+    # 99.8 mV at 125 C, past code 63 (95 mV)
+    status, figures, log = offset_run(tmp_path, 90, 0.1, step_mv=1.5)
     assert status != 0
     assert "residual_mv" not in figures
     assert "outside the trim range at 125 C" in log

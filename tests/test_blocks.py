@@ -106,7 +106,7 @@ def reader(flip, step_v=0.003, rising=True):
 @pytest.mark.parametrize("rising", [True, False])
 def test_flip_code_is_interpolated_in_both_directions(rising):
     read = reader(4.3, rising=rising)
-    codes = list(range(-31, 32))
+    codes = list(range(-63, 64))
     low, high = blocks.flip_bracket(read, codes, VDD)
     assert (low, high) == (4, 5)
     code, vin = blocks.flip_code(read, low, high)
@@ -115,7 +115,7 @@ def test_flip_code_is_interpolated_in_both_directions(rising):
 
 
 def test_flip_bracket_none_when_the_latch_never_flips():
-    assert blocks.flip_bracket(reader(40.0), [-31, 0, 31], VDD) is None
+    assert blocks.flip_bracket(reader(70.0), [-63, 0, 63], VDD) is None
 
 
 def test_flip_code_uses_the_next_stage_when_the_input_does_not_cross():
@@ -135,31 +135,6 @@ def test_flip_code_half_way_when_every_stage_is_saturated(capsys):
         return (VDD if code > 0 else 0.0), code * 0.003, (0.1, 0.6)
     assert blocks.flip_code(read, 0, 1)[0] == pytest.approx(0.5)
     assert "half-way" in capsys.readouterr().out
-
-
-class FakePoints(blocks.ReceiverPoints):
-    """Receivers given as readers, counting operating points and runs."""
-
-    def __init__(self, readers):
-        self.readers = readers
-        self.receivers = {suffix: [] for suffix in readers}
-        self.points = {}
-        self.operating_points = 0
-        self.runs = 0
-
-        class Corner:
-            vdd = VDD
-        self.corner = Corner()
-
-    def simulate(self, settings):
-        self.runs += 1
-        found = {}
-        for setting in settings:
-            self.operating_points += 1
-            for suffix, code in setting.items():
-                q, vin, (first, second) = self.readers[suffix](code)
-                found[(suffix, code)] = (q, vin, 0.0, first, 0.0, second + VDD / 2)
-        return found
 
 
 def test_dc_deck_sets_and_prints_only_the_receivers_of_a_map():
@@ -182,49 +157,150 @@ def test_receiver_decks_give_the_spirals_a_dc_path_before_their_analyses():
     assert control.index(netlist.SHUNT_OPTION) < control.index("\ntran ")
 
 
-def test_bisect_flips_finds_each_receivers_own_pair():
-    points = FakePoints({"_d": reader(4.3), "_c": reader(-17.6, rising=False)})
-    found = blocks.bisect_flips(points, VDD)
-    assert found["_d"][0] == pytest.approx(4.3, abs=1e-9)
-    assert found["_c"][0] == pytest.approx(-17.6, abs=1e-9)
-    assert found["_c"][1] == pytest.approx(-17.6 * 0.003, abs=1e-12)
-    assert points.operating_points == 8
-    assert points.runs == 6
+# ------------------------------------------------------------------------------
+# Every code in one sweep
+# ------------------------------------------------------------------------------
+
+SWEEP_CODES = np.arange(-63, 64)
 
 
-@pytest.mark.parametrize("flip", [-30.5, -0.5, 0.5, 30.5])
-def test_bisect_flips_near_the_ends_and_zero(flip):
-    found = blocks.bisect_flips(FakePoints({"_d": reader(flip)}), VDD)
-    assert found["_d"][0] == pytest.approx(flip, abs=1e-9)
+def sweep_points(flip, table_mv, rising=True):
+    """A receiver's sweep: q, sp, sn and latch nodes at codes -63..63, q changing at `flip`."""
+    read = reader(flip, rising=rising)
+    rows = []
+    for code, vin in zip(SWEEP_CODES, np.asarray(table_mv) * 1e-3):
+        q, _, (first, second) = read(int(code))
+        rows.append((q, 0.6 + vin / 2, 0.6 - vin / 2, 0.5 + first, 0.5, VDD / 2 + second))
+    return np.array(rows)
 
 
-def test_bisect_flips_fails_when_a_receiver_never_flips():
-    with pytest.raises(blocks.BlockError, match="_c"):
-        blocks.bisect_flips(FakePoints({"_d": reader(3.5), "_c": reader(40.0)}), VDD)
+def shrinking_table():
+    """sp - sn (mV) of a DAC whose step falls from 1.6 mV at code 0 to 0.97 mV at the ends."""
+    return 2.0 + 1.6 * SWEEP_CODES - 0.005 * SWEEP_CODES * np.abs(SWEEP_CODES)
 
 
-def test_dac_step_and_range_of_a_known_dac():
-    step, reach = blocks.dac_step_and_range({-31: -70.0, 0: 2.0, 31: 80.0})
-    assert step == pytest.approx(150.0 / 62)
-    assert reach == pytest.approx(72.0)
-    assert blocks.dac_step_and_range({-31: -80.0, 0: 2.0, 31: 70.0})[1] == pytest.approx(68.0)
+@pytest.mark.parametrize("flip, rising", [(10.3, True), (-40.6, False), (62.5, True),
+                                          (-62.5, True)])
+def test_flip_of_a_sweep_in_both_directions(flip, rising):
+    table = shrinking_table()
+    code, vin = blocks.flip_of_sweep(sweep_points(flip, table, rising), VDD, "d")
+    assert code == pytest.approx(flip, abs=1e-9)
+    low = int(np.floor(flip))
+    expected = table[low + 63] + (flip - low) * (table[low + 64] - table[low + 63])
+    assert vin * 1e3 == pytest.approx(expected, abs=1e-9)
 
 
-def test_dac_driving_the_other_side_has_a_negative_step():
-    step, reach = blocks.dac_step_and_range({-31: 80.0, 0: 2.0, 31: -70.0})
-    assert step == pytest.approx(-150.0 / 62)
-    assert reach == pytest.approx(72.0)
-    assert blocks.dac_step_and_range({-31: 70.0, 0: 2.0, 31: -80.0})[1] == pytest.approx(68.0)
+def test_flip_of_a_sweep_refuses_no_flip_or_several():
+    with pytest.raises(blocks.BlockError, match="does not flip"):
+        blocks.flip_of_sweep(sweep_points(70.0, shrinking_table()), VDD, "c")
+    points = sweep_points(10.3, shrinking_table())
+    points[100, 0] = 0.0
+    with pytest.raises(blocks.BlockError, match="changes 3 times"):
+        blocks.flip_of_sweep(points, VDD, "c")
 
 
-@pytest.mark.parametrize("vin", [None, {-31: -70.0, 31: 80.0}, {-31: -70.0, 0: "x", 31: 80.0},
-                                 {-31: -70.0, 0: float("nan"), 31: 80.0},
-                                 {-31: 5.0, 0: 5.0, 31: 5.0},
-                                 {-31: -70.0, 0: 90.0, 31: 80.0},
-                                 {-31: 70.0, 0: -90.0, 31: -80.0}])
-def test_dac_step_refuses_garbled_or_one_sided_readings(vin):
+def test_dac_of_a_sweep_is_the_table_in_mv():
+    table = shrinking_table()
+    np.testing.assert_allclose(blocks.dac_of_sweep(sweep_points(3.5, table), "d"), table,
+                               atol=1e-9)
+    np.testing.assert_allclose(blocks.dac_of_sweep(sweep_points(3.5, -table), "d"), -table,
+                               atol=1e-9)
+    broken = table.copy()
+    broken[90] = broken[88]
+    with pytest.raises(blocks.BlockError, match="receiver d: the DAC is not monotonic"):
+        blocks.dac_of_sweep(sweep_points(3.5, broken), "d")
+    with pytest.raises(blocks.BlockError, match="both sides"):
+        blocks.dac_of_sweep(sweep_points(3.5, np.abs(table)), "d")
+
+
+def test_mean_step_of_a_known_dac():
+    assert blocks.mean_step_mv(shrinking_table()) == pytest.approx(2 * 80.955 / 126)
+    assert blocks.mean_step_mv(-shrinking_table()) == pytest.approx(-2 * 80.955 / 126)
+
+
+def code_body(suffixes):
+    lines = ["xfe rp rn sgn c0 c1 c2 c3 c4 c5 fe vdd 0 rx_frontend"]
+    for suffix in suffixes:
+        for bit in plan.CODE_BITS:
+            lines += [f"vk_{bit}{suffix} k_{bit}{suffix} 0 dc 0",
+                      f"rk_{bit}{suffix} k_{bit}{suffix} {bit}{suffix} 1000"]
+    return lines
+
+
+def test_code_sweep_sources_replace_every_code_source():
+    lines = blocks.code_sweep_sources(code_body(["_d", "_c"]), ["_d", "_c"], VDD)
+    assert not [line for line in lines if line.startswith("vk_")]
+    swept = [line.split()[:2] for line in lines if line.startswith("bk_")]
+    assert swept == [[f"bk_{bit}{suffix}", f"k_{bit}{suffix}"]
+                     for suffix in ("_d", "_c") for bit in plan.CODE_BITS]
+    assert lines[-1] == "vsweep_code sweep_code 0 dc 0"
+    assert "rk_c5_c k_c5_c c5_c 1000" in lines
+    # one table point for each point of the sweep, at the levels of its code
+    c5 = next(line for line in lines if line.startswith("bk_c5_d "))
+    assert c5.startswith("bk_c5_d k_c5_d 0 v = pwl(v(sweep_code), 0, 1.2, 1, 1.2, ")
+    assert c5.count(",") == 1 + 2 * 127 - 1
+    sign = next(line for line in lines if line.startswith("bk_sgn_c "))
+    assert "62, 1.2, 63, 0, 64, 0," in sign
+
+
+def test_sweep_order_holds_every_code_once_and_changes_one_bit_a_step():
+    order = blocks.SWEEP_ORDER
+    assert sorted(order) == list(range(-63, 64)) and order[63] == 0
+    changes = [sum(a != b for a, b in zip(plan.code_levels(first, VDD), plan.code_levels(second, VDD)))
+               for first, second in zip(order, order[1:])]
+    assert changes.count(1) == 125 and changes[62] == 2
+
+
+@pytest.mark.parametrize("lines", [code_body([""])[:-2], code_body([""]) + code_body([""])[-2:],
+                                   [line.replace(" 0 dc 0", " 0 pwl(0 0 1n 1.2)")
+                                    for line in code_body([""])]])
+def test_code_sweep_sources_refuse_a_missing_repeated_or_other_source(lines):
     with pytest.raises(blocks.BlockError):
-        blocks.dac_step_and_range(vin)
+        blocks.code_sweep_sources(lines, [""], VDD)
+
+
+def fake_code_sweep(flip, table_mv, count=127):
+    """An ngspice stand-in for a code sweep: writes the deck's probes at each point of the sweep."""
+    def run(deck, name, workdir):
+        (workdir / f"{name}.sp").write_text(deck)
+        assert "dc vsweep_code 0 126 1" in deck.splitlines()
+        probes = next(line for line in deck.splitlines() if line.startswith("wrdata")).split()[2:]
+        points = sweep_points(flip, table_mv)
+        columns = {"q": 0, "sp": 1, "sn": 2, "g": 3, "vm": 4, "x": 5}
+        rows = []
+        for index, code in enumerate(blocks.SWEEP_ORDER[:count]):
+            row = []
+            for probe in probes:
+                node = probe[2:-1].split(".")[-1]
+                row += [f"{index}", f"{points[code + 63, columns[node]]:.12g}"]
+            rows.append(" ".join(row))
+        (workdir / f"{name}.txt").write_text("\n".join(rows) + "\n")
+        return "", 1.0
+    return run
+
+
+def chain_corner(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(".subckt rx_latch in rel q qb vdd vss\nxa g vm x vss n\n.ends\n")
+    return plan.Corner(tmp_path / "header.sp", netlist, tmp_path, VDD)
+
+
+def test_trim_and_offset_of_a_known_chain(tmp_path, monkeypatch):
+    table = shrinking_table()
+    monkeypatch.setattr(blocks.spice, "run_ngspice", fake_code_sweep(10.3, table))
+    dac, offset = blocks.trim_and_offset(chain_corner(tmp_path))
+    np.testing.assert_allclose(dac, table, atol=1e-8)
+    # sp - sn at the flip, 10.3, lies 15.9485 mV above code 0's
+    assert offset == pytest.approx(15.5 + 0.3 * 1.495, abs=1e-8)
+    deck = (tmp_path / "chain_dc.sp").read_text()
+    assert "xfe rp rn sgn c0 c1 c2 c3 c4 c5 fe vdd 0 rx_frontend" in deck.splitlines()
+
+
+def test_trim_and_offset_refuses_a_short_sweep(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks.spice, "run_ngspice",
+                        fake_code_sweep(10.3, shrinking_table(), 126))
+    with pytest.raises(blocks.BlockError, match="one point at each code"):
+        blocks.trim_and_offset(chain_corner(tmp_path))
 
 
 def test_read_points_rejects_garbled_and_missing_lines():
@@ -307,7 +383,8 @@ def test_half_drive_paths_hold_no_flop_or_clock_launch(tmp_path):
 # Trim of the paths decks at a mismatch sample
 # ------------------------------------------------------------------------------
 
-STEP_MV = 2.5
+STEP_MV = 1.25
+TABLE = tuple(STEP_MV * SWEEP_CODES)
 
 
 def sar_reader(offsets_mv, step_mv=STEP_MV, reads=None):
@@ -320,30 +397,40 @@ def sar_reader(offsets_mv, step_mv=STEP_MV, reads=None):
     return read
 
 
-@pytest.mark.parametrize("offset", [-80.0, -77.6, -31.0, -2.6, -2.4, 0.3, 2.4, 2.6, 39.9, 77.6,
+@pytest.mark.parametrize("offset", [-80.0, -78.7, -31.0, -1.3, -1.2, 0.3, 1.2, 1.3, 39.9, 78.7,
                                     80.0])
-def test_sar_search_ends_where_the_logic_does(offset):
+def test_sar_search_ends_on_the_last_code_before_the_sign_changes(offset):
     codes, signs = blocks.sar_search(sar_reader({"d": offset}), ["d"])
-    assert codes["d"] == blocks.sar_code(offset, STEP_MV)
+    assert codes["d"] == max(-63, min(63, int(np.fix(offset / STEP_MV))))
+    assert codes["d"] == blocks.sar_code(offset, TABLE)
     assert signs["d"] == (offset < 0)
 
 
-def test_sar_search_keeps_each_receiver_apart_in_seven_reads():
+def test_sar_code_follows_the_table():
+    # the shrinking DAC reaches 15.5 mV at code 10 and 13.995 mV at code 9
+    assert blocks.sar_code(15.4, shrinking_table()) == 9
+    assert blocks.sar_code(15.6, shrinking_table()) == 10
+    assert blocks.sar_code(-15.6, shrinking_table()) == -10
+    assert blocks.sar_code(15.6, -shrinking_table()) == 63
+
+
+def test_sar_search_keeps_each_receiver_apart_in_eight_reads():
     reads = []
     offsets = {"d": 41.2, "c": -13.1, "s1": 0.7, "s2": -0.7}
     codes, signs = blocks.sar_search(sar_reader(offsets, reads=reads), list(offsets))
-    assert codes == {"d": 16, "c": -5, "s1": 0, "s2": 0}
+    assert codes == {"d": 32, "c": -10, "s1": 0, "s2": 0}
     assert signs == {"d": False, "c": True, "s1": False, "s2": True}
-    assert len(reads) == 7 and reads[0] == dict.fromkeys(offsets, 0)
-    assert reads[1] == {"d": 16, "c": -16, "s1": 16, "s2": -16}
+    assert len(reads) == 8 and reads[0] == dict.fromkeys(offsets, 0)
+    assert reads[1] == {"d": 32, "c": -32, "s1": 32, "s2": -32}
+    assert reads[2] == {"d": 48, "c": -16, "s1": 16, "s2": -16}
     swapped = {"d": -13.1, "c": 41.2, "s1": -0.7, "s2": 0.7}
     codes, _ = blocks.sar_search(sar_reader(swapped), list(swapped))
-    assert codes == {"d": -5, "c": 16, "s1": 0, "s2": 0}
+    assert codes == {"d": -10, "c": 32, "s1": 0, "s2": 0}
 
 
 def test_sar_search_runs_to_full_code_on_a_reversed_dac():
     codes, _ = blocks.sar_search(sar_reader({"d": 7.0}, step_mv=-STEP_MV), ["d"])
-    assert codes == {"d": 31}
+    assert codes == {"d": 63}
 
 
 def test_sar_search_fails_on_a_missing_read():
@@ -352,8 +439,8 @@ def test_sar_search_fails_on_a_missing_read():
 
 
 def test_sar_residual_lies_half_a_step_toward_the_first_sign():
-    assert blocks.sar_residual_mv(True, STEP_MV) == pytest.approx(-1.25)
-    assert blocks.sar_residual_mv(False, STEP_MV) == pytest.approx(1.25)
+    assert blocks.sar_residual_mv(True, STEP_MV) == pytest.approx(-0.625)
+    assert blocks.sar_residual_mv(False, STEP_MV) == pytest.approx(0.625)
 
 
 def sample_corner(tmp_path):
@@ -366,13 +453,13 @@ def test_paths_deck_with_own_codes_trims_each_receiver(tmp_path):
     corner = sample_corner(tmp_path)
     bits = np.asarray([1, 0, 0, 1, 1, 1, 1, 0])
     shared, _ = blocks.paths_deck(corner, bits, True, False, "paths_half", 5)
-    codes = {"d": 5, "s1": -17, "s2": 0, "s3": 31}
+    codes = {"d": 5, "s1": -17, "s2": 0, "s3": 63}
     own, _ = blocks.paths_deck(corner, bits, True, False, "paths_half", codes)
     lines = own.splitlines()
     assert "vk_rel k_rel 0 dc 0" in lines and "vk_rel" not in shared
     assert "xltd    rs_d low q_d qb_d vdd 0 rx_latch" in shared.splitlines()
     assert "xlts2   rs_s2 rel q_s2 qb_s2 vdd 0 rx_latch" in lines
-    assert "xfes1   rp_s1 rn_s1 tsgn_s1 tc0_s1 tc1_s1 tc2_s1 tc3_s1 tc4_s1 fe_s1 vdd 0 " \
+    assert "xfes1   rp_s1 rn_s1 tsgn_s1 tc0_s1 tc1_s1 tc2_s1 tc3_s1 tc4_s1 tc5_s1 fe_s1 vdd 0 " \
         "rx_frontend" in lines
     for receiver, code in codes.items():
         for bit, level in zip(plan.CODE_BITS, plan.code_levels(code, VDD)):
@@ -426,7 +513,7 @@ def test_trimmed_path_codes_reach_each_receivers_own_sources(tmp_path, monkeypat
     bits = np.asarray([1, 0, 0, 1, 1, 1, 1, 0])
     codes, signs, sense = blocks.trimmed_path_codes(sample_corner(tmp_path), bits, half,
                                                     with_clock, "paths")
-    assert codes == {receiver: blocks.sar_code(offset, STEP_MV)
+    assert codes == {receiver: blocks.sar_code(offset, TABLE)
                      for receiver, offset in offsets.items()}
     assert signs == {receiver: offset < 0 for receiver, offset in offsets.items()}
     for receiver, code in codes.items():
@@ -628,3 +715,13 @@ def test_fit_recovery_lends_a_saving_to_a_polarity_without_both_kinds():
         assert fall_saving == pytest.approx(30.0, abs=0.5)
     with pytest.raises(blocks.BlockError):
         blocks.fit_recovery((only_soon, only_soon), laws)
+
+
+def test_front_end_source_reads_the_extraction_line():
+    drawn = "* rx_frontend, extracted by the project\n.subckt rx_frontend inp inn\n"
+    magic = "* rx_frontend, extracted by Magic\n.subckt rx_frontend inp inn\n"
+    schematic = "* rx_frontend\n.subckt rx_frontend inp inn\n* the winding is extracted by no one\n"
+    assert blocks.front_end_source(drawn) == "extracted front end"
+    assert blocks.front_end_source(magic) == "extracted front end"
+    assert blocks.front_end_source(schematic) == "schematic"
+    assert blocks.front_end_source("") == "schematic"

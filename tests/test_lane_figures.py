@@ -252,13 +252,21 @@ def test_lane_ports_follow_the_netlist():
         netlist.lane_ports("* nothing here\n")
 
 
-@pytest.mark.parametrize("code, levels", [(0, [0, 0, 0, 0, 0, 0]), (5, [0, 1, 0, 1, 0, 0]),
-                                          (-17, [1, 1, 0, 0, 0, 1]), (31, [0, 1, 1, 1, 1, 1])])
+# sgn, then c0 (the half unit, magnitude bit 0) to c5
+@pytest.mark.parametrize("code, levels", [(0, [0, 0, 0, 0, 0, 0, 0]), (1, [0, 1, 0, 0, 0, 0, 0]),
+                                          (-1, [1, 1, 0, 0, 0, 0, 0]),
+                                          (40, [0, 0, 0, 0, 1, 0, 1]),
+                                          (-40, [1, 0, 0, 0, 1, 0, 1]),
+                                          (5, [0, 1, 0, 1, 0, 0, 0]),
+                                          (-17, [1, 1, 0, 0, 0, 1, 0]),
+                                          (32, [0, 0, 0, 0, 0, 0, 1]),
+                                          (63, [0, 1, 1, 1, 1, 1, 1])])
 def test_code_levels_are_sign_and_magnitude(code, levels):
+    assert plan.CODE_BITS == ["sgn", "c0", "c1", "c2", "c3", "c4", "c5"]
     assert plan.code_levels(code, VDD) == [VDD * level for level in levels]
 
 
-@pytest.mark.parametrize("code", [32, -32, 1.5, True])
+@pytest.mark.parametrize("code", [64, -64, 1.5, True])
 def test_code_levels_reject_bad_codes(code):
     with pytest.raises(ValueError):
         plan.code_levels(code, VDD)
@@ -276,6 +284,10 @@ def test_netlist_starts_in_the_calibration_state(tmp_path):
     assert lines["vk_clken"].startswith("vk_clken k_clken 0 pwl(0 0 ")
     assert lines["vk_sgn_d"].endswith(f"dc {VDD:g}") and lines["vk_c0_d"].endswith(f"dc {VDD:g}")
     assert lines["vk_sgn_c"].endswith("dc 0") and lines["vk_c1_c"].endswith(f"dc {VDD:g}")
+    text = netlist.lane_netlist(corner, words, bits, False, (-40, 33))
+    high = {line.split()[0] for line in text.splitlines()
+            if line.startswith("vk_") and line.endswith(f"dc {VDD:g}")}
+    assert high == {"vk_sgn_d", "vk_c5_d", "vk_c3_d", "vk_c5_c", "vk_c0_c"}
     with pytest.raises(ValueError):
         netlist.lane_netlist(corner, words[:-1], bits, False, (0, 0))
 

@@ -16,6 +16,22 @@ from myscoil import link, model
 STEP = 2.0
 WIDTH = 60            # samples of the rectangular pulse, 120 ps
 PEAK_MV = 60.0
+DAC_STEP_MV = 1.5
+CODES = np.arange(-63, 64)
+
+
+def linear_dac(step_mv=DAC_STEP_MV, zero_mv=0.0):
+    """sp - sn at codes -63..63 of a DAC with equal steps."""
+    return tuple(zero_mv + step_mv * CODES)
+
+
+def shrinking_dac():
+    """A DAC whose step falls from 1.6 mV at code 0 to 0.97 mV at the ends, as the loads' 1/gm does.
+
+    sp - sn is 1.6 c - 0.005 c |c| mV, so code 10 reaches 15.5 mV (6.3 linear
+    steps of 2.45 mV) and code 63 reaches 80.955 mV.
+    """
+    return tuple(2.0 + 1.6 * CODES - 0.005 * CODES * np.abs(CODES))
 
 
 def rectangular_impulse(peak_mv=PEAK_MV, current_ma=2.0):
@@ -42,7 +58,7 @@ def parameters(**changes):
         delay_rise_ps=(400.0, 300.0, 250.0), delay_fall_ps=(400.0, 300.0, 250.0),
         replica_rise_ps=100.0, replica_fall_ps=100.0, clktree_ck_ps=100.0,
         clktree_ckb_ps=100.0, launch_skew_ps=250.0, setup_ps=40.0, hold_ps=30.0,
-        clk_q_ps=200.0, dac_step_mv=3.0, trim_range_mv=90.0, offset_mv=0.0, noise_mv_rms=0.5,
+        clk_q_ps=200.0, dac_mv=linear_dac(), offset_mv=0.0, noise_mv_rms=0.5,
         tx_launch_ps=(0.0, 0.0, 0.0, 0.0), recovery_rise_ps=0.0, recovery_fall_ps=0.0,
         recovery_tau_ps=100.0, clock_residual_mv=0.0, clock_ck_ps=0.0, clock_ckb_ps=0.0)
     values.update(changes)
@@ -93,13 +109,77 @@ def test_record_garbled_or_missing_raises(tmp_path):
         link.load_parameters(path)
 
 
-@pytest.mark.parametrize("name, value", [("setup_ps", float("nan")), ("dac_step_mv", 0.0),
+@pytest.mark.parametrize("name, value", [("setup_ps", float("nan")),
+                                         ("dac_mv", (0.0,) * 127),
                                          ("threshold_rise_mv", "20"),
                                          ("overdrive_mv", (40.0, 1.0, 100.0)),
                                          ("delay_rise_ps", (1.0, 2.0))])
 def test_record_rejects_bad_values(name, value):
     with pytest.raises(ValueError):
         parameters(**{name: value})
+
+
+# ------------------------------------------------------------------------------
+# Trim DAC
+# ------------------------------------------------------------------------------
+
+def test_dac_of_known_steps():
+    table = shrinking_dac()
+    assert link.full_scale_mv(table) == (pytest.approx(-80.955), pytest.approx(80.955))
+    assert link.residual_offset_mv(16.0, 10, table) == pytest.approx(0.5)
+    assert link.residual_offset_mv(16.0, -10, table) == pytest.approx(31.5)
+    assert link.residual_offset_mv(-16.0, 0, table) == pytest.approx(-16.0)
+    record = parameters(dac_mv=table)
+    assert record.trim_range_mv == pytest.approx(80.955)
+    assert "dac_step_mv" not in record.to_dict() and "trim_range_mv" not in record.to_dict()
+
+
+@pytest.mark.parametrize("scale, reach", [((1.2, 1.0), 63.0), ((1.0, 1.2), 63.0)])
+def test_dac_full_scale_and_range_in_both_orders(scale, reach):
+    down, up = scale
+    table = np.where(CODES < 0, down, up) * CODES + 4.0
+    assert link.full_scale_mv(table) == (pytest.approx(-63.0 * down), pytest.approx(63.0 * up))
+    assert link.trim_range_mv(table) == pytest.approx(reach)
+    falling = -table
+    assert link.full_scale_mv(falling) == (pytest.approx(63.0 * down), pytest.approx(-63.0 * up))
+    assert link.trim_range_mv(falling) == pytest.approx(reach)
+
+
+def test_falling_dac_turns_the_residual_around():
+    table = linear_dac(-DAC_STEP_MV)
+    assert link.residual_offset_mv(10.0, 4, table) == pytest.approx(16.0)
+    assert link.residual_offset_mv(10.0, -4, table) == pytest.approx(4.0)
+
+
+def bad_tables():
+    rising = np.array(linear_dac())
+    reversed_step = rising.copy()
+    reversed_step[100] = reversed_step[98]
+    flat_step = rising.copy()
+    flat_step[40] = flat_step[41]
+    with_nan, with_inf = rising.copy(), rising.copy()
+    with_nan[5], with_inf[120] = np.nan, np.inf
+    return {"short": rising[:-1], "long": np.append(rising, 96.0), "empty": [],
+            "rows": rising[None], "nan": with_nan, "inf": with_inf, "text": ["1.0"] * 126 + ["x"],
+            "none": None, "reversed step": reversed_step, "flat step": flat_step,
+            "flat": np.zeros(127), "sign ignored": DAC_STEP_MV * np.abs(CODES),
+            "one side": np.where(CODES < 0, 0.0, rising)}
+
+
+@pytest.mark.parametrize("name", sorted(bad_tables()))
+def test_garbled_short_or_broken_dac_is_refused(name):
+    table = bad_tables()[name]
+    for check in (link.dac_table, link.full_scale_mv, link.trim_range_mv,
+                  lambda values: link.residual_offset_mv(1.0, 0, values),
+                  lambda values: parameters(dac_mv=values)):
+        with pytest.raises(ValueError):
+            check(table)
+
+
+def test_dac_refuses_codes_outside_the_range():
+    for code in (64, -64, 1.0, True):
+        with pytest.raises(ValueError):
+            link.residual_offset_mv(0.0, code, linear_dac())
 
 
 # ------------------------------------------------------------------------------
@@ -224,21 +304,50 @@ def test_sign_follows_the_code():
     offsets[3] = 10.0
     offsets[16] = -10.0
     side = link.AnalogSide(parameters(), offsets)
-    assert side.sign(3, 3) == 0 and side.sign(3, 4) == 1 and side.sign(3, -31) == 0
-    assert side.sign(16, -3) == 1 and side.sign(16, -4) == 0
+    assert side.sign(3, 6) == 0 and side.sign(3, 7) == 1 and side.sign(3, -63) == 0
+    assert side.sign(16, -6) == 1 and side.sign(16, -7) == 0
     assert side.sign(0, 0) == 0 and side.sign(0, 1) == 1
 
 
-def test_negative_step_turns_the_code_around():
+def test_sign_follows_the_table_not_a_mean_step():
+    # 15.5 mV is reached at code 10 of the shrinking DAC, where a mean step of
+    # 1.285 mV would put it at code 12
+    offsets = np.full(17, 15.4)
+    side = link.AnalogSide(parameters(dac_mv=shrinking_dac()), offsets)
+    assert side.sign(2, 9) == 0 and side.sign(2, 10) == 1
+    assert side.residual_mv(2, 10) == pytest.approx(-0.1)
+
+
+def test_each_receiver_can_trim_on_its_own_table():
+    tables = np.tile(linear_dac(), (17, 1))
+    tables[16] = linear_dac(2 * DAC_STEP_MV)
+    side = link.AnalogSide(parameters(), np.full(17, 10.0), dac_mv=tables)
+    assert side.sign(0, 6) == 0 and side.sign(0, 7) == 1
+    assert side.sign(16, 3) == 0 and side.sign(16, 4) == 1
+    assert side.residual_mv(16, 3) == pytest.approx(1.0)
+    with pytest.raises(ValueError):
+        link.AnalogSide(parameters(), np.zeros(17), dac_mv=tables[:16])
+    tables[5, 60] = np.nan
+    with pytest.raises(ValueError):
+        link.AnalogSide(parameters(), np.zeros(17), dac_mv=tables)
+
+
+def test_falling_table_turns_the_code_around():
     offsets = np.zeros(17)
     offsets[3] = 10.0
-    side = link.AnalogSide(parameters(dac_step_mv=-3.0), offsets)
-    assert side.sign(3, -3) == 0 and side.sign(3, -4) == 1 and side.sign(3, 31) == 0
+    side = link.AnalogSide(parameters(dac_mv=linear_dac(-DAC_STEP_MV)), offsets)
+    assert side.sign(3, -6) == 0 and side.sign(3, -7) == 1 and side.sign(3, 63) == 0
     assert side.sign(0, 0) == 0 and side.sign(0, -1) == 1 and side.sign(0, 1) == 0
-    assert link.residual_offset_mv(10.0, 4, -3.0) == pytest.approx(22.0)
 
 
-@pytest.mark.parametrize("call", [lambda side: side.sign(17, 0), lambda side: side.sign(0, 32),
+def test_analog_side_gives_the_full_scale():
+    side = link.AnalogSide(parameters(dac_mv=shrinking_dac()), np.zeros(17))
+    assert side.full_scale_mv == (pytest.approx(-80.955), pytest.approx(80.955))
+    assert side.trim_range_mv == pytest.approx(80.955)
+
+
+@pytest.mark.parametrize("call", [lambda side: side.sign(17, 0), lambda side: side.sign(0, 64),
+                                  lambda side: side.sign(0, -64),
                                   lambda side: side.sign(0, 1.5),
                                   lambda side: side.receive(16, [0, 1], 0, False),
                                   lambda side: side.receive(0, [0, 2], 0, False),
@@ -273,7 +382,7 @@ def test_receive_lanes_equals_receive():
     rng = np.random.default_rng(4)
     bits = rng.integers(0, 2, (16, 32))
     offsets = rng.normal(0, 8, 17)
-    codes = [int(round(value / 3.0)) for value in offsets[:16]]
+    codes = [int(round(value / DAC_STEP_MV)) for value in offsets[:16]]
     together = link.AnalogSide(parameters(), offsets)
     alone = link.AnalogSide(parameters(), offsets)
     received = np.vstack([together.receive_lanes(bits[:, start:start + 8], codes, False)
@@ -297,10 +406,10 @@ def test_analog_side_survives_pickling():
 
 def test_over_range_offset_leaves_errors_at_full_code():
     offsets = np.zeros(17)
-    offsets[0] = 2 * 90.0
+    offsets[0] = 2 * 94.5
     side = link.AnalogSide(parameters(), offsets)
-    assert side.sign(0, 31) == 0
-    received = side.receive(0, np.tile([0, 1], 8), 31, False)
+    assert side.sign(0, 63) == 0
+    received = side.receive(0, np.tile([0, 1], 8), 63, False)
     assert np.count_nonzero(received != np.tile([0, 1], 8)) > 0
 
 
@@ -324,9 +433,17 @@ def test_prbs9_is_not_the_data_sequence():
     assert bits[:9].tolist() == [1] * 9
 
 
-@pytest.mark.parametrize("offset, code", [(10.0, 3), (-10.0, -3), (500.0, 31), (-500.0, -31)])
+@pytest.mark.parametrize("offset, code", [(10.0, 7), (-10.0, -7), (9.7, 6), (500.0, 63),
+                                          (-500.0, -63)])
 def test_trim_code_rounds_and_clamps(offset, code):
-    assert model.trim_code(parameters(), offset) == code
+    assert model.trim_code(linear_dac(), offset) == code
+
+
+def test_trim_code_on_the_table():
+    # 15.5 mV is code 10 of the shrinking DAC, and 16.3 mV lies nearer code 11 (16.995 mV)
+    assert model.trim_code(shrinking_dac(), 15.5) == 10
+    assert model.trim_code(shrinking_dac(), 16.3) == 11
+    assert model.trim_code(linear_dac(-DAC_STEP_MV), 10.0) == -7
 
 
 # ------------------------------------------------------------------------------
@@ -376,8 +493,7 @@ def _trained(train_us, failed=()):
 def test_training_time_passes_through(monkeypatch):
     from myscoil import logic_bench, model
     monkeypatch.setattr(logic_bench, "train", lambda side: _trained(33.114))
-    monkeypatch.setattr(model.link, "AnalogSide", lambda parameters, offsets: None)
-    train_us, codes = model.train(None, None)
+    train_us, codes = model.train(None)
     assert train_us == pytest.approx(33.114)
     assert codes == tuple(range(17))
 
@@ -386,8 +502,7 @@ def test_training_that_never_completes_reads_as_the_time_simulated(monkeypatch, 
     from myscoil import logic_bench, model
     monkeypatch.setattr(logic_bench, "train",
                         lambda side: _trained(math.inf, ("all 16 lanes in RUN within 50 us",)))
-    monkeypatch.setattr(model.link, "AnalogSide", lambda parameters, offsets: None)
-    train_us, _ = model.train(None, None)
+    train_us, _ = model.train(None)
     assert train_us == logic_bench.TRAIN_GIVE_UP_US > 50
     assert "training failed its checks" in capsys.readouterr().out
 
@@ -395,15 +510,15 @@ def test_training_that_never_completes_reads_as_the_time_simulated(monkeypatch, 
 def _model_run(monkeypatch, record, codes):
     monkeypatch.delenv("SIGNOFF_SEED", raising=False)
     monkeypatch.setattr(model.blocks, "measure", lambda corner, rflop=None: record)
-    monkeypatch.setattr(model, "train", lambda parameters, offsets: (60.0, codes))
+    monkeypatch.setattr(model, "train", lambda side: (60.0, codes))
     return model.run(types.SimpleNamespace(workdir=None))
 
 
 def test_clock_left_outside_its_pulses_gives_no_margin(monkeypatch, capsys):
-    # offset 0 less 31 steps of -3 mV leaves 93 mV against a 60 mV pulse
-    result = _model_run(monkeypatch, parameters(dac_step_mv=-3.0), (31,) * 17)
+    # offset 0 less 63 steps of -1.5 mV leaves 94.5 mV against a 60 mV pulse
+    result = _model_run(monkeypatch, parameters(dac_mv=linear_dac(-DAC_STEP_MV)), (63,) * 17)
     assert "no sampling clock" in capsys.readouterr().out
-    assert result.train_us == 60.0 and result.codes == (31,) * 17
+    assert result.train_us == 60.0 and result.codes == (63,) * 17
     assert not result.clocked
     for value in (result.timing_margin_ui, result.setup_margin_ps, result.hold_margin_ps):
         assert math.isnan(value)
@@ -415,7 +530,7 @@ def test_pulse_below_threshold_leaves_the_link_margins_and_no_error_rate_figures
         raise model.PulseBelowThreshold("the pulse does not cross the threshold")
     monkeypatch.setattr(model, "LONG_BITS", 2000)
     monkeypatch.setattr(model, "pulse_slope_mv_per_ps", below)
-    result = _model_run(monkeypatch, parameters(dac_step_mv=-3.0), (-5,) * 17)
+    result = _model_run(monkeypatch, parameters(dac_mv=linear_dac(-DAC_STEP_MV)), (-5,) * 17)
     assert "no margin at an error rate" in capsys.readouterr().out
     assert result.clocked and math.isfinite(result.setup_margin_ps)
     for value in (result.timing_margin_ui, result.setup_margin_ber_ps, result.sigma_ps):
@@ -424,7 +539,7 @@ def test_pulse_below_threshold_leaves_the_link_margins_and_no_error_rate_figures
 
 def test_clock_inside_its_pulses_gives_a_margin(monkeypatch):
     monkeypatch.setattr(model, "LONG_BITS", 2000)
-    result = _model_run(monkeypatch, parameters(dac_step_mv=-3.0), (-5,) * 17)
+    result = _model_run(monkeypatch, parameters(dac_mv=linear_dac(-DAC_STEP_MV)), (-5,) * 17)
     assert result.clocked and result.long.errors == 0
     assert math.isfinite(result.timing_margin_ui) and math.isfinite(result.setup_margin_ps)
 

@@ -7,10 +7,12 @@ import ast
 import numpy as np
 import pytest
 
-from myscoil.logic_bench import (BENCH, BYTE_PERIOD_PS, CASES, LANES, RECEIVERS, ROOT, Channel,
-                                 case_offsets, check_delays, count_failures, decode_codes,
-                                 drift_delays, jitter_delays, logic_setups, pack_lanes,
-                                 parse_figure, reset_unknowns, unpack_lanes)
+from myscoil import link
+from myscoil.logic_bench import (BENCH, BYTE_PERIOD_PS, CASES, CODE_BITS, CODE_LIMIT, LANES,
+                                 RECEIVERS, ROOT, Channel, case_offsets, check_delays,
+                                 count_failures, decode_codes, drift_delays, jitter_delays,
+                                 logic_setups, pack_lanes, parse_figure, reset_unknowns,
+                                 unpack_lanes)
 
 TT_RECORD = ROOT / "tests" / "cases" / "link_parameters_tt.json"
 
@@ -73,19 +75,25 @@ def test_pack_rejects_a_value_that_is_not_a_bit():
 
 
 def test_codes_are_sign_and_magnitude():
-    fields = {0: 0b0_00101, 3: 0b1_00000, 7: 0b1_00111, 16: 0b1_11111}
-    vector = sum(field << (6 * receiver) for receiver, field in fields.items())
+    fields = {0: 0b0_000101, 3: 0b1_000000, 7: 0b1_000111, 9: 0b0_100001, 16: 0b1_111111}
+    vector = sum(field << (7 * receiver) for receiver, field in fields.items())
     codes = decode_codes(vector)
     assert codes[0] == 5
     assert codes[3] == 0
     assert codes[7] == -7
-    assert codes[16] == -31
-    assert np.count_nonzero(codes) == 3
+    assert codes[9] == 33
+    assert codes[16] == -63
+    assert np.count_nonzero(codes) == 4
+
+
+def test_code_width_fits_the_model_codes():
+    assert CODE_BITS == 7
+    assert CODE_LIMIT == (1 << (CODE_BITS - 1)) - 1
 
 
 def test_codes_reject_a_wide_vector():
     with pytest.raises(ValueError):
-        decode_codes(1 << (6 * RECEIVERS))
+        decode_codes(1 << (7 * RECEIVERS))
 
 
 # ---- channel -------------------------------------------------------------------
@@ -185,11 +193,32 @@ def test_figure_missing_or_garbled_raises(text):
         parse_figure(text, "reset_unknowns")
 
 
-def test_overrange_offsets_are_the_stated_multiples_of_the_range():
-    offsets = case_offsets(90.0, seed=7)
-    assert offsets["overrange"][1:7].tolist() == pytest.approx([180, -180, 94.5, -94.5, 81, -81])
+def test_overrange_offsets_are_the_stated_multiples_of_each_side():
+    offsets = case_offsets((-80.0, 90.0), seed=7)
+    assert offsets["overrange"][1:7].tolist() == pytest.approx([180, -160, 94.5, -84, 81, -72])
     assert (offsets["overrange"][7:] == offsets["normal"][7:]).all()
+    assert offsets["overrange"][0] == offsets["normal"][0]
     assert np.abs(offsets["normal"]).max() < 45
+    # the sides are not swapped
+    offsets = case_offsets((-90.0, 80.0), seed=7)
+    assert offsets["overrange"][1:7].tolist() == pytest.approx([160, -180, 84, -94.5, 72, -81])
+
+
+@pytest.mark.parametrize("full_scale", [(80.0, 90.0), (-80.0, -90.0), (0.0, 90.0),
+                                        (float("nan"), 90.0), (90.0,), 90.0, ("a", "b")])
+def test_overrange_offsets_refuse_a_garbled_full_scale(full_scale):
+    with pytest.raises(ValueError):
+        case_offsets(full_scale, seed=7)
+
+
+def test_overrange_case_sits_at_the_record_full_scale():
+    down, up = link.full_scale_mv(link.load_parameters(TT_RECORD).dac_mv)
+    setup = logic_setups(TT_RECORD)["overrange"]
+    offsets = setup["analog_side"].offsets_mv
+    assert setup["overrange_codes"] == {1: 63, 2: -63, 3: 63, 4: -63}
+    assert setup["inrange_receivers"] == [5, 6]
+    assert offsets[1:7].tolist() == pytest.approx([2 * up, 2 * down, 1.05 * up, 1.05 * down,
+                                                   0.9 * up, 0.9 * down])
 
 
 # ---- ck250_rx delays -------------------------------------------------------------

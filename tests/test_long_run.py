@@ -145,12 +145,12 @@ def test_lane_refuses_a_bad_bit_count():
 
 def test_model_command_prints_the_long_run(monkeypatch, tmp_path, capsys):
     parameters = link.load_parameters(RECORD)
-    codes = tuple(model.trim_code(parameters, parameters.offset_mv) for _ in range(17))
+    codes = tuple(model.trim_code(parameters.dac_mv, parameters.offset_mv) for _ in range(17))
     monkeypatch.delenv("SIGNOFF_SEED", raising=False)
     monkeypatch.setattr(lane.plan, "corner_from_environment",
                         lambda: types.SimpleNamespace(workdir=tmp_path))
     monkeypatch.setattr(model.blocks, "measure", lambda corner, rflop=None: parameters)
-    monkeypatch.setattr(model, "train", lambda parameters, offsets: (20.0, codes))
+    monkeypatch.setattr(model, "train", lambda side: (20.0, codes))
     monkeypatch.setattr(model, "draw_bathtub", lambda result, path: None)
 
     assert lane.main(["model", "--bits", "2540"]) == 0

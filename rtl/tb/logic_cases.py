@@ -13,9 +13,9 @@ import cocotb
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import Event, FallingEdge, First, Timer
 
-from myscoil.logic_bench import (BYTE_PERIOD_PS, CLOCK_RECEIVER, LANES, RECEIVERS,
-                                 TRAIN_GIVE_UP_US, Channel, check_delays, decode_codes,
-                                 pack_lanes, unpack_lanes)
+from myscoil.logic_bench import (BYTE_PERIOD_PS, CLOCK_RECEIVER, CODE_BITS, CODE_LIMIT, LANES,
+                                 RECEIVERS, TRAIN_GIVE_UP_US, Channel, check_delays,
+                                 decode_codes, pack_lanes, unpack_lanes)
 
 # ---- register maps -------------------------------------------------------------
 TX_CTRL = 0x00
@@ -296,8 +296,11 @@ class Bench:
 
     async def rx_codes(self) -> np.ndarray:
         fields = [await self.read("rx", RX_CODE_BASE + receiver) for receiver in range(RECEIVERS)]
-        vector = sum((field & 0x3f) << (6 * receiver) for receiver, field in enumerate(fields))
-        return decode_codes(vector)
+        # Bits above the code must read zero, so the whole field is compared.
+        if any(field >> CODE_BITS for field in fields):
+            return None
+        return decode_codes(sum(field << (CODE_BITS * receiver)
+                                for receiver, field in enumerate(fields)))
 
     async def rx_slips(self) -> np.ndarray:
         groups = [await self.read("rx", RX_SLIP_BASE + group) for group in range(LANES // 4)]
@@ -317,9 +320,9 @@ def flip_points(side, codes) -> list:
     """Receivers whose code does not sit where the latch flips within one step."""
     wrong = []
     for receiver, code in enumerate(codes):
-        below = side.sign(receiver, max(int(code) - 1, -31))
-        above = side.sign(receiver, min(int(code) + 1, 31))
-        if abs(int(code)) < 31 and below == above:
+        below = side.sign(receiver, max(int(code) - 1, -CODE_LIMIT))
+        above = side.sign(receiver, min(int(code) + 1, CODE_LIMIT))
+        if abs(int(code)) < CODE_LIMIT and below == above:
             wrong.append(receiver)
     return wrong
 
@@ -392,8 +395,9 @@ async def normal_training(dut):
 
         if setup.get("extended", False):
             read_codes = await bench.rx_codes()
-            record.check("RX code registers equal code_o", (read_codes == codes).all(),
-                         f"{read_codes.tolist()}")
+            record.check("RX code registers equal code_o",
+                         read_codes is not None and (read_codes == codes).all(),
+                         f"{None if read_codes is None else read_codes.tolist()}")
             await run_registers_check(record, bench, "RX registers read RUN on every lane")
             await bench.write("rx", RX_CTRL, RX_ENABLE)
             control = await bench.read("rx", RX_CTRL)
@@ -435,7 +439,8 @@ async def overrange(dut):
     finished = False
     try:
         bench = Bench(dut, setup)
-        flagged_lanes = setup["overrange_receivers"]
+        full_scale = setup["overrange_codes"]
+        flagged_lanes = sorted(full_scale)
         mask = ALL_LANES & ~sum(1 << lane for lane in flagged_lanes)
         await bench.start()
         reached = await bench.wait_run(mask, 50.0)
@@ -452,9 +457,10 @@ async def overrange(dut):
         inrange = [r for r in setup["inrange_receivers"] if not (flags >> r) & 1]
         record.check("0.9x receivers not flagged", len(inrange) == len(setup["inrange_receivers"]),
                      f"flags {flags:#x}")
-        record.check("flagged receivers keep full-scale codes",
-                     all(abs(int(codes[r])) == 31 for r in flagged_lanes),
-                     f"codes {[int(codes[r]) for r in flagged_lanes]}")
+        record.check("flagged receivers keep the full-scale code of their own side",
+                     all(int(codes[r]) == full_scale[r] for r in flagged_lanes),
+                     f"codes {[int(codes[r]) for r in flagged_lanes]}, "
+                     f"expected {[full_scale[r] for r in flagged_lanes]}")
         record.check("flagged lanes never valid",
                      not any((bench.valid_ever >> r) & 1 for r in flagged_lanes),
                      f"valid seen {bench.valid_ever:#x}")

@@ -139,7 +139,7 @@ module logic_top;
   always @(posedge ck250_rx) rx_byte <= #50ps rx_byte_next;
 
   // ---- RX die ----------------------------------------------------------------
-  logic [101:0] code;
+  logic [118:0] code;
   logic [255:0] rx_data;
   logic [15:0]  valid;
   logic [15:0]  rx_reg_rdata;

@@ -52,7 +52,7 @@ module reset_tb;
 
   // ---- RX die ----------------------------------------------------------------
   logic         rx_rel;
-  logic [101:0] rx_code;
+  logic [118:0] rx_code;
   logic         rx_clken;
   logic         rx_div_rst;
   logic [255:0] rx_data;

@@ -6,7 +6,7 @@
 
 module rx_link_tb;
 
-  localparam int StepUv    = 3000;
+  localparam int StepUv    = 1500;
   localparam int NoisyLane = 5;
 
   // ---- clocks and reset ------------------------------------------------------
@@ -104,17 +104,17 @@ module rx_link_tb;
 
   // ---- receivers -------------------------------------------------------------
   // Lanes 3 and 7 sit at 1.08x and 1.05x of the trim range and lane 9 at 0.9x.
-  int offset_uv [17] = '{5200, -12300, 800, 100000, 17000, -3300, 9100, -97650, 2400,
-                         83700, -15500, 11000, -6400, 1500, 20300, -8800, 4100};
-  logic [101:0] code;
+  int offset_uv [17] = '{5200, -12300, 800, 102060, 17000, -3300, 9100, -99225, 2400,
+                         85050, -15500, 11000, -6400, 1700, 20300, -8800, 4100};
+  logic [118:0] code;
   logic [16:0]  q = '0;
 
   always @(code or rel) begin
     logic [16:0] level;
     for (int k = 0; k < 17; k++) begin
       int trim_uv;
-      trim_uv = code[6*k +: 5] * StepUv;
-      if (code[6*k + 5]) trim_uv = -trim_uv;
+      trim_uv = code[7*k +: 6] * StepUv;
+      if (code[7*k + 6]) trim_uv = -trim_uv;
       level[k] = (offset_uv[k] + trim_uv) > 0;
     end
     if (rel) q <= #20ns level;
@@ -207,25 +207,27 @@ module rx_link_tb;
   end
 
   // ---- steps -----------------------------------------------------------------
-  logic [101:0] code_trained;
+  logic [118:0] code_trained;
 
+  task automatic expect_register(input logic [5:0] address, input logic [15:0] expected);
+    logic [15:0] value;
+    read(address, value);
+    if (value !== expected) fail($sformatf("register %h reads %h, expected %h", address, value, expected));
+  endtask
+
+  // Each code must also read back from its CODE register.
   task automatic check_codes();
     for (int k = 0; k < 17; k++) begin
       int   magnitude;
       logic sign;
       sign      = offset_uv[k] > 0;
       magnitude = (sign ? offset_uv[k] : -offset_uv[k]) / StepUv;
-      if (magnitude > 31) magnitude = 31;
-      if (code[6*k +: 6] !== {sign, 5'(magnitude)}) begin
-        fail($sformatf("receiver %0d code %b, expected %b", k, code[6*k +: 6], {sign, 5'(magnitude)}));
+      if (magnitude > 63) magnitude = 63;
+      if (code[7*k +: 7] !== {sign, 6'(magnitude)}) begin
+        fail($sformatf("receiver %0d code %b, expected %b", k, code[7*k +: 7], {sign, 6'(magnitude)}));
       end
+      expect_register(6'h10 + 6'(k), {9'd0, sign, 6'(magnitude)});
     end
-  endtask
-
-  task automatic expect_register(input logic [5:0] address, input logic [15:0] expected);
-    logic [15:0] value;
-    read(address, value);
-    if (value !== expected) fail($sformatf("register %h reads %h, expected %h", address, value, expected));
   endtask
 
   task automatic wait_run(input string step, input int limit_us);

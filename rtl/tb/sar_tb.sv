@@ -6,7 +6,7 @@
 
 module sar_tb;
 
-  localparam int StepUv     = 3000;
+  localparam int StepUv     = 1500;
   localparam int FirstUv    = -190000;
   localparam int LastUv     = 190000;
   localparam int SpacingUv  = 370;
@@ -18,7 +18,7 @@ module sar_tb;
   logic       q_analog = 1'b0;
   logic       q_sync;
   logic       q_read;
-  logic [5:0] code;
+  logic [6:0] code;
   logic       done;
   logic       overrange;
   int         offset_uv = 0;
@@ -45,12 +45,12 @@ module sar_tb;
   );
 
   // ---- released latch --------------------------------------------------------
-  // q is high when the offset plus the code's own step is positive, and
+  // q is high when the offset plus the code's correction is positive, and
   // follows a new code after 20 ns.
   always @(code or offset_uv) begin
     int trim_uv;
-    trim_uv = code[4:0] * StepUv;
-    if (code[5]) trim_uv = -trim_uv;
+    trim_uv = code[5:0] * StepUv;
+    if (code[6]) trim_uv = -trim_uv;
     q_analog <= #20ns (offset_uv + trim_uv) > 0;
   end
 
@@ -59,7 +59,7 @@ module sar_tb;
   assign q_read = q_sync ^ (corrupt_mode && u_sar.phase_q == 2'd2 && u_sar.read_q < 3);
 
   // ---- settling --------------------------------------------------------------
-  logic [5:0] code_last;
+  logic [6:0] code_last;
   int         since_change = 0;
   int         least_settle = 1000;
 
@@ -88,19 +88,19 @@ module sar_tb;
     if (offset_uv > 0) begin
       sign      = 1'b1;
       magnitude = (offset_uv + StepUv - 1) / StepUv - 1;
-      flagged   = offset_uv - 31 * StepUv > 0;
+      flagged   = offset_uv - 63 * StepUv > 0;
     end else begin
       sign      = 1'b0;
       magnitude = (-offset_uv) / StepUv;
-      flagged   = offset_uv + 31 * StepUv <= 0;
+      flagged   = offset_uv + 63 * StepUv <= 0;
     end
-    if (magnitude > 31) magnitude = 31;
+    if (magnitude > 63) magnitude = 63;
 
     checked++;
-    if (code !== {sign, 5'(magnitude)} || overrange !== flagged) begin
+    if (code !== {sign, 6'(magnitude)} || overrange !== flagged) begin
       failures++;
       $display("offset %0d uV corrupt %b: code %b flag %b, expected %b flag %b",
-               offset_uv, corrupt_mode, code, overrange, {sign, 5'(magnitude)}, flagged);
+               offset_uv, corrupt_mode, code, overrange, {sign, 6'(magnitude)}, flagged);
     end
   endtask
 

@@ -29,6 +29,8 @@ vc3   c30  0  0
 rc3   c30  c3 1k
 vc4   c40  0  0
 rc4   c40  c4 1k
+vc5   c50  0  0
+rc5   c50  c5 1k
 vgp   gp0  0  pwl(0 0.6 1n 0.6)
 rgp   gp0  tp 100
 vgn   gn0  0  pwl(0 0.6 1n 0.6)
@@ -36,9 +38,10 @@ rgn   gn0  tn 100
 rtn   tn   vss 1meg
 iinj  xfe.sn xfe.sp  dc 0
 
-.subckt stand_frontend sgn c0 c1 c2 c3 c4 tp tn vin pulse
+.subckt stand_frontend sgn c0 c1 c2 c3 c4 c5 tp tn vin pulse
 bcode code   0 v = (v(sgn) > 0.6 ? -1 : 1)*((v(c0) > 0.6 ? 1 : 0) + (v(c1) > 0.6 ? 2 : 0)
-+ + (v(c2) > 0.6 ? 4 : 0) + (v(c3) > 0.6 ? 8 : 0) + (v(c4) > 0.6 ? 16 : 0))
++ + (v(c2) > 0.6 ? 4 : 0) + (v(c3) > 0.6 ? 8 : 0) + (v(c4) > 0.6 ? 16 : 0)
++ + (v(c5) > 0.6 ? 32 : 0))
 bstat static 0 v = {vzero} + {step}*v(code)
 edif  diff   0  tp tn 1
 cdif  diff   dsense 1p
@@ -60,6 +63,6 @@ rq    qt     q  1k
 cq    q      0  10f
 .ends stand_latch
 
-xfe   sgn c0 c1 c2 c3 c4 tp tn vin pulse stand_frontend
+xfe   sgn c0 c1 c2 c3 c4 c5 tp tn vin pulse stand_frontend
 xlt   vin pulse rel q stand_latch
 brsa  rs     0  v = v(xlt.rs)

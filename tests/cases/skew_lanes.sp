@@ -25,6 +25,8 @@ vdc3  dc30 0  0
 rdc3  dc30 vss 1k
 vdc4  dc40 0  0
 rdc4  dc40 vss 1k
+vdc5  dc50 0  0
+rdc5  dc50 vss 1k
 vcc0  cc00 0  0
 rcc0  cc00 vss 1k
 vcc1  cc10 0  0
@@ -35,3 +37,5 @@ vcc3  cc30 0  0
 rcc3  cc30 vss 1k
 vcc4  cc40 0  0
 rcc4  cc40 vss 1k
+vcc5  cc50 0  0
+rcc5  cc50 vss 1k
