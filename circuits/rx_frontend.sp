@@ -21,9 +21,9 @@
 *   band                                                height (um)   area (um^2)
 *   DAC logic NMOS, substrate ring                      2.6           117
 *   n-well: PMOS load, source array, DAC switches and   22.4          1008
-*     logic PMOS, with the rppd beside it
+*     logic PMOS, with the rppd, rhigh and xn2 beside it
 *   NMOS rows: rx_amp pair and tail, rx_sense loads,    14.4          647
-*     bias core
+*     bias core, rx_dacref's xn1
 *   xcp, xcn                                            99.4          4471
 *   total, against 6525 in the strip                   138.8         6243
 xcp sp inp cap_cmim w=20.6u l=98.2u                                                              $ 3.04 pF, 1.5 ns with the 500 ohm load; top plate on sp, away from the substrate

@@ -488,12 +488,13 @@ part is at most 5.2 % of the held correction. Self-biased Vgs/R cores on
 their own mirror, with three kinds of start-up, changed their step by 8.0 to
 8.3 % at ss and were not kept (run record 2026-12-22-dac-reference, section 2).
 
-rx_dacref adds to the source array the master xpd (two unit sites beside
-the DAC units) and xpa (one unit on vbp, which need not match the array),
-and xn1, xn2 and the rhigh to the free band of the strip. With the half
-unit's two sites the array holds 100 active units of its 104 sites, against
-95 today, so four sites remain for dummies where the rows now end in eight,
-unless xpa is drawn outside the array or a fifth row is added.
+rx_dacref adds the master xpd and xpa to the source array, and xn1, xn2
+and the rhigh beside it. With the half unit's two sites the array holds 100
+active units of its 104 sites, against 95 before, so the four dummies stay
+at the ends of rows 0 and 3, whose sense sources set the offset, and rows 1
+and 2 end in bit 5's units, where an end unit moves a 16-unit bit by a small
+part of a step. xpd's two units sit either side of the strip's axis, and xpa
+beside xm3 on the vbp track it needs.
 
 3.21 Headroom of the DAC reference at slow-cold
 -----------------------------------------------
@@ -538,6 +539,46 @@ tt, ss and ff at -40, 27 and 125 C. At every point vbd ended within 0.01 mV
 of the operating point's, sp - sn settled within 2 % by 16 to 58 ns after the
 10 ns ramp began, and on the 1 ms ramp it reached 2 % once vdd passed 0.86 to
 1.03 V and stayed there (run record 2026-12-22-dac-reference, section 6).
+
+3.23 Setup margin at ss with the half step (open)
+-------------------------------------------------
+
+With the half-step DAC the logic trims the nominal ss lane's data and clock
+receivers to code 3, which leaves 0.17 mV of the chain's 4.1 mV offset, and
+the lane's setup margin falls to 91.0 ps against 113.0 ps with the 5-bit DAC,
+whose SAR had stopped at its code 1 (1.47 mV left, code 2 of the new DAC).
+The copies of the ss lane's deck below were run with their codes forced,
+on the extracted front end (run record 2026-12-22-ss-lane-trim).
+
+=================================  ==========  =========  ==========  =======
+Data code, clock code              setup (ps)  hold (ps)  spread      errors
+                                                          (ps)        of 256
+=================================  ==========  =========  ==========  =======
+0, 2                               81.1        148.9      129.3       5
+1, 2                               91.0        126.3      135.4       0
+2, 2                               123.8       110.3      145.3       0
+2, 3                               117.1       110.4      145.4       0
+3, 2                               96.1        106.5      171.4       0
+3, 3 (the SAR's codes)             91.0        105.0      173.4       0
+2, 2 with 1.6 uA into sp           114.1       106.8      156.8       0
+2, 2 with 3.2 uA into sp           94.7        106.5      175.6       0
+=================================  ==========  =========  ==========  =======
+
+A DC current of half a unit into sp at code 2 gives the margins of code 3,
+and the SAR's codes with a 5 ps step in place of 20 ps give 91.3 and
+105.1 ps, so the loss is the residual at the amplifier input and not the
+half unit's own devices or the simulator's step. The chain's run-mode timing
+moves by about 25 ps for each half step of residual, most likely because
+the chain's run-mode DC gain (over 500 V/V to the restore stage's output)
+carries the residual there and moves the pulse's overdrive at the latch
+(design review R23 and R29, design note 7.9). That path was not probed. The 5-bit DAC left
+the nominal ss lane near the best of that curve by the size of its step. The
+link model at code 3 gives 113.4 and 104.8 ps, so model_agreement misses at
+ss too (24.7 %), while its 100,000-bit run there counts 192 errors. Both
+rows stand in signoff/pending, and the receiver chain's repair, which bounds
+that DC gain, takes them. A DAC whose step lands the SAR on a chosen side
+of the residual would hold the nominal corner only, and not the samples,
+whose residuals fall anywhere within a step.
 
 4. Clock path and deserialiser
 ==============================
@@ -737,6 +778,20 @@ each other. The paths decks now run at the code that the logic's SAR settles
 on for the chain's own offset, with the thresholds referred to the residual
 there. Flips are also paired with their transitions in order, because at ss a
 flip can come after the next transition has started and was taken for it.
+
+6.10 Trim DAC read at every code
+--------------------------------
+
+The model took the DAC as one mean step from its end codes, while the built
+step shrinks towards full scale (0.91 mV at the ends against 1.45 mV near
+code 0 at tt), so the codes the logic found on the model could sit a step or
+two from a transistor SAR's. The model now reads sp - sn at all 127 codes of
+the chain at the corner, and of the lane deck at a mismatch sample, in one DC
+sweep of a code voltage. Each switching bit costs about 40 Newton iterations
+at tt and 150 at ff, so the sweep runs in Gray order, one bit changing a
+point, which halved its cost (the chain from 13.9 to 7.9 CPU-s and the lane
+deck at a sample from 242 to 122 CPU-s at tt). Half-code points and separate
+operating points were tried and cost more (run record 2026-12-22-seven-bit-code).
 
 7. Benches and measurement
 ==========================
@@ -1209,6 +1264,47 @@ sample needs 6 to 12 sweeps, each about 0.25 s for its first point and 6 ms
 for every point after it, in place of the 4 operating points of the two
 walks, and trial 5 ran on 4 samples at ss and on none at tt or ff.
 
+7.33 Skew bench crossings lost after a half-unit trim
+-----------------------------------------------------
+
+The first skew run with the 7-bit code printed no figure at tt and -40 C
+(11 data crossings missing or misplaced), with both receivers trimmed to code
+1, while the same deck with the code forced to 1 after the sign read gave
+277.3 ps. The two transients had started from operating points in which the
+secondary spiral's nodes sat 32 mV apart, because the spiral has no DC path
+of its own between its coupling capacitors and its level followed the SAR's
+last read. skew.sp, rx_pulse.sp and rx_clock.sp now set option rshunt=1e12,
+as the model's decks do. The SAR run then gave 277.0 ps, and rx_pulse moved
+by under 0.3 ps.
+
+7.34 Trim sweep in whole codes
+------------------------------
+
+Stepping the trim bench one whole code a point left the solver to find some
+points afresh, and at -40 C some of those failed, while one that came from
+ngspice's pseudo-transient read 2.3 mV off. The code is now a swept voltage
+whose bits hold their levels within 0.3 of every whole code and ramp between
+them, the sweep moves in quarter codes out from code 0 each way, and the two
+sweeps' code-0 points must agree. A grid of fresh operating points failed
+once at tt and -40 C with the old DAC as well (code -10), so the weakness
+belongs to the chain at cold, not to the new reference.
+
+7.35 Code bits read one code low
+--------------------------------
+
+The trim bench's code bits took floor() of a node that sits at a whole code,
+and a node can settle just under it, so every even code repeated the odd one
+before it. Every floor() now has a margin of 0.3 or 0.5 of a code.
+
+7.36 Parameter record labelled schematic
+----------------------------------------
+
+The parameter record written from the drawn front end said "schematic",
+because its writer looked for Magic's name in the cells' netlist, and signoff
+heads the drawn block there with "rx_frontend, extracted by the project".
+The writer now reads that line, with a test on both headers and on a
+schematic, and the record was written again.
+
 8. Layout
 =========
 
@@ -1333,6 +1429,39 @@ bench. The earlier figures of notes 8.6 and 8.7 were made without the load.
 The amplifier's output is a high-impedance node, and 10 fF there costs the
 chain pulse height it has no margin for, which is the receiver's own fault
 (design review, R23) and not mended here.
+
+8.10 Reference transistor drawn as fingers
+------------------------------------------
+
+The first drawing of rx_dacref split xn1 into four 1.75 um fingers and xn2
+into two. LVS compares total width, so it matched and the front end's own
+sign-off passed, but xn1's Vgs sets the DAC unit, and the narrow fingers
+raised the trim range and step by 6 to 7 % at every corner (74.97 against
+70.74 mV and 1.551 against 1.447 mV at tt). xn1 is now one turned 7 um
+finger and xn2 one 4 um finger, as in the schematic, and the extracted trim
+figures equal the schematic's.
+
+8.11 Via cuts on a bus that was not drawn
+-----------------------------------------
+
+The first build of the new array had six Metal4 enclosure faults (M4.c1) on
+d0, d1, g0 and g1. A via3 was drawn at the bus end of every line, but a net
+whose lines fall in one column gets no bus. A cut is now drawn only where its
+bus is.
+
+8.12 Half of xm4 on no net
+--------------------------
+
+LVS found one PMOS group too many and a floating drain, because the Metal4
+bus that joins xm4's two columns had been left out of the new bus table. The
+n1 and a buses are now in that table.
+
+8.13 Metal1 area at a lone gate contact
+---------------------------------------
+
+One M1.d fault stood at xn1's gate, where the contact and its via pad came to
+under 0.09 um^2. The contact now takes the wider pad of the other lone
+contacts.
 
 
 9. Logic flow
@@ -1483,6 +1612,19 @@ no row. The goals are gone, and the flow bench itself fails when a half's core
 is over its budget or a half routes twice, with tests of its own. The item
 stands in signoff/pending as a tool row (flow_goals).
 
+9.11 Flow figures judged by the configuration
+---------------------------------------------
+
+The goals of 9.10 could not read the flow's figures, but a row can, as the
+lane's crossing spread is bounded. The flow bench now prints each half's
+core area and routing passes and judges none of them, and the project's
+rows flow_rx_area (at most 550,000 um^2), flow_tx_area (at most 106,262
+um^2), flow_rx_route_passes and flow_tx_route_passes (at most one) bound
+them. The tool row flow_goals is gone. A flow run with the 7-bit codes gave
+524,677 and 101,810 um^2 and one pass a half, with 0.1662 and 0.0484 ns of
+slack at the slow and fast corners (flow bench through signoff, outside the
+whole run, two threads a half).
+
 10. Long sweeps
 ===============
 
@@ -1537,14 +1679,17 @@ PRBS7 checkers                         368    219    PRBS state, lock run, locke
 error counts                           256    64     4 bits a lane, words in error, saturating
 latch synchronisers                    34     34     two flops for each of 17 latch outputs
 SAR timers and searches                323    99     one step timer for all 17; votes, trial step and flag each
-codes                                  102    102    sign and magnitude of 17 receivers, read by the DACs
+codes                                  102    119    sign and six magnitude bits of 17 receivers, read by the DACs
 start detection and deskew             307    307    one word of delay for lanes that see the start word first
 output word and valid                  272    0      data_o is the gearbox word or the deskew word
 sequencer                              73     73     state, schedule timer, clock presence, flags
 register block                         18     18     enable, idle request, registered read data
-total                                  4,276  2,748
+total                                  4,276  2,765
 =====================================  =====  =====  ==============================================================
 
+The Built column is the half with the trim DAC's half unit, whose codes
+hold one bit more for each receiver (17). The SARs' row is unchanged,
+because the seventh step still fits the shared timer's 3-bit step count.
 The plan's estimate was about 2,400 bits. The built half keeps 256 bits
 more in the gearbox's word register, because the byte window moves on every
 byte clock and clk_i must take the word at the edge between, and 64 bits

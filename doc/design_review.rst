@@ -390,9 +390,9 @@ built yet, and its row stands in signoff/pending.
        section 11), 2,748 bits with the FIFO kept at 8 entries; antenna
        diodes placed after global routing; the lane transient's step
        control checked against a 5 ps step.
-     - the flow bench, which fails on a core over its budget or a second
-       routing pass (signoff's goals cannot bound these figures, pending
-       row flow_goals); the logic bench's cases
+     - the project's rows flow_rx_area, flow_tx_area, flow_rx_route_passes
+       and flow_tx_route_passes on the flow bench's figures (R34); the
+       logic bench's cases
        ck250_early_drift and ck250_late_jitter; the CPU of every bench in
        the whole run's record (run record 2026-12-21-whole-run)
      - built
@@ -426,4 +426,68 @@ built yet, and its row stands in signoff/pending.
      - test cases whose flip point lies outside its code's bracket, which
        must not print 0, and one with a known offset (tests of the offset
        bench); the offset rows at 30 samples a corner
+     - built
+
+6. Review of the receiver chain's repair attempts and the sized logic
+=====================================================================
+
+A reading of the fifteen receiver chains tried, the transmitter tried on
+them and the sized logic, with a whole CI run on a fresh clone at 2e8ef91,
+found three more cases, listed in the following table. R32 belongs to the
+transmitter, which is not changed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 7
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R32
+     - The bridge current step runs from 3.18 mA at ss, 1.14 V and -40 C to
+       11.65 mA at ff, 1.26 V and 125 C, so the pulse at the sense nodes
+       runs from 30.7 to 105.5 mV and its opposite lobe from 0.15 to 0.46 of
+       the main one, and no fixed latch threshold lies above the ff lobes
+       and under the ss pulse.
+     - breaks every receiver row at the ends of process, supply and
+       temperature
+     - The pulse is held at the transmitter and budgeted where it is
+       received, at least 45 mV and at most 1.8 times the lowest point's,
+       with a lobe of at most 0.35, at the ten points of the chain's budget.
+     - project rows on the pulse bench's pulse and lobe at the ten points;
+       receiver_temperature and receiver_fast_hot_low
+     - not built yet
+   * - R33
+     - The SAR's sign-only read leaves a whole step, the step was a 28th of
+       the sense bias and grew 1.43 times from -40 to 125 C, the chain's
+       own offset drifts over temperature, and one ff sample of 300 read
+       11.86 mV with its code held; the model took one mean step, so its
+       codes could sit a step or two from a transistor SAR's.
+     - breaks offset_residual at 300 samples; blocks R32
+     - A half unit below the five binary units (127 codes), the units on
+       rx_dacref (a Vgs over rhigh core whose slope follows the loads' gm),
+       the residual budgeted in four lines, the model reading sp - sn at
+       all 127 codes, and the mismatch samples of the new devices taken as
+       the design's.
+     - trim_range, trim_step and the project's row trim_step_temperature
+       (the mean step at -40 and 125 C within 10 %, 2.7, 5.2 and 2.4 %);
+       offset_residual on 30 samples a corner with drift_mv printed; the
+       300-sample sweep (run record 2026-12-22-offset-300: worst 5.65, 9.80
+       and 7.82 mV); the logic bench's over-range cases at the new full
+       scale; a test that every deck applying a code reaches c5
+     - built; the chain's drift (up to 9.05 mV against its 2.0 mV line) and
+       the nominal ss lane's setup margin at the finer trim (91.0 ps, design
+       note 3.23) stay with the receiver chain's repair
+   * - R34
+     - The flow bench judged its own core areas and routing passes, and a
+       'tool:' row stood where a project row of the slice's configuration
+       can bound them.
+     - a check made outside signoff
+     - Project rows on the flow bench's area and routing-pass figures; the
+       bench prints its figures and judges none.
+     - flow_rx_area, flow_tx_area, flow_rx_route_passes and
+       flow_tx_route_passes
      - built
