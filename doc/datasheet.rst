@@ -109,7 +109,7 @@ clk_byte_i        1      in               250 MHz byte clock, twice clk_i with r
 rst_ni            1      in   async       reset, active low
 q_i               17     in   async       latch output q of receivers 0 to 16
 rel_o             1      out  clk_i       rel of all 17 latches
-code_o            102    out  clk_i       trim code of receiver k on bits 6k+5 to 6k, {sgn, c4..c0}
+code_o            119    out  clk_i       trim code of receiver k on bits 7k+6 to 7k, {sgn, c5..c0}
 clken_o           1      out  clk_i       en of clktree
 div_rst_o         1      out  clk_i       rst of rx_div, also clears the word FIFO
 ck250_rx_i        1      in               250 MHz word clock from rx_div
@@ -173,7 +173,7 @@ drv_en_o    en                 tx_driver of each lane      high drives the bridg
 clk_en_o    en                 tx_driver of the clock      as drv_en_o, for the clock lane
 half_o      half               tx_driver of all lanes      high turns off one of the two equal legs
 rel_o       rel                rx_latch of all receivers   high releases the latch, and q follows the chain's offset
-code_o      sgn, c4..c0        rx_frontend                 sign and magnitude, sgn = 1 for a negative code
+code_o      sgn, c5..c0        rx_frontend                 sign and magnitude, sgn = 1 for a negative code
 clken_o     en                 clktree                     low holds ck and ckb low
 div_rst_o   rst                rx_div                      high holds the shared word-clock divider in reset
 q_i         q                  rx_latch of each receiver   asynchronous, read through a two-flop synchroniser
@@ -181,9 +181,11 @@ ck250_rx_i  ck250_rx           rx_div                      word clock of all 16 
 rx_byte_i   q0..q7             des8 of each lane           word register, on ck250_rx
 ==========  =================  ==========================  ===================================================
 
-The trim code has 63 levels from -31 to +31. A positive code raises q, and a
-receiver whose q is high at code 0 is therefore trimmed to a negative code.
-The trim DAC only adds current, on the side that sgn selects.
+The trim code has 127 levels from -63 to +63. c0 is a half unit and c1 to c5
+are 1 to 16 units. A positive code raises q, and a receiver whose q is high
+at code 0 is therefore trimmed to a negative code. The trim DAC only adds
+current, on the side that sgn selects, and its units mirror a reference of
+their own (rx_dacref), so that its step holds over temperature.
 
 
 3. Modes
@@ -286,7 +288,7 @@ from 33    start word 0x00FF, then user      RUN from the start word, valid_o pe
 =========  ================================  ==========================================  =================================
 
 In CAL each receiver's trim engine reads q through the synchroniser, takes the
-majority of 7 reads at each step, finds the sign and five magnitude bits and
+majority of 7 reads at each step, finds the sign and six magnitude bits and
 makes a final read one code beyond the result. The 17 engines share one step
 timer, so they finish together. In CHECK one window of 1024 words, opened once
 every lane is locked or at the lock deadline, serves all 16 checkers. A lane
@@ -347,7 +349,7 @@ Address       Name     Access  Bits   Field
 0x05          RANGE    ro      15:0   lane receiver flagged in CAL (out of range, or not done by the CAL deadline)
 0x06          TIMER    ro      12:0   schedule timer in 8 ns cycles
 0x08 to 0x0B  SLIP     ro      15:0   bit slip of lanes 4n to 4n+3, 4 bits each
-0x10 to 0x20  CODE     ro      5:0    {sgn, c4..c0} of receivers 0 to 16
+0x10 to 0x20  CODE     ro      6:0    {sgn, c5..c0} of receivers 0 to 16
 0x30 to 0x3F  ERRORS   ro      3:0    PRBS7 words in error of lanes 0 to 15, saturating at 15, cleared at each training
 ============  =======  ======  =====  ==============================================================================
 
@@ -359,8 +361,8 @@ it stood still.
 4.3 Over-range flag
 -------------------
 
-A receiver is flagged when its trim engine ends at full scale (code -31 or
-+31) and a last read still shows the sign of its first decision, or when it
+A receiver is flagged when its trim engine ends at full scale (code -63 or
++63) and a last read still shows the sign of its first decision, or when it
 has not finished by the 4 us CAL deadline. A flagged data receiver sets its
 bit in RANGE and FAIL, its lane stays out of RUN and never asserts valid_o,
 and its code is kept for reading in CODE. A flagged clock receiver sets STATE

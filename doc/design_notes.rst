@@ -1305,6 +1305,21 @@ heads the drawn block there with "rx_frontend, extracted by the project".
 The writer now reads that line, with a test on both headers and on a
 schematic, and the record was written again.
 
+7.37 Planted sign fault stopped before training
+-----------------------------------------------
+
+With the model's paths decks run at the code of a transistor SAR, the
+planted DAC sign fault left them at code 63, where the clock latch follows no
+pulse, and the model bench stopped in its block runs. training_time then had
+no value, which signoff does not count as the fault's row going from pass to
+fail, and the whole CI run at 4f1b8e3 failed its faults check. Where the
+SAR's code leaves more than one step of the chain's offset (an offset beyond
+the range, or a DAC that moves sp - sn against the SAR's sign), the paths now
+run at the table's code of least residual, where a trimmed receiver runs, and
+the model meets the SAR's own code in training. On a copy with the fault the
+logic ends every receiver at code 63 with its flag set, the model's clock
+receiver follows no pulse there, and train_us is 60 us, which fails the row.
+
 8. Layout
 =========
 

@@ -768,6 +768,26 @@ def sar_code(offset_mv, dac_mv):
     return sar_search(read, ["chain"])[0]["chain"]
 
 
+def path_code_for(offset_mv, dac_mv):
+    """The code that the paths decks run the chain at, and whether the SAR trims there.
+
+    The paths run at the SAR's code, where the lane runs. Where that code
+    leaves more than one step of the offset (the offset is beyond the DAC's
+    range, or the DAC moves sp - sn against the SAR's sign), no trained
+    receiver runs there and the latch may follow no pulse at all, so the
+    paths run instead at the code that leaves the least residual on the
+    table. The model then meets the SAR's own code in training.
+    """
+    code = sar_code(offset_mv, dac_mv)
+    table = link.dac_table(dac_mv)
+    step = float(np.abs(np.diff(table)).max())
+    if abs(link.residual_offset_mv(offset_mv, code, table)) <= step:
+        return code, True
+    residuals = [abs(link.residual_offset_mv(offset_mv, other, table))
+                 for other in range(-plan.CODE_LIMIT, plan.CODE_LIMIT + 1)]
+    return int(np.argmin(residuals)) - plan.CODE_LIMIT, False
+
+
 LAUNCH_WORDS     = 4
 
 
@@ -1362,7 +1382,11 @@ def measure(corner, rflop=None):
             trims = {level: search.result() for level, search in searches.items()}
             path_code = {level: trim[0] for level, trim in trims.items()}
         else:
-            path_code = sar_code(offset, dac)
+            path_code, trimmed = path_code_for(offset, dac)
+            if not trimmed:
+                print(f"# the SAR leaves the chain at code {sar_code(offset, dac)} with more "
+                      f"than a step of its {offset:.2f} mV offset; the paths run at code "
+                      f"{path_code}, the table's least residual")
         tables = measure_paths(corner, bits, path_code, pool)
         noise = noise_job.result()
         launch = launch_job.result()

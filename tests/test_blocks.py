@@ -7,7 +7,7 @@ import argparse
 import numpy as np
 import pytest
 
-from myscoil import blocks, netlist, plan
+from myscoil import blocks, link, netlist, plan
 
 VDD = 1.2
 
@@ -725,3 +725,28 @@ def test_front_end_source_reads_the_extraction_line():
     assert blocks.front_end_source(magic) == "extracted front end"
     assert blocks.front_end_source(schematic) == "schematic"
     assert blocks.front_end_source("") == "schematic"
+
+
+def test_paths_run_at_the_sar_code_where_it_trims():
+    code, trimmed = blocks.path_code_for(15.6, shrinking_table())
+    assert (code, trimmed) == (blocks.sar_code(15.6, shrinking_table()), True)
+    code, trimmed = blocks.path_code_for(-15.6, shrinking_table())
+    assert (code, trimmed) == (-10, True)
+
+
+def test_paths_leave_the_sar_code_of_a_reversed_dac():
+    reversed_table = -shrinking_table()
+    assert blocks.sar_code(15.6, reversed_table) == 63
+    code, trimmed = blocks.path_code_for(15.6, reversed_table)
+    assert not trimmed
+    assert code < 0
+    residual = abs(link.residual_offset_mv(15.6, code, reversed_table))
+    assert residual <= min(abs(link.residual_offset_mv(15.6, other, reversed_table))
+                           for other in range(-63, 64))
+
+
+def test_paths_leave_the_sar_code_beyond_the_range():
+    table = shrinking_table()
+    reach = link.full_scale_mv(table)[1]
+    code, trimmed = blocks.path_code_for(2 * reach, table)
+    assert (code, trimmed) == (63, False)
