@@ -140,8 +140,8 @@ failed never asserts valid_o. data_o and valid_o are driven from the
 gearbox's word register and the one-word deskew register through a
 multiplexer, without an output register, and settle within the 2 ns output
 budget before each clk_i edge. The logic bench (RTL of both dies in Icarus
-against the link model's committed tt parameter record, whole CI run at
-83f2d4d) checks that data_o equals data_i on each valid lane, that the words
+against the link model's committed tt parameter record, whole CI run at e602114)
+checks that data_o equals data_i on each valid lane, that the words
 of all lanes arrive in the same cycle and that no valid word comes before the
 start word, with 0 failed checks. Two of its cases put the ck250_rx edge 20 ps
 before and 20 ps after the clk_byte_i edge, drift it from one side to the
@@ -155,7 +155,7 @@ receiver and des8. The analog part is planned at 11 UI at tt, from the start of 
 to the ck250_rx edge that loads the bit into q0 of the word register, and the
 lane bench searches less than one word either side of it. The clock path's
 delay against the data path's moves it by one bit at ss and at ff (latency
-offset -1 and +1 in the lane bench of the whole CI run at 83f2d4d), and the
+offset -1 and +1 in the lane bench of the whole CI run at e602114), and the
 bit slip absorbs that.
 
 2.4 Analog pins between logic and slice
@@ -197,27 +197,28 @@ their own (rx_dacref), so that its step holds over temperature.
 The slice runs in full drive after reset. CTRL bit 1 of the TX die sets half
 drive on all drivers, which turns off one of the two equal legs of each bridge
 and halves the current step. The logic switches drive on a running link
-without retraining (logic bench, whole CI run at 83f2d4d). The errors and the
+without retraining (logic bench, whole CI run at e602114). The errors and the
 energy a bit of each mode are listed below, from the lane and lane_half
-benches of the whole CI run at 83f2d4d (transistors with the extracted front
+benches of the whole CI run at e602114 (transistors with the extracted front
 end, 256 bits of PRBS7 at 2 Gb/s compared). The energy is that of the data
 lane and one sixteenth of the clock path, against the specification's 10 pJ a
 bit at tt.
 
-==========  =================  =================  =================
-Mode        tt                 ss                 ff
-==========  =================  =================  =================
-full drive  0 errors, 5.28 pJ  0 errors, 4.36 pJ  0 errors, 6.72 pJ
-half drive  3 errors, 4.02 pJ  not run            not run
-==========  =================  =================  =================
+==========  ==================  =================  =================
+Mode        tt                  ss                 ff
+==========  ==================  =================  =================
+full drive  0 errors, 5.30 pJ   0 errors, 4.38 pJ  0 errors, 6.73 pJ
+half drive  20 errors, 3.99 pJ  not run            not run
+==========  ==================  =================  =================
 
 Full drive keeps the specification's 100 ps of sampling margin on each side of
-the retiming edge at the three corners (section 5.1). Half drive kept 46.1 ps
-before the edge and 33.2 ps after it at tt. In half drive the data latch flips
-on pulses close to its threshold, so the simulator's step decides which bits
-are lost. The same lane deck with a 5 ps step limit lost no bit, with 32.2
-and 73.7 ps of margin (run record "CPU time of the transistor lane", section
-6).
+the retiming edge at tt and ff, and at ss on the hold side only (section 5.1).
+Half drive kept 38.5 ps before the edge and -25.2 ps after it at tt, with
+the receivers trimmed to code 1. In half drive the data latch flips on pulses
+close to its threshold, so the trim's residual and the simulator's step decide
+which bits are lost. With the 5-bit DAC at code 0 the lane lost 3 bits, and
+the same deck with a 5 ps step limit lost none (run record "CPU time of the
+transistor lane", section 6).
 
 Half drive is a stretch row of the specification, and it misses on the drawn
 front end. The chain has no pulse-height margin for the halved pulse once the
@@ -258,7 +259,7 @@ RX first      The RX request is cleared while the clock is stopped, and the RX d
 In either order the RX die resets the divider and the FIFO, aligns and checks
 the lanes again and returns to RUN with the codes it had. The clock latch can
 come back in the other state, which moves all lanes by one bit, and the bit
-slip takes it up. The logic bench (whole CI run at 83f2d4d) covers both orders
+slip takes it up. The logic bench (whole CI run at e602114) covers both orders
 with 12 us between the two wakes and a flipped clock latch on each return. An
 RX die whose request is cleared while the clock never stopped leaves IDLE at
 once.
@@ -302,8 +303,8 @@ lanes there.
 
 The time until all 16 lanes are valid is 33.09 us at tt, ss and ff, against
 the specification's 50 us. It comes from the model, with the RTL sequencers
-run against the link model of each corner (model bench, whole CI run at
-83f2d4d). The training trace below shows the two sequencers on the link
+run against the link model of each corner (model bench, whole CI run at e602114).
+The training trace below shows the two sequencers on the link
 model's committed tt parameter record, drawn by the trace command.
 
 .. image:: training_trace.png
@@ -366,9 +367,10 @@ A receiver is flagged when its trim engine ends at full scale (code -63 or
 has not finished by the 4 us CAL deadline. A flagged data receiver sets its
 bit in RANGE and FAIL, its lane stays out of RUN and never asserts valid_o,
 and its code is kept for reading in CODE. A flagged clock receiver sets STATE
-bit 8 and fails all lanes. The logic bench (whole CI run at 83f2d4d) flags the
-receivers at 2 and 1.05 times the trim range of both signs (4 flagged) and
-does not flag those at 0.9 times.
+bit 8 and fails all lanes. The logic bench (whole CI run at e602114) flags the
+receivers at 2 and 1.05 times each side's full scale of the DAC's table, of
+both signs (4 flagged, each at code -63 or +63), and does not flag those at
+0.9 times.
 
 After training, the integrator should read FAIL, RANGE and STATE. Where STATE
 bit 6 is clear, a flagged data receiver has an offset beyond the trim range
@@ -391,7 +393,7 @@ on the logic bench.
 A sampling margin is how far the retiming edge can move toward one side before
 rflop captures a wrong bit. It includes rflop's setup or hold time. The worst
 margins over both flops and all 256 compared bits are listed below, from the
-lane bench of the whole CI run at cb7ed41 (transistors with the extracted
+lane bench of the whole CI run at e602114 (transistors with the extracted
 front end), against the specification's 100 ps on each side. The lane
 transient runs at a 20 ps step limit with trtol 14, which reads both margins
 within 3 ps of a 5 ps step at tt and ss (run record "CPU time of the
@@ -400,10 +402,10 @@ transistor lane", section 3).
 =====================================  =====  =====  =====
 Figure                                 tt     ss     ff
 =====================================  =====  =====  =====
-setup margin, before the edge (ps)     182.8  113.0  192.7
-hold margin, after the edge (ps)       170.9  105.2  171.4
-crossing spread at the flops (ps)      73.3   155.0  77.0
-model against transistors (%)          8.5    14.2   2.1
+setup margin, before the edge (ps)     174.9  91.0   194.5
+hold margin, after the edge (ps)       161.6  105.0  170.5
+crossing spread at the flops (ps)      85.2   173.4  76.7
+model against transistors (%)          3.6    24.7   0.6
 rflop setup at its pins (ps)           38.1   53.1   32.9
 rflop hold at its pins (ps)            33.9   54.3   36.0
 =====================================  =====  =====  =====
@@ -413,9 +415,18 @@ run at the same corner. The model's agreement is on the worse side, and the
 specification allows 20 %. The crossing spread is the peak-to-peak spread of
 the data crossings at the flop pins against the next clock edge, over the
 compared bits, which the timing budget holds to 100 ps at full drive. On the
-two ff mismatch samples the lane gave 195.9 and 175.2 ps, and 196.4 and
-170.8 ps, with 0 errors. On the two ss samples it gave 64.5 and 118.2 ps with
-0 errors, and -51.4 and 3.5 ps with 34 errors of 256 (section 10).
+two ff mismatch samples the lane gave 187.9 and 174.5 ps, and 204.7 and
+175.4 ps, with 0 errors. ss sample 2 gave 104.2 and 118.5 ps with 0 errors,
+and ss sample 1 stopped in the model's block runs (section 10).
+
+The ss setup margin misses the specification's 100 ps. The logic trims the
+nominal ss lane's receivers to code 3, which leaves 0.17 mV of the chain's
+offset, and there the lane keeps 91.0 ps. At code 2 (1.47 mV left), where the
+5-bit DAC had left it, the lane keeps 123.8 ps, and a DC current of half a
+unit at code 2 gives the margin of code 3, so the chain's run-mode timing
+follows the residual by about 25 ps a half step (design notes, note 3.23,
+and run record "Nominal ss lane against its trim code, half-step DAC"). The
+receiver chain has no overdrive margin for it (section 10).
 
 The timing budget for each side of the retiming edge at the slow corner is
 listed below, with the lines that a measurement replaces. The crossing spread
@@ -431,21 +442,21 @@ Line (ps)                                       budget  budget  ss, with    ss -
                                                                 lines
 ==============================================  ======  ======  ==========  ================
 half UI                                         250     250     250, 250    250
-receiver rise and fall, ISI and crosstalk       50      50      77.5, 77.5  50
+receiver rise and fall, ISI and crosstalk       50      50      86.7, 86.7  50
 static skew                                     20      20      20, 20      20
 random jitter over the run                      10      10      10, 10      10
 rflop setup or hold at its pins                 60      60      53.1, 54.3  87.8
-margin left                                     110     110     89.4, 88.2  82.2
+margin left                                     110     110     80.2, 79.0  82.2
 ==============================================  ======  ======  ==========  ================
 
-The hold side at ss keeps 5.2 ps over the specification's 100 ps. Each clktree
+The hold side at ss keeps 5.0 ps over the specification's 100 ps. Each clktree
 half carries a 19 fF MIM capacitor on its gate output that replica does not
 copy, which delays ck and ckb by 46 ps at ss, 29 ps at tt and 19 ps at ff and
 places the ss edge near the middle of its eye (run record "Clock delay for the
 ss sampling margin", schematic).
 
 The eye at the rflop pins at each corner is shown below, drawn from the
-waveforms of the lane bench in the whole CI run at 83f2d4d (transistors with
+waveforms of the lane bench in the whole CI run at e602114 (transistors with
 the extracted front end) and folded on the forwarded ck and ckb edges after
 start-up.
 
@@ -464,18 +475,18 @@ start-up.
 The clock-to-data delay is the mean time from a data transition at a rflop d
 pin to the next ck or ckb edge, over the 15 transitions of the skew bench's
 pattern, with both receivers trimmed at each point. The figures are listed
-below, from the skew bench of the whole CI run at 8b08f2b (transistors with
+below, from the skew bench of the whole CI run at e602114 (transistors with
 the extracted front end).
 
 ==============  =========  =========  =========
 Delay (ps)      -40 C      27 C       125 C
 ==============  =========  =========  =========
-tt, 1.2 V       283.1      278.9      276.8
-ss, 1.14 V      no figure  no figure  290.0
-ff, 1.26 V      269.1      270.4      no figure
+tt, 1.2 V       281.0      278.2      276.7
+ss, 1.14 V      no figure  no figure  284.6
+ff, 1.26 V      269.0      270.2      no figure
 ==============  =========  =========  =========
 
-The six points with a figure lie between 269.1 and 290.0 ps, within the
+The six points with a figure lie between 269.0 and 284.6 ps, within the
 specification's change of 40 ps. Three points give no figure, and the row is
 therefore not met. At ss at -40 C and 27 C neither receiver latch follows its
 pulses, and at ff and 125 C one of the 15 data transitions is missing (design
@@ -504,8 +515,9 @@ total random spread at tt       3.1 ps rms, as printed on the bathtub below
 error needs a transition        each side's rate scaled by the stream's transition density
 ==============================  =================================================================
 
-The input noise comes from the .noise run of the model bench (whole CI run at
-83f2d4d), as the output noise that the run prints, integrated from 10 MHz to
+The input noise comes from the .noise run of the model bench's block runs
+(whole CI run at e602114 at tt, and a run of the same block runs at ss and ff outside
+it), as the output noise that the run prints, integrated from 10 MHz to
 20 GHz at the front end's output, over the gain that it prints from the
 amplifier input to that output at 2 GHz. The bathtub at tt below is from the
 same run.
@@ -514,12 +526,15 @@ same run.
    :alt: Bathtub of both retiming flops from the link model at tt
 
 The width of the bathtub at an estimated 1e-12 error rate, for the worse of
-the two flops, is 0.629 UI at tt, 0.368 UI at ss and 0.669 UI at ff (model
-bench, whole CI run at 83f2d4d), against the stretch row's 0.25 UI. These are
-estimates from the model.
+the two flops, is 0.566 UI at tt, 0.314 UI at ss and 0.671 UI at ff (model
+bench, whole CI run at e602114), against the stretch row's 0.25 UI. These are
+estimates from the model. At ss the model's 100,000-bit run counts 192 errors
+at the trimmed code 3, which the bathtub's Gaussian tails do not show
+(section 5.1).
 
-Outside CI the model was run over 1,000,000 bits at each corner (make
-model-long, run record "Link model over a million bits"). It counted 0 errors
+Outside CI the model was run over 1,000,000 bits at each corner with the
+5-bit DAC (make model-long, run record "Link model over a million bits"), and
+not again with the half-step DAC. It counted 0 errors
 at tt, ss and ff, and its margins and widths at 1e-12 equal those of the
 100,000-bit runs. The model adds no noise to its bit stream, and the stream
 of PRBS7 data with a PRBS9 neighbour repeats every 64,897 bits, so the count
@@ -543,33 +558,42 @@ ff      ff       1.26        -40                  bcs
 
 The energy a bit of each mode is listed in section 3.1. The trim and offset
 figures, referred to the amplifier input, are listed below. The trim figures
-are from the trim bench over all 63 codes. The offset figures are from the
+are from the trim bench over all 127 codes, and the mean step over the codes
+-24 to 24 at -40 and 125 C. The offset figures are from the
 offset bench, with 30 mismatch samples a corner, each trimmed at its corner's
 temperature and held from -40 to 125 C. The raw offset and each residual are
 found by a bisection of a current injected at the sense nodes, to 0.05 mV of
-sp - sn. Both benches ran in the whole CI run at cb7ed41 on transistors with
+sp - sn. Both benches ran in the whole CI run at e602114 on transistors with
 the extracted front end.
 
 ===========================================  ======  ======  ======  ======================
 Figure                                       tt      ss      ff      Limit
 ===========================================  ======  ======  ======  ======================
-trim range, smaller side of zero (mV)        75.8    88.1    71.2    at least 45
-largest step between adjacent codes (mV)     3.16    3.70    2.97    at most 6
-residual offset after trim, worst (mV)       4.57    8.80    7.08    at most 10
-raw offset before trim, worst (mV)           14.01   15.18   14.85   at most 45 (stretch)
+trim range, smaller side of zero (mV)        70.74   73.26   74.48   at least 45
+largest step between adjacent codes (mV)     1.45    1.45    1.59    at most 6
+mean step at -40 C (mV)                      1.29    1.24    1.37
+mean step at 125 C (mV)                      1.33    1.30    1.40
+change of the mean step (%)                  2.7     5.2     2.4     at most 10 (project)
+residual offset after trim, worst (mV)       4.17    7.10    5.74    at most 10
+raw offset before trim, worst (mV)           26.42   25.32   25.18   at most 45 (stretch)
+offset drift at code 0, -40 to 125 C (mV)    5.01    7.93    4.77
 ===========================================  ======  ======  ======  ======================
 
-Outside CI the offset bench was run at 300 samples a corner (make
-offset-300, run record "Receiver offset and flip thresholds over 300 mismatch
-samples", extracted front end, before the bench's own searches). The worst
-residual was 6.19 mV at tt, 9.78 mV at ss and 11.86 mV at ff, where one sample of 300, trimmed at -40 C, drifts by
-about 12 mV to 125 C with its code held and exceeds the 10 mV limit. The worst
-raw offset was 20.5, 20.2 and 21.4 mV.
+The DAC has a half unit below its five binary units, and its units mirror
+a reference of their own (a Vgs over an rhigh resistor), so that the step
+follows the sense loads' gm over temperature rather than the sense bias
+(design notes, notes 3.19 to 3.22). Outside CI the offset bench was run at
+300 samples a corner (make offset-300, run record "Receiver offset over 300
+mismatch samples, half-step DAC", extracted front end). The worst residual
+was 5.65 mV at tt, 9.80 mV at ss and 7.82 mV at ff, none over the 10 mV
+limit, and the worst raw offset 26.4, 25.3 and 25.2 mV.
 
-The residual is bounded by one DAC step, not half a step, because the trim
-engine's final read cannot round to the nearer code with a sign-only
-comparator. Codes are found at one temperature and held over the whole range,
-and the residual figures include that.
+The residual is bounded by one DAC step, because the trim engine reads only
+the sign, and the half unit makes that step 1.45 to 1.59 mV at most. Codes
+are found at one temperature and held over the whole range, and the residual
+figures include that. The largest part of the worst residuals is the
+chain's own offset drift at code 0 over temperature, up to 9.1 mV on the 300
+samples, from the amplifier's mirror load (design notes, note 3.19).
 
 
 7. Coupler
@@ -613,40 +637,41 @@ not state one, and the RX die is taken as thinned so that the spirals are
 ===========================
 
 rx_frontend, with its two 3 pF coupling capacitors, the sense loads, the
-amplifier, the trim DAC and the bias, is drawn by one KLayout script from the
+amplifier, the trim DAC, the DAC's reference and the bias, is drawn by one
+KLayout script from the
 kit's PCells and stands in a strip 45 um wide beside its spiral. The
 capacitors stand side by side at the top with their top plates on the sense
 nodes sp and sn, and the circuit sits below them, mirrored about the strip's
 axis. Its figures are listed below, from the analog configuration's run in the
-whole CI run at 8b08f2b, on Magic's netlist.
+whole CI run at e602114, on Magic's netlist.
 
 ==================================================  =====================================
 Figure                                              Value
 ==================================================  =====================================
 width and height (um)                               44.98 by 138.80, against 45 by 145
 area (um^2)                                         6243, against 6525
-ports                                               inp, inn, sgn, c0..c4, out, vdd, vss
+ports                                               inp, inn, sgn, c0..c5, out, vdd, vss
 DRC errors under the kit's deck                     0
-LVS in netgen                                       61 devices and 11 ports match
-wiring capacitance, whole block (fF)                402.4
-largest trim step of the front end alone (mV)       3.16, 3.70, 2.97 at tt, ss, ff
+LVS in netgen                                       75 devices and 12 ports match
+wiring capacitance, whole block (fF)                426.2
+largest trim step of the front end alone (mV)       1.45, 1.45, 1.59 at tt, ss, ff
 ==================================================  =====================================
 
 The kit's antenna rules were not run, density rules were not run on this
 block, and only capacitance is extracted, with no wire resistance.
 
 The wiring capacitance of the sense nodes is listed below. It is the sum of
-the wiring capacitors on each net in Magic's netlist of the block (run record
-"Receiver front end layout", section 10.3, extracted layout).
+the wiring capacitors on each net in Magic's netlist of the block (make
+extract at e602114, extracted layout).
 
 =============================  =======  =======
 Coupling                       sp (fF)  sn (fF)
 =============================  =======  =======
-all wiring                     58.4     57.2
-to the other sense node        11.9     11.9
-to vss                         12.7     12.5
-to vdd                         13.0     13.5
-to vbp                         5.3      5.6
+all wiring                     58.7     57.1
+to the other sense node        12.0     12.0
+to vss                         12.7     12.4
+to vdd                         13.1     13.6
+to vbp                         5.1      5.4
 to its own winding (inp, inn)  4.7      4.7
 to out                         1.7      1.9
 =============================  =======  =======
@@ -655,8 +680,8 @@ The route from the front end's out pin to rx_restore lies outside the drawn
 block and is not extracted. Its estimate, 10 fF for 50 um of Metal2, sits on
 rx_restore's input in all benches. The amplifier's output is a high-impedance
 node, where a longer route costs pulse height. Magic extracts each finger as a
-separate device (375 transistors), and the slice's benches simulate a netlist
-in which each group of equal fingers is one instance with its count as m (58
+separate device (384 transistors), and the slice's benches simulate a netlist
+in which each group of equal fingers is one instance with its count as m (71
 instances), which is matched against the schematic in each run.
 
 .. image:: rx_frontend_layout.png
@@ -675,25 +700,26 @@ every delay. The constraints give each half its 125 MHz word clock and 250 MHz
 byte clock, and the RX half the forwarded ck250_rx into its FIFO. The FIFO's
 gray pointers, its memory read and the q synchronisers are bounded as
 crossings, and every analog pin has its budget beside it in the constraints.
-The RX half holds 2,748 register bits: an 8-entry FIFO of one byte a lane,
+The RX half holds 2,765 register bits: an 8-entry FIFO of one byte a lane,
 a byte window and a word register a lane for the bit slip, one word of deskew
 a lane, one step timer for the 17 trim engines and one check window for the
-16 checkers (design notes, section 11). The figures of each half are listed
-below, from the flow bench of the whole CI run at 83f2d4d (routed layout, the
+16 checkers, and 7-bit trim codes (design notes, section 11). The figures
+of each half are listed below, from the flow bench of the whole CI run at e602114
+(routed layout, the
 flow's own extraction). The antenna diodes are placed after global routing,
 and each half routes in one detailed pass.
 
 ==========================================  ===========  ===========
 Figure                                      myscoil_tx   myscoil_rx
 ==========================================  ===========  ===========
-standard cells, without fill                3,386        14,548
-flip-flops                                  681          2,747
-core area (um^2)                            101,810      519,172
-utilisation after repair                    0.669        0.570
-setup and hold slack, slow corner (ns)      0.90, 0.17   0.64, 0.15
-setup and hold slack, fast corner (ns)      2.18, 0.05   0.88, 0.04
+standard cells, without fill                3,386        14,844
+flip-flops                                  681          2,764
+core area (um^2)                            101,810      524,677
+utilisation after repair                    0.669        0.574
+setup and hold slack, slow corner (ns)      0.90, 0.17   0.56, 0.17
+setup and hold slack, fast corner (ns)      2.18, 0.05   0.88, 0.06
 routing DRC and antenna violations          0, 0         0, 0
-detailed routing passes, antenna diodes     1, 12        1, 97
+detailed routing passes, antenna diodes     1, 12        1, 88
 ==========================================  ===========  ===========
 
 The area of the slice for each of its 17 lanes is listed below. The coupler
@@ -706,11 +732,11 @@ Area a lane (um^2)                          TX die       RX die
 ==========================================  ===========  ===========
 coupler site                                22,500       22,500
 of which the drawn front end                             6,243
-share of the logic's core                   5,989        30,540
-total                                       28,489       53,040
+share of the logic's core                   5,989        30,863
+total                                       28,489       53,363
 ==========================================  ===========  ===========
 
-The worst slack over both halves is 0.148 ns at the slow corner and 0.045 ns
+The worst slack over both halves is 0.166 ns at the slow corner and 0.048 ns
 at the fast corner, both hold. The kit's KLayout DRC deck and LVS were not run
 on the flow's layout, and the logic is not signed off as a drawn block. The
 register outputs to the slice (codes, rel, clken, the divider reset) assume
@@ -738,72 +764,76 @@ Stretch rows are marked as such.
      - Status and best figure
      - Run
    * - PRBS7 on the mismatch samples
-     - ss sample 2 loses 34 of 256 bits and sample 1 reads every bit. Both
-       ff samples give 0 errors of 256.
-     - whole CI run at cb7ed41
+     - ss sample 2 and both ff samples give 0 errors of 256. ss sample 1
+       stops in the model's block runs, where its trimmed clock receiver
+       lets ckb wander by 309 ps.
+     - whole CI run at e602114
+   * - sampling margin before the edge
+     - 91.0 ps at ss, against 100 ps, with the receivers trimmed to code 3
+       (123.8 ps at code 2). tt and ff keep 174.9 and 194.5 ps.
+     - whole CI run at e602114, and run record "Nominal ss lane against its trim code, half-step DAC"
+   * - model agreement
+     - 24.7 % at ss against 20 %. 3.6 and 0.6 % at tt and ff.
+     - whole CI run at e602114
    * - margins on the mismatch samples (stretch)
-     - 64.5 and 118.2 ps, and -51.4 and 3.5 ps, at ss. 195.9 and 175.2 ps,
-       and 196.4 and 170.8 ps, at ff.
-     - whole CI run at cb7ed41
+     - None at ss sample 1, 104.2 and 118.5 ps at ss sample 2. 187.9 and
+       174.5 ps, and 204.7 and 175.4 ps, at ff.
+     - whole CI run at e602114
    * - crossing spread at full drive (project row)
-     - 155.0 ps at ss, 212.1 and 534.6 ps at the ss samples, against 100 ps.
-       73.3 and 77.0 ps at tt and ff, 64.2 and 71.8 ps at the ff samples.
-     - whole CI run at cb7ed41
+     - 173.4 ps at ss and 142.3 ps at ss sample 2, against 100 ps. 85.2 and
+       76.7 ps at tt and ff, 78.2 and 60.2 ps at the ff samples.
+     - whole CI run at e602114
    * - margins of at least 120 ps (project goals)
-     - 113.0 ps setup and 105.2 ps hold at ss; the ss samples as above.
-     - whole CI run at cb7ed41
+     - 91.0 ps setup and 105.0 ps hold at ss; the ss samples as above.
+     - whole CI run at e602114
    * - clock-to-data delay change
      - No figure at ss -40 C, ss 27 C and ff 125 C. The six other points lie
-       within 269.1 to 290.0 ps.
-     - whole CI run at cb7ed41
+       within 269.0 to 284.6 ps.
+     - whole CI run at e602114
    * - receiver over temperature
-     - 0 errors of 175 at tt -40, 27 and 125 C, ss 125 C and ff -40 C. 7 and
-       4 errors at ff 27 C and 125 C. At ss -40 C and 27 C the latch never
-       follows its pulses. At ff, 1.14 V, 125 C the pulse bench counts no
-       error (a met row).
-     - rx_pulse bench, whole CI run at cb7ed41, extracted
+     - 0 errors of 175 at tt -40, 27 and 125 C and ff -40 C. 7 and 4 errors
+       at ff 27 C and 125 C, 7 at ss 125 C (trimmed to code 3) and 155 at
+       ss 27 C. At ss -40 C the latch never follows its pulses. At ff,
+       1.14 V, 125 C the pulse bench counts no error (a met row).
+     - rx_pulse bench, whole CI run at e602114, extracted
    * - rflop at ss, 1.14 V, -40 C
      - Hold of 87.8 ps against the 60 ps of the timing budget.
      - run record "Crossed corners of the short benches", schematic
    * - sensitivity to rising pulses
-     - The worst of 30 trimmed samples is 60.5, 94.9 and 49.8 mV at tt, ss
+     - The worst of 30 trimmed samples is 61.3, 94.0 and 50.7 mV at tt, ss
        and ff, against 20 mV. One ss sample flips on no rising pulse up to
-       94.6 mV, the search's reach.
-     - offset bench, whole CI run at cb7ed41, extracted
+       1.8 V at the generator, the search's reach.
+     - offset bench, whole CI run at e602114, extracted
    * - sensitivity to falling pulses
-     - The worst of 30 trimmed samples is 47.1, 95.0 and 28.5 mV, against
+     - The worst of 30 trimmed samples is 48.5, 76.3 and 28.4 mV, against
        20 mV.
-     - offset bench, whole CI run at cb7ed41, extracted
+     - offset bench, whole CI run at e602114, extracted
    * - half drive (stretch)
-     - 3 errors of 256 at tt, with 46.6 and 34.1 ps of margin and crossings
-       spread over 485.3 ps. With a 5 ps step limit the same deck lost no
-       bit.
-     - whole CI run at cb7ed41, and run record "CPU time of the transistor
-       lane", section 6
+     - 20 errors of 256 at tt, with 38.5 and -25.2 ps of margin and crossings
+       spread over 489.5 ps.
+     - whole CI run at e602114
    * - model agreement, half drive
-     - 358.8 % against 20 %.
-     - whole CI run at cb7ed41
+     - 1809 % against 20 %.
+     - whole CI run at e602114
    * - model agreement, mismatch samples
-     - 3.6 and 2.1 % on the ff samples, 26.8 and 339.8 % on the ss samples,
-       against 20 %.
-     - whole CI run at cb7ed41
-   * - residual offset over 300 samples
-     - 11.86 mV at ff on one sample of 300, against 10 mV, from its drift over
-       temperature with the code held. 9.78 mV worst at ss.
-     - run record "Receiver offset and flip thresholds over 300 mismatch
-       samples", extracted
+     - 3.3 and 2.4 % on the ff samples, 43.5 % on ss sample 2 and none on
+       ss sample 1, against 20 %.
+     - whole CI run at e602114
+   * - offset over 300 samples
+     - The residual is within 10 mV on all 900 samples (9.80 mV worst at
+       ss), but the chain's own drift at code 0 reaches 9.1 mV against the
+       2.0 mV of the residual budget's line, and one ff flip transient
+       stopped.
+     - run record "Receiver offset over 300 mismatch samples, half-step
+       DAC", extracted
    * - lane at the crossed corners
-     - At ss, 1.14 V and -40 C the lane stops before its transient, because
-       neither latch follows its pulses. At ss, 1.14 V, 125 C with fast
-       passives the logic's training on the model does not complete within
-       60 us, and the lane gives 0 errors of 256 with the codes it left.
-       fast_hot_low and ff_slow_passives give 0 errors of 256 with every
-       margin over 100 ps.
+     - With the 5-bit DAC, at ss, 1.14 V and -40 C the lane stops before its
+       transient, because neither latch follows its pulses, and at ss,
+       1.14 V, 125 C with fast passives the logic's training on the model
+       does not complete within 60 us. fast_hot_low and ff_slow_passives
+       give 0 errors of 256 with every margin over 100 ps. Not run with the
+       half-step DAC.
      - run record "Transistor lane at the crossed corners", extracted
-   * - residual of half a step
-     - Bounded by one DAC step rather than half a step, with the worst residual
-       8.80 mV at ss.
-     - whole CI run at cb7ed41
 
 The receiver chain biases each stage by the supply against two thresholds, so
 at slow-cold its currents fall 5 to 6 times and neither receiver follows its
@@ -816,11 +846,12 @@ within 6.2 to 8.8 mA, and a chain that then followed its pulses at every
 point on the pulse bench, were tried and not kept (design notes, note 3.18,
 and run record "Transmitter current and receiver chains tried on it"). The sensitivity rows, the ss mismatch
 samples and half drive share one cause, the receiver's lack of sensitivity
-margin under mismatch (design review, R23). The mending of the receiver chain
-over supply and temperature is not built, so the slice is claimed only at the
-three sign-off corners of section 6, in full drive, on the nominal devices and
-the two ff mismatch samples.
+margin under mismatch (design review, R23), and so does the ss setup margin,
+which follows the trim's residual by about 25 ps a half step. The mending of
+the receiver chain over supply and temperature is not built, so the slice is
+claimed only at tt and ff of section 6, in full drive, on the nominal devices
+and the two ff mismatch samples, and at ss with 91.0 ps of setup margin.
 
-The tool rows on the width and height of the drawn block and on goals over
-the flow's figures are open as well. They do not bear on the silicon. The drawn block's width and height are held by its layout script,
-and the logic's core areas and single routing pass by the flow bench.
+The tool row on the width and height of the drawn block is open as well. It
+does not bear on the silicon, and the drawn block's width and height are held
+by its layout script.

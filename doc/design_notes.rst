@@ -1654,8 +1654,13 @@ plan's R23). The same run stopped two flip transients with 'Timestep too
 small' on the slow ramp after the rising pulse, and read a raw offset of 0 on
 28 samples, where the deck held the interpolated flip point at its bracket's
 end. The bench now finds the raw offset and each residual by a search of its
-own (note 7.32); the 300-sample sweep has not been run again, and the drift
-goes with the receiver chain's repair.
+own (note 7.32). On the half-step DAC with its own reference the sweep was
+run again (run record 2026-12-22-offset-300): no residual of 900 is over
+10 mV (9.80 mV worst, at ss), because the step and its change over
+temperature shrank, but the chain's drift at code 0 still reaches 9.05 mV and
+makes every worst residual. It goes with the receiver chain's repair. One ff
+flip transient stopped with 'Timestep too small' at the same time and node as
+on the first sweep.
 
 10.2 Training on the model at ss with fast passives (open)
 ----------------------------------------------------------

@@ -76,7 +76,7 @@ The first review found nine faults, listed in the following table.
      - risks trim_step
      - The DAC only adds current, on the side that sgn selects. Residual
        budgeted as one step plus DNL and comparator resolution.
-     - trim bench, all 63 codes at every corner; offset bench
+     - trim bench, all 127 codes at every corner; offset bench
      - built
    * - R7
      - Without mismatch every lane code is near zero, so no lane run carries

@@ -1,0 +1,61 @@
+# Whole CI runs with the half-step trim DAC
+
+Each run below was made in a fresh clone beside the project (empty HOME,
+CI=true, 8 cores, `bash .ci/run`). Wall time and CPU time (user and system of
+every process that the run waited for) are the last lines of the CI log.
+
+| Commit | Exit | Slice | Front end | Tests | Faults caught | Wall | CPU (user + system) |
+|---|---|---|---|---|---|---|---|
+| 4f1b8e3 | 2 | SIGNOFF FAIL: faults (dac_sign_swapped not caught) | SIGNOFF PASS | 646 passed | 3 of 4 | 1416 s (23.6 min) | 137.0 + 3.3 = 140.3 CPU-min |
+| e602114 | 0 | SIGNOFF OPEN (21 of 31 spec items, 0 of 5 goals, every failure on the pending list) | SIGNOFF PASS | 649 passed | 4 of 4 | 1549 s (25.8 min) | 149.3 + 3.5 = 152.8 CPU-min |
+
+At 4f1b8e3 the planted DAC sign fault stopped the model bench in its block
+runs, so training_time had no value, which signoff does not count as the
+row going from pass to fail (design note 7.37). At e602114 the model's paths
+run at the table's least residual where the SAR cannot trim, the fault gives
+train_us = 60 us, and the run passes. Every figure of the slice's and the
+front end's configurations was the same in both runs, to the digit printed.
+Both runs are within the 45 minutes allowed and the aims of 30 minutes and
+240 CPU-min.
+
+## 1. CPU of every bench at e602114
+
+The lane, lane_half and model commands print the CPU seconds of their own
+ngspice and Icarus children (model_cpu_s for the block runs and the training,
+lane_cpu_s for the lane transient). Their wall time is from the command's log
+folder. A deck bench's log gives no CPU time, so its figure is the sum, over
+its runs, of the time from the deck's writing to its log's last write.
+
+| Run | block runs and training (CPU-s) | lane transient (CPU-s) | wall (s) |
+|---|---|---|---|
+| lane tt | 116.4 | 400.5 | 946 |
+| lane_half tt | 119.7 | 391.3 | 946 |
+| lane ss | 109.4 | 347.0 | 889 |
+| lane ss, sample 1 | stopped in the block runs | | 203 |
+| lane ss, sample 2 | 220.5 | 348.9 | 989 |
+| lane ff | 134.7 | 421.8 | 984 |
+| lane ff, sample 1 | 570.4 | 398.8 | 1373 |
+| lane ff, sample 2 | 556.5 | 414.5 | 1376 |
+| model tt, ss, ff | 138.9, 119.4, 152.8 | | 178, 173, 188 |
+
+| Bench | runs | CPU-s |
+|---|---|---|
+| flow, myscoil_tx | 1 | 225.8 (wall 164.2) |
+| flow, myscoil_rx (eight threads) | 1 | 1049.3 (wall 463.8) |
+| logic, simulations and reset test | 1 | 120.7 |
+| offset | 90 | 2763 |
+| rx_pulse | 10 | 1004 |
+| skew | 9 | 618 |
+| trim | 3 | 84 |
+
+The block runs of the ff samples take 556 to 570 CPU-s against 353 to 356
+at 6c42f76, because the model reads the lane deck at all 127 codes at a
+mismatch sample (design note 6.10). The spec check took 1378 s of wall time
+and the three faults 131 s after it. The front end's configuration ran beside
+it (DRC 37 s, its trim row 100 s, its layout fault 20 s), and so did the
+tests (649 passed in 165 s).
+
+## 2. Not run
+
+No whole run was made on a machine with 2 cores; at about 153 CPU-min it
+would take over an hour and a quarter.
