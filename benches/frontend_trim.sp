@@ -20,28 +20,8 @@ rws   inn  vss 14.4k                                     $ substrate shunt of th
 xfe   inp inn sgn c0 c1 c2 c3 c4 c5 fe vdd vss rx_frontend
 cfe   fe  vss 25f                                        $ rx_restore input gates and its feedback gate
 
-* ---- code bits, logic levels through 1 kohm -----------------------------------
-* The code is a swept voltage, with bits as in the trim bench: each holds its
-* level within 0.3 of every whole code and ramps between them, so that a
-* sweep in quarter codes is solved from its neighbour at every point.
-vcode code  0  0
-bmag  mag   0  v = abs(v(code))
-bfl   whole 0  v = floor(v(mag) + 0.3)
-bramp ramp  0  v = min(max((v(mag) - v(whole) - 0.3)/0.4, 0), 1)
-bsgn  sgn0  0  v = {vdd}*min(max((-v(code) - 0.3)/0.4, 0), 1)
-rsgn  sgn0  sgn 1k
-bc0   c00   0  v = {vdd}*((1 - v(ramp))*(floor(v(whole) + 0.5) - 2*floor((v(whole) + 0.5)/2)) + v(ramp)*(floor(v(whole) + 1.5) - 2*floor((v(whole) + 1.5)/2)))
-rc0   c00   c0 1k
-bc1   c10   0  v = {vdd}*((1 - v(ramp))*(floor((v(whole) + 0.5)/2) - 2*floor((v(whole) + 0.5)/4)) + v(ramp)*(floor((v(whole) + 1.5)/2) - 2*floor((v(whole) + 1.5)/4)))
-rc1   c10   c1 1k
-bc2   c20   0  v = {vdd}*((1 - v(ramp))*(floor((v(whole) + 0.5)/4) - 2*floor((v(whole) + 0.5)/8)) + v(ramp)*(floor((v(whole) + 1.5)/4) - 2*floor((v(whole) + 1.5)/8)))
-rc2   c20   c2 1k
-bc3   c30   0  v = {vdd}*((1 - v(ramp))*(floor((v(whole) + 0.5)/8) - 2*floor((v(whole) + 0.5)/16)) + v(ramp)*(floor((v(whole) + 1.5)/8) - 2*floor((v(whole) + 1.5)/16)))
-rc3   c30   c3 1k
-bc4   c40   0  v = {vdd}*((1 - v(ramp))*(floor((v(whole) + 0.5)/16) - 2*floor((v(whole) + 0.5)/32)) + v(ramp)*(floor((v(whole) + 1.5)/16) - 2*floor((v(whole) + 1.5)/32)))
-rc4   c40   c4 1k
-bc5   c50   0  v = {vdd}*((1 - v(ramp))*(floor((v(whole) + 0.5)/32) - 2*floor((v(whole) + 0.5)/64)) + v(ramp)*(floor((v(whole) + 1.5)/32) - 2*floor((v(whole) + 1.5)/64)))
-rc5   c50   c5 1k
+* ---- code bits from one swept voltage ------------------------------------------
+.include code_sweep.sp
 
 * ==============================================================================
 * Sweep

@@ -93,14 +93,26 @@ def cut_control(control):
     return kept
 
 
+def with_own_includes(path):
+    """A deck's lines with each .include of a file beside it written in, as signoff does."""
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"^\s*\.include\s+(\S+)\s*$", line, re.I)
+        if match and (path.parent / match[1]).is_file():
+            lines += [own for own in (path.parent / match[1]).read_text().splitlines()
+                      if not own.startswith("*")]
+        else:
+            lines.append(line)
+    return lines
+
+
 def bench_run(tmp_path, bench, vflip_mv):
     """A bench's deck on the stand-in cells, with the code pins of every front end recorded.
 
     Returns the codes that the deck printed, the records after each operating
     point and those of each DC sweep point.
     """
-    text = (ROOT / "benches" / bench).read_text()
-    lines = text.splitlines()
+    lines = with_own_includes(ROOT / "benches" / bench)
     start = lines.index(".control")
     stop = lines.index(".endc")
     circuit = [line for line in lines[1:start] if not re.match(r"^\s*\.(lib|include|inc)\b", line, re.I)]
@@ -260,3 +272,10 @@ def test_trimmed_path_codes_reach_the_bits(tmp_path, flip_mv, code):
     assert signs == {"d": flip_mv < 0, "c": flip_mv < 0}
     assert sense == {"d": pytest.approx(code * 1e-3, abs=1e-9),
                      "c": pytest.approx(code * 1e-3, abs=1e-9)}
+
+
+def test_own_includes_are_written_in_and_others_kept(tmp_path):
+    (tmp_path / "part.sp").write_text("* a comment\nvpart a 0 1\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include part.sp\n.include missing.sp\nr1 a 0 1k\n")
+    assert with_own_includes(deck) == ["title", "vpart a 0 1", ".include missing.sp", "r1 a 0 1k"]
