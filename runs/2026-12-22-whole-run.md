@@ -8,13 +8,16 @@ every process that the run waited for) are the last lines of the CI log.
 |---|---|---|---|---|---|---|---|
 | 4f1b8e3 | 2 | SIGNOFF FAIL: faults (dac_sign_swapped not caught) | SIGNOFF PASS | 646 passed | 3 of 4 | 1416 s (23.6 min) | 137.0 + 3.3 = 140.3 CPU-min |
 | e602114 | 0 | SIGNOFF OPEN (21 of 31 spec items, 0 of 5 goals, every failure on the pending list) | SIGNOFF PASS | 649 passed | 4 of 4 | 1549 s (25.8 min) | 149.3 + 3.5 = 152.8 CPU-min |
+| cb7d345 | 0 | SIGNOFF OPEN (21 of 31 spec items, 0 of 5 goals, every failure on the pending list) | SIGNOFF PASS | 650 passed | 4 of 4 | 1526 s (25.4 min) | 144.8 + 3.5 = 148.3 CPU-min |
 
 At 4f1b8e3 the planted DAC sign fault stopped the model bench in its block
 runs, so training_time had no value, which signoff does not count as the
 row going from pass to fail (design note 7.37). At e602114 the model's paths
 run at the table's least residual where the SAR cannot trim, the fault gives
-train_us = 60 us, and the run passes. Every figure of the slice's and the
-front end's configurations was the same in both runs, to the digit printed.
+train_us = 60 us, and the run passes. cb7d345 writes the trim benches' swept
+code bits once, in an included file, with the same deck text otherwise. Every
+figure of the slice's and the front end's configurations was the same in the
+three runs, to the digit printed (checked on the lane, trim and row tables).
 Both runs are within the 45 minutes allowed and the aims of 30 minutes and
 240 CPU-min.
 
