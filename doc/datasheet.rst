@@ -133,6 +133,10 @@ the rising edge of ck250_rx. The bytes cross to the RX die's clk_byte_i
 through an 8-entry gray-pointer FIFO, and an 8:16 gearbox with a bit slip for
 each lane rebuilds the words on clk_i.
 
+The words are sent as they are, without scrambling or coding. At ss the slice
+is claimed only for runs of equal bits no longer than seven, as in PRBS7,
+because after longer runs the lane loses bits there (section 10).
+
 valid_o rises in the same clk_i cycle for all lanes that passed training, one
 word after the last lane saw the start word. data_o therefore carries the
 words of all lanes as they were sent together. A lane that is flagged or
@@ -375,7 +379,7 @@ both signs (4 flagged, each at code -63 or +63), and does not flag those at
 After training, the integrator should read FAIL, RANGE and STATE. Where STATE
 bit 6 is clear, a flagged data receiver has an offset beyond the trim range
 (at least 71.2 mV on the smaller side, section 6), far outside the worst raw
-offset of the offset bench (15.93 mV, section 6). The lane should then be
+offset of the offset bench (26.42 mV, section 6). The lane should then be
 taken as defective and its traffic mapped to the other lanes. A flagged clock
 receiver leaves the slice with no forwarded clock, and the slice cannot be
 used. A second training needs both dies restarted together, since the RX die
@@ -850,7 +854,10 @@ margin under mismatch (design review, R23), and so does the ss setup margin,
 which follows the trim's residual by about 25 ps a half step. The mending of
 the receiver chain over supply and temperature is not built, so the slice is
 claimed only at tt and ff of section 6, in full drive, on the nominal devices
-and the two ff mismatch samples, and at ss with 91.0 ps of setup margin.
+and the two ff mismatch samples, and at ss with 91.0 ps of setup margin and
+only for runs of equal bits no longer than seven. At ss the data latch flips
+late on the first pulse after a longer run, and the lane loses the bits that
+follow.
 
 The tool row on the width and height of the drawn block is open as well. It
 does not bear on the silicon, and the drawn block's width and height are held

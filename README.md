@@ -58,7 +58,7 @@ The trim DAC has a half unit below its five binary units (127 codes at the same 
 
 With the finer trim the nominal ss lane's receivers are trimmed to code 3, where the setup margin is 91.0 ps, against 123.8 ps at code 2, where the 5-bit DAC had left them. A DC current of half a unit gives the same loss, so the chain's run-mode timing follows the residual by about 25 ps a half step, which is the receiver's lack of overdrive margin (design review R23 and R29). The rows margin_setup and model_agreement, met at ss with the 5-bit DAC, stand in signoff/pending with these figures (design note 3.23, run record 2026-12-22-ss-lane-trim).
 
-The other unmet rows are the receiver chain's too: the pulse receiver at ss and in three points at ff, the flip thresholds, the crossing spread, ss mismatch sample 1 (whose clock receiver lets ckb wander by 309 ps in the model's block runs) and half drive. The transmitted pulse follows process and temperature by 3.4 times (design review R32), and fifteen chains were tried on it (design notes 3.15 to 3.18, run records 2026-12-21-receiver-chain and 2026-12-21-chain-repair). The skew bench gives no figure where the latches stop following their pulses. Rows that are not met, and parts not built yet, stand in `signoff/pending`, which CI prints. The design review is in doc/design_review.rst and the design failures met on the way in doc/design_notes.rst.
+The other unmet rows are the receiver chain's too: the pulse receiver at ss and in three points at ff, the flip thresholds, the crossing spread, ss mismatch sample 1 (whose clock receiver lets ckb wander by 309 ps in the model's block runs) and half drive. At ss the lane also loses bits after long runs of equal bits, so the slice is claimed there only for runs no longer than PRBS7's seven. The transmitted pulse follows process and temperature by 3.4 times (design review R32), and fifteen chains were tried on it (design notes 3.15 to 3.18, run records 2026-12-21-receiver-chain and 2026-12-21-chain-repair). The skew bench gives no figure where the latches stop following their pulses. Rows that are not met, and parts not built yet, stand in `signoff/pending`, which CI prints. The design review is in doc/design_review.rst and the design failures met on the way in doc/design_notes.rst.
 
 The lane runs one data lane and the clock lane on transistors from the calibration state through the logic's own sequence in one transient (rel falls, the drivers start, the word-clock divider is released while clken is low, clken rises). It compares 256 bits of PRBS7 after the deserialiser, from the third word edge after clken, with the codes that the logic found on the link model. The aggressor spiral carries PRBS9 from its own driver. A run of that length proves no low error rate, and ngspice adds no device noise in a transient. The link model times the data's launch on a run of ser8, takes ck and ckb from the clock path, fits the latch's faster flip soon after a previous flip, and runs its paths at the code that the SAR settles on (run record 2026-12-20-model-agreement). The bathtub assumes 3.0 ps rms of random jitter and the input noise from a .noise run turned into time through the decision pulse's slope. It is in doc/bathtub.png, drawn by the model bench at tt of the last CI run, which also gave the lane's waveforms for the eye below (`make plots` redraws both from a local run). The training trace of the model at tt is in doc/training_trace.png.
 
