@@ -9,6 +9,7 @@ every process that the run waited for) are the last lines of the CI log.
 | 4f1b8e3 | 2 | SIGNOFF FAIL: faults (dac_sign_swapped not caught) | SIGNOFF PASS | 646 passed | 3 of 4 | 1416 s (23.6 min) | 137.0 + 3.3 = 140.3 CPU-min |
 | e602114 | 0 | SIGNOFF OPEN (21 of 31 spec items, 0 of 5 goals, every failure on the pending list) | SIGNOFF PASS | 649 passed | 4 of 4 | 1549 s (25.8 min) | 149.3 + 3.5 = 152.8 CPU-min |
 | cb7d345 | 0 | SIGNOFF OPEN (21 of 31 spec items, 0 of 5 goals, every failure on the pending list) | SIGNOFF PASS | 650 passed | 4 of 4 | 1526 s (25.4 min) | 144.8 + 3.5 = 148.3 CPU-min |
+| 35be619 | 0 | SIGNOFF OPEN (21 of 31 spec items, 0 of 5 goals, every failure on the pending list) | SIGNOFF PASS | 650 passed | 4 of 4 | 1242 s (20.7 min) | 121.5 + 2.7 = 124.2 CPU-min |
 
 At 4f1b8e3 the planted DAC sign fault stopped the model bench in its block
 runs, so training_time had no value, which signoff does not count as the
@@ -18,7 +19,7 @@ train_us = 60 us, and the run passes. cb7d345 writes the trim benches' swept
 code bits once, in an included file, with the same deck text otherwise. Every
 figure of the slice's and the front end's configurations was the same in the
 three runs, to the digit printed (checked on the lane, trim and row tables).
-Both runs are within the 45 minutes allowed and the aims of 30 minutes and
+Every run is within the 45 minutes allowed and the aims of 30 minutes and
 240 CPU-min.
 
 ## 1. CPU of every bench at e602114
@@ -58,7 +59,42 @@ and the three faults 131 s after it. The front end's configuration ran beside
 it (DRC 37 s, its trim row 100 s, its layout fault 20 s), and so did the
 tests (649 passed in 165 s).
 
-## 2. Not run
+## 2. CPU of every bench at 35be619
+
+35be619 changes documents only. Its run was made with the environment
+cleared (`env -i`, passing only PATH, PDK_ROOT, PDK, FLOW_HOME, PYTHON_EXE,
+RUSTUP_HOME, an empty HOME and CI=true). The spec and goal lines of its log
+give the same figures as cb7d345's. Every bench took 8 to 35 % less CPU
+than at e602114, with the same decks. The machine's load from other work
+was not recorded in either run, and no cause of the difference was found.
+The figures are taken as in section 1.
+
+| Run | block runs and training (CPU-s) | lane transient (CPU-s) | wall (s) |
+|---|---|---|---|
+| lane tt | 106.9 | 313.6 | 772 |
+| lane_half tt | 106.5 | 305.9 | 754 |
+| lane ss | 96.2 | 275.0 | 715 |
+| lane ss, sample 1 | stopped in the block runs | | 176 |
+| lane ss, sample 2 | 184.5 | 264.5 | 785 |
+| lane ff | 121.6 | 340.3 | 804 |
+| lane ff, sample 1 | 468.5 | 339.3 | 1126 |
+| lane ff, sample 2 | 464.7 | 338.1 | 1120 |
+| model tt, ss, ff | 100.5, 91.3, 113.9 | | 134, 126, 141 |
+
+| Bench | runs | CPU-s |
+|---|---|---|
+| flow, myscoil_tx | 1 | 191.1 (wall 139.1) |
+| flow, myscoil_rx (eight threads) | 1 | 906.6 (wall 387.9) |
+| logic, simulations and reset test | 1 | 93.6 |
+| offset | 90 | 2437 |
+| rx_pulse | 10 | 651 |
+| skew | 9 | 423 |
+| trim | 3 | 71 |
+
+The spec check took 1128 s of wall time and the three faults 89 s after it,
+and the tests (650 passed) 155 s.
+
+## 3. Not run
 
 No whole run was made on a machine with 2 cores; at about 153 CPU-min it
 would take over an hour and a quarter.
