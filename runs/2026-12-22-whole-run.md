@@ -64,8 +64,10 @@ tests (649 passed in 165 s).
 35be619 changes documents only. Its run was made with the environment
 cleared (`env -i`, passing only PATH, PDK_ROOT, PDK, FLOW_HOME, PYTHON_EXE,
 RUSTUP_HOME, an empty HOME and CI=true). The spec and goal lines of its log
-give the same figures as cb7d345's. Every bench took 8 to 35 % less CPU
-than at e602114, with the same decks. The machine's load from other work
+give the same figures as cb7d345's (the met rows' figures, which those
+lines do not print, were not compared). Every bench took 8 to 35 % less CPU
+than at e602114, whose decks differ only in where the trim benches write
+their code-bit sources. The machine's load from other work
 was not recorded in either run, and no cause of the difference was found.
 The figures are taken as in section 1.
 
