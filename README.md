@@ -22,7 +22,7 @@ The logic is split by die. myscoil_tx (TX die) runs the open-loop training sched
 
 ## 2. Results
 
-The figures below come from the whole CI run of 2026-12-22 at commit 4f1b8e3 (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores), which took 23.6 minutes and 140.3 CPU-min, and the runs at e602114 and cb7d345 printed the same figures (run record 2026-12-22-whole-run). The receiver front end is drawn, and every bench of the slice simulates its extracted netlist, while the other blocks are simulated from their schematics. The column Source says whether a figure comes from the model, from the schematic alone, or from transistors with the extracted front end (marked extracted). The limits are the specification's, except the crossing spread's, which is the timing budget's, and the trim step's change over temperature, which is the offset budget's (both project rows).
+The figures below come from the whole CI run of 2026-12-22 at commit 4f1b8e3 (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores), which took 23.6 minutes and 140.3 CPU-min, and the runs at e602114, cb7d345 and f87247a printed the same figures (run record 2026-12-22-whole-run). The receiver front end is drawn, and every bench of the slice simulates its extracted netlist, while the other blocks are simulated from their schematics. The column Source says whether a figure comes from the model, from the schematic alone, or from transistors with the extracted front end (marked extracted). The limits are the specification's, except the crossing spread's, which is the timing budget's, and the trim step's change over temperature, which is the offset budget's (both project rows).
 
 | Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
@@ -174,7 +174,7 @@ The tests, the whole sign-off run of both configurations (signoff/myscoil.toml a
 make check
 ```
 
-A whole CI run prints its wall time and the CPU time of every process it waited for on its last lines (`ci wall time`, `ci cpu time`). The tests and the front end's sign-off run beside the slice's sign-off. Every bench makes its own block runs and training in its own run folder, and nothing is kept between benches or runs. The last run, at commit 35be619 (`bash .ci/run` in a fresh clone beside the project, empty HOME, 8 cores), passed 650 tests, caught all four planted faults and ended SIGNOFF OPEN on the slice's configuration and SIGNOFF PASS on the front end's. It took 20.7 minutes of wall time and 124.2 CPU-minutes, within the 45 minutes allowed and the specification's 30 minutes and 240 CPU-minutes aimed at (25.4 minutes and 148.3 CPU-minutes at cb7d345, 25.8 minutes and 152.8 CPU-minutes at e602114). The run at 4f1b8e3 printed the same figures in 23.6 minutes and 140.3 CPU-minutes and failed its faults check, because the planted DAC sign fault stopped the model bench before training (design note 7.37). The CPU time of every bench is in run record 2026-12-22-whole-run. signoff starts the benches in the order of the specification's rows, which puts the flow last, so the slice's sign-off runs with two bench runs a core (`signoff run -j`, set by the Makefile from nproc), which starts the flow bench early, beside the transistor lanes, under nice 5.
+A whole CI run prints its wall time and the CPU time of every process it waited for on its last lines (`ci wall time`, `ci cpu time`). The tests and the front end's sign-off run beside the slice's sign-off. Every bench makes its own block runs and training in its own run folder, and nothing is kept between benches or runs. The last run, at commit f87247a (`bash .ci/run` in a fresh clone beside the project, empty HOME, 8 cores), passed 650 tests, caught all four planted faults and ended SIGNOFF OPEN on the slice's configuration and SIGNOFF PASS on the front end's. It took 20.6 minutes of wall time and 124.1 CPU-minutes, within the 45 minutes allowed and the specification's 30 minutes and 240 CPU-minutes aimed at (20.7 minutes and 124.2 CPU-minutes at 35be619, 25.4 minutes and 148.3 CPU-minutes at cb7d345). The run at 4f1b8e3 printed the same figures in 23.6 minutes and 140.3 CPU-minutes and failed its faults check, because the planted DAC sign fault stopped the model bench before training (design note 7.37). The CPU time of every bench is in run record 2026-12-22-whole-run. signoff starts the benches in the order of the specification's rows, which puts the flow last, so the slice's sign-off runs with two bench runs a core (`signoff run -j`, set by the Makefile from nproc), which starts the flow bench early, beside the transistor lanes, under nice 5.
 
 Single benches run at one corner with `make lane`, `make lane-half`, `make model CORNER=ss`, `make trim`, `make offset`, `make skew`, `make rflop`, `make logic`, `make coupler` and `make frontend-trim`. `make flow` takes both halves of the logic through the stock OpenROAD flow in a work folder outside the repository. The pulse bench also runs in CI at the ten points of the receiver chain's budget (rows receiver_temperature and receiver_fast_hot_low). The clock-pattern and deserialiser benches, the pulse bench on the schematic and the crossed corners run outside CI through benches/crossed.toml (`make pulse`, `make clock`, `make des8`, `make crossed`). The longer sweeps also run outside CI, each recorded in runs/: `make offset-300` (the offset bench at 300 samples a corner), `make model-long` (the link model over 1,000,000 bits a corner) and `make lane-crossed` (the transistor lane at the crossed corners), the last two through benches/long.toml. `make record` writes the logic bench's tt parameter record (tests/cases/link_parameters_tt.json) again from the block runs at tt, through the same file. `make plots` redraws the committed figures from the last runs.
 
